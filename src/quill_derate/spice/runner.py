@@ -1,0 +1,124 @@
+import functools
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TEMPLATES = Path(__file__).parent
+LINE_TAG = "QD"
+END_TAG = "QD END"
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+class OutputError(RuntimeError):
+    pass
+
+
+def template(name: str) -> str:
+    return (TEMPLATES / name).read_text()
+
+
+def ngspice_binary() -> str:
+    path = shutil.which("ngspice")
+    if path is None:
+        raise NgspiceError("ngspice is not on PATH")
+    return path
+
+
+@functools.cache
+def ngspice_version() -> str:
+    done = subprocess.run([ngspice_binary(), "--version"], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    text = done.stdout.strip()
+    if done.returncode != 0 or "ngspice" not in text:
+        raise NgspiceError(f"ngspice --version gave no version: {done.stderr.strip()}")
+    return text
+
+
+def run(deck: str, folder: Path, name: str = "deck.sp") -> str:
+    """Run one batch ngspice session in its own folder and return what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(deck)
+
+    # HOME points at the run folder and -n skips .spiceinit, so no user
+    # setting reaches the simulation; one thread a run
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SPICE")}
+    env.update(HOME=str(folder.resolve()), OMP_NUM_THREADS="1", LC_ALL="C")
+    done = subprocess.run([ngspice_binary(), "-b", "-n", name], cwd=folder, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    (folder / "ngspice.out").write_text(done.stdout + "\n--- stderr\n" + done.stderr)
+    if done.returncode != 0 and END_TAG not in done.stdout:
+        raise NgspiceError(f"ngspice exited with {done.returncode} in {folder}: "
+                           f"{done.stderr.strip()[-400:]}")
+    return done.stdout
+
+
+_FIELD = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S*)")
+
+
+@dataclass
+class Point:
+    tag: str
+    values: dict = field(default_factory=dict)
+    failed: list = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not self.failed
+
+
+def parse_output(text: str, expected: dict[str, tuple[str, ...]]) -> dict[str, Point]:
+    """Parse the QD lines of a session.
+
+    expected maps each point tag to the fields it must print.  A field that
+    ngspice left empty (a failed measure) fails its point; a missing point, a
+    missing end marker or a line that does not parse is an OutputError.
+    """
+    points: dict[str, Point] = {}
+    ended = False
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line.startswith(LINE_TAG + " "):
+            continue
+        if line == END_TAG:
+            ended = True
+            continue
+        parts = line.split()
+        tag = parts[1]
+        if tag not in expected:
+            raise OutputError(f"line {number}: unknown point {tag!r}")
+        if tag in points:
+            raise OutputError(f"line {number}: point {tag} printed twice")
+        point = Point(tag)
+        for token in parts[2:]:
+            match = _FIELD.fullmatch(token)
+            if not match:
+                raise OutputError(f"line {number}: cannot read {token!r} in {line!r}")
+            key, raw = match.groups()
+            if raw == "":
+                point.failed.append(key)
+                continue
+            try:
+                value = float(raw)
+            except ValueError:
+                raise OutputError(f"line {number}: {key}={raw!r} is not a number") from None
+            if value != value:
+                point.failed.append(key)
+            else:
+                point.values[key] = value
+        missing = [key for key in expected[tag] if key not in point.values and key not in point.failed]
+        if missing:
+            raise OutputError(f"line {number}: point {tag} lacks {', '.join(missing)}")
+        points[tag] = point
+    if not ended:
+        raise OutputError("the session ended before its end marker")
+    absent = [tag for tag in expected if tag not in points]
+    if absent:
+        raise OutputError(f"{len(absent)} points were never printed, first {absent[0]}")
+    return points
