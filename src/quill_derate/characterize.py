@@ -1,0 +1,304 @@
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import Cell, Header, Kit
+from .logic import derive_arcs
+from .spice import runner
+from .spice.deck import number, render
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+FIELDS = ("d1", "t1", "d2", "t2", "q1", "q2")
+
+# settling allowance after each input edge, generous so that the slowest
+# output edge of the largest load is complete before the next edge starts
+SETTLE_FIXED = 1e-9
+SETTLE_PER_FARAD = 6e4
+
+# ngspice's own step control leaves output slews of a few tens of ps about
+# 5 % long, so the step is capped: 2 ps, growing with the load
+MAX_STEP_FIXED = 2e-12
+MAX_STEP_PER_FARAD = 10.0
+
+# refinement: a midpoint joins the written grid where bilinear interpolation
+# misses it by more than this share or this time (half the sign-off bound)
+REFINE_SHARE = 0.025
+REFINE_SECONDS = 1e-12
+
+
+class CharacterizationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class TimingArc:
+    output: str
+    related_pin: str
+    when: str | None
+    timing_sense: str
+    side: tuple
+
+    @property
+    def key(self) -> str:
+        state = self.when or "always"
+        return f"{self.related_pin}-{self.output}/{state}"
+
+    def tables_for(self) -> dict:
+        """Map the two measured output edges to Liberty table names."""
+        if self.timing_sense == "negative_unate":
+            return {"d1": "cell_fall", "t1": "fall_transition", "d2": "cell_rise", "t2": "rise_transition"}
+        return {"d1": "cell_rise", "t1": "rise_transition", "d2": "cell_fall", "t2": "fall_transition"}
+
+
+def cell_arcs(cell: Cell) -> list:
+    arcs = []
+    for output in cell.outputs:
+        for arc in derive_arcs(output.function, cell.inputs, output.name):
+            side = tuple(sorted(arc.side.items()))
+            arcs.append(TimingArc(output.name, arc.related_pin, arc.when, arc.timing_sense, side))
+    return arcs
+
+
+def midpoint(low: float, high: float) -> float:
+    return math.sqrt(low * high)
+
+
+def with_midpoints(values: list) -> list:
+    dense = []
+    for low, high in zip(values, values[1:]):
+        dense += [low, midpoint(low, high)]
+    return dense + [values[-1]]
+
+
+@dataclass
+class Session:
+    name: str
+    subckt: str
+    netlist: Path
+    ports: list
+    inputs: list
+    outputs: list
+    arcs: list
+    points: list  # (tag, arc index, slew ns, load pF)
+
+    def deck(self, kit: Kit, header: Header) -> str:
+        vdd = header.voltage
+        input_params = "\n".join(f".param lo_{pin}=0 hi_{pin}=0" for pin in self.inputs)
+        load_params = "\n".join(f".param cl_{pin}=1f" for pin in self.outputs)
+        input_sources = "\n".join(
+            f"v_{pin} in_{pin} 0 pulse({{lo_{pin}}} {{hi_{pin}}} {{td}} {{tr}} {{tf}} {{pw}} 1)"
+            for pin in self.inputs)
+        loads = "\n".join(f"c_{pin} out_{pin} 0 {{cl_{pin}}}" for pin in self.outputs)
+        nets = {pin: f"in_{pin}" for pin in self.inputs}
+        nets.update({pin: f"out_{pin}" for pin in self.outputs})
+        nets.update(VPWR="vpwr", VPB="vpb", VGND="vgnd", VNB="vnb")
+        try:
+            ports = " ".join(nets[port] for port in self.ports)
+        except KeyError as error:
+            raise CharacterizationError(f"{self.subckt}: port {error} has no net in the deck") from None
+        lines = []
+        for tag, arc_index, slew, load in self.points:
+            lines += point_commands(tag, self.arcs[arc_index], slew, load, self, header)
+        return render(
+            runner.template("delay.sp"), cell=self.name, models=kit.models, netlist=self.netlist.resolve(),
+            temperature=number(header.temperature), vdd=number(vdd), input_params=".param tf=10p\n" + input_params,
+            load_params=load_params, input_sources=input_sources, loads=loads, ports=ports,
+            subckt=self.subckt, points="\n".join(lines))
+
+    def expected(self) -> dict:
+        return {tag: FIELDS for tag, *_ in self.points}
+
+
+def ramp_time(slew_ns: float, header: Header, edge: str) -> float:
+    low, high = header.slew_points(edge)
+    return slew_ns * 1e-9 * header.slew_derate / (high - low)
+
+
+def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: Session, header: Header) -> list:
+    vdd = header.voltage
+    rise_time = ramp_time(slew, header, "rise")
+    fall_time = ramp_time(slew, header, "fall")
+    load_farad = load * 1e-12
+    settle = SETTLE_FIXED + 2 * slew * 1e-9 + SETTLE_PER_FARAD * load_farad
+    delay = 50e-12
+    width = rise_time + settle
+    stop = delay + rise_time + width + fall_time + settle
+    largest_step = MAX_STEP_FIXED + MAX_STEP_PER_FARAD * load_farad
+
+    commands = [f"alterparam td={number(delay)}", f"alterparam tr={number(rise_time)}",
+                f"alterparam tf={number(fall_time)}", f"alterparam pw={number(width)}"]
+    side = dict(arc.side)
+    for pin in session.inputs:
+        if pin == arc.related_pin:
+            low, high = 0.0, vdd
+        else:
+            low = high = vdd if side[pin] else 0.0
+        commands += [f"alterparam lo_{pin}={number(low)}", f"alterparam hi_{pin}={number(high)}"]
+    for pin in session.outputs:
+        value = load_farad if pin == arc.output else 1e-15
+        commands.append(f"alterparam cl_{pin}={number(value)}")
+    commands += ["reset", f"tran {number(largest_step)} {number(stop)} 0 {number(largest_step)}"]
+
+    pin_in = f"v(in_{arc.related_pin})"
+    pin_out = f"v(out_{arc.output})"
+    first = "fall" if arc.timing_sense == "negative_unate" else "rise"
+    second = "rise" if first == "fall" else "fall"
+    for name, in_edge, out_edge in (("1", "rise", first), ("2", "fall", second)):
+        lower, upper = header.slew_points(out_edge)
+        start, end = (lower, upper) if out_edge == "rise" else (upper, lower)
+        commands.append(
+            f"meas tran d{name} trig {pin_in} val={number(header.input_threshold(in_edge) * vdd)} {in_edge}=1 "
+            f"targ {pin_out} val={number(header.output_threshold(out_edge) * vdd)} {out_edge}=1")
+        commands.append(
+            f"meas tran t{name} trig {pin_out} val={number(start * vdd)} {out_edge}=1 "
+            f"targ {pin_out} val={number(end * vdd)} {out_edge}=1")
+    edge_end = delay + rise_time + width
+    commands.append(f"meas tran q1 integ i(v_{arc.related_pin}) from={number(delay)} to={number(edge_end)}")
+    commands.append(f"meas tran q2 integ i(v_{arc.related_pin}) from={number(edge_end)} to={number(stop)}")
+    fields = " ".join(f"{name}=$&{name}" for name in FIELDS)
+    commands += [f'echo "QD {tag} {fields}"', "destroy all"]
+    return commands
+
+
+@dataclass
+class Measured:
+    """Parsed results of one session: arc index -> (slew, load) -> point."""
+    session: Session
+    points: dict = field(default_factory=dict)
+    error: str | None = None
+
+    def value(self, arc_index: int, slew: float, load: float):
+        return self.points.get((arc_index, slew, load))
+
+
+def run_session(job) -> Measured:
+    session, kit_name, pdk_root, header, folder = job
+    kit = Kit(kit_name, pdk_root)
+    measured = Measured(session)
+    try:
+        output = runner.run(session.deck(kit, header), folder)
+        parsed = runner.parse_output(output, session.expected())
+    except (runner.NgspiceError, runner.OutputError) as error:
+        measured.error = str(error)
+        return measured
+    for tag, arc_index, slew, load in session.points:
+        measured.points[(arc_index, slew, load)] = parsed[tag]
+    return measured
+
+
+def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: int) -> list:
+    jobs = [(session, kit.name, str(kit.pdk_root), header, root / session.name) for session in sessions]
+    if workers <= 1:
+        return [run_session(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run_session, jobs))
+
+
+def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, grids: dict) -> Session:
+    """A session over each arc's own slew and load grid."""
+    points = []
+    for arc_index, arc in enumerate(arcs):
+        slews, loads = grids[arc_index]
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                points.append((f"a{arc_index}s{i}l{j}", arc_index, slew, load))
+    return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
+                   inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=points)
+
+
+@dataclass
+class ArcTables:
+    arc: TimingArc
+    slews: list
+    loads: list
+    tables: dict = field(default_factory=dict)  # name -> rows in ns
+    charge: dict = field(default_factory=dict)  # (slew, load) -> (q rise, q fall) in coulomb
+    failed: list = field(default_factory=list)  # (slew, load, fields)
+
+    @property
+    def ok(self) -> bool:
+        return not self.failed and bool(self.tables)
+
+
+def arc_tables(measured: Measured, arc_index: int, slews: list, loads: list, derate: float) -> ArcTables:
+    arc = measured.session.arcs[arc_index]
+    result = ArcTables(arc, list(slews), list(loads))
+    if measured.error:
+        result.failed.append((None, None, measured.error))
+        return result
+    names = arc.tables_for()
+    rows = {name: [] for name in names.values()}
+    for slew in slews:
+        row = {name: [] for name in names.values()}
+        for load in loads:
+            point = measured.value(arc_index, slew, load)
+            if point is None:
+                result.failed.append((slew, load, "not simulated"))
+                continue
+            if not point.ok:
+                result.failed.append((slew, load, ",".join(point.failed)))
+                continue
+            for field_name, table in names.items():
+                value = point.values[field_name]
+                if field_name.startswith("t"):
+                    value /= derate
+                row[table].append(value * 1e9)
+            result.charge[(slew, load)] = (point.values["q1"], point.values["q2"])
+        for table in rows:
+            rows[table].append(row[table])
+    if not result.failed:
+        result.tables = {table: rows[table] for table in TABLES}
+    return result
+
+
+def interpolate(x: float, x0: float, x1: float, y0: float, y1: float) -> float:
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def misses(actual: float, estimate: float) -> bool:
+    """Values in ns; a miss is beyond both the share and the absolute allowance."""
+    error = abs(estimate - actual)
+    return error > max(REFINE_SHARE * abs(actual), REFINE_SECONDS * 1e9)
+
+
+def bilinear(slews, loads, rows, slew, load):
+    i = max(k for k in range(len(slews) - 1) if slews[k] <= slew) if slew < slews[-1] else len(slews) - 2
+    j = max(k for k in range(len(loads) - 1) if loads[k] <= load) if load < loads[-1] else len(loads) - 2
+    low = interpolate(load, loads[j], loads[j + 1], rows[i][j], rows[i][j + 1])
+    high = interpolate(load, loads[j], loads[j + 1], rows[i + 1][j], rows[i + 1][j + 1])
+    return interpolate(slew, slews[i], slews[i + 1], low, high)
+
+
+def refine(dense: ArcTables, kit_slews: list, kit_loads: list) -> tuple[list, list, list]:
+    """Choose the written grid from the dense (kit plus midpoint) tables.
+
+    Starting from the kit's grid, every dense point off the current grid is
+    interpolated; where any table misses it, its off-grid coordinates join the
+    grid, and the search repeats until every dense point is met.
+    """
+    slews, loads = set(kit_slews), set(kit_loads)
+    lookup = {name: {(s, l): dense.tables[name][i][j] for i, s in enumerate(dense.slews)
+                     for j, l in enumerate(dense.loads)} for name in TABLES}
+    added = []
+    while True:
+        grid_s, grid_l = sorted(slews), sorted(loads)
+        new = set()
+        for name in TABLES:
+            rows = [[lookup[name][(s, l)] for l in grid_l] for s in grid_s]
+            for s in dense.slews:
+                for l in dense.loads:
+                    if s in slews and l in loads:
+                        continue
+                    actual = lookup[name][(s, l)]
+                    if misses(actual, bilinear(grid_s, grid_l, rows, s, l)):
+                        new.add((s, l, name))
+        if not new:
+            return grid_s, grid_l, added
+        # add the worst point's coordinates first, then look again
+        s, l, name = max(new, key=lambda item: abs(
+            lookup[item[2]][(item[0], item[1])] - bilinear(
+                grid_s, grid_l, [[lookup[item[2]][(a, b)] for b in grid_l] for a in grid_s], item[0], item[1])))
+        added.append((s, l, name))
+        slews.add(s)
+        loads.add(l)

@@ -1,0 +1,89 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import flow as flows
+from . import library, stress
+from .kit import DEFAULT_KIT, Kit, KitError
+from .liberty import LibertyError
+
+
+def kit_command(args):
+    kit = Kit(args.kit)
+    header = kit.header()
+    print(f"kit {kit.name}: {kit.liberty_file}")
+    print(f"operating conditions {header.operating_conditions}: {header.voltage} V, {header.temperature} C")
+    for name, value in sorted(header.thresholds.items()):
+        print(f"{name} {value:g}")
+    print(f"slew_derate_from_library {header.slew_derate:g}, driver waveform {header.driver_waveform}")
+    for name in flows.cell_set(args.set):
+        cell = kit.cell(name)
+        print(f"{name}: inputs {' '.join(cell.inputs)}, outputs "
+              f"{' '.join(f'{pin.name}={pin.function}' for pin in cell.outputs)}, "
+              f"grid {len(cell.slews)} x {len(cell.loads)}, {len(cell.subcircuit.devices)} devices")
+    return 0
+
+
+def run_command(args):
+    kit = Kit(args.kit)
+    build = Path(args.build)
+    flow = flows.Flow(build, kit, args.workers)
+    names = flows.cell_set(args.set)
+    started = time.perf_counter()
+
+    fresh, grids = flow.fresh(names)
+    fresh_path = build / "lib" / "fresh" / "tt.lib"
+    fresh_path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_library(fresh_path, kit.liberty(), kit.liberty().args[0],
+                          [(result, result.name) for result in fresh],
+                          library.generator_note("fresh tt characterisation"))
+    print(f"wrote {fresh_path}")
+
+    stressed = flow.stress(names)
+    level = args.level
+    corner = stress.corner_name(level)
+    aged = flow.aged_direct(names, stressed, grids, level)
+    vectors_path = build / "lib" / "vectors" / f"{corner}.lib"
+    vectors_path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_library(vectors_path, kit.liberty(), f"{kit.liberty().args[0]}_vectors_{corner}",
+                          [(result, result.name) for result in aged],
+                          library.generator_note(f"direct aged runs of every input vector at {level:g} mV"))
+    print(f"wrote {vectors_path}")
+
+    summary = flows.summarise(flow, fresh, stressed, aged, level, time.perf_counter() - started)
+    flows.save_json(summary, build / "summary.json")
+    omitted = [(cell, key, reason) for cell, key, reason in summary["omitted"]]
+    for cell, key, reason in omitted:
+        print(f"omitted: {cell} {key}: {reason}")
+    (build / "omitted.txt").write_text("".join(f"{c} {k} {r}\n" for c, k, r in omitted))
+    print(f"run finished in {summary['seconds']:.0f} s")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="quill-derate")
+    parser.add_argument("--kit", default=DEFAULT_KIT)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    kit_parser = commands.add_parser("kit", help="print the kit's header, pins and grids")
+    kit_parser.add_argument("--set", default="ci")
+    kit_parser.set_defaults(handler=kit_command)
+
+    run_parser = commands.add_parser("run", help="characterise a cell set fresh and aged")
+    run_parser.add_argument("--set", default="ci")
+    run_parser.add_argument("--build", default="build")
+    run_parser.add_argument("--workers", type=int, default=None)
+    run_parser.add_argument("--level", type=float, default=51.5)
+    run_parser.set_defaults(handler=run_command)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except (KitError, LibertyError, flows.FlowError) as error:
+        print(f"quill-derate: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+import json
+import os
+import time
+import tomllib
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+from . import characterize as ch
+from . import stress
+from .kit import Kit
+from .logic import vectors
+
+LEVELS_MV = (17.2, 34.3, 51.5)
+UNSEEN_MV = (8.6, 25.8, 42.9)
+CAPACITANCE_SLEW_INDEX = 3
+CAPACITANCE_LOAD_INDEX = 0
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def cell_set(name: str) -> list:
+    data = tomllib.loads(resources.files("quill_derate").joinpath("cells.toml").read_text())
+    names = [entry["name"] for entry in data["cell"] if name in entry["sets"]]
+    if not names:
+        raise FlowError(f"no cell belongs to set {name!r}")
+    return names
+
+
+def default_workers() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+@dataclass
+class CellResult:
+    """Characterised tables of one cell or variant."""
+    name: str
+    cell: object
+    arcs: list = field(default_factory=list)       # ArcTables, in arc order
+    capacitance: dict = field(default_factory=dict)  # pin -> (rise pF, fall pF)
+    omitted: list = field(default_factory=list)    # (arc key, reason)
+
+
+def capacitance(cell, arc_results: list, vdd: float) -> dict:
+    """Charge over swing per input pin, the largest over the pin's arcs."""
+    result = {}
+    for pin in cell.inputs:
+        rises, falls = [], []
+        for tables in arc_results:
+            if tables.arc.related_pin != pin:
+                continue
+            slew = cell.slews[CAPACITANCE_SLEW_INDEX]
+            load = cell.loads[CAPACITANCE_LOAD_INDEX]
+            if (slew, load) not in tables.charge:
+                continue
+            rise_charge, fall_charge = tables.charge[(slew, load)]
+            rises.append(-rise_charge / vdd * 1e12)
+            falls.append(fall_charge / vdd * 1e12)
+        if not rises:
+            raise FlowError(f"{cell.name}: no charge measured for pin {pin}")
+        result[pin] = (max(rises), max(falls))
+    return result
+
+
+def grids_with_capacitance_point(cell, grids: dict) -> dict:
+    """Every arc grid keeps the kit point used for pin capacitance."""
+    slew = cell.slews[CAPACITANCE_SLEW_INDEX]
+    load = cell.loads[CAPACITANCE_LOAD_INDEX]
+    for index, (slews, loads) in grids.items():
+        if slew not in slews or load not in loads:
+            raise FlowError(f"{cell.name}: grid of arc {index} lost the capacitance point")
+    return grids
+
+
+class Flow:
+    def __init__(self, build: Path, kit: Kit, workers: int | None = None, log=print):
+        self.build = Path(build)
+        self.kit = kit
+        self.header = kit.header()
+        self.workers = workers or default_workers()
+        self.log = log
+        self.timing = {}
+
+    def runs(self, stage: str) -> Path:
+        return self.build / "runs" / stage
+
+    def _timed(self, label, sessions, folder):
+        start = time.perf_counter()
+        measured = ch.run_sessions(sessions, self.kit, self.header, folder, self.workers)
+        elapsed = time.perf_counter() - start
+        points = sum(len(session.points) for session in sessions)
+        self.timing[label] = {"seconds": round(elapsed, 1), "points": points, "workers": self.workers}
+        self.log(f"{label}: {points} points in {elapsed:.0f} s on {self.workers} workers")
+        return measured
+
+    def fresh(self, names: list) -> tuple[list, dict]:
+        """Kit grid plus midpoints for every arc, then the refined written grid."""
+        cells = [self.kit.cell(name) for name in names]
+        folder = self.runs("fresh")
+        sessions = []
+        for cell in cells:
+            netlist = folder / "netlists" / f"{cell.name}.sp"
+            netlist.parent.mkdir(parents=True, exist_ok=True)
+            netlist.write_text(cell.subcircuit.text + "\n")
+            arcs = ch.cell_arcs(cell)
+            dense = (ch.with_midpoints(cell.slews), ch.with_midpoints(cell.loads))
+            grids = {index: dense for index in range(len(arcs))}
+            sessions.append(ch.grid_session(cell.name, cell.subcircuit.name, netlist, cell, arcs, grids))
+        measured = self._timed("fresh", sessions, folder)
+
+        results, written_grids = [], {}
+        for cell, session_result in zip(cells, measured):
+            result = CellResult(cell.name, cell)
+            grids = {}
+            for index, arc in enumerate(session_result.session.arcs):
+                dense = ch.arc_tables(session_result, index, ch.with_midpoints(cell.slews),
+                                      ch.with_midpoints(cell.loads), self.header.slew_derate)
+                if not dense.ok:
+                    result.omitted.append((arc.key, failure_text(dense)))
+                    result.arcs.append(dense)
+                    continue
+                slews, loads, added = ch.refine(dense, cell.slews, cell.loads)
+                grids[index] = (slews, loads)
+                result.arcs.append(subset_tables(dense, slews, loads))
+                self.log(f"{cell.name} {arc.key}: grid {len(slews)} x {len(loads)} after {len(added)} additions")
+            written_grids[cell.name] = grids
+            good = [tables for tables in result.arcs if tables.ok]
+            result.capacitance = capacitance(cell, good, self.header.voltage)
+            results.append(result)
+        return results, written_grids
+
+    def stress(self, names: list) -> dict:
+        found = {}
+        for name in names:
+            cell = self.kit.cell(name)
+            found[name] = stress.analyse(cell, self.kit, self.header, self.runs("stress") / name)
+        return found
+
+    def aged_direct(self, names: list, stressed: dict, grids: dict, level_mv: float) -> list:
+        """Direct runs of every vector's shifted netlist on the fresh written grid."""
+        corner = stress.corner_name(level_mv)
+        netlists = self.build / "netlists" / corner
+        netlists.mkdir(parents=True, exist_ok=True)
+        sessions, owners = [], []
+        for name in names:
+            cell = self.kit.cell(name)
+            arcs = ch.cell_arcs(cell)
+            for bits in vectors(cell.inputs):
+                variant = stress.variant_name(name, bits)
+                shifts = stress.level_shifts(stressed[name][bits], level_mv / 1000.0)
+                path = netlists / f"{variant}.sp"
+                path.write_text(stress.shifted_subcircuit(cell.subcircuit, variant, shifts))
+                usable = {index: grid for index, grid in grids[name].items()}
+                keep = [index for index in range(len(arcs)) if index in usable]
+                session = ch.grid_session(variant, variant, path, cell, arcs,
+                                          {index: usable.get(index, ([], [])) for index in range(len(arcs))})
+                session.points = [point for point in session.points if point[1] in keep]
+                sessions.append(session)
+                owners.append((cell, variant, arcs))
+        measured = self._timed(f"aged {corner}", sessions, self.runs(corner))
+
+        results = []
+        for (cell, variant, arcs), session_result in zip(owners, measured):
+            result = CellResult(variant, cell)
+            for index, arc in enumerate(arcs):
+                if index not in grids[cell.name]:
+                    result.omitted.append((arc.key, "its fresh timing group failed"))
+                    continue
+                slews, loads = grids[cell.name][index]
+                tables = ch.arc_tables(session_result, index, slews, loads, self.header.slew_derate)
+                if not tables.ok:
+                    result.omitted.append((arc.key, failure_text(tables)))
+                result.arcs.append(tables)
+            good = [tables for tables in result.arcs if tables.ok]
+            result.capacitance = capacitance(cell, good, self.header.voltage)
+            results.append(result)
+        return results
+
+
+def failure_text(tables) -> str:
+    first = tables.failed[0]
+    slew, load, reason = first
+    where = "session" if slew is None else f"slew {slew:g} ns, load {load:g} pF"
+    return f"{len(tables.failed)} failed points, first at {where}: {reason}"
+
+
+def subset_tables(dense, slews: list, loads: list):
+    rows_index = [dense.slews.index(slew) for slew in slews]
+    cols_index = [dense.loads.index(load) for load in loads]
+    subset = ch.ArcTables(dense.arc, list(slews), list(loads))
+    subset.tables = {name: [[dense.tables[name][i][j] for j in cols_index] for i in rows_index]
+                     for name in dense.tables}
+    subset.charge = {key: value for key, value in dense.charge.items() if key[0] in slews and key[1] in loads}
+    return subset
+
+
+def aging_percent(fresh_rows: list, aged_rows: list) -> float:
+    """%aging of an arc edge: summed shift over summed fresh delay."""
+    fresh_sum = sum(sum(row) for row in fresh_rows)
+    aged_sum = sum(sum(row) for row in aged_rows)
+    if fresh_sum <= 0:
+        raise FlowError("summed fresh delay is not positive, so %aging is undefined")
+    return 100.0 * (aged_sum - fresh_sum) / fresh_sum
+
+
+def save_json(data, path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True))
+
+
+def summarise(flow, fresh: list, stressed: dict, aged: list, level_mv: float, seconds: float) -> dict:
+    fresh_by_cell = {result.name: result for result in fresh}
+    aging = []
+    for result in aged:
+        base = fresh_by_cell[result.cell.name]
+        base_arcs = {tables.arc.key: tables for tables in base.arcs if tables.ok}
+        for tables in result.arcs:
+            if not tables.ok or tables.arc.key not in base_arcs:
+                continue
+            reference = base_arcs[tables.arc.key]
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                aging.append({
+                    "variant": result.name, "arc": tables.arc.key, "table": name,
+                    "aging_pct": round(aging_percent(reference.tables[name], tables.tables[name]), 4),
+                })
+    omitted = []
+    for result in list(fresh) + list(aged):
+        omitted += [(result.name, key, reason) for key, reason in result.omitted]
+    return {
+        "level_mv": level_mv,
+        "seconds": seconds,
+        "timing": flow.timing,
+        "workers": flow.workers,
+        "stressed": {cell: {bits: vector.stressed for bits, vector in vectors_.items()}
+                     for cell, vectors_ in stressed.items()},
+        "grids": {result.name: {tables.arc.key: [len(tables.slews), len(tables.loads)]
+                                for tables in result.arcs if tables.ok} for result in fresh},
+        "capacitance_pf": {result.name: result.capacitance for result in fresh},
+        "aging": aging,
+        "omitted": omitted,
+    }

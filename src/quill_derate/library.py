@@ -1,0 +1,125 @@
+import copy
+
+from .characterize import TABLES
+from .liberty import Complex, Group, Simple, Word, make_table, write_file
+from .spice import runner
+
+TEMPLATE_PREFIX = "qd_del"
+SUPPLY_PINS = {"related_ground_pin": "VGND", "related_power_pin": "VPWR"}
+
+
+class LibraryError(RuntimeError):
+    pass
+
+
+def template_name(slews: int, loads: int) -> str:
+    return f"{TEMPLATE_PREFIX}_{slews}_{loads}"
+
+
+def delay_template(slews: int, loads: int) -> Group:
+    group = Group("lu_table_template", [template_name(slews, loads)])
+    group.append(Simple("variable_1", Word("input_net_transition")))
+    group.append(Simple("variable_2", Word("total_output_net_capacitance")))
+    group.append(Complex("index_1", [", ".join(str(n) for n in range(1, slews + 1))]))
+    group.append(Complex("index_2", [", ".join(str(n) for n in range(1, loads + 1))]))
+    return group
+
+
+def header(kit_library: Group, name: str, note: str) -> Group:
+    """The kit's header unchanged but for the name, a comment and our templates."""
+    root = Group("library", [name])
+    for child in kit_library.children:
+        if type(child) is Group and child.kind == "cell":
+            continue
+        root.append(copy.deepcopy(child))
+    root.set("comment", note)
+    return root
+
+
+def add_templates(root: Group, sizes: set):
+    position = max((i for i, child in enumerate(root.children)
+                    if type(child) is Group and child.kind == "lu_table_template"), default=len(root.children) - 1)
+    for offset, (slews, loads) in enumerate(sorted(sizes), start=1):
+        root.children.insert(position + offset, delay_template(slews, loads))
+
+
+def timing_group(tables) -> Group:
+    arc = tables.arc
+    group = Group("timing", [])
+    group.append(Simple("related_pin", arc.related_pin))
+    group.append(Simple("timing_sense", Word(arc.timing_sense)))
+    group.append(Simple("timing_type", Word("combinational")))
+    if arc.when:
+        group.append(Simple("when", arc.when))
+    template = template_name(len(tables.slews), len(tables.loads))
+    for name in TABLES:
+        group.append(make_table(name, template, [tables.slews, tables.loads], tables.tables[name]))
+    return group
+
+
+def cell_group(result, name: str, kit_cell: Group, notes: dict | None = None) -> tuple[Group, set]:
+    """A cell of the written library from characterised tables."""
+    cell = result.cell
+    group = Group("cell", [name])
+    group.append(Simple("area", cell.area))
+    if cell.footprint:
+        group.append(Simple("cell_footprint", cell.footprint))
+    for pg_pin in cell.pg_pins:
+        group.append(copy.deepcopy(pg_pin))
+
+    sizes = set()
+    for pin in cell.inputs:
+        rise, fall = result.capacitance[pin]
+        node = Group("pin", [pin])
+        node.append(Simple("direction", Word("input")))
+        node.append(Simple("capacitance", (rise + fall) / 2))
+        node.append(Simple("rise_capacitance", rise))
+        node.append(Simple("fall_capacitance", fall))
+        node.append(Simple("max_transition", max(cell.slews)))
+        for key, value in SUPPLY_PINS.items():
+            node.append(Simple(key, value))
+        group.append(node)
+
+    for output in cell.outputs:
+        node = Group("pin", [output.name])
+        node.append(Simple("direction", Word("output")))
+        node.append(Simple("function", output.function))
+        kit_pin = kit_cell.group("pin", output.name)
+        power_down = kit_pin.attr("power_down_function") if kit_pin is not None else None
+        if power_down:
+            node.append(Simple("power_down_function", power_down))
+        node.append(Simple("max_capacitance", max(cell.loads)))
+        for key, value in SUPPLY_PINS.items():
+            node.append(Simple(key, value))
+        for tables in result.arcs:
+            if tables.arc.output != output.name or not tables.ok:
+                continue
+            timing = timing_group(tables)
+            if notes and tables.arc.key in notes:
+                timing.append(Simple("comment", notes[tables.arc.key]))
+            node.append(timing)
+            sizes.add((len(tables.slews), len(tables.loads)))
+        group.append(node)
+    return group, sizes
+
+
+def write_library(path, kit_library: Group, name: str, cells: list, note: str):
+    """cells: (result, written name); a timing group that failed is not written."""
+    root = header(kit_library, name, note)
+    sizes = set()
+    for result, cell_name in cells:
+        kit_cell = kit_library.group("cell", result.cell.name)
+        if kit_cell is None:
+            raise LibraryError(f"{result.cell.name} is not in the kit's library")
+        group, used = cell_group(result, cell_name, kit_cell)
+        sizes |= used
+        root.append(group)
+    add_templates(root, sizes)
+    write_file(root, path)
+    return root
+
+
+def generator_note(what: str) -> str:
+    version = next((line.strip("* ") for line in runner.ngspice_version().splitlines() if "ngspice-" in line),
+                   "ngspice")
+    return f"{what}, written by quill-derate from its own runs of {version}"
