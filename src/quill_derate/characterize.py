@@ -11,15 +11,15 @@ from .spice.deck import number, render
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 FIELDS = ("d1", "t1", "d2", "t2", "q1", "q2")
 
-# settling allowance after each input edge, generous so that the slowest
-# output edge of the largest load is complete before the next edge starts
+# the kit sizes each cell's largest load to about a 1.5 ns output slew, so
+# the settling time and the step cap scale with load over largest load
 SETTLE_FIXED = 1e-9
-SETTLE_PER_FARAD = 6e4
+SETTLE_AT_LARGEST_LOAD = 12e-9
 
 # ngspice's own step control leaves output slews of a few tens of ps about
-# 5 % long, so the step is capped: 2 ps, growing with the load
+# 5 % long, so the step is capped at 2 ps, growing with the load
 MAX_STEP_FIXED = 2e-12
-MAX_STEP_PER_FARAD = 10.0
+MAX_STEP_AT_LARGEST_LOAD = 40e-12
 
 # refinement: a midpoint joins the written grid where bilinear interpolation
 # misses it by more than this share or this time (half the sign-off bound)
@@ -81,13 +81,14 @@ class Session:
     outputs: list
     arcs: list
     points: list  # (tag, arc index, slew ns, load pF)
+    largest_load: float = 1.0  # pF, the kit grid's largest
 
     def deck(self, kit: Kit, header: Header) -> str:
         vdd = header.voltage
         input_params = "\n".join(f".param lo_{pin}=0 hi_{pin}=0" for pin in self.inputs)
         load_params = "\n".join(f".param cl_{pin}=1f" for pin in self.outputs)
         input_sources = "\n".join(
-            f"v_{pin} in_{pin} 0 pulse({{lo_{pin}}} {{hi_{pin}}} {{td}} {{tr}} {{tf}} {{pw}} 1)"
+            f"v_{pin} in_{pin} 0 pulse({{lo_{pin}}} {{hi_{pin}}} {{td}} {{tr}} {{tr}} {{pw}} 1)"
             for pin in self.inputs)
         loads = "\n".join(f"c_{pin} out_{pin} 0 {{cl_{pin}}}" for pin in self.outputs)
         nets = {pin: f"in_{pin}" for pin in self.inputs}
@@ -102,12 +103,16 @@ class Session:
             lines += point_commands(tag, self.arcs[arc_index], slew, load, self, header)
         return render(
             runner.template("delay.sp"), cell=self.name, models=kit.models, netlist=self.netlist.resolve(),
-            temperature=number(header.temperature), vdd=number(vdd), input_params=".param tf=10p\n" + input_params,
+            temperature=number(header.temperature), vdd=number(vdd), input_params=input_params,
             load_params=load_params, input_sources=input_sources, loads=loads, ports=ports,
             subckt=self.subckt, points="\n".join(lines))
 
     def expected(self) -> dict:
-        return {tag: FIELDS for tag, *_ in self.points}
+        expected = {}
+        for tag, *_ in self.points:
+            for name, suffix in EDGE_TAGS.items():
+                expected[tag + suffix] = tuple(f"{field}{name}" for field in ("d", "t", "q"))
+        return expected
 
 
 def ramp_time(slew_ns: float, header: Header, edge: str) -> float:
@@ -116,35 +121,40 @@ def ramp_time(slew_ns: float, header: Header, edge: str) -> float:
 
 
 def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: Session, header: Header) -> list:
+    """Two transients, each edge starting from the operating point before it.
+
+    A second edge after a pulse would start from internal nodes that are
+    still settling (nor2_8's PMOS stack drifts 1 % a decade of wait), so each
+    edge has its own run.
+    """
     vdd = header.voltage
-    rise_time = ramp_time(slew, header, "rise")
-    fall_time = ramp_time(slew, header, "fall")
     load_farad = load * 1e-12
-    settle = SETTLE_FIXED + 2 * slew * 1e-9 + SETTLE_PER_FARAD * load_farad
+    share = load / session.largest_load
+    settle = SETTLE_FIXED + 2 * slew * 1e-9 + SETTLE_AT_LARGEST_LOAD * share
     delay = 50e-12
-    width = rise_time + settle
-    stop = delay + rise_time + width + fall_time + settle
-    largest_step = MAX_STEP_FIXED + MAX_STEP_PER_FARAD * load_farad
-
-    commands = [f"alterparam td={number(delay)}", f"alterparam tr={number(rise_time)}",
-                f"alterparam tf={number(fall_time)}", f"alterparam pw={number(width)}"]
     side = dict(arc.side)
-    for pin in session.inputs:
-        if pin == arc.related_pin:
-            low, high = 0.0, vdd
-        else:
-            low = high = vdd if side[pin] else 0.0
-        commands += [f"alterparam lo_{pin}={number(low)}", f"alterparam hi_{pin}={number(high)}"]
-    for pin in session.outputs:
-        value = load_farad if pin == arc.output else 1e-15
-        commands.append(f"alterparam cl_{pin}={number(value)}")
-    commands += ["reset", f"tran {number(largest_step)} {number(stop)} 0 {number(largest_step)}"]
-
     pin_in = f"v(in_{arc.related_pin})"
     pin_out = f"v(out_{arc.output})"
     first = "fall" if arc.timing_sense == "negative_unate" else "rise"
     second = "rise" if first == "fall" else "fall"
+
+    commands = []
+    for pin in session.outputs:
+        value = load_farad if pin == arc.output else 1e-15
+        commands.append(f"alterparam cl_{pin}={number(value)}")
     for name, in_edge, out_edge in (("1", "rise", first), ("2", "fall", second)):
+        ramp = ramp_time(slew, header, in_edge)
+        stop = delay + ramp + settle
+        largest_step = max(MAX_STEP_FIXED, MAX_STEP_AT_LARGEST_LOAD * share)
+        commands += [f"alterparam td={number(delay)}", f"alterparam tr={number(ramp)}",
+                     f"alterparam pw={number(stop)}"]
+        for pin in session.inputs:
+            if pin == arc.related_pin:
+                low, high = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+            else:
+                low = high = vdd if side[pin] else 0.0
+            commands += [f"alterparam lo_{pin}={number(low)}", f"alterparam hi_{pin}={number(high)}"]
+        commands += ["reset", f"tran {number(largest_step)} {number(stop)} 0 {number(largest_step)}"]
         lower, upper = header.slew_points(out_edge)
         start, end = (lower, upper) if out_edge == "rise" else (upper, lower)
         commands.append(
@@ -153,12 +163,13 @@ def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: 
         commands.append(
             f"meas tran t{name} trig {pin_out} val={number(start * vdd)} {out_edge}=1 "
             f"targ {pin_out} val={number(end * vdd)} {out_edge}=1")
-    edge_end = delay + rise_time + width
-    commands.append(f"meas tran q1 integ i(v_{arc.related_pin}) from={number(delay)} to={number(edge_end)}")
-    commands.append(f"meas tran q2 integ i(v_{arc.related_pin}) from={number(edge_end)} to={number(stop)}")
-    fields = " ".join(f"{name}=$&{name}" for name in FIELDS)
-    commands += [f'echo "QD {tag} {fields}"', "destroy all"]
+        commands.append(f"meas tran q{name} integ i(v_{arc.related_pin}) from={number(delay)} to={number(stop)}")
+        fields = " ".join(f"{field}{name}=$&{field}{name}" for field in ("d", "t", "q"))
+        commands += [f'echo "QD {tag}{EDGE_TAGS[name]} {fields}"', "destroy all"]
     return commands
+
+
+EDGE_TAGS = {"1": "r", "2": "f"}
 
 
 @dataclass
@@ -183,7 +194,11 @@ def run_session(job) -> Measured:
         measured.error = str(error)
         return measured
     for tag, arc_index, slew, load in session.points:
-        measured.points[(arc_index, slew, load)] = parsed[tag]
+        point = runner.Point(tag)
+        for suffix in EDGE_TAGS.values():
+            point.values.update(parsed[tag + suffix].values)
+            point.failed += parsed[tag + suffix].failed
+        measured.points[(arc_index, slew, load)] = point
     return measured
 
 
@@ -204,7 +219,8 @@ def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, 
             for j, load in enumerate(loads):
                 points.append((f"a{arc_index}s{i}l{j}", arc_index, slew, load))
     return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
-                   inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=points)
+                   inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=points,
+                   largest_load=max(cell.loads))
 
 
 @dataclass
@@ -274,8 +290,9 @@ def refine(dense: ArcTables, kit_slews: list, kit_loads: list) -> tuple[list, li
     """Choose the written grid from the dense (kit plus midpoint) tables.
 
     Starting from the kit's grid, every dense point off the current grid is
-    interpolated; where any table misses it, its off-grid coordinates join the
-    grid, and the search repeats until every dense point is met.
+    interpolated. Points off the grid in one axis are judged first, and the
+    worst miss adds its off-grid coordinate; a point off in both axes adds its
+    slew first. The search repeats until every dense point is met.
     """
     slews, loads = set(kit_slews), set(kit_loads)
     lookup = {name: {(s, l): dense.tables[name][i][j] for i, s in enumerate(dense.slews)
@@ -283,22 +300,27 @@ def refine(dense: ArcTables, kit_slews: list, kit_loads: list) -> tuple[list, li
     added = []
     while True:
         grid_s, grid_l = sorted(slews), sorted(loads)
-        new = set()
-        for name in TABLES:
-            rows = [[lookup[name][(s, l)] for l in grid_l] for s in grid_s]
-            for s in dense.slews:
-                for l in dense.loads:
-                    if s in slews and l in loads:
-                        continue
+        grids = {name: [[lookup[name][(s, l)] for l in grid_l] for s in grid_s] for name in TABLES}
+        worst = {1: None, 2: None}
+        for s in dense.slews:
+            for l in dense.loads:
+                off = (s not in slews) + (l not in loads)
+                if off == 0:
+                    continue
+                for name in TABLES:
                     actual = lookup[name][(s, l)]
-                    if misses(actual, bilinear(grid_s, grid_l, rows, s, l)):
-                        new.add((s, l, name))
-        if not new:
+                    estimate = bilinear(grid_s, grid_l, grids[name], s, l)
+                    if not misses(actual, estimate):
+                        continue
+                    error = abs(estimate - actual)
+                    if worst[off] is None or error > worst[off][0]:
+                        worst[off] = (error, s, l, name)
+        found = worst[1] or worst[2]
+        if found is None:
             return grid_s, grid_l, added
-        # add the worst point's coordinates first, then look again
-        s, l, name = max(new, key=lambda item: abs(
-            lookup[item[2]][(item[0], item[1])] - bilinear(
-                grid_s, grid_l, [[lookup[item[2]][(a, b)] for b in grid_l] for a in grid_s], item[0], item[1])))
+        _, s, l, name = found
         added.append((s, l, name))
-        slews.add(s)
-        loads.add(l)
+        if s not in slews:
+            slews.add(s)
+        else:
+            loads.add(l)

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import flow as flows
-from . import library, stress
+from . import checks, library, stress
 from .kit import DEFAULT_KIT, Kit, KitError
 from .liberty import LibertyError
 
@@ -30,6 +30,11 @@ def run_command(args):
     build = Path(args.build)
     flow = flows.Flow(build, kit, args.workers)
     names = flows.cell_set(args.set)
+    if args.cells:
+        unknown = sorted(set(args.cells) - set(names))
+        if unknown:
+            raise flows.FlowError(f"not in set {args.set}: {', '.join(unknown)}")
+        names = [name for name in names if name in args.cells]
     started = time.perf_counter()
 
     fresh, grids = flow.fresh(names)
@@ -61,6 +66,20 @@ def run_command(args):
     return 0
 
 
+def check_command(args):
+    build = Path(args.build)
+    fresh = build / "lib" / "fresh" / "tt.lib"
+    aged = build / "lib" / "vectors" / f"{stress.corner_name(args.level)}.lib"
+    result = checks.aged_edge(fresh, aged)
+    print(f"inv_1 A=0 at slew {result.slew:g} ns, load {result.load:g} pF, {args.level:g} mV: "
+          f"cell_rise shift {result.rise_shift * 1000:+.3f} ps, cell_fall shift {result.fall_shift * 1000:+.3f} ps")
+    if not result.passed:
+        print("aged-edge FAIL: the rise shift must be positive and larger in magnitude than the fall shift")
+        return 1
+    print("aged-edge PASS")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quill-derate")
     parser.add_argument("--kit", default=DEFAULT_KIT)
@@ -75,12 +94,19 @@ def main(argv=None):
     run_parser.add_argument("--build", default="build")
     run_parser.add_argument("--workers", type=int, default=None)
     run_parser.add_argument("--level", type=float, default=51.5)
+    run_parser.add_argument("--cells", nargs="+", help="only these cells of the set")
     run_parser.set_defaults(handler=run_command)
+
+    check_parser = commands.add_parser("check", help="the project's own checks on a build")
+    check_parser.add_argument("name", choices=["aged-edge"])
+    check_parser.add_argument("--build", default="build")
+    check_parser.add_argument("--level", type=float, default=51.5)
+    check_parser.set_defaults(handler=check_command)
 
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (KitError, LibertyError, flows.FlowError) as error:
+    except (KitError, LibertyError, flows.FlowError, checks.CheckError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,66 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from .liberty import LibertyError, parse_file
+
+INVERTER = "sky130_fd_sc_hd__inv_1"
+STRESS_VECTOR = "0"  # A low: the PMOS sits under negative gate bias
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+@dataclass
+class EdgeShift:
+    slew: float
+    load: float
+    rise_shift: float  # ns
+    fall_shift: float
+
+    @property
+    def passed(self) -> bool:
+        return self.rise_shift > 0 and abs(self.rise_shift) > abs(self.fall_shift)
+
+
+def _timing(library, cell_name: str):
+    cell = library.group("cell", cell_name)
+    if cell is None:
+        raise CheckError(f"{cell_name} is not in the library")
+    pin = cell.group("pin", "Y")
+    timing = pin.group("timing") if pin is not None else None
+    if timing is None:
+        raise CheckError(f"{cell_name} has no timing group on Y")
+    return timing
+
+
+def _corner_value(timing, table_name: str) -> tuple[float, float, float]:
+    table = timing.group(table_name)
+    if table is None:
+        raise CheckError(f"timing group lacks {table_name}")
+    slews, loads, rows = table.index(1), table.index(2), table.matrix()
+    return slews[0], loads[-1], rows[0][-1]
+
+
+def aged_edge(fresh_path: Path, vectors_path: Path) -> EdgeShift:
+    """inv_1 at A=0, fastest slew and largest load: the PMOS-driven rise must slow most.
+
+    A shift put on the NMOS instead slows the rise only through the input's
+    overlap and speeds the fall by more, so the rise shift must be positive
+    and larger in magnitude than the fall shift.
+    """
+    try:
+        fresh = parse_file(fresh_path).root
+        aged = parse_file(vectors_path).root
+    except LibertyError as error:
+        raise CheckError(str(error)) from error
+    fresh_timing = _timing(fresh, INVERTER)
+    aged_timing = _timing(aged, f"{INVERTER}__v{STRESS_VECTOR}")
+    shifts = {}
+    for table in ("cell_rise", "cell_fall"):
+        slew, load, before = _corner_value(fresh_timing, table)
+        aged_slew, aged_load, after = _corner_value(aged_timing, table)
+        if (slew, load) != (aged_slew, aged_load):
+            raise CheckError(f"{table}: fresh and aged grids differ at the corner point")
+        shifts[table] = after - before
+    return EdgeShift(slew, load, shifts["cell_rise"], shifts["cell_fall"])

@@ -1,0 +1,75 @@
+import pytest
+
+from quill_derate import cli
+from quill_derate.kit import Kit, KitError, read_header
+from quill_derate.liberty import parse_text
+
+
+def test_made_up_kit_name_fails():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        Kit("nokit")
+
+
+def test_made_up_kit_name_fails_on_the_command_line(capsys):
+    assert cli.main(["--kit", "nokit", "kit"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_missing_kit_file_fails(tmp_path):
+    kit = Kit(pdk_root=str(tmp_path))
+    with pytest.raises(KitError, match="tt Liberty file is missing"):
+        kit.liberty()
+    with pytest.raises(KitError, match="device model library is missing"):
+        kit.models
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        Kit()
+
+
+HEADER = """library (x) {
+  delay_model : table_lookup ;
+  time_unit : "1ns" ; voltage_unit : "1V" ; current_unit : "1mA" ;
+  capacitive_load_unit (1, pf) ;
+  input_threshold_pct_rise : 50 ; input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ; output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 20 ; slew_lower_threshold_pct_fall : 20 ;
+  slew_upper_threshold_pct_rise : 80 ; slew_upper_threshold_pct_fall : 80 ;
+  slew_derate_from_library : 1 ;
+  driver_model : "ramp" ;
+  default_operating_conditions : "tt" ;
+  operating_conditions (tt) { voltage : 1.8 ; process : 1 ; temperature : 25 ; }
+}
+"""
+
+
+def test_header_is_read():
+    header = read_header(parse_text(HEADER).root)
+    assert header.voltage == 1.8 and header.temperature == 25
+    assert header.slew_points("rise") == (0.2, 0.8)
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ('driver_model : "ramp"', 'driver_model : "ccs"', "driver waveform"),
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit"),
+    ("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)", "capacitive_load_unit"),
+    ("slew_derate_from_library : 1 ;", "", "slew_derate_from_library"),
+    ("slew_upper_threshold_pct_rise : 80", "slew_upper_threshold_pct_rise : 10", "not in order"),
+])
+def test_unsupported_header_value_fails(old, new, message):
+    with pytest.raises(KitError, match=message):
+        read_header(parse_text(HEADER.replace(old, new)).root)
+
+
+@pytest.mark.kit
+def test_kit_cells_have_pins_grids_and_netlists():
+    kit = Kit()
+    cell = kit.cell("sky130_fd_sc_hd__nor2_8")
+    assert cell.inputs == ["A", "B"]
+    assert [pin.function for pin in cell.outputs] == ["(!A&!B)"]
+    assert len(cell.slews) == 7 and len(cell.loads) == 7
+    assert len(cell.subcircuit.devices) == 32
+    with pytest.raises(KitError, match="not in"):
+        kit.cell("sky130_fd_sc_hd__nocell_1")

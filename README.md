@@ -1,0 +1,57 @@
+# quill-derate
+
+quill-derate characterises sky130_fd_sc_hd cells in ngspice, fresh and under DC NBTI stress, and writes Liberty libraries that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists with the kit's device models (`libs.tech/combined/sky130.lib.spice`, section `tt`). The kit's tt Liberty file supplies the header (units, thresholds, slew derate, driver waveform, operating conditions), each cell's pins, function and index grid, and serves as the reference that the fresh tables are compared with.
+
+Ageing follows the threshold-shift model of the reference documents. At each input vector a DC operating point decides which PMOS devices are stressed (gate low against a high source, Vgs < -VDD/2). Every MOS gate gets its own series source `VSH_<device>`, set to the shift dVth for a stressed PMOS and to 0 otherwise, which raises the magnitude of that device's threshold by dVth. The aged netlists are written per cell, vector and level, and the same files are characterised and signed off.
+
+## Set-up
+
+Two commands do all the set-up on a machine with the tools below. The first builds the virtual environment, characterises the ci cells (inv_1 and nor2_8) and writes the libraries. The second passes the tests.
+
+```
+make run
+make test
+```
+
+`.ci/run` calls `make test`, then `make run`, then `signoff run` on both configurations, and prints the pending list.
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with `lark` (installed into `.venv` from PyPI) | Liberty and function parsing, the flow |
+| ngspice 45 | every simulation |
+| the sky130A kit under `$PDK_ROOT` | netlists, device models, the tt Liberty header and grids |
+| `signoff` | the project's sign-off, which simulates the written libraries again |
+| OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff` |
+
+`signoff` is a tool the project needs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
+
+## Outputs
+
+| Path | Contents |
+|---|---|
+| `build/lib/fresh/tt.lib` | fresh tt library of the characterised cells |
+| `build/lib/vectors/bti_51p5mV.lib` | one variant a cell and input vector (`<cell>__v<bits>`, inputs in Liberty pin order) from direct aged runs at 51.5 mV |
+| `build/netlists/<corner>/<variant>.sp` | the shifted netlist of each variant |
+| `build/summary.json` | stressed devices per vector, written grids, pin capacitances, %aging per table, run times |
+| `build/omitted.txt` | timing groups left out because a point failed, with the first failing point |
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set |
+| `quill-derate run --set ci` | fresh characterisation, stress analysis, direct aged runs at 51.5 mV, both libraries |
+| `quill-derate check aged-edge` | inv_1 at A=0, fastest slew, largest load: the rise shift must be positive and larger than the fall shift |
+| `python -m quill_derate.idvg` | Id-Vg proof of the shift source on one `pfet_01v8_hvt` |
+
+`--kit` names the kit (`sky130hd`, the only one); any other name is an error.
+
+## Method
+
+Arcs come from the Liberty function of each output. Every assignment of the side inputs under which the related input toggles the output gives one timing group with `related_pin`, `timing_sense` and `when` (nor2_8 has A when !B and B when !A). Both edges come from one transient with a pulse on the related pin, inside one ngspice session per cell that loops over points with `alterparam` and `reset` and ends each point with `destroy all`. The input is a linear ramp whose 20 to 80 % time is the index slew times the slew derate. Delays are taken at the header's input and output thresholds, and transitions between the slew thresholds. The step is capped at 2 ps (growing with the load), because ngspice's own step control left output slews of a few tens of ps about 5 % long.
+
+Pin capacitance is the charge delivered by the input source over one edge divided by the swing, at the kit's fourth slew and smallest load, the largest over the pin's arcs. A point whose measurement fails is recorded as failed, and its timing group is left out of the library and listed in `build/omitted.txt`.
+
+The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats. Aged runs use the written fresh grid.
+
+Leakage and internal power are not characterised in release 1.
