@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import flow as flows
-from . import checks, library, stress
+from . import checks, idvg, library, reports, stress
 from .kit import DEFAULT_KIT, Kit, KitError
 from .liberty import LibertyError
 
@@ -45,6 +45,10 @@ def run_command(args):
                           library.generator_note("fresh tt characterisation"))
     print(f"wrote {fresh_path}")
 
+    proof = idvg.measure(folder=build / "idvg")
+    idvg.check(proof)
+    print("Id-Vg shifts: " + ", ".join(f"{row['dvth_mv']:g} mV -> {row['shift_mv']:.3f} mV" for row in proof["levels"]))
+
     stressed = flow.stress(names)
     level = args.level
     corner = stress.corner_name(level)
@@ -57,6 +61,7 @@ def run_command(args):
     print(f"wrote {vectors_path}")
 
     summary = flows.summarise(flow, fresh, stressed, aged, level, time.perf_counter() - started)
+    summary["idvg"] = proof
     flows.save_json(summary, build / "summary.json")
     omitted = [(cell, key, reason) for cell, key, reason in summary["omitted"]]
     for cell, key, reason in omitted:
@@ -77,6 +82,14 @@ def check_command(args):
         print("aged-edge FAIL: the rise shift must be positive and larger in magnitude than the fall shift")
         return 1
     print("aged-edge PASS")
+    return 0
+
+
+def report_command(args):
+    text = reports.first_cells(Path(args.build), args.made_by)
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"wrote {args.output}")
     return 0
 
 
@@ -103,10 +116,17 @@ def main(argv=None):
     check_parser.add_argument("--level", type=float, default=51.5)
     check_parser.set_defaults(handler=check_command)
 
+    report_parser = commands.add_parser("report", help="the short report of a ci run and its signoff")
+    report_parser.add_argument("--build", default="build")
+    report_parser.add_argument("--output", default="reports/first-cells.md")
+    report_parser.add_argument("--made-by", required=True, help="the run that made the figures")
+    report_parser.set_defaults(handler=report_command)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (KitError, LibertyError, flows.FlowError, checks.CheckError) as error:
+    except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
+            reports.ReportError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

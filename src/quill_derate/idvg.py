@@ -1,12 +1,13 @@
 import argparse
 import math
-import os
 import re
 import sys
 import time
 from pathlib import Path
 
+from quill_derate.kit import Kit, KitError
 from quill_derate.spice import runner
+from quill_derate.spice.deck import render
 
 LEVELS_MV = (17.2, 34.3, 51.5)
 WIDTH_UM = 1.0
@@ -35,30 +36,14 @@ def _levels(levels_mv) -> tuple[float, ...]:
     return levels
 
 
-def _kit_root() -> str:
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise IdVgError("PDK_ROOT is not set, so the sky130 device models cannot be found")
-    return root
-
-
-def deck(levels_mv=LEVELS_MV) -> str:
+def deck(levels_mv=LEVELS_MV, kit: Kit | None = None) -> str:
     levels = _levels(levels_mv)
-    text = runner.template("idvg.sp") % {
-        "width": f"{WIDTH_UM:g}",
-        "length": f"{LENGTH_UM:g}",
-        "levels": " ".join(["0"] + [f"{level / 1000:.6g}" for level in levels]),
-        "target": f"{TARGET_A:.7g}",
-    }
-    text = text.replace("$PDK_ROOT", _kit_root())
-
-    # every .lib file must exist before ngspice starts
-    for line in text.splitlines():
-        if line.lower().startswith(".lib "):
-            models = Path(line.split()[1])
-            if not models.is_file():
-                raise IdVgError(f"device models {models} do not exist (PDK_ROOT is {_kit_root()})")
-    return text
+    try:
+        models = (kit or Kit()).models
+    except KitError as error:
+        raise IdVgError(str(error)) from error
+    return render(runner.template("idvg.sp"), models=models, width=f"{WIDTH_UM:g}", length=f"{LENGTH_UM:g}",
+                  levels=" ".join(["0"] + [f"{level / 1000:.6g}" for level in levels]), target=f"{TARGET_A:.7g}")
 
 
 def summarize(fresh_vth: float, vth_by_level: dict[float, float]) -> dict:

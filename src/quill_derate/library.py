@@ -1,4 +1,5 @@
 import copy
+import re
 
 from .characterize import TABLES
 from .liberty import Complex, Group, Simple, Word, make_table, write_file
@@ -64,6 +65,9 @@ def cell_group(result, name: str, kit_cell: Group, notes: dict | None = None) ->
     group.append(Simple("area", cell.area))
     if cell.footprint:
         group.append(Simple("cell_footprint", cell.footprint))
+    for name in ("driver_waveform_fall", "driver_waveform_rise"):
+        if kit_cell.attr(name) is not None:
+            group.append(Simple(name, kit_cell.attr(name)))
     for pg_pin in cell.pg_pins:
         group.append(copy.deepcopy(pg_pin))
 
@@ -120,6 +124,6 @@ def write_library(path, kit_library: Group, name: str, cells: list, note: str):
 
 
 def generator_note(what: str) -> str:
-    version = next((line.strip("* ") for line in runner.ngspice_version().splitlines() if "ngspice-" in line),
-                   "ngspice")
+    found = re.search(r"ngspice-\S+", runner.ngspice_version())
+    version = found.group(0) if found else "ngspice"
     return f"{what}, written by quill-derate from its own runs of {version}"

@@ -1,5 +1,5 @@
 * pfet_01v8_hvt id-vg sweep with a series threshold-shift source
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib "{{models}}" tt
 .option scale=1e-6
 .temp 25
 .param dvth=0
@@ -12,18 +12,19 @@ VG g s 0
 
 * shift source and device
 VSH_P g_dev g {dvth}
-Xp d g_dev s b sky130_fd_pr__pfet_01v8_hvt w=%(width)s l=%(length)s
+Xp d g_dev s b sky130_fd_pr__pfet_01v8_hvt w={{width}} l={{length}}
 
 .control
+set num_threads=1
 let index = 0
-foreach level %(levels)s
+foreach level {{levels}}
   alterparam dvth = $level
   reset
   dc VG 0 -1.8 -0.0005
 
   let gap = v(g_dev) - v(g)
   meas dc applied find gap at=-0.9
-  meas dc vth when i(vd)=%(target)s
+  meas dc vth when i(vd)={{target}}
 
   wrdata sweep_{$&index}.txt i(vd)
   echo "QD P$&index applied=$&applied vth=$&vth"

@@ -1,0 +1,190 @@
+import csv
+import json
+import statistics
+from pathlib import Path
+
+CLASSES = {
+    "cell_rise": "delay rise",
+    "cell_fall": "delay fall",
+    "rise_transition": "transition rise",
+    "fall_transition": "transition fall",
+}
+ARC_SHARE = 0.05
+ARC_PICOSECONDS = 2.0
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def relative_error_pct(own: float, kit: float) -> float:
+    if kit == 0:
+        raise ReportError("a kit entry of zero has no relative error")
+    return 100.0 * abs(own - kit) / abs(kit)
+
+
+def reference_classes(path: Path) -> dict:
+    """Median error against the kit per arc class, from signoff's reference csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    errors = {name: [] for name in CLASSES.values()}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        needed = {"table", "own_ps", "kit_ps"}
+        if reader.fieldnames is None or not needed <= set(reader.fieldnames):
+            raise ReportError(f"{path} lacks the columns {', '.join(sorted(needed))}")
+        for number, row in enumerate(reader, 2):
+            table = row["table"]
+            if table not in CLASSES:
+                continue
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except ValueError:
+                raise ReportError(f"{path}:{number}: cannot read {row}") from None
+            errors[CLASSES[table]].append(relative_error_pct(own, kit))
+    if not any(errors.values()):
+        raise ReportError(f"{path} holds no delay or transition entry")
+    every = [value for values in errors.values() for value in values]
+    result = {name: {"entries": len(values), "median_pct": statistics.median(values) if values else None,
+                     "histogram": histogram(values)} for name, values in errors.items()}
+    result["all"] = {"entries": len(every), "median_pct": statistics.median(every), "histogram": histogram(every)}
+    return result
+
+
+def histogram(values: list, width: float = 5.0, last: float = 50.0) -> list:
+    edges = [width * step for step in range(int(last / width))]
+    counts = [0] * (len(edges) + 1)
+    for value in values:
+        position = min(int(value // width), len(edges))
+        counts[position] += 1
+    labels = [f"{edge:g}-{edge + width:g}" for edge in edges] + [f">={last:g}"]
+    return list(zip(labels, counts))
+
+
+def arc_items(report_path: Path) -> list:
+    """Delay and slew items of signoff's arcs check, with their error and bound ratio."""
+    report_path = Path(report_path)
+    if not report_path.is_file():
+        raise ReportError(f"{report_path} is missing")
+    report = json.loads(report_path.read_text())
+    try:
+        items = report["checks"]["arcs"]["items"]
+    except (KeyError, TypeError):
+        raise ReportError(f"{report_path} has no arcs check") from None
+    found = []
+    for item in items:
+        if "/delay/" not in item["name"] and "/slew/" not in item["name"]:
+            continue
+        if "table_ps" not in item or not item.get("ngspice_ps"):
+            raise ReportError(f"arcs item {item['name']} carries no figures")
+        table = float(item["table_ps"])
+        # the worst of the figures signoff gives for the item
+        reference = max(item["ngspice_ps"], key=lambda value: abs(table - value))
+        error = table - reference
+        allowed = max(ARC_SHARE * abs(reference), ARC_PICOSECONDS)
+        found.append({"name": item["name"], "table_ps": table, "ngspice_ps": reference,
+                      "error_ps": error, "error_pct": 100.0 * error / abs(reference) if reference else None,
+                      "bound_ratio": abs(error) / allowed, "status": item["status"]})
+    if not found:
+        raise ReportError(f"{report_path} holds no delay or slew item")
+    return found
+
+
+def worst(items: list) -> dict:
+    return max(items, key=lambda item: item["bound_ratio"])
+
+
+def load_summary(build: Path) -> dict:
+    path = Path(build) / "summary.json"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing; run the characterisation first")
+    return json.loads(path.read_text())
+
+
+def signoff_report(build: Path, name: str) -> dict:
+    path = Path(build) / "signoff" / name / "report.json"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing; run signoff on {name} first")
+    return json.loads(path.read_text())
+
+
+def first_cells(build: Path, made_by: str) -> str:
+    """The short report of a ci run: accuracy, Id-Vg, ageing and time."""
+    build = Path(build)
+    summary = load_summary(build)
+    lines = ["# First cells at tt, fresh and at 51.5 mV", "",
+             f"Made by {made_by}. Every figure below comes from that run.", ""]
+
+    fresh = signoff_report(build, "fresh-ci")
+    vectors = signoff_report(build, "vectors-ci")
+    lines += [f"signoff verdicts: fresh-ci {fresh['verdict']}, vectors-ci {vectors['verdict']}.", ""]
+
+    classes = reference_classes(build / "signoff" / "fresh-ci" / "models" / "reference.tt.csv")
+    figure = fresh.get("figures", {}).get("kit_median_error_tt_plain_pct")
+    lines += ["## Fresh tables against the kit", "",
+              "The error of each fresh delay and transition entry against the kit's tt table, from signoff's "
+              f"reference csv (signoff's own median over the same entries is {figure} %).", "",
+              "| Arc class | Entries | Median error (%) |", "|---|---|---|"]
+    for name in list(CLASSES.values()) + ["all"]:
+        entry = classes[name]
+        median = "" if entry["median_pct"] is None else f"{entry['median_pct']:.1f}"
+        lines.append(f"| {name} | {entry['entries']} | {median} |")
+    lines += ["", "| Error (%) | " + " | ".join(label for label, _ in classes["all"]["histogram"]) + " |",
+              "|---" * (len(classes["all"]["histogram"]) + 1) + "|",
+              "| entries | " + " | ".join(str(count) for _, count in classes["all"]["histogram"]) + " |", ""]
+
+    lines += ["## Tables against signoff's own ngspice runs", "",
+              "| Configuration | Items | Worst item | Table (ps) | ngspice (ps) | Error | Share of the bound |",
+              "|---|---|---|---|---|---|---|"]
+    for name, report in (("fresh-ci", fresh), ("vectors-ci", vectors)):
+        items = arc_items(build / "signoff" / name / "report.json")
+        top = worst(items)
+        lines.append(f"| {name} | {len(items)} | {top['name']} | {top['table_ps']:.2f} | {top['ngspice_ps']:.2f} | "
+                     f"{top['error_pct']:+.2f} % | {top['bound_ratio']:.2f} |")
+    lines.append("")
+
+    proof = summary["idvg"]
+    lines += ["## Id-Vg shift", "",
+              f"One pfet_01v8_hvt (W = 1 um, L = 0.15 um, |Vds| = 50 mV), threshold at |Id| = "
+              f"{proof['target_a'] * 1e9:.1f} nA. Fresh threshold {proof['fresh_vth_v'] * 1000:.3f} mV.", "",
+              "| dVth (mV) | Vth (mV) | Shift (mV) | Error (mV) |", "|---|---|---|---|"]
+    for row in proof["levels"]:
+        lines.append(f"| {row['dvth_mv']:g} | {row['vth_v'] * 1000:.3f} | {row['shift_mv']:.3f} | "
+                     f"{row['error_mv']:+.3f} |")
+    lines.append("")
+
+    lines += ["## Stressed devices", "", "| Cell | Vector | Stressed PMOS |", "|---|---|---|"]
+    for cell, found in sorted(summary["stressed"].items()):
+        for bits, devices in sorted(found.items()):
+            lines.append(f"| {cell} | {bits} | {' '.join(devices) or 'none'} |")
+    lines.append("")
+
+    lines += [f"## %aging at {summary['level_mv']:g} mV", "",
+              "Summed shift over summed fresh value across the written grid of each timing group.", "",
+              "| Variant | Arc | cell_rise | cell_fall | rise_transition | fall_transition |",
+              "|---|---|---|---|---|---|"]
+    rows = {}
+    for entry in summary["aging"]:
+        rows.setdefault((entry["variant"], entry["arc"]), {})[entry["table"]] = entry["aging_pct"]
+    for (variant, arc), tables in sorted(rows.items()):
+        lines.append(f"| {variant} | {arc} | " + " | ".join(
+            f"{tables[name]:+.2f} %" for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+            + " |")
+    lines.append("")
+
+    lines += ["## Grids and time", "", "| Cell | Arc | Written grid (slews x loads) |", "|---|---|---|"]
+    for cell, arcs in sorted(summary["grids"].items()):
+        for arc, (slews, loads) in sorted(arcs.items()):
+            lines.append(f"| {cell} | {arc} | {slews} x {loads} |")
+    lines += ["", "| Stage | Points | Workers | Seconds | Core seconds a point |", "|---|---|---|---|---|"]
+    for stage, timing in summary["timing"].items():
+        per_point = timing["seconds"] * timing["workers"] / timing["points"] if timing["points"] else 0.0
+        lines.append(f"| {stage} | {timing['points']} | {timing['workers']} | {timing['seconds']:.0f} | "
+                     f"{per_point:.2f} |")
+    lines += ["", "A point is two transients, one an input edge, each from its own operating point. The core "
+              "seconds a point are an upper bound, because a stage's last sessions leave workers idle.", ""]
+    omitted = summary["omitted"]
+    lines += ["## Omitted timing groups", ""]
+    lines += [f"- {cell} {key}: {reason}" for cell, key, reason in omitted] or ["None."]
+    return "\n".join(lines) + "\n"
