@@ -1,4 +1,5 @@
 import math
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -178,6 +179,7 @@ class Measured:
     session: Session
     points: dict = field(default_factory=dict)
     error: str | None = None
+    seconds: float = 0.0
 
     def value(self, arc_index: int, slew: float, load: float):
         return self.points.get((arc_index, slew, load))
@@ -187,12 +189,15 @@ def run_session(job) -> Measured:
     session, kit_name, pdk_root, header, folder = job
     kit = Kit(kit_name, pdk_root)
     measured = Measured(session)
+    start = time.perf_counter()
     try:
         output = runner.run(session.deck(kit, header), folder)
         parsed = runner.parse_output(output, session.expected())
     except (runner.NgspiceError, runner.OutputError) as error:
         measured.error = str(error)
         return measured
+    finally:
+        measured.seconds = time.perf_counter() - start
     for tag, arc_index, slew, load in session.points:
         point = runner.Point(tag)
         for suffix in EDGE_TAGS.values():

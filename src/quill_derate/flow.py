@@ -91,7 +91,9 @@ class Flow:
         measured = ch.run_sessions(sessions, self.kit, self.header, folder, self.workers)
         elapsed = time.perf_counter() - start
         points = sum(len(session.points) for session in sessions)
-        self.timing[label] = {"seconds": round(elapsed, 1), "points": points, "workers": self.workers}
+        self.timing[label] = {"seconds": round(elapsed, 1), "points": points, "workers": self.workers,
+                              "sessions": {result.session.name: [len(result.session.points), round(result.seconds, 2)]
+                                           for result in measured}}
         self.log(f"{label}: {points} points in {elapsed:.0f} s on {self.workers} workers")
         return measured
 
@@ -124,7 +126,8 @@ class Flow:
                 slews, loads, added = ch.refine(dense, cell.slews, cell.loads)
                 grids[index] = (slews, loads)
                 result.arcs.append(subset_tables(dense, slews, loads))
-                self.log(f"{cell.name} {arc.key}: grid {len(slews)} x {len(loads)} after {len(added)} additions")
+                self.log(f"{cell.name} {arc.key}: written grid {len(slews)} x {len(loads)} "
+                         f"from the kit's {len(cell.slews)} x {len(cell.loads)}")
             written_grids[cell.name] = grids
             good = [tables for tables in result.arcs if tables.ok]
             result.capacitance = capacitance(cell, good, self.header.voltage)

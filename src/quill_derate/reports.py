@@ -114,7 +114,7 @@ def first_cells(build: Path, made_by: str) -> str:
     build = Path(build)
     summary = load_summary(build)
     lines = ["# First cells at tt, fresh and at 51.5 mV", "",
-             f"Made by {made_by}. Every figure below comes from that run.", ""]
+             f"Written by `quill-derate report` from {made_by}. Every figure below comes from that run.", ""]
 
     fresh = signoff_report(build, "fresh-ci")
     vectors = signoff_report(build, "vectors-ci")
@@ -124,15 +124,18 @@ def first_cells(build: Path, made_by: str) -> str:
     figure = fresh.get("figures", {}).get("kit_median_error_tt_plain_pct")
     lines += ["## Fresh tables against the kit", "",
               "The error of each fresh delay and transition entry against the kit's tt table, from signoff's "
-              f"reference csv (signoff's own median over the same entries is {figure} %).", "",
+              f"reference csv (signoff's own median over the same entries is {float(figure):.2f} %).", "",
               "| Arc class | Entries | Median error (%) |", "|---|---|---|"]
     for name in list(CLASSES.values()) + ["all"]:
         entry = classes[name]
         median = "" if entry["median_pct"] is None else f"{entry['median_pct']:.1f}"
         lines.append(f"| {name} | {entry['entries']} | {median} |")
-    lines += ["", "| Error (%) | " + " | ".join(label for label, _ in classes["all"]["histogram"]) + " |",
-              "|---" * (len(classes["all"]["histogram"]) + 1) + "|",
-              "| entries | " + " | ".join(str(count) for _, count in classes["all"]["histogram"]) + " |", ""]
+    labels = [label for label, _ in classes["all"]["histogram"]]
+    lines += ["", "Entries by error band (%):", "", "| Arc class | " + " | ".join(labels) + " |",
+              "|---" * (len(labels) + 1) + "|"]
+    for name in list(CLASSES.values()) + ["all"]:
+        lines.append(f"| {name} | " + " | ".join(str(count) for _, count in classes[name]["histogram"]) + " |")
+    lines.append("")
 
     lines += ["## Tables against signoff's own ngspice runs", "",
               "| Configuration | Items | Worst item | Table (ps) | ngspice (ps) | Error | Share of the bound |",
@@ -151,7 +154,7 @@ def first_cells(build: Path, made_by: str) -> str:
               "| dVth (mV) | Vth (mV) | Shift (mV) | Error (mV) |", "|---|---|---|---|"]
     for row in proof["levels"]:
         lines.append(f"| {row['dvth_mv']:g} | {row['vth_v'] * 1000:.3f} | {row['shift_mv']:.3f} | "
-                     f"{row['error_mv']:+.3f} |")
+                     f"{round(row['error_mv'], 3) + 0.0:+.3f} |")
     lines.append("")
 
     lines += ["## Stressed devices", "", "| Cell | Vector | Stressed PMOS |", "|---|---|---|"]
@@ -169,7 +172,7 @@ def first_cells(build: Path, made_by: str) -> str:
         rows.setdefault((entry["variant"], entry["arc"]), {})[entry["table"]] = entry["aging_pct"]
     for (variant, arc), tables in sorted(rows.items()):
         lines.append(f"| {variant} | {arc} | " + " | ".join(
-            f"{tables[name]:+.2f} %" for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+            f"{round(tables[name], 2) + 0.0:+.2f} %" for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
             + " |")
     lines.append("")
 
@@ -177,13 +180,18 @@ def first_cells(build: Path, made_by: str) -> str:
     for cell, arcs in sorted(summary["grids"].items()):
         for arc, (slews, loads) in sorted(arcs.items()):
             lines.append(f"| {cell} | {arc} | {slews} x {loads} |")
-    lines += ["", "| Stage | Points | Workers | Seconds | Core seconds a point |", "|---|---|---|---|---|"]
+    lines += ["", "Each session is one ngspice process on one thread. A point is two transients, one for each "
+              "input edge, each from its own operating point, and the time a transient includes the session's model "
+              "loading.", "",
+              "| Stage | Session | Points | Seconds | Seconds a transient |", "|---|---|---|---|---|"]
+    transients = seconds = 0.0
     for stage, timing in summary["timing"].items():
-        per_point = timing["seconds"] * timing["workers"] / timing["points"] if timing["points"] else 0.0
-        lines.append(f"| {stage} | {timing['points']} | {timing['workers']} | {timing['seconds']:.0f} | "
-                     f"{per_point:.2f} |")
-    lines += ["", "A point is two transients, one an input edge, each from its own operating point. The core "
-              "seconds a point are an upper bound, because a stage's last sessions leave workers idle.", ""]
+        for session, (points, elapsed) in sorted(timing["sessions"].items()):
+            lines.append(f"| {stage} | {session} | {points} | {elapsed:.1f} | {elapsed / (2 * points):.3f} |")
+            transients += 2 * points
+            seconds += elapsed
+    lines += ["", f"Mean time a transient over all sessions: {seconds / transients:.3f} s. The whole run took "
+              f"{summary['seconds']:.0f} s on {summary['workers']} workers.", ""]
     omitted = summary["omitted"]
     lines += ["## Omitted timing groups", ""]
     lines += [f"- {cell} {key}: {reason}" for cell, key, reason in omitted] or ["None."]

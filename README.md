@@ -35,12 +35,15 @@ make test
 | `build/summary.json` | stressed devices per vector, written grids, pin capacitances, %aging per table, run times |
 | `build/omitted.txt` | timing groups left out because a point failed, with the first failing point |
 
+The two libraries of the last recorded run are committed as samples (`samples/fresh/tt.lib`, `samples/vectors/bti_51p5mV.lib`), and signoff's `rebuilt` check holds each new build to them. `reports/first-cells.md` holds the figures of that run, written by `quill-derate report` after `signoff run`.
+
 ## Commands
 
 | Command | Does |
 |---|---|
 | `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set |
 | `quill-derate run --set ci` | fresh characterisation, stress analysis, direct aged runs at 51.5 mV, both libraries |
+| `quill-derate report --made-by "..."` | writes `reports/first-cells.md` from `build/summary.json` and signoff's reports |
 | `quill-derate check aged-edge` | inv_1 at A=0, fastest slew, largest load: the rise shift must be positive and larger than the fall shift |
 | `python -m quill_derate.idvg` | Id-Vg proof of the shift source on one `pfet_01v8_hvt` |
 
