@@ -71,3 +71,35 @@ def test_garbled_library_fails(tmp_path):
         aged_edge(fresh, aged)
     with pytest.raises(CheckError):
         aged_edge(fresh, tmp_path / "absent.lib")
+
+
+def test_omitted_groups_must_be_pending(tmp_path):
+    from quill_derate.checks import unlisted_omissions
+    omitted = tmp_path / "omitted.txt"
+    pending = tmp_path / "pending"
+    omitted.write_text("sky130_fd_sc_hd__nor2_8 A-Y/!B 1 failed points, first at slew 1.5 ns, load 0.43 pF: d2\n")
+    pending.write_text("quill:step:cache not built\n")
+    assert unlisted_omissions(omitted, pending) == [
+        ("sky130_fd_sc_hd__nor2_8:A-Y/!B", "1 failed points, first at slew 1.5 ns, load 0.43 pF: d2")]
+    pending.write_text("sky130_fd_sc_hd__nor2_8:A-Y/!B d2 fails at slew 1.5 ns\n")
+    assert unlisted_omissions(omitted, pending) == []
+    omitted.write_text("")
+    assert unlisted_omissions(omitted, pending) == []
+
+
+def test_omitted_check_fails_on_missing_or_garbled_input(tmp_path):
+    from quill_derate.checks import unlisted_omissions
+    omitted = tmp_path / "omitted.txt"
+    pending = tmp_path / "pending"
+    pending.write_text("quill:step:cache not built\n")
+    with pytest.raises(CheckError, match="missing"):
+        unlisted_omissions(omitted, pending)
+    omitted.write_text("garbled\n")
+    with pytest.raises(CheckError, match="cannot read"):
+        unlisted_omissions(omitted, pending)
+    omitted.write_text("")
+    pending.write_text("quill:step:cache\n")
+    with pytest.raises(CheckError, match="no reason"):
+        unlisted_omissions(omitted, pending)
+    with pytest.raises(CheckError, match="missing"):
+        unlisted_omissions(omitted, tmp_path / "absent")

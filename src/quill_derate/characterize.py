@@ -10,7 +10,6 @@ from .spice import runner
 from .spice.deck import number, render
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-FIELDS = ("d1", "t1", "d2", "t2", "q1", "q2")
 
 # the kit sizes each cell's largest load to about a 1.5 ns output slew, so
 # the settling time and the step cap scale with load over largest load

@@ -64,3 +64,40 @@ def aged_edge(fresh_path: Path, vectors_path: Path) -> EdgeShift:
             raise CheckError(f"{table}: fresh and aged grids differ at the corner point")
         shifts[table] = after - before
     return EdgeShift(slew, load, shifts["cell_rise"], shifts["cell_fall"])
+
+
+def pending_keys(pending_path: Path) -> set:
+    path = Path(pending_path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    keys = set()
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise CheckError(f"{path}:{number}: row {key!r} gives no reason")
+        keys.add(key)
+    return keys
+
+
+def unlisted_omissions(omitted_path: Path, pending_path: Path) -> list:
+    """Timing groups left out of a written library but absent from the pending list.
+
+    Each line of the omitted file is 'CELL ARC REASON'; its row is 'CELL:ARC'.
+    """
+    path = Path(omitted_path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing; run the characterisation first")
+    keys = pending_keys(pending_path)
+    unlisted = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split(" ", 2)
+        if len(parts) < 3:
+            raise CheckError(f"{path}:{number}: cannot read {line!r}")
+        key = f"{parts[0]}:{parts[1]}"
+        if key not in keys:
+            unlisted.append((key, parts[2]))
+    return unlisted

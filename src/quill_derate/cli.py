@@ -73,6 +73,12 @@ def run_command(args):
 
 def check_command(args):
     build = Path(args.build)
+    if args.name == "omitted":
+        unlisted = checks.unlisted_omissions(build / "omitted.txt", Path(args.pending))
+        for key, reason in unlisted:
+            print(f"omitted but not pending: {key} ({reason})")
+        print("omitted FAIL" if unlisted else "omitted PASS: every left-out timing group is listed")
+        return 1 if unlisted else 0
     fresh = build / "lib" / "fresh" / "tt.lib"
     aged = build / "lib" / "vectors" / f"{stress.corner_name(args.level)}.lib"
     result = checks.aged_edge(fresh, aged)
@@ -111,7 +117,8 @@ def main(argv=None):
     run_parser.set_defaults(handler=run_command)
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
-    check_parser.add_argument("name", choices=["aged-edge"])
+    check_parser.add_argument("name", choices=["aged-edge", "omitted"])
+    check_parser.add_argument("--pending", default="signoff/pending")
     check_parser.add_argument("--build", default="build")
     check_parser.add_argument("--level", type=float, default=51.5)
     check_parser.set_defaults(handler=check_command)

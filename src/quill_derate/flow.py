@@ -11,8 +11,6 @@ from . import stress
 from .kit import Kit
 from .logic import vectors
 
-LEVELS_MV = (17.2, 34.3, 51.5)
-UNSEEN_MV = (8.6, 25.8, 42.9)
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_LOAD_INDEX = 0
 
@@ -62,16 +60,6 @@ def capacitance(cell, arc_results: list, vdd: float) -> dict:
             raise FlowError(f"{cell.name}: no charge measured for pin {pin}")
         result[pin] = (max(rises), max(falls))
     return result
-
-
-def grids_with_capacitance_point(cell, grids: dict) -> dict:
-    """Every arc grid keeps the kit point used for pin capacitance."""
-    slew = cell.slews[CAPACITANCE_SLEW_INDEX]
-    load = cell.loads[CAPACITANCE_LOAD_INDEX]
-    for index, (slews, loads) in grids.items():
-        if slew not in slews or load not in loads:
-            raise FlowError(f"{cell.name}: grid of arc {index} lost the capacitance point")
-    return grids
 
 
 class Flow:
@@ -155,12 +143,9 @@ class Flow:
                 shifts = stress.level_shifts(stressed[name][bits], level_mv / 1000.0)
                 path = netlists / f"{variant}.sp"
                 path.write_text(stress.shifted_subcircuit(cell.subcircuit, variant, shifts))
-                usable = {index: grid for index, grid in grids[name].items()}
-                keep = [index for index in range(len(arcs)) if index in usable]
-                session = ch.grid_session(variant, variant, path, cell, arcs,
-                                          {index: usable.get(index, ([], [])) for index in range(len(arcs))})
-                session.points = [point for point in session.points if point[1] in keep]
-                sessions.append(session)
+                # an arc whose fresh group failed has no grid, and so no points
+                arc_grids = {index: grids[name].get(index, ([], [])) for index in range(len(arcs))}
+                sessions.append(ch.grid_session(variant, variant, path, cell, arcs, arc_grids))
                 owners.append((cell, variant, arcs))
         measured = self._timed(f"aged {corner}", sessions, self.runs(corner))
 

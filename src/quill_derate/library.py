@@ -58,7 +58,7 @@ def timing_group(tables) -> Group:
     return group
 
 
-def cell_group(result, name: str, kit_cell: Group, notes: dict | None = None) -> tuple[Group, set]:
+def cell_group(result, name: str, kit_cell: Group) -> tuple[Group, set]:
     """A cell of the written library from characterised tables."""
     cell = result.cell
     group = Group("cell", [name])
@@ -98,10 +98,7 @@ def cell_group(result, name: str, kit_cell: Group, notes: dict | None = None) ->
         for tables in result.arcs:
             if tables.arc.output != output.name or not tables.ok:
                 continue
-            timing = timing_group(tables)
-            if notes and tables.arc.key in notes:
-                timing.append(Simple("comment", notes[tables.arc.key]))
-            node.append(timing)
+            node.append(timing_group(tables))
             sizes.add((len(tables.slews), len(tables.loads)))
         group.append(node)
     return group, sizes

@@ -45,6 +45,7 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 | `quill-derate run --set ci` | fresh characterisation, stress analysis, direct aged runs at 51.5 mV, both libraries |
 | `quill-derate report --made-by "..."` | writes `reports/first-cells.md` from `build/summary.json` and signoff's reports |
 | `quill-derate check aged-edge` | inv_1 at A=0, fastest slew, largest load: the rise shift must be positive and larger than the fall shift |
+| `quill-derate check omitted` | every timing group in `build/omitted.txt` must stand on `signoff/pending` as `CELL:ARC` |
 | `python -m quill_derate.idvg` | Id-Vg proof of the shift source on one `pfet_01v8_hvt` |
 
 `--kit` names the kit (`sky130hd`, the only one); any other name is an error.
@@ -53,7 +54,7 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 
 Arcs come from the Liberty function of each output. Every assignment of the side inputs under which the related input toggles the output gives one timing group with `related_pin`, `timing_sense` and `when` (nor2_8 has A when !B and B when !A). Both edges come from one transient with a pulse on the related pin, inside one ngspice session per cell that loops over points with `alterparam` and `reset` and ends each point with `destroy all`. The input is a linear ramp whose 20 to 80 % time is the index slew times the slew derate. Delays are taken at the header's input and output thresholds, and transitions between the slew thresholds. The step is capped at 2 ps (growing with the load), because ngspice's own step control left output slews of a few tens of ps about 5 % long.
 
-Pin capacitance is the charge delivered by the input source over one edge divided by the swing, at the kit's fourth slew and smallest load, the largest over the pin's arcs. A point whose measurement fails is recorded as failed, and its timing group is left out of the library and listed in `build/omitted.txt`.
+Pin capacitance is the charge delivered by the input source over one edge divided by the swing, at the kit's fourth slew and smallest load, the largest over the pin's arcs. A point whose measurement fails is recorded as failed, and its timing group is left out of the library and listed in `build/omitted.txt`. CI fails until each such group stands on `signoff/pending` under the key `CELL:ARC` (for example `sky130_fd_sc_hd__nor2_8:A-Y/!B`) with its reason.
 
 The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats. Aged runs use the written fresh grid.
 
