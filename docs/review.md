@@ -29,4 +29,4 @@ Each finding of the design review and of the second review of the plan is listed
 | Case | Covered by |
 |---|---|
 | 1. `lib scale` on another grid interpolates a factor across a zero-crossing delay | not built: `quill:step:lib-scale-other-grid`. The rule is that scale on another grid interpolates the additive shift, (factor - 1) x D_fresh of the factor grid, and adds it to the target's fresh delay |
-| 2. the aged-edge test passes with the shift on the NMOS | `quill-derate check aged-edge` compares inv_1 at A=0, fastest slew and largest load: the `cell_rise` shift must be positive and larger in magnitude than the `cell_fall` shift. Unit cases in `tests/test_checks.py`, and the planted fault `tests/faults/nmos_shift.patch` (`[[fault]] nmos_shift`), which moves the shift to gate-high NMOS with its sign kept |
+| 2. the aged-edge test passes with the shift on the NMOS | `quill-derate check aged-edge` compares inv_1 at A=0, fastest slew and largest load: the `cell_rise` shift must be positive and larger in magnitude than the `cell_fall` shift. Unit cases in `tests/test_checks.py`, and the planted fault `tests/faults/nmos_shift.patch` (`[[fault]] nmos_shift`), which moves the shift to gate-high NMOS with its sign kept. The case held: the patched copy's `quill-derate run --set ci --cells sky130_fd_sc_hd__inv_1` on 2026-12-19 gave inv_1 `cell_rise` +0.55 % at vector 1 (its NMOS shifted) and `cell_fall` 0 % at best, so the plan's rise-against-fall comparison of worst vectors passed, while the new check found no shift at A=0 and failed |
