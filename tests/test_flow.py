@@ -73,3 +73,14 @@ def test_capacitance_takes_the_largest_arc_in_either_order():
         assert found["B"] == pytest.approx((0.5e-3, 0.5e-3))
     with pytest.raises(flow.FlowError, match="pin B"):
         flow.capacitance(cell, [first], 1.8)
+
+
+def test_limits_follow_the_characterised_grid():
+    cell, arcs, result = measured()
+    tables = [ch.arc_tables(result, index, SLEWS, LOADS, 1.0) for index in range(len(arcs))]
+    cell_result = flow.CellResult("nor2", cell, tables, {"A": (0.002, 0.003), "B": (0.002, 0.002)})
+    group, _ = library.cell_group(cell_result, "nor2", Group("cell", ["nor2"]))
+    assert group.group("pin", "Y").attr("max_capacitance") == max(LOADS)
+    assert group.group("pin", "A").attr("max_transition") == max(SLEWS)
+    assert group.group("pin", "A").attr("capacitance") == pytest.approx(0.0025)
+    assert group.group("pin", "A").attr("rise_capacitance") == pytest.approx(0.002)
