@@ -1,35 +1,15 @@
+import os
+import re
+from pathlib import Path
+
 import pytest
 
 from quill_derate import characterize as ch
-from quill_derate import flow, library
-from quill_derate.kit import Cell, Pin, read_subcircuit
+from quill_derate import cli, flow, library
+from quill_derate.kit import Header, Kit
 from quill_derate.liberty import Group
-from quill_derate.spice.runner import Point
 
-SLEWS = [0.01, 0.1]
-LOADS = [0.001, 0.01]
-
-
-def nor2():
-    subcircuit = read_subcircuit(".subckt nor2 A B VGND VNB VPB VPWR Y\n"
-                                 "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", "nor2")
-    pins = [Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "(!A&!B)")]
-    return Cell("nor2", 5.0, None, pins, SLEWS, LOADS, subcircuit)
-
-
-def measured(fail_arc=None):
-    cell = nor2()
-    arcs = ch.cell_arcs(cell)
-    session = ch.grid_session("nor2", "nor2", None, cell, arcs, {0: (SLEWS, LOADS), 1: (SLEWS, LOADS)})
-    result = ch.Measured(session)
-    for tag, arc_index, slew, load in session.points:
-        point = Point(tag, {"d1": 2e-11, "t1": 3e-11, "d2": 4e-11, "t2": 5e-11, "q1": -2e-15, "q2": 2e-15})
-        if arc_index == fail_arc and (slew, load) == (0.1, 0.01):
-            del point.values["d2"]
-            point.failed.append("d2")
-        result.points[(arc_index, slew, load)] = point
-    return cell, arcs, result
-
+from fake_cells import LOADS, SLEWS, measured, nor2
 
 def test_failed_point_drops_only_its_timing_group():
     cell, arcs, result = measured(fail_arc=1)
@@ -84,3 +64,67 @@ def test_limits_follow_the_characterised_grid():
     assert group.group("pin", "A").attr("max_transition") == max(SLEWS)
     assert group.group("pin", "A").attr("capacitance") == pytest.approx(0.0025)
     assert group.group("pin", "A").attr("rise_capacitance") == pytest.approx(0.002)
+
+
+STAND_INS = Path(__file__).parent / "cases" / "ngspice"
+HEADER = Header(thresholds={f"{kind}_pct_{edge}": value for edge in ("rise", "fall") for kind, value in (
+    ("input_threshold", 50.0), ("output_threshold", 50.0),
+    ("slew_lower_threshold", 20.0), ("slew_upper_threshold", 80.0))},
+    slew_derate=1.0, voltage=1.8, temperature=25.0, process=1.0, operating_conditions="typical",
+    units={}, driver_waveform="ramp")
+
+
+def sessions_on_stand_in(tmp_path, monkeypatch, stand_in, count):
+    monkeypatch.setenv("PATH", f"{STAND_INS / stand_in}{os.pathsep}{os.environ['PATH']}")
+    models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text("* empty\n")
+    cell = nor2()
+    arcs = ch.cell_arcs(cell)
+    netlist = tmp_path / "nor2.sp"
+    netlist.write_text(cell.subcircuit.text)
+    sessions = [ch.grid_session(f"nor2_block{number}", "nor2", netlist, cell, arcs,
+                                {0: (SLEWS, LOADS[:number + 1]), 1: (SLEWS, LOADS)}) for number in range(count)]
+    return sessions, Kit(pdk_root=str(tmp_path / "pdk"))
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_progress_line_per_session(tmp_path, monkeypatch, workers):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "echoes", 2)
+    lines = []
+    results = ch.run_sessions(sessions, kit, HEADER, tmp_path / "runs", workers, "fresh", lines.append)
+    assert [result.session.name for result in results] == ["nor2_block0", "nor2_block1"]
+    assert results[1].value(0, 0.1, 0.01).values["d1"] == 1e-11
+    assert len(lines) == 2
+    assert sorted(line.split(", ")[-1] for line in lines) == ["1 of 2 sessions", "2 of 2 sessions"]
+    points = {session.name: len(session.points) for session in sessions}
+    assert points == {"nor2_block0": 6, "nor2_block1": 8}
+    for line in lines:
+        match = re.fullmatch(r"fresh: session (\S+), (\d+) points, [\d.]+ s, ok, \d of 2 sessions", line)
+        assert match and int(match.group(2)) == points[match.group(1)]
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_failed_session_stops_the_stage(tmp_path, monkeypatch, workers):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "exits_1", 2)
+    lines = []
+    with pytest.raises(ch.SessionError) as error:
+        ch.run_sessions(sessions, kit, HEADER, tmp_path / "runs", workers, "fresh", lines.append)
+    assert "session nor2_block" in str(error.value) and "exit status 1" in str(error.value)
+    assert "Error: stand-in simulator refuses every deck" in str(error.value)
+    assert lines and all("FAILED" in line for line in lines)
+
+
+@pytest.mark.kit
+def test_failing_simulator_writes_no_library(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", f"{STAND_INS / 'exits_1'}{os.pathsep}{os.environ['PATH']}")
+    stale = tmp_path / "build" / "lib" / "fresh" / "tt.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("library (stale) {}\n")
+    status = cli.main(["run", "--set", "ci", "--build", str(tmp_path / "build"), "--workers", "2"])
+    error = capsys.readouterr().err
+    assert status != 0
+    assert "session sky130_fd_sc_hd__" in error and "exit status 1" in error
+    assert "Error: stand-in simulator refuses every deck" in error
+    assert not (tmp_path / "build" / "lib").exists()
+    assert not (tmp_path / "build" / "summary.json").exists()

@@ -35,83 +35,11 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
         temperature : 25.000000000;
         tree_type : "balanced_tree";
     }
-    wire_load ("Small") {
-        capacitance : 1.42e-05;
-        resistance : 0.0745;
-        slope : 8.3631;
-        fanout_length(1, 23.2746);
-        fanout_length(2, 32.1136);
-        fanout_length(3, 48.4862);
-        fanout_length(4, 64.0974);
-        fanout_length(5, 86.2649);
-        fanout_length(6, 84.2649);
-    }
-    wire_load ("Medium") {
-        capacitance : 1.42e-05;
-        resistance : 0.0745;
-        slope : 8.3631;
-        fanout_length(1, 23.2746);
-        fanout_length(2, 32.1136);
-        fanout_length(3, 48.4862);
-        fanout_length(4, 64.0974);
-        fanout_length(5, 86.2649);
-        fanout_length(6, 84.2649);
-    }
-    wire_load ("Large") {
-        capacitance : 1.42e-05;
-        resistance : 0.0745;
-        slope : 8.3631;
-        fanout_length(1, 23.2746);
-        fanout_length(2, 32.1136);
-        fanout_length(3, 48.4862);
-        fanout_length(4, 64.0974);
-        fanout_length(5, 86.2649);
-        fanout_length(6, 84.2649);
-    }
-    wire_load ("Huge") {
-        capacitance : 1.42e-05;
-        resistance : 0.0745;
-        slope : 8.3631;
-        fanout_length(1, 23.2746);
-        fanout_length(2, 32.1136);
-        fanout_length(3, 48.4862);
-        fanout_length(4, 64.0974);
-        fanout_length(5, 86.2649);
-        fanout_length(6, 84.2649);
-    }
-    default_wire_load : "Small";
-    default_wire_load_mode : top;
-    power_lut_template ("power_inputs_1") {
-        variable_1 : "input_transition_time";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-    }
-    power_lut_template ("power_outputs_1") {
-        variable_1 : "input_transition_time";
-        variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6, 7");
-    }
-    lu_table_template ("constraint_3_0_1") {
-        variable_1 : "related_pin_transition";
-        index_1("1, 2, 3");
-    }
-    lu_table_template ("del_1_7_7") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6, 7");
-    }
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";
         index_1("1, 2");
         index_2("1, 2");
-    }
-    lu_table_template ("vio_3_3_1") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
     }
     lu_table_template ("qd_del_11_11") {
         variable_1 : input_net_transition;
@@ -132,17 +60,17 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     }
     normalized_driver_waveform ("driver_waveform_template") {
-        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
-        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.5");
+        index_2("0, 0.5, 1");
         driver_waveform_name : "ramp";
-        values("0.0000000000, 0.0083333333, 0.0166666670", \
-            "0.0000000000, 0.0192088180, 0.0384176350", \
-            "0.0000000000, 0.0442774400, 0.0885548810", \
-            "0.0000000000, 0.1020620700, 0.2041241500", \
-            "0.0000000000, 0.2352590100, 0.4705180100", \
-            "0.0000000000, 0.4166666700, 0.8333333300", \
-            "0.0000000000, 0.5422856800, 1.0845714000", \
-            "0.0000000000, 1.2500000000, 2.5000000000");
+        values("0, 0.008333333, 0.01666667", \
+            "0, 0.01920883, 0.03841767", \
+            "0, 0.04427742, 0.08855483", \
+            "0, 0.1020621, 0.2041242", \
+            "0, 0.235259, 0.470518", \
+            "0, 0.4166667, 0.8333333", \
+            "0, 0.5422857, 1.084571", \
+            "0, 1.25, 2.5");
     }
     library_features("report_delay_calculation");
     voltage_map("VSS", 0.0000000000);

@@ -1,6 +1,6 @@
 import math
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -29,6 +29,14 @@ REFINE_SECONDS = 1e-12
 
 class CharacterizationError(RuntimeError):
     pass
+
+
+class SessionError(RuntimeError):
+    def __init__(self, stage: str, errors: list):
+        self.stage = stage
+        self.errors = list(errors)
+        shown = "\n  ".join(self.errors)
+        super().__init__(f"{stage}: {len(self.errors)} ngspice session(s) failed, so nothing is written\n  {shown}")
 
 
 @dataclass(frozen=True)
@@ -190,10 +198,13 @@ def run_session(job) -> Measured:
     measured = Measured(session)
     start = time.perf_counter()
     try:
-        output = runner.run(session.deck(kit, header), folder)
+        output = runner.run(session.deck(kit, header), folder, session=session.name)
         parsed = runner.parse_output(output, session.expected())
-    except (runner.NgspiceError, runner.OutputError) as error:
+    except runner.NgspiceError as error:
         measured.error = str(error)
+        return measured
+    except runner.OutputError as error:
+        measured.error = f"session {session.name}: {error} (output in {Path(folder) / 'ngspice.out'})"
         return measured
     finally:
         measured.seconds = time.perf_counter() - start
@@ -206,12 +217,48 @@ def run_session(job) -> Measured:
     return measured
 
 
-def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: int) -> list:
+def progress_line(stage: str, measured: Measured, done: int, total: int) -> str:
+    state = "FAILED" if measured.error else "ok"
+    return (f"{stage}: session {measured.session.name}, {len(measured.session.points)} points, "
+            f"{measured.seconds:.1f} s, {state}, {done} of {total} sessions")
+
+
+def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: int,
+                 stage: str = "run", log=print) -> list:
+    """Run every session and return the results in session order.
+
+    A session that fails as a whole (ngspice's status, a crash, output cut
+    short or garbled) stops the stage: the sessions not yet started are
+    cancelled and a SessionError names every failed one.
+    """
     jobs = [(session, kit.name, str(kit.pdk_root), header, root / session.name) for session in sessions]
+    results: list = [None] * len(jobs)
+    failed = []
+
+    def finished(position, measured):
+        results[position] = measured
+        done = sum(result is not None for result in results)
+        log(progress_line(stage, measured, done, len(jobs)))
+        if measured.error:
+            failed.append(measured)
+
     if workers <= 1:
-        return [run_session(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(run_session, jobs))
+        for position, job in enumerate(jobs):
+            finished(position, run_session(job))
+            if failed:
+                break
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            futures = {pool.submit(run_session, job): position for position, job in enumerate(jobs)}
+            for future in as_completed(futures):
+                finished(futures[future], future.result())
+                if failed:
+                    for other in futures:
+                        other.cancel()
+                    break
+    if failed:
+        raise SessionError(stage, [measured.error for measured in failed])
+    return results
 
 
 def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, grids: dict) -> Session:

@@ -1,12 +1,15 @@
 import argparse
+import shutil
 import sys
 import time
 from pathlib import Path
 
 from . import flow as flows
 from . import checks, idvg, library, reports, stress
+from .characterize import SessionError
 from .kit import DEFAULT_KIT, Kit, KitError
 from .liberty import LibertyError
+from .spice.runner import NgspiceError, OutputError
 
 
 def kit_command(args):
@@ -25,6 +28,13 @@ def kit_command(args):
     return 0
 
 
+def clear_outputs(build: Path):
+    """Remove the libraries and summaries of an earlier run, so a failed run leaves none."""
+    shutil.rmtree(build / "lib", ignore_errors=True)
+    for name in ("summary.json", "omitted.txt"):
+        (build / name).unlink(missing_ok=True)
+
+
 def run_command(args):
     kit = Kit(args.kit)
     build = Path(args.build)
@@ -35,39 +45,47 @@ def run_command(args):
         if unknown:
             raise flows.FlowError(f"not in set {args.set}: {', '.join(unknown)}")
         names = [name for name in names if name in args.cells]
+    clear_outputs(build)
     started = time.perf_counter()
 
+    # every stage runs before anything is written
     fresh, grids = flow.fresh(names)
-    fresh_path = build / "lib" / "fresh" / "tt.lib"
-    fresh_path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_library(fresh_path, kit.liberty(), kit.liberty().args[0],
-                          [(result, result.name) for result in fresh],
-                          library.generator_note("fresh tt characterisation"))
-    print(f"wrote {fresh_path}")
 
+    start = time.perf_counter()
     proof = idvg.measure(folder=build / "idvg")
     idvg.check(proof)
-    print("Id-Vg shifts: " + ", ".join(f"{row['dvth_mv']:g} mV -> {row['shift_mv']:.3f} mV" for row in proof["levels"]))
+    flows.say(f"idvg: session idvg, {len(proof['levels']) + 1} points, {time.perf_counter() - start:.1f} s, ok, "
+              f"1 of 1 sessions")
+    flows.say("Id-Vg shifts: " + ", ".join(f"{row['dvth_mv']:g} mV -> {row['shift_mv']:.3f} mV"
+                                           for row in proof["levels"]))
 
     stressed = flow.stress(names)
     level = args.level
     corner = stress.corner_name(level)
     aged = flow.aged_direct(names, stressed, grids, level)
+
+    # libraries
+    fresh_path = build / "lib" / "fresh" / "tt.lib"
     vectors_path = build / "lib" / "vectors" / f"{corner}.lib"
-    vectors_path.parent.mkdir(parents=True, exist_ok=True)
+    for path in (fresh_path, vectors_path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_library(fresh_path, kit.liberty(), kit.liberty().args[0],
+                          [(result, result.name) for result in fresh],
+                          library.generator_note("fresh tt characterisation"))
+    flows.say(f"wrote {fresh_path}")
     library.write_library(vectors_path, kit.liberty(), f"{kit.liberty().args[0]}_vectors_{corner}",
                           [(result, result.name) for result in aged],
                           library.generator_note(f"direct aged runs of every input vector at {level:g} mV"))
-    print(f"wrote {vectors_path}")
+    flows.say(f"wrote {vectors_path}")
 
     summary = flows.summarise(flow, fresh, stressed, aged, level, time.perf_counter() - started)
     summary["idvg"] = proof
     flows.save_json(summary, build / "summary.json")
     omitted = [(cell, key, reason) for cell, key, reason in summary["omitted"]]
     for cell, key, reason in omitted:
-        print(f"omitted: {cell} {key}: {reason}")
+        flows.say(f"omitted: {cell} {key}: {reason}")
     (build / "omitted.txt").write_text("".join(f"{c} {k} {r}\n" for c, k, r in omitted))
-    print(f"run finished in {summary['seconds']:.0f} s")
+    flows.say(f"run finished in {summary['seconds']:.0f} s")
     return 0
 
 
@@ -133,7 +151,8 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
-            reports.ReportError) as error:
+            reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
+            library.LibraryError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

@@ -19,6 +19,10 @@ class FlowError(RuntimeError):
     pass
 
 
+def say(text: str):
+    print(text, flush=True)
+
+
 def cell_set(name: str) -> list:
     data = tomllib.loads(resources.files("quill_derate").joinpath("cells.toml").read_text())
     names = [entry["name"] for entry in data["cell"] if name in entry["sets"]]
@@ -63,7 +67,7 @@ def capacitance(cell, arc_results: list, vdd: float) -> dict:
 
 
 class Flow:
-    def __init__(self, build: Path, kit: Kit, workers: int | None = None, log=print):
+    def __init__(self, build: Path, kit: Kit, workers: int | None = None, log=say):
         self.build = Path(build)
         self.kit = kit
         self.header = kit.header()
@@ -76,7 +80,7 @@ class Flow:
 
     def _timed(self, label, sessions, folder):
         start = time.perf_counter()
-        measured = ch.run_sessions(sessions, self.kit, self.header, folder, self.workers)
+        measured = ch.run_sessions(sessions, self.kit, self.header, folder, self.workers, label, self.log)
         elapsed = time.perf_counter() - start
         points = sum(len(session.points) for session in sessions)
         self.timing[label] = {"seconds": round(elapsed, 1), "points": points, "workers": self.workers,
@@ -124,9 +128,12 @@ class Flow:
 
     def stress(self, names: list) -> dict:
         found = {}
-        for name in names:
+        for done, name in enumerate(names, start=1):
             cell = self.kit.cell(name)
+            start = time.perf_counter()
             found[name] = stress.analyse(cell, self.kit, self.header, self.runs("stress") / name)
+            self.log(f"stress: session {name}, {len(found[name])} points, "
+                     f"{time.perf_counter() - start:.1f} s, ok, {done} of {len(names)} sessions")
         return found
 
     def aged_direct(self, names: list, stressed: dict, grids: dict, level_mv: float) -> list:

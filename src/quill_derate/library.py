@@ -2,10 +2,16 @@ import copy
 import re
 
 from .characterize import TABLES
+from .kit import Header, read_header
 from .liberty import Complex, Group, Simple, Word, make_table, write_file
 from .spice import runner
 
 TEMPLATE_PREFIX = "qd_del"
+TEMPLATE_GROUPS = {"lu_table_template", "power_lut_template", "output_current_template",
+                   "pg_current_template", "ocv_table_template", "iv_lut_template"}
+DROPPED_GROUPS = {"cell", "wire_load", "wire_load_table", "wire_load_selection"}
+DROPPED_ATTRIBUTES = {"default_wire_load", "default_wire_load_mode", "default_wire_load_selection",
+                      "default_wire_load_area", "default_wire_load_capacitance", "default_wire_load_resistance"}
 SUPPLY_PINS = {"related_ground_pin": "VGND", "related_power_pin": "VPWR"}
 
 
@@ -27,14 +33,64 @@ def delay_template(slews: int, loads: int) -> Group:
 
 
 def header(kit_library: Group, name: str, note: str) -> Group:
-    """The kit's header unchanged but for the name, a comment and our templates."""
+    """The kit's header values, without the data this library does not hold.
+
+    Wire-load models and templates that no written table uses are left out,
+    and the ramp's driver waveform is computed from the slew thresholds.
+    """
+    values = read_header(kit_library)
     root = Group("library", [name])
     for child in kit_library.children:
-        if type(child) is Group and child.kind == "cell":
+        if type(child) is Group and child.kind in DROPPED_GROUPS:
+            continue
+        if type(child) is Simple and child.name in DROPPED_ATTRIBUTES:
+            continue
+        if type(child) is Group and child.kind == "normalized_driver_waveform":
+            root.append(driver_waveform(child, values))
             continue
         root.append(copy.deepcopy(child))
     root.set("comment", note)
     return root
+
+
+def driver_waveform(kit_waveform: Group, values: Header) -> Group:
+    """Time against normalised voltage of the deck's linear ramp.
+
+    The ramp crosses the slew thresholds in the index slew times the
+    derate, so it spans the whole swing in slew x derate / (upper - lower).
+    """
+    lower, upper = values.slew_points("rise")
+    if values.slew_points("fall") != (lower, upper):
+        raise LibraryError("rise and fall slew thresholds differ, so one ramp waveform cannot serve both")
+    slews, voltages = kit_waveform.index(1), kit_waveform.index(2)
+    if not slews or not voltages or kit_waveform.index(3) is not None:
+        raise LibraryError("the kit's normalized_driver_waveform needs index_1 (slew) and index_2 (voltage) only")
+    if any(not 0 <= voltage <= 1 for voltage in voltages):
+        raise LibraryError(f"normalised voltages {voltages} are not within 0 to 1")
+    rows = [[slew * values.slew_derate * voltage / (upper - lower) for voltage in voltages] for slew in slews]
+    table = make_table("normalized_driver_waveform", kit_waveform.args[0] if kit_waveform.args else None,
+                       [slews, voltages], rows)
+    table.children.insert(2, Simple("driver_waveform_name", values.driver_waveform))
+    return table
+
+
+def used_templates(root: Group) -> set:
+    used = set()
+    stack = [root]
+    while stack:
+        group = stack.pop()
+        for child in group.groups():
+            if child.is_table and child.args:
+                used.add(child.args[0])
+            stack.append(child)
+    return used
+
+
+def drop_unused_templates(root: Group):
+    used = used_templates(root)
+    root.children = [child for child in root.children
+                     if not (type(child) is Group and child.kind in TEMPLATE_GROUPS
+                             and (not child.args or child.args[0] not in used))]
 
 
 def add_templates(root: Group, sizes: set):
@@ -116,6 +172,7 @@ def write_library(path, kit_library: Group, name: str, cells: list, note: str):
         sizes |= used
         root.append(group)
     add_templates(root, sizes)
+    drop_unused_templates(root)
     write_file(root, path)
     return root
 

@@ -143,8 +143,11 @@ def analyse(cell: Cell, kit: Kit, header: Header, folder: Path) -> dict:
     netlist = folder / f"{cell.name}.sp"
     netlist.write_text(cell.subcircuit.text + "\n")
     bit_strings = vectors(cell.inputs)
-    output = runner.run(op_deck(cell, kit, header, netlist), folder, "op.sp")
-    voltages = parse_op(output, bit_strings)
+    output = runner.run(op_deck(cell, kit, header, netlist), folder, "op.sp", session=f"op {cell.name}")
+    try:
+        voltages = parse_op(output, bit_strings)
+    except runner.OutputError as error:
+        raise StressError(f"session op {cell.name}: {error} (output in {folder / 'ngspice.out'})") from None
     return {bits: VectorStress(bits, classify(cell, voltages[bits], header.voltage)) for bits in bit_strings}
 
 

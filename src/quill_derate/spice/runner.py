@@ -2,6 +2,7 @@ import functools
 import os
 import re
 import shutil
+import signal
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +10,8 @@ from pathlib import Path
 TEMPLATES = Path(__file__).parent
 LINE_TAG = "QD"
 END_TAG = "QD END"
+_END = re.compile(rf"^\s*{END_TAG}\s*$", re.MULTILINE)
+_ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -40,22 +43,59 @@ def ngspice_version() -> str:
     return text
 
 
-def run(deck: str, folder: Path, name: str = "deck.sp") -> str:
+def first_error_line(*texts: str) -> str:
+    """ngspice's first line that names an error, else the last line it printed."""
+    for text in texts:
+        for line in text.splitlines():
+            if _ERROR.search(line):
+                return f"first error: {line.strip()}"
+    for text in reversed(texts):
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        if lines:
+            return f"no error line, last printed: {lines[-1]}"
+    return "nothing was printed"
+
+
+def exit_text(status: int) -> str:
+    if status < 0:
+        try:
+            name = signal.Signals(-status).name
+        except ValueError:
+            name = "an unknown signal"
+        return f"killed by signal {-status} ({name})"
+    return f"exit status {status}"
+
+
+def ended(text: str) -> bool:
+    return _END.search(text) is not None
+
+
+def run(deck: str, folder: Path, name: str = "deck.sp", session: str | None = None) -> str:
     """Run one batch ngspice session in its own folder and return what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(deck)
+    label = session or folder.name
 
     # HOME points at the run folder and -n skips .spiceinit, so no user
     # setting reaches the simulation; one thread a run
     env = {key: value for key, value in os.environ.items() if not key.startswith("SPICE")}
     env.update(HOME=str(folder.resolve()), OMP_NUM_THREADS="1", LC_ALL="C")
-    done = subprocess.run([ngspice_binary(), "-b", "-n", name], cwd=folder, env=env,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    try:
+        done = subprocess.run([ngspice_binary(), "-b", "-n", name], cwd=folder, env=env,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+    except OSError as error:
+        raise NgspiceError(f"session {label}: ngspice could not be started: {error}") from None
     (folder / "ngspice.out").write_text(done.stdout + "\n--- stderr\n" + done.stderr)
-    if done.returncode != 0 and END_TAG not in done.stdout:
-        raise NgspiceError(f"ngspice exited with {done.returncode} in {folder}: "
-                           f"{done.stderr.strip()[-400:]}")
+
+    # a failed measure leaves the status at 0, so any other status is a
+    # session failure even after the end marker
+    if done.returncode != 0 or not ended(done.stdout):
+        how = exit_text(done.returncode)
+        if done.returncode == 0:
+            how += ", stopped before its end marker"
+        raise NgspiceError(f"session {label}: ngspice {how}; {first_error_line(done.stderr, done.stdout)} "
+                           f"(output in {folder / 'ngspice.out'})")
     return done.stdout
 
 

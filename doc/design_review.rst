@@ -1,0 +1,163 @@
+Design review
+=============
+
+The table holds every finding of every review round of quill-derate, in the order of the rounds. Each row gives the failing case, its severity, the fix or the reason there is none, and the test, run or row of ``signoff/pending`` that covers it.
+
+Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8) and the review of the interpolation and grid changes (T1 to T5). Where a fix is not built yet, the pending row named in the last column carries its rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - **O1.** nor2_8 A-Y ``cell_fall`` at 51.5 mV, slew 0.65 ns and load 0.5 fF. Because the fresh delay crosses zero, the neighbouring factors are 0.96 and 2.31, and the interpolated factor gives 48.4 ps where a direct run gives 31.0 ps.
+     - serious
+     - The additive shift is interpolated on the direct-run grid, and a factor is formed only on the fresh grid as ``1 + ΔD / D_fresh``. Not built yet.
+     - ``quill:step:shift-tables`` and ``quill:step:factor-tables``. The fresh library of the ``make run`` of 2026-12-20 (``samples/fresh/tt.lib``) already holds an inv_1 ``cell_fall`` of -62.9 ps at 1.5 ns and 0.5 fF.
+   * - **O2.** nor2_8 ``cell_rise`` at 0.65 ns and 0.5 fF has a direct %aging of 17.6 % against 14.7 % interpolated from a 4 x 4 factor grid, which misses the 1 percentage point bound. %aging rises steeply across the last slew interval.
+     - serious
+     - A grid study chooses the direct-run grid to half the bound at kit positions left out of it, the gate uses fixed midpoints that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The fresh refinement is built and the grid study is not.
+     - ``tests/test_characterize.py::test_refine_adds_the_midpoint_where_a_table_bends``, ``tests/test_characterize.py::test_refinement_limit``, signoff's ``arcs`` check between points on fresh-ci, and ``quill:step:grid-study``.
+   * - **O3.** nor2_8 vector 00 has two points with ``cell_fall`` %aging of +131 % and -130 %, each larger than the whole rise signal. A mean of point ratios can then pick an unstressed vector.
+     - serious
+     - The %aging of an arc edge is Σ(D_aged - D_fresh) / Σ D_fresh, with a unit case that holds a negative-delay point. The formula is built and the selection is not.
+     - ``tests/test_characterize.py::test_aging_sums_over_points_with_a_negative_delay``, ``tests/test_characterize.py::test_aging_of_nonpositive_sum_fails`` and ``quill:step:worst-vector``.
+   * - **O4.** At 51.5 mV the loop delay grows by about 4 to 5 %, so an aged library with no ageing at all still lands within 10 % of the aged ngspice period.
+     - moderate
+     - The STA frequency loss must also lie within 1 percentage point of the ngspice loss, and any OpenSTA or Yosys warning fails the check. Not built yet.
+     - ``quill:step:path``
+   * - **O5.** CI has no measured budget behind its 60 minutes. The case is given under B1.
+     - moderate
+     - As for B1.
+     - ``quill:step:budget``
+   * - **Unranked, discharged source.** The series PMOS of xnor2_1 at A=1, B=0 has its gate low but its source discharged, and it was counted as stressed.
+     - serious
+     - A PMOS is stressed only when Vgs < -VDD/2.
+     - ``tests/test_stress.py::test_series_pmos_with_discharged_source_is_not_stressed`` (xnor2_1 at A=1, B=0 in ngspice) and ``tests/test_stress.py::test_rule_just_past_half_supply``.
+   * - **Unranked, one vector per timing group.** and2_2 ages its rise under vector 11 and its fall under 00, so one worst vector per timing group leaves one edge of a two-stage cell unaged.
+     - serious
+     - The worst vector is chosen per arc edge, and the path reference drives the cut loop once per edge. Not built yet.
+     - ``quill:step:worst-vector``, ``quill:step:path`` and ``quill:cell:sky130_fd_sc_hd__and2_2``.
+   * - **L1.** The fault of O1 on inv_1 ``cell_fall`` at 1.5 ns. The scaled value is -27.1 ps against a direct -37.0 ps.
+     - serious
+     - As for O1.
+     - ``quill:step:shift-tables`` and ``quill:step:factor-tables``.
+   * - **L2.** a221oi_1 with all inputs low is its slowest vector. If one of its points fails and the variant is dropped, selection takes the largest of the other 31 and every check agrees with the optimistic result. A single failed fresh point also dropped the whole cell and the path with it.
+     - serious
+     - A failed fresh or aged point drops its timing group and keeps the cell, and the group is listed in ``build/omitted.txt``. Selection is made only when every vector of an arc edge ran, otherwise the timing group is left out and listed. The drop is built and the selection is not.
+     - ``tests/test_flow.py::test_failed_point_drops_only_its_timing_group``, ``tests/test_checks.py::test_omitted_groups_must_be_pending`` and ``quill:step:worst-vector``.
+   * - **L3.** The deck names the model file by path, so after an ngspice upgrade or a kit reinstall the deck text is unchanged and old results are replayed. A killed run could be cached as failed, and two workers could tear an entry.
+     - serious
+     - The key hashes the deck, every included file, the ngspice version and the measurement code version. Only complete runs with an end marker are stored, by rename. Not built yet, and until it is every run simulates again.
+     - ``quill:step:cache``
+   * - **L4.** A fa_2 SUM arc that misses in the full run must be listed as pending, but CI builds only the ring arc. The row then matches nothing in CI and signoff asks for its removal.
+     - moderate
+     - Every configuration has the variable ``set``, and rows are keyed to ``NAME-ci`` or ``NAME-full``.
+     - ``signoff/fresh.toml`` and ``signoff/vectors.toml`` carry ``set``, and their rows are keyed ``fresh-ci`` and ``vectors-ci`` (CI's ``signoff run``).
+   * - **L5.** The ``vector`` groups of the kit's ccsnoise corners hold a one-entry ``index_1`` and ``index_2``, a five-entry ``index_3`` and, in ``propagated_noise_*``, an ``index_4``. A size rule over two indices rejects 2 of the 20 corners.
+     - moderate
+     - The size of a table is the product of every index present.
+     - ``tests/test_liberty.py::test_ccsnoise_vectors`` on ``tests/cases/liberty/ccsnoise_vector.lib``.
+   * - **B1.** The ring's arcs pulled in all 32 vectors of a221oi_1 and 16 of o211ai_2 (9,500 transients), and signoff on 78 variants at 4 corners took 10 to 40 minutes more. The estimate of 75 to 90 minutes does not fit CI's 60 minutes on two cores.
+     - moderate
+     - The ci set (inv_1, nor2_8, xnor2_1 and and2_2) has its own ring, signoff judges only its 14 variants in CI, and the budget table is measured on two cores and kept in ``reports/ci-budget.md``. The ci set and the budget table are not built yet. The ci cells of this landing are inv_1 and nor2_8.
+     - ``quill:step:budget``, ``quill:cell:sky130_fd_sc_hd__xnor2_1`` and ``quill:cell:sky130_fd_sc_hd__and2_2``.
+   * - **B2.** a221oi_1 alone needs about 54,000 transients, 3.7 to 6 hours in one process on one thread. ngspice kept about 4 MB per point, so 24 GiB is used up after about 6,000 points.
+     - moderate
+     - Sessions run by (cell, vector block) of at least 200 points, each looping over slew, load and dVth, with ``destroy all`` after each point, and the full set is an eight-core run. ``destroy all`` is built and the sessions by block are not.
+     - ``destroy all`` ends every point of the deck (``src/quill_derate/characterize.py``). ``quill:step:sessions-by-block`` and ``quill:set:full``.
+   * - **B3.** The NMOS fault changes netlist rewriting, so every aged deck missed the cache in the fault's copy (about 15 minutes). The factor fault ran the whole ``arcs`` check again on every variant.
+     - moderate
+     - The NMOS fault's build ages only inv_1 at 51.5 mV, and the factor fault names one ``arcs`` item. The factor fault is not built yet.
+     - ``[[fault]] nmos_shift`` in ``signoff/vectors.toml``, whose build runs only ``sky130_fd_sc_hd__inv_1``, and ``quill:fault:factor-divided``.
+   * - **B4.** The twenty kit corners hold 373 MB, one ccsnoise file is 2.5 million tokens, and liberty-parser reads character by character. Every corner and the peer together do not fit in CI.
+     - moderate
+     - CI round-trips the tt file and one ccsnoise file. All corners and the peer run as ``quill-derate lib roundtrip --kit-corners`` with a committed report. Not built yet.
+     - ``quill:step:roundtrip``
+   * - **B5.** a221oi_1 with 21 timing groups is about 124 KB at full precision, past the 50 KB limit of merge for the project's own one-cell files.
+     - moderate
+     - The characteriser writes whole libraries directly, computed numbers are printed with seven significant digits, and merge keeps its limit with a case just past 50 KB. Merge is not built yet.
+     - ``tests/test_liberty.py::test_computed_float_seven_digits`` and ``quill:step:lib-scale``.
+   * - **Second review, case 1.** ``lib scale`` on a factor table of another grid interpolates factors across a zero-crossing fresh delay. With inv_1 ``cell_fall`` fresh at -10 and +30 ps at two adjacent factor-grid loads and a shift of -15 ps at both (factors 2.5 and 0.5), a load halfway with a fresh 10 ps gets factor 1.5 and 15 ps instead of -5 ps.
+     - serious
+     - On another grid, scale interpolates the additive shift (factor - 1) x D_fresh of the factor grid and adds it to the target's fresh delay. Not built yet.
+     - ``quill:step:lib-scale-other-grid``
+   * - **Second review, case 2.** The aged-edge test, rise %aging larger than fall %aging of the worst vectors, passes with the shift on the NMOS. The patched copy's run of 2026-12-19 gave inv_1 ``cell_rise`` +0.55 % at vector 1 and ``cell_fall`` 0 %, so that comparison passed.
+     - moderate
+     - ``quill-derate check aged-edge`` reads inv_1 at A=0, fastest slew and largest load, where the ``cell_rise`` shift must be positive and larger in magnitude than the ``cell_fall`` shift. On the same patched copy the new check failed.
+     - ``tests/test_checks.py::test_pmos_shift_passes``, ``tests/test_checks.py::test_rise_must_outgrow_the_fall_in_magnitude``, ``tests/test_checks.py::test_nmos_shift_fails``, ``tests/test_checks.py::test_no_shift_fails``, and the planted fault ``tests/faults/nmos_shift.patch`` run by signoff's faults check (``[[fault]] nmos_shift`` in ``signoff/vectors.toml``).
+   * - **R1.** The review result was kept in ``docs/review.md`` as a table of two columns, while the specification keeps it in ``doc/design_review.rst`` with four columns (failing case, severity, fix or reason for none, covering test or run).
+     - minor
+     - This table, with those four columns and every finding of every round.
+     - This document and ``tests/test_review_table.py::test_every_finding_has_a_row``.
+   * - **R2.** The fresh library of the first cells' run (``samples/fresh/tt.lib``) carried the kit's four ``wire_load`` groups with their ``fanout_length`` tables, its power and constraint templates and its ``normalized_driver_waveform`` values unchanged.
+     - serious
+     - The writer drops the ``wire_load`` groups, ``default_wire_load``, ``default_wire_load_mode``, the power and constraint templates and any template that no written table uses. It computes the ramp's ``normalized_driver_waveform`` from the slew thresholds and the derate (slew 0.01 ns at normalised voltage 0.5 gives 0.01 x 0.5 / 0.6 ns).
+     - ``tests/test_library.py::test_header_drops_wire_load_and_unused_templates``, ``tests/test_library.py::test_driver_waveform_by_hand``, ``tests/test_library.py::test_driver_waveform_follows_derate_and_thresholds``, and signoff's ``rebuilt`` check on the samples rebuilt by the ``make run`` of 2026-12-20.
+   * - **R3.** With a stand-in ngspice that exits 1, ``quill-derate run`` ends with "no charge measured for pin A", which hides the simulator's own error.
+     - minor
+     - The error names the session, ngspice's exit status and its first error line. The command exits non-zero and writes no library.
+     - ``tests/test_runner.py::test_nonzero_exit_names_session_status_and_error``, ``tests/test_runner.py::test_crash_names_the_signal``, ``tests/test_runner.py::test_stop_before_end_marker_fails``, ``tests/test_runner.py::test_end_marker_must_stand_alone`` and ``tests/test_flow.py::test_failing_simulator_writes_no_library`` (a stand-in ngspice on ``PATH`` that prints an error and exits 1).
+   * - **R4.** In the first cells' run from a clean clone on two cores, the CI log shows nothing for the 6 minutes of fresh runs and the 10 minutes of aged runs.
+     - minor
+     - One flushed line per finished session gives the stage, session, points, seconds, and the done and total sessions.
+     - ``tests/test_flow.py::test_progress_line_per_session``, ``tests/test_flow.py::test_failed_session_stops_the_stage``, and the log of ``make run`` in CI.
+   * - **R5.** inv_1 at A=1 and nor2_8 at 10 and 11 stress no device, yet they were three of the six aged sessions and about half of the aged time.
+     - moderate
+     - Vectors with equal stressed sets share one direct run, and an empty stressed set has a shift of exactly zero without a run. Not built yet.
+     - ``quill:step:shared-runs``
+   * - **S1.** The grid study judged the direct-run grid at kit positions left out of it. Once slew position 6 is added for the nor2_8 miss of O2 at 0.65 ns, the intervals 5 to 6 and 6 to 7 hold no kit position, yet the validation point at 0.988 ns lies there. A miss there leaves no position to add, and adding every position ends at 7 x 7 (aged ci time from 451 s to 1,382 s of CPU).
+     - moderate
+     - The study places one check point in every interval at the geometric one-third position, added positions may lie off the kit grid, and an interval without a check point fails the study. Its %aging bound is 0.4 pp (T3). Not built yet.
+     - ``quill:step:grid-study``
+   * - **S2.** A scaled %aging combines up to four measured delays from different sessions, so at a floor of 150 r a +r/-r pair alone gives 1.3 pp.
+     - moderate
+     - Each shift takes D_fresh from the same session at dvth = 0, and each point's floor is 1000 times its own repeatability of a shift (T3). Not built yet.
+     - ``quill:step:shift-tables`` and ``quill:step:validation``.
+   * - **S3.** One fresh session per cell makes fa_2 take 36 minutes on one core (18 groups x 169 points x 2 transients x 0.36 s), and the aged stage waited for it. The full set came to 73 to 112 minutes against one hour on eight cores.
+     - moderate
+     - Fresh sessions run by timing-group block, aged sessions start without waiting, and the full-set time is restated from a measured run. Not built yet.
+     - ``quill:step:sessions-by-block`` and ``quill:set:full``.
+   * - **S4.** Comparing rise and fall %aging of the worst vectors passes with the shift on the NMOS, the fault of the second review, case 2. At vector A=0, fastest slew and largest load, an NMOS shift moves the rise by a fraction of a ps and the fall by tens of ps.
+     - moderate
+     - The comparison had already been replaced by ``quill-derate check aged-edge`` after the second review of the plan. The architecture's fault table now states the built check.
+     - ``tests/test_checks.py::test_nmos_shift_fails`` and the planted fault ``tests/faults/nmos_shift.patch`` in signoff's faults check, as for the second review, case 2.
+   * - **S5.** Adding per-edge %aging gives nor2_8 2.40 times inv_1 at 51.5 mV while per edge it is 1.20 times, and a221oi_1 with 42 edges would read about 21 times at equal ageing.
+     - serious
+     - A cell's %aging pools every worst-vector shift over every edge and point against the summed fresh delay, with a test on two cells of unequal arc counts. Not built yet.
+     - ``quill:step:rank``
+   * - **R6.** A random-point run on the first cells at 51.5 mV (seed 20261220) read inv_1 ``cell_rise`` at slew 45.6 ps and load 0.99 fF as a shift of 2.32 ps from the 11 x 13 tables against 2.12 ps direct, 0.54 pp of a 37 ps delay. The shift repeats to 0.003 ps across time steps of 2, 1 and 0.5 ps, so the miss comes from aged and fresh tables that bend differently near the smallest slews and loads.
+     - moderate
+     - Once shift tables exist, the refinement also adds a midpoint where the interpolated %aging misses that midpoint's own by more than 0.4 pp (T3). Not built yet.
+     - ``quill:step:refine-aging``
+   * - **R7.** On the first cells' 51.5 mV tables, the shift interpolated linearly along slew from all seven kit slews misses %aging by 4.1 pp (inv_1 ``cell_fall``, 988 ps, 1.34 fF, fresh 9.3 ps) and 5.3 pp (nor2_8 B ``cell_fall``, 988 ps, 8.37 fF, fresh 6.1 ps). PCHIP with scipy's end rule misses by 2.0 and 2.1 pp, and from kit positions 1, 3, 5 and 7 in both axes the worst misses are 18.7 and 20.9 pp bilinear against 6.2 and 8.0 pp PCHIP.
+     - serious
+     - The shift is interpolated by PCHIP along each axis. The grid study compares it with bilinear and any other interpolant it tries, and its check points in the last kit slew interval decide the added positions. ``lib scale`` stays bilinear, as specified. Not built yet.
+     - ``quill:step:grid-study``
+   * - **R8.** %aging summed over each cell's own direct-run grid cannot be compared across vectors or cells once the study adds positions per cell.
+     - serious
+     - %aging, the worst vector and the ranking use one selection grid (kit positions 1, 3, 5 and 7), while every stressed set still runs on the study's grid. A cheaper variant that ran non-chosen vectors of the full set on the selection grid only was dropped after T2. Not built yet.
+     - ``quill:step:worst-vector``
+   * - **T1.** The CI aged line allowed 11,136 transients in 13 minutes on two cores, 0.14 core-seconds each, while nor2_8 alone needs 0.36 s and two-core runs were 1.55 times slower than eight-worker runs.
+     - moderate
+     - The line is measured in the aged-runs step before it is fixed, and the 60 minutes stay the bound. Not built yet.
+     - ``quill:step:budget``
+   * - **T2.** Non-chosen vectors of the full set were written from four positions and never judged on %aging. PCHIP from kit positions 1, 3, 5 and 7 misses by 6 to 8 pp, and nor2_8 v01 A-Y is chosen for neither edge.
+     - serious
+     - Every stressed set runs on the study's grid, and the full set's validation judges every arc edge and vector at 25.8 mV. The full set is estimated at 3 to 3.5 hours on eight cores until it is measured. Not built yet.
+     - ``quill:step:validation`` and ``quill:set:full``.
+   * - **T3.** The 1 pp bound was spent three times near the floor. A 400 r floor let repeatability take the whole point, and the study's 0.5 pp and the refinement's 0.5 pp came on top.
+     - moderate
+     - The bound is split once into 0.4 pp for shift interpolation, 0.4 pp for the written grid and 0.2 pp for measurement, and each point's floor is 1000 times its own measured repeatability. Not built yet.
+     - ``quill:step:validation``
+   * - **T4.** Recounted with the two tiers, the full-set estimate was about 100 minutes. Without them (T2) it is 3 to 3.5 hours.
+     - moderate
+     - The architecture states that estimate, and the speed step is measured against it.
+     - ``quill:set:full``
+   * - **T5.** The R7 figures came from a study script that set end slopes to the end secant, while scipy uses a three-point end rule. The two differ in the last interval, where the 988 ps validation point lies.
+     - moderate
+     - R7 now quotes figures from scipy's end rule (2.0 and 2.1 pp from all seven kit slews), and the last-interval test case follows scipy. The test case is not built yet.
+     - ``quill:step:shift-tables``

@@ -58,4 +58,16 @@ Pin capacitance is the charge delivered by the input source over one edge divide
 
 The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats. Aged runs use the written fresh grid.
 
+The written header holds the kit's header values that were read and matched (units, thresholds, slew derate, operating conditions, voltage maps and the other library attributes) and the tables that the project computes. The wire-load models, the power and constraint templates and any template that no written table uses are left out, because the library holds no such data. The ramp's `normalized_driver_waveform` is computed from the slew thresholds and the derate: at an index slew s and normalised voltage v the time is s x derate x v / (upper - lower), so 0.01 ns at 0.5 gives 0.01 x 0.5 / 0.6 ns with the kit's 20 and 80 % thresholds.
+
 Leakage and internal power are not characterised in release 1.
+
+## Progress and failures
+
+`quill-derate run` prints one line for every finished ngspice session as it ends, with its stage, session, points, seconds, and done and total sessions of the stage. A line of the `make run` of 2026-12-20 on 8 workers reads `fresh: session sky130_fd_sc_hd__nor2_8, 338 points, 236.4 s, ok, 2 of 2 sessions`.
+
+A session whose ngspice exits with a non-zero status, is killed by a signal, or stops before its end marker stops the run. The sessions not yet started are cancelled, the error names the session, the exit status and ngspice's first error line, the command exits non-zero, and no library is written. Libraries and summaries of an earlier run are removed when a run starts, so a failed run leaves none behind. A failed measurement inside a session that ends normally is not a session failure: it fails its point, as described above.
+
+## Review
+
+`doc/design_review.rst` holds one row for every finding of every review round, with its failing case, severity, fix or reason for none, and the test, run or pending row that covers it.

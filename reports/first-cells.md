@@ -1,6 +1,6 @@
 # First cells at tt, fresh and at 51.5 mV
 
-Written by `quill-derate report` from `make run` on 8 workers, then `signoff run` on both configurations, on 2026-12-19. Every figure below comes from that run.
+Written by `quill-derate report` from `make run` on 8 workers, then `signoff run` on both configurations, on 2026-12-20. Every figure below comes from that run.
 
 signoff verdicts: fresh-ci PASS, vectors-ci OPEN.
 
@@ -83,16 +83,16 @@ Each session is one ngspice process on one thread. A point is two transients, on
 
 | Stage | Session | Points | Seconds | Seconds a transient |
 |---|---|---|---|---|
-| aged bti_51p5mV | sky130_fd_sc_hd__inv_1__v0 | 143 | 17.5 | 0.061 |
-| aged bti_51p5mV | sky130_fd_sc_hd__inv_1__v1 | 143 | 18.2 | 0.064 |
-| aged bti_51p5mV | sky130_fd_sc_hd__nor2_8__v00 | 253 | 174.0 | 0.344 |
-| aged bti_51p5mV | sky130_fd_sc_hd__nor2_8__v01 | 253 | 183.2 | 0.362 |
-| aged bti_51p5mV | sky130_fd_sc_hd__nor2_8__v10 | 253 | 182.0 | 0.360 |
-| aged bti_51p5mV | sky130_fd_sc_hd__nor2_8__v11 | 253 | 183.8 | 0.363 |
-| fresh | sky130_fd_sc_hd__inv_1 | 169 | 20.0 | 0.059 |
-| fresh | sky130_fd_sc_hd__nor2_8 | 338 | 243.2 | 0.360 |
+| aged bti_51p5mV | sky130_fd_sc_hd__inv_1__v0 | 143 | 21.1 | 0.074 |
+| aged bti_51p5mV | sky130_fd_sc_hd__inv_1__v1 | 143 | 21.5 | 0.075 |
+| aged bti_51p5mV | sky130_fd_sc_hd__nor2_8__v00 | 253 | 185.3 | 0.366 |
+| aged bti_51p5mV | sky130_fd_sc_hd__nor2_8__v01 | 253 | 184.9 | 0.365 |
+| aged bti_51p5mV | sky130_fd_sc_hd__nor2_8__v10 | 253 | 171.9 | 0.340 |
+| aged bti_51p5mV | sky130_fd_sc_hd__nor2_8__v11 | 253 | 182.7 | 0.361 |
+| fresh | sky130_fd_sc_hd__inv_1 | 169 | 21.6 | 0.064 |
+| fresh | sky130_fd_sc_hd__nor2_8 | 338 | 236.4 | 0.350 |
 
-Mean time a transient over all sessions: 0.283 s. The whole run took 446 s on 8 workers.
+Mean time a transient over all sessions: 0.284 s. The whole run took 441 s on 8 workers.
 
 ## Omitted timing groups
 
