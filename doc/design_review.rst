@@ -100,7 +100,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **R3.** With a stand-in ngspice that exits 1, ``quill-derate run`` ends with "no charge measured for pin A", which hides the simulator's own error.
      - minor
      - The error names the session, ngspice's exit status and its first error line. The command exits non-zero and writes no library.
-     - ``tests/test_runner.py::test_nonzero_exit_names_session_status_and_error``, ``tests/test_runner.py::test_crash_names_the_signal``, ``tests/test_runner.py::test_stop_before_end_marker_fails``, ``tests/test_runner.py::test_end_marker_must_stand_alone`` and ``tests/test_flow.py::test_failing_simulator_writes_no_library`` (a stand-in ngspice on ``PATH`` that prints an error and exits 1).
+     - ``tests/test_runner.py::test_nonzero_exit_names_session_status_and_error``, ``tests/test_runner.py::test_crash_names_the_signal``, ``tests/test_runner.py::test_stop_before_end_marker_fails``, ``tests/test_runner.py::test_end_marker_must_stand_alone``, ``tests/test_flow.py::test_failure_outside_ngspice_names_its_session`` and ``tests/test_flow.py::test_failing_simulator_writes_no_library`` (a stand-in ngspice on ``PATH`` that prints an error and exits 1).
    * - **R4.** In the first cells' run from a clean clone on two cores, the CI log shows nothing for the 6 minutes of fresh runs and the 10 minutes of aged runs.
      - minor
      - One flushed line per finished session gives the stage, session, points, seconds, and the done and total sessions.

@@ -128,3 +128,15 @@ def test_failing_simulator_writes_no_library(tmp_path, monkeypatch, capsys):
     assert "Error: stand-in simulator refuses every deck" in error
     assert not (tmp_path / "build" / "lib").exists()
     assert not (tmp_path / "build" / "summary.json").exists()
+
+
+def broken_session(job):
+    raise RuntimeError("worker lost its deck")
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_failure_outside_ngspice_names_its_session(tmp_path, monkeypatch, workers):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "echoes", 1)
+    monkeypatch.setattr(ch, "run_session", broken_session)
+    with pytest.raises(ch.SessionError, match="session nor2_block0: failed outside ngspice .*worker lost its deck"):
+        ch.run_sessions(sessions, kit, HEADER, tmp_path / "runs", workers, "fresh", lambda line: None)

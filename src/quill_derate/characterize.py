@@ -217,6 +217,19 @@ def run_session(job) -> Measured:
     return measured
 
 
+def worker_failure(session: Session, error: Exception) -> Measured:
+    measured = Measured(session)
+    measured.error = f"session {session.name}: failed outside ngspice ({type(error).__name__}: {error})"
+    return measured
+
+
+def guarded(job) -> Measured:
+    try:
+        return run_session(job)
+    except Exception as error:
+        return worker_failure(job[0], error)
+
+
 def progress_line(stage: str, measured: Measured, done: int, total: int) -> str:
     state = "FAILED" if measured.error else "ok"
     return (f"{stage}: session {measured.session.name}, {len(measured.session.points)} points, "
@@ -244,14 +257,19 @@ def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: 
 
     if workers <= 1:
         for position, job in enumerate(jobs):
-            finished(position, run_session(job))
+            finished(position, guarded(job))
             if failed:
                 break
     else:
         with ProcessPoolExecutor(max_workers=workers) as pool:
             futures = {pool.submit(run_session, job): position for position, job in enumerate(jobs)}
             for future in as_completed(futures):
-                finished(futures[future], future.result())
+                position = futures[future]
+                try:
+                    measured = future.result()
+                except Exception as error:
+                    measured = worker_failure(jobs[position][0], error)
+                finished(position, measured)
                 if failed:
                     for other in futures:
                         other.cancel()
