@@ -230,10 +230,10 @@ def guarded(job) -> Measured:
         return worker_failure(job[0], error)
 
 
-def progress_line(stage: str, measured: Measured, done: int, total: int) -> str:
-    state = "FAILED" if measured.error else "ok"
-    return (f"{stage}: session {measured.session.name}, {len(measured.session.points)} points, "
-            f"{measured.seconds:.1f} s, {state}, {done} of {total} sessions")
+def progress_line(stage: str, session: str, points: int, seconds: float, failed: bool,
+                  done: int, total: int) -> str:
+    state = "FAILED" if failed else "ok"
+    return f"{stage}: session {session}, {points} points, {seconds:.1f} s, {state}, {done} of {total} sessions"
 
 
 def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: int,
@@ -251,7 +251,8 @@ def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: 
     def finished(position, measured):
         results[position] = measured
         done = sum(result is not None for result in results)
-        log(progress_line(stage, measured, done, len(jobs)))
+        log(progress_line(stage, measured.session.name, len(measured.session.points), measured.seconds,
+                          bool(measured.error), done, len(jobs)))
         if measured.error:
             failed.append(measured)
 

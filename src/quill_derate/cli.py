@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import flow as flows
 from . import checks, idvg, library, reports, stress
-from .characterize import SessionError
+from .characterize import SessionError, progress_line
 from .kit import DEFAULT_KIT, Kit, KitError
 from .liberty import LibertyError
 from .spice.runner import NgspiceError, OutputError
@@ -54,8 +54,7 @@ def run_command(args):
     start = time.perf_counter()
     proof = idvg.measure(folder=build / "idvg")
     idvg.check(proof)
-    flows.say(f"idvg: session idvg, {len(proof['levels']) + 1} points, {time.perf_counter() - start:.1f} s, ok, "
-              f"1 of 1 sessions")
+    flows.say(progress_line("idvg", "idvg", len(proof["levels"]) + 1, time.perf_counter() - start, False, 1, 1))
     flows.say("Id-Vg shifts: " + ", ".join(f"{row['dvth_mv']:g} mV -> {row['shift_mv']:.3f} mV"
                                            for row in proof["levels"]))
 

@@ -132,8 +132,8 @@ class Flow:
             cell = self.kit.cell(name)
             start = time.perf_counter()
             found[name] = stress.analyse(cell, self.kit, self.header, self.runs("stress") / name)
-            self.log(f"stress: session {name}, {len(found[name])} points, "
-                     f"{time.perf_counter() - start:.1f} s, ok, {done} of {len(names)} sessions")
+            self.log(ch.progress_line("stress", name, len(found[name]), time.perf_counter() - start, False,
+                                      done, len(names)))
         return found
 
     def aged_direct(self, names: list, stressed: dict, grids: dict, level_mv: float) -> list:
