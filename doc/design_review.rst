@@ -60,7 +60,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **L5.** The ``vector`` groups of the kit's ccsnoise corners hold a one-entry ``index_1`` and ``index_2``, a five-entry ``index_3`` and, in ``propagated_noise_*``, an ``index_4``. A size rule over two indices rejects 2 of the 20 corners.
      - moderate
      - The size of a table is the product of every index present.
-     - ``tests/test_liberty.py::test_ccsnoise_vectors`` on ``tests/cases/liberty/ccsnoise_vector.lib``.
+     - ``tests/test_liberty.py::test_ccsnoise_vectors`` on ``tests/cases/liberty/ccsnoise_vector.lib``, and both ccsnoise corners round-tripped with equal trees in ``reports/liberty-roundtrip.md``.
    * - **B1.** The ring's arcs pulled in all 32 vectors of a221oi_1 and 16 of o211ai_2 (9,500 transients), and signoff on 78 variants at 4 corners took 10 to 40 minutes more. The estimate of 75 to 90 minutes does not fit CI's 60 minutes on two cores.
      - moderate
      - The ci set (inv_1, nor2_8, xnor2_1 and and2_2) has its own ring, signoff judges only its 14 variants in CI, and the budget table is measured on two cores and kept in ``reports/ci-budget.md``. The ci set and the budget table are not built yet. The ci cells of this landing are inv_1 and nor2_8.
@@ -75,8 +75,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``[[fault]] nmos_shift`` in ``signoff/vectors.toml``, whose build runs only ``sky130_fd_sc_hd__inv_1``, and ``quill:fault:factor-divided``.
    * - **B4.** The twenty kit corners hold 373 MB, one ccsnoise file is 2.5 million tokens, and liberty-parser reads character by character. Every corner and the peer together do not fit in CI.
      - moderate
-     - CI round-trips the tt file and one ccsnoise file. All corners and the peer run as ``quill-derate lib roundtrip --kit-corners`` with a committed report. Not built yet.
-     - ``quill:step:roundtrip``
+     - CI round-trips the tt file and the ff ccsnoise file without the peer, in about 25 s on two workers. Every corner and the peer run as ``quill-derate lib roundtrip --kit-corners``, each file in a process of its own, and its report is committed. The kit on this machine ships 18 corner files (331 MB), two of them ccsnoise files.
+     - The round-trip step of ``.ci/run``, ``tests/test_roundtrip.py::test_cli_error_exits_non_zero_and_writes_nothing`` and ``reports/liberty-roundtrip.md`` (all 18 corners with the peer).
    * - **B5.** a221oi_1 with 21 timing groups is about 124 KB at full precision, past the 50 KB limit of merge for the project's own one-cell files.
      - moderate
      - The characteriser writes whole libraries directly, computed numbers are printed with seven significant digits, and merge keeps its limit with a case just past 50 KB. Merge is not built yet.

@@ -1,14 +1,15 @@
 import argparse
+import shlex
 import shutil
 import sys
 import time
 from pathlib import Path
 
 from . import flow as flows
-from . import checks, idvg, library, reports, stress
+from . import checks, idvg, library, reports, sta_proof, stress
 from .characterize import SessionError, progress_line
 from .kit import DEFAULT_KIT, Kit, KitError
-from .liberty import LibertyError
+from .liberty import LibertyError, roundtrip
 from .spice.runner import NgspiceError, OutputError
 
 
@@ -96,6 +97,8 @@ def check_command(args):
             print(f"omitted but not pending: {key} ({reason})")
         print("omitted FAIL" if unlisted else "omitted PASS: every left-out timing group is listed")
         return 1 if unlisted else 0
+    if args.name == "roundtrip-sta":
+        return roundtrip_sta(Kit(args.kit), build / "roundtrip-sta")
     fresh = build / "lib" / "fresh" / "tt.lib"
     aged = build / "lib" / "vectors" / f"{stress.corner_name(args.level)}.lib"
     result = checks.aged_edge(fresh, aged)
@@ -108,12 +111,91 @@ def check_command(args):
     return 0
 
 
+def roundtrip_sta(kit, folder):
+    result = sta_proof.roundtrip_slacks(kit.liberty_file, folder)
+    for delay in ("max", "min"):
+        slacks = [slack for slack in result.original if slack.delay == delay]
+        worst = min(slacks, key=lambda slack: float(slack.text))
+        print(f"{delay}: {len(slacks)} endpoints, worst slack {worst.text} ns at {worst.endpoint}")
+    for difference in result.differences:
+        print(f"  {difference}")
+    if not result.passed:
+        print(f"roundtrip-sta FAIL: the rewrite of {kit.liberty_file.name} times differently (reports in {folder})")
+        return 1
+    print(f"roundtrip-sta PASS: {result.check_count} slacks and the report text are identical "
+          f"on {kit.liberty_file.name} and its rewrite")
+    return 0
+
+
 def report_command(args):
     text = reports.first_cells(Path(args.build), args.made_by)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"wrote {args.output}")
     return 0
+
+
+def roundtrip_command(args):
+    paths = [Path(path) for path in args.files]
+    if args.kit_corners is not None:
+        paths += Kit(args.kit).corner_files(args.kit_corners)
+    if not paths:
+        raise LibertyError("name a Liberty file or use --kit-corners")
+    peer = args.peer if args.peer is not None else args.kit_corners is not None
+    if args.report and not peer:
+        raise LibertyError("the report needs the peer; drop --no-peer")
+    output = Path(args.output) if args.output else None
+    if output is not None and not output.is_dir():
+        raise LibertyError(f"{output}: no such folder")
+
+    batch = roundtrip.run_batch(paths, workers=args.workers, peer=peer, output=output)
+    for error in batch.errors:
+        print(f"quill-derate: {error}", file=sys.stderr)
+    if batch.errors:
+        roundtrip.place_rewrites(batch, output)
+        return 2
+
+    peers = {run.path: run for run in batch.peers}
+    for trip in batch.trips:
+        counts = trip.counts
+        verdict = "equal" if trip.equal else f"DIFFERS at {trip.difference}"
+        print(f"{trip.path}: {trip.size / 1e6:.1f} MB, {counts.cells} cells, {counts.tables} tables, "
+              f"round-trip {verdict}, parse {trip.parse_seconds:.2f} s, write {trip.write_seconds:.2f} s, "
+              f"peak {trip.peak_mb:.0f} MB")
+        print(f"  dropped {len(trip.dropped)} construct{'' if len(trip.dropped) == 1 else 's'}")
+        for line, text in trip.dropped:
+            print(f"    {roundtrip.dropped_line(line, text)}")
+        run = peers.get(trip.path)
+        if run is not None:
+            agreement = run.agreement
+            print(f"  liberty-parser: parse {run.parse_seconds:.2f} s, peak {run.peak_mb:.0f} MB, "
+                  f"{agreement.counts.attributes} attributes and {agreement.counts.table_values} table values "
+                  f"compared, {agreement.total} differences")
+            for text in agreement.differences:
+                print(f"    {text}")
+
+    speed = None
+    if peer and args.speed_runs:
+        tt = Kit(args.kit).liberty_file if args.kit_corners is not None else paths[0]
+        speed = roundtrip.speed(tt, args.speed_runs)
+        print(f"speed on {Path(tt).name}, {speed.runs} runs each: "
+              f"quill-derate min {min(speed.ours):.2f} s, liberty-parser min {min(speed.peer):.2f} s, "
+              f"ratio of medians {speed.ratio_median:.1f}")
+
+    placed = roundtrip.place_rewrites(batch, output) if output is not None else []
+    for path in placed:
+        print(f"wrote {path}")
+    if args.report:
+        command = "quill-derate " + shlex.join(args.argv)
+        text = reports.liberty_roundtrip(batch, speed, command, time.strftime("%Y-%m-%d"),
+                                         roundtrip.peer_version())
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+        print(f"wrote {args.report}")
+
+    print(f"round-trip {'PASS' if batch.passed else 'FAIL'}: {len(batch.trips)} files in {batch.seconds:.0f} s "
+          f"on {batch.workers} workers")
+    return 0 if batch.passed else 1
 
 
 def main(argv=None):
@@ -134,7 +216,7 @@ def main(argv=None):
     run_parser.set_defaults(handler=run_command)
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
-    check_parser.add_argument("name", choices=["aged-edge", "omitted"])
+    check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta"])
     check_parser.add_argument("--pending", default="signoff/pending")
     check_parser.add_argument("--build", default="build")
     check_parser.add_argument("--level", type=float, default=51.5)
@@ -146,12 +228,28 @@ def main(argv=None):
     report_parser.add_argument("--made-by", required=True, help="the run that made the figures")
     report_parser.set_defaults(handler=report_command)
 
+    lib_parser = commands.add_parser("lib", help="Liberty file tools")
+    lib_commands = lib_parser.add_subparsers(dest="lib_command", required=True)
+    roundtrip_parser = lib_commands.add_parser("roundtrip", help="parse, write, parse and compare")
+    roundtrip_parser.add_argument("files", nargs="*", help="Liberty files")
+    roundtrip_parser.add_argument("--kit-corners", nargs="*", metavar="CORNER",
+                                  help="the kit's corner files, every one or those named (tt_025C_1v80)")
+    roundtrip_parser.add_argument("--peer", action=argparse.BooleanOptionalAction, default=None,
+                                  help="also read each file with liberty-parser (on by default with --kit-corners)")
+    roundtrip_parser.add_argument("--speed-runs", type=int, default=5,
+                                  help="parses of the tt file by each parser for the speed comparison")
+    roundtrip_parser.add_argument("--workers", type=int, default=None)
+    roundtrip_parser.add_argument("--output", help="folder for the rewrites, written only when every file passes")
+    roundtrip_parser.add_argument("--report", help="write the short report here")
+    roundtrip_parser.set_defaults(handler=roundtrip_command)
+
     args = parser.parse_args(argv)
+    args.argv = sys.argv[1:] if argv is None else list(argv)
     try:
         return args.handler(args)
     except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
             reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
-            library.LibraryError) as error:
+            library.LibraryError, sta_proof.StaProofError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

@@ -156,6 +156,20 @@ class Kit:
     def liberty_file(self) -> Path:
         return self._need(self.reference_root / "lib" / self.layout.tt_liberty, "tt Liberty file")
 
+    def corner_files(self, names=None) -> list:
+        """The kit's Liberty corner files, every one or those named (tt_025C_1v80)."""
+        folder = self.reference_root / "lib"
+        found = {path.name.removesuffix(".lib").split("__", 1)[1]: path
+                 for path in sorted(folder.glob(f"{self.layout.library}__*.lib"))}
+        if not found:
+            raise KitError(f"the kit has no {self.layout.library} Liberty file in {folder}")
+        if not names:
+            return list(found.values())
+        unknown = [name for name in names if name not in found]
+        if unknown:
+            raise KitError(f"the kit has no corner {', '.join(unknown)}; it has {', '.join(found)}")
+        return [found[name] for name in names]
+
     def liberty(self):
         if self._liberty is None:
             path = self.liberty_file

@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`.ci/run` calls `make test`, then `make run`, then `signoff run` on both configurations, and prints the pending list.
+`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run` and `signoff run` on both configurations, and prints the pending list.
 
 | Tool | Used for |
 |---|---|
@@ -21,7 +21,8 @@ make test
 | ngspice 45 | every simulation |
 | the sky130A kit under `$PDK_ROOT` | netlists, device models, the tt Liberty header and grids |
 | `signoff` | the project's sign-off, which simulates the written libraries again |
-| OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff` |
+| OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff`, and time the round-trip proof |
+| liberty-parser 0.0.29 (installed with the tests) | the peer that reads the same Liberty files for the round-trip report |
 
 `signoff` is a tool the project needs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 
@@ -47,6 +48,9 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 | `quill-derate check aged-edge` | inv_1 at A=0, fastest slew, largest load: the rise shift must be positive and larger than the fall shift |
 | `quill-derate check omitted` | every timing group in `build/omitted.txt` must stand on `signoff/pending` as `CELL:ARC` |
 | `python -m quill_derate.idvg` | Id-Vg proof of the shift source on one `pfet_01v8_hvt` |
+| `quill-derate lib roundtrip FILE...` | parses, writes and parses each file again and compares the trees |
+| `quill-derate lib roundtrip --kit-corners [CORNER...]` | the same on the kit's corner files (every one, or those named), with liberty-parser beside it |
+| `quill-derate check roundtrip-sta` | times a small design on the kit's tt file and on its rewrite in OpenSTA; the slacks must be identical |
 
 `--kit` names the kit (`sky130hd`, the only one); any other name is an error.
 
@@ -67,6 +71,16 @@ Leakage and internal power are not characterised in release 1.
 `quill-derate run` prints one line for every finished ngspice session as it ends, with its stage, session, points, seconds, and done and total sessions of the stage. A line of the `make run` of 2026-12-20 on 8 workers reads `fresh: session sky130_fd_sc_hd__nor2_8, 338 points, 236.4 s, ok, 2 of 2 sessions`.
 
 A session whose ngspice exits with a non-zero status, is killed by a signal, or stops before its end marker stops the run. The sessions not yet started are cancelled, the error names the session, the exit status and ngspice's first error line, the command exits non-zero, and no library is written. Libraries and summaries of an earlier run are removed when a run starts, so a failed run leaves none behind. A failed measurement inside a session that ends normally is not a session failure: it fails its point, as described above.
+
+## Liberty files
+
+The parser is a lark LALR grammar in `src/quill_derate/liberty/`. Its tree holds groups, simple and complex attributes and `define` statements in source order, so a parse, write and parse gives an equal tree. A number read from a file keeps its source text, and a number the project computes is written with seven significant digits. A table is any group that holds `values`, and its size must be the product of every `index_1` to `index_4` present, as the ccsnoise `vector` groups need. Comments and stray semicolons are dropped, and `lib roundtrip` lists each with its line and counts them.
+
+A missing file, a syntax error (with line and column), a table whose size disagrees with its indices and a non-numeric table entry are errors. The command then exits with status 2 and writes nothing. A round-trip whose trees differ exits with status 1 and names the first differing node. `--output DIR` writes each rewrite only once every file has passed.
+
+`--kit-corners` takes the kit's sky130_fd_sc_hd corner files, each in a process of its own, and by default also reads each file with liberty-parser and compares the two trees group by group (cells, pins, attributes and every table value). The tt file is then parsed five times by each parser for the speed comparison. `reports/liberty-roundtrip.md` was written by this command with `--report`, and names the command and the date of its run. CI round-trips the tt file and the ff ccsnoise file without the peer.
+
+The OpenSTA proof maps a small accumulator (`src/quill_derate/path/roundtrip.v`) onto the kit's tt file with Yosys, constrains it with `roundtrip.sdc`, and times it with `report_checks` (`roundtrip.tcl`) once on the kit's file and once on its rewrite. Every slack and every line of the two reports must be identical. Any warning from Yosys or OpenSTA fails the proof, except abc's two notes on a combinational network and on multi-output cells.
 
 ## Review
 
