@@ -194,15 +194,18 @@ def parse_text(text, name="<text>"):
     return Document(root=root, dropped=dropped, name=name)
 
 
-def parse_file(path):
+def read_source(path):
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise LibertyError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"{path}: cannot read: {error}") from None
-    return parse_text(text, name=str(path))
+
+
+def parse_file(path):
+    return parse_text(read_source(path), name=str(path))
 
 
 def syntax_message(error, text, name):

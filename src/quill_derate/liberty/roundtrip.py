@@ -8,22 +8,12 @@ from dataclasses import dataclass, field
 from multiprocessing import get_context
 from pathlib import Path
 
-from .parser import parse_text
+from .parser import parse_text, read_source
 from .tree import Complex, Define, Group, LibertyError, Simple, entry_floats, same_values
 from .writer import write_text
 
 TABLE_ATTRIBUTES = {"values", "index_1", "index_2", "index_3", "index_4"}
 SHOWN_DIFFERENCES = 10
-
-
-def read_text(path):
-    path = Path(path)
-    try:
-        return path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{path}: cannot read: {error}") from None
 
 
 def peak_megabytes():
@@ -117,7 +107,7 @@ class RoundTrip:
 def round_trip_file(path, output=None):
     """Parse, write, parse and compare one file; with an output folder, leave the rewrite
     under a temporary name there for the caller to rename once every file has passed."""
-    text = read_text(path)
+    text = read_source(path)
     start = time.perf_counter()
     document = parse_text(text, name=str(path))
     parsed = time.perf_counter()
@@ -282,7 +272,7 @@ class PeerRun:
 def peer_file(path):
     """The peer's parse of one file, its time and memory, and its agreement with ours."""
     parse_liberty = peer_parser()
-    text = read_text(path)
+    text = read_source(path)
     start = time.perf_counter()
     try:
         peer = parse_liberty(text)
@@ -316,7 +306,7 @@ def speed(path, runs):
     if runs < 1:
         raise LibertyError("the speed comparison needs at least one run")
     parse_liberty = peer_parser()
-    text = read_text(path)
+    text = read_source(path)
     ours, peer = [], []
     for _ in range(runs):
         start = time.perf_counter()
