@@ -79,12 +79,12 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - The round-trip step of ``.ci/run``, ``tests/test_roundtrip.py::test_cli_error_exits_non_zero_and_writes_nothing`` and ``reports/liberty-roundtrip.md`` (all 18 corners with the peer).
    * - **B5.** a221oi_1 with 21 timing groups is about 124 KB at full precision, past the 50 KB limit of merge for the project's own one-cell files.
      - moderate
-     - The characteriser writes whole libraries directly, computed numbers are printed with seven significant digits, and merge keeps its limit with a case just past 50 KB. Merge is not built yet.
-     - ``tests/test_liberty.py::test_computed_float_seven_digits`` and ``quill:step:lib-scale``.
+     - The characteriser writes whole libraries directly, computed numbers are printed with seven significant digits, and merge keeps its limit of 50,000 bytes with cases just under, at and just past it.
+     - ``tests/test_liberty.py::test_computed_float_seven_digits`` and ``tests/test_lib_tools.py::test_merge_size_limit``.
    * - **Second review, case 1.** ``lib scale`` on a factor table of another grid interpolates factors across a zero-crossing fresh delay. With inv_1 ``cell_fall`` fresh at -10 and +30 ps at two adjacent factor-grid loads and a shift of -15 ps at both (factors 2.5 and 0.5), a load halfway with a fresh 10 ps gets factor 1.5 and 15 ps instead of -5 ps.
      - serious
-     - On another grid, scale interpolates the additive shift (factor - 1) x D_fresh of the factor grid and adds it to the target's fresh delay. Not built yet.
-     - ``quill:step:lib-scale-other-grid``
+     - On another grid, scale interpolates the additive shift (factor - 1) x D_fresh of the factor grid and adds it to the target's fresh delay. Where the grids are equal, scale is the plain product.
+     - ``tests/test_lib_tools.py::test_scale_across_a_zero_crossing_interpolates_the_shift`` (-5 ps at the halfway load) and ``tests/test_lib_tools.py::test_scale_on_another_grid_against_hand_calculation``.
    * - **Second review, case 2.** The aged-edge test, rise %aging larger than fall %aging of the worst vectors, passes with the shift on the NMOS. The patched copy's run of 2026-12-19 gave inv_1 ``cell_rise`` +0.55 % at vector 1 and ``cell_fall`` 0 %, so that comparison passed.
      - moderate
      - ``quill-derate check aged-edge`` reads inv_1 at A=0, fastest slew and largest load, where the ``cell_rise`` shift must be positive and larger in magnitude than the ``cell_fall`` shift. On the same patched copy the new check failed.

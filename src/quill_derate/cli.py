@@ -9,7 +9,7 @@ from . import flow as flows
 from . import checks, idvg, library, reports, sta_proof, stress
 from .characterize import SessionError, progress_line
 from .kit import DEFAULT_KIT, Kit, KitError
-from .liberty import LibertyError, roundtrip
+from .liberty import LibertyError, edit, parse_file, roundtrip, scale, write_file
 from .spice.runner import NgspiceError, OutputError
 
 
@@ -198,6 +198,52 @@ def roundtrip_command(args):
     return 0 if batch.passed else 1
 
 
+def edit_command(args):
+    root = parse_file(args.input).root
+    if not args.set and not args.delete:
+        raise LibertyError("name an attribute with --set PATH VALUE or --delete PATH")
+    for path, value in args.set or []:
+        edit.set_attribute(root, path, value)
+    for path in args.delete or []:
+        edit.delete_attribute(root, path)
+    write_file(root, args.output)
+    print(f"wrote {args.output}: {len(args.set or [])} set, {len(args.delete or [])} deleted")
+    return 0
+
+
+def subset_command(args):
+    root = edit.subset(parse_file(args.input).root, args.cells)
+    write_file(root, args.output)
+    print(f"wrote {args.output}: {len(args.cells)} cells")
+    return 0
+
+
+def split_command(args):
+    parts = edit.split(parse_file(args.input).root)
+    written = edit.write_texts([(f"{name}.lib", text) for name, text in parts], args.output)
+    print(f"wrote {len(written)} one-cell files into {args.output}")
+    return 0
+
+
+def merge_command(args):
+    merged = edit.merge([edit.read_part(path) for path in args.inputs])
+    write_file(merged, args.output)
+    print(f"wrote {args.output}: {len(args.inputs)} cells")
+    return 0
+
+
+def scale_command(args):
+    root = parse_file(args.input).root
+    factors = parse_file(args.factors).root
+    result = scale.scale(root, factors, factor_label=args.factors)
+    for flag in result.extrapolated:
+        print(flag)
+    write_file(root, args.output)
+    print(f"wrote {args.output}: {result.scaled} tables scaled, {result.unscaled} without a factor table, "
+          f"{len(result.extrapolated)} points extrapolated")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quill-derate")
     parser.add_argument("--kit", default=DEFAULT_KIT)
@@ -242,6 +288,36 @@ def main(argv=None):
     roundtrip_parser.add_argument("--output", help="folder for the rewrites, written only when every file passes")
     roundtrip_parser.add_argument("--report", help="write the short report here")
     roundtrip_parser.set_defaults(handler=roundtrip_command)
+
+    edit_parser = lib_commands.add_parser("edit", help="set or delete attributes by path")
+    edit_parser.add_argument("input")
+    edit_parser.add_argument("-o", "--output", required=True)
+    edit_parser.add_argument("--set", nargs=2, action="append", metavar=("PATH", "VALUE"),
+                             help="for example cell(sky130_fd_sc_hd__inv_1)/pin(A)/capacitance 0.0024")
+    edit_parser.add_argument("--delete", action="append", metavar="PATH")
+    edit_parser.set_defaults(handler=edit_command)
+
+    subset_parser = lib_commands.add_parser("subset", help="the header and the listed cells")
+    subset_parser.add_argument("input")
+    subset_parser.add_argument("cells", nargs="+")
+    subset_parser.add_argument("-o", "--output", required=True)
+    subset_parser.set_defaults(handler=subset_command)
+
+    split_parser = lib_commands.add_parser("split", help="one file a cell, each with the header")
+    split_parser.add_argument("input")
+    split_parser.add_argument("-o", "--output", required=True, help="folder for the one-cell files")
+    split_parser.set_defaults(handler=split_command)
+
+    merge_parser = lib_commands.add_parser("merge", help="one-cell files under one header")
+    merge_parser.add_argument("inputs", nargs="+")
+    merge_parser.add_argument("-o", "--output", required=True)
+    merge_parser.set_defaults(handler=merge_command)
+
+    scale_parser = lib_commands.add_parser("scale", help="multiply each table by its factor table")
+    scale_parser.add_argument("input")
+    scale_parser.add_argument("factors", help="factor library")
+    scale_parser.add_argument("-o", "--output", required=True)
+    scale_parser.set_defaults(handler=scale_command)
 
     args = parser.parse_args(argv)
     args.argv = sys.argv[1:] if argv is None else list(argv)

@@ -81,6 +81,8 @@ def write_file(root, path):
         text = write_text(root)
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}") from None
+    if not path.parent.is_dir():
+        raise LibertyError(f"{path}: no such folder {path.parent}")
 
     handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
     try:

@@ -1,0 +1,14 @@
+library ("demo_zero_crossing_factors") {
+    cell ("demo_inv") {
+        pin ("Y") {
+            timing () {
+                related_pin : "A";
+                cell_fall ("del_1_2") {
+                    index_1("1.5000000000");
+                    index_2("0.0010000000, 0.0020000000");
+                    values("2.5, 0.5");
+                }
+            }
+        }
+    }
+}

@@ -50,6 +50,10 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 | `python -m quill_derate.idvg` | Id-Vg proof of the shift source on one `pfet_01v8_hvt` |
 | `quill-derate lib roundtrip FILE...` | parses, writes and parses each file again and compares the trees |
 | `quill-derate lib roundtrip --kit-corners [CORNER...]` | the same on the kit's corner files (every one, or those named), with liberty-parser beside it |
+| `quill-derate lib edit IN -o OUT --set PATH VALUE --delete PATH` | sets or deletes simple attributes by path, for example `cell(sky130_fd_sc_hd__inv_1)/pin(A)/capacitance` |
+| `quill-derate lib subset IN CELL... -o OUT` | keeps the header and the listed cells in their original order |
+| `quill-derate lib split IN -o DIR` and `lib merge FILE... -o OUT` | one file a cell with the whole header, and one library from such files |
+| `quill-derate lib scale IN FACTORS -o OUT` | multiplies each table by its factor table |
 | `quill-derate check roundtrip-sta` | times a small design on the kit's tt file and on its rewrite in OpenSTA; the slacks must be identical |
 
 `--kit` names the kit (`sky130hd`, the only one); any other name is an error.
@@ -79,6 +83,12 @@ The parser is a lark LALR grammar in `src/quill_derate/liberty/`. Its tree holds
 A missing file, a syntax error (with line and column), a table whose size disagrees with its indices and a non-numeric table entry are errors. The command then exits with status 2 and writes nothing. A round-trip whose trees differ exits with status 1 and names the first differing node. `--output DIR` writes each rewrite only once every file has passed.
 
 `--kit-corners` takes the kit's sky130_fd_sc_hd corner files, each in a process of its own, and by default also reads each file with liberty-parser and compares the two trees group by group (cells, pins, attributes and every table value). The tt file is then parsed five times by each parser for the speed comparison. `reports/liberty-roundtrip.md` was written by this command with `--report`, and names the command and the date of its run. CI round-trips the tt file and the ff ccsnoise file without the peer.
+
+A path step is a group kind with its name in parentheses, `kind[N]` for the Nth group of a kind (from 1), or a bare kind where the group is the only one of its kind, as for the `timing` group of a one-input cell. `subset` fails on a cell the library does not hold. `split` writes one file a cell, each holding the whole header, and `merge` puts such files under the header of the first. Each one-cell file must be under 50 KB (50,000 bytes). In merge the units, `operating_conditions` and `default_operating_conditions` must be present and equal in every file, a template present in two files must be equal in both, and a template that only a later file holds joins the header. A file of 50 KB or more, a second copy of a cell or a disagreement is an error that names the file.
+
+`lib scale` matches each factor table to the table at the same cell, pin, timing group (told apart by `related_pin`, `when`, `timing_type` and `timing_sense`) and table kind. The template names may differ. On an equal grid the scaled table is the product of the two. On another grid the shift (factor - 1) x D is formed at each factor point, with D read from the table by bilinear interpolation in the index values, and the shift is interpolated bilinearly onto the table's grid and added. This keeps a delay that crosses zero between two factor points right, where an interpolated factor would not. A point outside the other grid takes the nearest interval extended, and each such point is printed with its cell, table and indices. A factor table without a table to scale is an error, and tables without a factor table are left as they are and counted. Tables of more than two indices are not scaled.
+
+An error in any `lib` command (an unreadable input, a bad path, a failed rule) exits with status 2 and writes nothing.
 
 The OpenSTA proof maps a small accumulator (`src/quill_derate/path/roundtrip.v`) onto the kit's tt file with Yosys, constrains it with `roundtrip.sdc`, and times it with `report_checks` (`roundtrip.tcl`) once on the kit's file and once on its rewrite. Every slack and every line of the two reports must be identical. Any warning from Yosys or OpenSTA fails the proof, except abc's two notes on a combinational network and on multi-output cells.
 
