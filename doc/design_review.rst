@@ -32,7 +32,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **O5.** CI has no measured budget behind its 60 minutes. The case is given under B1.
      - moderate
      - As for B1.
-     - ``quill:step:budget``
+     - ``reports/ci-budget.md`` (measured on two cores), and ``quill:step:aged-budget`` for the aged line.
    * - **Unranked, discharged source.** The series PMOS of xnor2_1 at A=1, B=0 has its gate low but its source discharged, and it was counted as stressed.
      - serious
      - A PMOS is stressed only when Vgs < -VDD/2.
@@ -51,8 +51,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_flow.py::test_failed_point_drops_only_its_timing_group``, ``tests/test_checks.py::test_omitted_groups_must_be_pending`` and ``quill:step:worst-vector``.
    * - **L3.** The deck names the model file by path, so after an ngspice upgrade or a kit reinstall the deck text is unchanged and old results are replayed. A killed run could be cached as failed, and two workers could tear an entry.
      - serious
-     - The key hashes the deck, every included file, the ngspice version and the measurement code version. Only complete runs with an end marker are stored, by rename. Not built yet, and until it is every run simulates again.
-     - ``quill:step:cache``
+     - The key hashes the deck (with each included file named by its digest), every file it includes in turn (the model library and the files it includes), the output of ``ngspice --version`` and a digest of the measurement code. Only an output that ends normally and parses is stored, by rename, with an end marker. A torn entry is run again.
+     - ``tests/test_cache.py`` (changed netlist, changed nested model file, changed version string, changed measurement code, truncated entry, two writers of one key, garbled and cut sessions) and the second run in ``.ci/run``, which must start no simulation.
    * - **L4.** A fa_2 SUM arc that misses in the full run must be listed as pending, but CI builds only the ring arc. The row then matches nothing in CI and signoff asks for its removal.
      - moderate
      - Every configuration has the variable ``set``, and rows are keyed to ``NAME-ci`` or ``NAME-full``.
@@ -63,12 +63,12 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_liberty.py::test_ccsnoise_vectors`` on ``tests/cases/liberty/ccsnoise_vector.lib``, and both ccsnoise corners round-tripped with equal trees in ``reports/liberty-roundtrip.md``.
    * - **B1.** The ring's arcs pulled in all 32 vectors of a221oi_1 and 16 of o211ai_2 (9,500 transients), and signoff on 78 variants at 4 corners took 10 to 40 minutes more. The estimate of 75 to 90 minutes does not fit CI's 60 minutes on two cores.
      - moderate
-     - The ci set (inv_1, nor2_8, xnor2_1 and and2_2) has its own ring, signoff judges only its 14 variants in CI, and the budget table is measured on two cores and kept in ``reports/ci-budget.md``. The ci set and the budget table are not built yet. The ci cells of this landing are inv_1 and nor2_8.
-     - ``quill:step:budget``, ``quill:cell:sky130_fd_sc_hd__xnor2_1`` and ``quill:cell:sky130_fd_sc_hd__and2_2``.
+     - The ci set (inv_1, nor2_8, xnor2_1 and and2_2) has its own ring, signoff judges only its 14 variants in CI, and the budget table is measured on two cores and kept in ``reports/ci-budget.md``. The ci set is not built yet, and the ci cells of this landing are inv_1 and nor2_8.
+     - ``reports/ci-budget.md``, ``quill:cell:sky130_fd_sc_hd__xnor2_1`` and ``quill:cell:sky130_fd_sc_hd__and2_2``.
    * - **B2.** a221oi_1 alone needs about 54,000 transients, 3.7 to 6 hours in one process on one thread. ngspice kept about 4 MB per point, so 24 GiB is used up after about 6,000 points.
      - moderate
-     - Sessions run by (cell, vector block) of at least 200 points, each looping over slew, load and dVth, with ``destroy all`` after each point, and the full set is an eight-core run. ``destroy all`` is built and the sessions by block are not.
-     - ``destroy all`` ends every point of the deck (``src/quill_derate/characterize.py``). ``quill:step:sessions-by-block`` and ``quill:set:full``.
+     - Sessions run by (cell, vector block) of at least 200 points, each looping over slew, load and dVth, with ``destroy all`` after each point, and the full set is an eight-core run. ``destroy all`` and the aged sessions by vector block are built. Fresh sessions are still one a cell.
+     - ``destroy all`` ends every point of the deck (``src/quill_derate/characterize.py``), ``tests/test_flow.py::test_blocks_of_at_least_200_points``, ``quill:step:sessions-by-block`` and ``quill:set:full``.
    * - **B3.** The NMOS fault changes netlist rewriting, so every aged deck missed the cache in the fault's copy (about 15 minutes). The factor fault ran the whole ``arcs`` check again on every variant.
      - moderate
      - The NMOS fault's build ages only inv_1 at 51.5 mV, and the factor fault names one ``arcs`` item. The factor fault is not built yet.
@@ -143,8 +143,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:step:worst-vector``
    * - **T1.** The CI aged line allowed 11,136 transients in 13 minutes on two cores, 0.14 core-seconds each, while nor2_8 alone needs 0.36 s and two-core runs were 1.55 times slower than eight-worker runs.
      - moderate
-     - The line is measured in the aged-runs step before it is fixed, and the 60 minutes stay the bound. Not built yet.
-     - ``quill:step:budget``
+     - The line is measured in the aged-runs step before it is fixed, and the 60 minutes stay the bound. The direct runs at 51.5 mV are measured in ``reports/ci-budget.md``, and the shift sessions are not built yet.
+     - ``quill:step:aged-budget``
    * - **T2.** Non-chosen vectors of the full set were written from four positions and never judged on %aging. PCHIP from kit positions 1, 3, 5 and 7 misses by 6 to 8 pp, and nor2_8 v01 A-Y is chosen for neither edge.
      - serious
      - Every stressed set runs on the study's grid, and the full set's validation judges every arc edge and vector at 25.8 mV. The full set is estimated at 3 to 3.5 hours on eight cores until it is measured. Not built yet.

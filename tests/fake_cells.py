@@ -18,10 +18,10 @@ def measured(fail_arc=None):
     arcs = ch.cell_arcs(cell)
     session = ch.grid_session("nor2", "nor2", None, cell, arcs, {0: (SLEWS, LOADS), 1: (SLEWS, LOADS)})
     result = ch.Measured(session)
-    for tag, arc_index, slew, load in session.points:
+    for tag, variant, arc_index, slew, load in session.points:
         point = Point(tag, {"d1": 2e-11, "t1": 3e-11, "d2": 4e-11, "t2": 5e-11, "q1": -2e-15, "q2": 2e-15})
         if arc_index == fail_arc and (slew, load) == (0.1, 0.01):
             del point.values["d2"]
             point.failed.append("d2")
-        result.points[(arc_index, slew, load)] = point
+        result.points[(variant, arc_index, slew, load)] = point
     return cell, arcs, result

@@ -8,6 +8,7 @@ from quill_derate import characterize as ch
 from quill_derate import cli, flow, library
 from quill_derate.kit import Header, Kit
 from quill_derate.liberty import Group
+from quill_derate.spice import cache as results_cache
 
 from fake_cells import LOADS, SLEWS, measured, nor2
 
@@ -140,3 +141,29 @@ def test_failure_outside_ngspice_names_its_session(tmp_path, monkeypatch, worker
     monkeypatch.setattr(ch, "run_session", broken_session)
     with pytest.raises(ch.SessionError, match="session nor2_block0: failed outside ngspice .*worker lost its deck"):
         ch.run_sessions(sessions, kit, HEADER, tmp_path / "runs", workers, "fresh", lambda line: None)
+
+
+@pytest.mark.parametrize("stand_in, message", [("garbled", "cannot read|is not a number|unknown point"),
+                                                ("no_end", "stopped before its end marker")])
+def test_garbled_or_cut_session_fails_and_yields_no_value(tmp_path, monkeypatch, stand_in, message):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, stand_in, 1)
+    cache = results_cache.Cache(tmp_path / "cache", measurement="m")
+    with pytest.raises(ch.SessionError, match=message):
+        ch.run_sessions(sessions, kit, HEADER, tmp_path / "runs", 1, "fresh", lambda line: None, cache)
+    assert not (tmp_path / "cache").exists() or list((tmp_path / "cache").glob("*/*")) == []
+
+
+@pytest.mark.parametrize("units, expected", [
+    ([("a", 250), ("b", 100), ("c", 120)], [["a"], ["b", "c"]]),
+    ([("a", 100), ("b", 100), ("c", 120)], [["a", "b", "c"]]),
+    ([("a", 200), ("b", 199)], [["a", "b"]]),
+    ([("a", 199), ("b", 1), ("c", 200)], [["a", "b"], ["c"]]),
+    ([("a", 150)], [["a"]]),
+])
+def test_blocks_of_at_least_200_points(units, expected):
+    assert ch.blocks(units, 200) == expected
+
+
+def test_blocks_need_a_positive_minimum():
+    with pytest.raises(ch.CharacterizationError):
+        ch.blocks([("a", 1)], 0)

@@ -109,7 +109,7 @@ def test_check_fails_on_incomplete_result(result):
 
 def test_measure_reads_session(monkeypatch, tmp_path):
     monkeypatch.setattr(idvg, "deck", lambda levels: "")
-    monkeypatch.setattr(idvg.runner, "run", lambda deck, folder, name: GOOD)
+    monkeypatch.setattr(idvg.runner, "run", lambda deck, folder, name, session=None: GOOD)
     result = idvg.measure(folder=tmp_path)
     assert result["fresh_vth_v"] == -0.9
     assert [round(row["shift_mv"], 6) for row in result["levels"]] == [17.2, 34.3, 51.5]
@@ -125,7 +125,7 @@ def test_measure_reads_session(monkeypatch, tmp_path):
 ])
 def test_measure_fails_on_bad_session(monkeypatch, tmp_path, text, error, message):
     monkeypatch.setattr(idvg, "deck", lambda levels: "")
-    monkeypatch.setattr(idvg.runner, "run", lambda deck, folder, name: text)
+    monkeypatch.setattr(idvg.runner, "run", lambda deck, folder, name, session=None: text)
     with pytest.raises(error, match=message):
         idvg.measure(folder=tmp_path)
 

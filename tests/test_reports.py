@@ -48,3 +48,67 @@ def test_arcs_report_without_figures_fails(tmp_path):
     bad.write_text('{"checks": {}}')
     with pytest.raises(reports.ReportError):
         reports.arc_items(bad)
+
+
+# CI budget
+CI_LOG = """== 10:00:00 install
+== 10:00:05 tests
+== 10:01:05 liberty round-trip of the tt file and one ccsnoise file
+== 10:01:35 round-trip slacks in OpenSTA
+== 10:01:40 characterisation of the ci cells
+== 10:08:00 signoff
+== 10:09:00 pending
+== 10:09:01 done
+"""
+
+
+def budget_summary(first_cached=False, order=0):
+    entries = [("sky130_fd_sc_hd__inv_1", {"count": 2, "mean_s": 1.0, "worst_s": 1.5, "cached": first_cached}),
+               ("sky130_fd_sc_hd__inv_1__charge", {"count": 6, "mean_s": 2.0, "worst_s": 2.5, "cached": False})]
+    if order:
+        entries.reverse()
+    return {"seconds": 380.0, "workers": 2, "timing": {
+        "fresh": {"seconds": 120.0, "points": 4, "sessions": {"a": [1, 1.0], "b": [3, 1.0]},
+                  "transients": dict(entries)},
+        "aged bti_51p5mV": {"seconds": 240.0, "points": 8, "sessions": {"c": [8, 2.0]},
+                            "transients": {"sky130_fd_sc_hd__inv_1__v0": {"count": 4, "mean_s": 0.5,
+                                                                          "worst_s": 0.75, "cached": False}}}}}
+
+
+def test_ci_steps_from_stamps():
+    steps = reports.ci_steps(CI_LOG)
+    assert steps[0] == ("install", 5)
+    assert steps[4] == ("characterisation of the ci cells", 380)
+    assert sum(seconds for _, seconds in steps) == 541
+
+
+@pytest.mark.parametrize("text", ["", CI_LOG.replace("== 10:09:01 done\n", "")])
+def test_ci_steps_need_the_done_stamp(text):
+    with pytest.raises(reports.ReportError, match="ending in 'done'"):
+        reports.ci_steps(text)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_transient_mean_is_weighted_and_worst_is_largest(order):
+    rows = reports.transient_figures(budget_summary(order=order), ["sky130_fd_sc_hd__inv_1"])
+    stage, cell, count, mean, worst = rows[0]
+    # (2 x 1.0 + 6 x 2.0) / 8
+    assert (stage, count, worst) == ("fresh", 8, 2.5)
+    assert mean == pytest.approx(1.75)
+    assert rows[1][2:] == (4, 0.5, 0.75)
+
+
+def test_cached_session_has_no_budget_time():
+    with pytest.raises(reports.ReportError, match="came from the cache"):
+        reports.transient_figures(budget_summary(first_cached=True), ["sky130_fd_sc_hd__inv_1"])
+
+
+def test_budget_report_lines():
+    text = reports.ci_budget(budget_summary(), CI_LOG, "a test", ["sky130_fd_sc_hd__inv_1"])
+    assert "| install and unit tests | 2 | 1.1 |" in text
+    assert "| round-trip | 4 | 0.6 |" in text
+    assert "| fresh ci cells | 7 | 2.0 |" in text
+    assert "| aged ci cells | 13 | 4.0 (direct runs at 51.5 mV only) |" in text
+    assert "| validation | 5 | not built yet |" in text
+    assert "| signoff | 10 | 1.0 |" in text
+    assert "| whole `.ci/run` | 60 | 9.0 |" in text

@@ -14,7 +14,7 @@ def kit():
 @pytest.fixture(scope="module")
 def xnor_stress(kit, tmp_path_factory):
     cell = kit.cell(XNOR)
-    return cell, stress.analyse(cell, kit, kit.header(), tmp_path_factory.mktemp("op"))
+    return cell, stress.analyse(cell, kit, kit.header(), tmp_path_factory.mktemp("op"))[0]
 
 
 @pytest.mark.ngspice

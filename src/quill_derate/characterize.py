@@ -1,4 +1,5 @@
 import math
+import re
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -6,6 +7,7 @@ from pathlib import Path
 
 from .kit import Cell, Header, Kit
 from .logic import derive_arcs
+from .spice import cache as results_cache
 from .spice import runner
 from .spice.deck import number, render
 
@@ -79,6 +81,13 @@ def with_midpoints(values: list) -> list:
     return dense + [values[-1]]
 
 
+@dataclass(frozen=True)
+class Variant:
+    """One netlist setting of a session: a cell fresh, or a vector's shift parameters."""
+    name: str
+    shifts: tuple = ()  # (parameter, volts), every other parameter of the session at 0
+
+
 @dataclass
 class Session:
     name: str
@@ -88,13 +97,18 @@ class Session:
     inputs: list
     outputs: list
     arcs: list
-    points: list  # (tag, arc index, slew ns, load pF)
+    points: list  # (tag, variant index, arc index, slew ns, load pF)
     largest_load: float = 1.0  # pF, the kit grid's largest
+    variants: list = field(default_factory=list)
+    parameters: list = field(default_factory=list)  # shift parameters the netlist reads
+    kind: str = "delay"  # or "charge", the pin charge over one input edge
 
     def deck(self, kit: Kit, header: Header) -> str:
         vdd = header.voltage
         input_params = "\n".join(f".param lo_{pin}=0 hi_{pin}=0" for pin in self.inputs)
         load_params = "\n".join(f".param cl_{pin}=1f" for pin in self.outputs)
+        if self.parameters:
+            load_params += "\n" + "\n".join(f".param {name}=0" for name in self.parameters)
         input_sources = "\n".join(
             f"v_{pin} in_{pin} 0 pulse({{lo_{pin}}} {{hi_{pin}}} {{td}} {{tr}} {{tr}} {{pw}} 1)"
             for pin in self.inputs)
@@ -107,19 +121,28 @@ class Session:
         except KeyError as error:
             raise CharacterizationError(f"{self.subckt}: port {error} has no net in the deck") from None
         lines = []
-        for tag, arc_index, slew, load in self.points:
+        current = None
+        for tag, variant_index, arc_index, slew, load in self.points:
+            if self.parameters and variant_index != current:
+                shifts = dict(self.variants[variant_index].shifts)
+                unknown = sorted(set(shifts) - set(self.parameters))
+                if unknown:
+                    raise CharacterizationError(f"{self.name}: no shift parameter {', '.join(unknown)}")
+                lines += [f"alterparam {name}={number(shifts.get(name, 0.0))}" for name in self.parameters]
+                current = variant_index
             lines += point_commands(tag, self.arcs[arc_index], slew, load, self, header)
-        return render(
-            runner.template("delay.sp"), cell=self.name, models=kit.models, netlist=self.netlist.resolve(),
+        circuit = render(
+            runner.template("circuit.sp"), models=kit.models, netlist=self.netlist.resolve(),
             temperature=number(header.temperature), vdd=number(vdd), input_params=input_params,
-            load_params=load_params, input_sources=input_sources, loads=loads, ports=ports,
-            subckt=self.subckt, points="\n".join(lines))
+            load_params=load_params, input_sources=input_sources, loads=loads, ports=ports, subckt=self.subckt)
+        return render(runner.template(TEMPLATES[self.kind]), cell=self.name, circuit=circuit.rstrip(),
+                      points="\n".join(lines))
 
     def expected(self) -> dict:
         expected = {}
         for tag, *_ in self.points:
             for name, suffix in EDGE_TAGS.items():
-                expected[tag + suffix] = tuple(f"{field}{name}" for field in ("d", "t", "q"))
+                expected[tag + suffix] = tuple(f"{field}{name}" for field in MEASURES[self.kind])
         return expected
 
 
@@ -162,22 +185,36 @@ def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: 
             else:
                 low = high = vdd if side[pin] else 0.0
             commands += [f"alterparam lo_{pin}={number(low)}", f"alterparam hi_{pin}={number(high)}"]
-        commands += ["reset", f"tran {number(largest_step)} {number(stop)} 0 {number(largest_step)}"]
+        # reset clears ngspice's analysis clock, so rusage gives this transient's time
+        commands += ["reset", f"tran {number(largest_step)} {number(stop)} 0 {number(largest_step)}",
+                     "rusage time"]
         lower, upper = header.slew_points(out_edge)
         start, end = (lower, upper) if out_edge == "rise" else (upper, lower)
-        commands.append(
-            f"meas tran d{name} trig {pin_in} val={number(header.input_threshold(in_edge) * vdd)} {in_edge}=1 "
-            f"targ {pin_out} val={number(header.output_threshold(out_edge) * vdd)} {out_edge}=1")
-        commands.append(
-            f"meas tran t{name} trig {pin_out} val={number(start * vdd)} {out_edge}=1 "
-            f"targ {pin_out} val={number(end * vdd)} {out_edge}=1")
-        commands.append(f"meas tran q{name} integ i(v_{arc.related_pin}) from={number(delay)} to={number(stop)}")
-        fields = " ".join(f"{field}{name}=$&{field}{name}" for field in ("d", "t", "q"))
+        if session.kind == "delay":
+            commands.append(
+                f"meas tran d{name} trig {pin_in} val={number(header.input_threshold(in_edge) * vdd)} {in_edge}=1 "
+                f"targ {pin_out} val={number(header.output_threshold(out_edge) * vdd)} {out_edge}=1")
+            commands.append(
+                f"meas tran t{name} trig {pin_out} val={number(start * vdd)} {out_edge}=1 "
+                f"targ {pin_out} val={number(end * vdd)} {out_edge}=1")
+        else:
+            commands.append(f"meas tran q{name} integ i(v_{arc.related_pin}) from={number(delay)} to={number(stop)}")
+        fields = " ".join(f"{field}{name}=$&{field}{name}" for field in MEASURES[session.kind])
         commands += [f'echo "QD {tag}{EDGE_TAGS[name]} {fields}"', "destroy all"]
     return commands
 
 
 EDGE_TAGS = {"1": "r", "2": "f"}
+TEMPLATES = {"delay": "delay.sp", "charge": "capacitance.sp"}
+MEASURES = {"delay": ("d", "t"), "charge": ("q",)}
+_ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
+
+
+def analysis_times(output: str) -> list:
+    try:
+        return [float(value) for value in _ANALYSIS_TIME.findall(output)]
+    except ValueError as error:
+        raise runner.OutputError(f"cannot read an analysis time: {error}") from None
 
 
 @dataclass
@@ -187,20 +224,23 @@ class Measured:
     points: dict = field(default_factory=dict)
     error: str | None = None
     seconds: float = 0.0
+    cached: bool = False
+    transients: list = field(default_factory=list)  # seconds of each transient analysis
 
-    def value(self, arc_index: int, slew: float, load: float):
-        return self.points.get((arc_index, slew, load))
+    def value(self, arc_index: int, slew: float, load: float, variant: int = 0):
+        return self.points.get((variant, arc_index, slew, load))
 
 
 def run_session(job) -> Measured:
-    session, kit_name, pdk_root, header, folder = job
+    session, kit_name, pdk_root, header, folder, cache = job
     kit = Kit(kit_name, pdk_root)
     measured = Measured(session)
     start = time.perf_counter()
     try:
-        output = runner.run(session.deck(kit, header), folder, session=session.name)
-        parsed = runner.parse_output(output, session.expected())
-    except runner.NgspiceError as error:
+        (parsed, measured.transients), measured.cached = results_cache.run(
+            session.deck(kit, header), folder, "deck.sp", session.name,
+            lambda output: (runner.parse_output(output, session.expected()), analysis_times(output)), cache)
+    except (runner.NgspiceError, results_cache.CacheError) as error:
         measured.error = str(error)
         return measured
     except runner.OutputError as error:
@@ -208,12 +248,12 @@ def run_session(job) -> Measured:
         return measured
     finally:
         measured.seconds = time.perf_counter() - start
-    for tag, arc_index, slew, load in session.points:
+    for tag, variant, arc_index, slew, load in session.points:
         point = runner.Point(tag)
         for suffix in EDGE_TAGS.values():
             point.values.update(parsed[tag + suffix].values)
             point.failed += parsed[tag + suffix].failed
-        measured.points[(arc_index, slew, load)] = point
+        measured.points[(variant, arc_index, slew, load)] = point
     return measured
 
 
@@ -231,20 +271,20 @@ def guarded(job) -> Measured:
 
 
 def progress_line(stage: str, session: str, points: int, seconds: float, failed: bool,
-                  done: int, total: int) -> str:
-    state = "FAILED" if failed else "ok"
+                  done: int, total: int, cached: bool = False) -> str:
+    state = "FAILED" if failed else "from the cache" if cached else "ok"
     return f"{stage}: session {session}, {points} points, {seconds:.1f} s, {state}, {done} of {total} sessions"
 
 
 def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: int,
-                 stage: str = "run", log=print) -> list:
+                 stage: str = "run", log=print, cache=None) -> list:
     """Run every session and return the results in session order.
 
     A session that fails as a whole (ngspice's status, a crash, output cut
     short or garbled) stops the stage: the sessions not yet started are
     cancelled and a SessionError names every failed one.
     """
-    jobs = [(session, kit.name, str(kit.pdk_root), header, root / session.name) for session in sessions]
+    jobs = [(session, kit.name, str(kit.pdk_root), header, root / session.name, cache) for session in sessions]
     results: list = [None] * len(jobs)
     failed = []
 
@@ -252,7 +292,7 @@ def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: 
         results[position] = measured
         done = sum(result is not None for result in results)
         log(progress_line(stage, measured.session.name, len(measured.session.points), measured.seconds,
-                          bool(measured.error), done, len(jobs)))
+                          bool(measured.error), done, len(jobs), measured.cached))
         if measured.error:
             failed.append(measured)
 
@@ -280,17 +320,64 @@ def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: 
     return results
 
 
-def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, grids: dict) -> Session:
-    """A session over each arc's own slew and load grid."""
+def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, grids: dict,
+                 variants: list | None = None, parameters=()) -> Session:
+    """A session over each arc's own slew and load grid, for each variant in turn."""
+    variants = variants or [Variant(name)]
     points = []
-    for arc_index, arc in enumerate(arcs):
-        slews, loads = grids[arc_index]
-        for i, slew in enumerate(slews):
-            for j, load in enumerate(loads):
-                points.append((f"a{arc_index}s{i}l{j}", arc_index, slew, load))
+    for variant_index in range(len(variants)):
+        for arc_index, arc in enumerate(arcs):
+            slews, loads = grids[arc_index]
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    points.append((f"v{variant_index}a{arc_index}s{i}l{j}", variant_index, arc_index, slew, load))
     return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
                    inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=points,
-                   largest_load=max(cell.loads))
+                   largest_load=max(cell.loads), variants=list(variants), parameters=list(parameters))
+
+
+def charge_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, slew: float, load: float,
+                   variants: list | None = None, parameters=()) -> Session:
+    """A session of one point an arc, each input edge measuring the charge its source delivers."""
+    variants = variants or [Variant(name)]
+    points = [(f"v{variant_index}a{arc_index}q", variant_index, arc_index, slew, load)
+              for variant_index in range(len(variants)) for arc_index in range(len(arcs))]
+    return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
+                   inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=points,
+                   largest_load=max(cell.loads), variants=list(variants), parameters=list(parameters),
+                   kind="charge")
+
+
+def attach_charge(tables: list, measured: Measured, slew: float, load: float, variant: int = 0):
+    """Copy the charge points of a charge session onto each arc's tables."""
+    arcs = measured.session.arcs
+    for found in tables:
+        point = measured.value(arcs.index(found.arc), slew, load, variant)
+        if point is not None and point.ok:
+            found.charge[(slew, load)] = (point.values["q1"], point.values["q2"])
+
+
+def blocks(units: list, minimum: int) -> list:
+    """Consecutive runs of (item, points) units, each of at least `minimum` points.
+
+    A short remainder joins the block before it, so only a lone unit set may
+    stay under the minimum.
+    """
+    if minimum < 1:
+        raise CharacterizationError(f"a block needs a positive minimum, not {minimum}")
+    found, current, count = [], [], 0
+    for item, points in units:
+        current.append(item)
+        count += points
+        if count >= minimum:
+            found.append(current)
+            current, count = [], 0
+    if current:
+        if found:
+            found[-1].extend(current)
+        else:
+            found.append(current)
+    return found
 
 
 @dataclass
@@ -307,7 +394,8 @@ class ArcTables:
         return not self.failed and bool(self.tables)
 
 
-def arc_tables(measured: Measured, arc_index: int, slews: list, loads: list, derate: float) -> ArcTables:
+def arc_tables(measured: Measured, arc_index: int, slews: list, loads: list, derate: float,
+               variant: int = 0) -> ArcTables:
     arc = measured.session.arcs[arc_index]
     result = ArcTables(arc, list(slews), list(loads))
     if measured.error:
@@ -318,7 +406,7 @@ def arc_tables(measured: Measured, arc_index: int, slews: list, loads: list, der
     for slew in slews:
         row = {name: [] for name in names.values()}
         for load in loads:
-            point = measured.value(arc_index, slew, load)
+            point = measured.value(arc_index, slew, load, variant)
             if point is None:
                 result.failed.append((slew, load, "not simulated"))
                 continue
@@ -330,7 +418,6 @@ def arc_tables(measured: Measured, arc_index: int, slews: list, loads: list, der
                 if field_name.startswith("t"):
                     value /= derate
                 row[table].append(value * 1e9)
-            result.charge[(slew, load)] = (point.values["q1"], point.values["q2"])
         for table in rows:
             rows[table].append(row[table])
     if not result.failed:

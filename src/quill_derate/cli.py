@@ -10,6 +10,7 @@ from . import checks, idvg, library, reports, sta_proof, stress
 from .characterize import SessionError, progress_line
 from .kit import DEFAULT_KIT, Kit, KitError
 from .liberty import LibertyError, edit, parse_file, roundtrip, scale, write_file
+from .spice import cache as results_cache
 from .spice.runner import NgspiceError, OutputError
 
 
@@ -39,7 +40,13 @@ def clear_outputs(build: Path):
 def run_command(args):
     kit = Kit(args.kit)
     build = Path(args.build)
-    flow = flows.Flow(build, kit, args.workers)
+    cache = None
+    if not args.no_cache:
+        cache = results_cache.Cache(Path(args.cache) if args.cache else build / "cache", only=args.cached_only)
+        cache.settle()
+    elif args.cached_only:
+        raise flows.FlowError("--cached-only needs the cache")
+    flow = flows.Flow(build, kit, args.workers, cache=cache)
     names = flows.cell_set(args.set)
     if args.cells:
         unknown = sorted(set(args.cells) - set(names))
@@ -53,9 +60,11 @@ def run_command(args):
     fresh, grids = flow.fresh(names)
 
     start = time.perf_counter()
-    proof = idvg.measure(folder=build / "idvg")
+    proof = idvg.measure(folder=build / "idvg", cache=cache)
     idvg.check(proof)
-    flows.say(progress_line("idvg", "idvg", len(proof["levels"]) + 1, time.perf_counter() - start, False, 1, 1))
+    flow.sessions["cached" if proof["cached"] else "simulated"] += 1
+    flows.say(progress_line("idvg", "idvg", len(proof["levels"]) + 1, time.perf_counter() - start, False, 1, 1,
+                            proof["cached"]))
     flows.say("Id-Vg shifts: " + ", ".join(f"{row['dvth_mv']:g} mV -> {row['shift_mv']:.3f} mV"
                                            for row in proof["levels"]))
 
@@ -80,11 +89,13 @@ def run_command(args):
 
     summary = flows.summarise(flow, fresh, stressed, aged, level, time.perf_counter() - started)
     summary["idvg"] = proof
+    summary["sessions"] = dict(flow.sessions)
     flows.save_json(summary, build / "summary.json")
     omitted = [(cell, key, reason) for cell, key, reason in summary["omitted"]]
     for cell, key, reason in omitted:
         flows.say(f"omitted: {cell} {key}: {reason}")
     (build / "omitted.txt").write_text("".join(f"{c} {k} {r}\n" for c, k, r in omitted))
+    flows.say(f"sessions: {flow.sessions['simulated']} simulated, {flow.sessions['cached']} from the cache")
     flows.say(f"run finished in {summary['seconds']:.0f} s")
     return 0
 
@@ -108,6 +119,18 @@ def check_command(args):
         print("aged-edge FAIL: the rise shift must be positive and larger in magnitude than the fall shift")
         return 1
     print("aged-edge PASS")
+    return 0
+
+
+def budget_command(args):
+    log = Path(args.ci_log)
+    if not log.is_file():
+        raise reports.ReportError(f"{log}: no such file")
+    summary = reports.load_summary(Path(args.build))
+    text = reports.ci_budget(summary, log.read_text(errors="replace"), args.made_by, flows.cell_set(args.set))
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"wrote {args.output}")
     return 0
 
 
@@ -259,6 +282,10 @@ def main(argv=None):
     run_parser.add_argument("--workers", type=int, default=None)
     run_parser.add_argument("--level", type=float, default=51.5)
     run_parser.add_argument("--cells", nargs="+", help="only these cells of the set")
+    run_parser.add_argument("--cache", help="result cache folder (default BUILD/cache)")
+    run_parser.add_argument("--no-cache", action="store_true", help="simulate every session and store nothing")
+    run_parser.add_argument("--cached-only", action="store_true",
+                            help="fail where a session is not in the cache instead of simulating it")
     run_parser.set_defaults(handler=run_command)
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
@@ -273,6 +300,14 @@ def main(argv=None):
     report_parser.add_argument("--output", default="reports/first-cells.md")
     report_parser.add_argument("--made-by", required=True, help="the run that made the figures")
     report_parser.set_defaults(handler=report_command)
+
+    budget_parser = commands.add_parser("budget", help="the CI budget report from a .ci/run log and its build")
+    budget_parser.add_argument("--ci-log", required=True, help="what .ci/run printed")
+    budget_parser.add_argument("--build", default="build")
+    budget_parser.add_argument("--set", default="ci")
+    budget_parser.add_argument("--output", default="reports/ci-budget.md")
+    budget_parser.add_argument("--made-by", required=True, help="the run that made the figures")
+    budget_parser.set_defaults(handler=budget_command)
 
     lib_parser = commands.add_parser("lib", help="Liberty file tools")
     lib_commands = lib_parser.add_subparsers(dest="lib_command", required=True)
@@ -325,7 +360,7 @@ def main(argv=None):
         return args.handler(args)
     except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
             reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
-            library.LibraryError, sta_proof.StaProofError) as error:
+            library.LibraryError, sta_proof.StaProofError, results_cache.CacheError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

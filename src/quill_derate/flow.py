@@ -13,6 +13,8 @@ from .logic import vectors
 
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_LOAD_INDEX = 0
+# a session's model loading is about a second, so blocks of fewer points waste it
+BLOCK_POINTS = 200
 
 
 class FlowError(RuntimeError):
@@ -45,6 +47,10 @@ class CellResult:
     omitted: list = field(default_factory=list)    # (arc key, reason)
 
 
+def capacitance_point(cell) -> tuple:
+    return cell.slews[CAPACITANCE_SLEW_INDEX], cell.loads[CAPACITANCE_LOAD_INDEX]
+
+
 def capacitance(cell, arc_results: list, vdd: float) -> dict:
     """Charge over swing per input pin, the largest over the pin's arcs."""
     result = {}
@@ -53,8 +59,7 @@ def capacitance(cell, arc_results: list, vdd: float) -> dict:
         for tables in arc_results:
             if tables.arc.related_pin != pin:
                 continue
-            slew = cell.slews[CAPACITANCE_SLEW_INDEX]
-            load = cell.loads[CAPACITANCE_LOAD_INDEX]
+            slew, load = capacitance_point(cell)
             if (slew, load) not in tables.charge:
                 continue
             rise_charge, fall_charge = tables.charge[(slew, load)]
@@ -67,8 +72,10 @@ def capacitance(cell, arc_results: list, vdd: float) -> dict:
 
 
 class Flow:
-    def __init__(self, build: Path, kit: Kit, workers: int | None = None, log=say):
+    def __init__(self, build: Path, kit: Kit, workers: int | None = None, log=say, cache=None):
         self.build = Path(build)
+        self.cache = cache
+        self.sessions = {"simulated": 0, "cached": 0}
         self.kit = kit
         self.header = kit.header()
         self.workers = workers or default_workers()
@@ -80,12 +87,16 @@ class Flow:
 
     def _timed(self, label, sessions, folder):
         start = time.perf_counter()
-        measured = ch.run_sessions(sessions, self.kit, self.header, folder, self.workers, label, self.log)
+        measured = ch.run_sessions(sessions, self.kit, self.header, folder, self.workers, label, self.log,
+                                   self.cache)
         elapsed = time.perf_counter() - start
+        for result in measured:
+            self.sessions["cached" if result.cached else "simulated"] += 1
         points = sum(len(session.points) for session in sessions)
         self.timing[label] = {"seconds": round(elapsed, 1), "points": points, "workers": self.workers,
                               "sessions": {result.session.name: [len(result.session.points), round(result.seconds, 2)]
-                                           for result in measured}}
+                                           for result in measured},
+                              "transients": {result.session.name: transient_summary(result) for result in measured}}
         self.log(f"{label}: {points} points in {elapsed:.0f} s on {self.workers} workers")
         return measured
 
@@ -93,7 +104,7 @@ class Flow:
         """Kit grid plus midpoints for every arc, then the refined written grid."""
         cells = [self.kit.cell(name) for name in names]
         folder = self.runs("fresh")
-        sessions = []
+        sessions, charges = [], []
         for cell in cells:
             netlist = folder / "netlists" / f"{cell.name}.sp"
             netlist.parent.mkdir(parents=True, exist_ok=True)
@@ -102,10 +113,12 @@ class Flow:
             dense = (ch.with_midpoints(cell.slews), ch.with_midpoints(cell.loads))
             grids = {index: dense for index in range(len(arcs))}
             sessions.append(ch.grid_session(cell.name, cell.subcircuit.name, netlist, cell, arcs, grids))
-        measured = self._timed("fresh", sessions, folder)
+            charges.append(ch.charge_session(f"{cell.name}__charge", cell.subcircuit.name, netlist, cell, arcs,
+                                             *capacitance_point(cell)))
+        measured = self._timed("fresh", sessions + charges, folder)
 
         results, written_grids = [], {}
-        for cell, session_result in zip(cells, measured):
+        for cell, session_result, charge in zip(cells, measured, measured[len(sessions):]):
             result = CellResult(cell.name, cell)
             grids = {}
             for index, arc in enumerate(session_result.session.arcs):
@@ -121,6 +134,7 @@ class Flow:
                 self.log(f"{cell.name} {arc.key}: written grid {len(slews)} x {len(loads)} "
                          f"from the kit's {len(cell.slews)} x {len(cell.loads)}")
             written_grids[cell.name] = grids
+            ch.attach_charge(result.arcs, charge, *capacitance_point(cell))
             good = [tables for tables in result.arcs if tables.ok]
             result.capacitance = capacitance(cell, good, self.header.voltage)
             results.append(result)
@@ -131,47 +145,77 @@ class Flow:
         for done, name in enumerate(names, start=1):
             cell = self.kit.cell(name)
             start = time.perf_counter()
-            found[name] = stress.analyse(cell, self.kit, self.header, self.runs("stress") / name)
+            found[name], cached = stress.analyse(cell, self.kit, self.header, self.runs("stress") / name,
+                                                 self.cache)
+            self.sessions["cached" if cached else "simulated"] += 1
             self.log(ch.progress_line("stress", name, len(found[name]), time.perf_counter() - start, False,
-                                      done, len(names)))
+                                      done, len(names), cached))
         return found
 
     def aged_direct(self, names: list, stressed: dict, grids: dict, level_mv: float) -> list:
-        """Direct runs of every vector's shifted netlist on the fresh written grid."""
+        """Direct runs of every vector on the fresh written grid, in sessions by vector block.
+
+        A session loops over its vectors with alterparam on one shift parameter a
+        device. The numeric netlist of each variant, which signoff simulates, is
+        written by the same code.
+        """
         corner = stress.corner_name(level_mv)
         netlists = self.build / "netlists" / corner
         netlists.mkdir(parents=True, exist_ok=True)
-        sessions, owners = [], []
+        session_netlists = self.runs(corner) / "netlists"
+        session_netlists.mkdir(parents=True, exist_ok=True)
+        sessions, charges, owners = [], [], []
         for name in names:
             cell = self.kit.cell(name)
             arcs = ch.cell_arcs(cell)
+            parametric = session_netlists / f"{name}.sp"
+            parametric.write_text(stress.parametric_subcircuit(cell.subcircuit, name))
+            # an arc whose fresh group failed has no grid, and so no points
+            arc_grids = {index: grids[name].get(index, ([], [])) for index in range(len(arcs))}
+            points = sum(len(slews) * len(loads) for slews, loads in arc_grids.values())
+
+            units = []
             for bits in vectors(cell.inputs):
                 variant = stress.variant_name(name, bits)
                 shifts = stress.level_shifts(stressed[name][bits], level_mv / 1000.0)
-                path = netlists / f"{variant}.sp"
-                path.write_text(stress.shifted_subcircuit(cell.subcircuit, variant, shifts))
-                # an arc whose fresh group failed has no grid, and so no points
-                arc_grids = {index: grids[name].get(index, ([], [])) for index in range(len(arcs))}
-                sessions.append(ch.grid_session(variant, variant, path, cell, arcs, arc_grids))
-                owners.append((cell, variant, arcs))
-        measured = self._timed(f"aged {corner}", sessions, self.runs(corner))
+                (netlists / f"{variant}.sp").write_text(stress.shifted_subcircuit(cell.subcircuit, variant, shifts))
+                units.append((ch.Variant(variant, tuple(sorted((stress.shift_parameter(device), volts)
+                                                               for device, volts in shifts.items()))), points))
+            parameters = [stress.shift_parameter(device.name) for device in cell.subcircuit.devices]
+            for block in ch.blocks(units, BLOCK_POINTS):
+                label = block[0].name if len(block) == 1 else f"{block[0].name}_to_v{block[-1].name.rsplit('__v', 1)[1]}"
+                sessions.append(ch.grid_session(label, name, parametric, cell, arcs, arc_grids, block, parameters))
+                charges.append(ch.charge_session(f"{label}__charge", name, parametric, cell, arcs,
+                                                 *capacitance_point(cell), block, parameters))
+                owners.append((cell, arcs))
+        measured = self._timed(f"aged {corner}", sessions + charges, self.runs(corner))
 
         results = []
-        for (cell, variant, arcs), session_result in zip(owners, measured):
-            result = CellResult(variant, cell)
-            for index, arc in enumerate(arcs):
-                if index not in grids[cell.name]:
-                    result.omitted.append((arc.key, "its fresh timing group failed"))
-                    continue
-                slews, loads = grids[cell.name][index]
-                tables = ch.arc_tables(session_result, index, slews, loads, self.header.slew_derate)
-                if not tables.ok:
-                    result.omitted.append((arc.key, failure_text(tables)))
-                result.arcs.append(tables)
-            good = [tables for tables in result.arcs if tables.ok]
-            result.capacitance = capacitance(cell, good, self.header.voltage)
-            results.append(result)
+        for (cell, arcs), session_result, charge in zip(owners, measured, measured[len(sessions):]):
+            for variant_index, variant in enumerate(session_result.session.variants):
+                result = CellResult(variant.name, cell)
+                for index, arc in enumerate(arcs):
+                    if index not in grids[cell.name]:
+                        result.omitted.append((arc.key, "its fresh timing group failed"))
+                        continue
+                    slews, loads = grids[cell.name][index]
+                    tables = ch.arc_tables(session_result, index, slews, loads, self.header.slew_derate,
+                                           variant_index)
+                    if not tables.ok:
+                        result.omitted.append((arc.key, failure_text(tables)))
+                    result.arcs.append(tables)
+                ch.attach_charge(result.arcs, charge, *capacitance_point(cell), variant_index)
+                good = [tables for tables in result.arcs if tables.ok]
+                result.capacitance = capacitance(cell, good, self.header.voltage)
+                results.append(result)
         return results
+
+
+def transient_summary(measured) -> dict:
+    times = measured.transients
+    return {"count": len(times), "cached": measured.cached,
+            "mean_s": round(sum(times) / len(times), 4) if times else None,
+            "worst_s": round(max(times), 4) if times else None}
 
 
 def failure_text(tables) -> str:

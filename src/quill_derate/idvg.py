@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from quill_derate.kit import Kit, KitError
+from quill_derate.spice import cache as results_cache
 from quill_derate.spice import runner
 from quill_derate.spice.deck import render
 
@@ -74,13 +75,13 @@ def parse(text: str, levels_mv=LEVELS_MV) -> dict:
     return summarize(vth[0], dict(zip(levels, vth[1:])))
 
 
-def measure(levels_mv=LEVELS_MV, folder=Path("build/idvg")) -> dict:
+def measure(levels_mv=LEVELS_MV, folder=Path("build/idvg"), cache=None) -> dict:
     text = deck(levels_mv)
     start = time.monotonic()
-    output = runner.run(text, Path(folder), name="idvg.sp")
-    result = parse(output, levels_mv)
+    result, cached = results_cache.run(text, Path(folder), "idvg.sp", "idvg",
+                                       lambda output: parse(output, levels_mv), cache)
     version = re.search(r"ngspice-\S+", runner.ngspice_version())
-    result.update(seconds=time.monotonic() - start, folder=str(folder),
+    result.update(seconds=time.monotonic() - start, folder=str(folder), cached=cached,
                   ngspice=version.group(0) if version else "ngspice")
     return result
 

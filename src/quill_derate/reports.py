@@ -1,5 +1,6 @@
 import csv
 import json
+import re
 import statistics
 from pathlib import Path
 
@@ -275,3 +276,111 @@ def liberty_roundtrip(batch, speed, command: str, made_on: str, peer_version: st
         "",
     ]
     return "\n".join(lines)
+
+
+# the CI budget of the architecture, in minutes, against the steps of .ci/run
+BUDGET = [
+    ("install and unit tests", 2, ("install", "tests")),
+    ("round-trip", 4, ("liberty round-trip", "round-trip slacks")),
+    ("fresh ci cells", 7, None),
+    ("aged ci cells", 13, None),
+    ("validation", 5, ()),
+    ("path", 3, ()),
+    ("signoff", 10, ("signoff",)),
+    ("planted faults", 6, ()),
+    ("margin", 10, ()),
+]
+_STAMP = re.compile(r"^== (\d\d):(\d\d):(\d\d) (.+)$")
+_EXIT = re.compile(r"^rc=(\d+) seconds=(\d+)$")
+
+
+def ci_steps(text: str) -> list:
+    """(step, seconds) from the stamped lines of a .ci/run log, the last step ending at 'done'."""
+    stamps = []
+    for line in text.splitlines():
+        match = _STAMP.match(line)
+        if match:
+            hours, minutes, seconds, name = match.groups()
+            stamps.append((name, int(hours) * 3600 + int(minutes) * 60 + int(seconds)))
+    if not stamps or stamps[-1][0] != "done":
+        raise ReportError("the CI log has no stamped steps ending in 'done'")
+    steps = []
+    for (name, start), (_, end) in zip(stamps, stamps[1:]):
+        steps.append((name, (end - start) % 86400))
+    return steps
+
+
+def transient_figures(summary: dict, cells: list) -> list:
+    """Per cell and stage: transients, mean and worst seconds of one transient analysis."""
+    rows = []
+    for stage, timing in summary["timing"].items():
+        for cell in cells:
+            entries = [entry for session, entry in timing.get("transients", {}).items()
+                       if session == cell or session.startswith(cell + "__")]
+            if not entries:
+                continue
+            if any(entry["cached"] for entry in entries):
+                raise ReportError(f"{stage} {cell}: a session came from the cache, so its time is not a run's")
+            count = sum(entry["count"] for entry in entries)
+            if count == 0:
+                raise ReportError(f"{stage} {cell}: no transient time was printed")
+            mean = sum(entry["mean_s"] * entry["count"] for entry in entries if entry["count"]) / count
+            worst = max(entry["worst_s"] for entry in entries if entry["count"])
+            rows.append((stage, cell, count, mean, worst))
+    if not rows:
+        raise ReportError("the summary holds no transient times")
+    return rows
+
+
+def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
+    steps = ci_steps(ci_log)
+    total = sum(seconds for _, seconds in steps)
+    stages = {stage: timing["seconds"] for stage, timing in summary["timing"].items()}
+    fresh = stages.get("fresh")
+    aged = sum(seconds for stage, seconds in stages.items() if stage.startswith("aged"))
+    if fresh is None or not aged:
+        raise ReportError("the summary lacks the fresh or the aged stage")
+
+    def measured(prefixes):
+        found = [seconds for name, seconds in steps if any(name.startswith(prefix) for prefix in prefixes)]
+        return sum(found) if found else None
+
+    lines = [
+        "# CI budget",
+        "",
+        f"Measured by {made_by}. The budget is the architecture's, for `.ci/run` on two cores from a clean "
+        "clone, and its 60 minutes do not move.",
+        "",
+        "| Part | Budget (min) | Measured (min) |",
+        "|---|---|---|",
+    ]
+    for part, minutes, prefixes in BUDGET:
+        if part == "fresh ci cells":
+            value = f"{fresh / 60:.1f}"
+        elif part == "aged ci cells":
+            value = f"{aged / 60:.1f} (direct runs at 51.5 mV only)"
+        elif part == "margin":
+            value = ""
+        elif prefixes:
+            seconds = measured(prefixes)
+            value = "not in the log" if seconds is None else f"{seconds / 60:.1f}"
+        else:
+            value = "not built yet"
+        lines.append(f"| {part} | {minutes} | {value} |")
+    lines += [f"| whole `.ci/run` | 60 | {total / 60:.1f} |", ""]
+
+    lines += ["## Steps of `.ci/run`", "", "| Step | Seconds |", "|---|---|"]
+    lines += [f"| {name} | {seconds} |" for name, seconds in steps]
+    lines += ["", "## Stages of `quill-derate run --set ci`", "",
+              f"The run took {summary['seconds']:.0f} s on {summary['workers']} workers.", "",
+              "| Stage | Sessions | Points | Seconds |", "|---|---|---|---|"]
+    for stage, timing in summary["timing"].items():
+        lines.append(f"| {stage} | {len(timing['sessions'])} | {timing['points']} | {timing['seconds']:.0f} |")
+
+    lines += ["", "## Time of one transient", "",
+              "Each transient analysis prints its own time (ngspice's `rusage time` after a `reset`), so model "
+              "loading and measurement are left out. A point is two transients, one an input edge.", "",
+              "| Stage | Cell | Transients | Mean (s) | Worst (s) |", "|---|---|---|---|---|"]
+    for stage, cell, count, mean, worst in transient_figures(summary, cells):
+        lines.append(f"| {stage} | {cell} | {count} | {mean:.3f} | {worst:.3f} |")
+    return "\n".join(lines) + "\n"

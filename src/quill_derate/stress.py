@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .kit import Cell, Header, Kit, Subcircuit
 from .logic import vectors
+from .spice import cache as results_cache
 from .spice import runner
 from .spice.deck import number, render
 
@@ -137,18 +138,19 @@ def classify(cell: Cell, voltages: dict, vdd: float) -> list:
     return biases
 
 
-def analyse(cell: Cell, kit: Kit, header: Header, folder: Path) -> dict:
+def analyse(cell: Cell, kit: Kit, header: Header, folder: Path, cache=None) -> tuple[dict, bool]:
+    """Stress of every vector, and whether the operating points came from the cache."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{cell.name}.sp"
     netlist.write_text(cell.subcircuit.text + "\n")
     bit_strings = vectors(cell.inputs)
-    output = runner.run(op_deck(cell, kit, header, netlist), folder, "op.sp", session=f"op {cell.name}")
     try:
-        voltages = parse_op(output, bit_strings)
+        voltages, cached = results_cache.run(op_deck(cell, kit, header, netlist), folder, "op.sp", f"op {cell.name}",
+                                        lambda output: parse_op(output, bit_strings), cache)
     except runner.OutputError as error:
         raise StressError(f"session op {cell.name}: {error} (output in {folder / 'ngspice.out'})") from None
-    return {bits: VectorStress(bits, classify(cell, voltages[bits], header.voltage)) for bits in bit_strings}
+    return {bits: VectorStress(bits, classify(cell, voltages[bits], header.voltage)) for bits in bit_strings}, cached
 
 
 def variant_name(cell_name: str, bits: str) -> str:
@@ -158,8 +160,9 @@ def variant_name(cell_name: str, bits: str) -> str:
 def shifted_subcircuit(subcircuit: Subcircuit, name: str, shifts: dict) -> str:
     """The cell with a series source on every MOS gate.
 
-    shifts maps device name to volts; the gate terminal sits at gate net +
-    value, so a positive value raises a PMOS threshold's magnitude.
+    shifts maps device name to volts, or to a parameter name that a session
+    sets with alterparam; the gate terminal sits at gate net + value, so a
+    positive value raises a PMOS threshold's magnitude.
     """
     unknown = sorted(set(shifts) - {device.name for device in subcircuit.devices})
     if unknown:
@@ -167,11 +170,23 @@ def shifted_subcircuit(subcircuit: Subcircuit, name: str, shifts: dict) -> str:
     lines = [f".subckt {name} {' '.join(subcircuit.ports)}"]
     for device in subcircuit.devices:
         terminal = f"qd_gate_{device.name}"
+        value = shifts.get(device.name, 0.0)
+        text = f"{{{value}}}" if isinstance(value, str) else number(value)
         lines.append(f"{device.name} {device.drain} {terminal} {device.source} {device.bulk} "
                      f"{device.model} {device.rest}".rstrip())
-        lines.append(f"VSH_{device.name} {terminal} {device.gate} {number(shifts.get(device.name, 0.0))}")
+        lines.append(f"VSH_{device.name} {terminal} {device.gate} {text}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def shift_parameter(device: str) -> str:
+    return f"qd_shift_{device.lower()}"
+
+
+def parametric_subcircuit(subcircuit: Subcircuit, name: str) -> str:
+    """The shifted cell with one parameter a device, for sessions that loop over vectors."""
+    return shifted_subcircuit(subcircuit, name, {device.name: shift_parameter(device.name)
+                                                 for device in subcircuit.devices})
 
 
 def level_shifts(stress: VectorStress, dvth_volts: float) -> dict:

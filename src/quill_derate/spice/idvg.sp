@@ -16,6 +16,7 @@ Xp d g_dev s b sky130_fd_pr__pfet_01v8_hvt w={{width}} l={{length}}
 
 .control
 set num_threads=1
+set rndseed=1
 let index = 0
 foreach level {{levels}}
   alterparam dvth = $level

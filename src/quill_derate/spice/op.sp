@@ -14,6 +14,7 @@ xdut {{ports}} {{subckt}}
 
 .control
 set num_threads=1
+set rndseed=1
 set noaskquit
 {{points}}
 echo "QD END"

@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run` and `signoff run` on both configurations, and prints the pending list.
+`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run`, runs the characterisation a second time from the result cache (where it must start no simulation), calls `signoff run` on both configurations, and prints the pending list.
 
 | Tool | Used for |
 |---|---|
@@ -34,6 +34,7 @@ make test
 | `build/lib/vectors/bti_51p5mV.lib` | one variant a cell and input vector (`<cell>__v<bits>`, inputs in Liberty pin order) from direct aged runs at 51.5 mV |
 | `build/netlists/<corner>/<variant>.sp` | the shifted netlist of each variant |
 | `build/summary.json` | stressed devices per vector, written grids, pin capacitances, %aging per table, run times |
+| `build/cache/` | raw ngspice output of every session, by key |
 | `build/omitted.txt` | timing groups left out because a point failed, with the first failing point |
 
 The two libraries of the last recorded run are committed as samples (`samples/fresh/tt.lib`, `samples/vectors/bti_51p5mV.lib`), and signoff's `rebuilt` check holds each new build to them. `reports/first-cells.md` holds the figures of that run, written by `quill-derate report` after `signoff run`.
@@ -44,6 +45,8 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 |---|---|
 | `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set |
 | `quill-derate run --set ci` | fresh characterisation, stress analysis, direct aged runs at 51.5 mV, both libraries |
+| `quill-derate run --set ci --cached-only` | the same from the result cache, failing where a session is not in it |
+| `quill-derate budget --ci-log LOG --made-by "..."` | writes `reports/ci-budget.md` from a `.ci/run` log and its build |
 | `quill-derate report --made-by "..."` | writes `reports/first-cells.md` from `build/summary.json` and signoff's reports |
 | `quill-derate check aged-edge` | inv_1 at A=0, fastest slew, largest load: the rise shift must be positive and larger than the fall shift |
 | `quill-derate check omitted` | every timing group in `build/omitted.txt` must stand on `signoff/pending` as `CELL:ARC` |
@@ -60,15 +63,25 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 
 ## Method
 
-Arcs come from the Liberty function of each output. Every assignment of the side inputs under which the related input toggles the output gives one timing group with `related_pin`, `timing_sense` and `when` (nor2_8 has A when !B and B when !A). Both edges come from one transient with a pulse on the related pin, inside one ngspice session per cell that loops over points with `alterparam` and `reset` and ends each point with `destroy all`. The input is a linear ramp whose 20 to 80 % time is the index slew times the slew derate. Delays are taken at the header's input and output thresholds, and transitions between the slew thresholds. The step is capped at 2 ps (growing with the load), because ngspice's own step control left output slews of a few tens of ps about 5 % long.
+Arcs come from the Liberty function of each output. Every assignment of the side inputs under which the related input toggles the output gives one timing group with `related_pin`, `timing_sense` and `when` (nor2_8 has A when !B and B when !A). Each point is two transients, one for each edge of the related pin, each from its own operating point. The input is a linear ramp whose 20 to 80 % time is the index slew times the slew derate. Delays are taken at the header's input and output thresholds, and transitions between the slew thresholds. The step is capped at 2 ps (growing with the load), because ngspice's own step control left output slews of a few tens of ps about 5 % long.
 
-Pin capacitance is the charge delivered by the input source over one edge divided by the swing, at the kit's fourth slew and smallest load, the largest over the pin's arcs. A point whose measurement fails is recorded as failed, and its timing group is left out of the library and listed in `build/omitted.txt`. CI fails until each such group stands on `signoff/pending` under the key `CELL:ARC` (for example `sky130_fd_sc_hd__nor2_8:A-Y/!B`) with its reason.
+Pin capacitance is the charge delivered by the input source over one edge divided by the swing, at the kit's fourth slew and smallest load, the largest over the pin's arcs. It is measured in a session of its own, one point an arc. A point whose measurement fails is recorded as failed, and its timing group is left out of the library and listed in `build/omitted.txt`. CI fails until each such group stands on `signoff/pending` under the key `CELL:ARC` (for example `sky130_fd_sc_hd__nor2_8:A-Y/!B`) with its reason.
 
 The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats. Aged runs use the written fresh grid.
 
 The written header holds the kit's header values that were read and matched (units, thresholds, slew derate, operating conditions, voltage maps and the other library attributes) and the tables that the project computes. The wire-load models, the power and constraint templates and any template that no written table uses are left out, because the library holds no such data. The ramp's `normalized_driver_waveform` is computed from the slew thresholds and the derate: at an index slew s and normalised voltage v the time is s x derate x v / (upper - lower), so 0.01 ns at 0.5 gives 0.01 x 0.5 / 0.6 ns with the kit's 20 and 80 % thresholds.
 
 Leakage and internal power are not characterised in release 1.
+
+## Decks, sessions and the cache
+
+The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). Each ngspice process runs one session on one thread (`-b`, no `.spiceinit`, `set num_threads=1`, `set rndseed=1`) in a run folder of its own. Its control block sets each point with `alterparam` and `reset`, runs the transients, prints one `QD` line an edge with the measured values and the edge's own analysis time (`rusage time`), and ends the point with `destroy all`. A stage runs its sessions in a pool of one worker a core (`--workers` sets another count), and no limit is set in seconds.
+
+Aged runs take one parametric netlist a cell, in which every MOS gate has a series source whose value is a parameter (`qd_shift_<device>`). A session loops over a block of vectors, setting every shift parameter with `alterparam` when the vector changes, and a block holds whole vectors and at least 200 points (inv_1's two vectors share one session, nor2_8 has one session a vector). The numeric netlist of each variant, which signoff simulates, is written by the same code. Fresh runs are still one session a cell.
+
+Every session's output is kept in a result cache (`build/cache`, or `--cache DIR`), under a key that hashes the deck, every file it includes in turn (the netlist, the model library and each file that includes), the output of `ngspice --version` and a digest of the measurement code. Included files enter the key by content, so a moved build still hits. Only an output that ends normally and parses is stored. It is written under a temporary name, renamed into place and ended with a marker line, and an entry without its marker is run again. A second `quill-derate run` with nothing changed starts no simulation and prints `sessions: 0 simulated`. `--cached-only` turns a miss into an error, as CI's second run uses it, and `--no-cache` simulates everything and stores nothing.
+
+`reports/ci-budget.md` holds the measured time of each step of `.ci/run` on two cores against the architecture's budget, with the mean and worst time of one transient for each ci cell. `quill-derate budget --ci-log LOG --made-by "..."` writes it from the log of a `.ci/run` and the summary of its build.
 
 ## Progress and failures
 
