@@ -39,8 +39,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_stress.py::test_series_pmos_with_discharged_source_is_not_stressed`` (xnor2_1 at A=1, B=0 in ngspice) and ``tests/test_stress.py::test_rule_just_past_half_supply``.
    * - **Unranked, one vector per timing group.** and2_2 ages its rise under vector 11 and its fall under 00, so one worst vector per timing group leaves one edge of a two-stage cell unaged.
      - serious
-     - The worst vector is chosen per arc edge, and the path reference drives the cut loop once per edge. Not built yet.
-     - ``quill:step:worst-vector``, ``quill:step:path`` and ``quill:cell:sky130_fd_sc_hd__and2_2``.
+     - The worst vector is chosen per arc edge, and the path reference drives the cut loop once per edge. and2_2 is a ci cell and its four vectors are run at 51.5 mV. The selection and the path are not built yet.
+     - ``quill:step:worst-vector`` and ``quill:step:path``.
    * - **L1.** The fault of O1 on inv_1 ``cell_fall`` at 1.5 ns. The scaled value is -27.1 ps against a direct -37.0 ps.
      - serious
      - As for O1.
@@ -63,12 +63,12 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_liberty.py::test_ccsnoise_vectors`` on ``tests/cases/liberty/ccsnoise_vector.lib``, and both ccsnoise corners round-tripped with equal trees in ``reports/liberty-roundtrip.md``.
    * - **B1.** The ring's arcs pulled in all 32 vectors of a221oi_1 and 16 of o211ai_2 (9,500 transients), and signoff on 78 variants at 4 corners took 10 to 40 minutes more. The estimate of 75 to 90 minutes does not fit CI's 60 minutes on two cores.
      - moderate
-     - The ci set (inv_1, nor2_8, xnor2_1 and and2_2) has its own ring, signoff judges only its 14 variants in CI, and the budget table is measured on two cores and kept in ``reports/ci-budget.md``. The ci set is not built yet, and the ci cells of this landing are inv_1 and nor2_8.
-     - ``reports/ci-budget.md``, ``quill:cell:sky130_fd_sc_hd__xnor2_1`` and ``quill:cell:sky130_fd_sc_hd__and2_2``.
+     - The ci set (inv_1, nor2_8, xnor2_1 and and2_2) has its own ring, signoff judges only its 14 variants in CI, and the budget table is measured on two cores and kept in ``reports/ci-budget.md``. The ring is not built yet.
+     - ``reports/ci-budget.md``, ``tests/test_flow.py::test_ci_set_is_the_four_ci_cells`` and ``quill:step:path``.
    * - **B2.** a221oi_1 alone needs about 54,000 transients, 3.7 to 6 hours in one process on one thread. ngspice kept about 4 MB per point, so 24 GiB is used up after about 6,000 points.
      - moderate
-     - Sessions run by (cell, vector block) of at least 200 points, each looping over slew, load and dVth, with ``destroy all`` after each point, and the full set is an eight-core run. ``destroy all`` and the aged sessions by vector block are built. Fresh sessions are still one a cell.
-     - ``destroy all`` ends every point of the deck (``src/quill_derate/characterize.py``), ``tests/test_flow.py::test_blocks_of_at_least_200_points``, ``quill:step:sessions-by-block`` and ``quill:set:full``.
+     - Sessions run by (cell, vector block) of at least 200 points, each looping over slew, load and dVth, with ``destroy all`` after each point, and the full set is an eight-core run. ``destroy all``, the fresh sessions by timing-group block and the aged sessions by vector block are built. The loop over dVth comes with the shift sessions.
+     - ``destroy all`` ends every point of the deck (``src/quill_derate/characterize.py``), ``tests/test_flow.py::test_blocks_of_at_least_200_points``, ``quill:step:shift-tables`` and ``quill:set:full``.
    * - **B3.** The NMOS fault changes netlist rewriting, so every aged deck missed the cache in the fault's copy (about 15 minutes). The factor fault ran the whole ``arcs`` check again on every variant.
      - moderate
      - The NMOS fault's build ages only inv_1 at 51.5 mV, and the factor fault names one ``arcs`` item. The factor fault is not built yet.
@@ -119,8 +119,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:step:shift-tables`` and ``quill:step:validation``.
    * - **S3.** One fresh session per cell makes fa_2 take 36 minutes on one core (18 groups x 169 points x 2 transients x 0.36 s), and the aged stage waited for it. The full set came to 73 to 112 minutes against one hour on eight cores.
      - moderate
-     - Fresh sessions run by timing-group block, aged sessions start without waiting, and the full-set time is restated from a measured run. Not built yet.
-     - ``quill:step:sessions-by-block`` and ``quill:set:full``.
+     - Fresh sessions run by timing-group block, aged sessions start without waiting, and the full-set time is restated from a measured run. The blocks are built, and fa_2 runs as nine sessions of two groups. Aged sessions still wait for the fresh grid.
+     - ``tests/test_flow.py::test_blocks_of_at_least_200_points``, ``reports/fresh.md`` (the full set's fresh run on eight workers) and ``quill:step:shift-tables``.
    * - **S4.** Comparing rise and fall %aging of the worst vectors passes with the shift on the NMOS, the fault of the second review, case 2. At vector A=0, fastest slew and largest load, an NMOS shift moves the rise by a fraction of a ps and the fall by tens of ps.
      - moderate
      - The comparison had already been replaced by ``quill-derate check aged-edge`` after the second review of the plan. The architecture's fault table now states the built check.

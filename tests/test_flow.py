@@ -167,3 +167,14 @@ def test_blocks_of_at_least_200_points(units, expected):
 def test_blocks_need_a_positive_minimum():
     with pytest.raises(ch.CharacterizationError):
         ch.blocks([("a", 1)], 0)
+
+
+def test_made_up_set_name_fails_clearly():
+    with pytest.raises(flow.FlowError, match="unknown cell set 'nosuchset'; cells.toml has the sets ci, full"):
+        flow.cell_set("nosuchset")
+
+
+def test_ci_set_is_the_four_ci_cells():
+    assert flow.cell_set("ci") == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_8",
+                                   "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__and2_2"]
+    assert len(flow.cell_set("full")) == 8

@@ -358,7 +358,9 @@ def test_kit_subset_split_merge_round_trip(tmp_path, capsys):
     folder.mkdir()
     assert run(["lib", "split", str(subset_path), "-o", str(folder)], capsys)[0] == 0
     merged_path = tmp_path / "merged.lib"
-    parts = [str(folder / f"{name}.lib") for name in names]
+    # split writes the cells in the library's own order, which merge must be given
+    parts = [str(folder / f"{cell.args[0]}.lib") for cell in parse_file(subset_path).root.groups("cell")]
+    assert len(parts) == len(names)
     assert run(["lib", "merge", *parts, "-o", str(merged_path)], capsys)[0] == 0
     assert parse_file(merged_path).root == parse_file(subset_path).root
     assert parse_file(subset_path).root == edit.subset(kit.liberty(), names)

@@ -215,3 +215,32 @@ def test_vectors_bad_pins():
 def test_vector_index_garbled(bits):
     with pytest.raises(LogicError):
         vector_index(bits)
+
+
+# arcs of the kit's own functions
+FA_2 = [
+    ("COUT", "A", "!B&CIN", "positive_unate"), ("COUT", "A", "B&!CIN", "positive_unate"),
+    ("COUT", "B", "!A&CIN", "positive_unate"), ("COUT", "B", "A&!CIN", "positive_unate"),
+    ("COUT", "CIN", "!A&B", "positive_unate"), ("COUT", "CIN", "A&!B", "positive_unate"),
+    ("SUM", "A", "!B&!CIN", "positive_unate"), ("SUM", "A", "!B&CIN", "negative_unate"),
+    ("SUM", "A", "B&!CIN", "negative_unate"), ("SUM", "A", "B&CIN", "positive_unate"),
+    ("SUM", "B", "!A&!CIN", "positive_unate"), ("SUM", "B", "!A&CIN", "negative_unate"),
+    ("SUM", "B", "A&!CIN", "negative_unate"), ("SUM", "B", "A&CIN", "positive_unate"),
+    ("SUM", "CIN", "!A&!B", "positive_unate"), ("SUM", "CIN", "!A&B", "negative_unate"),
+    ("SUM", "CIN", "A&!B", "negative_unate"), ("SUM", "CIN", "A&B", "positive_unate"),
+]
+MUX2I_4 = [
+    ("Y", "A0", "!A1&!S", "negative_unate"), ("Y", "A0", "A1&!S", "negative_unate"),
+    ("Y", "A1", "!A0&S", "negative_unate"), ("Y", "A1", "A0&S", "negative_unate"),
+    ("Y", "S", "!A0&A1", "negative_unate"), ("Y", "S", "A0&!A1", "positive_unate"),
+]
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name, expected", [("sky130_fd_sc_hd__fa_2", FA_2), ("sky130_fd_sc_hd__mux2i_4", MUX2I_4)])
+def test_arcs_from_the_kit_functions(name, expected):
+    from quill_derate.characterize import cell_arcs
+    from quill_derate.kit import Kit
+
+    arcs = cell_arcs(Kit().cell(name))
+    assert [(arc.output, arc.related_pin, arc.when, arc.timing_sense) for arc in arcs] == expected

@@ -112,3 +112,54 @@ def test_budget_report_lines():
     assert "| validation | 5 | not built yet |" in text
     assert "| signoff | 10 | 1.0 |" in text
     assert "| whole `.ci/run` | 60 | 9.0 |" in text
+
+
+# errors against the kit per class and cell
+FIVE_ROWS = """cell,arc,timing_type,table,index,own_ps,kit_ps
+inv,A-Y,combinational,cell_rise,0 0,11,10
+inv,A-Y,combinational,cell_rise,0 1,13,10
+inv,A-Y,combinational,cell_fall,0 0,9,10
+nor,A-Y,combinational,cell_rise,0 0,20,10
+nor,A-Y,combinational,fall_transition,0 0,10,8
+"""
+
+
+def test_class_and_cell_medians_against_hand_calculation(tmp_path):
+    table = tmp_path / "reference.tt.csv"
+    table.write_text(FIVE_ROWS)
+    classes = reports.reference_classes(table)
+    # delay rise errors 10, 30 and 100 %; delay fall 10 %; transition fall 25 %
+    assert classes["delay rise"]["median_pct"] == pytest.approx(30.0)
+    assert classes["delay fall"]["median_pct"] == pytest.approx(10.0)
+    assert classes["transition fall"]["median_pct"] == pytest.approx(25.0)
+    assert classes["transition rise"]["median_pct"] is None
+    assert classes["all"]["median_pct"] == pytest.approx(25.0)
+    cells = reports.reference_cells(table)
+    assert cells["inv"]["median_pct"] == pytest.approx(10.0)
+    assert cells["inv"]["delay rise"] == pytest.approx(20.0)
+    assert cells["nor"]["median_pct"] == pytest.approx(62.5)
+
+
+def test_reference_csv_without_cell_column_fails(tmp_path):
+    table = tmp_path / "reference.tt.csv"
+    table.write_text(FIVE_ROWS.replace("cell,arc", "name,arc"))
+    with pytest.raises(reports.ReportError, match="lacks the columns"):
+        reports.reference_rows(table)
+
+
+def test_histograms_are_small_pngs(tmp_path):
+    table = tmp_path / "reference.tt.csv"
+    table.write_text(FIVE_ROWS + "nor,A-Y,combinational,rise_transition,0 0,12,10\n")
+    drawn = reports.draw_histograms(table, tmp_path / "figures", "ci")
+    assert [path.name for path in drawn] == ["ci-delay-rise.png", "ci-delay-fall.png",
+                                            "ci-transition-rise.png", "ci-transition-fall.png"]
+    for path in drawn:
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert path.stat().st_size < 100_000
+
+
+def test_histogram_of_an_empty_class_fails(tmp_path):
+    table = tmp_path / "reference.tt.csv"
+    table.write_text(FIVE_ROWS)
+    with pytest.raises(reports.ReportError, match="no transition rise entry"):
+        reports.draw_histograms(table, tmp_path / "figures", "ci")

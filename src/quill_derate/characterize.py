@@ -327,6 +327,8 @@ def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, 
     points = []
     for variant_index in range(len(variants)):
         for arc_index, arc in enumerate(arcs):
+            if arc_index not in grids:
+                continue
             slews, loads = grids[arc_index]
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):

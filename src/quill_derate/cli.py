@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import flow as flows
-from . import checks, idvg, library, reports, sta_proof, stress
+from . import capacitance, checks, idvg, library, reports, sta_proof, stress
 from .characterize import SessionError, progress_line
 from .kit import DEFAULT_KIT, Kit, KitError
 from .liberty import LibertyError, edit, parse_file, roundtrip, scale, write_file
@@ -68,10 +68,12 @@ def run_command(args):
     flows.say("Id-Vg shifts: " + ", ".join(f"{row['dvth_mv']:g} mV -> {row['shift_mv']:.3f} mV"
                                            for row in proof["levels"]))
 
-    stressed = flow.stress(names)
+    # the stress analysis and the vector library follow the ci set whatever the set
+    aged_names = [name for name in names if name in flows.cell_set("ci")]
+    stressed = flow.stress(aged_names)
     level = args.level
     corner = stress.corner_name(level)
-    aged = flow.aged_direct(names, stressed, grids, level)
+    aged = flow.aged_direct(aged_names, stressed, grids, level)
 
     # libraries
     fresh_path = build / "lib" / "fresh" / "tt.lib"
@@ -110,6 +112,8 @@ def check_command(args):
         return 1 if unlisted else 0
     if args.name == "roundtrip-sta":
         return roundtrip_sta(Kit(args.kit), build / "roundtrip-sta")
+    if args.name == "capacitance":
+        return capacitance_check(Kit(args.kit), build)
     fresh = build / "lib" / "fresh" / "tt.lib"
     aged = build / "lib" / "vectors" / f"{stress.corner_name(args.level)}.lib"
     result = checks.aged_edge(fresh, aged)
@@ -134,6 +138,20 @@ def budget_command(args):
     return 0
 
 
+def capacitance_check(kit, build):
+    proof = capacitance.prove(build / "lib" / "fresh" / "tt.lib", kit, build / "capacitance",
+                              cache=results_cache.Cache(build / "cache"))
+    for key, value in proof.per_arc.items():
+        print(f"{proof.cell} {key}: {value * 1000:.4f} fF by the DC sweep of AC analyses")
+    errors = proof.errors
+    print(f"{proof.cell} pin {proof.pin}: rise_capacitance {proof.rise_pf * 1000:.4f} fF "
+          f"({errors['rise']:.3f} %), fall_capacitance {proof.fall_pf * 1000:.4f} fF ({errors['fall']:.3f} %) "
+          f"against {proof.swept_pf * 1000:.4f} fF swept")
+    verdict = "PASS" if proof.passed else "FAIL"
+    print(f"capacitance {verdict}: bound {capacitance.BOUND_PCT:g} %")
+    return 0 if proof.passed else 1
+
+
 def roundtrip_sta(kit, folder):
     result = sta_proof.roundtrip_slacks(kit.liberty_file, folder)
     for delay in ("max", "min"):
@@ -151,6 +169,14 @@ def roundtrip_sta(kit, folder):
 
 
 def report_command(args):
+    if args.fresh:
+        text = reports.fresh([tuple(section) for section in args.fresh], Path(args.output))
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(text)
+        print(f"wrote {args.output}")
+        return 0
+    if not args.made_by:
+        raise reports.ReportError("the first-cells report needs --made-by")
     text = reports.first_cells(Path(args.build), args.made_by)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
@@ -289,7 +315,7 @@ def main(argv=None):
     run_parser.set_defaults(handler=run_command)
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
-    check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta"])
+    check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance"])
     check_parser.add_argument("--pending", default="signoff/pending")
     check_parser.add_argument("--build", default="build")
     check_parser.add_argument("--level", type=float, default=51.5)
@@ -298,7 +324,9 @@ def main(argv=None):
     report_parser = commands.add_parser("report", help="the short report of a ci run and its signoff")
     report_parser.add_argument("--build", default="build")
     report_parser.add_argument("--output", default="reports/first-cells.md")
-    report_parser.add_argument("--made-by", required=True, help="the run that made the figures")
+    report_parser.add_argument("--made-by", help="the run that made the figures")
+    report_parser.add_argument("--fresh", nargs=3, action="append", metavar=("SET", "SIGNOFF_FOLDER", "MADE_BY"),
+                               help="write reports/fresh.md from signoff's fresh run of a set instead")
     report_parser.set_defaults(handler=report_command)
 
     budget_parser = commands.add_parser("budget", help="the CI budget report from a .ci/run log and its build")
@@ -360,7 +388,8 @@ def main(argv=None):
         return args.handler(args)
     except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
             reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
-            library.LibraryError, sta_proof.StaProofError, results_cache.CacheError) as error:
+            library.LibraryError, sta_proof.StaProofError, results_cache.CacheError,
+            capacitance.CapacitanceError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

@@ -29,7 +29,8 @@ def cell_set(name: str) -> list:
     data = tomllib.loads(resources.files("quill_derate").joinpath("cells.toml").read_text())
     names = [entry["name"] for entry in data["cell"] if name in entry["sets"]]
     if not names:
-        raise FlowError(f"no cell belongs to set {name!r}")
+        known = sorted({set_name for entry in data["cell"] for set_name in entry["sets"]})
+        raise FlowError(f"unknown cell set {name!r}; cells.toml has the sets {', '.join(known)}")
     return names
 
 
@@ -104,24 +105,32 @@ class Flow:
         """Kit grid plus midpoints for every arc, then the refined written grid."""
         cells = [self.kit.cell(name) for name in names]
         folder = self.runs("fresh")
-        sessions, charges = [], []
+        sessions, charges, owners = [], [], []
         for cell in cells:
             netlist = folder / "netlists" / f"{cell.name}.sp"
             netlist.parent.mkdir(parents=True, exist_ok=True)
             netlist.write_text(cell.subcircuit.text + "\n")
             arcs = ch.cell_arcs(cell)
             dense = (ch.with_midpoints(cell.slews), ch.with_midpoints(cell.loads))
-            grids = {index: dense for index in range(len(arcs))}
-            sessions.append(ch.grid_session(cell.name, cell.subcircuit.name, netlist, cell, arcs, grids))
+            units = [(index, len(dense[0]) * len(dense[1])) for index in range(len(arcs))]
+            groups = ch.blocks(units, BLOCK_POINTS)
+            for block in groups:
+                label = cell.name if len(groups) == 1 else f"{cell.name}__groups_{block[0]}_to_{block[-1]}"
+                sessions.append(ch.grid_session(label, cell.subcircuit.name, netlist, cell, arcs,
+                                                {index: dense for index in block}))
+                owners.append((cell, block))
             charges.append(ch.charge_session(f"{cell.name}__charge", cell.subcircuit.name, netlist, cell, arcs,
                                              *capacitance_point(cell)))
         measured = self._timed("fresh", sessions + charges, folder)
+        by_arc = {(cell.name, index): session_result
+                  for (cell, block), session_result in zip(owners, measured) for index in block}
 
         results, written_grids = [], {}
-        for cell, session_result, charge in zip(cells, measured, measured[len(sessions):]):
+        for cell, charge in zip(cells, measured[len(sessions):]):
             result = CellResult(cell.name, cell)
             grids = {}
-            for index, arc in enumerate(session_result.session.arcs):
+            for index, arc in enumerate(charge.session.arcs):
+                session_result = by_arc[(cell.name, index)]
                 dense = ch.arc_tables(session_result, index, ch.with_midpoints(cell.slews),
                                       ch.with_midpoints(cell.loads), self.header.slew_derate)
                 if not dense.ok:

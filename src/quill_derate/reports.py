@@ -24,15 +24,15 @@ def relative_error_pct(own: float, kit: float) -> float:
     return 100.0 * abs(own - kit) / abs(kit)
 
 
-def reference_classes(path: Path) -> dict:
-    """Median error against the kit per arc class, from signoff's reference csv."""
+def reference_rows(path: Path) -> list:
+    """(cell, arc class, error %) of each delay and transition entry of signoff's reference csv."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} is missing")
-    errors = {name: [] for name in CLASSES.values()}
+    rows = []
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        needed = {"table", "own_ps", "kit_ps"}
+        needed = {"cell", "table", "own_ps", "kit_ps"}
         if reader.fieldnames is None or not needed <= set(reader.fieldnames):
             raise ReportError(f"{path} lacks the columns {', '.join(sorted(needed))}")
         for number, row in enumerate(reader, 2):
@@ -43,14 +43,65 @@ def reference_classes(path: Path) -> dict:
                 own, kit = float(row["own_ps"]), float(row["kit_ps"])
             except ValueError:
                 raise ReportError(f"{path}:{number}: cannot read {row}") from None
-            errors[CLASSES[table]].append(relative_error_pct(own, kit))
-    if not any(errors.values()):
+            rows.append((row["cell"], CLASSES[table], relative_error_pct(own, kit)))
+    if not rows:
         raise ReportError(f"{path} holds no delay or transition entry")
-    every = [value for values in errors.values() for value in values]
+    return rows
+
+
+def reference_classes(path: Path) -> dict:
+    """Median error against the kit per arc class, from signoff's reference csv."""
+    rows = reference_rows(path)
+    errors = {name: [error for _, kind, error in rows if kind == name] for name in CLASSES.values()}
+    every = [error for _, _, error in rows]
     result = {name: {"entries": len(values), "median_pct": statistics.median(values) if values else None,
                      "histogram": histogram(values)} for name, values in errors.items()}
     result["all"] = {"entries": len(every), "median_pct": statistics.median(every), "histogram": histogram(every)}
     return result
+
+
+def reference_cells(path: Path) -> dict:
+    """Median error against the kit per cell, and per cell and arc class."""
+    rows = reference_rows(path)
+    result = {}
+    for cell in sorted({cell for cell, _, _ in rows}):
+        mine = [(kind, error) for name, kind, error in rows if name == cell]
+        entry = {"entries": len(mine), "median_pct": statistics.median(error for _, error in mine)}
+        for kind in CLASSES.values():
+            values = [error for found, error in mine if found == kind]
+            entry[kind] = statistics.median(values) if values else None
+        result[cell] = entry
+    return result
+
+
+def draw_histograms(path: Path, folder: Path, prefix: str) -> list:
+    """One PNG histogram of error against the kit for each arc class."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    rows = reference_rows(path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    drawn = []
+    for kind in CLASSES.values():
+        values = [error for _, name, error in rows if name == kind]
+        if not values:
+            raise ReportError(f"{path} holds no {kind} entry")
+        figure, axes = pyplot.subplots(figsize=(5, 3), dpi=100)
+        axes.hist(values, bins=[5 * step for step in range(int(max(values) // 5) + 2)], color="#4a6f8a")
+        axes.axvline(statistics.median(values), color="#b03a2e", linewidth=1,
+                     label=f"median {statistics.median(values):.1f} %")
+        axes.set_xlabel("error against the kit (%)")
+        axes.set_ylabel("table entries")
+        axes.set_title(f"{prefix}: {kind}, {len(values)} entries")
+        axes.legend()
+        figure.tight_layout()
+        target = folder / f"{prefix}-{kind.replace(' ', '-')}.png"
+        figure.savefig(target)
+        pyplot.close(figure)
+        drawn.append(target)
+    return drawn
 
 
 def histogram(values: list, width: float = 5.0, last: float = 50.0) -> list:
@@ -383,4 +434,38 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
               "| Stage | Cell | Transients | Mean (s) | Worst (s) |", "|---|---|---|---|---|"]
     for stage, cell, count, mean, worst in transient_figures(summary, cells):
         lines.append(f"| {stage} | {cell} | {count} | {mean:.3f} | {worst:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def fresh(sections: list, output: Path) -> str:
+    """reports/fresh.md from signoff's fresh runs: (set, signoff folder, the run that made it)."""
+    output = Path(output)
+    figures = output.with_suffix("")
+    lines = ["# Fresh characterisation against the kit", "",
+             "Each delay and transition entry of the fresh library is compared with the kit's tt table at the same "
+             "index, as signoff's `reference` check lists it (`models/reference.tt.csv`). The error is "
+             "|own - kit| / |kit|. The classes are delay rise (`cell_rise`), delay fall (`cell_fall`), transition "
+             "rise (`rise_transition`) and transition fall (`fall_transition`). The worst arc item is the largest "
+             "error against signoff's own ngspice runs as a share of its bound (5 % or 2 ps)."]
+    for set_name, folder, made_by in sections:
+        folder = Path(folder)
+        table = folder / "models" / "reference.tt.csv"
+        classes = reference_classes(table)
+        cells = reference_cells(table)
+        drawn = draw_histograms(table, figures, set_name)
+        worst_item = worst(arc_items(folder / "report.json"))
+        lines += ["", f"## The {set_name} set", "", f"Made by {made_by}.", "",
+                  "| Arc class | Entries | Median error (%) | Histogram |", "|---|---|---|---|"]
+        for (kind, entry), path in zip(((kind, classes[kind]) for kind in CLASSES.values()), drawn):
+            link = path.relative_to(output.parent).as_posix()
+            lines.append(f"| {kind} | {entry['entries']} | {entry['median_pct']:.1f} | [{path.name}]({link}) |")
+        lines.append(f"| all | {classes['all']['entries']} | {classes['all']['median_pct']:.1f} | |")
+        lines += ["", "| Cell | Entries | Median (%) | Delay rise | Delay fall | Transition rise | Transition fall |",
+                  "|---|---|---|---|---|---|---|"]
+        for cell, entry in cells.items():
+            shown = " | ".join("" if entry[kind] is None else f"{entry[kind]:.1f}" for kind in CLASSES.values())
+            lines.append(f"| {cell} | {entry['entries']} | {entry['median_pct']:.1f} | {shown} |")
+        lines += ["", f"Worst arc item against signoff's runs: `{worst_item['name']}`, table "
+                      f"{worst_item['table_ps']:.2f} ps against {worst_item['ngspice_ps']:.2f} ps, "
+                      f"{worst_item['bound_ratio']:.2f} of its bound ({worst_item['status']})."]
     return "\n".join(lines) + "\n"

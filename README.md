@@ -6,14 +6,14 @@ Ageing follows the threshold-shift model of the reference documents. At each inp
 
 ## Set-up
 
-Two commands do all the set-up on a machine with the tools below. The first builds the virtual environment, characterises the ci cells (inv_1 and nor2_8) and writes the libraries. The second passes the tests.
+Two commands do all the set-up on a machine with the tools below. The first builds the virtual environment, characterises the ci cells (inv_1, nor2_8, xnor2_1 and and2_2) and writes the libraries. The second passes the tests.
 
 ```
 make run
 make test
 ```
 
-`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run`, runs the characterisation a second time from the result cache (where it must start no simulation), calls `signoff run` on both configurations, and prints the pending list.
+`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run`, runs the characterisation a second time from the result cache (where it must start no simulation), runs the pin capacitance proof, calls `signoff run` on both configurations, and prints the pending list.
 
 | Tool | Used for |
 |---|---|
@@ -57,6 +57,8 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 | `quill-derate lib subset IN CELL... -o OUT` | keeps the header and the listed cells in their original order |
 | `quill-derate lib split IN -o DIR` and `lib merge FILE... -o OUT` | one file a cell with the whole header, and one library from such files |
 | `quill-derate lib scale IN FACTORS -o OUT` | multiplies each table by its factor table |
+| `quill-derate check capacitance` | nor2_8 pin A's written capacitance against a DC sweep of AC analyses, within 1 % |
+| `quill-derate report --fresh SET FOLDER "RUN"` | writes `reports/fresh.md` and its histograms from signoff's fresh run of each set |
 | `quill-derate check roundtrip-sta` | times a small design on the kit's tt file and on its rewrite in OpenSTA; the slacks must be identical |
 
 `--kit` names the kit (`sky130hd`, the only one); any other name is an error.
@@ -73,11 +75,21 @@ The written header holds the kit's header values that were read and matched (uni
 
 Leakage and internal power are not characterised in release 1.
 
+## Cell sets
+
+`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`. Whatever the set, the stress analysis and the vector library at 51.5 mV cover the ci cells only. `signoff/fresh.toml` judges either set with no edit between the two: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml`, `signoff/fresh.full.toml`) that lists the cells. Only the ci set has a committed sample for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`.
+
+`reports/fresh.md` gives the median error against the kit's tables per arc class and per cell for each set, from signoff's `models/reference.tt.csv`, with a histogram of each class (`reports/fresh/*.png`, drawn with matplotlib). It is written by `quill-derate report --fresh SET SIGNOFF_FOLDER "RUN"`, once for each set.
+
+## Pin capacitance proof
+
+signoff compares pin capacitance with its own simulation only within a factor of 1.35, so `quill-derate check capacitance` measures the written `rise_capacitance` and `fall_capacitance` of nor2_8 pin A a second way. The pin's DC level is swept from 0 to VDD in 10 mV steps, with the side inputs at the arc's sensitising state and the output at the kit's smallest load, an AC analysis at 100 kHz at each level gives the small-signal capacitance, and the trapezoid rule integrates it into the charge over the swing. Charge is a function of state, so this and the transient's integral of the input current both give the change of the pin's charge between the same two settled states. They can differ only by the transient's integration error and the sweep's quadrature error, and the bound is 1 %. A lost factor of 2 or a wrong swing would move the figure by tens of percent.
+
 ## Decks, sessions and the cache
 
 The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). Each ngspice process runs one session on one thread (`-b`, no `.spiceinit`, `set num_threads=1`, `set rndseed=1`) in a run folder of its own. Its control block sets each point with `alterparam` and `reset`, runs the transients, prints one `QD` line an edge with the measured values and the edge's own analysis time (`rusage time`), and ends the point with `destroy all`. A stage runs its sessions in a pool of one worker a core (`--workers` sets another count), and no limit is set in seconds.
 
-Aged runs take one parametric netlist a cell, in which every MOS gate has a series source whose value is a parameter (`qd_shift_<device>`). A session loops over a block of vectors, setting every shift parameter with `alterparam` when the vector changes, and a block holds whole vectors and at least 200 points (inv_1's two vectors share one session, nor2_8 has one session a vector). The numeric netlist of each variant, which signoff simulates, is written by the same code. Fresh runs are still one session a cell.
+Aged runs take one parametric netlist a cell, in which every MOS gate has a series source whose value is a parameter (`qd_shift_<device>`). A session loops over a block of vectors, setting every shift parameter with `alterparam` when the vector changes, and a block holds whole vectors and at least 200 points (inv_1's two vectors share one session, nor2_8 has one session a vector). The numeric netlist of each variant, which signoff simulates, is written by the same code. Fresh runs are split the same way by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
 
 Every session's output is kept in a result cache (`build/cache`, or `--cache DIR`), under a key that hashes the deck, every file it includes in turn (the netlist, the model library and each file that includes), the output of `ngspice --version` and a digest of the measurement code. Included files enter the key by content, so a moved build still hits. Only an output that ends normally and parses is stored. It is written under a temporary name, renamed into place and ended with a marker line, and an entry without its marker is run again. A second `quill-derate run` with nothing changed starts no simulation and prints `sessions: 0 simulated`. `--cached-only` turns a miss into an error, as CI's second run uses it, and `--no-cache` simulates everything and stores nothing.
 
