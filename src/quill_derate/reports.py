@@ -399,8 +399,8 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
     lines = [
         "# CI budget",
         "",
-        f"Measured by {made_by}. The budget is the architecture's, for `.ci/run` on two cores from a clean "
-        "clone, and its 60 minutes do not move.",
+        f"Measured by {made_by}, and written by `quill-derate budget`. The budget is the architecture's, for "
+        "`.ci/run` on two cores from a clean clone, and its 60 minutes do not move.",
         "",
         "| Part | Budget (min) | Measured (min) |",
         "|---|---|---|",
@@ -446,7 +446,8 @@ def fresh(sections: list, output: Path) -> str:
              "index, as signoff's `reference` check lists it (`models/reference.tt.csv`). The error is "
              "|own - kit| / |kit|. The classes are delay rise (`cell_rise`), delay fall (`cell_fall`), transition "
              "rise (`rise_transition`) and transition fall (`fall_transition`). The worst arc item is the largest "
-             "error against signoff's own ngspice runs as a share of its bound (5 % or 2 ps)."]
+             "error against signoff's own ngspice runs as a share of its bound (5 % or 2 ps). This file and its figures "
+             "are written by `quill-derate report --fresh`."]
     for set_name, folder, made_by in sections:
         folder = Path(folder)
         table = folder / "models" / "reference.tt.csv"
