@@ -57,6 +57,7 @@ CI_LOG = """== 10:00:00 install
 == 10:01:35 round-trip slacks in OpenSTA
 == 10:01:40 characterisation of the ci cells
 == 10:08:00 signoff
+PASS  faults       1 of 1 items passed, 30 s
 == 10:09:00 pending
 == 10:09:01 done
 """
@@ -110,7 +111,8 @@ def test_budget_report_lines():
     assert "| fresh ci cells | 7 | 2.0 |" in text
     assert "| aged ci cells | 13 | 4.0 (direct runs at 51.5 mV only) |" in text
     assert "| validation | 5 | not built yet |" in text
-    assert "| signoff | 10 | 1.0 |" in text
+    assert "| signoff | 10 | 0.5 (less the planted faults) |" in text
+    assert "| planted faults | 6 | 0.5 (1 of three built, run inside signoff) |" in text
     assert "| whole `.ci/run` | 60 | 9.0 |" in text
 
 

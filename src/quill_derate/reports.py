@@ -342,7 +342,7 @@ BUDGET = [
     ("margin", 10, ()),
 ]
 _STAMP = re.compile(r"^== (\d\d):(\d\d):(\d\d) (.+)$")
-_EXIT = re.compile(r"^rc=(\d+) seconds=(\d+)$")
+_FAULTS = re.compile(r"^\w+\s+faults\s+(\d+) of (\d+) items passed, (\d+) s$")
 
 
 def ci_steps(text: str) -> list:
@@ -392,6 +392,10 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
     if fresh is None or not aged:
         raise ReportError("the summary lacks the fresh or the aged stage")
 
+    faults = [match.groups() for match in map(_FAULTS.match, ci_log.splitlines()) if match]
+    fault_seconds = sum(int(seconds) for _, _, seconds in faults)
+    fault_count = sum(int(total) for _, total, _ in faults)
+
     def measured(prefixes):
         found = [seconds for name, seconds in steps if any(name.startswith(prefix) for prefix in prefixes)]
         return sum(found) if found else None
@@ -412,13 +416,20 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
             value = f"{aged / 60:.1f} (direct runs at 51.5 mV only)"
         elif part == "margin":
             value = ""
+        elif part == "planted faults":
+            value = (f"{fault_seconds / 60:.1f} ({fault_count} of three built, run inside signoff)"
+                     if faults else "not built yet")
+        elif part == "signoff" and faults:
+            value = f"{(measured(prefixes) - fault_seconds) / 60:.1f} (less the planted faults)"
         elif prefixes:
             seconds = measured(prefixes)
             value = "not in the log" if seconds is None else f"{seconds / 60:.1f}"
         else:
             value = "not built yet"
         lines.append(f"| {part} | {minutes} | {value} |")
-    lines += [f"| whole `.ci/run` | 60 | {total / 60:.1f} |", ""]
+    lines += [f"| whole `.ci/run` | 60 | {total / 60:.1f} |", "",
+              "Steps with no line of their own (the second run from the result cache and the pin capacitance "
+              "proof) count against the margin.", ""]
 
     lines += ["## Steps of `.ci/run`", "", "| Step | Seconds |", "|---|---|"]
     lines += [f"| {name} | {seconds} |" for name, seconds in steps]
