@@ -150,3 +150,14 @@ def test_referenced_files(tmp_path):
             '.LIB lib.spice ss\n* .include "comment.sp"\n')
     assert referenced_files(text, tmp_path) == [Path("/abs/models.lib"), tmp_path / "net.sp",
                                                 tmp_path / "other.sp", tmp_path / "lib.spice"]
+
+
+def test_changed_relative_include_misses(setting):
+    folder = setting["folder"]
+    folder.mkdir(parents=True)
+    (folder / "part.sp").write_text("* part one\n")
+    deck = setting["deck"].replace(".control", '.include "part.sp"\n.control')
+    run(setting, deck=deck)
+    (folder / "part.sp").write_text("* part two\n")
+    assert run(setting, Cache(setting["cache"].folder, measurement="m1"), deck=deck)[1] is False
+    assert simulations(setting) == 2

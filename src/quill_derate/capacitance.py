@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterize import cell_arcs
+from .characterize import cell_arcs, circuit_text
 from .kit import Kit
 from .liberty import LibertyError, parse_file
 from .spice import cache as results_cache
@@ -40,29 +40,19 @@ def sweep_deck(cell, arc, pin: str, kit: Kit, header, netlist: Path, load: float
     side = dict(arc.side)
     inputs = cell.inputs
     outputs = [output.name for output in cell.outputs]
-    sources = []
-    for name in inputs:
-        extra = " ac 1" if name == pin else ""
-        sources.append(f"v_{name} in_{name} 0 dc {{lo_{name}}}{extra}")
-    nets = {name: f"in_{name}" for name in inputs}
-    nets.update({name: f"out_{name}" for name in outputs})
-    nets.update(VPWR="vpwr", VPB="vpb", VGND="vgnd", VNB="vnb")
-    circuit = render(
-        runner.template("circuit.sp"), models=kit.models, netlist=Path(netlist).resolve(),
-        temperature=number(header.temperature), vdd=number(vdd),
-        input_params="\n".join(f".param lo_{name}={number(0.0 if name == pin else (vdd if side[name] else 0.0))}"
-                               for name in inputs),
-        load_params="\n".join(f".param cl_{name}={number(load * 1e-12)}" for name in outputs),
-        input_sources="\n".join(sources),
-        loads="\n".join(f"c_{name} out_{name} 0 {{cl_{name}}}" for name in outputs),
-        ports=" ".join(nets[port] for port in cell.subcircuit.ports), subckt=cell.subcircuit.name)
+    level = {name: 0.0 if name == pin else (vdd if side[name] else 0.0) for name in inputs}
+    circuit = circuit_text(
+        kit, header, netlist, cell.subcircuit.name, cell.subcircuit.ports, inputs, outputs,
+        "\n".join(f".param lo_{name}={number(level[name])}" for name in inputs),
+        "\n".join(f".param cl_{name}={number(load * 1e-12)}" for name in outputs),
+        "\n".join(f"v_{name} in_{name} 0 dc {{lo_{name}}}{' ac 1' if name == pin else ''}" for name in inputs))
     points = []
     for index, level in enumerate(biases(vdd)):
         points += [f"alterparam lo_{pin}={number(level)}", "reset",
                    f"ac lin 1 {number(FREQUENCY)} {number(FREQUENCY)}",
                    f"let c = -imag(i(v_{pin})) / (2 * pi * {number(FREQUENCY)})",
                    f'echo "QD b{index} c=$&c"', "destroy all"]
-    return render(runner.template("capacitance_ac.sp"), cell=cell.name, pin=pin, circuit=circuit.rstrip(),
+    return render(runner.template("capacitance_ac.sp"), cell=cell.name, pin=pin, circuit=circuit,
                   points="\n".join(points))
 
 

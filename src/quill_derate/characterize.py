@@ -104,7 +104,6 @@ class Session:
     kind: str = "delay"  # or "charge", the pin charge over one input edge
 
     def deck(self, kit: Kit, header: Header) -> str:
-        vdd = header.voltage
         input_params = "\n".join(f".param lo_{pin}=0 hi_{pin}=0" for pin in self.inputs)
         load_params = "\n".join(f".param cl_{pin}=1f" for pin in self.outputs)
         if self.parameters:
@@ -112,14 +111,8 @@ class Session:
         input_sources = "\n".join(
             f"v_{pin} in_{pin} 0 pulse({{lo_{pin}}} {{hi_{pin}}} {{td}} {{tr}} {{tr}} {{pw}} 1)"
             for pin in self.inputs)
-        loads = "\n".join(f"c_{pin} out_{pin} 0 {{cl_{pin}}}" for pin in self.outputs)
-        nets = {pin: f"in_{pin}" for pin in self.inputs}
-        nets.update({pin: f"out_{pin}" for pin in self.outputs})
-        nets.update(VPWR="vpwr", VPB="vpb", VGND="vgnd", VNB="vnb")
-        try:
-            ports = " ".join(nets[port] for port in self.ports)
-        except KeyError as error:
-            raise CharacterizationError(f"{self.subckt}: port {error} has no net in the deck") from None
+        circuit = circuit_text(kit, header, self.netlist, self.subckt, self.ports, self.inputs, self.outputs,
+                               input_params, load_params, input_sources)
         lines = []
         current = None
         for tag, variant_index, arc_index, slew, load in self.points:
@@ -131,11 +124,7 @@ class Session:
                 lines += [f"alterparam {name}={number(shifts.get(name, 0.0))}" for name in self.parameters]
                 current = variant_index
             lines += point_commands(tag, self.arcs[arc_index], slew, load, self, header)
-        circuit = render(
-            runner.template("circuit.sp"), models=kit.models, netlist=self.netlist.resolve(),
-            temperature=number(header.temperature), vdd=number(vdd), input_params=input_params,
-            load_params=load_params, input_sources=input_sources, loads=loads, ports=ports, subckt=self.subckt)
-        return render(runner.template(TEMPLATES[self.kind]), cell=self.name, circuit=circuit.rstrip(),
+        return render(runner.template(TEMPLATES[self.kind]), cell=self.name, circuit=circuit,
                       points="\n".join(lines))
 
     def expected(self) -> dict:
@@ -144,6 +133,24 @@ class Session:
             for name, suffix in EDGE_TAGS.items():
                 expected[tag + suffix] = tuple(f"{field}{name}" for field in MEASURES[self.kind])
         return expected
+
+
+def circuit_text(kit: Kit, header: Header, netlist: Path, subckt: str, ports: list, inputs: list, outputs: list,
+                 input_params: str, load_params: str, input_sources: str) -> str:
+    """The cell between its supplies, input sources and output loads (circuit.sp)."""
+    nets = {pin: f"in_{pin}" for pin in inputs}
+    nets.update({pin: f"out_{pin}" for pin in outputs})
+    nets.update(VPWR="vpwr", VPB="vpb", VGND="vgnd", VNB="vnb")
+    try:
+        port_nets = " ".join(nets[port] for port in ports)
+    except KeyError as error:
+        raise CharacterizationError(f"{subckt}: port {error} has no net in the deck") from None
+    loads = "\n".join(f"c_{pin} out_{pin} 0 {{cl_{pin}}}" for pin in outputs)
+    return render(
+        runner.template("circuit.sp"), models=kit.models, netlist=Path(netlist).resolve(),
+        temperature=number(header.temperature), vdd=number(header.voltage), input_params=input_params,
+        load_params=load_params, input_sources=input_sources, loads=loads, ports=port_nets,
+        subckt=subckt).rstrip()
 
 
 def ramp_time(slew_ns: float, header: Header, edge: str) -> float:

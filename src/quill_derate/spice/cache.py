@@ -93,12 +93,15 @@ class Cache:
         # the deck's own file names are replaced by their digests, so the key
         # holds no build path and a moved build still hits
         text = deck
+        files = []
         for path in referenced_files(deck, Path(folder)):
             if not path.is_file():
                 raise CacheError(f"the deck includes {path}, which is missing")
-            text = text.replace(str(path), self.file_digest(path, set()))
+            files.append(self.file_digest(path, set()))
+            text = text.replace(str(path), files[-1])
         digest = hashlib.sha256()
-        for part in (text, self.ngspice_version, self.measurement):
+        # the digests enter on their own too, as a relative name is not replaced in the text
+        for part in (text, *files, self.ngspice_version, self.measurement):
             digest.update(part.encode() + b"\0")
         return digest.hexdigest()
 
