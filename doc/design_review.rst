@@ -15,16 +15,16 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - Covered by
    * - **O1.** nor2_8 A-Y ``cell_fall`` at 51.5 mV, slew 0.65 ns and load 0.5 fF. Because the fresh delay crosses zero, the neighbouring factors are 0.96 and 2.31, and the interpolated factor gives 48.4 ps where a direct run gives 31.0 ps.
      - serious
-     - The additive shift is interpolated on the direct-run grid, and a factor is formed only on the fresh grid as ``1 + ΔD / D_fresh``. Not built yet.
-     - ``quill:step:shift-tables`` and ``quill:step:factor-tables``. The fresh library of the ``make run`` of 2026-12-20 (``samples/fresh/tt.lib``) already holds an inv_1 ``cell_fall`` of -62.9 ps at 1.5 ns and 0.5 fF.
+     - The additive shift is interpolated on the direct-run grid, and a factor is formed only on the fresh grid as ``1 + ΔD / D_fresh``.
+     - ``tests/test_factors.py::test_factor_rows``, ``tests/test_shared_runs.py::test_dropped_edge_leaves_its_group_out_of_the_run`` (factors of 1 + shift / fresh), signoff's ``arcs`` check on vectors-ci at every level, and the fresh library of the ``make run`` of 2026-12-20 (``samples/fresh/tt.lib``), which holds an inv_1 ``cell_fall`` of -62.9 ps at 1.5 ns and 0.5 fF.
    * - **O2.** nor2_8 ``cell_rise`` at 0.65 ns and 0.5 fF has a direct %aging of 17.6 % against 14.7 % interpolated from a 4 x 4 factor grid, which misses the 1 percentage point bound. %aging rises steeply across the last slew interval.
      - serious
-     - A grid study chooses the direct-run grid to half the bound at kit positions left out of it, the gate uses fixed midpoints that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The fresh refinement is built and the grid study is not.
-     - ``tests/test_characterize.py::test_refine_adds_the_midpoint_where_a_table_bends``, ``tests/test_characterize.py::test_refinement_limit``, signoff's ``arcs`` check between points on fresh-ci, and ``quill:step:grid-study``.
+     - A grid study chooses the direct-run grid to its share of the bounds at held-out points, the gate uses fixed midpoints that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The refinement and the study are built, and the gate comes with the validation step.
+     - ``tests/test_characterize.py::test_refine_adds_the_midpoint_where_a_table_bends``, ``tests/test_characterize.py::test_refinement_limit``, ``reports/grid-study.md``, signoff's ``arcs`` check between points on fresh-ci and vectors-ci, and ``quill:step:validation``.
    * - **O3.** nor2_8 vector 00 has two points with ``cell_fall`` %aging of +131 % and -130 %, each larger than the whole rise signal. A mean of point ratios can then pick an unstressed vector.
      - serious
      - The %aging of an arc edge is Σ(D_aged - D_fresh) / Σ D_fresh, with a unit case that holds a negative-delay point. The formula is built and the selection is not.
-     - ``tests/test_characterize.py::test_aging_sums_over_points_with_a_negative_delay``, ``tests/test_characterize.py::test_aging_of_nonpositive_sum_fails`` and ``quill:step:worst-vector``.
+     - ``tests/test_factors.py::test_aging_sums_every_entry``, ``tests/test_factors.py::test_aging_needs_a_positive_sum`` and ``quill:step:worst-vector``.
    * - **O4.** At 51.5 mV the loop delay grows by about 4 to 5 %, so an aged library with no ageing at all still lands within 10 % of the aged ngspice period.
      - moderate
      - The STA frequency loss must also lie within 1 percentage point of the ngspice loss, and any OpenSTA or Yosys warning fails the check. Not built yet.
@@ -32,7 +32,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **O5.** CI has no measured budget behind its 60 minutes. The case is given under B1.
      - moderate
      - As for B1.
-     - ``reports/ci-budget.md`` (measured on two cores), and ``quill:step:aged-budget`` for the aged line.
+     - ``reports/ci-budget.md``, measured on two cores with the shift sessions at three levels.
    * - **Unranked, discharged source.** The series PMOS of xnor2_1 at A=1, B=0 has its gate low but its source discharged, and it was counted as stressed.
      - serious
      - A PMOS is stressed only when Vgs < -VDD/2.
@@ -44,7 +44,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **L1.** The fault of O1 on inv_1 ``cell_fall`` at 1.5 ns. The scaled value is -27.1 ps against a direct -37.0 ps.
      - serious
      - As for O1.
-     - ``quill:step:shift-tables`` and ``quill:step:factor-tables``.
+     - As for O1.
    * - **L2.** a221oi_1 with all inputs low is its slowest vector. If one of its points fails and the variant is dropped, selection takes the largest of the other 31 and every check agrees with the optimistic result. A single failed fresh point also dropped the whole cell and the path with it.
      - serious
      - A failed fresh or aged point drops its timing group and keeps the cell, and the group is listed in ``build/omitted.txt``. Selection is made only when every vector of an arc edge ran, otherwise the timing group is left out and listed. The drop is built and the selection is not.
@@ -67,12 +67,12 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``reports/ci-budget.md``, ``tests/test_flow.py::test_ci_set_is_the_four_ci_cells`` and ``quill:step:path``.
    * - **B2.** a221oi_1 alone needs about 54,000 transients, 3.7 to 6 hours in one process on one thread. ngspice kept about 4 MB per point, so 24 GiB is used up after about 6,000 points.
      - moderate
-     - Sessions run by (cell, vector block) of at least 200 points, each looping over slew, load and dVth, with ``destroy all`` after each point, and the full set is an eight-core run. ``destroy all``, the fresh sessions by timing-group block and the aged sessions by vector block are built. The loop over dVth comes with the shift sessions.
-     - ``destroy all`` ends every point of the deck (``src/quill_derate/characterize.py``), ``tests/test_flow.py::test_blocks_of_at_least_200_points``, ``quill:step:shift-tables`` and ``quill:set:full``.
+     - Sessions run by (cell, shared run, block of timing groups) of at least 200 points, each looping over slew, load and dVth, with ``destroy all`` after each point, and the full set is an eight-core run.
+     - ``destroy all`` ends every point of the deck (``src/quill_derate/characterize.py``), ``tests/test_flow.py::test_blocks_of_at_least_200_points``, the Full set section of ``reports/grid-study.md`` and ``quill:set:full``.
    * - **B3.** The NMOS fault changes netlist rewriting, so every aged deck missed the cache in the fault's copy (about 15 minutes). The factor fault ran the whole ``arcs`` check again on every variant.
      - moderate
-     - The NMOS fault's build ages only inv_1 at 51.5 mV, and the factor fault names one ``arcs`` item. The factor fault is not built yet.
-     - ``[[fault]] nmos_shift`` in ``signoff/vectors.toml``, whose build runs only ``sky130_fd_sc_hd__inv_1``, and ``quill:fault:factor-divided``.
+     - The NMOS fault's build ages only inv_1 at 51.5 mV (``--levels 51.5``), and the factor fault names one ``arcs`` item of inv_1 in the vector library at 51.5 mV.
+     - ``[[fault]] nmos_shift`` and ``[[fault]] factor_divided`` in ``signoff/vectors.toml``, whose builds run only ``sky130_fd_sc_hd__inv_1`` at 51.5 mV.
    * - **B4.** The twenty kit corners hold 373 MB, one ccsnoise file is 2.5 million tokens, and liberty-parser reads character by character. Every corner and the peer together do not fit in CI.
      - moderate
      - CI round-trips the tt file and the ff ccsnoise file without the peer, in about 25 s on two workers. Every corner and the peer run as ``quill-derate lib roundtrip --kit-corners``, each file in a process of its own, and its report is committed. The kit on this machine ships 18 corner files (331 MB), two of them ccsnoise files.
@@ -107,20 +107,20 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_flow.py::test_progress_line_per_session``, ``tests/test_flow.py::test_failed_session_stops_the_stage``, and the log of ``make run`` in CI.
    * - **R5.** inv_1 at A=1 and nor2_8 at 10 and 11 stress no device, yet they were three of the six aged sessions and about half of the aged time.
      - moderate
-     - Vectors with equal stressed sets share one direct run, and an empty stressed set has a shift of exactly zero without a run. Not built yet.
-     - ``quill:step:shared-runs``
+     - Vectors with equal stressed sets share one direct run, named after the first, and an empty stressed set has a shift of exactly zero without a run. The run prints the sharing of each cell, and ``reports/ci-cells.md`` lists it.
+     - ``tests/test_shared_runs.py::test_equal_stressed_sets_share_one_run``, ``tests/test_shared_runs.py::test_aging_over_the_selection_grid`` (exactly 0 for an unstressed vector) and ``reports/ci-cells.md``.
    * - **S1.** The grid study judged the direct-run grid at kit positions left out of it. Once slew position 6 is added for the nor2_8 miss of O2 at 0.65 ns, the intervals 5 to 6 and 6 to 7 hold no kit position, yet the validation point at 0.988 ns lies there. A miss there leaves no position to add, and adding every position ends at 7 x 7 (aged ci time from 451 s to 1,382 s of CPU).
      - moderate
-     - The study places one check point in every interval at the geometric one-third position, added positions may lie off the kit grid, and an interval without a check point fails the study. Its %aging bound is 0.4 pp (T3). Not built yet.
-     - ``quill:step:grid-study``
+     - Every interval of the current grid holds one held-out point at its geometric one-third in slew and in load, added positions lie off the kit grid where the held-out point lies, and an interval without a held-out point (one that would sit at a validation point, or whose run failed) fails the study. The study chose a 14 x 11 grid, slew positions 1, 1.6667, 3, 3.0741, 3.2222, 3.6667, 3.8148, 4.1111, 4.4074, 5, 5.6667, 6.1111, 6.4074 and 7 and load positions 1, 1.6667, 2.1111, 3, 3.6667, 4.1111, 5, 5.6667, 6.1111, 6.4074 and 7, after 18 rounds.
+     - ``tests/test_study.py::test_interval_without_held_out_value_is_returned``, ``tests/test_study.py::test_held_out_at_a_validation_position_is_dropped`` and ``reports/grid-study.md``.
    * - **S2.** A scaled %aging combines up to four measured delays from different sessions, so at a floor of 150 r a +r/-r pair alone gives 1.3 pp.
      - moderate
-     - Each shift takes D_fresh from the same session at dvth = 0, and each point's floor is 1000 times its own repeatability of a shift (T3). Not built yet.
-     - ``quill:step:shift-tables`` and ``quill:step:validation``.
+     - Each shift takes D_fresh from the same session at dvth = 0 on the same netlist and time step, and each held-out point's floor is 1000 times its own repeatability. The study's held-out points have r from 0 to 1.2 ps.
+     - ``tests/test_factors.py::test_floor_decides_whether_aging_is_judged``, ``reports/grid-study.md`` (r and the floor per arc edge and run), and ``quill:step:validation`` for the validation points.
    * - **S3.** One fresh session per cell makes fa_2 take 36 minutes on one core (18 groups x 169 points x 2 transients x 0.36 s), and the aged stage waited for it. The full set came to 73 to 112 minutes against one hour on eight cores.
      - moderate
-     - Fresh sessions run by timing-group block, aged sessions start without waiting, and the full-set time is restated from a measured run. The blocks are built, and fa_2 runs as nine sessions of two groups. Aged sessions still wait for the fresh grid.
-     - ``tests/test_flow.py::test_blocks_of_at_least_200_points``, ``reports/fresh.md`` (the full set's fresh run on eight workers) and ``quill:step:shift-tables``.
+     - Fresh sessions run by timing-group block, aged sessions share one pool with them and start without waiting, and the full-set time is restated from a measured run.
+     - ``tests/test_flow.py::test_blocks_of_at_least_200_points``, ``reports/fresh.md``, the Full set section of ``reports/grid-study.md`` and ``quill:set:full``.
    * - **S4.** Comparing rise and fall %aging of the worst vectors passes with the shift on the NMOS, the fault of the second review, case 2. At vector A=0, fastest slew and largest load, an NMOS shift moves the rise by a fraction of a ps and the fall by tens of ps.
      - moderate
      - The comparison had already been replaced by ``quill-derate check aged-edge`` after the second review of the plan. The architecture's fault table now states the built check.
@@ -135,29 +135,29 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:step:refine-aging``
    * - **R7.** On the first cells' 51.5 mV tables, the shift interpolated linearly along slew from all seven kit slews misses %aging by 4.1 pp (inv_1 ``cell_fall``, 988 ps, 1.34 fF, fresh 9.3 ps) and 5.3 pp (nor2_8 B ``cell_fall``, 988 ps, 8.37 fF, fresh 6.1 ps). PCHIP with scipy's end rule misses by 2.0 and 2.1 pp, and from kit positions 1, 3, 5 and 7 in both axes the worst misses are 18.7 and 20.9 pp bilinear against 6.2 and 8.0 pp PCHIP.
      - serious
-     - The shift is interpolated by PCHIP along each axis. The grid study compares it with bilinear and any other interpolant it tries, and its check points in the last kit slew interval decide the added positions. ``lib scale`` stays bilinear, as specified. Not built yet.
-     - ``quill:step:grid-study``
+     - The shift is interpolated by scipy's PCHIP along slew and then load. The grid study compares it with bilinear interpolation and PCHIP of the shift divided by slew on every held-out point of every round, and kept PCHIP, the only interpolant that met every held-out point (bilinear still missed 24 on the chosen grid). ``lib scale`` stays bilinear, as specified.
+     - ``tests/test_factors.py::test_pchip_in_the_last_interval_of_both_axes``, ``tests/test_factors.py::test_bilinear_in_the_last_interval`` and ``reports/grid-study.md``.
    * - **R8.** %aging summed over each cell's own direct-run grid cannot be compared across vectors or cells once the study adds positions per cell.
      - serious
-     - %aging, the worst vector and the ranking use one selection grid (kit positions 1, 3, 5 and 7), while every stressed set still runs on the study's grid. A cheaper variant that ran non-chosen vectors of the full set on the selection grid only was dropped after T2. Not built yet.
-     - ``quill:step:worst-vector``
+     - %aging uses one selection grid (kit positions 1, 3, 5 and 7) for every vector and cell, while every stressed set runs on the study's grid. The worst vector and the ranking come with their steps. A cheaper variant that ran non-chosen vectors of the full set on the selection grid only was dropped after T2.
+     - ``tests/test_shared_runs.py::test_aging_over_the_selection_grid``, ``reports/ci-cells.md``, ``quill:step:worst-vector`` and ``quill:step:rank``.
    * - **T1.** The CI aged line allowed 11,136 transients in 13 minutes on two cores, 0.14 core-seconds each, while nor2_8 alone needs 0.36 s and two-core runs were 1.55 times slower than eight-worker runs.
      - moderate
-     - The line is measured in the aged-runs step before it is fixed, and the 60 minutes stay the bound. The direct runs at 51.5 mV are measured in ``reports/ci-budget.md``, and the shift sessions are not built yet.
-     - ``quill:step:aged-budget``
+     - The line was measured with the shift sessions at dvth 0 and three levels on the study's grid before it was fixed, and the 60 minutes stay the bound. BUDGET_TEXT
+     - ``reports/ci-budget.md``.
    * - **T2.** Non-chosen vectors of the full set were written from four positions and never judged on %aging. PCHIP from kit positions 1, 3, 5 and 7 misses by 6 to 8 pp, and nor2_8 v01 A-Y is chosen for neither edge.
      - serious
-     - Every stressed set runs on the study's grid, and the full set's validation judges every arc edge and vector at 25.8 mV. The full set is estimated at 3 to 3.5 hours on eight cores until it is measured. Not built yet.
-     - ``quill:step:validation`` and ``quill:set:full``.
+     - Every stressed set of every cell runs on the study's grid, and the full set's validation judges every arc edge and vector at 25.8 mV. The full set's shift sessions are measured in the Full set section of ``reports/grid-study.md``, and the validation is not built yet.
+     - The Full set section of ``reports/grid-study.md``, ``quill:step:validation`` and ``quill:set:full``.
    * - **T3.** The 1 pp bound was spent three times near the floor. A 400 r floor let repeatability take the whole point, and the study's 0.5 pp and the refinement's 0.5 pp came on top.
      - moderate
-     - The bound is split once into 0.4 pp for shift interpolation, 0.4 pp for the written grid and 0.2 pp for measurement, and each point's floor is 1000 times its own measured repeatability. Not built yet.
-     - ``quill:step:validation``
+     - The bound is split once into 0.4 pp for shift interpolation, 0.4 pp for the written grid and 0.2 pp for measurement, and each point's floor is 1000 times its own measured repeatability. The study holds its 0.4 pp with these floors, and the validation is not built yet.
+     - ``tests/test_factors.py::test_aging_bound_in_percentage_points``, ``tests/test_factors.py::test_floor_decides_whether_aging_is_judged``, ``reports/grid-study.md`` and ``quill:step:validation``.
    * - **T4.** Recounted with the two tiers, the full-set estimate was about 100 minutes. Without them (T2) it is 3 to 3.5 hours.
      - moderate
      - The architecture states that estimate, and the speed step is measured against it.
-     - ``quill:set:full``
+     - The Full set section of ``reports/grid-study.md`` and ``quill:set:full``.
    * - **T5.** The R7 figures came from a study script that set end slopes to the end secant, while scipy uses a three-point end rule. The two differ in the last interval, where the 988 ps validation point lies.
      - moderate
-     - R7 now quotes figures from scipy's end rule (2.0 and 2.1 pp from all seven kit slews), and the last-interval test case follows scipy. The test case is not built yet.
-     - ``quill:step:shift-tables``
+     - R7 now quotes figures from scipy's end rule (2.0 and 2.1 pp from all seven kit slews), and the last-interval test case follows scipy.
+     - ``tests/test_factors.py::test_pchip_in_the_last_interval_of_both_axes``, which works scipy's three-point end rule by hand.

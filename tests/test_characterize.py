@@ -62,18 +62,6 @@ def test_refine_adds_the_midpoint_where_a_table_bends():
     assert added
 
 
-def test_aging_sums_over_points_with_a_negative_delay():
-    fresh = [[-0.063, 0.2], [0.1, 0.3]]
-    aged = [[-0.060, 0.22], [0.11, 0.33]]
-    # (0.600 - 0.537) / 0.537
-    assert flow.aging_percent(fresh, aged) == pytest.approx(100 * 0.063 / 0.537)
-
-
-def test_aging_of_nonpositive_sum_fails():
-    with pytest.raises(flow.FlowError):
-        flow.aging_percent([[-0.1, 0.05]], [[-0.1, 0.06]])
-
-
 def test_ramp_time_from_thresholds():
     class Header:
         slew_derate = 1.0

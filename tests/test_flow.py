@@ -125,7 +125,7 @@ def test_failing_simulator_writes_no_library(tmp_path, monkeypatch, capsys):
     status = cli.main(["run", "--set", "ci", "--build", str(tmp_path / "build"), "--workers", "2"])
     error = capsys.readouterr().err
     assert status != 0
-    assert "session sky130_fd_sc_hd__" in error and "exit status 1" in error
+    assert "session idvg" in error and "exit status 1" in error
     assert "Error: stand-in simulator refuses every deck" in error
     assert not (tmp_path / "build" / "lib").exists()
     assert not (tmp_path / "build" / "summary.json").exists()

@@ -69,9 +69,10 @@ def budget_summary(first_cached=False, order=0):
     if order:
         entries.reverse()
     return {"seconds": 380.0, "workers": 2, "timing": {
-        "fresh": {"seconds": 120.0, "points": 4, "sessions": {"a": [1, 1.0], "b": [3, 1.0]},
-                  "transients": dict(entries)},
-        "aged bti_51p5mV": {"seconds": 240.0, "points": 8, "sessions": {"c": [8, 2.0]},
+        "fresh": {"seconds": 120.0, "session_seconds": 240.0, "pool_seconds": 300.0, "points": 4,
+                  "sessions": {"a": [1, 1.0], "b": [3, 1.0]}, "transients": dict(entries)},
+        "aged": {"seconds": 240.0, "session_seconds": 480.0, "pool_seconds": 300.0, "points": 8,
+                 "sessions": {"c": [8, 2.0]},
                             "transients": {"sky130_fd_sc_hd__inv_1__v0": {"count": 4, "mean_s": 0.5,
                                                                           "worst_s": 0.75, "cached": False}}}}}
 
@@ -109,7 +110,7 @@ def test_budget_report_lines():
     assert "| install and unit tests | 2 | 1.1 |" in text
     assert "| round-trip | 4 | 0.6 |" in text
     assert "| fresh ci cells | 7 | 2.0 |" in text
-    assert "| aged ci cells | 13 | 4.0 (direct runs at 51.5 mV only) |" in text
+    assert "| aged ci cells | 13 | 4.0 (shift sessions at dvth 0 and three levels) |" in text
     assert "| validation | 5 | not built yet |" in text
     assert "| signoff | 10 | 0.5 (less the planted faults) |" in text
     assert "| planted faults | 6 | 0.5 (1 of three built, run inside signoff) |" in text

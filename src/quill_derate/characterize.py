@@ -102,6 +102,7 @@ class Session:
     variants: list = field(default_factory=list)
     parameters: list = field(default_factory=list)  # shift parameters the netlist reads
     kind: str = "delay"  # or "charge", the pin charge over one input edge
+    step_scale: float = 1.0  # 0.5 runs a point again at half the time step, for its repeatability
 
     def deck(self, kit: Kit, header: Header) -> str:
         input_params = "\n".join(f".param lo_{pin}=0 hi_{pin}=0" for pin in self.inputs)
@@ -183,7 +184,7 @@ def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: 
     for name, in_edge, out_edge in (("1", "rise", first), ("2", "fall", second)):
         ramp = ramp_time(slew, header, in_edge)
         stop = delay + ramp + settle
-        largest_step = max(MAX_STEP_FIXED, MAX_STEP_AT_LARGEST_LOAD * share)
+        largest_step = max(MAX_STEP_FIXED, MAX_STEP_AT_LARGEST_LOAD * share) * session.step_scale
         commands += [f"alterparam td={number(delay)}", f"alterparam tr={number(ramp)}",
                      f"alterparam pw={number(stop)}"]
         for pin in session.inputs:
@@ -283,15 +284,17 @@ def progress_line(stage: str, session: str, points: int, seconds: float, failed:
     return f"{stage}: session {session}, {points} points, {seconds:.1f} s, {state}, {done} of {total} sessions"
 
 
-def run_sessions(sessions: list, kit: Kit, header: Header, root: Path, workers: int,
-                 stage: str = "run", log=print, cache=None) -> list:
+def run_sessions(sessions: list, kit: Kit, header: Header, root: Path | None, workers: int,
+                 stage: str = "run", log=print, cache=None, folders: dict | None = None) -> list:
     """Run every session and return the results in session order.
 
     A session that fails as a whole (ngspice's status, a crash, output cut
     short or garbled) stops the stage: the sessions not yet started are
     cancelled and a SessionError names every failed one.
     """
-    jobs = [(session, kit.name, str(kit.pdk_root), header, root / session.name, cache) for session in sessions]
+    folders = folders or {session.name: root for session in sessions}
+    jobs = [(session, kit.name, str(kit.pdk_root), header, Path(folders[session.name]) / session.name, cache)
+            for session in sessions]
     results: list = [None] * len(jobs)
     failed = []
 
@@ -343,6 +346,18 @@ def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, 
     return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
                    inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=points,
                    largest_load=max(cell.loads), variants=list(variants), parameters=list(parameters))
+
+
+def point_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, points: list,
+                  variants: list, parameters=(), step_scale: float = 1.0) -> Session:
+    """A session over listed (variant index, arc index, slew, load) points."""
+    tagged = [(f"p{number}", *point) for number, point in enumerate(points)]
+    if len({point for point in points}) != len(points):
+        raise CharacterizationError(f"{name}: a point is listed twice")
+    return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
+                   inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=tagged,
+                   largest_load=max(cell.loads), variants=list(variants), parameters=list(parameters),
+                   step_scale=step_scale)
 
 
 def charge_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, slew: float, load: float,
@@ -490,3 +505,38 @@ def refine(dense: ArcTables, kit_slews: list, kit_loads: list) -> tuple[list, li
             slews.add(s)
         else:
             loads.add(l)
+
+
+def table_rows(measured: Measured, arc_index: int, slews: list, loads: list, derate: float,
+               variant: int = 0) -> tuple[dict, list]:
+    """Rows of each table in ns, with None where a value failed, and the failures.
+
+    A failure is (slew, load, table, reason); a session that failed as a whole
+    fails every value.
+    """
+    arc = measured.session.arcs[arc_index]
+    names = arc.tables_for()
+    rows = {table: [] for table in TABLES}
+    failures = []
+    for slew in slews:
+        row = {table: [] for table in TABLES}
+        for load in loads:
+            point = None if measured.error else measured.value(arc_index, slew, load, variant)
+            for field_name, table in names.items():
+                if measured.error:
+                    reason = measured.error
+                elif point is None:
+                    reason = "not simulated"
+                elif field_name in point.failed or field_name not in point.values:
+                    reason = f"{field_name} failed"
+                else:
+                    value = point.values[field_name]
+                    if field_name.startswith("t"):
+                        value /= derate
+                    row[table].append(value * 1e9)
+                    continue
+                row[table].append(None)
+                failures.append((slew, load, table, reason))
+        for table in TABLES:
+            rows[table].append(row[table])
+    return rows, failures

@@ -6,7 +6,8 @@ import time
 from pathlib import Path
 
 from . import flow as flows
-from . import capacitance, checks, idvg, library, reports, sta_proof, stress
+from . import capacitance, checks, factors, idvg, library, reports, sta_proof, stress, study
+from . import characterize as ch
 from .characterize import SessionError, progress_line
 from .kit import DEFAULT_KIT, Kit, KitError
 from .liberty import LibertyError, edit, parse_file, roundtrip, scale, write_file
@@ -53,12 +54,16 @@ def run_command(args):
         if unknown:
             raise flows.FlowError(f"not in set {args.set}: {', '.join(unknown)}")
         names = [name for name in names if name in args.cells]
+    levels = tuple(sorted(args.levels))
+    unknown = [level for level in levels if level not in factors.LEVELS_MV]
+    if unknown:
+        raise flows.FlowError(f"{unknown[0]:g} mV is not a level of the shift tables "
+                              f"({', '.join(f'{level:g}' for level in factors.LEVELS_MV)} mV)")
+    positions = flows.shift_positions()
     clear_outputs(build)
     started = time.perf_counter()
 
     # every stage runs before anything is written
-    fresh, grids = flow.fresh(names)
-
     start = time.perf_counter()
     proof = idvg.measure(folder=build / "idvg", cache=cache)
     idvg.check(proof)
@@ -67,38 +72,103 @@ def run_command(args):
                             proof["cached"]))
     flows.say("Id-Vg shifts: " + ", ".join(f"{row['dvth_mv']:g} mV -> {row['shift_mv']:.3f} mV"
                                            for row in proof["levels"]))
+    stressed = flow.stress(names)
+    for name in names:
+        runs, unstressed = stress.shared_runs(name, stressed[name])
+        shared = "; ".join(f"{run.name.rsplit('__', 1)[1]} for {' '.join(run.vectors)}" for run in runs)
+        flows.say(f"{name}: {len(runs)} shared runs ({shared}), no run for {' '.join(unstressed) or 'no vector'}")
 
-    # the stress analysis and the vector library follow the ci set whatever the set
-    aged_names = [name for name in names if name in flows.cell_set("ci")]
-    stressed = flow.stress(aged_names)
-    level = args.level
-    corner = stress.corner_name(level)
-    aged = flow.aged_direct(aged_names, stressed, grids, level)
+    # fresh and aged sessions share one pool
+    fresh_sessions, fresh_plan = flow.fresh_sessions(names)
+    shift_sessions, shift_plan = flow.shift_sessions(names, stressed, positions, levels)
+    fresh_measured, shift_measured = flow.pool([("fresh", fresh_sessions, flow.runs("fresh")),
+                                                ("aged", shift_sessions, flow.runs("aged"))])
+    fresh, grids = flow.fresh_results(fresh_plan, fresh_measured)
+    shifts = flow.shift_results(shift_plan, shift_measured)
+    arcs_by_cell = {name: [arc.key for arc in ch.cell_arcs(kit.cell(name))] for name in names}
+    aging = flows.vector_aging(shifts, stressed, arcs_by_cell, positions, levels)
+    written = list(levels)
+    if all(level in levels for level in factors.LEVELS_MV[:2]):
+        written.append(25.8)
+    vectors = {level: flows.vector_results(fresh, stressed, shifts, level, positions["interpolant"])
+               for level in written}
 
-    # libraries
+    # libraries and netlists
     fresh_path = build / "lib" / "fresh" / "tt.lib"
-    vectors_path = build / "lib" / "vectors" / f"{corner}.lib"
-    for path in (fresh_path, vectors_path):
-        path.parent.mkdir(parents=True, exist_ok=True)
+    fresh_path.parent.mkdir(parents=True, exist_ok=True)
     library.write_library(fresh_path, kit.liberty(), kit.liberty().args[0],
                           [(result, result.name) for result in fresh],
                           library.generator_note("fresh tt characterisation"))
     flows.say(f"wrote {fresh_path}")
-    library.write_library(vectors_path, kit.liberty(), f"{kit.liberty().args[0]}_vectors_{corner}",
-                          [(result, result.name) for result in aged],
-                          library.generator_note(f"direct aged runs of every input vector at {level:g} mV"))
-    flows.say(f"wrote {vectors_path}")
+    for level in written:
+        corner = stress.corner_name(level)
+        kind = "direct" if level in levels else "interpolated in dVth from the 17.2 and 34.3 mV"
+        note = library.generator_note(f"fresh tables times factor tables from {kind} shifts at {level:g} mV, "
+                                      f"interpolated onto the fresh grid by {positions['interpolant']}")
+        vectors_path = build / "lib" / "vectors" / f"{corner}.lib"
+        flows.write_vectors(vectors_path, build / "lib" / "factors" / f"{corner}.lib", kit.liberty(),
+                            f"{kit.liberty().args[0]}_vectors_{corner}", vectors[level], note)
+        flows.say(f"wrote {vectors_path} and its factor library")
+        netlists = build / "netlists" / corner
+        netlists.mkdir(parents=True, exist_ok=True)
+        for name in names:
+            cell = kit.cell(name)
+            for bits, found in stressed[name].items():
+                variant = stress.variant_name(name, bits)
+                shifted = stress.shifted_subcircuit(cell.subcircuit, variant, stress.level_shifts(found, level / 1000))
+                (netlists / f"{variant}.sp").write_text(shifted)
 
-    summary = flows.summarise(flow, fresh, stressed, aged, level, time.perf_counter() - started)
+    summary = flows.summarise(flow, fresh, stressed, shifts, aging, levels, time.perf_counter() - started, vectors)
     summary["idvg"] = proof
     summary["sessions"] = dict(flow.sessions)
+    summary["shift_grid"] = positions
     flows.save_json(summary, build / "summary.json")
+    flows.save_json(shift_data(shifts), build / "shifts.json")
     omitted = [(cell, key, reason) for cell, key, reason in summary["omitted"]]
     for cell, key, reason in omitted:
         flows.say(f"omitted: {cell} {key}: {reason}")
     (build / "omitted.txt").write_text("".join(f"{c} {k} {r}\n" for c, k, r in omitted))
     flows.say(f"sessions: {flow.sessions['simulated']} simulated, {flow.sessions['cached']} from the cache")
     flows.say(f"run finished in {summary['seconds']:.0f} s")
+    return 0
+
+
+def shift_data(shifts) -> dict:
+    """The shift tables of a run, kept under build/ and never committed."""
+    return {"edges": [{"cell": found.cell, "run": found.run, "arc": found.arc.key, "edge": found.edge,
+                       "slews": found.slews, "loads": found.loads, "fresh": found.fresh,
+                       "shifts": {f"{level:g}": tables for level, tables in found.shifts.items()}}
+                      for found in shifts.edges.values()],
+            "omitted": [list(entry) for entry in shifts.omitted]}
+
+
+def study_command(args):
+    kit = Kit(args.kit)
+    build = Path(args.build)
+    cache = results_cache.Cache(Path(args.cache) if args.cache else build / "cache")
+    cache.settle()
+    flow = flows.Flow(build, kit, args.workers, cache=cache)
+    names = flows.cell_set(args.set)
+    stressed = flow.stress(names)
+    started = time.perf_counter()
+    result = study.Study(flow, names, stressed, args.level, args.limit).run()
+    seconds = time.perf_counter() - started
+    final = result.final
+    print(f"study: kept {result.chosen} after {len(result.rounds)} rounds in {seconds:.0f} s; "
+          f"slew positions {final.positions['slews']}, load positions {final.positions['loads']}")
+    if args.report:
+        text = reports.grid_study(result, args.made_by or "an unnamed run", seconds)
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+        print(f"wrote {args.report}")
+    if args.points:
+        Path(args.points).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.points).write_text(reports.held_out_csv(result))
+        print(f"wrote {args.points}")
+    print("[shift_grid]")
+    print(f"slew_positions = [{', '.join(repr(value) for value in final.positions['slews'])}]")
+    print(f"load_positions = [{', '.join(repr(value) for value in final.positions['loads'])}]")
+    print(f'interpolant = "{result.chosen}"')
     return 0
 
 
@@ -169,6 +239,19 @@ def roundtrip_sta(kit, folder):
 
 
 def report_command(args):
+    if args.full_log:
+        log = Path(args.full_log)
+        if not log.is_file():
+            raise reports.ReportError(f"{log}: no such file")
+        if not args.made_by or not args.workers:
+            raise reports.ReportError("the full-set report needs --made-by and --workers")
+        section = reports.full_run(log.read_text(errors="replace"), args.made_by, args.workers)
+        output = Path(args.output)
+        if not output.is_file():
+            raise reports.ReportError(f"{output}: no such file; the full set's section joins the grid study")
+        output.write_text(reports.with_section(output.read_text(), reports.FULL_HEADING, section))
+        print(f"wrote {args.output}")
+        return 0
     if args.fresh:
         text = reports.fresh([tuple(section) for section in args.fresh], Path(args.output))
         Path(args.output).parent.mkdir(parents=True, exist_ok=True)
@@ -176,8 +259,8 @@ def report_command(args):
         print(f"wrote {args.output}")
         return 0
     if not args.made_by:
-        raise reports.ReportError("the first-cells report needs --made-by")
-    text = reports.first_cells(Path(args.build), args.made_by)
+        raise reports.ReportError("the ci-cells report needs --made-by")
+    text = reports.ci_cells(Path(args.build), args.made_by)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"wrote {args.output}")
@@ -306,13 +389,26 @@ def main(argv=None):
     run_parser.add_argument("--set", default="ci")
     run_parser.add_argument("--build", default="build")
     run_parser.add_argument("--workers", type=int, default=None)
-    run_parser.add_argument("--level", type=float, default=51.5)
+    run_parser.add_argument("--levels", type=float, nargs="+", default=list(factors.LEVELS_MV),
+                            help="dVth levels in mV of the shift sessions (default all three)")
     run_parser.add_argument("--cells", nargs="+", help="only these cells of the set")
     run_parser.add_argument("--cache", help="result cache folder (default BUILD/cache)")
     run_parser.add_argument("--no-cache", action="store_true", help="simulate every session and store nothing")
     run_parser.add_argument("--cached-only", action="store_true",
                             help="fail where a session is not in the cache instead of simulating it")
     run_parser.set_defaults(handler=run_command)
+
+    study_parser = commands.add_parser("study", help="choose the direct-run grid of the shift tables")
+    study_parser.add_argument("--set", default="ci")
+    study_parser.add_argument("--build", default="build/study")
+    study_parser.add_argument("--cache", help="result cache folder (default BUILD/cache)")
+    study_parser.add_argument("--workers", type=int, default=None)
+    study_parser.add_argument("--level", type=float, default=51.5)
+    study_parser.add_argument("--limit", type=int, default=16, help="most positions the study may add")
+    study_parser.add_argument("--report", help="write the study's report here")
+    study_parser.add_argument("--points", help="write every held-out point of the chosen grid as csv here")
+    study_parser.add_argument("--made-by", help="the run that made the figures")
+    study_parser.set_defaults(handler=study_command)
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
     check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance"])
@@ -323,10 +419,13 @@ def main(argv=None):
 
     report_parser = commands.add_parser("report", help="the short report of a ci run and its signoff")
     report_parser.add_argument("--build", default="build")
-    report_parser.add_argument("--output", default="reports/first-cells.md")
+    report_parser.add_argument("--output", default="reports/ci-cells.md")
     report_parser.add_argument("--made-by", help="the run that made the figures")
     report_parser.add_argument("--fresh", nargs=3, action="append", metavar=("SET", "SIGNOFF_FOLDER", "MADE_BY"),
                                help="write reports/fresh.md from signoff's fresh run of a set instead")
+    report_parser.add_argument("--full-log", help="write the full set's section of --output (reports/grid-study.md) "
+                               "from a run log whose lines lead with the epoch second")
+    report_parser.add_argument("--workers", type=int, help="workers of the run behind --full-log")
     report_parser.set_defaults(handler=report_command)
 
     budget_parser = commands.add_parser("budget", help="the CI budget report from a .ci/run log and its build")
@@ -389,7 +488,7 @@ def main(argv=None):
     except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
             reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
             library.LibraryError, sta_proof.StaProofError, results_cache.CacheError,
-            capacitance.CapacitanceError) as error:
+            capacitance.CapacitanceError, factors.FactorError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

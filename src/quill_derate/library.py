@@ -161,6 +161,12 @@ def cell_group(result, name: str, kit_cell: Group) -> tuple[Group, set]:
 
 
 def write_library(path, kit_library: Group, name: str, cells: list, note: str):
+    root = library_root(kit_library, name, cells, note)
+    write_file(root, path)
+    return root
+
+
+def library_root(kit_library: Group, name: str, cells: list, note: str) -> Group:
     """cells: (result, written name); a timing group that failed is not written."""
     root = header(kit_library, name, note)
     sizes = set()
@@ -173,7 +179,6 @@ def write_library(path, kit_library: Group, name: str, cells: list, note: str):
         root.append(group)
     add_templates(root, sizes)
     drop_unused_templates(root)
-    write_file(root, path)
     return root
 
 

@@ -161,11 +161,13 @@ def signoff_report(build: Path, name: str) -> dict:
     return json.loads(path.read_text())
 
 
-def first_cells(build: Path, made_by: str) -> str:
-    """The short report of a ci run: accuracy, Id-Vg, ageing and time."""
+def ci_cells(build: Path, made_by: str) -> str:
+    """The short report of a ci run: accuracy, Id-Vg, shared runs, %aging, linearity and time."""
     build = Path(build)
     summary = load_summary(build)
-    lines = ["# First cells at tt, fresh and at 51.5 mV", "",
+    shifts = load_shifts(build)
+    levels = summary["levels_mv"]
+    lines = ["# ci cells at tt, fresh and at three levels", "",
              f"Written by `quill-derate report` from {made_by}. Every figure below comes from that run.", ""]
 
     fresh = signoff_report(build, "fresh-ci")
@@ -209,45 +211,126 @@ def first_cells(build: Path, made_by: str) -> str:
                      f"{round(row['error_mv'], 3) + 0.0:+.3f} |")
     lines.append("")
 
-    lines += ["## Stressed devices", "", "| Cell | Vector | Stressed PMOS |", "|---|---|---|"]
-    for cell, found in sorted(summary["stressed"].items()):
-        for bits, devices in sorted(found.items()):
-            lines.append(f"| {cell} | {bits} | {' '.join(devices) or 'none'} |")
+    lines += ["## Shared runs", "",
+              "Vectors with equal stressed sets share one direct run, and a vector that stresses no device has a "
+              "shift of exactly zero without a run.", "",
+              "| Cell | Run | Vectors | Stressed PMOS |", "|---|---|---|---|"]
+    for cell, entry in summary["shared_runs"].items():
+        for run, found in entry["runs"].items():
+            lines.append(f"| {cell} | {run.rsplit('__', 1)[1]} | {' '.join(found['vectors'])} | "
+                         f"{' '.join(found['devices'])} |")
+        if entry["unstressed"]:
+            lines.append(f"| {cell} | none | {' '.join(entry['unstressed'])} | none |")
     lines.append("")
 
-    lines += [f"## %aging at {summary['level_mv']:g} mV", "",
-              "Summed shift over summed fresh value across the written grid of each timing group.", "",
-              "| Variant | Arc | cell_rise | cell_fall | rise_transition | fall_transition |",
-              "|---|---|---|---|---|---|"]
+    lines += ["## %aging", "",
+              "Per arc edge and vector, the summed shift over the summed fresh delay across the selection grid "
+              "(kit slew and load positions 1, 3, 5 and 7), both from the same shift session.", "",
+              "| Cell | Arc | Edge | Vector | " + " | ".join(f"{level:g} mV" for level in levels) + " |",
+              "|---|---|---|---|" + "---|" * len(levels)]
     rows = {}
     for entry in summary["aging"]:
-        rows.setdefault((entry["variant"], entry["arc"]), {})[entry["table"]] = entry["aging_pct"]
-    for (variant, arc), tables in sorted(rows.items()):
-        lines.append(f"| {variant} | {arc} | " + " | ".join(
-            f"{round(tables[name], 2) + 0.0:+.2f} %" for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
-            + " |")
+        rows.setdefault((entry["cell"], entry["arc"], entry["edge"], entry["vector"]), {})[entry["level_mv"]] = \
+            entry["aging_pct"]
+    for (cell, arc, edge, vector), found in rows.items():
+        lines.append(f"| {cell} | {arc} | {edge} | {vector} | "
+                     + " | ".join(f"{round(found[level], 2) + 0.0:+.2f} %" for level in levels) + " |")
     lines.append("")
 
-    lines += ["## Grids and time", "", "| Cell | Arc | Written grid (slews x loads) |", "|---|---|---|"]
+    check = aging_by_hand(shifts, summary["shift_grid"], levels[-1])
+    stated = rows[(check["cell"], check["arc"], check["edge"], check["vector"])][levels[-1]]
+    lines += [f"By hand from the shift table entries of {check['cell']} {check['arc']} {check['edge']} at "
+              f"{levels[-1]:g} mV (run {check['run'].rsplit('__', 1)[1]}): the {check['count']} selection entries "
+              f"sum to a shift of {check['shift_ps']:.3f} ps over a fresh delay of {check['fresh_ps']:.3f} ps, "
+              f"{check['aging_pct']:.4f} %, against {stated:.4f} % above.", ""]
+
+    if len(levels) == 3:
+        low, middle, high = levels
+        lines += ["## Linearity in dVth", "",
+                  f"The shift at {middle:g} mV against the mean of the shifts at {low:g} and {high:g} mV, as the "
+                  "measured basis for interpolating linearly in dVth. The gap is the largest over the direct-run "
+                  "grid, and its %aging is summed over the selection grid like %aging itself.", "",
+                  "| Cell | Run | Arc | Edge | Largest gap (ps) | Shift there (ps) | Summed gap (pp of %aging) |",
+                  "|---|---|---|---|---|---|---|"]
+        worst = None
+        for entry in linearity(shifts, summary["shift_grid"], levels):
+            lines.append(f"| {entry['cell']} | {entry['run'].rsplit('__', 1)[1]} | {entry['arc']} | {entry['edge']} | "
+                         f"{entry['gap_ps']:.3f} | {entry['shift_ps']:.3f} | {entry['aging_pp']:+.3f} |")
+            if worst is None or abs(entry["aging_pp"]) > abs(worst["aging_pp"]):
+                worst = entry
+        lines += ["", f"The largest summed gap is {worst['aging_pp']:+.3f} pp ({worst['cell']} {worst['arc']} "
+                  f"{worst['edge']}).", ""]
+
+    lines += ["## Grids and time", "",
+              f"Direct-run grid at kit positions {summary['shift_grid']['slews']} in slew and "
+              f"{summary['shift_grid']['loads']} in load, interpolated onto the fresh grid by "
+              f"{summary['shift_grid']['interpolant']}.", "",
+              "| Cell | Arc | Written grid (slews x loads) |", "|---|---|---|"]
     for cell, arcs in sorted(summary["grids"].items()):
         for arc, (slews, loads) in sorted(arcs.items()):
             lines.append(f"| {cell} | {arc} | {slews} x {loads} |")
-    lines += ["", "Each session is one ngspice process on one thread. A point is two transients, one for each "
-              "input edge, each from its own operating point, and the time a transient includes the session's model "
-              "loading.", "",
-              "| Stage | Session | Points | Seconds | Seconds a transient |", "|---|---|---|---|---|"]
-    transients = seconds = 0.0
+    lines += ["", "Each session is one ngspice process on one thread, and the fresh and aged sessions share one "
+              "pool. A point is two transients, one for each input edge.", "",
+              "| Stage | Sessions | Points | Session seconds | Mean seconds a transient |", "|---|---|---|---|---|"]
     for stage, timing in summary["timing"].items():
-        for session, (points, elapsed) in sorted(timing["sessions"].items()):
-            lines.append(f"| {stage} | {session} | {points} | {elapsed:.1f} | {elapsed / (2 * points):.3f} |")
-            transients += 2 * points
-            seconds += elapsed
-    lines += ["", f"Mean time a transient over all sessions: {seconds / transients:.3f} s. The whole run took "
-              f"{summary['seconds']:.0f} s on {summary['workers']} workers.", ""]
-    omitted = summary["omitted"]
+        seconds = timing["session_seconds"]
+        lines.append(f"| {stage} | {len(timing['sessions'])} | {timing['points']} | {seconds:.0f} | "
+                     f"{seconds / (2 * timing['points']):.3f} |")
+    lines += ["", f"The whole run took {summary['seconds']:.0f} s on {summary['workers']} workers.", ""]
     lines += ["## Omitted timing groups", ""]
-    lines += [f"- {cell} {key}: {reason}" for cell, key, reason in omitted] or ["None."]
+    lines += [f"- {cell} {key}: {reason}" for cell, key, reason in summary["omitted"]] or ["None."]
     return "\n".join(lines) + "\n"
+
+
+def load_shifts(build: Path) -> dict:
+    path = Path(build) / "shifts.json"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing; run the characterisation first")
+    return json.loads(path.read_text())
+
+
+def _selection(positions: list) -> list:
+    try:
+        return [positions.index(float(value)) for value in (1, 3, 5, 7)]
+    except ValueError:
+        raise ReportError("the shift grid lacks a selection position") from None
+
+
+def aging_by_hand(shifts: dict, grid: dict, level: float) -> dict:
+    """%aging of the first stressed arc edge by plain sums over the selection entries."""
+    rows, columns = _selection(grid["slews"]), _selection(grid["loads"])
+    if not shifts["edges"]:
+        raise ReportError("the run holds no shift table")
+    edge = shifts["edges"][0]
+    shift_total = fresh_total = 0.0
+    count = 0
+    for i in rows:
+        for j in columns:
+            shift_total += edge["shifts"][f"{level:g}"][edge["edge"]][i][j]
+            fresh_total += edge["fresh"][edge["edge"]][i][j]
+            count += 1
+    vector = edge["run"].rsplit("__run_v", 1)[1]
+    return {"cell": edge["cell"], "run": edge["run"], "arc": edge["arc"], "edge": edge["edge"], "vector": vector,
+            "count": count, "shift_ps": shift_total * 1000, "fresh_ps": fresh_total * 1000,
+            "aging_pct": 100 * shift_total / fresh_total}
+
+
+def linearity(shifts: dict, grid: dict, levels: list) -> list:
+    low, middle, high = (f"{level:g}" for level in levels)
+    rows, columns = _selection(grid["slews"]), _selection(grid["loads"])
+    found = []
+    for edge in shifts["edges"]:
+        name = edge["edge"]
+        gaps = [[edge["shifts"][middle][name][i][j] - (edge["shifts"][low][name][i][j]
+                                                        + edge["shifts"][high][name][i][j]) / 2
+                 for j in range(len(edge["loads"]))] for i in range(len(edge["slews"]))]
+        i, j = max(((i, j) for i in range(len(gaps)) for j in range(len(gaps[0]))), key=lambda at: abs(gaps[at[0]][at[1]]))
+        fresh = sum(edge["fresh"][name][a][b] for a in rows for b in columns)
+        summed = sum(gaps[a][b] for a in rows for b in columns)
+        found.append({"cell": edge["cell"], "run": edge["run"], "arc": edge["arc"], "edge": name,
+                      "gap_ps": gaps[i][j] * 1000, "shift_ps": edge["shifts"][middle][name][i][j] * 1000,
+                      "aging_pp": 100 * summed / fresh})
+    return found
 
 
 def corner_name(path: str) -> str:
@@ -413,7 +496,7 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
         if part == "fresh ci cells":
             value = f"{fresh / 60:.1f}"
         elif part == "aged ci cells":
-            value = f"{aged / 60:.1f} (direct runs at 51.5 mV only)"
+            value = f"{aged / 60:.1f} (shift sessions at dvth 0 and three levels)"
         elif part == "margin":
             value = ""
         elif part == "planted faults":
@@ -434,10 +517,14 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
     lines += ["## Steps of `.ci/run`", "", "| Step | Seconds |", "|---|---|"]
     lines += [f"| {name} | {seconds} |" for name, seconds in steps]
     lines += ["", "## Stages of `quill-derate run --set ci`", "",
-              f"The run took {summary['seconds']:.0f} s on {summary['workers']} workers.", "",
-              "| Stage | Sessions | Points | Seconds |", "|---|---|---|---|"]
+              f"The run took {summary['seconds']:.0f} s on {summary['workers']} workers. The fresh and aged "
+              "sessions share one pool, so a stage's share is its summed session time over the workers, and "
+              "the measured lines above for the fresh and aged cells are these shares.", "",
+              "| Stage | Sessions | Points | Session seconds | Share (s) | Pool wall time (s) |",
+              "|---|---|---|---|---|---|"]
     for stage, timing in summary["timing"].items():
-        lines.append(f"| {stage} | {len(timing['sessions'])} | {timing['points']} | {timing['seconds']:.0f} |")
+        lines.append(f"| {stage} | {len(timing['sessions'])} | {timing['points']} | "
+                     f"{timing['session_seconds']:.0f} | {timing['seconds']:.0f} | {timing['pool_seconds']:.0f} |")
 
     lines += ["", "## Time of one transient", "",
               "Each transient analysis prints its own time (ngspice's `rusage time` after a `reset`), so model "
@@ -480,4 +567,178 @@ def fresh(sections: list, output: Path) -> str:
         lines += ["", f"Worst arc item against signoff's runs: `{worst_item['name']}`, table "
                       f"{worst_item['table_ps']:.2f} ps against {worst_item['ngspice_ps']:.2f} ps, "
                       f"{worst_item['bound_ratio']:.2f} of its bound ({worst_item['status']})."]
+    return "\n".join(lines) + "\n"
+
+
+def grid_study(result, made_by: str, seconds: float) -> str:
+    """The grid study: rounds, misses of each interpolant, the chosen grid, repeatability and floors."""
+    from . import factors, study
+
+    final = result.final
+    lines = ["# Direct-run grid study", "",
+             f"Written by `quill-derate study` from {made_by}. Every figure below comes from that run, at "
+             f"{result.level_mv:g} mV on the ci cells, in {len(result.rounds)} rounds. The invocation that wrote "
+             f"this report took {seconds:.0f} s on {result.workers} workers, and took every session already in "
+             "the result cache from it.", "",
+             "The study starts from kit slew and load positions 1, 3, 5 and 7. Every interval of the current grid "
+             "holds one held-out point at its geometric one-third in slew and in load. Each held-out point is run "
+             "at dvth 0 and at the level, at the deck's time step and at half of it. A held-out point is met when "
+             f"the interpolated shift is within {factors.SHARE * 100:g} % of the direct aged value or "
+             f"{factors.SECONDS_NS * 1000:g} ps, and, for a delay whose fresh value is at least "
+             f"{factors.FLOOR_REPEATS} r, when %aging is within {factors.AGING_PP:g} percentage point. "
+             "r is the difference between the shifts at the two time steps. Where PCHIP misses, the worst "
+             "point's slew or load joins the grid, in the axis where PCHIP and linear interpolation disagree "
+             "most around it. The study stops at the first grid on which an interpolant meets every point, and "
+             "keeps that interpolant (PCHIP first on a tie).", ""]
+
+    lines += ["## Chosen grid", "",
+              f"Interpolant kept: {result.chosen}. Positions are kit positions, a fraction lying geometrically "
+              "between two kit neighbours.", "",
+              "| Axis | Positions |", "|---|---|",
+              f"| slew | {', '.join(f'{value:g}' for value in final.positions['slews'])} |",
+              f"| load | {', '.join(f'{value:g}' for value in final.positions['loads'])} |", "",
+              "| Cell | Slews (ns) | Loads (pF) | Shared runs |", "|---|---|---|---|"]
+    for cell, (kit_slews, kit_loads) in result.cells.items():
+        slews = [factors.position_value(kit_slews, value) for value in final.positions["slews"]]
+        loads = [factors.position_value(kit_loads, value) for value in final.positions["loads"]]
+        runs = "; ".join(f"{' '.join(run.vectors)}: {' '.join(run.devices)}" for run in result.runs[cell])
+        lines.append(f"| {cell} | {' '.join(f'{value:.4g}' for value in slews)} | "
+                     f"{' '.join(f'{value:.4g}' for value in loads)} | {runs} |")
+    lines.append("")
+
+    lines += ["## Rounds", "",
+              "Misses are held-out points of that round's grid that fail a bound, and the worst share is the "
+              "largest share of a bound used (above 1 is a miss).", "",
+              "| Round | Grid | Judged values | Points run | " + " | ".join(
+                  f"{name} misses | {name} worst" for name in study.ORDER) + " | Added |",
+              "|---|---|---|---|" + "---|---|" * len(study.ORDER) + "---|"]
+    for number, round_ in enumerate(result.rounds):
+        grid = f"{len(round_.positions['slews'])} x {len(round_.positions['loads'])}"
+        cells = [f"{len(round_.misses(name))} | {round_.worst(name).judged[name].ratio:.2f}" for name in study.ORDER]
+        added = "" if round_.added is None else (f"{round_.added[0][:-1]} position {round_.added[1]:.4g} "
+                                                 f"for {round_.added[2]}")
+        lines.append(f"| {number} | {grid} | {len(round_.points)} | {round_.simulated} | "
+                     + " | ".join(cells) + f" | {added} |")
+    transients = 2 * sum(round_.simulated for round_ in result.rounds)
+    lines += ["", f"In all {sum(round_.simulated for round_ in result.rounds)} points ({transients} transients) "
+              "were run.", ""]
+
+    lines += ["## Worst held-out points of the chosen grid", "",
+              "| Interpolant | Cell | Run | Arc | Table | Slew (ns) | Load (pF) | Error (ps) | Bound (ps) | "
+              "%aging error (pp) | Share |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name in study.ORDER:
+        point = final.worst(name)
+        judged = point.judged[name]
+        aging = "under floor" if judged.aging_pp is None else f"{judged.aging_pp:.3f}"
+        lines.append(f"| {name} | {point.cell} | {point.run.rsplit('__', 1)[1]} | {point.arc} | {point.table} | "
+                     f"{point.slew:.4g} | {point.load:.4g} | {judged.error * 1000:.3f} | {judged.bound * 1000:.3f} | "
+                     f"{aging} | {judged.ratio:.2f} |")
+    lines.append("")
+
+    delays = [point for point in final.points if point.table in factors.DELAY_TABLES]
+    under = [point for point in delays if point.judged[result.chosen].aging_pp is None]
+    values = sorted(point.r * 1000 for point in delays)
+    lines += ["## Repeatability and floors", "",
+              f"The {len(delays)} held-out delay values of the chosen grid have r from {values[0]:.3f} to "
+              f"{values[-1]:.3f} ps (median {statistics.median(values):.3f} ps), and each floor is "
+              f"{factors.FLOOR_REPEATS} r. {len(under)} of them lie under their floor (or have a fresh delay of 0 or "
+              "less) and are judged on the delay bound alone. The table gives r and the floor for each arc edge "
+              "and shared run, and `quill-derate study --points FILE` lists them for every held-out point (in "
+              "build/, because the list is bulk).", "",
+              "| Cell | Run | Arc | Edge | Points | r min (ps) | r median (ps) | r max (ps) | Floor max (ps) | "
+              "Under the floor |", "|---|---|---|---|---|---|---|---|---|---|"]
+    groups = {}
+    for point in delays:
+        groups.setdefault((point.cell, point.run, point.arc, point.table), []).append(point)
+    for (cell, run, arc, table), points in groups.items():
+        found = sorted(point.r * 1000 for point in points)
+        below = sum(point.judged[result.chosen].aging_pp is None for point in points)
+        lines.append(f"| {cell} | {run.rsplit('__', 1)[1]} | {arc} | {table} | {len(points)} | {found[0]:.3f} | "
+                     f"{statistics.median(found):.3f} | {found[-1]:.3f} | {found[-1] * factors.FLOOR_REPEATS:.1f} | "
+                     f"{below} |")
+    lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def held_out_csv(result) -> str:
+    from . import study
+
+    chosen = result.chosen
+    lines = ["# written by quill-derate study: every held-out point of the chosen grid, values in ps",
+             "cell,run,arc,table,slew_ns,load_pf,fresh_ps,shift_ps,r_ps,floor_ps,"
+             + ",".join(f"{name}_error_ps" for name in study.ORDER) + f",bound_ps,{chosen}_aging_pp,{chosen}_share"]
+    for point in result.final.points:
+        judged = point.judged[chosen]
+        aging = "" if judged.aging_pp is None else f"{judged.aging_pp:.4f}"
+        errors = ",".join(f"{point.judged[name].error * 1000:.4f}" for name in study.ORDER)
+        lines.append(f"{point.cell},{point.run.rsplit('__', 1)[1]},{point.arc},{point.table},{point.slew:.6g},"
+                     f"{point.load:.6g},{point.fresh * 1000:.4f},{point.shift * 1000:.4f},{point.r * 1000:.5f},"
+                     f"{judged.floor * 1000:.3f},{errors},{judged.bound * 1000:.4f},{aging},{judged.ratio:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+_STAMPED = re.compile(r"^(\d+) (\S+): session (\S+), (\d+) points, ([\d.]+) s, (ok|FAILED|from the cache), "
+                      r"(\d+) of (\d+) sessions$")
+_PLANNED = re.compile(r"^(\d+) (\w+): (\d+) sessions, (\d+) points to run$")
+_SHARED = re.compile(r"^\d+ (\S+): (\d+) shared runs ")
+
+
+FULL_HEADING = "## Full set"
+
+
+def with_section(text: str, heading: str, section: str) -> str:
+    """text with the section under heading replaced, or added at the end."""
+    if heading in text:
+        before, _, after = text.partition(heading)
+        rest = re.search(r"^## ", after, re.MULTILINE)
+        return before + section + ("\n" + after[rest.start():] if rest else "")
+    return text.rstrip("\n") + "\n\n" + section
+
+
+def full_run(log_text: str, made_by: str, workers: int) -> str:
+    """Progress of a long run from its log, each line led by the epoch second it was printed."""
+    planned, finished, start, shared = {}, [], None, {}
+    for line in log_text.splitlines():
+        match = _SHARED.match(line)
+        if match:
+            shared[match.group(1)] = int(match.group(2))
+            continue
+        match = _PLANNED.match(line)
+        if match:
+            stamp, stage, sessions, points = match.groups()
+            planned[stage] = (int(sessions), int(points))
+            start = int(stamp) if start is None else start
+            continue
+        match = _STAMPED.match(line)
+        if match and start is not None:
+            stamp, _, session, points, seconds, state, _, _ = match.groups()
+            finished.append((int(stamp), session, int(points), float(seconds), state))
+    if not planned or start is None:
+        raise ReportError("the log holds no planned stage, so it is not a run's log")
+    if any(state == "FAILED" for *_, state in finished):
+        raise ReportError("a session failed in this run")
+    last = max((stamp for stamp, *_ in finished), default=start)
+    elapsed = last - start
+    lines = [FULL_HEADING, "",
+             f"Written by `quill-derate report --full-log` from the log of {made_by}, on {workers} workers. The "
+             f"fresh and shift sessions of the {len(shared)} cells share one pool, largest sessions first, and the "
+             f"shift sessions serve {sum(shared.values())} distinct direct runs "
+             f"({', '.join(f'{count} for {cell}' for cell, count in shared.items())}).", "",
+             "| Stage | Sessions | Points | Transients |", "|---|---|---|---|"]
+    for stage, (sessions, points) in planned.items():
+        lines.append(f"| {stage} | {sessions} | {points} | {2 * points} |")
+    done_points = sum(points for _, _, points, _, _ in finished)
+    total_sessions = sum(sessions for sessions, _ in planned.values())
+    total_points = sum(points for _, points in planned.values())
+    busy = sum(seconds for *_, seconds, _ in finished)
+    lines += ["", f"{len(finished)} of {total_sessions} sessions finished, {done_points} of {total_points} points, "
+              f"in {elapsed / 3600:.2f} h of wall time, using {busy / 3600:.1f} session-hours.", ""]
+    if finished and done_points < total_points and not elapsed:
+        lines += ["No rate can be given, because the finished sessions ended within the first second.", ""]
+    elif finished and done_points < total_points:
+        rate = done_points / elapsed
+        lines += [f"At the measured rate of {rate * 3600:.0f} points an hour on {workers} workers, the "
+                  f"{total_points - done_points} points left would take about "
+                  f"{(total_points - done_points) / rate / 3600:.1f} h more; the rate is that of the largest "
+                  "sessions, which start first.", ""]
     return "\n".join(lines) + "\n"

@@ -195,3 +195,34 @@ def level_shifts(stress: VectorStress, dvth_volts: float) -> dict:
 
 def corner_name(level_mv: float) -> str:
     return "bti_" + f"{level_mv:g}".replace(".", "p") + "mV"
+
+
+@dataclass
+class SharedRun:
+    """One direct run that every vector with this stressed set shares."""
+    name: str
+    devices: tuple
+    vectors: list
+
+
+def shared_runs(cell_name: str, stressed: dict) -> tuple[list, list]:
+    """Direct runs by distinct stressed set, and the vectors that need none.
+
+    A vector with no stressed device has a shift of exactly zero. The run takes
+    its name from its first vector.
+    """
+    runs, by_set, unstressed = [], {}, []
+    for bits, found in stressed.items():
+        devices = tuple(sorted(found.stressed))
+        if not devices:
+            unstressed.append(bits)
+        elif devices in by_set:
+            by_set[devices].vectors.append(bits)
+        else:
+            by_set[devices] = SharedRun(f"{cell_name}__run_v{bits}", devices, [bits])
+            runs.append(by_set[devices])
+    return runs, unstressed
+
+
+def run_shifts(run: SharedRun, dvth_volts: float) -> tuple:
+    return tuple(sorted((shift_parameter(device), dvth_volts) for device in run.devices))

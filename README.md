@@ -17,7 +17,7 @@ make test
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with `lark` (installed into `.venv` from PyPI) | Liberty and function parsing, the flow |
+| Python 3.11 with `lark`, `numpy` and `scipy` (installed into `.venv` from PyPI) | Liberty and function parsing, the flow, PCHIP interpolation of the shift tables |
 | ngspice 45 | every simulation |
 | the sky130A kit under `$PDK_ROOT` | netlists, device models, the tt Liberty header and grids |
 | `signoff` | the project's sign-off, which simulates the written libraries again |
@@ -31,23 +31,26 @@ make test
 | Path | Contents |
 |---|---|
 | `build/lib/fresh/tt.lib` | fresh tt library of the characterised cells |
-| `build/lib/vectors/bti_51p5mV.lib` | one variant a cell and input vector (`<cell>__v<bits>`, inputs in Liberty pin order) from direct aged runs at 51.5 mV |
-| `build/netlists/<corner>/<variant>.sp` | the shifted netlist of each variant |
-| `build/summary.json` | stressed devices per vector, written grids, pin capacitances, %aging per table, run times |
+| `build/lib/vectors/bti_<level>mV.lib` | one variant a cell and input vector (`<cell>__v<bits>`, inputs in Liberty pin order), the fresh tables times the factor tables, at 17.2, 34.3 and 51.5 mV and at the unseen 25.8 mV |
+| `build/lib/factors/bti_<level>mV.lib` | the factor tables (1 + shift / fresh value on the fresh grid) of each variant and level |
+| `build/netlists/<corner>/<variant>.sp` | the shifted netlist of each variant at each level, with numeric shift sources |
+| `build/shifts.json` | the shift tables of every arc edge, shared run and level on the direct-run grid, with their fresh values |
+| `build/summary.json` | stressed devices and shared runs per vector, written grids, pin capacitances, %aging per arc edge, vector and level, run times |
 | `build/cache/` | raw ngspice output of every session, by key |
 | `build/omitted.txt` | timing groups left out because a point failed, with the first failing point |
 
-The two libraries of the last recorded run are committed as samples (`samples/fresh/tt.lib`, `samples/vectors/bti_51p5mV.lib`), and signoff's `rebuilt` check holds each new build to them. `reports/first-cells.md` holds the figures of that run, written by `quill-derate report` after `signoff run`.
+The two libraries of the last recorded run are committed as samples (`samples/fresh/tt.lib`, `samples/vectors/bti_51p5mV.lib`), and signoff's `rebuilt` check holds each new build to them. `reports/ci-cells.md` holds the figures of that run, written by `quill-derate report` after `signoff run`.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set |
-| `quill-derate run --set ci` | fresh characterisation, stress analysis, direct aged runs at 51.5 mV, both libraries |
+| `quill-derate run --set ci` | fresh characterisation, stress analysis, shift sessions at 17.2, 34.3 and 51.5 mV, the fresh, factor and vector libraries |
+| `quill-derate study --set ci --report reports/grid-study.md --points build/study/held-out.csv` | the direct-run grid study at 51.5 mV; prints the `shift_grid` section for `cells.toml`, and lists r and the floor of every held-out point in the csv |
 | `quill-derate run --set ci --cached-only` | the same from the result cache, failing where a session is not in it |
 | `quill-derate budget --ci-log LOG --made-by "..."` | writes `reports/ci-budget.md` from a `.ci/run` log and its build |
-| `quill-derate report --made-by "..."` | writes `reports/first-cells.md` from `build/summary.json` and signoff's reports |
+| `quill-derate report --made-by "..."` | writes `reports/ci-cells.md` from `build/summary.json`, `build/shifts.json` and signoff's reports |
 | `quill-derate check aged-edge` | inv_1 at A=0, fastest slew, largest load: the rise shift must be positive and larger than the fall shift |
 | `quill-derate check omitted` | every timing group in `build/omitted.txt` must stand on `signoff/pending` as `CELL:ARC` |
 | `python -m quill_derate.idvg` | Id-Vg proof of the shift source on one `pfet_01v8_hvt` |
@@ -69,7 +72,17 @@ Arcs come from the Liberty function of each output. Every assignment of the side
 
 Pin capacitance is the charge delivered by the input source over one edge divided by the swing, at the kit's fourth slew and smallest load, the largest over the pin's arcs. It is measured in a session of its own, one point an arc. A point whose measurement fails is recorded as failed, and its timing group is left out of the library and listed in `build/omitted.txt`. CI fails until each such group stands on `signoff/pending` under the key `CELL:ARC` (for example `sky130_fd_sc_hd__nor2_8:A-Y/!B`) with its reason.
 
-The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats. Aged runs use the written fresh grid.
+The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats.
+
+## Aged tables
+
+Vectors whose stressed sets are equal have identical shifted netlists, so they share one direct run, named after its first vector, and a vector that stresses no device has a shift of exactly zero and no run. `quill-derate run` prints the sharing of each cell, and `build/summary.json` keeps it. Each shared run is one session, split by timing group into blocks of at least 200 points, that loops over the direct-run grid and over dvth = 0, 17.2, 34.3 and 51.5 mV, setting the shift parameters of the stressed devices with `alterparam`. The shift of a point, D_aged - D_fresh, takes its fresh value from the same session at dvth = 0, on the same netlist and time step. Aged sessions share one pool with the fresh sessions and do not wait for them.
+
+The direct-run grid is given in `cells.toml` (`shift_grid`) as kit positions, the same for every cell, where a fractional position lies geometrically between its two kit neighbours. `quill-derate study` chose it on the ci cells at 51.5 mV, and `reports/grid-study.md` gives its rounds, misses and the repeatability of every held-out point. A shift is interpolated onto the fresh written grid along slew and then along load by scipy's `PchipInterpolator` in the index values, and linearly in dVth for the unseen 25.8 mV, with a shift of 0 at 0 mV. It is never extrapolated. The factor on the fresh grid is 1 + shift / fresh value, written as a factor library for each level, and the vector library is the fresh tables times the factor tables by the rule of `lib scale`. Pin capacitances of the vector libraries are the fresh ones.
+
+A point that fails at any level drops that arc edge (`cell_rise` with `rise_transition`, or `cell_fall` with `fall_transition`) of its shared run, and no shift is filled in. The timing group is then left out of every vector of that run and listed in `build/omitted.txt`, under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`), which must stand on `signoff/pending` like a fresh omission.
+
+%aging of an arc edge at a vector and level is the summed shift over the summed fresh delay on the selection grid (kit positions 1, 3, 5 and 7), both from the same session, and it is exactly 0 for a vector with no stressed device.
 
 The written header holds the kit's header values that were read and matched (units, thresholds, slew derate, operating conditions, voltage maps and the other library attributes) and the tables that the project computes. The wire-load models, the power and constraint templates and any template that no written table uses are left out, because the library holds no such data. The ramp's `normalized_driver_waveform` is computed from the slew thresholds and the derate: at an index slew s and normalised voltage v the time is s x derate x v / (upper - lower), so 0.01 ns at 0.5 gives 0.01 x 0.5 / 0.6 ns with the kit's 20 and 80 % thresholds.
 
@@ -77,7 +90,7 @@ Leakage and internal power are not characterised in release 1.
 
 ## Cell sets
 
-`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`. Whatever the set, the stress analysis and the vector library at 51.5 mV cover the ci cells only. `signoff/fresh.toml` judges either set with no edit between the two: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml`, `signoff/fresh.full.toml`) that lists the cells. Only the ci set has a committed sample for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`.
+`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. The vector libraries that signoff judges in `signoff/vectors.toml` list the ci cells. `signoff/fresh.toml` judges either set with no edit between the two: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml`, `signoff/fresh.full.toml`) that lists the cells. Only the ci set has a committed sample for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`.
 
 `reports/fresh.md` gives the median error against the kit's tables per arc class and per cell for each set, from signoff's `models/reference.tt.csv`, with a histogram of each class (`reports/fresh/*.png`, drawn with matplotlib). It is written by `quill-derate report --fresh SET SIGNOFF_FOLDER "RUN"`, once for each set.
 
@@ -89,7 +102,7 @@ signoff compares pin capacitance with its own simulation only within a factor of
 
 The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). Each ngspice process runs one session on one thread (`-b`, no `.spiceinit`, `set num_threads=1`, `set rndseed=1`) in a run folder of its own. Its control block sets each point with `alterparam` and `reset`, runs the transients, prints one `QD` line an edge with the measured values and the edge's own analysis time (`rusage time`), and ends the point with `destroy all`. A stage runs its sessions in a pool of one worker a core (`--workers` sets another count), and no limit is set in seconds.
 
-Aged runs take one parametric netlist a cell, in which every MOS gate has a series source whose value is a parameter (`qd_shift_<device>`). A session loops over a block of vectors, setting every shift parameter with `alterparam` when the vector changes, and a block holds whole vectors and at least 200 points (inv_1's two vectors share one session, nor2_8 has one session a vector). The numeric netlist of each variant, which signoff simulates, is written by the same code. Fresh runs are split the same way by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
+Aged runs take one parametric netlist a cell, in which every MOS gate has a series source whose value is a parameter (`qd_shift_<device>`). A shift session sets every shift parameter with `alterparam` when its level changes. The numeric netlist of each variant and level, which signoff simulates, is written by the same code. Fresh runs are split the same way by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
 
 Every session's output is kept in a result cache (`build/cache`, or `--cache DIR`), under a key that hashes the deck, every file it includes in turn (the netlist, the model library and each file that includes), the output of `ngspice --version` and a digest of the measurement code. Included files enter the key by content, so a moved build still hits. Only an output that ends normally and parses is stored. It is written under a temporary name, renamed into place and ended with a marker line, and an entry without its marker is run again. A second `quill-derate run` with nothing changed starts no simulation and prints `sessions: 0 simulated`. `--cached-only` turns a miss into an error, as CI's second run uses it, and `--no-cache` simulates everything and stores nothing.
 
