@@ -32,7 +32,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **O5.** CI has no measured budget behind its 60 minutes. The case is given under B1.
      - moderate
      - As for B1.
-     - ``reports/ci-budget.md``, measured on two cores with the shift sessions at three levels.
+     - ``reports/ci-budget.md``, measured on two cores with the shift sessions at three levels, and ``quill:ci:budget`` while CI overruns.
    * - **Unranked, discharged source.** The series PMOS of xnor2_1 at A=1, B=0 has its gate low but its source discharged, and it was counted as stressed.
      - serious
      - A PMOS is stressed only when Vgs < -VDD/2.
@@ -143,8 +143,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_shared_runs.py::test_aging_over_the_selection_grid``, ``reports/ci-cells.md``, ``quill:step:worst-vector`` and ``quill:step:rank``.
    * - **T1.** The CI aged line allowed 11,136 transients in 13 minutes on two cores, 0.14 core-seconds each, while nor2_8 alone needs 0.36 s and two-core runs were 1.55 times slower than eight-worker runs.
      - moderate
-     - The line was measured with the shift sessions at dvth 0 and three levels on the study's grid before it was fixed, and the 60 minutes stay the bound. BUDGET_TEXT
-     - ``reports/ci-budget.md``.
+     - The line was measured with the shift sessions at dvth 0 and three levels on the study's 14 x 11 grid, and the 60 minutes stay the bound. The shift sessions took 63.2 min of the two cores against the 13 min line and the whole run 77.3 min, so CI overruns and the row stays open.
+     - ``reports/ci-budget.md`` and ``quill:ci:budget``.
    * - **T2.** Non-chosen vectors of the full set were written from four positions and never judged on %aging. PCHIP from kit positions 1, 3, 5 and 7 misses by 6 to 8 pp, and nor2_8 v01 A-Y is chosen for neither edge.
      - serious
      - Every stressed set of every cell runs on the study's grid, and the full set's validation judges every arc edge and vector at 25.8 mV. The full set's shift sessions are measured in the Full set section of ``reports/grid-study.md``, and the validation is not built yet.
@@ -160,4 +160,4 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **T5.** The R7 figures came from a study script that set end slopes to the end secant, while scipy uses a three-point end rule. The two differ in the last interval, where the 988 ps validation point lies.
      - moderate
      - R7 now quotes figures from scipy's end rule (2.0 and 2.1 pp from all seven kit slews), and the last-interval test case follows scipy.
-     - ``tests/test_factors.py::test_pchip_in_the_last_interval_of_both_axes``, which works scipy's three-point end rule by hand.
+     - ``tests/test_factors.py::test_pchip_in_the_last_interval_of_both_axes``, which computes scipy's three-point end rule and the Hermite cubic in plain Python.

@@ -239,9 +239,9 @@ def ci_cells(build: Path, made_by: str) -> str:
 
     check = aging_by_hand(shifts, summary["shift_grid"], levels[-1])
     stated = rows[(check["cell"], check["arc"], check["edge"], check["vector"])][levels[-1]]
-    lines += [f"By hand from the shift table entries of {check['cell']} {check['arc']} {check['edge']} at "
-              f"{levels[-1]:g} mV (run {check['run'].rsplit('__', 1)[1]}): the {check['count']} selection entries "
-              f"sum to a shift of {check['shift_ps']:.3f} ps over a fresh delay of {check['fresh_ps']:.3f} ps, "
+    lines += [f"Summed again in plain Python from the shift table entries of {check['cell']} {check['arc']} "
+              f"{check['edge']} at {levels[-1]:g} mV ({check['run'].rsplit('__', 1)[1]}): the {check['count']} "
+              f"selection entries sum to a shift of {check['shift_ps']:.3f} ps over a fresh delay of {check['fresh_ps']:.3f} ps, "
               f"{check['aging_pct']:.4f} %, against {stated:.4f} % above.", ""]
 
     if len(levels) == 3:
@@ -252,14 +252,14 @@ def ci_cells(build: Path, made_by: str) -> str:
                   "grid, and its %aging is summed over the selection grid like %aging itself.", "",
                   "| Cell | Run | Arc | Edge | Largest gap (ps) | Shift there (ps) | Summed gap (pp of %aging) |",
                   "|---|---|---|---|---|---|---|"]
-        worst = None
+        largest = None
         for entry in linearity(shifts, summary["shift_grid"], levels):
             lines.append(f"| {entry['cell']} | {entry['run'].rsplit('__', 1)[1]} | {entry['arc']} | {entry['edge']} | "
                          f"{entry['gap_ps']:.3f} | {entry['shift_ps']:.3f} | {entry['aging_pp']:+.3f} |")
-            if worst is None or abs(entry["aging_pp"]) > abs(worst["aging_pp"]):
-                worst = entry
-        lines += ["", f"The largest summed gap is {worst['aging_pp']:+.3f} pp ({worst['cell']} {worst['arc']} "
-                  f"{worst['edge']}).", ""]
+            if largest is None or abs(entry["aging_pp"]) > abs(largest["aging_pp"]):
+                largest = entry
+        lines += ["", f"The largest summed gap is {largest['aging_pp']:+.3f} pp ({largest['cell']} {largest['arc']} "
+                  f"{largest['edge']}).", ""]
 
     lines += ["## Grids and time", "",
               f"Direct-run grid at kit positions {summary['shift_grid']['slews']} in slew and "
@@ -324,7 +324,8 @@ def linearity(shifts: dict, grid: dict, levels: list) -> list:
         gaps = [[edge["shifts"][middle][name][i][j] - (edge["shifts"][low][name][i][j]
                                                         + edge["shifts"][high][name][i][j]) / 2
                  for j in range(len(edge["loads"]))] for i in range(len(edge["slews"]))]
-        i, j = max(((i, j) for i in range(len(gaps)) for j in range(len(gaps[0]))), key=lambda at: abs(gaps[at[0]][at[1]]))
+        i, j = max(((i, j) for i in range(len(gaps)) for j in range(len(gaps[0]))),
+                   key=lambda at: abs(gaps[at[0]][at[1]]))
         fresh = sum(edge["fresh"][name][a][b] for a in rows for b in columns)
         summed = sum(gaps[a][b] for a in rows for b in columns)
         found.append({"cell": edge["cell"], "run": edge["run"], "arc": edge["arc"], "edge": name,
@@ -739,6 +740,6 @@ def full_run(log_text: str, made_by: str, workers: int) -> str:
         rate = done_points / elapsed
         lines += [f"At the measured rate of {rate * 3600:.0f} points an hour on {workers} workers, the "
                   f"{total_points - done_points} points left would take about "
-                  f"{(total_points - done_points) / rate / 3600:.1f} h more; the rate is that of the largest "
-                  "sessions, which start first.", ""]
+                  f"{(total_points - done_points) / rate / 3600:.1f} h more. The rate is that of the sessions "
+                  "finished so far, and the cells still to come may run at another.", ""]
     return "\n".join(lines) + "\n"

@@ -246,8 +246,8 @@ class Study:
             position = round(factors.value_position(kit, worst.slew if axis == "slews" else worst.load), 4)
             if factors.is_validation_position(position):
                 raise StudyError(f"position {position:g} would sit at a validation point")
-            round_.added = (axis, position, f"{worst.cell} {worst.run.rsplit('__', 1)[1]} {worst.arc} {worst.table} at slew "
-                                            f"{worst.slew:g} ns, load {worst.load:g} pF, "
+            where = f"{worst.cell} {worst.run.rsplit('__', 1)[1]} {worst.arc} {worst.table}"
+            round_.added = (axis, position, f"{where} at slew {worst.slew:g} ns, load {worst.load:g} pF, "
                                             f"{worst.judged[ORDER[0]].ratio:.2f} of its bound")
             positions[axis] = sorted(positions[axis] + [position])
         raise StudyError(f"no interpolant met every held-out point within {self.limit} added positions")

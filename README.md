@@ -74,19 +74,19 @@ Pin capacitance is the charge delivered by the input source over one edge divide
 
 The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats.
 
+The written header holds the kit's header values that were read and matched (units, thresholds, slew derate, operating conditions, voltage maps and the other library attributes) and the tables that the project computes. The wire-load models, the power and constraint templates and any template that no written table uses are left out, because the library holds no such data. The ramp's `normalized_driver_waveform` is computed from the slew thresholds and the derate: at an index slew s and normalised voltage v the time is s x derate x v / (upper - lower), so 0.01 ns at 0.5 gives 0.01 x 0.5 / 0.6 ns with the kit's 20 and 80 % thresholds.
+
+Leakage and internal power are not characterised in release 1.
+
 ## Aged tables
 
 Vectors whose stressed sets are equal have identical shifted netlists, so they share one direct run, named after its first vector, and a vector that stresses no device has a shift of exactly zero and no run. `quill-derate run` prints the sharing of each cell, and `build/summary.json` keeps it. Each shared run is one session, split by timing group into blocks of at least 200 points, that loops over the direct-run grid and over dvth = 0, 17.2, 34.3 and 51.5 mV, setting the shift parameters of the stressed devices with `alterparam`. The shift of a point, D_aged - D_fresh, takes its fresh value from the same session at dvth = 0, on the same netlist and time step. Aged sessions share one pool with the fresh sessions and do not wait for them.
 
-The direct-run grid is given in `cells.toml` (`shift_grid`) as kit positions, the same for every cell, where a fractional position lies geometrically between its two kit neighbours. `quill-derate study` chose it on the ci cells at 51.5 mV, and `reports/grid-study.md` gives its rounds, misses and the repeatability of every held-out point. A shift is interpolated onto the fresh written grid along slew and then along load by scipy's `PchipInterpolator` in the index values, and linearly in dVth for the unseen 25.8 mV, with a shift of 0 at 0 mV. It is never extrapolated. The factor on the fresh grid is 1 + shift / fresh value, written as a factor library for each level, and the vector library is the fresh tables times the factor tables by the rule of `lib scale`. Pin capacitances of the vector libraries are the fresh ones.
+The direct-run grid is given in `cells.toml` (`shift_grid`) as kit positions, the same for every cell, where a fractional position lies geometrically between its two kit neighbours. `quill-derate study` chose it on the ci cells at 51.5 mV. The study starts from kit positions 1, 3, 5 and 7 and holds out one point in every interval of the current grid, at its geometric one-third in slew and in load, run at dvth 0 and 51.5 mV at the deck's time step and at half of it. A held-out point is met when the interpolated shift predicts the aged delay or transition within 2.5 % or 1 ps and, for a delay at least 1000 times its repeatability r (the shift's change between the two time steps), %aging within 0.4 percentage point. Where PCHIP misses, the worst point's slew or load joins the grid, in the axis where PCHIP and linear interpolation disagree more around it, and the study stops at the first grid on which an interpolant (PCHIP, PCHIP of the shift over slew, or bilinear) meets every point. A held-out point that would sit at a validation point (the midpoint of kit interval 1-2, 3-4 or 6-7), or whose run failed, leaves its interval unjudged and fails the study. `reports/grid-study.md` gives its rounds, the misses of each interpolant and r and the floors by arc edge, and `--points` lists r and the floor of every held-out point. A shift is interpolated onto the fresh written grid along slew and then along load by scipy's `PchipInterpolator` in the index values, and linearly in dVth for the unseen 25.8 mV, with a shift of 0 at 0 mV. It is never extrapolated. The factor on the fresh grid is 1 + shift / fresh value, written as a factor library for each level, and the vector library is the fresh tables times the factor tables by the rule of `lib scale`. Pin capacitances of the vector libraries are the fresh ones.
 
 A point that fails at any level drops that arc edge (`cell_rise` with `rise_transition`, or `cell_fall` with `fall_transition`) of its shared run, and no shift is filled in. The timing group is then left out of every vector of that run and listed in `build/omitted.txt`, under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`), which must stand on `signoff/pending` like a fresh omission.
 
 %aging of an arc edge at a vector and level is the summed shift over the summed fresh delay on the selection grid (kit positions 1, 3, 5 and 7), both from the same session, and it is exactly 0 for a vector with no stressed device.
-
-The written header holds the kit's header values that were read and matched (units, thresholds, slew derate, operating conditions, voltage maps and the other library attributes) and the tables that the project computes. The wire-load models, the power and constraint templates and any template that no written table uses are left out, because the library holds no such data. The ramp's `normalized_driver_waveform` is computed from the slew thresholds and the derate: at an index slew s and normalised voltage v the time is s x derate x v / (upper - lower), so 0.01 ns at 0.5 gives 0.01 x 0.5 / 0.6 ns with the kit's 20 and 80 % thresholds.
-
-Leakage and internal power are not characterised in release 1.
 
 ## Cell sets
 

@@ -120,3 +120,16 @@ The 7540 held-out delay values of the chosen grid have r from 0.000 to 1.229 ps 
 | sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | cell_rise | 130 | 0.000 | 0.001 | 0.065 | 65.0 | 0 |
 | sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | cell_fall | 130 | 0.000 | 0.002 | 0.020 | 20.0 | 0 |
 
+## Full set
+
+Written by `quill-derate report --full-log` from the log of `quill-derate run --set full --workers 6` under `taskset -c 2-7` on 2026-12-20, begun once the grid was fixed in cells.toml and stopped after 1.5 hours so that its figures could join this change, while `.ci/run` used the other two cores, on 6 workers. The fresh and shift sessions of the 8 cells share one pool, largest sessions first, and the shift sessions serve 63 distinct direct runs (1 for sky130_fd_sc_hd__inv_1, 2 for sky130_fd_sc_hd__nor2_8, 4 for sky130_fd_sc_hd__xnor2_1, 4 for sky130_fd_sc_hd__and2_2, 24 for sky130_fd_sc_hd__a221oi_1, 14 for sky130_fd_sc_hd__o211ai_2, 8 for sky130_fd_sc_hd__fa_2, 6 for sky130_fd_sc_hd__mux2i_4).
+
+| Stage | Sessions | Points | Transients |
+|---|---|---|---|
+| fresh | 39 | 10540 | 21080 |
+| aged | 825 | 508200 | 1016400 |
+
+142 of 864 sessions finished, 87472 of 518740 points, in 1.53 h of wall time, using 9.1 session-hours.
+
+At the measured rate of 57099 points an hour on 6 workers, the 431268 points left would take about 7.6 h more. The rate is that of the sessions finished so far, and the cells still to come may run at another.
+
