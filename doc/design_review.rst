@@ -3,7 +3,7 @@ Design review
 
 The table holds every finding of every review round of quill-derate, in the order of the rounds. Each row gives the failing case, its severity, the fix or the reason there is none, and the test, run or row of ``signoff/pending`` that covers it.
 
-Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8) and the review of the interpolation and grid changes (T1 to T5). Where a fix is not built yet, the pending row named in the last column carries its rule.
+Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5) and the review of the aged runs' cost (V1 to V5 and W1 to W4). Where a fix is not built yet, the pending row named in the last column carries its rule.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +161,39 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - moderate
      - R7 now quotes figures from scipy's end rule (2.0 and 2.1 pp from all seven kit slews), and the last-interval test case follows scipy.
      - ``tests/test_factors.py::test_pchip_in_the_last_interval_of_both_axes``, which computes scipy's three-point end rule and the Hermite cubic in plain Python.
+   * - **V1.** ``alterparam`` followed by ``reset`` rebuilt the circuit with its models at every point and took 47 % (nor2_8), 56 % (a221oi_1) and 70 % (inv_1) of a session's time outside the transient analysis.
+     - moderate
+     - Every delay, charge and shift session sets its loads, input ramps and shift sources with ``alter`` on their instances, and the operating-point, Id-Vg and capacitance decks do the same. A transient's own time is the difference of ngspice's running analysis totals.
+     - ``tests/test_decks.py::test_delay_point_sets_values_with_alter_and_stops_on_its_own_output``, ``tests/test_decks.py::test_every_shift_source_is_set_with_alter_once_a_variant``, ``tests/test_decks.py::test_operating_point_and_idvg_decks_use_alter``, ``tests/test_decks.py::test_transient_times_are_differences_of_running_totals``, the equal-values runs of ``reports/deck-repair.md`` and ``reports/ci-budget.md``.
+   * - **V2.** nor2_8 at 1.5 ns and 0.5 fF runs 3,296 time points, of which 18 to 20 % are needed, because most of a slow input's points fall after the output has settled.
+     - moderate
+     - Each delay transient keeps its step and stop as the ``tran`` arguments and ends once the switching output has crossed its far slew threshold and the related input its delay threshold, so a negative delay is still measured. The time each transient ended is printed with its values.
+     - ``tests/test_decks.py::test_two_related_pins_stop_early_on_both_edges``, ``tests/test_decks.py::test_both_outputs_of_fa_2_stop_early_on_both_edges``, ``tests/test_decks.py::test_output_that_never_crosses_is_a_failed_point``, ``reports/deck-repair.md`` and ``reports/ci-budget.md``.
+   * - **V3.** One direct-run grid for every arc gives every arc the hardest arc's density. The study kept 14 x 11 positions for inv_1 A and nor2_8 B at the largest slews, so the shift sessions took 30 to 63 minutes of CI on two cores and the full set about nine hours on six.
+     - moderate
+     - Each arc and shared run grows its own grid from kit positions 1, 3, 5 and 7. Not built yet.
+     - ``quill:step:grid-per-pair`` and ``quill:ci:budget``.
+   * - **V4.** The random-point score at review (seed 20261221) read nor2_8 vector 00 B ``cell_fall`` at 778.8 ps and 6.83 fF, fresh delay 12.5 ps, 3.58 pp off the direct runs in %aging at 51.5 mV (1.75 pp at 25.8 mV), while the interpolated shift was off by only 0.093 ps and the fresh table read 0.89 ps low.
+     - serious
+     - The refinement of the written grid for %aging (R6) comes with the validation step, and the point stands on the pending list until a run there meets the bound.
+     - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF`` and ``quill:step:refine-aging``.
+   * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
+     - moderate
+     - The budget table is kept from the slower measured run, and the 60 minutes hold there.
+     - ``reports/ci-budget.md`` and ``quill:ci:budget``.
+   * - **W1.** ``.meas`` cards are fixed when the deck is read and ``alter`` cannot change them, so a card on a pin that does not switch never fires: a two-input test deck ran all 5,014 time points instead of 121. This hits the shared fresh blocks of nor2_8 and and2_2, both outputs of fa_2 and every aged block with both pins.
+     - moderate
+     - The stop is a control-block ``stop when`` condition, cleared with ``delete all`` and set again for every transient on its own output, edge and related input.
+     - ``tests/test_decks.py::test_two_related_pins_stop_early_on_both_edges`` (and2_2, both pins, fresh and at 51.5 mV) and ``tests/test_decks.py::test_both_outputs_of_fa_2_stop_early_on_both_edges`` (all 18 arcs of COUT and SUM).
+   * - **W2.** An early stop cuts the pin-charge integral short without an error: inv_1 pin A at 0.1225 ns and 0.5 fF gives 3.70 fC an edge, and 2.57 fC (rise) and 2.94 fC (fall) with the delay deck's stop, because ngspice moves the integral's end back to the last time point.
+     - serious
+     - The charge, operating-point and Id-Vg decks never stop early, and the charge integral runs to the transient's stop time.
+     - ``tests/test_decks.py::test_charge_deck_never_stops_early`` and ``tests/test_decks.py::test_operating_point_and_idvg_decks_use_alter``.
+   * - **W3.** One held-out point at an interval's one-third leaves its upper part unjudged. inv_1 ``cell_rise`` at 0.5 fF on a pair grid keeping [0.282, 1.5] ns misses by 0.17 pp at the one-third point (0.493 ns) and by 0.82 pp at the validation point (0.988 ns).
+     - moderate
+     - Every grid cell holds two held-out points, at one-third in both axes and at two-thirds in both. Not built yet.
+     - ``quill:step:grid-per-pair``
+   * - **W4.** Growth rounds add session starts that the budget left out. An ngspice start costs 4.5 to 5.5 s, each round waits for the last, and the ci cells need about 50 added positions, 80 to 160 starts if every round starts its own sessions.
+     - moderate
+     - A round adds all its missed positions at once and runs a cell's pairs, both time steps included, in as few sessions as the block rule allows, and the aged line counts the starts. Not built yet. The session start is measured per cell in ``reports/ci-budget.md``.
+     - ``quill:step:grid-per-pair`` and ``reports/ci-budget.md``.

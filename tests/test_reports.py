@@ -63,9 +63,11 @@ PASS  faults       1 of 1 items passed, 30 s
 """
 
 
-def budget_summary(first_cached=False, order=0):
-    entries = [("sky130_fd_sc_hd__inv_1", {"count": 2, "mean_s": 1.0, "worst_s": 1.5, "cached": first_cached}),
-               ("sky130_fd_sc_hd__inv_1__charge", {"count": 6, "mean_s": 2.0, "worst_s": 2.5, "cached": False})]
+def budget_summary(first_cached=False, order=0, start=(4.0, 5.0, 6.0)):
+    entries = [("sky130_fd_sc_hd__inv_1", {"count": 2, "mean_s": 1.0, "worst_s": 1.5, "cached": first_cached,
+                                           "start_s": start[0]}),
+               ("sky130_fd_sc_hd__inv_1__charge", {"count": 6, "mean_s": 2.0, "worst_s": 2.5, "cached": False,
+                                                   "start_s": start[1]})]
     if order:
         entries.reverse()
     return {"seconds": 380.0, "workers": 2, "timing": {
@@ -73,8 +75,8 @@ def budget_summary(first_cached=False, order=0):
                   "sessions": {"a": [1, 1.0], "b": [3, 1.0]}, "transients": dict(entries)},
         "aged": {"seconds": 240.0, "session_seconds": 480.0, "pool_seconds": 300.0, "points": 8,
                  "sessions": {"c": [8, 2.0]},
-                            "transients": {"sky130_fd_sc_hd__inv_1__v0": {"count": 4, "mean_s": 0.5,
-                                                                          "worst_s": 0.75, "cached": False}}}}}
+                 "transients": {"sky130_fd_sc_hd__inv_1__v0": {"count": 4, "mean_s": 0.5, "worst_s": 0.75,
+                                                               "cached": False, "start_s": start[2]}}}}}
 
 
 def test_ci_steps_from_stamps():
@@ -115,6 +117,48 @@ def test_budget_report_lines():
     assert "| signoff | 10 | 0.5 (less the planted faults) |" in text
     assert "| planted faults | 6 | 0.5 (1 of three built, run inside signoff) |" in text
     assert "| whole `.ci/run` | 60 | 9.0 |" in text
+    # (4 + 5 + 6) / 3 over the fresh and aged sessions of the cell
+    assert "| sky130_fd_sc_hd__inv_1 | 3 | 5.00 |" in text
+
+
+OLD_LOG = CI_LOG.replace("10:08:00 signoff", "10:41:40 signoff").replace("10:09:00", "10:42:40").replace(
+    "10:09:01", "10:42:41")
+
+
+def old_summary():
+    summary = budget_summary()
+    for timing in summary["timing"].values():
+        for entry in timing["transients"].values():
+            entry["mean_s"] *= 4
+            del entry["start_s"]
+    return summary
+
+
+def test_budget_report_beside_an_older_run():
+    before = {"summary": old_summary(), "log": OLD_LOG, "made_by": "an older test",
+              "starts": {"sky130_fd_sc_hd__inv_1": 5.25}, "starts_made_by": "empty sessions"}
+    text = reports.ci_budget(budget_summary(), CI_LOG, "a test", ["sky130_fd_sc_hd__inv_1"], before)
+    assert "| whole `.ci/run` | 60 | 9.0 | 42.7 |" in text
+    assert "| characterisation of the ci cells | 380 | 2400 |" in text
+    assert "| fresh | sky130_fd_sc_hd__inv_1 | 8 | 1.750 | 2.500 | 8 | 7.000 |" in text
+    assert "| sky130_fd_sc_hd__inv_1 | 3 | 5.00 | 5.25 |" in text
+    assert "an older test" in text and "empty sessions" in text
+
+
+def test_session_without_a_start_time_fails():
+    summary = budget_summary(start=(4.0, None, 6.0))
+    with pytest.raises(reports.ReportError, match="no start time"):
+        reports.ci_budget(summary, CI_LOG, "a test", ["sky130_fd_sc_hd__inv_1"])
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"session_starts": {"inv": "slow"}}', '{"session_starts": 4}'])
+def test_garbled_starts_before_fail(tmp_path, text):
+    path = tmp_path / "starts.json"
+    path.write_text(text)
+    with pytest.raises(reports.ReportError, match="no session starts"):
+        reports.load_starts(path)
+    with pytest.raises(reports.ReportError, match="no session starts"):
+        reports.load_starts(tmp_path / "missing.json")
 
 
 # errors against the kit per class and cell

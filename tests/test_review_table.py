@@ -12,6 +12,7 @@ LABELS = (
     + ["Second review, case 1", "Second review, case 2"]
     + [f"R{n}" for n in range(1, 6)] + [f"S{n}" for n in range(1, 6)] + [f"R{n}" for n in range(6, 9)]
     + [f"T{n}" for n in range(1, 6)]
+    + [f"V{n}" for n in range(1, 6)] + [f"W{n}" for n in range(1, 5)]
 )
 
 

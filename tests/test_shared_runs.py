@@ -28,7 +28,7 @@ def test_equal_stressed_sets_share_one_run():
         ("nor2__run_v00", ("X2", "X3"), ["00", "10"]),
         ("nor2__run_v01", ("X3",), ["01"])]
     assert unstressed == ["11"]
-    assert stress.run_shifts(runs[0], 0.0515) == (("qd_shift_x2", 0.0515), ("qd_shift_x3", 0.0515))
+    assert stress.run_shifts(runs[0], 0.0515) == (("X2", 0.0515), ("X3", 0.0515))
 
 
 # direct-run shifts
@@ -46,7 +46,7 @@ def run_session(fail=None, error=None):
     points = [(variant, index, slew, load) for variant in range(len(variants)) for index in range(len(arcs))
               for slew in SLEWS for load in LOADS]
     session = ch.point_session(run.name, "nor2", None, cell, arcs, points, variants,
-                               [stress.shift_parameter(device.name) for device in cell.subcircuit.devices])
+                               [device.name for device in cell.subcircuit.devices])
     result = ch.Measured(session, error=error)
     for tag, variant, index, slew, load in session.points:
         point = Point(tag, {name: value + variant * 1e-12 for name, value in BASE.items()})

@@ -43,12 +43,11 @@ def sweep_deck(cell, arc, pin: str, kit: Kit, header, netlist: Path, load: float
     level = {name: 0.0 if name == pin else (vdd if side[name] else 0.0) for name in inputs}
     circuit = circuit_text(
         kit, header, netlist, cell.subcircuit.name, cell.subcircuit.ports, inputs, outputs,
-        "\n".join(f".param lo_{name}={number(level[name])}" for name in inputs),
-        "\n".join(f".param cl_{name}={number(load * 1e-12)}" for name in outputs),
-        "\n".join(f"v_{name} in_{name} 0 dc {{lo_{name}}}{' ac 1' if name == pin else ''}" for name in inputs))
-    points = []
+        "\n".join(f"v_{name} in_{name} 0 dc {number(level[name])}{' ac 1' if name == pin else ''}"
+                  for name in inputs))
+    points = [f"alter c_{name} {number(load * 1e-12)}" for name in outputs]
     for index, level in enumerate(biases(vdd)):
-        points += [f"alterparam lo_{pin}={number(level)}", "reset",
+        points += [f"alter v_{pin} dc = {number(level)}",
                    f"ac lin 1 {number(FREQUENCY)} {number(FREQUENCY)}",
                    f"let c = -imag(i(v_{pin})) / (2 * pi * {number(FREQUENCY)})",
                    f'echo "QD b{index} c=$&c"', "destroy all"]

@@ -83,9 +83,9 @@ def with_midpoints(values: list) -> list:
 
 @dataclass(frozen=True)
 class Variant:
-    """One netlist setting of a session: a cell fresh, or a vector's shift parameters."""
+    """One netlist setting of a session: a cell fresh, or a vector's shift sources."""
     name: str
-    shifts: tuple = ()  # (parameter, volts), every other parameter of the session at 0
+    shifts: tuple = ()  # (device, volts), every other shift source of the session at 0
 
 
 @dataclass
@@ -100,29 +100,26 @@ class Session:
     points: list  # (tag, variant index, arc index, slew ns, load pF)
     largest_load: float = 1.0  # pF, the kit grid's largest
     variants: list = field(default_factory=list)
-    parameters: list = field(default_factory=list)  # shift parameters the netlist reads
+    shift_sources: list = field(default_factory=list)  # devices whose VSH_ source the session sets
     kind: str = "delay"  # or "charge", the pin charge over one input edge
     step_scale: float = 1.0  # 0.5 runs a point again at half the time step, for its repeatability
 
     def deck(self, kit: Kit, header: Header) -> str:
-        input_params = "\n".join(f".param lo_{pin}=0 hi_{pin}=0" for pin in self.inputs)
-        load_params = "\n".join(f".param cl_{pin}=1f" for pin in self.outputs)
-        if self.parameters:
-            load_params += "\n" + "\n".join(f".param {name}=0" for name in self.parameters)
-        input_sources = "\n".join(
-            f"v_{pin} in_{pin} 0 pulse({{lo_{pin}}} {{hi_{pin}}} {{td}} {{tr}} {{tr}} {{pw}} 1)"
-            for pin in self.inputs)
+        # every value a point changes is set with alter on its instance, so the
+        # circuit and its models are built once a session
+        input_sources = "\n".join(f"v_{pin} in_{pin} 0 pulse(0 0 0 1p 1p 1n 1)" for pin in self.inputs)
         circuit = circuit_text(kit, header, self.netlist, self.subckt, self.ports, self.inputs, self.outputs,
-                               input_params, load_params, input_sources)
-        lines = []
+                               input_sources)
+        lines = ["rusage totalcputime"]
         current = None
         for tag, variant_index, arc_index, slew, load in self.points:
-            if self.parameters and variant_index != current:
+            if self.shift_sources and variant_index != current:
                 shifts = dict(self.variants[variant_index].shifts)
-                unknown = sorted(set(shifts) - set(self.parameters))
+                unknown = sorted(set(shifts) - set(self.shift_sources))
                 if unknown:
-                    raise CharacterizationError(f"{self.name}: no shift parameter {', '.join(unknown)}")
-                lines += [f"alterparam {name}={number(shifts.get(name, 0.0))}" for name in self.parameters]
+                    raise CharacterizationError(f"{self.name}: no shift source for {', '.join(unknown)}")
+                lines += [f"alter {shift_instance(device)}[dc] = {number(shifts.get(device, 0.0))}"
+                          for device in self.shift_sources]
                 current = variant_index
             lines += point_commands(tag, self.arcs[arc_index], slew, load, self, header)
         return render(runner.template(TEMPLATES[self.kind]), cell=self.name, circuit=circuit,
@@ -136,8 +133,13 @@ class Session:
         return expected
 
 
+def shift_instance(device: str) -> str:
+    """ngspice's name of a device's shift source inside the cell instance xdut."""
+    return f"@v.xdut.vsh_{device.lower()}"
+
+
 def circuit_text(kit: Kit, header: Header, netlist: Path, subckt: str, ports: list, inputs: list, outputs: list,
-                 input_params: str, load_params: str, input_sources: str) -> str:
+                 input_sources: str) -> str:
     """The cell between its supplies, input sources and output loads (circuit.sp)."""
     nets = {pin: f"in_{pin}" for pin in inputs}
     nets.update({pin: f"out_{pin}" for pin in outputs})
@@ -146,17 +148,20 @@ def circuit_text(kit: Kit, header: Header, netlist: Path, subckt: str, ports: li
         port_nets = " ".join(nets[port] for port in ports)
     except KeyError as error:
         raise CharacterizationError(f"{subckt}: port {error} has no net in the deck") from None
-    loads = "\n".join(f"c_{pin} out_{pin} 0 {{cl_{pin}}}" for pin in outputs)
+    loads = "\n".join(f"c_{pin} out_{pin} 0 1f" for pin in outputs)
     return render(
         runner.template("circuit.sp"), models=kit.models, netlist=Path(netlist).resolve(),
-        temperature=number(header.temperature), vdd=number(header.voltage), input_params=input_params,
-        load_params=load_params, input_sources=input_sources, loads=loads, ports=port_nets,
-        subckt=subckt).rstrip()
+        temperature=number(header.temperature), vdd=number(header.voltage), input_sources=input_sources,
+        loads=loads, ports=port_nets, subckt=subckt).rstrip()
 
 
 def ramp_time(slew_ns: float, header: Header, edge: str) -> float:
     low, high = header.slew_points(edge)
     return slew_ns * 1e-9 * header.slew_derate / (high - low)
+
+
+def relation(edge: str) -> str:
+    return "gt" if edge == "rise" else "lt"
 
 
 def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: Session, header: Header) -> list:
@@ -180,31 +185,39 @@ def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: 
     commands = []
     for pin in session.outputs:
         value = load_farad if pin == arc.output else 1e-15
-        commands.append(f"alterparam cl_{pin}={number(value)}")
+        commands.append(f"alter c_{pin} {number(value)}")
     for name, in_edge, out_edge in (("1", "rise", first), ("2", "fall", second)):
         ramp = ramp_time(slew, header, in_edge)
         stop = delay + ramp + settle
         largest_step = max(MAX_STEP_FIXED, MAX_STEP_AT_LARGEST_LOAD * share) * session.step_scale
-        commands += [f"alterparam td={number(delay)}", f"alterparam tr={number(ramp)}",
-                     f"alterparam pw={number(stop)}"]
         for pin in session.inputs:
             if pin == arc.related_pin:
                 low, high = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
             else:
                 low = high = vdd if side[pin] else 0.0
-            commands += [f"alterparam lo_{pin}={number(low)}", f"alterparam hi_{pin}={number(high)}"]
-        # reset clears ngspice's analysis clock, so rusage gives this transient's time
-        commands += ["reset", f"tran {number(largest_step)} {number(stop)} 0 {number(largest_step)}",
-                     "rusage time"]
+            commands.append(f"alter @v_{pin}[pulse] = [ {number(low)} {number(high)} {number(delay)} "
+                            f"{number(ramp)} {number(ramp)} {number(stop)} 1 ]")
         lower, upper = header.slew_points(out_edge)
         start, end = (lower, upper) if out_edge == "rise" else (upper, lower)
+        trigger = header.input_threshold(in_edge) * vdd
+        if session.kind == "delay":
+            # the run ends once the output is past its far slew threshold and the
+            # input past its delay threshold, so a negative delay is still caught;
+            # the step and stop of tran stay as they were, and so do the values
+            commands += ["delete all",
+                         f"stop when {pin_out} {relation(out_edge)} {number(end * vdd)} "
+                         f"when {pin_in} {relation(in_edge)} {number(trigger)}"]
+        # the analysis time runs on over the session, so a transient's own
+        # time is the difference of two totals
+        commands += [f"tran {number(largest_step)} {number(stop)} 0 {number(largest_step)}", "rusage time"]
         if session.kind == "delay":
             commands.append(
-                f"meas tran d{name} trig {pin_in} val={number(header.input_threshold(in_edge) * vdd)} {in_edge}=1 "
+                f"meas tran d{name} trig {pin_in} val={number(trigger)} {in_edge}=1 "
                 f"targ {pin_out} val={number(header.output_threshold(out_edge) * vdd)} {out_edge}=1")
             commands.append(
                 f"meas tran t{name} trig {pin_out} val={number(start * vdd)} {out_edge}=1 "
                 f"targ {pin_out} val={number(end * vdd)} {out_edge}=1")
+            commands.append(f"let e{name} = time[length(time) - 1]")
         else:
             commands.append(f"meas tran q{name} integ i(v_{arc.related_pin}) from={number(delay)} to={number(stop)}")
         fields = " ".join(f"{field}{name}=$&{field}{name}" for field in MEASURES[session.kind])
@@ -214,15 +227,33 @@ def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: 
 
 EDGE_TAGS = {"1": "r", "2": "f"}
 TEMPLATES = {"delay": "delay.sp", "charge": "capacitance.sp"}
-MEASURES = {"delay": ("d", "t"), "charge": ("q",)}
+# d delay, t transition, e the time the transient ended, q pin charge
+MEASURES = {"delay": ("d", "t", "e"), "charge": ("q",)}
 _ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
+_START_TIME = re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 
 
 def analysis_times(output: str) -> list:
+    """Each transient's own time from ngspice's running totals."""
     try:
-        return [float(value) for value in _ANALYSIS_TIME.findall(output)]
+        totals = [float(value) for value in _ANALYSIS_TIME.findall(output)]
     except ValueError as error:
         raise runner.OutputError(f"cannot read an analysis time: {error}") from None
+    times = [later - earlier for earlier, later in zip([0.0] + totals, totals)]
+    if any(value < 0 for value in times):
+        raise runner.OutputError("the running analysis time went back")
+    return times
+
+
+def start_time(output: str) -> float:
+    """ngspice's time before the first point: start, models and circuit."""
+    found = _START_TIME.search(output)
+    if found is None:
+        raise runner.OutputError("the session printed no start time")
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise runner.OutputError(f"cannot read the start time {found.group(1)!r}") from None
 
 
 @dataclass
@@ -234,6 +265,7 @@ class Measured:
     seconds: float = 0.0
     cached: bool = False
     transients: list = field(default_factory=list)  # seconds of each transient analysis
+    start: float | None = None  # ngspice's seconds before the first point
 
     def value(self, arc_index: int, slew: float, load: float, variant: int = 0):
         return self.points.get((variant, arc_index, slew, load))
@@ -245,9 +277,10 @@ def run_session(job) -> Measured:
     measured = Measured(session)
     start = time.perf_counter()
     try:
-        (parsed, measured.transients), measured.cached = results_cache.run(
+        (parsed, measured.transients, measured.start), measured.cached = results_cache.run(
             session.deck(kit, header), folder, "deck.sp", session.name,
-            lambda output: (runner.parse_output(output, session.expected()), analysis_times(output)), cache)
+            lambda output: (runner.parse_output(output, session.expected()), analysis_times(output),
+                            start_time(output)), cache)
     except (runner.NgspiceError, results_cache.CacheError) as error:
         measured.error = str(error)
         return measured
@@ -331,7 +364,7 @@ def run_sessions(sessions: list, kit: Kit, header: Header, root: Path | None, wo
 
 
 def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, grids: dict,
-                 variants: list | None = None, parameters=()) -> Session:
+                 variants: list | None = None, shift_sources=()) -> Session:
     """A session over each arc's own slew and load grid, for each variant in turn."""
     variants = variants or [Variant(name)]
     points = []
@@ -345,30 +378,30 @@ def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, 
                     points.append((f"v{variant_index}a{arc_index}s{i}l{j}", variant_index, arc_index, slew, load))
     return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
                    inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=points,
-                   largest_load=max(cell.loads), variants=list(variants), parameters=list(parameters))
+                   largest_load=max(cell.loads), variants=list(variants), shift_sources=list(shift_sources))
 
 
 def point_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, points: list,
-                  variants: list, parameters=(), step_scale: float = 1.0) -> Session:
+                  variants: list, shift_sources=(), step_scale: float = 1.0) -> Session:
     """A session over listed (variant index, arc index, slew, load) points."""
     tagged = [(f"p{number}", *point) for number, point in enumerate(points)]
     if len({point for point in points}) != len(points):
         raise CharacterizationError(f"{name}: a point is listed twice")
     return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
                    inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=tagged,
-                   largest_load=max(cell.loads), variants=list(variants), parameters=list(parameters),
+                   largest_load=max(cell.loads), variants=list(variants), shift_sources=list(shift_sources),
                    step_scale=step_scale)
 
 
 def charge_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, slew: float, load: float,
-                   variants: list | None = None, parameters=()) -> Session:
+                   variants: list | None = None, shift_sources=()) -> Session:
     """A session of one point an arc, each input edge measuring the charge its source delivers."""
     variants = variants or [Variant(name)]
     points = [(f"v{variant_index}a{arc_index}q", variant_index, arc_index, slew, load)
               for variant_index in range(len(variants)) for arc_index in range(len(arcs))]
     return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
                    inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=points,
-                   largest_load=max(cell.loads), variants=list(variants), parameters=list(parameters),
+                   largest_load=max(cell.loads), variants=list(variants), shift_sources=list(shift_sources),
                    kind="charge")
 
 

@@ -201,7 +201,20 @@ def budget_command(args):
     if not log.is_file():
         raise reports.ReportError(f"{log}: no such file")
     summary = reports.load_summary(Path(args.build))
-    text = reports.ci_budget(summary, log.read_text(errors="replace"), args.made_by, flows.cell_set(args.set))
+    before = None
+    if args.before_log or args.before_build:
+        if not (args.before_log and args.before_build and args.before_made_by):
+            raise reports.ReportError("the figures before need --before-log, --before-build and --before-made-by")
+        old_log = Path(args.before_log)
+        if not old_log.is_file():
+            raise reports.ReportError(f"{old_log}: no such file")
+        before = {"summary": reports.load_summary(Path(args.before_build)),
+                  "log": old_log.read_text(errors="replace"), "made_by": args.before_made_by}
+        if args.before_starts:
+            before["starts"] = reports.load_starts(Path(args.before_starts[0]))
+            before["starts_made_by"] = args.before_starts[1]
+    text = reports.ci_budget(summary, log.read_text(errors="replace"), args.made_by, flows.cell_set(args.set),
+                             before)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"wrote {args.output}")
@@ -434,6 +447,11 @@ def main(argv=None):
     budget_parser.add_argument("--set", default="ci")
     budget_parser.add_argument("--output", default="reports/ci-budget.md")
     budget_parser.add_argument("--made-by", required=True, help="the run that made the figures")
+    budget_parser.add_argument("--before-log", help="an older .ci/run log, shown beside this one")
+    budget_parser.add_argument("--before-build", help="the build of that older run")
+    budget_parser.add_argument("--before-made-by", help="the older run that made the figures before")
+    budget_parser.add_argument("--before-starts", nargs=2, metavar=("JSON", "MADE_BY"),
+                               help="per-cell session starts before (session_starts of tools/deck_values.py)")
     budget_parser.set_defaults(handler=budget_command)
 
     lib_parser = commands.add_parser("lib", help="Liberty file tools")

@@ -214,9 +214,9 @@ class Flow:
         for name in names:
             cell = self.kit.cell(name)
             arcs = ch.cell_arcs(cell)
-            parametric = netlists / f"{name}.sp"
-            parametric.write_text(stress.parametric_subcircuit(cell.subcircuit, name))
-            parameters = [stress.shift_parameter(device.name) for device in cell.subcircuit.devices]
+            shifted = netlists / f"{name}.sp"
+            shifted.write_text(stress.shifted_subcircuit(cell.subcircuit, name, {}))
+            sources = [device.name for device in cell.subcircuit.devices]
             slews, loads = shift_grid(cell, positions)
             runs, _ = stress.shared_runs(name, stressed[name])
             for run in runs:
@@ -229,8 +229,8 @@ class Flow:
                     label = run.name if len(groups) == 1 else f"{run.name}__arcs_{block[0]}_to_{block[-1]}"
                     points = [(variant, index, slew, load) for variant in range(len(variants)) for index in block
                               for slew in slews for load in loads]
-                    sessions.append(ch.point_session(label, name, parametric, cell, arcs, points, variants,
-                                                     parameters, step_scale))
+                    sessions.append(ch.point_session(label, name, shifted, cell, arcs, points, variants,
+                                                     sources, step_scale))
                     plan.append((name, run, block, (slews, loads), tuple(levels)))
         return sessions, plan
 
@@ -315,7 +315,8 @@ def transient_summary(measured) -> dict:
     times = measured.transients
     return {"count": len(times), "cached": measured.cached,
             "mean_s": round(sum(times) / len(times), 4) if times else None,
-            "worst_s": round(max(times), 4) if times else None}
+            "worst_s": round(max(times), 4) if times else None,
+            "start_s": None if measured.start is None else round(measured.start, 3)}
 
 
 def failure_text(tables) -> str:

@@ -445,17 +445,22 @@ def ci_steps(text: str) -> list:
     return steps
 
 
+def stage_entries(summary: dict, stage: str, cell: str) -> list:
+    entries = [entry for session, entry in summary["timing"].get(stage, {}).get("transients", {}).items()
+               if session == cell or session.startswith(cell + "__")]
+    if any(entry["cached"] for entry in entries):
+        raise ReportError(f"{stage} {cell}: a session came from the cache, so its time is not a run's")
+    return entries
+
+
 def transient_figures(summary: dict, cells: list) -> list:
     """Per cell and stage: transients, mean and worst seconds of one transient analysis."""
     rows = []
-    for stage, timing in summary["timing"].items():
+    for stage in summary["timing"]:
         for cell in cells:
-            entries = [entry for session, entry in timing.get("transients", {}).items()
-                       if session == cell or session.startswith(cell + "__")]
+            entries = stage_entries(summary, stage, cell)
             if not entries:
                 continue
-            if any(entry["cached"] for entry in entries):
-                raise ReportError(f"{stage} {cell}: a session came from the cache, so its time is not a run's")
             count = sum(entry["count"] for entry in entries)
             if count == 0:
                 raise ReportError(f"{stage} {cell}: no transient time was printed")
@@ -467,7 +472,32 @@ def transient_figures(summary: dict, cells: list) -> list:
     return rows
 
 
-def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
+def start_figures(summary: dict, cells: list) -> dict:
+    """Per cell: the sessions and the mean time of a session start, over every stage."""
+    found = {}
+    for cell in cells:
+        starts = []
+        for stage in summary["timing"]:
+            for entry in stage_entries(summary, stage, cell):
+                if entry.get("start_s") is None:
+                    raise ReportError(f"{stage} {cell}: a session printed no start time")
+                starts.append(entry["start_s"])
+        if starts:
+            found[cell] = (len(starts), statistics.mean(starts))
+    return found
+
+
+def load_starts(path: Path) -> dict:
+    """Per-cell session starts of an older run ({"session_starts": {cell: seconds}})."""
+    try:
+        starts = json.loads(Path(path).read_text())["session_starts"]
+        return {cell: float(seconds) for cell, seconds in starts.items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ReportError(f"{path}: no session starts to read ({error})") from None
+
+
+def budget_parts(summary: dict, ci_log: str) -> tuple[dict, list, int]:
+    """Measured minutes of each budget part, the steps, and the whole run's seconds."""
     steps = ci_steps(ci_log)
     total = sum(seconds for _, seconds in steps)
     stages = {stage: timing["seconds"] for stage, timing in summary["timing"].items()}
@@ -484,16 +514,8 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
         found = [seconds for name, seconds in steps if any(name.startswith(prefix) for prefix in prefixes)]
         return sum(found) if found else None
 
-    lines = [
-        "# CI budget",
-        "",
-        f"Measured by {made_by}, and written by `quill-derate budget`. The budget is the architecture's, for "
-        "`.ci/run` on two cores from a clean clone, and its 60 minutes do not move.",
-        "",
-        "| Part | Budget (min) | Measured (min) |",
-        "|---|---|---|",
-    ]
-    for part, minutes, prefixes in BUDGET:
+    values = {}
+    for part, _, prefixes in BUDGET:
         if part == "fresh ci cells":
             value = f"{fresh / 60:.1f}"
         elif part == "aged ci cells":
@@ -510,29 +532,91 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list) -> str:
             value = "not in the log" if seconds is None else f"{seconds / 60:.1f}"
         else:
             value = "not built yet"
-        lines.append(f"| {part} | {minutes} | {value} |")
-    lines += [f"| whole `.ci/run` | 60 | {total / 60:.1f} |", "",
-              "Steps with no line of their own (the second run from the result cache and the pin capacitance "
+        values[part] = value
+    return values, steps, total
+
+
+def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list, before: dict | None = None) -> str:
+    """reports/ci-budget.md; before holds an older run's summary, log, made_by and per-cell starts."""
+    values, steps, total = budget_parts(summary, ci_log)
+    if before is not None:
+        old_values, old_steps, old_total = budget_parts(before["summary"], before["log"])
+        old_seconds = dict(old_steps)
+        if len(old_seconds) != len(old_steps) or len(dict(steps)) != len(steps):
+            raise ReportError("a CI log holds one step twice")
+    lines = [
+        "# CI budget",
+        "",
+        f"Measured by {made_by}, and written by `quill-derate budget`. The budget is the architecture's, for "
+        "`.ci/run` on two cores from a clean clone, and its 60 minutes do not move.",
+    ]
+    if before is not None:
+        lines += ["", f"The figures before are those of {before['made_by']}."]
+    lines += [""]
+    if before is None:
+        lines += ["| Part | Budget (min) | Measured (min) |", "|---|---|---|"]
+        lines += [f"| {part} | {minutes} | {values[part]} |" for part, minutes, _ in BUDGET]
+        lines += [f"| whole `.ci/run` | 60 | {total / 60:.1f} |"]
+    else:
+        lines += ["| Part | Budget (min) | Measured (min) | Before (min) |", "|---|---|---|---|"]
+        lines += [f"| {part} | {minutes} | {values[part]} | {old_values[part]} |" for part, minutes, _ in BUDGET]
+        lines += [f"| whole `.ci/run` | 60 | {total / 60:.1f} | {old_total / 60:.1f} |"]
+    lines += ["", "Steps with no line of their own (the second run from the result cache and the pin capacitance "
               "proof) count against the margin.", ""]
 
-    lines += ["## Steps of `.ci/run`", "", "| Step | Seconds |", "|---|---|"]
-    lines += [f"| {name} | {seconds} |" for name, seconds in steps]
+    if before is None:
+        lines += ["## Steps of `.ci/run`", "", "| Step | Seconds |", "|---|---|"]
+        lines += [f"| {name} | {seconds} |" for name, seconds in steps]
+    else:
+        lines += ["## Steps of `.ci/run`", "", "| Step | Seconds | Before (s) |", "|---|---|---|"]
+        lines += [f"| {name} | {seconds} | {old_seconds.get(name, 'no such step')} |" for name, seconds in steps]
+        lines += [f"| {name} | no such step | {seconds} |" for name, seconds in old_steps
+                  if name not in dict(steps)]
     lines += ["", "## Stages of `quill-derate run --set ci`", "",
               f"The run took {summary['seconds']:.0f} s on {summary['workers']} workers. The fresh and aged "
               "sessions share one pool, so a stage's share is its summed session time over the workers, and "
               "the measured lines above for the fresh and aged cells are these shares.", "",
-              "| Stage | Sessions | Points | Session seconds | Share (s) | Pool wall time (s) |",
-              "|---|---|---|---|---|---|"]
-    for stage, timing in summary["timing"].items():
-        lines.append(f"| {stage} | {len(timing['sessions'])} | {timing['points']} | "
-                     f"{timing['session_seconds']:.0f} | {timing['seconds']:.0f} | {timing['pool_seconds']:.0f} |")
+              "| Run | Stage | Sessions | Points | Session seconds | Share (s) | Pool wall time (s) |",
+              "|---|---|---|---|---|---|---|"]
+    runs = [("measured", summary)] + ([("before", before["summary"])] if before is not None else [])
+    for label, found in runs:
+        for stage, timing in found["timing"].items():
+            lines.append(f"| {label} | {stage} | {len(timing['sessions'])} | {timing['points']} | "
+                         f"{timing['session_seconds']:.0f} | {timing['seconds']:.0f} | "
+                         f"{timing['pool_seconds']:.0f} |")
 
-    lines += ["", "## Time of one transient", "",
-              "Each transient analysis prints its own time (ngspice's `rusage time` after a `reset`), so model "
-              "loading and measurement are left out. A point is two transients, one an input edge.", "",
-              "| Stage | Cell | Transients | Mean (s) | Worst (s) |", "|---|---|---|---|---|"]
+    lines += ["", "## Time of one transient and of a session start", "",
+              "A transient's own time is the difference of ngspice's running analysis time (`rusage time`) "
+              "before and after it, so model loading and measurement are left out. A point is two transients, "
+              "one an input edge. A session start is ngspice's time before the first point (`rusage "
+              "totalcputime`): the program, the model library and the circuit.", ""]
+    old_rows = {}
+    if before is not None:
+        old_rows = {(stage, cell): (count, mean) for stage, cell, count, mean, _ in
+                    transient_figures(before["summary"], cells)}
+        lines += ["| Stage | Cell | Transients | Mean (s) | Worst (s) | Transients before | Mean before (s) |",
+                  "|---|---|---|---|---|---|---|"]
+    else:
+        lines += ["| Stage | Cell | Transients | Mean (s) | Worst (s) |", "|---|---|---|---|---|"]
     for stage, cell, count, mean, worst in transient_figures(summary, cells):
-        lines.append(f"| {stage} | {cell} | {count} | {mean:.3f} | {worst:.3f} |")
+        row = f"| {stage} | {cell} | {count} | {mean:.3f} | {worst:.3f} |"
+        if before is not None:
+            old = old_rows.get((stage, cell))
+            row += " not run | |" if old is None else f" {old[0]} | {old[1]:.3f} |"
+        lines.append(row)
+
+    starts = start_figures(summary, cells)
+    old_starts = before.get("starts", {}) if before is not None else {}
+    lines += ["", "| Cell | Sessions | Mean start (s) |" + (" Mean start before (s) |" if before else ""),
+              "|---|---|---|" + ("---|" if before else "")]
+    for cell, (count, mean) in starts.items():
+        row = f"| {cell} | {count} | {mean:.2f} |"
+        if before is not None:
+            old = old_starts.get(cell)
+            row += " not measured |" if old is None else f" {old:.2f} |"
+        lines.append(row)
+    if before is not None and before.get("starts_made_by"):
+        lines += ["", f"The starts before come from {before['starts_made_by']}."]
     return "\n".join(lines) + "\n"
 
 

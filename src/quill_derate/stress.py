@@ -58,13 +58,12 @@ def op_deck(cell: Cell, kit: Kit, header: Header, netlist: Path) -> str:
     points = []
     for bits in vectors(inputs):
         for pin, bit in zip(inputs, bits):
-            points.append(f"alterparam v_{pin}={number(header.voltage if bit == '1' else 0.0)}")
-        points += ["reset", "op", f'echo "QD BEGIN v{bits}"', "print all", 'echo "QD STOP"', "destroy all"]
+            points.append(f"alter vin_{pin} dc = {number(header.voltage if bit == '1' else 0.0)}")
+        points += ["op", f'echo "QD BEGIN v{bits}"', "print all", 'echo "QD STOP"', "destroy all"]
     return render(
         runner.template("op.sp"), cell=cell.name, models=kit.models, netlist=netlist.resolve(),
         temperature=number(header.temperature), vdd=number(header.voltage),
-        input_params="\n".join(f".param v_{pin}=0" for pin in inputs),
-        input_sources="\n".join(f"vin_{pin} {nets[pin]} 0 {{v_{pin}}}" for pin in inputs),
+        input_sources="\n".join(f"vin_{pin} {nets[pin]} 0 dc 0" for pin in inputs),
         ports=" ".join(nets[port] for port in cell.subcircuit.ports), subckt=cell.subcircuit.name,
         points="\n".join(points))
 
@@ -160,9 +159,9 @@ def variant_name(cell_name: str, bits: str) -> str:
 def shifted_subcircuit(subcircuit: Subcircuit, name: str, shifts: dict) -> str:
     """The cell with a series source on every MOS gate.
 
-    shifts maps device name to volts, or to a parameter name that a session
-    sets with alterparam; the gate terminal sits at gate net + value, so a
-    positive value raises a PMOS threshold's magnitude.
+    shifts maps device name to volts, and every other source is 0; the gate
+    terminal sits at gate net + value, so a positive value raises a PMOS
+    threshold's magnitude. A session sets the sources with alter.
     """
     unknown = sorted(set(shifts) - {device.name for device in subcircuit.devices})
     if unknown:
@@ -170,23 +169,12 @@ def shifted_subcircuit(subcircuit: Subcircuit, name: str, shifts: dict) -> str:
     lines = [f".subckt {name} {' '.join(subcircuit.ports)}"]
     for device in subcircuit.devices:
         terminal = f"qd_gate_{device.name}"
-        value = shifts.get(device.name, 0.0)
-        text = f"{{{value}}}" if isinstance(value, str) else number(value)
+        text = number(shifts.get(device.name, 0.0))
         lines.append(f"{device.name} {device.drain} {terminal} {device.source} {device.bulk} "
                      f"{device.model} {device.rest}".rstrip())
         lines.append(f"VSH_{device.name} {terminal} {device.gate} {text}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
-
-
-def shift_parameter(device: str) -> str:
-    return f"qd_shift_{device.lower()}"
-
-
-def parametric_subcircuit(subcircuit: Subcircuit, name: str) -> str:
-    """The shifted cell with one parameter a device, for sessions that loop over vectors."""
-    return shifted_subcircuit(subcircuit, name, {device.name: shift_parameter(device.name)
-                                                 for device in subcircuit.devices})
 
 
 def level_shifts(stress: VectorStress, dvth_volts: float) -> dict:
@@ -225,4 +213,4 @@ def shared_runs(cell_name: str, stressed: dict) -> tuple[list, list]:
 
 
 def run_shifts(run: SharedRun, dvth_volts: float) -> tuple:
-    return tuple(sorted((shift_parameter(device), dvth_volts) for device in run.devices))
+    return tuple(sorted((device, dvth_volts) for device in run.devices))

@@ -117,12 +117,12 @@ class Study:
         for name in names:
             cell = flow.kit.cell(name)
             netlist = folder / f"{name}.sp"
-            netlist.write_text(stress.parametric_subcircuit(cell.subcircuit, name))
+            netlist.write_text(stress.shifted_subcircuit(cell.subcircuit, name, {}))
             runs, _ = stress.shared_runs(name, stressed[name])
             if not runs:
                 raise StudyError(f"{name}: no vector stresses a device, so the study has nothing to judge")
             self.cells[name] = (cell, ch.cell_arcs(cell), netlist, runs,
-                                [stress.shift_parameter(device.name) for device in cell.subcircuit.devices])
+                                [device.name for device in cell.subcircuit.devices])
 
     def variants(self, run) -> list:
         return [ch.Variant(f"{run.name}__0mV"),
@@ -159,11 +159,11 @@ class Study:
             fresh = [point for point in points if (name, run_name, step, *point) not in self.store]
             if not fresh:
                 continue
-            cell, arcs, netlist, runs, parameters = self.cells[name]
+            cell, arcs, netlist, runs, sources = self.cells[name]
             run = next(run for run in runs if run.name == run_name)
             suffix = "" if step == 1.0 else "__half_step"
             sessions.append(ch.point_session(f"{label}__{run_name}{suffix}", name, netlist, cell, arcs, fresh,
-                                             self.variants(run), parameters, step))
+                                             self.variants(run), sources, step))
             keys.append((name, run_name, step))
         if not sessions:
             return 0

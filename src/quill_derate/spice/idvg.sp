@@ -2,7 +2,6 @@
 .lib "{{models}}" tt
 .option scale=1e-6
 .temp 25
-.param dvth=0
 
 * bias, gate swept against the source
 VS s 0 1.8
@@ -11,7 +10,7 @@ VD d 0 1.75
 VG g s 0
 
 * shift source and device
-VSH_P g_dev g {dvth}
+VSH_P g_dev g 0
 Xp d g_dev s b sky130_fd_pr__pfet_01v8_hvt w={{width}} l={{length}}
 
 .control
@@ -19,8 +18,7 @@ set num_threads=1
 set rndseed=1
 let index = 0
 foreach level {{levels}}
-  alterparam dvth = $level
-  reset
+  alter vsh_p dc = $level
   dc VG 0 -1.8 -0.0005
 
   let gap = v(g_dev) - v(g)

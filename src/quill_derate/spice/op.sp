@@ -4,11 +4,8 @@
 .option scale=1e-6
 .temp {{temperature}}
 
-.param vdd={{vdd}}
-{{input_params}}
-
-vvpwr vpwr 0 {vdd}
-vvpb vpb 0 {vdd}
+vvpwr vpwr 0 {{vdd}}
+vvpb vpb 0 {{vdd}}
 {{input_sources}}
 xdut {{ports}} {{subckt}}
 

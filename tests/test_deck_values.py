@@ -1,0 +1,79 @@
+import copy
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).parent.parent / "tools" / "deck_values.py"
+spec = importlib.util.spec_from_file_location("deck_values", SCRIPT)
+deck_values = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(deck_values)
+
+
+def run(d1=1.02577e-11, extra=None, start=4.5):
+    values = {"d1": d1, "t1": 4.68714e-12}
+    if extra:
+        values.update(extra)
+    return {"workers": 8, "wall_seconds": 100.0, "session_starts": {"inv": start},
+            "sessions": {"inv": {"cell": "inv", "kind": "delay", "seconds": 12.0, "transients": [0.5, 1.5],
+                                 "points": {"0/0/0.01/0.0005": {"values": values, "failed": []},
+                                            "0/0/0.5/0.0005": {"values": {"d1": -1.8e-11}, "failed": ["t1"]}}}}}
+
+
+def test_equal_runs_have_no_difference():
+    found = deck_values.compare(run(), run())
+    assert found == {"values": 3, "differences": [], "new_fields": []}
+
+
+@pytest.mark.parametrize("first, second", [(1.02577e-11, 1.02578e-11), (1.02578e-11, 1.02577e-11)])
+def test_last_printed_digit_is_a_difference_in_either_order(first, second):
+    found = deck_values.compare(run(first), run(second))
+    assert found["differences"] == [("inv", "0/0/0.01/0.0005", "d1", first, second)]
+
+
+def test_field_only_the_new_deck_prints_is_listed_apart():
+    found = deck_values.compare(run(), run(extra={"e1": 7.2e-11}))
+    assert found["differences"] == [] and found["new_fields"] == ["e1"]
+    with pytest.raises(ValueError, match="lacks e1"):
+        deck_values.compare(run(extra={"e1": 7.2e-11}), run())
+
+
+def test_a_point_failing_in_one_run_only_differs():
+    after = run()
+    after["sessions"]["inv"]["points"]["0/0/0.01/0.0005"]["failed"] = ["d1"]
+    del after["sessions"]["inv"]["points"]["0/0/0.01/0.0005"]["values"]["d1"]
+    found = deck_values.compare(run(), after)
+    assert ("inv", "0/0/0.01/0.0005", "failed", [], ["d1"]) in found["differences"]
+
+
+def test_missing_session_or_point_fails():
+    other = copy.deepcopy(run())
+    other["sessions"]["nor"] = other["sessions"].pop("inv")
+    with pytest.raises(ValueError, match="one run only"):
+        deck_values.compare(run(), other)
+    fewer = run()
+    del fewer["sessions"]["inv"]["points"]["0/0/0.5/0.0005"]
+    with pytest.raises(ValueError, match="one run only"):
+        deck_values.compare(run(), fewer)
+
+
+def test_times_per_cell_against_hand_figures():
+    rows = deck_values.times(run())
+    # 12 s less one 4.5 s start and 2 s of transients over two points
+    assert rows["inv"]["mean_s"] == pytest.approx(1.0)
+    assert rows["inv"]["other_per_point_s"] == pytest.approx(2.75)
+
+
+def test_garbled_or_missing_run_file_fails(tmp_path, capsys):
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps(run()))
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"sessions": ')
+    command = ["report", "--made-by", "a test", "--pair", "inv"]
+    assert deck_values.main(command + [str(good), str(garbled)]) == 2
+    assert deck_values.main(command + [str(good), str(tmp_path / "missing.json")]) == 2
+    assert deck_values.main(command + [str(good), str(good)]) == 0
+    text = capsys.readouterr().out
+    assert "1 sessions, 3 printed values compared, 0 differ." in text
+    assert "| inv | 2 | 1.0000 | 1.0000 | 4.50 | 4.50 | not measured | 2.7500 | 2.7500 |" in text

@@ -1,0 +1,226 @@
+"""Values and times of chosen sessions, and the comparison of two such runs.
+
+The quill_derate package is taken from the import path, so the same script
+runs an older checkout (PYTHONPATH=OLD/src) and the current one.
+"""
+import argparse
+import json
+import statistics
+import sys
+import time
+from pathlib import Path
+
+STAGES = ("fresh", "shift")
+
+
+def chosen_sessions(flow, names: list, stage: str, first_only: bool) -> list:
+    from quill_derate import flow as flows
+
+    if stage == "fresh":
+        sessions, _ = flow.fresh_sessions(names)
+    else:
+        stressed = flow.stress(names)
+        sessions, plan = flow.shift_sessions(names, stressed, flows.shift_positions())
+        if first_only:
+            firsts = {}
+            for session, (cell, *_rest) in zip(sessions, plan):
+                firsts.setdefault(cell, session)
+            sessions = list(firsts.values())
+    return sessions
+
+
+def session_start(session, kit, header, folder: Path, runs: int) -> float:
+    """Mean wall time of the session's deck with no points: ngspice's start and model load."""
+    from quill_derate.spice import runner
+
+    empty = type(session)(**{**session.__dict__, "points": []})
+    # batch ngspice fails a control block that runs no analysis, so one op stands in
+    deck = empty.deck(kit, header).replace('echo "QD END"', 'op\necho "QD END"')
+    seconds = []
+    for number in range(runs):
+        start = time.perf_counter()
+        runner.run(deck, folder / f"start{number}", session=f"{session.name} start")
+        seconds.append(time.perf_counter() - start)
+    return statistics.mean(seconds)
+
+
+def run(args) -> dict:
+    from quill_derate import flow as flows
+    from quill_derate.kit import Kit
+
+    kit = Kit("sky130hd")
+    build = Path(args.build)
+    flow = flows.Flow(build, kit, args.workers, cache=None)
+    names = flows.cell_set(args.set)
+    if args.cells:
+        names = [name for name in names if name in args.cells]
+    sessions = chosen_sessions(flow, names, args.stage, args.first_block)
+    started = time.perf_counter()
+    [measured] = flow.pool([(args.stage, sessions, flow.runs(args.stage))])
+    wall = time.perf_counter() - started
+    starts = {}
+    for session in sessions:
+        cell = session.subckt
+        if cell not in starts and args.start_runs:
+            starts[cell] = session_start(session, kit, flow.header, build / "starts" / cell, args.start_runs)
+    result = {"source": str(Path(flows.__file__).resolve().parents[1]), "stage": args.stage,
+              "workers": flow.workers, "wall_seconds": round(wall, 2), "session_starts": starts, "sessions": {}}
+    for found in measured:
+        session = found.session
+        if found.error:
+            raise SystemExit(f"session {session.name} failed: {found.error}")
+        result["sessions"][session.name] = {
+            "cell": session.subckt, "kind": session.kind, "seconds": round(found.seconds, 3),
+            "transients": found.transients, "start": getattr(found, "start", None),
+            "points": {"/".join(f"{part:g}" if isinstance(part, float) else str(part) for part in key):
+                       {"values": point.values, "failed": point.failed}
+                       for key, point in found.points.items()}}
+    return result
+
+
+def compare(old: dict, new: dict) -> dict:
+    """Every printed value of the older run against the newer one.
+
+    A session, point or field of the older run that the newer one lacks is
+    an error, because nothing may be compared by default. Fields that only
+    the newer deck prints are listed apart.
+    """
+    missing = sorted(set(old["sessions"]) ^ set(new["sessions"]))
+    if missing:
+        raise ValueError(f"session {missing[0]} is in one run only")
+    counted, differences, new_fields = 0, [], set()
+    for name in sorted(old["sessions"]):
+        before, after = old["sessions"][name]["points"], new["sessions"][name]["points"]
+        lacking = sorted(set(before) ^ set(after))
+        if lacking:
+            raise ValueError(f"session {name}: point {lacking[0]} is in one run only")
+        for key in sorted(before):
+            first, second = before[key], after[key]
+            if sorted(first["failed"]) != sorted(second["failed"]):
+                differences.append((name, key, "failed", first["failed"], second["failed"]))
+            new_fields |= set(second["values"]) - set(first["values"]) - set(first["failed"])
+            for field in sorted(first["values"]):
+                if field in second["failed"]:
+                    continue
+                if field not in second["values"]:
+                    raise ValueError(f"session {name}: point {key} lacks {field} in the newer run")
+                counted += 1
+                if first["values"][field] != second["values"][field]:
+                    differences.append((name, key, field, first["values"][field], second["values"][field]))
+    return {"values": counted, "differences": differences, "new_fields": sorted(new_fields)}
+
+
+def times(run: dict) -> dict:
+    """Per cell: transients, their mean, the session starts, and the rest of each point's time."""
+    cells = {}
+    for found in run["sessions"].values():
+        entry = cells.setdefault(found["cell"], {"transients": [], "points": 0, "seconds": 0.0, "sessions": 0,
+                                                 "printed_starts": []})
+        entry["transients"] += found["transients"]
+        entry["points"] += len(found["points"])
+        entry["seconds"] += found["seconds"]
+        entry["sessions"] += 1
+        if found.get("start") is not None:
+            entry["printed_starts"].append(found["start"])
+    rows = {}
+    for cell, entry in cells.items():
+        start = run["session_starts"].get(cell)
+        transients = entry["transients"]
+        rest = None
+        if start is not None and entry["points"]:
+            rest = (entry["seconds"] - start * entry["sessions"] - sum(transients)) / entry["points"]
+        printed = entry["printed_starts"]
+        rows[cell] = {"transients": len(transients),
+                      "mean_s": statistics.mean(transients) if transients else None,
+                      "start_s": start, "printed_start_s": statistics.mean(printed) if printed else None,
+                      "other_per_point_s": rest, "sessions": entry["sessions"],
+                      "session_seconds": entry["seconds"]}
+    return rows
+
+
+def shown(value, digits: int) -> str:
+    return "not measured" if value is None else f"{value:.{digits}f}"
+
+
+def section(title: str, old: dict, new: dict) -> list:
+    found = compare(old, new)
+    seconds = [sum(entry["seconds"] for entry in run["sessions"].values()) for run in (old, new)]
+    lines = [f"## {title}", "",
+             f"{len(old['sessions'])} sessions, {found['values']} printed values compared, "
+             f"{len(found['differences'])} differ."]
+    if found["new_fields"]:
+        lines[-1] += f" Only the newer deck prints {', '.join(found['new_fields'])}."
+    if found["differences"]:
+        lines += ["", "| Session | Point | Field | Before | After |", "|---|---|---|---|---|"]
+        lines += [f"| {name} | {key} | {field} | {first} | {second} |"
+                  for name, key, field, first, second in found["differences"]]
+    lines += ["", "| Run | Workers | Wall time (s) | Session seconds |", "|---|---|---|---|",
+              f"| before | {old['workers']} | {old['wall_seconds']:.0f} | {seconds[0]:.0f} |",
+              f"| after | {new['workers']} | {new['wall_seconds']:.0f} | {seconds[1]:.0f} |", "",
+              "| Cell | Transients | Mean transient before (s) | After (s) | Empty session before (s) | After (s) "
+              "| Start printed in session (s) | Rest of a point before (s) | After (s) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    before, after = times(old), times(new)
+    for cell in sorted(before):
+        first, second = before[cell], after.get(cell, {})
+        lines.append(f"| {cell} | {first['transients']} | {shown(first['mean_s'], 4)} | "
+                     f"{shown(second.get('mean_s'), 4)} | {shown(first['start_s'], 2)} | "
+                     f"{shown(second.get('start_s'), 2)} | {shown(second.get('printed_start_s'), 2)} | "
+                     f"{shown(first['other_per_point_s'], 4)} | {shown(second.get('other_per_point_s'), 4)} |")
+    return lines
+
+
+def report(pairs: list, made_by: str) -> str:
+    lines = ["# Deck repairs: values and times before and after", "",
+             f"Made by {made_by}, and written by `tools/deck_values.py report`. Each pair of runs simulated the "
+             "same sessions with the older deck (`alterparam` and `reset` at every point, every transient to "
+             "its stop time) and the newer one (`alter`, and an early stop for delay transients), without the "
+             "result cache. A value agrees when the printed digits are equal. A transient's time is ngspice's "
+             "analysis time. The empty session is the same deck with no point and one operating point, timed "
+             "as a whole process, and the rest of a point is a session's time less its start and its "
+             "transients, over its points."]
+    for title, old, new in pairs:
+        lines += [""] + section(title, old, new)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    runner = commands.add_parser("run", help="run sessions and write their values and times as json")
+    runner.add_argument("--set", default="ci")
+    runner.add_argument("--cells", nargs="+")
+    runner.add_argument("--stage", choices=STAGES, required=True)
+    runner.add_argument("--first-block", action="store_true", help="only each cell's first shift session")
+    runner.add_argument("--workers", type=int, default=None)
+    runner.add_argument("--start-runs", type=int, default=3, help="empty sessions a cell to time the start")
+    runner.add_argument("--build", required=True)
+    runner.add_argument("--output", required=True)
+    reporter = commands.add_parser("report", help="compare pairs of runs value by value")
+    reporter.add_argument("--pair", nargs=3, action="append", required=True, metavar=("TITLE", "BEFORE", "AFTER"))
+    reporter.add_argument("--made-by", required=True)
+    reporter.add_argument("--output", help="write the report here, else print it")
+    args = parser.parse_args(argv)
+    if args.command == "run":
+        result = run(args)
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(json.dumps(result))
+        print(f"wrote {args.output}: {len(result['sessions'])} sessions in {result['wall_seconds']:.0f} s")
+        return 0
+    try:
+        pairs = [(title, *(json.loads(Path(path).read_text()) for path in (before, after)))
+                 for title, before, after in args.pair]
+        text = report(pairs, args.made_by)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"deck_values: {error}", file=sys.stderr)
+        return 2
+    if args.output:
+        Path(args.output).write_text(text)
+        print(f"wrote {args.output}")
+    else:
+        print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -80,7 +80,7 @@ Leakage and internal power are not characterised in release 1.
 
 ## Aged tables
 
-Vectors whose stressed sets are equal have identical shifted netlists, so they share one direct run, named after its first vector, and a vector that stresses no device has a shift of exactly zero and no run. `quill-derate run` prints the sharing of each cell, and `build/summary.json` keeps it. Each shared run is one session, split by timing group into blocks of at least 200 points, that loops over the direct-run grid and over dvth = 0, 17.2, 34.3 and 51.5 mV, setting the shift parameters of the stressed devices with `alterparam`. The shift of a point, D_aged - D_fresh, takes its fresh value from the same session at dvth = 0, on the same netlist and time step. Aged sessions share one pool with the fresh sessions and do not wait for them.
+Vectors whose stressed sets are equal have identical shifted netlists, so they share one direct run, named after its first vector, and a vector that stresses no device has a shift of exactly zero and no run. `quill-derate run` prints the sharing of each cell, and `build/summary.json` keeps it. Each shared run is one session, split by timing group into blocks of at least 200 points, that loops over the direct-run grid and over dvth = 0, 17.2, 34.3 and 51.5 mV, setting the shift sources of the stressed devices with `alter`. The shift of a point, D_aged - D_fresh, takes its fresh value from the same session at dvth = 0, on the same netlist and time step. Aged sessions share one pool with the fresh sessions and do not wait for them.
 
 The direct-run grid is given in `cells.toml` (`shift_grid`) as kit positions, the same for every cell, where a fractional position lies geometrically between its two kit neighbours. `quill-derate study` chose it on the ci cells at 51.5 mV. The study starts from kit positions 1, 3, 5 and 7 and holds out one point in every interval of the current grid, at its geometric one-third in slew and in load, run at dvth 0 and 51.5 mV at the deck's time step and at half of it. A held-out point is met when the interpolated shift predicts the aged delay or transition within 2.5 % or 1 ps and, for a delay at least 1000 times its repeatability r (the shift's change between the two time steps), %aging within 0.4 percentage point. Where PCHIP misses, the worst point's slew or load joins the grid, in the axis where PCHIP and linear interpolation disagree more around it, and the study stops at the first grid on which an interpolant (PCHIP, PCHIP of the shift over slew, or bilinear) meets every point. A held-out point that would sit at a validation point (the midpoint of kit interval 1-2, 3-4 or 6-7), or whose run failed, leaves its interval unjudged and fails the study. `reports/grid-study.md` gives its rounds, the misses of each interpolant and r and the floors by arc edge, and `--points` lists r and the floor of every held-out point. A shift is interpolated onto the fresh written grid along slew and then along load by scipy's `PchipInterpolator` in the index values, and linearly in dVth for the unseen 25.8 mV, with a shift of 0 at 0 mV. It is never extrapolated. The factor on the fresh grid is 1 + shift / fresh value, written as a factor library for each level, and the vector library is the fresh tables times the factor tables by the rule of `lib scale`. Pin capacitances of the vector libraries are the fresh ones.
 
@@ -100,13 +100,19 @@ signoff compares pin capacitance with its own simulation only within a factor of
 
 ## Decks, sessions and the cache
 
-The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). Each ngspice process runs one session on one thread (`-b`, no `.spiceinit`, `set num_threads=1`, `set rndseed=1`) in a run folder of its own. Its control block sets each point with `alterparam` and `reset`, runs the transients, prints one `QD` line an edge with the measured values and the edge's own analysis time (`rusage time`), and ends the point with `destroy all`. A stage runs its sessions in a pool of one worker a core (`--workers` sets another count), and no limit is set in seconds.
+The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). Each ngspice process runs one session on one thread (`-b`, no `.spiceinit`, `set num_threads=1`, `set rndseed=1`) in a run folder of its own. The circuit and its models are built once a session. Its control block sets every value of a point with `alter` on the instance it belongs to (the load capacitor, the input source's `pulse` vector and each shift source's `dc`), runs the transients, prints one `QD` line an edge with the measured values, and ends the point with `destroy all`. `alterparam` with `reset` would rebuild the circuit and its models at every point, which took 47 to 70 % of a session's time. A stage runs its sessions in a pool of one worker a core (`--workers` sets another count), and no limit is set in seconds.
 
-Aged runs take one parametric netlist a cell, in which every MOS gate has a series source whose value is a parameter (`qd_shift_<device>`). A shift session sets every shift parameter with `alterparam` when its level changes. The numeric netlist of each variant and level, which signoff simulates, is written by the same code. Fresh runs are split the same way by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
+Each delay transient keeps its time step and stop time as the arguments of `tran` and ends early, through a control-block `stop when` condition, once the switching output has crossed its far slew threshold (80 % rising, 20 % falling) and the related input has crossed its delay threshold. The condition is set again for every transient (`delete all`, then `stop when`), so it follows the point's own output and edge. A `.meas` card in the deck could not do that, because cards are fixed when the deck is read and a card on an output that does not switch never fires. The input condition keeps a negative delay measurable, since there the output crosses before the input does. Up to the stop the run is the same as a full one, so the printed values are too, and the `QD` line carries the time each transient ended (`e1`, `e2`). A point whose output never crosses runs to its stop time, and its measurements fail. The pin-charge, operating-point and Id-Vg decks never stop early, because the charge integral runs to the stop time and one cut short reads low with no error.
+
+ngspice's analysis time runs on over a session, so a transient's own time is the difference of the running totals that `rusage time` prints before and after it. A session also prints `rusage totalcputime` before its first point, which is the session start: the program, the model library and the circuit, 4 to 6 s.
+
+`tools/deck_values.py` runs chosen sessions without the cache and writes their printed values and times as JSON (`run --stage fresh` for a set's fresh stage, `run --stage shift --first-block` for each cell's first shift session). It takes its `quill_derate` from the import path, so `PYTHONPATH=OLD/src` runs an older checkout with the same script. `report --pair TITLE BEFORE AFTER --made-by "..."` compares two such runs value by value, fails on a session, point or field that the newer run lacks, and gives the time of a transient, of an empty session and of the rest of a point per cell. `reports/deck-repair.md` was written by it.
+
+Aged runs take one netlist a cell in which every MOS gate has a series source `VSH_<device>` at 0 V. A shift session sets every source with `alter @v.xdut.vsh_<device>[dc]` when its level changes. The numeric netlist of each variant and level, which signoff simulates, is written by the same code. Fresh runs are split the same way by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
 
 Every session's output is kept in a result cache (`build/cache`, or `--cache DIR`), under a key that hashes the deck, every file it includes in turn (the netlist, the model library and each file that includes), the output of `ngspice --version` and a digest of the measurement code. Included files enter the key by content, so a moved build still hits. Only an output that ends normally and parses is stored. It is written under a temporary name, renamed into place and ended with a marker line, and an entry without its marker is run again. A second `quill-derate run` with nothing changed starts no simulation and prints `sessions: 0 simulated`. `--cached-only` turns a miss into an error, as CI's second run uses it, and `--no-cache` simulates everything and stores nothing.
 
-`reports/ci-budget.md` holds the measured time of each step of `.ci/run` on two cores against the architecture's budget, with the mean and worst time of one transient for each ci cell. `quill-derate budget --ci-log LOG --made-by "..."` writes it from the log of a `.ci/run` and the summary of its build.
+`reports/ci-budget.md` holds the measured time of each step of `.ci/run` on two cores against the architecture's budget, with the mean and worst time of one transient and the mean session start for each ci cell. `quill-derate budget --ci-log LOG --made-by "..."` writes it from the log of a `.ci/run` and the summary of its build. `--before-log`, `--before-build` and `--before-made-by` set an older run's figures beside them, and `--before-starts JSON MADE_BY` its session starts as `tools/deck_values.py` measured them.
 
 ## Progress and failures
 
