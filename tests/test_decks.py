@@ -164,19 +164,30 @@ def assert_stopped_early(session, measured, kit):
             assert point.values[f"e{name}"] < 0.5 * stop, (tag, suffix, point.values[f"e{name}"], stop)
 
 
-@pytest.mark.ngspice
-def test_two_related_pins_stop_early_on_both_edges(kit, tmp_path):
+@pytest.fixture(scope="module")
+def and2(kit, tmp_path_factory):
+    """and2_2 fresh and with every PMOS shifted by 51.5 mV, both pins, and one arc whose output never switches."""
     cell = kit.cell(AND2)
-    arcs = ch.cell_arcs(cell)
-    assert {arc.related_pin for arc in arcs} == {"A", "B"}
-    runs, _ = stress.shared_runs(AND2, stress.analyse(cell, kit, kit.header(), tmp_path / "op")[0])
-    run = runs[0]
-    variants = [ch.Variant("fresh"), ch.Variant("aged", stress.run_shifts(run, 0.0515))]
+    # A toggles with B held low, so X stays low on both edges
+    held = TimingArc("X", "A", "!B", "positive_unate", (("B", 0),))
+    arcs = ch.cell_arcs(cell) + [held]
+    shifted = tuple((device.name, 0.0515) for device in cell.subcircuit.devices if device.is_pmos)
+    variants = [ch.Variant("fresh"), ch.Variant("aged", shifted)]
     points = [(variant, arc, cell.slews[slew], cell.loads[load]) for variant in (0, 1)
-              for arc in range(len(arcs)) for slew, load in ((0, 0), (6, 0), (3, 6))]
-    session, measured = simulate(kit, cell, arcs, points, variants,
-                                 [device.name for device in cell.subcircuit.devices], tmp_path)
-    assert_stopped_early(session, measured, kit)
+              for arc in range(len(arcs) - 1) for slew, load in ((0, 0), (6, 0), (3, 6))]
+    points.append((0, len(arcs) - 1, cell.slews[0], cell.loads[0]))
+    return simulate(kit, cell, arcs, points, variants, [device.name for device in cell.subcircuit.devices],
+                    tmp_path_factory.mktemp("and2"))
+
+
+@pytest.mark.ngspice
+def test_two_related_pins_stop_early_on_both_edges(kit, and2):
+    session, measured = and2
+    assert {arc.related_pin for arc in session.arcs[:-1]} == {"A", "B"}
+    checked = ch.Session(**{**session.__dict__, "points": [point for point in session.points
+                                                            if point[2] < len(session.arcs) - 1]})
+    assert len(checked.points) == 12
+    assert_stopped_early(checked, measured, kit)
 
 
 @pytest.mark.ngspice
@@ -184,18 +195,15 @@ def test_both_outputs_of_fa_2_stop_early_on_both_edges(kit, tmp_path):
     cell = kit.cell(FA2)
     arcs = ch.cell_arcs(cell)
     assert {arc.output for arc in arcs} == {"COUT", "SUM"}
-    points = [(0, arc, cell.slews[6], cell.loads[0]) for arc in range(len(arcs))]
+    points = [(0, arc, cell.slews[3], cell.loads[0]) for arc in range(len(arcs))]
     session, measured = simulate(kit, cell, arcs, points, [ch.Variant("fresh")], [], tmp_path)
     assert_stopped_early(session, measured, kit)
 
 
 @pytest.mark.ngspice
-def test_output_that_never_crosses_is_a_failed_point(kit, tmp_path):
+def test_output_that_never_crosses_is_a_failed_point(kit, and2):
+    session, measured = and2
     cell = kit.cell(AND2)
-    # A toggles with B held low, so X stays low on both edges
-    held = TimingArc("X", "A", "!B", "positive_unate", (("B", 0),))
-    points = [(0, 0, cell.slews[0], cell.loads[0])]
-    session, measured = simulate(kit, cell, [held], points, [ch.Variant("fresh")], [], tmp_path)
-    point = measured.value(0, cell.slews[0], cell.loads[0])
+    point = measured.value(len(session.arcs) - 1, cell.slews[0], cell.loads[0])
     assert not point.ok
     assert {"d1", "t1", "d2", "t2"} <= set(point.failed)

@@ -246,7 +246,7 @@ def analysis_times(output: str) -> list:
 
 
 def start_time(output: str) -> float:
-    """ngspice's time before the first point: start, models and circuit."""
+    """Elapsed seconds from ngspice's start to the first point: program, models and circuit."""
     found = _START_TIME.search(output)
     if found is None:
         raise runner.OutputError("the session printed no start time")

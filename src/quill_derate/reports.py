@@ -588,8 +588,8 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list, before: dic
     lines += ["", "## Time of one transient and of a session start", "",
               "A transient's own time is the difference of ngspice's running analysis time (`rusage time`) "
               "before and after it, so model loading and measurement are left out. A point is two transients, "
-              "one an input edge. A session start is ngspice's time before the first point (`rusage "
-              "totalcputime`): the program, the model library and the circuit.", ""]
+              "one an input edge. A session start is the elapsed time since ngspice started, as `rusage "
+              "totalcputime` prints it before the first point: the program, the model library and the circuit.", ""]
     old_rows = {}
     if before is not None:
         old_rows = {(stage, cell): (count, mean) for stage, cell, count, mean, _ in

@@ -104,7 +104,7 @@ The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell wit
 
 Each delay transient keeps its time step and stop time as the arguments of `tran` and ends early, through a control-block `stop when` condition, once the switching output has crossed its far slew threshold (80 % rising, 20 % falling) and the related input has crossed its delay threshold. The condition is set again for every transient (`delete all`, then `stop when`), so it follows the point's own output and edge. A `.meas` card in the deck could not do that, because cards are fixed when the deck is read and a card on an output that does not switch never fires. The input condition keeps a negative delay measurable, since there the output crosses before the input does. Up to the stop the run is the same as a full one, so the printed values are too, and the `QD` line carries the time each transient ended (`e1`, `e2`). A point whose output never crosses runs to its stop time, and its measurements fail. The pin-charge, operating-point and Id-Vg decks never stop early, because the charge integral runs to the stop time and one cut short reads low with no error.
 
-ngspice's analysis time runs on over a session, so a transient's own time is the difference of the running totals that `rusage time` prints before and after it. A session also prints `rusage totalcputime` before its first point, which is the session start: the program, the model library and the circuit, 4 to 6 s.
+ngspice's analysis time runs on over a session, so a transient's own time is the difference of the running totals that `rusage time` prints before and after it. A session also prints `rusage totalcputime` before its first point, the elapsed time since ngspice started, which is the session start (the program, the model library and the circuit). `reports/ci-budget.md` gives its mean per cell.
 
 `tools/deck_values.py` runs chosen sessions without the cache and writes their printed values and times as JSON (`run --stage fresh` for a set's fresh stage, `run --stage shift --first-block` for each cell's first shift session). It takes its `quill_derate` from the import path, so `PYTHONPATH=OLD/src` runs an older checkout with the same script. `report --pair TITLE BEFORE AFTER --made-by "..."` compares two such runs value by value, fails on a session, point or field that the newer run lacks, and gives the time of a transient, of an empty session and of the rest of a point per cell. `reports/deck-repair.md` was written by it.
 
