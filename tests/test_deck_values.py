@@ -77,3 +77,38 @@ def test_garbled_or_missing_run_file_fails(tmp_path, capsys):
     text = capsys.readouterr().out
     assert "1 sessions, 3 printed values compared, 0 differ." in text
     assert "| inv | 2 | 1.0000 | 1.0000 | 4.50 | 4.50 | not measured | 2.7500 | 2.7500 |" in text
+
+
+def build(folder: Path, factor="1.05"):
+    for name, text in (("lib/fresh/tt.lib", "library (tt) {}"), ("lib/vectors/bti_51p5mV.lib", "library (v) {}"),
+                       ("lib/factors/bti_51p5mV.lib", f"values ({factor})"), ("shifts.json", "{}")):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+    return folder
+
+
+def test_equal_builds_and_one_that_differs(tmp_path):
+    old = build(tmp_path / "old")
+    assert deck_values.same_builds(old, build(tmp_path / "new")) == (
+        ["lib/factors/bti_51p5mV.lib", "lib/fresh/tt.lib", "lib/vectors/bti_51p5mV.lib", "shifts.json"], [])
+    equal, differing = deck_values.same_builds(old, build(tmp_path / "other", factor="1.06"))
+    assert differing == ["lib/factors/bti_51p5mV.lib"] and len(equal) == 3
+
+
+def test_build_missing_a_file_or_empty_fails(tmp_path):
+    old = build(tmp_path / "old")
+    new = build(tmp_path / "new")
+    (new / "shifts.json").unlink()
+    with pytest.raises(ValueError, match="no such file"):
+        deck_values.same_builds(old, new)
+    with pytest.raises(ValueError, match="newer build only"):
+        deck_values.same_builds(new, old)
+    with pytest.raises(ValueError, match="no library"):
+        deck_values.same_builds(tmp_path / "empty", old)
+
+
+def test_remark_follows_its_section_and_an_unknown_title_fails():
+    text = deck_values.report([("inv", run(), run())], "a test", remarks={"inv": "A remark."})
+    assert text.endswith("A remark.\n")
+    with pytest.raises(ValueError, match="names no section"):
+        deck_values.report([("inv", run(), run())], "a test", remarks={"nor": "A remark."})

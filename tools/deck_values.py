@@ -170,7 +170,36 @@ def section(title: str, old: dict, new: dict) -> list:
     return lines
 
 
-def report(pairs: list, made_by: str) -> str:
+BUILD_FILES = ("lib/fresh/tt.lib", "lib/vectors/*.lib", "lib/factors/*.lib", "shifts.json")
+
+
+def same_builds(old: Path, new: Path) -> tuple[list, list]:
+    """The libraries and shift tables of two builds, byte by byte: (equal files, differing files)."""
+    names = sorted({path.relative_to(old).as_posix() for pattern in BUILD_FILES for path in old.glob(pattern)})
+    if not names:
+        raise ValueError(f"{old} holds no library or shift table")
+    equal, differing = [], []
+    for name in names:
+        if not (new / name).is_file():
+            raise ValueError(f"{new / name}: no such file")
+        (equal if (old / name).read_bytes() == (new / name).read_bytes() else differing).append(name)
+    extra = sorted({path.relative_to(new).as_posix() for pattern in BUILD_FILES for path in new.glob(pattern)}
+                   - set(names))
+    if extra:
+        raise ValueError(f"{new / extra[0]} is in the newer build only")
+    return equal, differing
+
+
+def builds_section(title: str, old: Path, new: Path) -> list:
+    equal, differing = same_builds(Path(old), Path(new))
+    lines = [f"## {title}", "", f"{len(equal) + len(differing)} files compared byte by byte, "
+             f"{len(differing)} differ: {', '.join(f'`{name}`' for name in equal + differing)}."]
+    if differing:
+        lines += ["", "Differing: " + ", ".join(f"`{name}`" for name in differing) + "."]
+    return lines
+
+
+def report(pairs: list, made_by: str, builds: list = (), remarks: dict | None = None) -> str:
     lines = ["# Deck repairs: values and times before and after", "",
              f"Made by {made_by}, and written by `tools/deck_values.py report`. Each pair of runs simulated the "
              "same sessions with the older deck (`alterparam` and `reset` at every point, every transient to "
@@ -179,8 +208,15 @@ def report(pairs: list, made_by: str) -> str:
              "analysis time. The empty session is the same deck with no point and one operating point, timed "
              "as a whole process, and the rest of a point is a session's time less its start and its "
              "transients, over its points."]
+    remarks = dict(remarks or {})
+    titles = [title for title, *_ in pairs] + [title for title, *_ in builds]
+    unknown = sorted(set(remarks) - set(titles))
+    if unknown:
+        raise ValueError(f"a remark names no section: {unknown[0]}")
     for title, old, new in pairs:
-        lines += [""] + section(title, old, new)
+        lines += [""] + section(title, old, new) + (["", remarks[title]] if title in remarks else [])
+    for title, old, new in builds:
+        lines += [""] + builds_section(title, old, new) + (["", remarks[title]] if title in remarks else [])
     return "\n".join(lines) + "\n"
 
 
@@ -198,6 +234,10 @@ def main(argv=None) -> int:
     runner.add_argument("--output", required=True)
     reporter = commands.add_parser("report", help="compare pairs of runs value by value")
     reporter.add_argument("--pair", nargs=3, action="append", required=True, metavar=("TITLE", "BEFORE", "AFTER"))
+    reporter.add_argument("--builds", nargs=3, action="append", default=[], metavar=("TITLE", "BEFORE", "AFTER"),
+                          help="two build folders whose libraries and shift tables must be equal")
+    reporter.add_argument("--remark", nargs=2, action="append", default=[], metavar=("TITLE", "TEXT"),
+                          help="a paragraph after the section of that title, such as the cause of a difference")
     reporter.add_argument("--made-by", required=True)
     reporter.add_argument("--output", help="write the report here, else print it")
     args = parser.parse_args(argv)
@@ -210,7 +250,7 @@ def main(argv=None) -> int:
     try:
         pairs = [(title, *(json.loads(Path(path).read_text()) for path in (before, after)))
                  for title, before, after in args.pair]
-        text = report(pairs, args.made_by)
+        text = report(pairs, args.made_by, args.builds, dict(args.remark))
     except (OSError, ValueError, KeyError) as error:
         print(f"deck_values: {error}", file=sys.stderr)
         return 2
