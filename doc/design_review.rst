@@ -163,12 +163,12 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_factors.py::test_pchip_in_the_last_interval_of_both_axes``, which computes scipy's three-point end rule and the Hermite cubic in plain Python.
    * - **V1.** ``alterparam`` followed by ``reset`` rebuilt the circuit with its models at every point and took 47 % (nor2_8), 56 % (a221oi_1) and 70 % (inv_1) of a session's time outside the transient analysis.
      - moderate
-     - Every delay, charge and shift session sets its loads, input ramps and shift sources with ``alter`` on their instances, and the operating-point, Id-Vg and capacitance decks do the same. A transient's own time is the difference of ngspice's running analysis totals.
-     - ``tests/test_decks.py::test_delay_point_sets_values_with_alter_and_stops_on_its_own_output``, ``tests/test_decks.py::test_every_shift_source_is_set_with_alter_once_a_variant``, ``tests/test_decks.py::test_operating_point_and_idvg_decks_use_alter``, ``tests/test_decks.py::test_transient_times_are_differences_of_running_totals``, the equal-values runs of ``reports/deck-repair.md`` and ``reports/ci-budget.md``.
+     - Every delay, charge and shift session sets its loads, input ramps and shift sources with ``alter`` on their instances, and the operating-point, Id-Vg and capacitance decks do the same. ngspice answers an ``alter`` on an unknown instance or parameter with an error line and status 0, keeping the old value, so such a line fails the session. A transient's own time is the difference of ngspice's running analysis totals.
+     - ``tests/test_decks.py::test_delay_point_sets_values_with_alter_and_stops_on_its_own_output``, ``tests/test_decks.py::test_every_shift_source_is_set_with_alter_once_a_variant``, ``tests/test_decks.py::test_operating_point_and_idvg_decks_use_alter``, ``tests/test_decks.py::test_transient_times_are_differences_of_running_totals``, ``tests/test_runner.py::test_value_that_was_not_set_fails_the_session``, ``tests/test_decks.py::test_two_related_pins_stop_early_on_both_edges`` (every aged rise of and2_2 slower than fresh), the equal-values runs of ``reports/deck-repair.md`` and ``reports/ci-budget.md``.
    * - **V2.** nor2_8 at 1.5 ns and 0.5 fF runs 3,296 time points, of which 18 to 20 % are needed, because most of a slow input's points fall after the output has settled.
      - moderate
      - Each delay transient keeps its step and stop as the ``tran`` arguments and ends once the switching output has crossed its far slew threshold and the related input its delay threshold, so a negative delay is still measured. The time each transient ended is printed with its values.
-     - ``tests/test_decks.py::test_two_related_pins_stop_early_on_both_edges``, ``tests/test_decks.py::test_both_outputs_of_fa_2_stop_early_on_both_edges``, ``tests/test_decks.py::test_output_that_never_crosses_is_a_failed_point``, ``reports/deck-repair.md`` and ``reports/ci-budget.md``.
+     - ``tests/test_decks.py::test_two_related_pins_stop_early_on_both_edges``, ``tests/test_decks.py::test_both_outputs_of_fa_2_stop_early_on_both_edges``, ``tests/test_decks.py::test_negative_delay_is_measured_before_the_stop`` (inv_1 at 1.5 ns and 0.5 fF), ``tests/test_decks.py::test_output_that_never_crosses_is_a_failed_point``, ``reports/deck-repair.md`` and ``reports/ci-budget.md``.
    * - **V3.** One direct-run grid for every arc gives every arc the hardest arc's density. The study kept 14 x 11 positions for inv_1 A and nor2_8 B at the largest slews, so the shift sessions took 30 to 63 minutes of CI on two cores and the full set about nine hours on six.
      - moderate
      - Each arc and shared run grows its own grid from kit positions 1, 3, 5 and 7. Not built yet.

@@ -63,6 +63,10 @@ def test_times_per_cell_against_hand_figures():
     # 12 s less one 4.5 s start and 2 s of transients over two points
     assert rows["inv"]["mean_s"] == pytest.approx(1.0)
     assert rows["inv"]["other_per_point_s"] == pytest.approx(2.75)
+    printed = run()
+    printed["sessions"]["inv"]["start"] = 6.0
+    # the session's own start: 12 less 6 less 2, over two points
+    assert deck_values.times(printed)["inv"]["other_per_point_s"] == pytest.approx(2.0)
 
 
 def test_garbled_or_missing_run_file_fails(tmp_path, capsys):

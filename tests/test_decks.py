@@ -12,6 +12,7 @@ from quill_derate.spice import runner
 from fake_cells import LOADS, SLEWS, nor2
 
 AND2 = "sky130_fd_sc_hd__and2_2"
+INV = "sky130_fd_sc_hd__inv_1"
 FA2 = "sky130_fd_sc_hd__fa_2"
 
 
@@ -189,6 +190,23 @@ def test_two_related_pins_stop_early_on_both_edges(kit, and2):
     assert len(checked.points) == 12
     assert_stopped_early(checked, measured, kit)
 
+    # the shift sources were set: every aged rise of X is slower than fresh
+    for _, variant, arc, slew, load in checked.points:
+        if variant == 1:
+            fresh, aged = measured.value(arc, slew, load, 0), measured.value(arc, slew, load, 1)
+            assert aged.values["d1"] > fresh.values["d1"], (arc, slew, load)
+
+
+@pytest.mark.ngspice
+def test_negative_delay_is_measured_before_the_stop(kit, tmp_path):
+    cell = kit.cell(INV)
+    arcs = ch.cell_arcs(cell)
+    # inv_1 at the largest slew and smallest load: Y falls before A reaches half supply
+    points = [(0, 0, cell.slews[-1], cell.loads[0])]
+    session, measured = simulate(kit, cell, arcs, points, [ch.Variant("fresh")], [], tmp_path)
+    assert_stopped_early(session, measured, kit)
+    assert measured.value(0, cell.slews[-1], cell.loads[0]).values["d1"] < -20e-12
+
 
 @pytest.mark.ngspice
 def test_both_outputs_of_fa_2_stop_early_on_both_edges(kit, tmp_path):
@@ -207,3 +225,5 @@ def test_output_that_never_crosses_is_a_failed_point(kit, and2):
     point = measured.value(len(session.arcs) - 1, cell.slews[0], cell.loads[0])
     assert not point.ok
     assert {"d1", "t1", "d2", "t2"} <= set(point.failed)
+    # ngspice's measure errors fail the point, not the session
+    assert "out of interval" in (Path(measured.session.netlist).parent / "run" / "ngspice.out").read_text()

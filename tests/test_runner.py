@@ -78,6 +78,12 @@ def test_stop_before_end_marker_fails(tmp_path, monkeypatch):
         run("* deck\n.end\n", tmp_path / "run")
 
 
+def test_value_that_was_not_set_fails_the_session(tmp_path, monkeypatch):
+    on_path(monkeypatch, "unknown_device")
+    with pytest.raises(NgspiceError, match=r"a value was not set \(Error: no such device or model name v.xdut"):
+        run("* deck\n.end\n", tmp_path / "run")
+
+
 def test_end_marker_must_stand_alone(tmp_path, monkeypatch):
     on_path(monkeypatch, "echoes")
     deck = 'echo "QD p0 d1=$&d1 t1=$&t1"\n'

@@ -126,10 +126,13 @@ def times(run: dict) -> dict:
     for cell, entry in cells.items():
         start = run["session_starts"].get(cell)
         transients = entry["transients"]
-        rest = None
-        if start is not None and entry["points"]:
-            rest = (entry["seconds"] - start * entry["sessions"] - sum(transients)) / entry["points"]
         printed = entry["printed_starts"]
+        # a start printed in every session is that session's own; else the empty session stands in
+        starts = sum(printed) if len(printed) == entry["sessions"] else (
+            None if start is None else start * entry["sessions"])
+        rest = None
+        if starts is not None and entry["points"]:
+            rest = (entry["seconds"] - starts - sum(transients)) / entry["points"]
         rows[cell] = {"transients": len(transients),
                       "mean_s": statistics.mean(transients) if transients else None,
                       "start_s": start, "printed_start_s": statistics.mean(printed) if printed else None,
@@ -207,7 +210,8 @@ def report(pairs: list, made_by: str, builds: list = (), remarks: dict | None = 
              "result cache. A value agrees when the printed digits are equal. A transient's time is ngspice's "
              "analysis time. The empty session is the same deck with no point and one operating point, timed "
              "as a whole process, and the rest of a point is a session's time less its start and its "
-             "transients, over its points."]
+             "transients, over its points. The start is the one the session printed where every session "
+             "printed one (the newer deck), and the empty session's time otherwise."]
     remarks = dict(remarks or {})
     titles = [title for title, *_ in pairs] + [title for title, *_ in builds]
     unknown = sorted(set(remarks) - set(titles))

@@ -12,6 +12,7 @@ LINE_TAG = "QD"
 END_TAG = "QD END"
 _END = re.compile(rf"^\s*{END_TAG}\s*$", re.MULTILINE)
 _ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+_UNSET = re.compile(r"^\s*Error: no such (?:device or model name|parameter)\b.*$", re.MULTILINE)
 
 
 class NgspiceError(RuntimeError):
@@ -95,6 +96,13 @@ def run(deck: str, folder: Path, name: str = "deck.sp", session: str | None = No
         if done.returncode == 0:
             how += ", stopped before its end marker"
         raise NgspiceError(f"session {label}: ngspice {how}; {first_error_line(done.stderr, done.stdout)} "
+                           f"(output in {folder / 'ngspice.out'})")
+
+    # an alter on an unknown instance or parameter leaves the old value and
+    # the status at 0, so the session fails here
+    unset = _UNSET.search(done.stderr) or _UNSET.search(done.stdout)
+    if unset:
+        raise NgspiceError(f"session {label}: a value was not set ({unset.group(0).strip()}) "
                            f"(output in {folder / 'ngspice.out'})")
     return done.stdout
 

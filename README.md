@@ -102,7 +102,7 @@ signoff compares pin capacitance with its own simulation only within a factor of
 
 The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). Each ngspice process runs one session on one thread (`-b`, no `.spiceinit`, `set num_threads=1`, `set rndseed=1`) in a run folder of its own. The circuit and its models are built once a session. Its control block sets every value of a point with `alter` on the instance it belongs to (the load capacitor, the input source's `pulse` vector and each shift source's `dc`), runs the transients, prints one `QD` line an edge with the measured values, and ends the point with `destroy all`. `alterparam` with `reset` would rebuild the circuit and its models at every point, which took 47 to 70 % of a session's time. A stage runs its sessions in a pool of one worker a core (`--workers` sets another count), and no limit is set in seconds.
 
-Each delay transient keeps its time step and stop time as the arguments of `tran` and ends early, through a control-block `stop when` condition, once the switching output has crossed its far slew threshold (80 % rising, 20 % falling) and the related input has crossed its delay threshold. The condition is set again for every transient (`delete all`, then `stop when`), so it follows the point's own output and edge. A `.meas` card in the deck could not do that, because cards are fixed when the deck is read and a card on an output that does not switch never fires. The input condition keeps a negative delay measurable, since there the output crosses before the input does. Up to the stop the run is the same as a full one, so the printed values are too, and the `QD` line carries the time each transient ended (`e1`, `e2`). A point whose output never crosses runs to its stop time, and its measurements fail. The pin-charge, operating-point and Id-Vg decks never stop early, because the charge integral runs to the stop time and one cut short reads low with no error.
+Each delay transient keeps its time step and stop time as the arguments of `tran` and ends early, through a control-block `stop when` condition, once the switching output has crossed its far slew threshold (80 % rising, 20 % falling) and the related input has crossed its delay threshold. The condition is set again for every transient (`delete all`, then `stop when`), so it follows the point's own output and edge. A `.meas` card in the deck could not do that, because cards are fixed when the deck is read and a card on an output that does not switch never fires. The input condition keeps a negative delay measurable, since there the output crosses before the input does. Up to the stop the run is the same as a full one, so the printed values are too, and the `QD` line carries the time each transient ended (`e1`, `e2`). A point whose output never crosses fails its measurements, whether the transient runs to its stop time or, where the output already sits past its far threshold, ends once the input crosses. The pin-charge, operating-point and Id-Vg decks never stop early, because the charge integral runs to the stop time and one cut short reads low with no error.
 
 ngspice's analysis time runs on over a session, so a transient's own time is the difference of the running totals that `rusage time` prints before and after it. A session also prints `rusage totalcputime` before its first point, the elapsed time since ngspice started, which is the session start (the program, the model library and the circuit). `reports/ci-budget.md` gives its mean per cell.
 
@@ -118,7 +118,7 @@ Every session's output is kept in a result cache (`build/cache`, or `--cache DIR
 
 `quill-derate run` prints one line for every finished ngspice session as it ends, with its stage, session, points, seconds, and done and total sessions of the stage. A line of the `make run` of 2026-12-20 on 8 workers reads `fresh: session sky130_fd_sc_hd__nor2_8, 338 points, 236.4 s, ok, 2 of 2 sessions`.
 
-A session whose ngspice exits with a non-zero status, is killed by a signal, or stops before its end marker stops the run. The sessions not yet started are cancelled, the error names the session, the exit status and ngspice's first error line, the command exits non-zero, and no library is written. Libraries and summaries of an earlier run are removed when a run starts, so a failed run leaves none behind. A failed measurement inside a session that ends normally is not a session failure: it fails its point, as described above.
+A session whose ngspice exits with a non-zero status, is killed by a signal, stops before its end marker, or reports that an `alter` named an unknown instance or parameter (which ngspice answers with status 0, keeping the old value) stops the run. The sessions not yet started are cancelled, the error names the session, the exit status and ngspice's first error line, the command exits non-zero, and no library is written. Libraries and summaries of an earlier run are removed when a run starts, so a failed run leaves none behind. A failed measurement inside a session that ends normally is not a session failure: it fails its point, as described above.
 
 ## Liberty files
 

@@ -1,6 +1,6 @@
 # Deck repairs: values and times before and after
 
-Made by runs on one eight-core machine on 2026-12-20 with the older deck of commit 67114c2 and the newer deck of commit 29c910b, whose deck is that of the final commit, each pair described under its section, and written by `tools/deck_values.py report`. Each pair of runs simulated the same sessions with the older deck (`alterparam` and `reset` at every point, every transient to its stop time) and the newer one (`alter`, and an early stop for delay transients), without the result cache. A value agrees when the printed digits are equal. A transient's time is ngspice's analysis time. The empty session is the same deck with no point and one operating point, timed as a whole process, and the rest of a point is a session's time less its start and its transients, over its points.
+Made by runs on one eight-core machine on 2026-12-20 with the older deck of commit 67114c2 and the newer deck of commit 29c910b, whose deck is that of the final commit, each pair described under its section, and written by `tools/deck_values.py report`. Each pair of runs simulated the same sessions with the older deck (`alterparam` and `reset` at every point, every transient to its stop time) and the newer one (`alter`, and an early stop for delay transients), without the result cache. A value agrees when the printed digits are equal. A transient's time is ngspice's analysis time. The empty session is the same deck with no point and one operating point, timed as a whole process, and the rest of a point is a session's time less its start and its transients, over its points. The start is the one the session printed where every session printed one (the newer deck), and the empty session's time otherwise.
 
 ## The full set's fresh stage and its charge sessions
 
@@ -23,14 +23,14 @@ Made by runs on one eight-core machine on 2026-12-20 with the older deck of comm
 
 | Cell | Transients | Mean transient before (s) | After (s) | Empty session before (s) | After (s) | Start printed in session (s) | Rest of a point before (s) | After (s) |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | 7140 | 0.0491 | 0.0179 | 4.66 | 6.86 | 6.37 | 0.0990 | 0.0010 |
-| sky130_fd_sc_hd__and2_2 | 680 | 0.0412 | 0.0173 | 4.32 | 6.70 | 6.02 | 0.0741 | -0.0020 |
-| sky130_fd_sc_hd__fa_2 | 6120 | 0.1767 | 0.0850 | 4.98 | 7.42 | 6.55 | 0.2457 | 0.0000 |
-| sky130_fd_sc_hd__inv_1 | 340 | 0.0209 | 0.0060 | 5.82 | 7.80 | 6.80 | 0.0364 | -0.0096 |
-| sky130_fd_sc_hd__mux2i_4 | 2040 | 0.1778 | 0.0643 | 5.18 | 7.42 | 7.02 | 0.2618 | 0.0013 |
-| sky130_fd_sc_hd__nor2_8 | 680 | 0.1644 | 0.0524 | 4.63 | 6.85 | 6.70 | 0.2408 | 0.0017 |
-| sky130_fd_sc_hd__o211ai_2 | 2720 | 0.0779 | 0.0273 | 4.53 | 7.26 | 6.47 | 0.1342 | -0.0004 |
-| sky130_fd_sc_hd__xnor2_1 | 1360 | 0.0473 | 0.0157 | 5.12 | 6.72 | 6.39 | 0.0899 | 0.0006 |
+| sky130_fd_sc_hd__a221oi_1 | 7140 | 0.0491 | 0.0179 | 4.66 | 6.86 | 6.37 | 0.0990 | 0.0025 |
+| sky130_fd_sc_hd__and2_2 | 680 | 0.0412 | 0.0173 | 4.32 | 6.70 | 6.02 | 0.0741 | 0.0020 |
+| sky130_fd_sc_hd__fa_2 | 6120 | 0.1767 | 0.0850 | 4.98 | 7.42 | 6.55 | 0.2457 | 0.0029 |
+| sky130_fd_sc_hd__inv_1 | 340 | 0.0209 | 0.0060 | 5.82 | 7.80 | 6.80 | 0.0364 | 0.0022 |
+| sky130_fd_sc_hd__mux2i_4 | 2040 | 0.1778 | 0.0643 | 5.18 | 7.42 | 7.02 | 0.2618 | 0.0028 |
+| sky130_fd_sc_hd__nor2_8 | 680 | 0.1644 | 0.0524 | 4.63 | 6.85 | 6.70 | 0.2408 | 0.0026 |
+| sky130_fd_sc_hd__o211ai_2 | 2720 | 0.0779 | 0.0273 | 4.53 | 7.26 | 6.47 | 0.1342 | 0.0025 |
+| sky130_fd_sc_hd__xnor2_1 | 1360 | 0.0473 | 0.0157 | 5.12 | 6.72 | 6.39 | 0.0899 | 0.0021 |
 
 Both runs were `tools/deck_values.py run --set full --stage fresh --workers 8` with the machine otherwise idle, about an hour apart. The seven differing values are all fa_2 delays and transitions, and each moves by one unit in the sixth printed digit, 0.001 ps or less and at most 2 parts in a million. The cause is the load capacitor. The older deck set it through a `.param` that ngspice's parameter expansion substitutes, while the newer one gives the number itself with `alter`. A one-point fa_2 deck (arc 12 at 10 ps and 101.28 fF) prints d1 = 4.96525e-10 s with the load written as `{cl}` and 4.96526e-10 s with the same number written out, with or without the early stop, and the newer deck prints the same value whether the point runs alone or inside its block. The shift's repeatability r of the grid study's held-out delay values has a median of 0.001 ps (`reports/grid-study.md`), so each difference is within the median r and far inside the 1000 r floor above which %aging is judged. No charge differs. The empty sessions of the two runs differ by the machine's drift over that hour, not by the deck. Timed alternately as whole processes on one core each, five runs of each deck after a warm-up, the empty sessions of the ci cells took 7.33 s (inv_1), 7.33 s (nor2_8), 7.94 s (xnor2_1) and 7.07 s (and2_2) by the medians with the older deck, against 6.93 s, 7.19 s, 6.94 s and 7.10 s with the newer one. One fresh session of five cells was timed the same way, three runs of each deck after a warm-up, with five such pairs on five cores at once. The medians were 27.9 against 9.4 s (inv_1), 260.1 against 38.7 s (nor2_8), 98.5 against 18.3 s (xnor2_1 groups 0 and 1), 89.0 against 21.5 s (and2_2) and 278.4 against 49.8 s (fa_2 groups 0 and 1), a session at 0.15 to 0.34 of its time. The mean transient of those runs went from 0.0266 to 0.0058 s, 0.2194 to 0.0458 s, 0.0707 to 0.0161 s, 0.0645 to 0.0188 s and 0.2356 to 0.0656 s.
 
