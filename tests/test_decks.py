@@ -6,10 +6,9 @@ import pytest
 from quill_derate import characterize as ch
 from quill_derate import stress
 from quill_derate.characterize import TimingArc
-from quill_derate.kit import Kit
 from quill_derate.spice import runner
 
-from fake_cells import LOADS, SLEWS, nor2
+from fake_cells import nor2
 
 AND2 = "sky130_fd_sc_hd__and2_2"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -129,11 +128,6 @@ def test_operating_point_and_idvg_decks_use_alter():
 
 
 # ngspice on the kit's cells
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
 
 def simulate(kit, cell, arcs, points, variants, sources, folder):
     session = ch.point_session(cell.name, cell.subcircuit.name, folder / "cell.sp", cell, arcs, points, variants,

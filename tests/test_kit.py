@@ -64,8 +64,7 @@ def test_unsupported_header_value_fails(old, new, message):
 
 
 @pytest.mark.kit
-def test_kit_cells_have_pins_grids_and_netlists():
-    kit = Kit()
+def test_kit_cells_have_pins_grids_and_netlists(kit):
     cell = kit.cell("sky130_fd_sc_hd__nor2_8")
     assert cell.inputs == ["A", "B"]
     assert [pin.function for pin in cell.outputs] == ["(!A&!B)"]

@@ -238,9 +238,8 @@ MUX2I_4 = [
 
 @pytest.mark.kit
 @pytest.mark.parametrize("name, expected", [("sky130_fd_sc_hd__fa_2", FA_2), ("sky130_fd_sc_hd__mux2i_4", MUX2I_4)])
-def test_arcs_from_the_kit_functions(name, expected):
+def test_arcs_from_the_kit_functions(kit, name, expected):
     from quill_derate.characterize import cell_arcs
-    from quill_derate.kit import Kit
 
-    arcs = cell_arcs(Kit().cell(name))
+    arcs = cell_arcs(kit.cell(name))
     assert [(arc.output, arc.related_pin, arc.when, arc.timing_sense) for arc in arcs] == expected

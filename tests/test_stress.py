@@ -1,14 +1,9 @@
 import pytest
 
 from quill_derate import stress
-from quill_derate.kit import Kit, read_subcircuit
+from quill_derate.kit import read_subcircuit
 
 XNOR = "sky130_fd_sc_hd__xnor2_1"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
 
 
 @pytest.fixture(scope="module")
