@@ -32,7 +32,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **O5.** CI has no measured budget behind its 60 minutes. The case is given under B1.
      - moderate
      - As for B1.
-     - ``reports/ci-budget.md``, measured on two cores with the shift sessions at three levels, and ``quill:ci:budget`` while CI overruns.
+     - ``reports/ci-budget.md``, measured on two cores with the shift sessions at three levels.
    * - **Unranked, discharged source.** The series PMOS of xnor2_1 at A=1, B=0 has its gate low but its source discharged, and it was counted as stressed.
      - serious
      - A PMOS is stressed only when Vgs < -VDD/2.
@@ -143,8 +143,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_shared_runs.py::test_aging_over_the_selection_grid``, ``reports/ci-cells.md``, ``quill:step:worst-vector`` and ``quill:step:rank``.
    * - **T1.** The CI aged line allowed 11,136 transients in 13 minutes on two cores, 0.14 core-seconds each, while nor2_8 alone needs 0.36 s and two-core runs were 1.55 times slower than eight-worker runs.
      - moderate
-     - The line was measured with the shift sessions at dvth 0 and three levels on the study's 14 x 11 grid, and the 60 minutes stay the bound. The shift sessions took 63.2 min of the two cores against the 13 min line and the whole run 77.3 min, so CI overruns and the row stays open.
-     - ``reports/ci-budget.md`` and ``quill:ci:budget``.
+     - The line was measured with the shift sessions at dvth 0 and three levels on the study's 14 x 11 grid, and the 60 minutes stay the bound. With the older deck the shift sessions took 46.9 to 63.2 min of the two cores. With ``alter`` and the early stop (V1, V2) they took 7.1 min and the whole run 12.8 min in the CI run of 0c88aa1, so every line that is built fits.
+     - ``reports/ci-budget.md``.
    * - **T2.** Non-chosen vectors of the full set were written from four positions and never judged on %aging. PCHIP from kit positions 1, 3, 5 and 7 misses by 6 to 8 pp, and nor2_8 v01 A-Y is chosen for neither edge.
      - serious
      - Every stressed set of every cell runs on the study's grid, and the full set's validation judges every arc edge and vector at 25.8 mV. The full set's shift sessions are measured in the Full set section of ``reports/grid-study.md``, and the validation is not built yet.
@@ -172,15 +172,15 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **V3.** One direct-run grid for every arc gives every arc the hardest arc's density. The study kept 14 x 11 positions for inv_1 A and nor2_8 B at the largest slews, so the shift sessions took 30 to 63 minutes of CI on two cores and the full set about nine hours on six.
      - moderate
      - Each arc and shared run grows its own grid from kit positions 1, 3, 5 and 7. Not built yet.
-     - ``quill:step:grid-per-pair`` and ``quill:ci:budget``.
+     - ``quill:step:grid-per-pair``
    * - **V4.** The random-point score at review (seed 20261221) read nor2_8 vector 00 B ``cell_fall`` at 778.8 ps and 6.83 fF, fresh delay 12.5 ps, 3.58 pp off the direct runs in %aging at 51.5 mV (1.75 pp at 25.8 mV), while the interpolated shift was off by only 0.093 ps and the fresh table read 0.89 ps low.
      - serious
      - The refinement of the written grid for %aging (R6) comes with the validation step, and the point stands on the pending list until a run there meets the bound.
      - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF`` and ``quill:step:refine-aging``.
    * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
      - moderate
-     - The budget table is kept from the slower measured run, and the 60 minutes hold there.
-     - ``reports/ci-budget.md`` and ``quill:ci:budget``.
+     - The budget table is kept from the final commit's run on two cores (12.8 min). The slowest two-core run of the newer deck in the same session took 15.0 min beside another CI run, and the 60 minutes hold there too.
+     - ``reports/ci-budget.md``.
    * - **W1.** ``.meas`` cards are fixed when the deck is read and ``alter`` cannot change them, so a card on a pin that does not switch never fires: a two-input test deck ran all 5,014 time points instead of 121. This hits the shared fresh blocks of nor2_8 and and2_2, both outputs of fa_2 and every aged block with both pins.
      - moderate
      - The stop is a control-block ``stop when`` condition, cleared with ``delete all`` and set again for every transient on its own output, edge and related input.
