@@ -536,85 +536,78 @@ def budget_parts(summary: dict, ci_log: str) -> tuple[dict, list, int]:
     return values, steps, total
 
 
+def markdown_table(header: list, rows: list) -> list:
+    return (["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+            + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows])
+
+
 def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list, before: dict | None = None) -> str:
-    """reports/ci-budget.md; before holds an older run's summary, log, made_by and per-cell starts."""
+    """reports/ci-budget.md; before holds an older run's summary, log, made_by and per-cell starts.
+
+    With before, each table gains the older run's column and the stages
+    table its rows.
+    """
     values, steps, total = budget_parts(summary, ci_log)
+    seconds = dict(steps)
+    old_values, old_steps, old_total, old_seconds = {}, [], 0, {}
+    old_transients, old_starts = {}, {}
     if before is not None:
         old_values, old_steps, old_total = budget_parts(before["summary"], before["log"])
         old_seconds = dict(old_steps)
-        if len(old_seconds) != len(old_steps) or len(dict(steps)) != len(steps):
+        if len(old_seconds) != len(old_steps) or len(seconds) != len(steps):
             raise ReportError("a CI log holds one step twice")
-    lines = [
-        "# CI budget",
-        "",
-        f"Measured by {made_by}, and written by `quill-derate budget`. The budget is the architecture's, for "
-        "`.ci/run` on two cores from a clean clone, and its 60 minutes do not move.",
-    ]
+        old_transients = {(stage, cell): (count, mean) for stage, cell, count, mean, _ in
+                          transient_figures(before["summary"], cells)}
+        old_starts = before.get("starts", {})
+
+    def extra(*cells):
+        return list(cells) if before is not None else []
+
+    lines = ["# CI budget", "",
+             f"Measured by {made_by}, and written by `quill-derate budget`. The budget is the architecture's, for "
+             "`.ci/run` on two cores from a clean clone, and its 60 minutes do not move."]
     if before is not None:
         lines += ["", f"The figures before are those of {before['made_by']}."]
-    lines += [""]
-    if before is None:
-        lines += ["| Part | Budget (min) | Measured (min) |", "|---|---|---|"]
-        lines += [f"| {part} | {minutes} | {values[part]} |" for part, minutes, _ in BUDGET]
-        lines += [f"| whole `.ci/run` | 60 | {total / 60:.1f} |"]
-    else:
-        lines += ["| Part | Budget (min) | Measured (min) | Before (min) |", "|---|---|---|---|"]
-        lines += [f"| {part} | {minutes} | {values[part]} | {old_values[part]} |" for part, minutes, _ in BUDGET]
-        lines += [f"| whole `.ci/run` | 60 | {total / 60:.1f} | {old_total / 60:.1f} |"]
+    lines += [""] + markdown_table(
+        ["Part", "Budget (min)", "Measured (min)"] + extra("Before (min)"),
+        [[part, minutes, values[part]] + extra(old_values.get(part)) for part, minutes, _ in BUDGET]
+        + [["whole `.ci/run`", 60, f"{total / 60:.1f}"] + extra(f"{old_total / 60:.1f}")])
     lines += ["", "Steps with no line of their own (the second run from the result cache and the pin capacitance "
               "proof) count against the margin.", ""]
 
-    if before is None:
-        lines += ["## Steps of `.ci/run`", "", "| Step | Seconds |", "|---|---|"]
-        lines += [f"| {name} | {seconds} |" for name, seconds in steps]
-    else:
-        lines += ["## Steps of `.ci/run`", "", "| Step | Seconds | Before (s) |", "|---|---|---|"]
-        lines += [f"| {name} | {seconds} | {old_seconds.get(name, 'no such step')} |" for name, seconds in steps]
-        lines += [f"| {name} | no such step | {seconds} |" for name, seconds in old_steps
-                  if name not in dict(steps)]
+    lines += ["## Steps of `.ci/run`", ""] + markdown_table(
+        ["Step", "Seconds"] + extra("Before (s)"),
+        [[name, value] + extra(old_seconds.get(name, "no such step")) for name, value in steps]
+        + [[name, "no such step", value] for name, value in old_steps if name not in seconds])
     lines += ["", "## Stages of `quill-derate run --set ci`", "",
               f"The run took {summary['seconds']:.0f} s on {summary['workers']} workers. The fresh and aged "
               "sessions share one pool, so a stage's share is its summed session time over the workers, and "
-              "the measured lines above for the fresh and aged cells are these shares.", "",
-              "| Run | Stage | Sessions | Points | Session seconds | Share (s) | Pool wall time (s) |",
-              "|---|---|---|---|---|---|---|"]
+              "the measured lines above for the fresh and aged cells are these shares.", ""]
     runs = [("measured", summary)] + ([("before", before["summary"])] if before is not None else [])
-    for label, found in runs:
-        for stage, timing in found["timing"].items():
-            lines.append(f"| {label} | {stage} | {len(timing['sessions'])} | {timing['points']} | "
-                         f"{timing['session_seconds']:.0f} | {timing['seconds']:.0f} | "
-                         f"{timing['pool_seconds']:.0f} |")
+    lines += markdown_table(
+        ["Run", "Stage", "Sessions", "Points", "Session seconds", "Share (s)", "Pool wall time (s)"],
+        [[label, stage, len(timing["sessions"]), timing["points"], f"{timing['session_seconds']:.0f}",
+          f"{timing['seconds']:.0f}", f"{timing['pool_seconds']:.0f}"]
+         for label, found in runs for stage, timing in found["timing"].items()])
 
     lines += ["", "## Time of one transient and of a session start", "",
               "A transient's own time is the difference of ngspice's running analysis time (`rusage time`) "
               "before and after it, so model loading and measurement are left out. A point is two transients, "
               "one an input edge. A session start is the elapsed time since ngspice started, as `rusage "
               "totalcputime` prints it before the first point: the program, the model library and the circuit.", ""]
-    old_rows = {}
-    if before is not None:
-        old_rows = {(stage, cell): (count, mean) for stage, cell, count, mean, _ in
-                    transient_figures(before["summary"], cells)}
-        lines += ["| Stage | Cell | Transients | Mean (s) | Worst (s) | Transients before | Mean before (s) |",
-                  "|---|---|---|---|---|---|---|"]
-    else:
-        lines += ["| Stage | Cell | Transients | Mean (s) | Worst (s) |", "|---|---|---|---|---|"]
+    rows = []
     for stage, cell, count, mean, worst in transient_figures(summary, cells):
-        row = f"| {stage} | {cell} | {count} | {mean:.3f} | {worst:.3f} |"
-        if before is not None:
-            old = old_rows.get((stage, cell))
-            row += " not run | |" if old is None else f" {old[0]} | {old[1]:.3f} |"
-        lines.append(row)
+        old = old_transients.get((stage, cell))
+        rows.append([stage, cell, count, f"{mean:.3f}", f"{worst:.3f}"]
+                    + extra(*(("not run", "") if old is None else (old[0], f"{old[1]:.3f}"))))
+    lines += markdown_table(["Stage", "Cell", "Transients", "Mean (s)", "Worst (s)"]
+                            + extra("Transients before", "Mean before (s)"), rows)
 
-    starts = start_figures(summary, cells)
-    old_starts = before.get("starts", {}) if before is not None else {}
-    lines += ["", "| Cell | Sessions | Mean start (s) |" + (" Mean start before (s) |" if before else ""),
-              "|---|---|---|" + ("---|" if before else "")]
-    for cell, (count, mean) in starts.items():
-        row = f"| {cell} | {count} | {mean:.2f} |"
-        if before is not None:
-            old = old_starts.get(cell)
-            row += " not measured |" if old is None else f" {old:.2f} |"
-        lines.append(row)
+    lines += [""] + markdown_table(
+        ["Cell", "Sessions", "Mean start (s)"] + extra("Mean start before (s)"),
+        [[cell, count, f"{mean:.2f}"]
+         + extra("not measured" if old_starts.get(cell) is None else f"{old_starts[cell]:.2f}")
+         for cell, (count, mean) in start_figures(summary, cells).items()])
     if before is not None and before.get("starts_made_by"):
         lines += ["", f"The starts before come from {before['starts_made_by']}."]
     return "\n".join(lines) + "\n"
