@@ -179,8 +179,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF`` and ``quill:step:refine-aging``.
    * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
      - moderate
-     - The budget table is kept from the final commit's run on two cores (12.8 min). The slowest two-core run of the newer deck in the same session took 15.0 min beside another CI run, and the 60 minutes hold there too.
-     - ``reports/ci-budget.md``.
+     - The budget table is kept from the two-core run of 0c88aa1 (12.8 min). The other two-core runs of the newer deck took 12.3 to 15.0 min, the slowest beside another CI run, so the 60 minutes hold. The install and unit tests took 105 to 139 s in the runs of the final sources, around their 2-minute line, and stay listed.
+     - ``reports/ci-budget.md`` and ``quill:ci:tests-line``.
    * - **W1.** ``.meas`` cards are fixed when the deck is read and ``alter`` cannot change them, so a card on a pin that does not switch never fires: a two-input test deck ran all 5,014 time points instead of 121. This hits the shared fresh blocks of nor2_8 and and2_2, both outputs of fa_2 and every aged block with both pins.
      - moderate
      - The stop is a control-block ``stop when`` condition, cleared with ``delete all`` and set again for every transient on its own output, edge and related input.
