@@ -16,7 +16,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **O1.** nor2_8 A-Y ``cell_fall`` at 51.5 mV, slew 0.65 ns and load 0.5 fF. Because the fresh delay crosses zero, the neighbouring factors are 0.96 and 2.31, and the interpolated factor gives 48.4 ps where a direct run gives 31.0 ps.
      - serious
      - The additive shift is interpolated on the direct-run grid, and a factor is formed only on the fresh grid as ``1 + ΔD / D_fresh``.
-     - ``tests/test_factors.py::test_factor_rows``, ``tests/test_shared_runs.py::test_dropped_edge_leaves_its_group_out_of_the_run`` (factors of 1 + shift / fresh), signoff's ``arcs`` check on vectors-ci at every level, and the fresh library of the ``make run`` of 2026-12-20 (``samples/fresh/tt.lib``), which holds an inv_1 ``cell_fall`` of -62.9 ps at 1.5 ns and 0.5 fF.
+     - ``tests/test_factors.py::test_factor_rows``, ``tests/test_shared_runs.py::test_left_out_pair_leaves_its_group_out_of_the_run`` (factors of 1 + shift / fresh), signoff's ``arcs`` check on vectors-ci at every level, and the fresh library of the ``make run`` of 2026-12-20 (``samples/fresh/tt.lib``), which holds an inv_1 ``cell_fall`` of -62.9 ps at 1.5 ns and 0.5 fF.
    * - **O2.** nor2_8 ``cell_rise`` at 0.65 ns and 0.5 fF has a direct %aging of 17.6 % against 14.7 % interpolated from a 4 x 4 factor grid, which misses the 1 percentage point bound. %aging rises steeply across the last slew interval.
      - serious
      - A grid study chooses the direct-run grid to its share of the bounds at held-out points, the gate uses fixed midpoints that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The refinement and the study are built, and the gate comes with the validation step.
@@ -111,12 +111,12 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_shared_runs.py::test_equal_stressed_sets_share_one_run``, ``tests/test_shared_runs.py::test_aging_over_the_selection_grid`` (exactly 0 for an unstressed vector) and ``reports/ci-cells.md``.
    * - **S1.** The grid study judged the direct-run grid at kit positions left out of it. Once slew position 6 is added for the nor2_8 miss of O2 at 0.65 ns, the intervals 5 to 6 and 6 to 7 hold no kit position, yet the validation point at 0.988 ns lies there. A miss there leaves no position to add, and adding every position ends at 7 x 7 (aged ci time from 451 s to 1,382 s of CPU).
      - moderate
-     - Every interval of the current grid holds one held-out point at its geometric one-third in slew and in load, added positions lie off the kit grid where the held-out point lies, and an interval without a held-out point (one that would sit at a validation point, or whose run failed) fails the study. The study chose a 14 x 11 grid, slew positions 1, 1.6667, 3, 3.0741, 3.2222, 3.6667, 3.8148, 4.1111, 4.4074, 5, 5.6667, 6.1111, 6.4074 and 7 and load positions 1, 1.6667, 2.1111, 3, 3.6667, 4.1111, 5, 5.6667, 6.1111, 6.4074 and 7, after 18 rounds.
-     - ``tests/test_study.py::test_interval_without_held_out_value_is_returned``, ``tests/test_study.py::test_held_out_at_a_validation_position_is_dropped`` and ``reports/grid-study.md``.
+     - Held-out points lie inside the grid being judged, and an added position lies off the kit grid where its held-out point lies. The one-grid study put one point at each interval's geometric one-third and chose a 14 x 11 grid after 18 rounds (``reports/grid-study.md``). Since V3 and W3 each pair's grid holds two held-out points in every grid cell, every interval of a final grid holds a met one, and a held-out point that would sit at a validation position, or a failed run, leaves the pair out and listed.
+     - ``tests/test_grids.py::test_held_out_point_at_a_validation_position_fails_the_pair``, ``tests/test_grids.py::test_failed_point_leaves_its_pair_out_only``, ``tests/test_grids.py::test_two_thirds_point_misses_while_one_third_meets`` and ``reports/pair-grids.md``.
    * - **S2.** A scaled %aging combines up to four measured delays from different sessions, so at a floor of 150 r a +r/-r pair alone gives 1.3 pp.
      - moderate
-     - Each shift takes D_fresh from the same session at dvth = 0 on the same netlist and time step, and each held-out point's floor is 1000 times its own repeatability. The study's held-out points have r from 0 to 1.2 ps.
-     - ``tests/test_factors.py::test_floor_decides_whether_aging_is_judged``, ``reports/grid-study.md`` (r and the floor per arc edge and run), and ``quill:step:validation`` for the validation points.
+     - Each shift takes D_fresh from the run at dvth = 0 on the same netlist, point and time step (the cell's shared runs share it, since every shift source is then 0), and each held-out point's floor is 1000 times its own repeatability. ``reports/pair-grids.md`` gives r per cell on the pairs' final grids.
+     - ``tests/test_factors.py::test_floor_decides_whether_aging_is_judged``, ``tests/test_grids.py::test_round_gathers_a_cells_pairs_and_both_steps``, ``reports/pair-grids.md`` (r and the floor per cell), and ``quill:step:validation`` for the validation points.
    * - **S3.** One fresh session per cell makes fa_2 take 36 minutes on one core (18 groups x 169 points x 2 transients x 0.36 s), and the aged stage waited for it. The full set came to 73 to 112 minutes against one hour on eight cores.
      - moderate
      - Fresh sessions run by timing-group block, aged sessions share one pool with them and start without waiting, and the full-set time is restated from a measured run.
@@ -171,8 +171,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_decks.py::test_two_related_pins_stop_early_on_both_edges``, ``tests/test_decks.py::test_both_outputs_of_fa_2_stop_early_on_both_edges``, ``tests/test_decks.py::test_negative_delay_is_measured_before_the_stop`` (inv_1 at 1.5 ns and 0.5 fF), ``tests/test_decks.py::test_output_that_never_crosses_is_a_failed_point``, ``reports/deck-repair.md`` and ``reports/ci-budget.md``.
    * - **V3.** One direct-run grid for every arc gives every arc the hardest arc's density. The study kept 14 x 11 positions for inv_1 A and nor2_8 B at the largest slews, so the shift sessions took 30 to 63 minutes of CI on two cores and the full set about nine hours on six.
      - moderate
-     - Each arc and shared run grows its own grid from kit positions 1, 3, 5 and 7. Not built yet.
-     - ``quill:step:grid-per-pair``
+     - Each pair (one timing group of one shared run) grows its own grid from kit positions 1, 3, 5 and 7 inside ``quill-derate run`` (``src/quill_derate/grids.py``), and a pair whose grid would pass 14 x 11 is left out and listed with its worst held-out miss. On the ci cells the 29 pairs keep 817 grid positions in all (4,466 on the one grid), from 4 x 4 to 12 x 11 (inv_1 A), and the aged stage ran 7,666 points instead of 17,864, with every pair met.
+     - ``tests/test_grids.py::test_shift_that_meets_every_bound_keeps_the_start_grid``, ``tests/test_grids.py::test_local_miss_gains_its_position_and_nothing_else``, ``tests/test_grids.py::test_pair_past_the_limit_is_left_out_and_listed``, ``tests/test_grids.py::test_larger_disagreement_wins_in_both_orders``, ``reports/ci-cells.md`` and ``reports/pair-grids.md``.
    * - **V4.** The random-point score at review (seed 20261221) read nor2_8 vector 00 B ``cell_fall`` at 778.8 ps and 6.83 fF, fresh delay 12.5 ps, 3.58 pp off the direct runs in %aging at 51.5 mV (1.75 pp at 25.8 mV), while the interpolated shift was off by only 0.093 ps and the fresh table read 0.89 ps low.
      - serious
      - The refinement of the written grid for %aging (R6) comes with the validation step, and the point stands on the pending list until a run there meets the bound.
@@ -191,9 +191,9 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_decks.py::test_charge_deck_never_stops_early`` and ``tests/test_decks.py::test_operating_point_and_idvg_decks_use_alter``.
    * - **W3.** One held-out point at an interval's one-third leaves its upper part unjudged. inv_1 ``cell_rise`` at 0.5 fF on a pair grid keeping [0.282, 1.5] ns misses by 0.17 pp at the one-third point (0.493 ns) and by 0.82 pp at the validation point (0.988 ns).
      - moderate
-     - Every grid cell holds two held-out points, at one-third in both axes and at two-thirds in both. Not built yet.
-     - ``quill:step:grid-per-pair``
+     - Every grid cell of a pair holds two held-out points, at the geometric one-third in both axes and at the geometric two-thirds in both, each at dvth 0 and 51.5 mV at the deck's step and at half of it.
+     - ``tests/test_grids.py::test_two_held_out_points_in_every_grid_cell`` and ``tests/test_grids.py::test_two_thirds_point_misses_while_one_third_meets``.
    * - **W4.** Growth rounds add session starts that the budget left out. An ngspice start costs 4.5 to 5.5 s, each round waits for the last, and the ci cells need about 50 added positions, 80 to 160 starts if every round starts its own sessions.
      - moderate
-     - A round adds all its missed positions at once and runs a cell's pairs, both time steps included, in as few sessions as the block rule allows, and the aged line counts the starts. Not built yet. The session start is measured per cell in ``reports/ci-budget.md``.
-     - ``quill:step:grid-per-pair`` and ``reports/ci-budget.md``.
+     - A round adds all its missed positions at once and runs the points that a cell's growing pairs lack, both time steps included, in blocks of whole shared runs of at least 200 points, and a cell's next round starts as soon as its last has finished while other cells go on. The ci cells took 2 to 5 rounds and 18 sessions in all. The session starts are counted per cell in ``reports/ci-cells.md`` and ``reports/ci-budget.md``.
+     - ``tests/test_grids.py::test_round_gathers_a_cells_pairs_and_both_steps``, ``tests/test_grids.py::test_large_round_splits_by_stressed_set``, ``tests/test_grids.py::test_second_round_runs_only_the_new_points``, ``tests/test_flow.py::test_later_batch_starts_once_its_first_has_finished``, ``reports/ci-cells.md`` and ``reports/ci-budget.md``.

@@ -2,7 +2,7 @@ import csv
 
 import pytest
 
-from quill_derate import reports, stress, study
+from quill_derate import grids, reports, study
 from quill_derate.factors import Judged
 
 CELL = "sky130_fd_sc_hd__nand2_1"
@@ -60,6 +60,16 @@ def test_garbled_progress_line_is_not_finished(garbled):
     assert "3 of 5 sessions finished, 600 of 1000 points, in 2.00 h of wall time" in text
 
 
+def test_planned_lines_of_one_stage_add_up():
+    log = ("1000 aged: 2 sessions, 400 points to run\n"
+           "1000 fresh: 1 sessions, 100 points to run\n"
+           "1060 aged: session a__round0, 150 points, 50.0 s, ok, 1 of 3 sessions\n"
+           "1061 aged: 1 sessions, 300 points to run\n")
+    text = reports.full_run(log, "ci job 7", 2)
+    assert "| aged | 3 | 700 | 1400 |" in text
+    assert "1 of 4 sessions finished, 150 of 800 points" in text
+
+
 def test_sessions_from_the_cache_in_the_first_second():
     log = ("1000 fresh: 2 sessions, 400 points to run\n"
            "1000 fresh: session a, 100 points, 5.0 s, from the cache, 1 of 2 sessions\n")
@@ -79,7 +89,7 @@ def table(value):
     return [[value(i, j) for j in range(5)] for i in range(5)]
 
 
-def shift_edge(gap):
+def shift_edge(gap, grid=GRID):
     """Shift of 0.1 ps times (5i + j + 1) at 17.2 mV, three times that at 51.5 mV, the mean plus gap between."""
     def low(i, j):
         return 1e-4 * (5 * i + j + 1)
@@ -91,6 +101,7 @@ def shift_edge(gap):
               "51.5": table(lambda i, j: 3 * low(i, j))}
     return {"cell": CELL, "run": RUN, "arc": "A-Y/always", "edge": "cell_rise",
             "slews": [0.01, 0.04, 0.08, 0.32, 1.28], "loads": [0.001, 0.004, 0.008, 0.016, 0.064],
+            "slew_positions": grid["slews"], "load_positions": grid["loads"],
             "fresh": {"cell_rise": table(lambda i, j: 0.1 + 0.01 * i + 0.001 * j),
                       "rise_transition": table(lambda i, j: 0.5 + 0.01 * i + 0.001 * j)},
             "shifts": {level: {"cell_rise": rows, "rise_transition": table(transition)}
@@ -98,7 +109,7 @@ def shift_edge(gap):
 
 
 def test_aging_by_hand_sums_the_selection_only():
-    found = reports.aging_by_hand({"edges": [shift_edge(table(lambda i, j: 0.0))]}, GRID, 51.5)
+    found = reports.aging_by_hand({"edges": [shift_edge(table(lambda i, j: 0.0))]}, 51.5)
     assert (found["cell"], found["run"], found["arc"], found["edge"]) == (CELL, RUN, "A-Y/always", "cell_rise")
     assert found["vector"] == "01"
 
@@ -117,7 +128,7 @@ def test_linearity_gap_over_grid_and_summed_over_selection(rising, sign):
     gap = table(base)
     # the largest gap sits in slew row 1, which the selection grid leaves out
     gap[1][2] = sign * 5e-5
-    (found,) = reports.linearity({"edges": [shift_edge(gap)]}, GRID, LEVELS)
+    (found,) = reports.linearity({"edges": [shift_edge(gap)]}, LEVELS)
 
     assert (found["cell"], found["run"], found["edge"]) == (CELL, RUN, "cell_rise")
     assert found["gap_ps"] == pytest.approx(sign * 0.05)
@@ -127,83 +138,75 @@ def test_linearity_gap_over_grid_and_summed_over_selection(rising, sign):
 
 
 def test_grid_without_position_five_fails():
-    shifts = {"edges": [shift_edge(table(lambda i, j: 0.0))]}
     grid = {"slews": [1.0, 2.0, 3.0, 4.0, 7.0], "loads": GRID["loads"]}
-    with pytest.raises(reports.ReportError):
-        reports.aging_by_hand(shifts, grid, 51.5)
-    with pytest.raises(reports.ReportError):
-        reports.linearity(shifts, grid, LEVELS)
+    shifts = {"edges": [shift_edge(table(lambda i, j: 0.0), grid)]}
+    with pytest.raises(reports.ReportError, match="selection position"):
+        reports.aging_by_hand(shifts, 51.5)
+    with pytest.raises(reports.ReportError, match="selection position"):
+        reports.linearity(shifts, LEVELS)
 
 
 def test_run_without_shift_table_fails():
     with pytest.raises(reports.ReportError):
-        reports.aging_by_hand({"edges": []}, GRID, 51.5)
+        reports.aging_by_hand({"edges": []}, 51.5)
 
 
 # grid study
-KIT_SLEWS = [0.01, 0.02, 0.04, 0.08, 0.32, 0.64, 1.28]
-KIT_LOADS = [0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064]
-
-
 def judged(errors, aging=None, floor=0.0):
-    """Judged values of the three interpolants against a 1 ps bound; aging goes with the first."""
-    return {name: Judged(error, 1e-3, aging if number == 0 else None, floor)
-            for number, (name, error) in enumerate(zip(study.ORDER, errors))}
+    """Judged values of the three interpolants against a 1 ps bound; aging goes with pchip."""
+    return {name: Judged(error, 1e-3, aging if name == "pchip" else None, floor)
+            for name, error in zip(grids.COMPARED, errors)}
 
 
-def held_out(table_name, slew, load, half_step, errors, aging=None):
+def held_out(table_name, slew, load, half_step, errors, aging=None, cell=CELL):
     shift = 0.004
-    return study.HeldOut(CELL, RUN, "A-Y/always", table_name, slew, load, 0.03, shift, shift + half_step,
+    return grids.HeldOut(cell, RUN, "A-Y/always", table_name, slew, load, 0.03, shift, shift + half_step,
                          judged(errors, aging, 1000 * half_step))
 
 
-def study_result(reverse=False):
-    first = [held_out("cell_rise", 0.0252, 0.0025, 2e-6, (1.5e-3, 1.2e-3, 0.9e-3)),
-             held_out("cell_fall", 0.101, 0.0101, 3e-6, (0.5e-3, 0.4e-3, 1.1e-3))]
-    final = [held_out("cell_rise", 0.0252, 0.0025, 1.5e-6, (0.2e-3, 1.3e-3, 0.1e-3)),
-             held_out("cell_fall", 0.101, 0.0025, 4.5e-6, (0.7e-3, 0.3e-3, 1.1e-3), aging=0.12),
-             held_out("rise_transition", 0.404, 0.0101, 1e-5, (0.4e-3, 0.6e-3, 1.8e-3))]
+def pair_summary(slews, loads, state=grids.MET, reason=""):
+    return {"run": RUN, "arc": "A-Y/always", "state": state, "reason": reason, "rounds": 2,
+            "slews": [0.0] * slews, "loads": [0.0] * loads}
+
+
+def study_inputs(reverse=False):
+    points = [held_out("cell_rise", 0.0252, 0.0025, 1.5e-6, (0.2e-3, 1.3e-3, 0.1e-3)),
+              held_out("cell_fall", 0.101, 0.0025, 4.5e-6, (0.7e-3, 0.3e-3, 1.1e-3), aging=0.12),
+              held_out("rise_transition", 0.404, 0.0101, 1e-5, (0.4e-3, 0.6e-3, 1.8e-3))]
     if reverse:
-        final.reverse()
-    slews = {"slews": [1.0, 3.0, 5.0, 7.0], "loads": [1.0, 3.0, 5.0, 7.0]}
-    rounds = [study.Round(slews, first, ("slews", 4.5, "cell_rise at slew 0.0252 ns"), simulated=120, seconds=60.0),
-              study.Round({"slews": [1.0, 3.0, 4.5, 5.0, 7.0], "loads": [1.0, 3.0, 5.0, 7.0]}, final,
-                          simulated=48, seconds=30.0)]
-    runs = {CELL: [stress.SharedRun(RUN, ("X0", "X2"), ["01", "11"])]}
-    return study.StudyResult(rounds, "pchip", {CELL: (KIT_SLEWS, KIT_LOADS)}, runs, 51.5, 2)
+        points.reverse()
+    summaries = {CELL: {"rounds": 3, "sessions": ["a", "b", "c", "d"],
+                        "pairs": [pair_summary(5, 4), pair_summary(4, 4), pair_summary(6, 7),
+                                  pair_summary(14, 11, grids.LEFT_OUT, "its grid would grow to 15 x 11")]}}
+    return summaries, points
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_grid_study_report(reverse):
-    text = reports.grid_study(study_result(reverse), "ci job 7", 95.0)
-    assert "in 2 rounds. The invocation that wrote this report took 95 s on 2 workers" in text
-    assert "Interpolant kept: pchip." in text
-    assert "| slew | 1, 3, 4.5, 5, 7 |" in text
-    assert "| load | 1, 3, 5, 7 |" in text
-    # position 4.5 lies halfway between 0.08 and 0.32 ns in log
-    assert f"| {CELL} | 0.01 0.04 0.16 0.32 1.28 | 0.001 0.004 0.016 0.064 | 01 11: X0 X2 |" in text
+    text = reports.grid_study(*study_inputs(reverse), "ci job 7", 95.0, 2)
+    assert "The invocation that wrote this report took 95 s on 2 workers" in text
+    # sizes by points: 16, 20, 42 and 154, and the lower of the two middle ones
+    assert f"| {CELL} | 4 | 3 | 1 | 4 x 4 | 5 x 4 | 14 x 11 | 3 | 4 |" in text
 
-    assert ("| 0 | 4 x 4 | 2 | 120 | 1 | 1.50 | 1 | 1.20 | 1 | 1.10 | "
-            "slew position 4.5 for cell_rise at slew 0.0252 ns |") in text
-    assert "| 1 | 5 x 4 | 3 | 48 | 0 | 0.70 | 1 | 1.30 | 2 | 1.80 |  |" in text
-    assert "In all 168 points (336 transients) were run." in text
-
-    assert f"| pchip | {CELL} | run_v01 | A-Y/always | cell_fall | 0.101 | 0.0025 | 0.700 | 1.000 | 0.120 | 0.70 |" in text
-    assert (f"| pchip_over_slew | {CELL} | run_v01 | A-Y/always | cell_rise | 0.0252 | 0.0025 | 1.300 | 1.000 | "
-            "under floor | 1.30 |") in text
-    assert (f"| bilinear | {CELL} | run_v01 | A-Y/always | rise_transition | 0.404 | 0.0101 | 1.800 | 1.000 | "
-            "under floor | 1.80 |") in text
-    assert "1 of them lie under their floor" in text
+    assert (f"| pchip | 3 | 0 | 0.70 | {CELL} run_v01 A-Y/always cell_fall | 0.101 | 0.0025 | 0.700 | 1.000 | "
+            "0.120 |") in text
+    assert (f"| pchip_over_slew | 3 | 1 | 1.30 | {CELL} run_v01 A-Y/always cell_rise | 0.0252 | 0.0025 | 1.300 | "
+            "1.000 | under floor |") in text
+    assert (f"| bilinear | 3 | 2 | 1.80 | {CELL} run_v01 A-Y/always rise_transition | 0.404 | 0.0101 | 1.800 | "
+            "1.000 | under floor |") in text
+    # r of 0.0015 and 0.0045 ps over the two delays, one of them under its floor
+    assert f"| {CELL} | 2 | 0.0015 | 0.0030 | 0.0045 | 4.5 | 1 |" in text
+    assert f"- {CELL} run_v01 A-Y/always: its grid would grow to 15 x 11" in text
 
 
-def test_grid_study_median_r_of_two_delays():
-    text = reports.grid_study(study_result(), "ci job 7", 95.0)
-    # r of 0.0015 and 0.0045 ps
-    assert "(median 0.003 ps)" in text
+def test_grid_study_without_met_pairs_fails():
+    summaries, _ = study_inputs()
+    with pytest.raises(study.StudyError, match="no pair met"):
+        reports.grid_study(summaries, [], "ci job 7", 95.0, 2)
 
 
-def test_held_out_csv_lists_the_final_round():
-    lines = reports.held_out_csv(study_result()).splitlines()
+def test_held_out_csv_lists_every_point():
+    lines = reports.held_out_csv(study_inputs()[1]).splitlines()
     assert lines[0].startswith("# ")
     assert len(lines) == 2 + 3
 

@@ -86,6 +86,17 @@ def test_every_shift_source_is_set_with_alter_once_a_variant():
         unknown.deck(FakeKit(), Header())
 
 
+def test_half_step_variant_halves_the_step_of_its_own_points():
+    cell = nor2()
+    arcs = ch.cell_arcs(cell)
+    variants = [ch.Variant("fresh"), ch.Variant("fresh__half_step", (), 0.5),
+                ch.Variant("aged__half_step", (("X0", 0.0515),), 0.5)]
+    points = [(0, 1, 0.1, 0.01), (1, 1, 0.1, 0.01), (2, 1, 0.1, 0.01)]
+    session = ch.point_session("nor2", "nor2", Path("nor2.sp"), cell, arcs, points, variants, ["X0"])
+    steps = [line for line in control(session.deck(FakeKit(), Header())) if line.startswith("tran ")]
+    assert steps == ["tran 4e-11 1.34166667e-08 0 4e-11"] * 2 + ["tran 2e-11 1.34166667e-08 0 2e-11"] * 4
+
+
 def test_charge_deck_never_stops_early():
     cell = nor2()
     arcs = ch.cell_arcs(cell)
@@ -221,3 +232,16 @@ def test_output_that_never_crosses_is_a_failed_point(kit, and2):
     assert {"d1", "t1", "d2", "t2"} <= set(point.failed)
     # ngspice's measure errors fail the point, not the session
     assert "out of interval" in (Path(measured.session.netlist).parent / "run" / "ngspice.out").read_text()
+
+
+@pytest.mark.ngspice
+def test_point_gives_the_same_values_in_any_session(kit, and2, tmp_path):
+    # the rounds share a cell's dvth 0 point between its runs, which may sit in other sessions
+    session, measured = and2
+    cell = kit.cell(AND2)
+    sources = [device.name for device in cell.subcircuit.devices]
+    alone = [point[1:] for point in session.points[::-1] if point[2] < len(session.arcs) - 1][:3]
+    other, again = simulate(kit, cell, session.arcs, alone, session.variants, sources, tmp_path)
+    assert len(other.points) == 3
+    for _, variant, arc, slew, load in other.points:
+        assert again.value(arc, slew, load, variant).values == measured.value(arc, slew, load, variant).values

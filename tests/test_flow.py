@@ -116,6 +116,61 @@ def test_failed_session_stops_the_stage(tmp_path, monkeypatch, workers):
     assert lines and all("FAILED" in line for line in lines)
 
 
+class TwoBatches(ch.Batches):
+    """A task whose second batch is made from the first one's results."""
+    label = "aged"
+
+    def __init__(self, first, second, folder):
+        self.batches, self.folder, self.seen = [first, second], folder, []
+
+    def first(self):
+        return self.batches[0]
+
+    def then(self, measured):
+        self.seen.append([result.session.name for result in measured])
+        return self.batches[len(self.seen)] if len(self.seen) < len(self.batches) else []
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_later_batch_starts_once_its_first_has_finished(tmp_path, monkeypatch, workers):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "echoes", 4)
+    growing = TwoBatches(sessions[:2], sessions[2:3], tmp_path / "aged")
+    fixed = ch.FixedSessions("fresh", sessions[3:], tmp_path / "fresh")
+    lines = []
+    results = ch.run_tasks([growing, fixed], kit, HEADER, workers, lines.append)
+
+    assert sorted(growing.seen[0]) == ["nor2_block0", "nor2_block1"]
+    assert growing.seen[1] == ["nor2_block2"]
+    assert sorted(result.session.name for result in results[0]) == ["nor2_block0", "nor2_block1", "nor2_block2"]
+    assert [result.session.name for result in fixed.measured] == ["nor2_block3"] == [
+        result.session.name for result in results[1]]
+    planned = [line for line in lines if line.endswith("points to run")]
+    assert planned == ["aged: 2 sessions, 14 points to run", "fresh: 1 sessions, 8 points to run",
+                       "aged: 1 sessions, 8 points to run"]
+    finished = {line.split(", ")[0].split("session ")[1]: number for number, line in enumerate(lines)
+                if "points, " in line}
+    assert lines.index(planned[2]) > max(finished["nor2_block0"], finished["nor2_block1"])
+    # the count runs against the sessions submitted so far
+    assert lines[finished["nor2_block2"]].endswith("4 of 4 sessions")
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_failed_session_stops_every_task(tmp_path, monkeypatch, workers):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "exits_1", 3)
+    growing = TwoBatches(sessions[:1], sessions[1:2], tmp_path / "aged")
+    with pytest.raises(ch.SessionError, match="exit status 1"):
+        ch.run_tasks([growing, ch.FixedSessions("fresh", sessions[2:], tmp_path / "fresh")], kit, HEADER,
+                     workers, lambda line: None)
+    assert growing.seen == []
+
+
+def test_two_sessions_of_one_name_are_refused(tmp_path, monkeypatch):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "echoes", 1)
+    with pytest.raises(ch.CharacterizationError, match="share the name nor2_block0"):
+        ch.run_tasks([ch.FixedSessions("fresh", sessions, tmp_path), ch.FixedSessions("aged", sessions, tmp_path)],
+                     kit, HEADER, 1, lambda line: None)
+
+
 @pytest.mark.kit
 def test_failing_simulator_writes_no_library(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", f"{STAND_INS / 'exits_1'}{os.pathsep}{os.environ['PATH']}")

@@ -20,6 +20,9 @@ def chosen_sessions(flow, names: list, stage: str, first_only: bool) -> list:
         sessions, _ = flow.fresh_sessions(names)
     else:
         stressed = flow.stress(names)
+        if hasattr(flow, "growths"):
+            # grids per arc and shared run: the first round of each cell
+            return [session for task in flow.growths(names, stressed) for session in task.first()]
         sessions, plan = flow.shift_sessions(names, stressed, flows.shift_positions())
         if first_only:
             firsts = {}
@@ -231,7 +234,9 @@ def main(argv=None) -> int:
     runner.add_argument("--set", default="ci")
     runner.add_argument("--cells", nargs="+")
     runner.add_argument("--stage", choices=STAGES, required=True)
-    runner.add_argument("--first-block", action="store_true", help="only each cell's first shift session")
+    runner.add_argument("--first-block", action="store_true",
+                        help="only each cell's first shift session of an older checkout (grids per pair take "
+                             "each cell's first round either way)")
     runner.add_argument("--workers", type=int, default=None)
     runner.add_argument("--start-runs", type=int, default=3, help="empty sessions a cell to time the start")
     runner.add_argument("--build", required=True)

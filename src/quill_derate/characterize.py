@@ -1,7 +1,7 @@
 import math
 import re
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_completed, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -83,9 +83,10 @@ def with_midpoints(values: list) -> list:
 
 @dataclass(frozen=True)
 class Variant:
-    """One netlist setting of a session: a cell fresh, or a vector's shift sources."""
+    """One setting of a session: the shift sources' values and the time step of its points."""
     name: str
     shifts: tuple = ()  # (device, volts), every other shift source of the session at 0
+    step_scale: float = 1.0  # times the session's own; 0.5 runs a point again at half the time step
 
 
 @dataclass
@@ -121,7 +122,8 @@ class Session:
                 lines += [f"alter {shift_instance(device)}[dc] = {number(shifts.get(device, 0.0))}"
                           for device in self.shift_sources]
                 current = variant_index
-            lines += point_commands(tag, self.arcs[arc_index], slew, load, self, header)
+            scale = self.variants[variant_index].step_scale if self.variants else 1.0
+            lines += point_commands(tag, self.arcs[arc_index], slew, load, self, header, scale)
         return render(runner.template(TEMPLATES[self.kind]), cell=self.name, circuit=circuit,
                       points="\n".join(lines))
 
@@ -164,7 +166,8 @@ def relation(edge: str) -> str:
     return "gt" if edge == "rise" else "lt"
 
 
-def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: Session, header: Header) -> list:
+def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: Session, header: Header,
+                   step_scale: float = 1.0) -> list:
     """Two transients, each edge starting from the operating point before it.
 
     A second edge after a pulse would start from internal nodes that are
@@ -189,7 +192,7 @@ def point_commands(tag: str, arc: TimingArc, slew: float, load: float, session: 
     for name, in_edge, out_edge in (("1", "rise", first), ("2", "fall", second)):
         ramp = ramp_time(slew, header, in_edge)
         stop = delay + ramp + settle
-        largest_step = max(MAX_STEP_FIXED, MAX_STEP_AT_LARGEST_LOAD * share) * session.step_scale
+        largest_step = max(MAX_STEP_FIXED, MAX_STEP_AT_LARGEST_LOAD * share) * session.step_scale * step_scale
         for pin in session.inputs:
             if pin == arc.related_pin:
                 low, high = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
@@ -360,6 +363,120 @@ def run_sessions(sessions: list, kit: Kit, header: Header, root: Path | None, wo
                     break
     if failed:
         raise SessionError(stage, [measured.error for measured in failed])
+    return results
+
+
+class Batches:
+    """A task of run_tasks: its first sessions, then each next batch from the results of the last."""
+    label = "run"
+    folder = Path(".")
+
+    def first(self) -> list:
+        return []
+
+    def then(self, measured: list) -> list:
+        return []
+
+
+class FixedSessions(Batches):
+    """One batch of sessions known in advance."""
+
+    def __init__(self, label: str, sessions: list, folder: Path):
+        self.label, self.sessions, self.folder = label, list(sessions), Path(folder)
+        self.measured = []
+
+    def first(self) -> list:
+        return self.sessions
+
+    def then(self, measured: list) -> list:
+        self.measured = measured
+        return []
+
+
+def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, cache=None) -> list:
+    """Run tasks whose later sessions depend on their earlier ones, in one pool.
+
+    Each batch of a task is submitted once the task's last batch has finished,
+    larger sessions first, while other tasks' sessions go on. The progress line
+    counts sessions against those submitted so far. A session that fails as a
+    whole stops every task: the sessions not yet started are cancelled and a
+    SessionError names every failed one. Returns every task's Measured
+    results in the order they were submitted.
+    """
+    names = set()
+    queue, results = [], [[] for _ in tasks]
+    batches = {}  # task position -> [Measured or None] of its running batch
+    counts = {"done": 0, "total": 0}
+    failed = []
+
+    def submit(position: int, sessions: list):
+        if not sessions:
+            return
+        task = tasks[position]
+        for session in sessions:
+            if session.name in names:
+                raise CharacterizationError(f"two sessions of one run share the name {session.name}")
+            names.add(session.name)
+        batches[position] = [None] * len(sessions)
+        counts["total"] += len(sessions)
+        log(f"{task.label}: {len(sessions)} sessions, {sum(len(session.points) for session in sessions)} points "
+            "to run")
+        for slot in sorted(range(len(sessions)), key=lambda number: -len(sessions[number].points)):
+            session = sessions[slot]
+            queue.append(((position, slot), (session, kit.name, str(kit.pdk_root), header,
+                                             Path(task.folder) / session.name, cache)))
+
+    def finished(where: tuple, measured: Measured) -> list:
+        position, slot = where
+        counts["done"] += 1
+        log(progress_line(tasks[position].label, measured.session.name, len(measured.session.points),
+                          measured.seconds, bool(measured.error), counts["done"], counts["total"], measured.cached))
+        if measured.error:
+            failed.append(measured)
+            return []
+        batch = batches[position]
+        batch[slot] = measured
+        if any(found is None for found in batch):
+            return []
+        results[position] += batch
+        del batches[position]
+        before = len(queue)
+        submit(position, tasks[position].then(batch))
+        return queue[before:]
+
+    for position, task in enumerate(tasks):
+        submit(position, task.first())
+    if workers <= 1:
+        while queue and not failed:
+            where, job = queue.pop(0)
+            finished(where, guarded(job))
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            running = {}
+
+            def start(entries):
+                for where, job in entries:
+                    running[pool.submit(run_session, job)] = (where, job)
+
+            start(queue)
+            queue.clear()
+            while running and not failed:
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    where, job = running.pop(future)
+                    try:
+                        measured = future.result()
+                    except Exception as error:
+                        measured = worker_failure(job[0], error)
+                    start(finished(where, measured))
+                    queue.clear()
+                    if failed:
+                        break
+            for future in running:
+                future.cancel()
+    if failed:
+        raise SessionError("+".join(dict.fromkeys(task.label for task in tasks)),
+                           [measured.error for measured in failed])
     return results
 
 

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import flow as flows
-from . import capacitance, checks, factors, idvg, library, reports, sta_proof, stress, study
+from . import capacitance, checks, factors, grids, idvg, library, reports, sta_proof, stress, study
 from . import characterize as ch
 from .characterize import SessionError, progress_line
 from .kit import DEFAULT_KIT, Kit, KitError
@@ -59,7 +59,9 @@ def run_command(args):
     if unknown:
         raise flows.FlowError(f"{unknown[0]:g} mV is not a level of the shift tables "
                               f"({', '.join(f'{level:g}' for level in factors.LEVELS_MV)} mV)")
-    positions = flows.shift_positions()
+    if grids.JUDGED_LEVEL_MV not in levels:
+        raise flows.FlowError(f"held-out points are judged at {grids.JUDGED_LEVEL_MV:g} mV, so --levels must "
+                              "include it")
     clear_outputs(build)
     started = time.perf_counter()
 
@@ -78,20 +80,19 @@ def run_command(args):
         shared = "; ".join(f"{run.name.rsplit('__', 1)[1]} for {' '.join(run.vectors)}" for run in runs)
         flows.say(f"{name}: {len(runs)} shared runs ({shared}), no run for {' '.join(unstressed) or 'no vector'}")
 
-    # fresh and aged sessions share one pool
+    # the fresh sessions and every cell's rounds of direct-run grids share one pool
     fresh_sessions, fresh_plan = flow.fresh_sessions(names)
-    shift_sessions, shift_plan = flow.shift_sessions(names, stressed, positions, levels)
-    fresh_measured, shift_measured = flow.pool([("fresh", fresh_sessions, flow.runs("fresh")),
-                                                ("aged", shift_sessions, flow.runs("aged"))])
-    fresh, grids = flow.fresh_results(fresh_plan, fresh_measured)
-    shifts = flow.shift_results(shift_plan, shift_measured)
+    fresh_task = ch.FixedSessions("fresh", fresh_sessions, flow.runs("fresh"))
+    growths = flow.growths(names, stressed, levels)
+    flow.schedule([fresh_task] + growths)
+    fresh, _ = flow.fresh_results(fresh_plan, fresh_task.measured)
+    shifts = flows.shift_tables(growths)
     arcs_by_cell = {name: [arc.key for arc in ch.cell_arcs(kit.cell(name))] for name in names}
-    aging = flows.vector_aging(shifts, stressed, arcs_by_cell, positions, levels)
+    aging = flows.vector_aging(shifts, stressed, arcs_by_cell, levels)
     written = list(levels)
     if all(level in levels for level in factors.LEVELS_MV[:2]):
         written.append(25.8)
-    vectors = {level: flows.vector_results(fresh, stressed, shifts, level, positions["interpolant"])
-               for level in written}
+    vectors = {level: flows.vector_results(fresh, stressed, shifts, level) for level in written}
 
     # libraries and netlists
     fresh_path = build / "lib" / "fresh" / "tt.lib"
@@ -104,7 +105,7 @@ def run_command(args):
         corner = stress.corner_name(level)
         kind = "direct" if level in levels else "interpolated in dVth from the 17.2 and 34.3 mV"
         note = library.generator_note(f"fresh tables times factor tables from {kind} shifts at {level:g} mV, "
-                                      f"interpolated onto the fresh grid by {positions['interpolant']}")
+                                      f"interpolated onto the fresh grid by {factors.INTERPOLANT}")
         vectors_path = build / "lib" / "vectors" / f"{corner}.lib"
         flows.write_vectors(vectors_path, build / "lib" / "factors" / f"{corner}.lib", kit.liberty(),
                             f"{kit.liberty().args[0]}_vectors_{corner}", vectors[level], note)
@@ -121,9 +122,10 @@ def run_command(args):
     summary = flows.summarise(flow, fresh, stressed, shifts, aging, levels, time.perf_counter() - started, vectors)
     summary["idvg"] = proof
     summary["sessions"] = dict(flow.sessions)
-    summary["shift_grid"] = positions
+    summary["pair_grids"] = {task.growth.cell.name: task.growth.summary() for task in growths}
+    summary["interpolant"] = factors.INTERPOLANT
     flows.save_json(summary, build / "summary.json")
-    flows.save_json(shift_data(shifts), build / "shifts.json")
+    flows.save_json(shift_data(shifts, summary["pair_grids"]), build / "shifts.json")
     omitted = [(cell, key, reason) for cell, key, reason in summary["omitted"]]
     for cell, key, reason in omitted:
         flows.say(f"omitted: {cell} {key}: {reason}")
@@ -133,12 +135,14 @@ def run_command(args):
     return 0
 
 
-def shift_data(shifts) -> dict:
-    """The shift tables of a run, kept under build/ and never committed."""
+def shift_data(shifts, pair_grids: dict) -> dict:
+    """The shift tables and direct-run grids of a run, kept under build/ and never committed."""
     return {"edges": [{"cell": found.cell, "run": found.run, "arc": found.arc.key, "edge": found.edge,
-                       "slews": found.slews, "loads": found.loads, "fresh": found.fresh,
+                       "slews": found.slews, "loads": found.loads, "slew_positions": found.slew_positions,
+                       "load_positions": found.load_positions, "fresh": found.fresh,
                        "shifts": {f"{level:g}": tables for level, tables in found.shifts.items()}}
                       for found in shifts.edges.values()],
+            "grids": pair_grids,
             "omitted": [list(entry) for entry in shifts.omitted]}
 
 
@@ -151,24 +155,22 @@ def study_command(args):
     names = flows.cell_set(args.set)
     stressed = flow.stress(names)
     started = time.perf_counter()
-    result = study.Study(flow, names, stressed, args.level, args.limit).run()
+    growths = study.run(flow, names, stressed)
     seconds = time.perf_counter() - started
-    final = result.final
-    print(f"study: kept {result.chosen} after {len(result.rounds)} rounds in {seconds:.0f} s; "
-          f"slew positions {final.positions['slews']}, load positions {final.positions['loads']}")
+    points = study.final_points(growths)
+    for name, entry in study.compared(points).items():
+        print(f"study: {name} misses {entry['misses']} of {entry['points']} held-out values, worst share "
+              f"{entry['worst'].judged[name].ratio:.2f}")
     if args.report:
-        text = reports.grid_study(result, args.made_by or "an unnamed run", seconds)
+        summaries = {task.growth.cell.name: task.growth.summary() for task in growths}
+        text = reports.grid_study(summaries, points, args.made_by or "an unnamed run", seconds, flow.workers)
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
         print(f"wrote {args.report}")
     if args.points:
         Path(args.points).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.points).write_text(reports.held_out_csv(result))
+        Path(args.points).write_text(reports.held_out_csv(points))
         print(f"wrote {args.points}")
-    print("[shift_grid]")
-    print(f"slew_positions = [{', '.join(repr(value) for value in final.positions['slews'])}]")
-    print(f"load_positions = [{', '.join(repr(value) for value in final.positions['loads'])}]")
-    print(f'interpolant = "{result.chosen}"')
     return 0
 
 
@@ -411,15 +413,14 @@ def main(argv=None):
                             help="fail where a session is not in the cache instead of simulating it")
     run_parser.set_defaults(handler=run_command)
 
-    study_parser = commands.add_parser("study", help="choose the direct-run grid of the shift tables")
+    study_parser = commands.add_parser("study", help="compare interpolants on the held-out points of every "
+                                       "pair's direct-run grid")
     study_parser.add_argument("--set", default="ci")
     study_parser.add_argument("--build", default="build/study")
     study_parser.add_argument("--cache", help="result cache folder (default BUILD/cache)")
     study_parser.add_argument("--workers", type=int, default=None)
-    study_parser.add_argument("--level", type=float, default=51.5)
-    study_parser.add_argument("--limit", type=int, default=16, help="most positions the study may add")
     study_parser.add_argument("--report", help="write the study's report here")
-    study_parser.add_argument("--points", help="write every held-out point of the chosen grid as csv here")
+    study_parser.add_argument("--points", help="write every held-out point of the final grids as csv here")
     study_parser.add_argument("--made-by", help="the run that made the figures")
     study_parser.set_defaults(handler=study_command)
 
@@ -506,7 +507,7 @@ def main(argv=None):
     except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
             reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
             library.LibraryError, sta_proof.StaProofError, results_cache.CacheError,
-            capacitance.CapacitanceError, factors.FactorError) as error:
+            capacitance.CapacitanceError, factors.FactorError, grids.GridError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

@@ -52,12 +52,30 @@ def value_position(kit_values: list, value: float) -> float:
 
 
 def one_third(low: float, high: float) -> float:
-    """Geometric one-third position of an interval of index values."""
+    """Geometric one-third of an interval of index values."""
     return low ** (2 / 3) * high ** (1 / 3)
+
+
+def two_thirds(low: float, high: float) -> float:
+    """Geometric two-thirds of an interval of index values."""
+    return low ** (1 / 3) * high ** (2 / 3)
 
 
 def is_validation_position(position: float) -> bool:
     return any(abs(position - kept) < 1e-9 for kept in VALIDATION_POSITIONS)
+
+
+def selection_indices(positions: list) -> list:
+    """Places of the selection grid's kit positions (1, 3, 5 and 7) within a grid's kit positions."""
+    try:
+        return [list(positions).index(float(position)) for position in SELECTION_POSITIONS]
+    except ValueError:
+        raise FactorError("the shift grid lacks a selection position (kit positions 1, 3, 5 and 7)") from None
+
+
+def positions_of(kit_values: list, values: list) -> list:
+    """Kit positions of a grid's index values."""
+    return [value_position(kit_values, value) for value in values]
 
 
 # interpolants of a shift table, on its own index values
@@ -108,6 +126,8 @@ def pchip_over_slew(slews, loads, rows, at_slews, at_loads) -> list:
 
 
 INTERPOLANTS = {"pchip": pchip, "bilinear": bilinear, "pchip_over_slew": pchip_over_slew}
+# the interpolant of every shift table (the grid study's choice, reports/grid-study.md)
+INTERPOLANT = "pchip"
 
 
 def interpolant(name: str):

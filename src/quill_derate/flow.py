@@ -7,7 +7,7 @@ from importlib import resources
 from pathlib import Path
 
 from . import characterize as ch
-from . import factors, stress
+from . import factors, grids, stress
 from . import library
 from .kit import Kit
 from .liberty import Group, scale, write_file
@@ -15,7 +15,7 @@ from .logic import vectors
 
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_LOAD_INDEX = 0
-# a session's model loading is about a second, so blocks of fewer points waste it
+# a session's start (program, model library and circuit) is about 5 s, so blocks of fewer points waste it
 BLOCK_POINTS = 200
 
 
@@ -91,43 +91,38 @@ class Flow:
     def pool(self, stages: list) -> list:
         """Run the sessions of every stage in one pool, so no stage waits for another.
 
-        stages holds (label, sessions, folder). Larger sessions start first. Each
-        stage's time is the summed time of its sessions over the workers, and the
-        pool's wall time is kept beside it.
+        stages holds (label, sessions, folder); each stage's results come back
+        in its sessions' order.
         """
-        jobs = [(label, session, folder) for label, sessions, folder in stages for session in sessions]
-        if not jobs:
-            return [[] for _ in stages]
-        order = sorted(range(len(jobs)), key=lambda position: -len(jobs[position][1].points))
-        for label, sessions, _ in stages:
-            self.log(f"{label}: {len(sessions)} sessions, {sum(len(session.points) for session in sessions)} "
-                     "points to run")
+        tasks = [ch.FixedSessions(label, sessions, folder) for label, sessions, folder in stages]
+        self.schedule(tasks)
+        return [task.measured for task in tasks]
+
+    def schedule(self, tasks: list) -> list:
+        """Run tasks (characterize.Batches) in one pool, larger sessions of a batch first.
+
+        Each stage's time (the tasks of one label) is the summed time of its
+        sessions over the workers, and the pool's wall time is kept beside it.
+        """
         start = time.perf_counter()
-        folders = {session.name: folder for _, session, folder in jobs}
-        if len(folders) != len(jobs):
-            raise FlowError("two sessions of one run share a name")
-        measured = ch.run_sessions([jobs[position][1] for position in order], self.kit, self.header,
-                                   None, self.workers, "+".join(label for label, *_ in stages), self.log,
-                                   self.cache, folders)
+        measured = ch.run_tasks(tasks, self.kit, self.header, self.workers, self.log, self.cache)
         elapsed = time.perf_counter() - start
-        by_name = {result.session.name: result for result in measured}
-        results = []
-        for label, sessions, _ in stages:
-            found = [by_name[session.name] for session in sessions]
+        for label in dict.fromkeys(task.label for task in tasks):
+            found = [result for task, results in zip(tasks, measured) if task.label == label for result in results]
             for result in found:
                 self.sessions["cached" if result.cached else "simulated"] += 1
             busy = sum(result.seconds for result in found)
-            points = sum(len(session.points) for session in sessions)
+            points = sum(len(result.session.points) for result in found)
             self.timing[label] = {
                 "seconds": round(busy / self.workers, 1), "session_seconds": round(busy, 1),
                 "pool_seconds": round(elapsed, 1), "points": points, "workers": self.workers,
                 "sessions": {result.session.name: [len(result.session.points), round(result.seconds, 2)]
                              for result in found},
                 "transients": {result.session.name: transient_summary(result) for result in found}}
-            self.log(f"{label}: {len(sessions)} sessions, {points} points, {busy:.0f} session-seconds")
-            results.append(found)
-        self.log(f"pool of {len(jobs)} sessions: {elapsed:.0f} s on {self.workers} workers")
-        return results
+            self.log(f"{label}: {len(found)} sessions, {points} points, {busy:.0f} session-seconds")
+        self.log(f"pool of {sum(len(results) for results in measured)} sessions: {elapsed:.0f} s on "
+                 f"{self.workers} workers")
+        return measured
 
     def fresh_sessions(self, names: list) -> tuple[list, list]:
         """Kit grid plus midpoints for every arc, in sessions by timing-group block, and the charge sessions."""
@@ -200,65 +195,60 @@ class Flow:
                                       done, len(names), cached))
         return found
 
-    def shift_sessions(self, names: list, stressed: dict, positions: dict, levels=factors.LEVELS_MV,
-                       step_scale: float = 1.0) -> tuple[list, list]:
-        """One session a shared run, split by arc into blocks, looping over dvth 0 and each level.
-
-        The shift of a point takes its fresh value from the same session at
-        dvth = 0, so both runs share the netlist and the time step.
-        """
-        folder = self.runs("aged")
-        netlists = folder / "netlists"
+    def growths(self, names: list, stressed: dict, levels=factors.LEVELS_MV) -> list:
+        """One growing set of direct-run grids a cell, over its shared runs and timing groups."""
+        netlists = self.runs("aged") / "netlists"
         netlists.mkdir(parents=True, exist_ok=True)
-        sessions, plan = [], []
+        found = []
         for name in names:
             cell = self.kit.cell(name)
-            arcs = ch.cell_arcs(cell)
+            runs, _ = stress.shared_runs(name, stressed[name])
+            if not runs:
+                continue
             shifted = netlists / f"{name}.sp"
             shifted.write_text(stress.shifted_subcircuit(cell.subcircuit, name, {}))
-            sources = [device.name for device in cell.subcircuit.devices]
-            slews, loads = shift_grid(cell, positions)
-            runs, _ = stress.shared_runs(name, stressed[name])
-            for run in runs:
-                variants = [ch.Variant(f"{run.name}__0mV")] + [
-                    ch.Variant(f"{run.name}__{stress.corner_name(level)}", stress.run_shifts(run, level / 1000.0))
-                    for level in levels]
-                units = [(index, len(slews) * len(loads) * len(variants)) for index in range(len(arcs))]
-                groups = ch.blocks(units, BLOCK_POINTS)
-                for block in groups:
-                    label = run.name if len(groups) == 1 else f"{run.name}__arcs_{block[0]}_to_{block[-1]}"
-                    points = [(variant, index, slew, load) for variant in range(len(variants)) for index in block
-                              for slew in slews for load in loads]
-                    sessions.append(ch.point_session(label, name, shifted, cell, arcs, points, variants,
-                                                     sources, step_scale))
-                    plan.append((name, run, block, (slews, loads), tuple(levels)))
-        return sessions, plan
-
-    def shift_results(self, plan: list, measured: list) -> "ShiftTables":
-        found = ShiftTables()
-        for (name, run, block, (slews, loads), levels), result in zip(plan, measured):
-            arcs = result.session.arcs
-            for index in block:
-                arc = arcs[index]
-                rows = [ch.table_rows(result, index, slews, loads, self.header.slew_derate, variant)
-                        for variant in range(len(levels) + 1)]
-                for edge, transition in factors.EDGES.items():
-                    failures = [(level, failure) for level, (_, failed) in zip((0.0,) + levels, rows)
-                                for failure in failed if failure[2] in (edge, transition)]
-                    if failures:
-                        level, (slew, load, table, reason) = failures[0]
-                        found.omitted.append((name, run.name, arc.key, edge,
-                                              f"{len(failures)} failed values, first {table} at {level:g} mV, "
-                                              f"slew {slew:g} ns, load {load:g} pF: {reason}"))
-                        continue
-                    fresh = {table: rows[0][0][table] for table in (edge, transition)}
-                    shifts = {level: {table: [[aged - base for aged, base in zip(aged_row, base_row)]
-                                              for aged_row, base_row in zip(rows[number][0][table], fresh[table])]
-                                      for table in (edge, transition)}
-                              for number, level in enumerate(levels, start=1)}
-                    found.edges[(name, run.name, arc.key, edge)] = ShiftEdge(
-                        name, run.name, arc, edge, list(slews), list(loads), fresh, shifts)
+            found.append(GrowthTask(grids.CellGrowth(cell, ch.cell_arcs(cell), shifted, runs, tuple(levels),
+                                                     self.header, BLOCK_POINTS), self.runs("aged"), self.log))
         return found
+
+
+class GrowthTask(ch.Batches):
+    """The rounds of one cell's direct-run grids as a task of the pool."""
+    label = "aged"
+
+    def __init__(self, growth, folder: Path, log=say):
+        self.growth, self.folder, self.log = growth, Path(folder), log
+
+    def first(self) -> list:
+        return self.record(self.growth.round_sessions())
+
+    def then(self, measured: list) -> list:
+        try:
+            sessions = self.growth.advance(measured)
+        except grids.GridError as error:
+            raise FlowError(str(error)) from None
+        pairs = self.growth.pairs
+        counts = {state: sum(pair.state == state for pair in pairs) for state in (grids.GROWING, grids.MET,
+                                                                                  grids.LEFT_OUT)}
+        self.log(f"aged: {self.growth.cell.name} round {self.growth.round - 1} judged: {counts[grids.MET]} pairs "
+                 f"met, {counts[grids.GROWING]} growing, {counts[grids.LEFT_OUT]} left out")
+        return self.record(sessions)
+
+    def record(self, sessions: list) -> list:
+        self.growth.sessions += [session.name for session in sessions]
+        return sessions
+
+
+def shift_tables(growths: list) -> "ShiftTables":
+    found = ShiftTables()
+    for task in growths:
+        edges, omitted = task.growth.edges()
+        for cell, run, arc, edge, slews, loads, fresh, shifts in edges:
+            found.edges[(cell, run, arc.key, edge)] = ShiftEdge(cell, run, arc, edge, slews, loads, fresh, shifts,
+                                                                factors.positions_of(task.growth.cell.slews, slews),
+                                                                factors.positions_of(task.growth.cell.loads, loads))
+        found.omitted += omitted
+    return found
 
 
 @dataclass
@@ -272,6 +262,8 @@ class ShiftEdge:
     loads: list
     fresh: dict   # table -> rows at dvth 0, ns
     shifts: dict  # level in mV -> table -> rows, ns
+    slew_positions: list = field(default_factory=list)  # kit positions of slews
+    load_positions: list = field(default_factory=list)
 
     def at(self, level_mv: float, table: str) -> list:
         return factors.shift_at_level({level: tables[table] for level, tables in self.shifts.items()}, level_mv)
@@ -284,31 +276,6 @@ class ShiftTables:
 
     def dropped(self, cell: str, run: str, arc_key: str) -> list:
         return [entry for entry in self.omitted if entry[:3] == (cell, run, arc_key)]
-
-
-def shift_positions() -> dict:
-    """The direct-run grid as kit positions, and the interpolant, from cells.toml."""
-    data = tomllib.loads(resources.files("quill_derate").joinpath("cells.toml").read_text())
-    try:
-        grid = data["shift_grid"]
-        positions = {"slews": [float(value) for value in grid["slew_positions"]],
-                     "loads": [float(value) for value in grid["load_positions"]],
-                     "interpolant": grid["interpolant"]}
-    except (KeyError, TypeError, ValueError) as error:
-        raise FlowError(f"cells.toml: the shift_grid section is incomplete ({error})") from None
-    factors.interpolant(positions["interpolant"])
-    for axis in ("slews", "loads"):
-        values = positions[axis]
-        if values != sorted(set(values)) or values[0] != 1 or values[-1] != 7:
-            raise FlowError(f"cells.toml: shift_grid {axis} positions must increase from 1 to 7")
-        if any(factors.is_validation_position(value) for value in values):
-            raise FlowError(f"cells.toml: a shift_grid {axis} position sits at a validation point")
-    return positions
-
-
-def shift_grid(cell, positions: dict) -> tuple[list, list]:
-    return ([factors.position_value(cell.slews, value) for value in positions["slews"]],
-            [factors.position_value(cell.loads, value) for value in positions["loads"]])
 
 
 def transient_summary(measured) -> dict:
@@ -341,22 +308,12 @@ def save_json(data, path: Path):
     path.write_text(json.dumps(data, indent=1, sort_keys=True))
 
 
-def selection_indices(positions: list) -> list:
-    """Places of the selection grid's kit positions within a grid's positions."""
-    try:
-        return [positions.index(float(position)) for position in factors.SELECTION_POSITIONS]
-    except ValueError:
-        raise FlowError("the shift grid lacks a selection position (kit positions 1, 3, 5 and 7)") from None
-
-
-def vector_aging(shifts: ShiftTables, stressed: dict, arcs_by_cell: dict, positions: dict, levels) -> list:
+def vector_aging(shifts: ShiftTables, stressed: dict, arcs_by_cell: dict, levels) -> list:
     """%aging of every arc edge, vector and level over the selection grid.
 
     A vector that stresses no device has a %aging of exactly 0; an edge whose
     shared run dropped it has none.
     """
-    rows_at = selection_indices(positions["slews"])
-    columns_at = selection_indices(positions["loads"])
     entries = []
     for cell, found in stressed.items():
         runs, _ = stress.shared_runs(cell, found)
@@ -371,6 +328,8 @@ def vector_aging(shifts: ShiftTables, stressed: dict, arcs_by_cell: dict, positi
                     for level in levels:
                         aging = 0.0
                         if run is not None:
+                            rows_at = factors.selection_indices(edge_shift.slew_positions)
+                            columns_at = factors.selection_indices(edge_shift.load_positions)
                             fresh = [[edge_shift.fresh[edge][i][j] for j in columns_at] for i in rows_at]
                             shift = edge_shift.at(level, edge)
                             aging = factors.aging_percent(fresh, [[shift[i][j] for j in columns_at] for i in rows_at])
@@ -379,7 +338,8 @@ def vector_aging(shifts: ShiftTables, stressed: dict, arcs_by_cell: dict, positi
     return entries
 
 
-def vector_results(fresh: list, stressed: dict, shifts: ShiftTables, level_mv: float, interpolant: str) -> list:
+def vector_results(fresh: list, stressed: dict, shifts: ShiftTables, level_mv: float,
+                   interpolant: str = factors.INTERPOLANT) -> list:
     """(fresh tables, factor tables) a vector at one level, on the fresh written grid.
 
     The shift is interpolated onto the fresh grid and the factor is formed

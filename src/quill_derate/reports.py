@@ -225,7 +225,7 @@ def ci_cells(build: Path, made_by: str) -> str:
 
     lines += ["## %aging", "",
               "Per arc edge and vector, the summed shift over the summed fresh delay across the selection grid "
-              "(kit slew and load positions 1, 3, 5 and 7), both from the same shift session.", "",
+              "(kit slew and load positions 1, 3, 5 and 7), both from the pair's direct runs at the deck's time step.", "",
               "| Cell | Arc | Edge | Vector | " + " | ".join(f"{level:g} mV" for level in levels) + " |",
               "|---|---|---|---|" + "---|" * len(levels)]
     rows = {}
@@ -237,7 +237,7 @@ def ci_cells(build: Path, made_by: str) -> str:
                      + " | ".join(f"{round(found[level], 2) + 0.0:+.2f} %" for level in levels) + " |")
     lines.append("")
 
-    check = aging_by_hand(shifts, summary["shift_grid"], levels[-1])
+    check = aging_by_hand(shifts, levels[-1])
     stated = rows[(check["cell"], check["arc"], check["edge"], check["vector"])][levels[-1]]
     lines += [f"Summed again in plain Python from the shift table entries of {check['cell']} {check['arc']} "
               f"{check['edge']} at {levels[-1]:g} mV ({check['run'].rsplit('__', 1)[1]}): the {check['count']} "
@@ -253,7 +253,7 @@ def ci_cells(build: Path, made_by: str) -> str:
                   "| Cell | Run | Arc | Edge | Largest gap (ps) | Shift there (ps) | Summed gap (pp of %aging) |",
                   "|---|---|---|---|---|---|---|"]
         largest = None
-        for entry in linearity(shifts, summary["shift_grid"], levels):
+        for entry in linearity(shifts, levels):
             lines.append(f"| {entry['cell']} | {entry['run'].rsplit('__', 1)[1]} | {entry['arc']} | {entry['edge']} | "
                          f"{entry['gap_ps']:.3f} | {entry['shift_ps']:.3f} | {entry['aging_pp']:+.3f} |")
             if largest is None or abs(entry["aging_pp"]) > abs(largest["aging_pp"]):
@@ -261,10 +261,8 @@ def ci_cells(build: Path, made_by: str) -> str:
         lines += ["", f"The largest summed gap is {largest['aging_pp']:+.3f} pp ({largest['cell']} {largest['arc']} "
                   f"{largest['edge']}).", ""]
 
-    lines += ["## Grids and time", "",
-              f"Direct-run grid at kit positions {summary['shift_grid']['slews']} in slew and "
-              f"{summary['shift_grid']['loads']} in load, interpolated onto the fresh grid by "
-              f"{summary['shift_grid']['interpolant']}.", "",
+    lines += direct_grids(summary)
+    lines += ["## Written grids and time", "",
               "| Cell | Arc | Written grid (slews x loads) |", "|---|---|---|"]
     for cell, arcs in sorted(summary["grids"].items()):
         for arc, (slews, loads) in sorted(arcs.items()):
@@ -282,6 +280,48 @@ def ci_cells(build: Path, made_by: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def direct_grids(summary: dict) -> list:
+    """The pairs' direct-run grids: sizes, rounds and session starts per cell, and each pair's worst point."""
+    from . import factors, grids
+
+    found = summary.get("pair_grids")
+    if not found:
+        raise ReportError("the summary holds no direct-run grids")
+    lines = ["## Direct-run grids", "",
+             "Each pair (one timing group of one shared run) grows its own grid from kit slew and load positions "
+             "1, 3, 5 and 7 until two held-out points in every grid cell meet their bounds at "
+             f"{grids.JUDGED_LEVEL_MV:g} mV (`reports/pair-grids.md` gives the rule). Least, median and largest "
+             "are over the cell's pairs; a round runs a cell's growing pairs together, and a session start is the "
+             "time ngspice took before its first point.", ""]
+    rows = []
+    for cell, entry in found.items():
+        sizes = grids.grid_sizes(entry["pairs"])
+        starts = [transients["start_s"] for stage, timing in summary["timing"].items() if stage == "aged"
+                  for session, transients in timing["transients"].items() if session in entry["sessions"]]
+        if len(starts) != len(entry["sessions"]) or any(start is None for start in starts):
+            raise ReportError(f"{cell}: a session of its rounds has no start time in the summary")
+        met = sum(pair["state"] == grids.MET for pair in entry["pairs"])
+        rows.append([cell, len(entry["pairs"]), met]
+                    + [f"{size[1]} x {size[2]}" for size in (sizes["least"], sizes["median"], sizes["largest"])]
+                    + [entry["rounds"], len(starts), f"{sum(starts):.1f}",
+                       f"{statistics.mean(starts):.2f}" if starts else ""])
+    lines += markdown_table(["Cell", "Pairs", "Met", "Least", "Median", "Largest", "Rounds", "Sessions",
+                             "Starts (s)", "Mean start (s)"], rows)
+    lines += ["", f"The worst held-out point of each pair's final grid, with the share of its bound that "
+              f"{factors.INTERPOLANT} used (above 1 is a miss).", ""]
+    rows = []
+    for cell, entry in found.items():
+        for pair in entry["pairs"]:
+            worst = pair["worst"]
+            where = "" if worst is None else (f"{worst['table']} at {worst['slew']:.4g} ns, {worst['load']:.4g} pF")
+            share = "" if worst is None else f"{worst['ratio'][factors.INTERPOLANT]:.2f}"
+            state = pair["state"] if pair["state"] != grids.LEFT_OUT else f"left out: {pair['reason']}"
+            rows.append([cell, pair["run"].rsplit("__", 1)[1], pair["arc"],
+                         f"{len(pair['slews'])} x {len(pair['loads'])}", pair["rounds"], share, where, state])
+    lines += markdown_table(["Cell", "Run", "Arc", "Grid", "Rounds", "Worst share", "Worst point", "State"], rows)
+    return lines + [""]
+
+
 def load_shifts(build: Path) -> dict:
     path = Path(build) / "shifts.json"
     if not path.is_file():
@@ -289,19 +329,22 @@ def load_shifts(build: Path) -> dict:
     return json.loads(path.read_text())
 
 
-def _selection(positions: list) -> list:
+def _selection(edge: dict) -> tuple[list, list]:
+    from . import factors
+
     try:
-        return [positions.index(float(value)) for value in (1, 3, 5, 7)]
-    except ValueError:
-        raise ReportError("the shift grid lacks a selection position") from None
+        return (factors.selection_indices(edge["slew_positions"]),
+                factors.selection_indices(edge["load_positions"]))
+    except (KeyError, factors.FactorError) as error:
+        raise ReportError(f"{edge.get('cell')} {edge.get('run')} {edge.get('arc')}: {error}") from None
 
 
-def aging_by_hand(shifts: dict, grid: dict, level: float) -> dict:
+def aging_by_hand(shifts: dict, level: float) -> dict:
     """%aging of the first stressed arc edge by plain sums over the selection entries."""
-    rows, columns = _selection(grid["slews"]), _selection(grid["loads"])
     if not shifts["edges"]:
         raise ReportError("the run holds no shift table")
     edge = shifts["edges"][0]
+    rows, columns = _selection(edge)
     shift_total = fresh_total = 0.0
     count = 0
     for i in rows:
@@ -315,11 +358,11 @@ def aging_by_hand(shifts: dict, grid: dict, level: float) -> dict:
             "aging_pct": 100 * shift_total / fresh_total}
 
 
-def linearity(shifts: dict, grid: dict, levels: list) -> list:
+def linearity(shifts: dict, levels: list) -> list:
     low, middle, high = (f"{level:g}" for level in levels)
-    rows, columns = _selection(grid["slews"]), _selection(grid["loads"])
     found = []
     for edge in shifts["edges"]:
+        rows, columns = _selection(edge)
         name = edge["edge"]
         gaps = [[edge["shifts"][middle][name][i][j] - (edge["shifts"][low][name][i][j]
                                                         + edge["shifts"][high][name][i][j]) / 2
@@ -648,110 +691,98 @@ def fresh(sections: list, output: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def grid_study(result, made_by: str, seconds: float) -> str:
-    """The grid study: rounds, misses of each interpolant, the chosen grid, repeatability and floors."""
-    from . import factors, study
+def grid_study(summaries: dict, points: list, made_by: str, seconds: float, workers: int) -> str:
+    """The study of the pairs' grids: sizes per cell and the interpolants on the final held-out points.
 
-    final = result.final
-    lines = ["# Direct-run grid study", "",
-             f"Written by `quill-derate study` from {made_by}. Every figure below comes from that run, at "
-             f"{result.level_mv:g} mV on the ci cells, in {len(result.rounds)} rounds. The invocation that wrote "
-             f"this report took {seconds:.0f} s on {result.workers} workers, and took every session already in "
-             "the result cache from it.", "",
-             "The study starts from kit slew and load positions 1, 3, 5 and 7. Every interval of the current grid "
-             "holds one held-out point at its geometric one-third in slew and in load. Each held-out point is run "
-             "at dvth 0 and at the level, at the deck's time step and at half of it. A held-out point is met when "
-             f"the interpolated shift is within {factors.SHARE * 100:g} % of the direct aged value or "
+    summaries holds each cell's CellGrowth.summary(), and points the held-out
+    points of every met pair's final grid.
+    """
+    from . import factors, grids, study
+
+    lines = ["# Direct-run grids per arc and shared run", "",
+             f"Written by `quill-derate study` from {made_by}. Every figure below comes from that run. The "
+             f"invocation that wrote this report took {seconds:.0f} s on {workers} workers and took every session "
+             "already in the result cache from it.", "",
+             "Each pair (one timing group of one shared run, both edges) starts from kit slew and load positions "
+             "1, 3, 5 and 7. Every cell of its grid holds two held-out points, at the geometric one-third in slew "
+             "and in load and at the geometric two-thirds in both, each run at dvth 0 and "
+             f"{grids.JUDGED_LEVEL_MV:g} mV at the deck's time step and at half of it. A held-out point is met "
+             f"when the interpolated shift is within {factors.SHARE * 100:g} % of the direct aged value or "
              f"{factors.SECONDS_NS * 1000:g} ps, and, for a delay whose fresh value is at least "
-             f"{factors.FLOOR_REPEATS} r, when %aging is within {factors.AGING_PP:g} percentage point. "
-             "r is the difference between the shifts at the two time steps. Where PCHIP misses, the worst "
-             "point's slew or load joins the grid, in the axis where PCHIP and linear interpolation disagree "
-             "most around it. The study stops at the first grid on which an interpolant meets every point, and "
-             "keeps that interpolant (PCHIP first on a tie).", ""]
+             f"{factors.FLOOR_REPEATS} r, when %aging is within {factors.AGING_PP:g} percentage point; r is the "
+             "difference between the shifts at the two time steps. Where a point misses, its slew or its load "
+             "joins the pair's grid (the axis where PCHIP and linear interpolation disagree more around it), "
+             "all of a round's additions at once. A pair whose grid would pass "
+             f"{grids.MOST_SLEWS} x {grids.MOST_LOADS} positions is left out. The grids grow on "
+             f"{factors.INTERPOLANT}, and the other interpolants are judged on the same held-out points.", ""]
 
-    lines += ["## Chosen grid", "",
-              f"Interpolant kept: {result.chosen}. Positions are kit positions, a fraction lying geometrically "
-              "between two kit neighbours.", "",
-              "| Axis | Positions |", "|---|---|",
-              f"| slew | {', '.join(f'{value:g}' for value in final.positions['slews'])} |",
-              f"| load | {', '.join(f'{value:g}' for value in final.positions['loads'])} |", "",
-              "| Cell | Slews (ns) | Loads (pF) | Shared runs |", "|---|---|---|---|"]
-    for cell, (kit_slews, kit_loads) in result.cells.items():
-        slews = [factors.position_value(kit_slews, value) for value in final.positions["slews"]]
-        loads = [factors.position_value(kit_loads, value) for value in final.positions["loads"]]
-        runs = "; ".join(f"{' '.join(run.vectors)}: {' '.join(run.devices)}" for run in result.runs[cell])
-        lines.append(f"| {cell} | {' '.join(f'{value:.4g}' for value in slews)} | "
-                     f"{' '.join(f'{value:.4g}' for value in loads)} | {runs} |")
-    lines.append("")
+    lines += ["## Grid sizes", "",
+              "A grid's size is its slews x loads; least, median and largest are over the cell's pairs.", ""]
+    rows = []
+    for cell, summary in summaries.items():
+        pairs = summary["pairs"]
+        sizes = grids.grid_sizes(pairs)
+        met = sum(pair["state"] == grids.MET for pair in pairs)
+        rows.append([cell, len(pairs), met, len(pairs) - met]
+                    + [f"{size[1]} x {size[2]}" for size in (sizes["least"], sizes["median"], sizes["largest"])]
+                    + [summary["rounds"], len(summary["sessions"])])
+    lines += markdown_table(["Cell", "Pairs", "Met", "Left out", "Least", "Median", "Largest", "Rounds",
+                             "Sessions"], rows)
 
-    lines += ["## Rounds", "",
-              "Misses are held-out points of that round's grid that fail a bound, and the worst share is the "
-              "largest share of a bound used (above 1 is a miss).", "",
-              "| Round | Grid | Judged values | Points run | " + " | ".join(
-                  f"{name} misses | {name} worst" for name in study.ORDER) + " | Added |",
-              "|---|---|---|---|" + "---|---|" * len(study.ORDER) + "---|"]
-    for number, round_ in enumerate(result.rounds):
-        grid = f"{len(round_.positions['slews'])} x {len(round_.positions['loads'])}"
-        cells = [f"{len(round_.misses(name))} | {round_.worst(name).judged[name].ratio:.2f}" for name in study.ORDER]
-        added = "" if round_.added is None else (f"{round_.added[0][:-1]} position {round_.added[1]:.4g} "
-                                                 f"for {round_.added[2]}")
-        lines.append(f"| {number} | {grid} | {len(round_.points)} | {round_.simulated} | "
-                     + " | ".join(cells) + f" | {added} |")
-    transients = 2 * sum(round_.simulated for round_ in result.rounds)
-    lines += ["", f"In all {sum(round_.simulated for round_ in result.rounds)} points ({transients} transients) "
-              "were run.", ""]
-
-    lines += ["## Worst held-out points of the chosen grid", "",
-              "| Interpolant | Cell | Run | Arc | Table | Slew (ns) | Load (pF) | Error (ps) | Bound (ps) | "
-              "%aging error (pp) | Share |", "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for name in study.ORDER:
-        point = final.worst(name)
+    found = study.compared(points)
+    lines += ["", "## Interpolants on the held-out points of the final grids", "",
+              "Share is the largest share of a bound used (above 1 is a miss).", ""]
+    rows = []
+    for name, entry in found.items():
+        point = entry["worst"]
         judged = point.judged[name]
         aging = "under floor" if judged.aging_pp is None else f"{judged.aging_pp:.3f}"
-        lines.append(f"| {name} | {point.cell} | {point.run.rsplit('__', 1)[1]} | {point.arc} | {point.table} | "
-                     f"{point.slew:.4g} | {point.load:.4g} | {judged.error * 1000:.3f} | {judged.bound * 1000:.3f} | "
-                     f"{aging} | {judged.ratio:.2f} |")
-    lines.append("")
+        rows.append([name, entry["points"], entry["misses"], f"{judged.ratio:.2f}",
+                     f"{point.cell} {point.run.rsplit('__', 1)[1]} {point.arc} {point.table}",
+                     f"{point.slew:.4g}", f"{point.load:.4g}", f"{judged.error * 1000:.3f}",
+                     f"{judged.bound * 1000:.3f}", aging])
+    lines += markdown_table(["Interpolant", "Held-out values", "Misses", "Worst share", "Worst at", "Slew (ns)",
+                             "Load (pF)", "Error (ps)", "Bound (ps)", "%aging error (pp)"], rows)
 
-    delays = [point for point in final.points if point.table in factors.DELAY_TABLES]
-    under = [point for point in delays if point.judged[result.chosen].aging_pp is None]
-    values = sorted(point.r * 1000 for point in delays)
-    lines += ["## Repeatability and floors", "",
-              f"The {len(delays)} held-out delay values of the chosen grid have r from {values[0]:.3f} to "
-              f"{values[-1]:.3f} ps (median {statistics.median(values):.3f} ps), and each floor is "
-              f"{factors.FLOOR_REPEATS} r. {len(under)} of them lie under their floor (or have a fresh delay of 0 or "
-              "less) and are judged on the delay bound alone. The table gives r and the floor for each arc edge "
-              "and shared run, and `quill-derate study --points FILE` lists them for every held-out point (in "
-              "build/, because the list is bulk).", "",
-              "| Cell | Run | Arc | Edge | Points | r min (ps) | r median (ps) | r max (ps) | Floor max (ps) | "
-              "Under the floor |", "|---|---|---|---|---|---|---|---|---|---|"]
-    groups = {}
-    for point in delays:
-        groups.setdefault((point.cell, point.run, point.arc, point.table), []).append(point)
-    for (cell, run, arc, table), points in groups.items():
-        found = sorted(point.r * 1000 for point in points)
-        below = sum(point.judged[result.chosen].aging_pp is None for point in points)
-        lines.append(f"| {cell} | {run.rsplit('__', 1)[1]} | {arc} | {table} | {len(points)} | {found[0]:.3f} | "
-                     f"{statistics.median(found):.3f} | {found[-1]:.3f} | {found[-1] * factors.FLOOR_REPEATS:.1f} | "
-                     f"{below} |")
-    lines.append("")
+    delays = [point for point in points if point.table in factors.DELAY_TABLES]
+    lines += ["", "## Repeatability and floors", "",
+              f"Each floor is {factors.FLOOR_REPEATS} r; a delay under its floor (or with a fresh value of 0 or "
+              "less) is judged on the delay bound alone. `quill-derate study --points FILE` lists every held-out "
+              "point (in build/, because the list is bulk).", ""]
+    rows = []
+    for cell in summaries:
+        values = sorted(point.r * 1000 for point in delays if point.cell == cell)
+        if not values:
+            continue
+        under = sum(point.judged[factors.INTERPOLANT].aging_pp is None for point in delays if point.cell == cell)
+        rows.append([cell, len(values), f"{values[0]:.4f}", f"{statistics.median(values):.4f}",
+                     f"{values[-1]:.4f}", f"{values[-1] * factors.FLOOR_REPEATS:.1f}", under])
+    lines += markdown_table(["Cell", "Held-out delays", "r min (ps)", "r median (ps)", "r max (ps)",
+                             "Floor max (ps)", "Under the floor"], rows)
+
+    left = [(cell, pair) for cell, summary in summaries.items() for pair in summary["pairs"]
+            if pair["state"] != grids.MET]
+    lines += ["", "## Pairs left out", ""]
+    lines += [f"- {cell} {pair['run'].rsplit('__', 1)[1]} {pair['arc']}: {pair['reason']}" for cell, pair in left] \
+        or ["None."]
     return "\n".join(lines) + "\n"
 
 
-def held_out_csv(result) -> str:
-    from . import study
+def held_out_csv(points: list) -> str:
+    from . import factors, grids
 
-    chosen = result.chosen
-    lines = ["# written by quill-derate study: every held-out point of the chosen grid, values in ps",
+    chosen = factors.INTERPOLANT
+    lines = ["# written by quill-derate study: every held-out point of every met pair's final grid, values in ps",
              "cell,run,arc,table,slew_ns,load_pf,fresh_ps,shift_ps,r_ps,floor_ps,"
-             + ",".join(f"{name}_error_ps" for name in study.ORDER) + f",bound_ps,{chosen}_aging_pp,{chosen}_share"]
-    for point in result.final.points:
+             + ",".join(f"{name}_error_ps" for name in grids.COMPARED) + f",bound_ps,{chosen}_aging_pp,{chosen}_share"]
+    for point in points:
         judged = point.judged[chosen]
         aging = "" if judged.aging_pp is None else f"{judged.aging_pp:.4f}"
-        errors = ",".join(f"{point.judged[name].error * 1000:.4f}" for name in study.ORDER)
-        lines.append(f"{point.cell},{point.run.rsplit('__', 1)[1]},{point.arc},{point.table},{point.slew:.6g},"
-                     f"{point.load:.6g},{point.fresh * 1000:.4f},{point.shift * 1000:.4f},{point.r * 1000:.5f},"
-                     f"{judged.floor * 1000:.3f},{errors},{judged.bound * 1000:.4f},{aging},{judged.ratio:.3f}")
+        errors = ",".join(f"{point.judged[name].error * 1000:.4f}" for name in grids.COMPARED)
+        lines.append(f"{point.cell},{point.run.rsplit('__', 1)[1]},{point.arc},{point.table},"
+                     f"{point.slew:.6g},{point.load:.6g},{point.fresh * 1000:.4f},{point.shift * 1000:.4f},"
+                     f"{point.r * 1000:.5f},{judged.floor * 1000:.3f},{errors},{judged.bound * 1000:.4f},"
+                     f"{aging},{judged.ratio:.3f}")
     return "\n".join(lines) + "\n"
 
 
@@ -784,7 +815,8 @@ def full_run(log_text: str, made_by: str, workers: int) -> str:
         match = _PLANNED.match(line)
         if match:
             stamp, stage, sessions, points = match.groups()
-            planned[stage] = (int(sessions), int(points))
+            before = planned.get(stage, (0, 0))
+            planned[stage] = (before[0] + int(sessions), before[1] + int(points))
             start = int(stamp) if start is None else start
             continue
         match = _STAMPED.match(line)

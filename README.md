@@ -34,7 +34,7 @@ make test
 | `build/lib/vectors/bti_<level>mV.lib` | one variant a cell and input vector (`<cell>__v<bits>`, inputs in Liberty pin order), the fresh tables times the factor tables, at 17.2, 34.3 and 51.5 mV and at the unseen 25.8 mV |
 | `build/lib/factors/bti_<level>mV.lib` | the factor tables (1 + shift / fresh value on the fresh grid) of each variant and level |
 | `build/netlists/<corner>/<variant>.sp` | the shifted netlist of each variant at each level, with numeric shift sources |
-| `build/shifts.json` | the shift tables of every arc edge, shared run and level on the direct-run grid, with their fresh values |
+| `build/shifts.json` | the shift tables of every arc edge, shared run and level on its pair's direct-run grid, with their fresh values, and every pair's grid, rounds and worst held-out point |
 | `build/summary.json` | stressed devices and shared runs per vector, written grids, pin capacitances, %aging per arc edge, vector and level, run times |
 | `build/cache/` | raw ngspice output of every session, by key |
 | `build/omitted.txt` | timing groups left out because a point failed, with the first failing point |
@@ -46,8 +46,8 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 | Command | Does |
 |---|---|
 | `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set |
-| `quill-derate run --set ci` | fresh characterisation, stress analysis, shift sessions at 17.2, 34.3 and 51.5 mV, the fresh, factor and vector libraries |
-| `quill-derate study --set ci --report reports/grid-study.md --points build/study/held-out.csv` | the direct-run grid study at 51.5 mV; prints the `shift_grid` section for `cells.toml`, and lists r and the floor of every held-out point in the csv |
+| `quill-derate run --set ci` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the fresh, factor and vector libraries |
+| `quill-derate study --set ci --report reports/pair-grids.md --points build/study/held-out.csv` | grows every pair's direct-run grid as `run` does and compares the interpolants on the held-out points of the final grids; the csv lists r and the floor of every held-out point |
 | `quill-derate run --set ci --cached-only` | the same from the result cache, failing where a session is not in it |
 | `quill-derate budget --ci-log LOG --made-by "..."` | writes `reports/ci-budget.md` from a `.ci/run` log and its build |
 | `quill-derate report --made-by "..."` | writes `reports/ci-cells.md` from `build/summary.json`, `build/shifts.json` and signoff's reports |
@@ -80,13 +80,19 @@ Leakage and internal power are not characterised in release 1.
 
 ## Aged tables
 
-Vectors whose stressed sets are equal have identical shifted netlists, so they share one direct run, named after its first vector, and a vector that stresses no device has a shift of exactly zero and no run. `quill-derate run` prints the sharing of each cell, and `build/summary.json` keeps it. Each shared run is one session, split by timing group into blocks of at least 200 points, that loops over the direct-run grid and over dvth = 0, 17.2, 34.3 and 51.5 mV, setting the shift sources of the stressed devices with `alter`. The shift of a point, D_aged - D_fresh, takes its fresh value from the same session at dvth = 0, on the same netlist and time step. Aged sessions share one pool with the fresh sessions and do not wait for them.
+Vectors whose stressed sets are equal have identical shifted netlists, so they share one direct run, named after its first vector, and a vector that stresses no device has a shift of exactly zero and no run. `quill-derate run` prints the sharing of each cell, and `build/summary.json` keeps it.
 
-The direct-run grid is given in `cells.toml` (`shift_grid`) as kit positions, the same for every cell, where a fractional position lies geometrically between its two kit neighbours. `quill-derate study` chose it on the ci cells at 51.5 mV. The study starts from kit positions 1, 3, 5 and 7 and holds out one point in every interval of the current grid, at its geometric one-third in slew and in load, run at dvth 0 and 51.5 mV at the deck's time step and at half of it. A held-out point is met when the interpolated shift predicts the aged delay or transition within 2.5 % or 1 ps and, for a delay at least 1000 times its repeatability r (the shift's change between the two time steps), %aging within 0.4 percentage point. Where PCHIP misses, the worst point's slew or load joins the grid, in the axis where PCHIP and linear interpolation disagree more around it, and the study stops at the first grid on which an interpolant (PCHIP, PCHIP of the shift over slew, or bilinear) meets every point. A held-out point that would sit at a validation point (the midpoint of kit interval 1-2, 3-4 or 6-7), or whose run failed, leaves its interval unjudged and fails the study. `reports/grid-study.md` gives its rounds, the misses of each interpolant and r and the floors by arc edge, and `--points` lists r and the floor of every held-out point. A shift is interpolated onto the fresh written grid along slew and then along load by scipy's `PchipInterpolator` in the index values, and linearly in dVth for the unseen 25.8 mV, with a shift of 0 at 0 mV. It is never extrapolated. The factor on the fresh grid is 1 + shift / fresh value, written as a factor library for each level, and the vector library is the fresh tables times the factor tables by the rule of `lib scale`. Pin capacitances of the vector libraries are the fresh ones.
+Each pair, one timing group of one shared run with both its edges, grows a direct-run grid of its own. The grid starts from the kit's slew and load positions 1, 3, 5 and 7, and every cell of the grid holds two held-out points, one at the geometric one-third in slew and in load and one at the geometric two-thirds in both. A grid point is run at dvth = 0, 17.2, 34.3 and 51.5 mV, and a held-out point at dvth = 0 and 51.5 mV, each at the deck's time step and at half of it. A held-out point is met when the shift that PCHIP reads from the grid gives the aged delay or transition within 2.5 % or 1 ps and, for a delay at least 1000 times its repeatability r (the shift's change between the two time steps), %aging within 0.4 percentage point. Where a point misses, its slew or its load joins the pair's grid, in the axis where PCHIP and linear interpolation of the grid's shifts disagree more around it (slew on a tie). Every miss of a round adds its position at once, and the next round runs the new rows and columns at every level and the held-out points of the new grid cells. A pair is done once every held-out point of its grid is met, so every interval of a final grid holds a met held-out point.
 
-A point that fails at any level drops that arc edge (`cell_rise` with `rise_transition`, or `cell_fall` with `fall_transition`) of its shared run, and no shift is filled in. The timing group is then left out of every vector of that run and listed in `build/omitted.txt`, under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`), which must stand on `signoff/pending` like a fresh omission.
+A pair is left out, and its timing group with it from every vector of its run, when its grid would pass 14 x 11 positions (the one grid that the earlier study needed for every arc, `reports/grid-study.md`), when a held-out point would sit at a validation position (the midpoint of kit interval 1-2, 3-4 or 6-7), or when any of its points fails at any level or step. No shift is then filled in. The group is listed in `build/omitted.txt` under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`) with the worst held-out miss or the failing point, and it must stand on `signoff/pending` like a fresh omission.
 
-%aging of an arc edge at a vector and level is the summed shift over the summed fresh delay on the selection grid (kit positions 1, 3, 5 and 7), both from the same session, and it is exactly 0 for a vector with no stressed device.
+A round runs the points that a cell's growing pairs lack, both time steps included, in blocks of whole shared runs of at least 200 points, so most rounds are one session of the cell. Each session sets the shift sources of a run with `alter` whenever its setting changes. At dvth = 0 every shift source is 0 and the netlist is the same for each run of the cell, so the cell's runs share that value at a point and time step. The shift of a point, D_aged - D_fresh, thus takes its fresh value from the same netlist, point and time step, mostly in the same session. The rounds of every cell and the fresh sessions share one pool, and a cell's next round starts as soon as its last one has finished, while other cells' sessions go on. The rule is deterministic, so the same inputs give the same grids and sessions, and a second run takes every session from the cache. `build/shifts.json` holds each pair's grid (values and kit positions), rounds and worst held-out point, and `reports/ci-cells.md` gives the grid sizes per cell (least, median and largest), the rounds, the session starts and the worst held-out share of each pair.
+
+`quill-derate study` grows the same grids (from the cache after a run) and compares PCHIP, PCHIP of the shift over slew, and bilinear interpolation on every held-out point of every final grid. `reports/pair-grids.md` gives the grid sizes, the misses and worst share of each interpolant, and r and the floors per cell, and `--points` lists every held-out point.
+
+A shift is interpolated onto the fresh written grid along slew and then along load by scipy's `PchipInterpolator` in the index values, and linearly in dVth for the unseen 25.8 mV, with a shift of 0 at 0 mV. It is never extrapolated. The factor on the fresh grid is 1 + shift / fresh value, written as a factor library for each level, and the vector library is the fresh tables times the factor tables by the rule of `lib scale`. Pin capacitances of the vector libraries are the fresh ones.
+
+%aging of an arc edge at a vector and level is the summed shift over the summed fresh delay on the selection grid (kit positions 1, 3, 5 and 7, which every pair's grid holds), both from the pair's direct runs at the deck's time step, and it is exactly 0 for a vector with no stressed device.
 
 ## Cell sets
 
@@ -106,9 +112,9 @@ Each delay transient keeps its time step and stop time as the arguments of `tran
 
 ngspice's analysis time runs on over a session, so a transient's own time is the difference of the running totals that `rusage time` prints before and after it. A session also prints `rusage totalcputime` before its first point, the elapsed time since ngspice started, which is the session start (the program, the model library and the circuit). `reports/ci-budget.md` gives its mean per cell.
 
-`tools/deck_values.py` runs chosen sessions without the cache and writes their printed values and times as JSON (`run --stage fresh` for a set's fresh stage, `run --stage shift --first-block` for each cell's first shift session). It takes its `quill_derate` from the import path, so `PYTHONPATH=OLD/src` runs an older checkout with the same script. `report --pair TITLE BEFORE AFTER --made-by "..."` compares two such runs value by value, fails on a session, point or field that the newer run lacks, and gives the time of a transient, of an empty session and of the rest of a point per cell. `reports/deck-repair.md` was written by it.
+`tools/deck_values.py` runs chosen sessions without the cache and writes their printed values and times as JSON (`run --stage fresh` for a set's fresh stage, `run --stage shift` for each cell's first round of direct runs). It takes its `quill_derate` from the import path, so `PYTHONPATH=OLD/src` runs an older checkout with the same script. `report --pair TITLE BEFORE AFTER --made-by "..."` compares two such runs value by value, fails on a session, point or field that the newer run lacks, and gives the time of a transient, of an empty session and of the rest of a point per cell. `reports/deck-repair.md` was written by it.
 
-Aged runs take one netlist a cell in which every MOS gate has a series source `VSH_<device>` at 0 V. A shift session sets every source with `alter @v.xdut.vsh_<device>[dc]` when its level changes. The numeric netlist of each variant and level, which signoff simulates, is written by the same code. Fresh runs are split the same way by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
+Aged runs take one netlist a cell in which every MOS gate has a series source `VSH_<device>` at 0 V. A shift session sets every source with `alter @v.xdut.vsh_<device>[dc]` when its setting (run, level and time step) changes. The numeric netlist of each variant and level, which signoff simulates, is written by the same code. Fresh runs are split the same way by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
 
 Every session's output is kept in a result cache (`build/cache`, or `--cache DIR`), under a key that hashes the deck, every file it includes in turn (the netlist, the model library and each file that includes), the output of `ngspice --version` and a digest of the measurement code. Included files enter the key by content, so a moved build still hits. Only an output that ends normally and parses is stored. It is written under a temporary name, renamed into place and ended with a marker line, and an entry without its marker is run again. A second `quill-derate run` with nothing changed starts no simulation and prints `sessions: 0 simulated`. `--cached-only` turns a miss into an error, as CI's second run uses it, and `--no-cache` simulates everything and stores nothing.
 
