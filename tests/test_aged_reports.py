@@ -219,6 +219,49 @@ def test_held_out_csv_lists_every_point():
     assert rows[0]["pchip_aging_pp"] == ""
 
 
+# direct-run grids of a run
+def grid_summary(start=5.0):
+    pairs = [{"run": RUN, "arc": "A-Y/always", "state": grids.MET, "reason": "", "rounds": rounds,
+              "slews": [0.0] * slews, "loads": [0.0] * loads,
+              "worst": {"table": "cell_rise", "slew": 0.02, "load": 0.004, "ratio": {"pchip": share}}}
+             for slews, loads, rounds, share in ((4, 4, 1, 0.5), (6, 5, 3, 0.93), (5, 4, 2, 0.2))]
+    pairs.append({"run": RUN, "arc": "B-Y/always", "state": grids.LEFT_OUT, "reason": "its grid would grow to 15 x 4",
+                  "rounds": 4, "slews": [0.0] * 14, "loads": [0.0] * 4, "worst": None})
+    sessions = [f"{CELL}__round{number}" for number in range(4)]
+    transients = {name: {"start_s": start + number} for number, name in enumerate(sessions)}
+    return {"pair_grids": {CELL: {"rounds": 4, "sessions": sessions, "pairs": pairs}},
+            "timing": {"aged": {"transients": transients}}}
+
+
+def test_grids_per_cell_and_pair():
+    text = "\n".join(reports.direct_grids(grid_summary()))
+    # sizes 16, 20, 30 and 56 points: the lower middle is 5 x 4; starts 5, 6, 7 and 8 s
+    assert f"| {CELL} | 4 | 3 | 4 x 4 | 5 x 4 | 14 x 4 | 122 | 4 | 4 | 26.0 | 6.50 | 0.93 |" in text
+    assert f"| {CELL} | run_v01 | A-Y/always | 6 x 5 | 3 | 0.93 | cell_rise at 0.02 ns, 0.004 pF | met |" in text
+    assert f"| {CELL} | run_v01 | B-Y/always | 14 x 4 | 4 |  |  | left out: its grid would grow to 15 x 4 |" in text
+    short = "\n".join(reports.direct_grids(grid_summary(), per_pair=False))
+    assert "run_v01" not in short
+
+
+def test_grids_without_a_start_or_grids_fail():
+    summary = grid_summary()
+    del summary["timing"]["aged"]["transients"][f"{CELL}__round2"]
+    with pytest.raises(reports.ReportError, match="no start time"):
+        reports.direct_grids(summary)
+    with pytest.raises(reports.ReportError, match="no direct-run grids"):
+        reports.direct_grids({"timing": {}})
+
+
+def test_full_run_with_its_summary():
+    summary = grid_summary()
+    summary.update(seconds=3600.0, workers=8)
+    summary["timing"]["aged"].update(sessions={"a": [1, 1]}, points=600, session_seconds=5000.0, pool_seconds=3500.0)
+    text = reports.full_run(run_log(), "ci job 7", 8, summary)
+    assert "The run ended after 3600 s on 8 workers." in text
+    assert "| aged | 1 | 600 | 5000 | 3500 |" in text
+    assert f"| {CELL} | 4 | 3 |" in text and "## " not in text.split("## Full set", 1)[1]
+
+
 # the full set's section
 def test_section_replaced_or_added():
     text = "# Study\n\nbody\n\n## Full set\n\nold\n\n## Later\n\nkept\n"

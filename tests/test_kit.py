@@ -72,3 +72,17 @@ def test_kit_cells_have_pins_grids_and_netlists(kit):
     assert len(cell.subcircuit.devices) == 32
     with pytest.raises(KitError, match="not in"):
         kit.cell("sky130_fd_sc_hd__nocell_1")
+
+
+@pytest.mark.kit
+def test_variants_list_every_vector_in_pin_order(capsys):
+    from quill_derate import cli
+
+    assert cli.main(["kit", "--set", "full", "--variants"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["[library]", "cells = ["] and lines[-1] == "]"
+    names = [line.strip().strip('",') for line in lines[2:-1]]
+    # a221oi_1 has five inputs, o211ai_2 four, fa_2 and mux2i_4 three
+    assert len(names) == 2 + 4 + 4 + 4 + 32 + 16 + 8 + 8
+    assert names[:2] == ["sky130_fd_sc_hd__inv_1__v0", "sky130_fd_sc_hd__inv_1__v1"]
+    assert "sky130_fd_sc_hd__a221oi_1__v10110" in names

@@ -112,7 +112,7 @@ def test_budget_report_lines():
     assert "| install and unit tests | 2 | 1.1 |" in text
     assert "| round-trip | 4 | 0.6 |" in text
     assert "| fresh ci cells | 7 | 2.0 |" in text
-    assert "| aged ci cells | 13 | 4.0 (shift sessions at dvth 0 and three levels) |" in text
+    assert "| aged ci cells | 13 | 4.0 (the rounds of every pair's direct-run grid, session starts included) |" in text
     assert "| validation | 5 | not built yet |" in text
     assert "| signoff | 10 | 0.5 (less the planted faults) |" in text
     assert "| planted faults | 6 | 0.5 (1 of three built, run inside signoff) |" in text

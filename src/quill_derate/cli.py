@@ -10,6 +10,7 @@ from . import capacitance, checks, factors, grids, idvg, library, reports, sta_p
 from . import characterize as ch
 from .characterize import SessionError, progress_line
 from .kit import DEFAULT_KIT, Kit, KitError
+from .logic import vectors
 from .liberty import LibertyError, edit, parse_file, roundtrip, scale, write_file
 from .spice import cache as results_cache
 from .spice.runner import NgspiceError, OutputError
@@ -17,6 +18,13 @@ from .spice.runner import NgspiceError, OutputError
 
 def kit_command(args):
     kit = Kit(args.kit)
+    if args.variants:
+        print("[library]\ncells = [")
+        for name in flows.cell_set(args.set):
+            for bits in vectors(kit.cell(name).inputs):
+                print(f'    "{stress.variant_name(name, bits)}",')
+        print("]")
+        return 0
     header = kit.header()
     print(f"kit {kit.name}: {kit.liberty_file}")
     print(f"operating conditions {header.operating_conditions}: {header.voltage} V, {header.temperature} C")
@@ -260,11 +268,11 @@ def report_command(args):
             raise reports.ReportError(f"{log}: no such file")
         if not args.made_by or not args.workers:
             raise reports.ReportError("the full-set report needs --made-by and --workers")
-        section = reports.full_run(log.read_text(errors="replace"), args.made_by, args.workers)
+        summary = reports.load_summary(Path(args.build)) if args.with_build else None
+        section = reports.full_run(log.read_text(errors="replace"), args.made_by, args.workers, summary)
         output = Path(args.output)
-        if not output.is_file():
-            raise reports.ReportError(f"{output}: no such file; the full set's section joins the grid study")
-        output.write_text(reports.with_section(output.read_text(), reports.FULL_HEADING, section))
+        text = output.read_text() if output.is_file() else "# Full set\n"
+        output.write_text(reports.with_section(text, reports.FULL_HEADING, section))
         print(f"wrote {args.output}")
         return 0
     if args.fresh:
@@ -398,6 +406,8 @@ def main(argv=None):
 
     kit_parser = commands.add_parser("kit", help="print the kit's header, pins and grids")
     kit_parser.add_argument("--set", default="ci")
+    kit_parser.add_argument("--variants", action="store_true",
+                            help="print the vector library's cells of the set as signoff's [library] list")
     kit_parser.set_defaults(handler=kit_command)
 
     run_parser = commands.add_parser("run", help="characterise a cell set fresh and aged")
@@ -437,8 +447,10 @@ def main(argv=None):
     report_parser.add_argument("--made-by", help="the run that made the figures")
     report_parser.add_argument("--fresh", nargs=3, action="append", metavar=("SET", "SIGNOFF_FOLDER", "MADE_BY"),
                                help="write reports/fresh.md from signoff's fresh run of a set instead")
-    report_parser.add_argument("--full-log", help="write the full set's section of --output (reports/grid-study.md) "
+    report_parser.add_argument("--full-log", help="write the full set's section of --output (reports/full-set.md) "
                                "from a run log whose lines lead with the epoch second")
+    report_parser.add_argument("--with-build", action="store_true",
+                               help="with --full-log, add the stages and grids of the finished run in --build")
     report_parser.add_argument("--workers", type=int, help="workers of the run behind --full-log")
     report_parser.set_defaults(handler=report_command)
 

@@ -280,7 +280,7 @@ def ci_cells(build: Path, made_by: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def direct_grids(summary: dict) -> list:
+def direct_grids(summary: dict, per_pair: bool = True) -> list:
     """The pairs' direct-run grids: sizes, rounds and session starts per cell, and each pair's worst point."""
     from . import factors, grids
 
@@ -301,12 +301,16 @@ def direct_grids(summary: dict) -> list:
         if len(starts) != len(entry["sessions"]) or any(start is None for start in starts):
             raise ReportError(f"{cell}: a session of its rounds has no start time in the summary")
         met = sum(pair["state"] == grids.MET for pair in entry["pairs"])
+        shares = [pair["worst"]["ratio"][factors.INTERPOLANT] for pair in entry["pairs"] if pair["worst"]]
         rows.append([cell, len(entry["pairs"]), met]
                     + [f"{size[1]} x {size[2]}" for size in (sizes["least"], sizes["median"], sizes["largest"])]
-                    + [entry["rounds"], len(starts), f"{sum(starts):.1f}",
-                       f"{statistics.mean(starts):.2f}" if starts else ""])
-    lines += markdown_table(["Cell", "Pairs", "Met", "Least", "Median", "Largest", "Rounds", "Sessions",
-                             "Starts (s)", "Mean start (s)"], rows)
+                    + [sum(len(pair["slews"]) * len(pair["loads"]) for pair in entry["pairs"]), entry["rounds"],
+                       len(starts), f"{sum(starts):.1f}", f"{statistics.mean(starts):.2f}" if starts else "",
+                       f"{max(shares):.2f}" if shares else ""])
+    lines += markdown_table(["Cell", "Pairs", "Met", "Least", "Median", "Largest", "Grid points", "Rounds",
+                             "Sessions", "Starts (s)", "Mean start (s)", "Worst share"], rows)
+    if not per_pair:
+        return lines + [""]
     lines += ["", f"The worst held-out point of each pair's final grid, with the share of its bound that "
               f"{factors.INTERPOLANT} used (above 1 is a miss).", ""]
     rows = []
@@ -562,7 +566,7 @@ def budget_parts(summary: dict, ci_log: str) -> tuple[dict, list, int]:
         if part == "fresh ci cells":
             value = f"{fresh / 60:.1f}"
         elif part == "aged ci cells":
-            value = f"{aged / 60:.1f} (shift sessions at dvth 0 and three levels)"
+            value = f"{aged / 60:.1f} (the rounds of every pair's direct-run grid, session starts included)"
         elif part == "margin":
             value = ""
         elif part == "planted faults":
@@ -804,8 +808,11 @@ def with_section(text: str, heading: str, section: str) -> str:
     return text.rstrip("\n") + "\n\n" + section
 
 
-def full_run(log_text: str, made_by: str, workers: int) -> str:
-    """Progress of a long run from its log, each line led by the epoch second it was printed."""
+def full_run(log_text: str, made_by: str, workers: int, summary: dict | None = None) -> str:
+    """Progress of a long run from its log, each line led by the epoch second it was printed.
+
+    With the summary of a finished run, its stages and the pairs' grids per cell follow.
+    """
     planned, finished, start, shared = {}, [], None, {}
     for line in log_text.splitlines():
         match = _SHARED.match(line)
@@ -850,5 +857,12 @@ def full_run(log_text: str, made_by: str, workers: int) -> str:
         lines += [f"At the measured rate of {rate * 3600:.0f} points an hour on {workers} workers, the "
                   f"{total_points - done_points} points left would take about "
                   f"{(total_points - done_points) / rate / 3600:.1f} h more. The rate is that of the sessions "
-                  "finished so far, and the cells still to come may run at another.", ""]
+                  "finished so far, and the cells still to come may run at another. Rounds of the direct-run grids "
+                  "not yet planned are not counted.", ""]
+    if summary is not None:
+        lines += [f"The run ended after {summary['seconds']:.0f} s on {summary['workers']} workers.", ""]
+        lines += markdown_table(["Stage", "Sessions", "Points", "Session seconds", "Pool wall time (s)"],
+                                [[stage, len(timing["sessions"]), timing["points"], f"{timing['session_seconds']:.0f}",
+                                  f"{timing['pool_seconds']:.0f}"] for stage, timing in summary["timing"].items()])
+        lines += [""] + direct_grids(summary, per_pair=False)[2:]
     return "\n".join(lines) + "\n"

@@ -45,7 +45,7 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 
 | Command | Does |
 |---|---|
-| `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set |
+| `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set (with `--variants`, the vector library's cells as signoff's `[library]` list) |
 | `quill-derate run --set ci` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the fresh, factor and vector libraries |
 | `quill-derate study --set ci --report reports/pair-grids.md --points build/study/held-out.csv` | grows every pair's direct-run grid as `run` does and compares the interpolants on the held-out points of the final grids; the csv lists r and the floor of every held-out point |
 | `quill-derate run --set ci --cached-only` | the same from the result cache, failing where a session is not in it |
@@ -62,6 +62,7 @@ The two libraries of the last recorded run are committed as samples (`samples/fr
 | `quill-derate lib scale IN FACTORS -o OUT` | multiplies each table by its factor table |
 | `quill-derate check capacitance` | nor2_8 pin A's written capacitance against a DC sweep of AC analyses, within 1 % |
 | `quill-derate report --fresh SET FOLDER "RUN"` | writes `reports/fresh.md` and its histograms from signoff's fresh run of each set |
+| `quill-derate report --full-log LOG --workers N --made-by "..." --output reports/full-set.md [--with-build --build DIR]` | writes the full set's section from a run log whose lines lead with the epoch second, with the stages and the grids per cell of the finished run in DIR |
 | `quill-derate check roundtrip-sta` | times a small design on the kit's tt file and on its rewrite in OpenSTA; the slacks must be identical |
 
 `--kit` names the kit (`sky130hd`, the only one); any other name is an error.
@@ -96,7 +97,7 @@ A shift is interpolated onto the fresh written grid along slew and then along lo
 
 ## Cell sets
 
-`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. The vector libraries that signoff judges in `signoff/vectors.toml` list the ci cells. `signoff/fresh.toml` judges either set with no edit between the two: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml`, `signoff/fresh.full.toml`) that lists the cells. Only the ci set has a committed sample for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`.
+`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml` and `signoff/vectors.toml` judge either set with no edit between the two: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants as `quill-derate kit --set SET --variants` prints them). Only the ci set has committed samples for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md` and `reports/pair-grids.md`.
 
 `reports/fresh.md` gives the median error against the kit's tables per arc class and per cell for each set, from signoff's `models/reference.tt.csv`, with a histogram of each class (`reports/fresh/*.png`, drawn with matplotlib). It is written by `quill-derate report --fresh SET SIGNOFF_FOLDER "RUN"`, once for each set.
 

@@ -1,5 +1,7 @@
 # Direct-run grid study
 
+This is the record of the one direct-run grid that every arc shared until grids per arc and shared run replaced it (`reports/pair-grids.md`). The `quill-derate study` that wrote it chose one grid for every pair, and the command now compares interpolants on the pairs' own grids instead.
+
 Written by `quill-derate study` from three invocations of `quill-derate study --set ci --workers 8` on 2026-12-20, which simulated round 0 (pool 198 s), rounds 1 to 12 (`--limit 16`, pools 2,188 s) and rounds 13 to 17 (`--limit 30`, pools 1,383 s); positions were rounded to four decimals after round 0 and the limit was raised once round 12 was done. Every figure below comes from that run, at 51.5 mV on the ci cells, in 18 rounds. The invocation that wrote this report took 28 s on 2 workers, and took every session already in the result cache from it.
 
 The study starts from kit slew and load positions 1, 3, 5 and 7. Every interval of the current grid holds one held-out point at its geometric one-third in slew and in load. Each held-out point is run at dvth 0 and at the level, at the deck's time step and at half of it. A held-out point is met when the interpolated shift is within 2.5 % of the direct aged value or 1 ps, and, for a delay whose fresh value is at least 1000 r, when %aging is within 0.4 percentage point. r is the difference between the shifts at the two time steps. Where PCHIP misses, the worst point's slew or load joins the grid, in the axis where PCHIP and linear interpolation disagree most around it. The study stops at the first grid on which an interpolant meets every point, and keeps that interpolant (PCHIP first on a tie).
