@@ -151,7 +151,8 @@ def test_later_batch_starts_once_its_first_has_finished(tmp_path, monkeypatch, w
                 if "points, " in line}
     assert lines.index(planned[2]) > max(finished["nor2_block0"], finished["nor2_block1"])
     # the count runs against the sessions submitted so far
-    assert lines[finished["nor2_block2"]].endswith("4 of 4 sessions")
+    assert lines[finished["nor2_block2"]].endswith(" of 4 sessions")
+    assert lines[max(finished.values())].endswith("4 of 4 sessions")
 
 
 @pytest.mark.parametrize("workers", [1, 2])
@@ -162,6 +163,24 @@ def test_failed_session_stops_every_task(tmp_path, monkeypatch, workers):
         ch.run_tasks([growing, ch.FixedSessions("fresh", sessions[2:], tmp_path / "fresh")], kit, HEADER,
                      workers, lambda line: None)
     assert growing.seen == []
+
+
+class Refusing(TwoBatches):
+    def then(self, measured):
+        raise RuntimeError("judging failed")
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_task_that_raises_stops_the_pool(tmp_path, monkeypatch, workers):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "echoes", 8)
+    lines = []
+    with pytest.raises(RuntimeError, match="judging failed"):
+        ch.run_tasks([Refusing(sessions[:1], [], tmp_path / "aged"),
+                      ch.FixedSessions("fresh", sessions[1:], tmp_path / "fresh")], kit, HEADER, workers,
+                     lines.append)
+    if workers == 1:
+        # the task's session was queued first, and nothing runs after the raise
+        assert sum("points, " in line for line in lines) == 1
 
 
 def test_two_sessions_of_one_name_are_refused(tmp_path, monkeypatch):

@@ -34,21 +34,22 @@ def growth(kit_slews=KIT_SLEWS, levels=factors.LEVELS_MV, two_runs=False):
     return grids.CellGrowth(cell, ch.cell_arcs(cell), None, runs, levels, Header(), 200)
 
 
-def simulate(sessions, shift, fresh=lambda slew, load: 0.1, repeat=0.0, fail=None):
+def simulate(sessions, shift, fresh=lambda slew, load: 0.1, repeat=0.0, step_offset=0.0, fail=None):
     """Measured results from made-up values in ns: dvth 0 gives fresh, a level adds shift times level / 51.5.
 
-    The half step adds repeat to the shift; fail is (setting run, slew, load) whose d1 fails.
+    The half step moves every value by step_offset and the shift by repeat
+    besides; fail is (setting run, level, slew, load) whose d1 fails.
     """
     measured = []
     for session in sessions:
         result = ch.Measured(session)
         for tag, variant, index, slew, load in session.points:
             setting = session.settings[variant]
-            value = fresh(slew, load)
+            value = fresh(slew, load) + (step_offset if setting.step != 1.0 else 0.0)
             if setting.run is not None:
                 value += shift(slew, load) * setting.level_mv / 51.5 + (repeat if setting.step != 1.0 else 0.0)
             point = Point(tag, {name: value * 1e-9 for name in ("d1", "t1", "d2", "t2")})
-            if fail is not None and (setting.run, slew, load) == fail:
+            if fail is not None and (setting.run, setting.level_mv, slew, load) == fail:
                 del point.values["d1"]
                 point.failed.append("d1")
             result.points[(variant, index, slew, load)] = point
@@ -152,12 +153,53 @@ def test_failed_point_leaves_its_pair_out_only():
     found = growth(two_runs=True)
     runs = [run.name for run in found.runs.values()]
     sessions = found.round_sessions()
-    found.advance(simulate(sessions, lambda slew, load: 0.001, fail=(runs[1], 0.16, 0.016)))
+    found.advance(simulate(sessions, lambda slew, load: 0.001, fail=(runs[1], 51.5, 0.16, 0.016)))
     states = {(pair.run.name, pair.arc.related_pin): pair.state for pair in found.pairs}
     assert states == {(runs[0], "A"): grids.MET, (runs[0], "B"): grids.MET,
                       (runs[1], "A"): grids.LEFT_OUT, (runs[1], "B"): grids.LEFT_OUT}
     left = [pair for pair in found.pairs if pair.state == grids.LEFT_OUT]
     assert all("slew 0.16 ns, load 0.016 pF" in pair.reason for pair in left)
+
+
+def test_failure_at_a_level_that_is_not_judged_leaves_the_pair_out():
+    found = growth()
+    found.advance(simulate(found.round_sessions(), lambda slew, load: 0.001, fail=("nor2__run_v00", 17.2, 0.16, 0.016)))
+    assert {pair.state for pair in found.pairs} == {grids.LEFT_OUT}
+    assert all("slew 0.16 ns, load 0.016 pF, 17.2 mV" in pair.reason for pair in found.pairs)
+    edges, omitted = found.edges()
+    assert edges == [] and len(omitted) == 4
+
+
+@pytest.mark.parametrize("repeat, judged", [(2e-7, True), (2e-4, False)])
+def test_shift_and_repeatability_come_from_their_own_steps(repeat, judged):
+    def shift(slew, load):
+        return 0.001 + 0.01 * slew
+
+    found = growth()
+    found.advance(simulate(found.round_sessions(), shift, repeat=repeat, step_offset=0.0003))
+    for pair in found.pairs:
+        assert pair.state == grids.MET
+        for point in pair.points:
+            assert point.fresh == pytest.approx(0.1, abs=1e-12)
+            assert point.shift == pytest.approx(shift(point.slew, point.load), abs=1e-12)
+            assert point.r == pytest.approx(repeat, rel=1e-6)
+            # a floor of 1000 r under the 0.1 ns fresh delay judges %aging, one over it does not
+            aging = point.judged["pchip"].aging_pp
+            if point.table in factors.DELAY_TABLES:
+                assert (aging is not None) == judged
+            else:
+                assert aging is None
+
+
+def test_same_inputs_give_the_same_sessions():
+    at = factors.one_third(0.04, 0.16)
+    decks = []
+    for _ in range(2):
+        found = growth(two_runs=True)
+        first = found.round_sessions()
+        second = found.advance(simulate(first, spike(at, factors.one_third(0.004, 0.016))))
+        decks.append([(session.name, session.points, session.variants) for session in first + second])
+    assert decks[0] == decks[1] and len(decks[0]) == 2
 
 
 def test_growth_needs_the_judged_level():
@@ -201,12 +243,23 @@ def test_second_round_runs_only_the_new_points():
     second = found.advance(simulate(first, spike(at, factors.one_third(0.004, 0.016))))
     done = {(session.settings[variant], index, slew, load) for session in first
             for _, variant, index, slew, load in session.points}
-    new = [(session.settings[variant], index, slew, load) for session in second
-           for _, variant, index, slew, load in session.points]
-    assert new and not done & set(new)
-    # the new row at every level, and the held-out points of the six new grid cells
-    rows = {slew for setting, _, slew, _ in new if setting.step == 1.0 and setting.level_mv in (0.0, 17.2)}
-    assert at in rows
+    new = {(session.settings[variant], index, slew, load) for session in second
+           for _, variant, index, slew, load in session.points}
+    assert not done & new
+
+    # each arc: the new row at dvth 0 and every level, and both held-out points of the six new grid cells
+    # at dvth 0 and 51.5 mV and at both steps
+    (pair, other) = found.pairs
+    held = set(grids.held_out_points([0.04, at], START_LOADS) + grids.held_out_points([at, 0.16], START_LOADS))
+    for index in (pair.index, other.index):
+        row = {point for point in new if point[1] == index and point[2] == at}
+        assert {(setting.run, setting.level_mv, setting.step, load) for setting, _, _, load in row} == {
+            (run, level, 1.0, load) for run, level in [(None, 0.0)] + [("nor2__run_v00", level)
+                                                                        for level in factors.LEVELS_MV]
+            for load in START_LOADS}
+        rest = {point for point in new if point[1] == index and point[2] != at}
+        assert {(slew, load) for _, _, slew, load in rest} == held
+        assert len(rest) == 4 * len(held) == 48
 
 
 # axis choice

@@ -458,22 +458,25 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
                 for where, job in entries:
                     running[pool.submit(run_session, job)] = (where, job)
 
-            start(queue)
-            queue.clear()
-            while running and not failed:
-                done, _ = wait(running, return_when=FIRST_COMPLETED)
-                for future in done:
-                    where, job = running.pop(future)
-                    try:
-                        measured = future.result()
-                    except Exception as error:
-                        measured = worker_failure(job[0], error)
-                    start(finished(where, measured))
-                    queue.clear()
-                    if failed:
-                        break
-            for future in running:
-                future.cancel()
+            # a failed session, or a task that raises, cancels whatever has not started
+            try:
+                start(queue)
+                queue.clear()
+                while running and not failed:
+                    done, _ = wait(running, return_when=FIRST_COMPLETED)
+                    for future in done:
+                        where, job = running.pop(future)
+                        try:
+                            measured = future.result()
+                        except Exception as error:
+                            measured = worker_failure(job[0], error)
+                        later = finished(where, measured)
+                        if not failed:
+                            start(later)
+                        queue.clear()
+            finally:
+                for future in running:
+                    future.cancel()
     if failed:
         raise SessionError("+".join(dict.fromkeys(task.label for task in tasks)),
                            [measured.error for measured in failed])

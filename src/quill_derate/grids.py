@@ -275,11 +275,10 @@ class CellGrowth:
                                      shift, half, judged))
         return found, rows_of
 
-    def check_held_out(self, pair: Pair) -> bool:
+    def check_held_out(self, pair: Pair):
         clash = validation_clash(self.cell.slews, self.cell.loads, held_out_points(pair.slews, pair.loads))
         if clash:
             self.leave_out(pair, f"{len(pair.slews)} x {len(pair.loads)} grid: {clash}")
-        return clash is None
 
     def leave_out(self, pair: Pair, reason: str):
         pair.state, pair.reason = LEFT_OUT, reason
@@ -293,17 +292,32 @@ class CellGrowth:
         pair.rounds = self.round + 1
         worst = pair.worst()
         if worst.judged[factors.INTERPOLANT].passed:
-            pair.state = MET
+            self.finish(pair)
             return
         slews, loads = next_grid(pair, rows_of)
-        pair.added.append([("slews", value) for value in slews if value not in pair.slews]
-                          + [("loads", value) for value in loads if value not in pair.loads])
         if len(slews) > MOST_SLEWS or len(loads) > MOST_LOADS:
             self.leave_out(pair, f"its grid would grow to {len(slews)} x {len(loads)} positions, past "
                                  f"{MOST_SLEWS} x {MOST_LOADS}; worst held-out miss {worst.where()}")
             return
+        clash = validation_clash(self.cell.slews, self.cell.loads, held_out_points(slews, loads))
+        if clash:
+            self.leave_out(pair, f"its grid would grow to {len(slews)} x {len(loads)} positions, where {clash}")
+            return
+        pair.added.append([("slews", value) for value in slews if value not in pair.slews]
+                          + [("loads", value) for value in loads if value not in pair.loads])
         pair.slews, pair.loads = slews, loads
-        self.check_held_out(pair)
+
+    def finish(self, pair: Pair):
+        """A met pair, once every value of its grid at every level has been read."""
+        try:
+            for table in ch.TABLES:
+                self.rows(pair, None, table)
+                for level in self.levels:
+                    self.rows(pair, level, table)
+        except PointFailure as error:
+            self.leave_out(pair, f"round {self.round}: {error}")
+            return
+        pair.state = MET
 
     def advance(self, measured: list) -> list:
         """Take a round's results, judge and grow every growing pair, and give the next round's sessions."""

@@ -83,7 +83,7 @@ Leakage and internal power are not characterised in release 1.
 
 Vectors whose stressed sets are equal have identical shifted netlists, so they share one direct run, named after its first vector, and a vector that stresses no device has a shift of exactly zero and no run. `quill-derate run` prints the sharing of each cell, and `build/summary.json` keeps it.
 
-Each pair, one timing group of one shared run with both its edges, grows a direct-run grid of its own. The grid starts from the kit's slew and load positions 1, 3, 5 and 7, and every cell of the grid holds two held-out points, one at the geometric one-third in slew and in load and one at the geometric two-thirds in both. A grid point is run at dvth = 0, 17.2, 34.3 and 51.5 mV, and a held-out point at dvth = 0 and 51.5 mV, each at the deck's time step and at half of it. A held-out point is met when the shift that PCHIP reads from the grid gives the aged delay or transition within 2.5 % or 1 ps and, for a delay at least 1000 times its repeatability r (the shift's change between the two time steps), %aging within 0.4 percentage point. Where a point misses, its slew or its load joins the pair's grid, in the axis where PCHIP and linear interpolation of the grid's shifts disagree more around it (slew on a tie). Every miss of a round adds its position at once, and the next round runs the new rows and columns at every level and the held-out points of the new grid cells. A pair is done once every held-out point of its grid is met, so every interval of a final grid holds a met held-out point.
+Each pair, one timing group of one shared run with both its edges, grows a direct-run grid of its own. The grid starts from the kit's slew and load positions 1, 3, 5 and 7, and every cell of the grid holds two held-out points, one at the geometric one-third in slew and in load and one at the geometric two-thirds in both. A grid point is run at dvth = 0, 17.2, 34.3 and 51.5 mV at the deck's time step, and a held-out point at dvth = 0 and 51.5 mV at the deck's time step and at half of it. A held-out point is met when the shift that PCHIP reads from the grid gives the aged delay or transition within 2.5 % or 1 ps and, for a delay at least 1000 times its repeatability r (the shift's change between the two time steps), %aging within 0.4 percentage point. Where a point misses, its slew or its load joins the pair's grid, in the axis where PCHIP and linear interpolation of the grid's shifts disagree more around it (slew on a tie). Every miss of a round adds its position at once, and the next round runs the new rows and columns at every level and the held-out points of the new grid cells. A pair is done once every held-out point of its grid is met, so every interval of a final grid holds a met held-out point.
 
 A pair is left out, and its timing group with it from every vector of its run, when its grid would pass 14 x 11 positions (the one grid that the earlier study needed for every arc, `reports/grid-study.md`), when a held-out point would sit at a validation position (the midpoint of kit interval 1-2, 3-4 or 6-7), or when any of its points fails at any level or step. No shift is then filled in. The group is listed in `build/omitted.txt` under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`) with the worst held-out miss or the failing point, and it must stand on `signoff/pending` like a fresh omission.
 
