@@ -175,12 +175,21 @@ def test_task_that_raises_stops_the_pool(tmp_path, monkeypatch, workers):
     sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "echoes", 8)
     lines = []
     with pytest.raises(RuntimeError, match="judging failed"):
-        ch.run_tasks([Refusing(sessions[:1], [], tmp_path / "aged"),
-                      ch.FixedSessions("fresh", sessions[1:], tmp_path / "fresh")], kit, HEADER, workers,
-                     lines.append)
+        ch.run_tasks([Refusing(sessions[1:2], [], tmp_path / "aged"),
+                      ch.FixedSessions("fresh", sessions[:1] + sessions[2:], tmp_path / "fresh")], kit, HEADER,
+                     workers, lines.append)
     if workers == 1:
-        # the task's session was queued first, and nothing runs after the raise
+        # of equal sessions the first queued runs first, and nothing runs after the raise
         assert sum("points, " in line for line in lines) == 1
+
+
+def test_later_batch_goes_before_the_first_batches_of_others(tmp_path, monkeypatch):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "echoes", 5)
+    lines = []
+    ch.run_tasks([TwoBatches(sessions[1:2], sessions[:1], tmp_path / "aged"),
+                  ch.FixedSessions("fresh", sessions[2:], tmp_path / "fresh")], kit, HEADER, 1, lines.append)
+    order = [line.split(", ")[0].split("session ")[1] for line in lines if "points, " in line]
+    assert order == ["nor2_block1", "nor2_block0", "nor2_block2", "nor2_block3", "nor2_block4"]
 
 
 def test_two_sessions_of_one_name_are_refused(tmp_path, monkeypatch):

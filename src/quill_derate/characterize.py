@@ -396,16 +396,19 @@ class FixedSessions(Batches):
 def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, cache=None) -> list:
     """Run tasks whose later sessions depend on their earlier ones, in one pool.
 
-    Each batch of a task is submitted once the task's last batch has finished,
-    larger sessions first, while other tasks' sessions go on. The progress line
-    counts sessions against those submitted so far. A session that fails as a
-    whole stops every task: the sessions not yet started are cancelled and a
-    SessionError names every failed one. Returns every task's Measured
-    results in the order they were submitted.
+    Each batch of a task is queued once the task's last batch has finished,
+    while other tasks' sessions go on. A free worker takes the queued session
+    of the latest batch, larger sessions first, so a task that waits on its
+    own rounds is not held behind the first batches of the others. The
+    progress line counts sessions against those queued so far. A session that
+    fails as a whole stops every task: the sessions not yet started are
+    dropped and a SessionError names every failed one. Returns every task's
+    Measured results in the order they were queued.
     """
     names = set()
     queue, results = [], [[] for _ in tasks]
     batches = {}  # task position -> [Measured or None] of its running batch
+    depth = [0] * len(tasks)  # batches a task has finished
     counts = {"done": 0, "total": 0}
     failed = []
 
@@ -421,62 +424,54 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
         counts["total"] += len(sessions)
         log(f"{task.label}: {len(sessions)} sessions, {sum(len(session.points) for session in sessions)} points "
             "to run")
-        for slot in sorted(range(len(sessions)), key=lambda number: -len(sessions[number].points)):
-            session = sessions[slot]
-            queue.append(((position, slot), (session, kit.name, str(kit.pdk_root), header,
-                                             Path(task.folder) / session.name, cache)))
+        for slot, session in enumerate(sessions):
+            queue.append(((depth[position], len(session.points), -counts["total"], -slot), (position, slot),
+                          (session, kit.name, str(kit.pdk_root), header, Path(task.folder) / session.name, cache)))
 
-    def finished(where: tuple, measured: Measured) -> list:
+    def take():
+        entry = max(queue, key=lambda found: found[0])
+        queue.remove(entry)
+        return entry[1:]
+
+    def finished(where: tuple, measured: Measured):
         position, slot = where
         counts["done"] += 1
         log(progress_line(tasks[position].label, measured.session.name, len(measured.session.points),
                           measured.seconds, bool(measured.error), counts["done"], counts["total"], measured.cached))
         if measured.error:
             failed.append(measured)
-            return []
+            return
         batch = batches[position]
         batch[slot] = measured
         if any(found is None for found in batch):
-            return []
+            return
         results[position] += batch
         del batches[position]
-        before = len(queue)
+        depth[position] += 1
         submit(position, tasks[position].then(batch))
-        return queue[before:]
 
     for position, task in enumerate(tasks):
         submit(position, task.first())
     if workers <= 1:
         while queue and not failed:
-            where, job = queue.pop(0)
+            where, job = take()
             finished(where, guarded(job))
     else:
         with ProcessPoolExecutor(max_workers=workers) as pool:
             running = {}
-
-            def start(entries):
-                for where, job in entries:
+            # a failed session, or a task that raises, leaves the rest of the queue unstarted
+            while (queue or running) and not failed:
+                while queue and len(running) < workers:
+                    where, job = take()
                     running[pool.submit(run_session, job)] = (where, job)
-
-            # a failed session, or a task that raises, cancels whatever has not started
-            try:
-                start(queue)
-                queue.clear()
-                while running and not failed:
-                    done, _ = wait(running, return_when=FIRST_COMPLETED)
-                    for future in done:
-                        where, job = running.pop(future)
-                        try:
-                            measured = future.result()
-                        except Exception as error:
-                            measured = worker_failure(job[0], error)
-                        later = finished(where, measured)
-                        if not failed:
-                            start(later)
-                        queue.clear()
-            finally:
-                for future in running:
-                    future.cancel()
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    where, job = running.pop(future)
+                    try:
+                        measured = future.result()
+                    except Exception as error:
+                        measured = worker_failure(job[0], error)
+                    finished(where, measured)
     if failed:
         raise SessionError("+".join(dict.fromkeys(task.label for task in tasks)),
                            [measured.error for measured in failed])
