@@ -183,13 +183,16 @@ def test_task_that_raises_stops_the_pool(tmp_path, monkeypatch, workers):
         assert sum("points, " in line for line in lines) == 1
 
 
-def test_later_batch_goes_before_the_first_batches_of_others(tmp_path, monkeypatch):
+def test_task_that_started_fewest_points_goes_first(tmp_path, monkeypatch):
     sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "echoes", 5)
     lines = []
+    # block0 holds 6 points and every other block 8
     ch.run_tasks([TwoBatches(sessions[1:2], sessions[:1], tmp_path / "aged"),
                   ch.FixedSessions("fresh", sessions[2:], tmp_path / "fresh")], kit, HEADER, 1, lines.append)
     order = [line.split(", ")[0].split("session ")[1] for line in lines if "points, " in line]
-    assert order == ["nor2_block1", "nor2_block0", "nor2_block2", "nor2_block3", "nor2_block4"]
+    # the first queued of equal sessions starts, then the other task, which has started none; at 8 points
+    # started each the larger session goes first, and then the task with 8 against 16
+    assert order == ["nor2_block1", "nor2_block2", "nor2_block3", "nor2_block0", "nor2_block4"]
 
 
 def test_two_sessions_of_one_name_are_refused(tmp_path, monkeypatch):

@@ -397,10 +397,10 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
     """Run tasks whose later sessions depend on their earlier ones, in one pool.
 
     Each batch of a task is queued once the task's last batch has finished,
-    while other tasks' sessions go on. A free worker takes the queued session
-    of the latest batch, larger sessions first, so a task that waits on its
-    own rounds is not held behind the first batches of the others. The
-    progress line counts sessions against those queued so far. A session that
+    while other tasks' sessions go on. A free worker takes a session of the
+    task that has started the fewest points so far, its largest first, so
+    every task's rounds keep moving and none waits behind another's large
+    batches. The progress line counts sessions against those queued so far. A session that
     fails as a whole stops every task: the sessions not yet started are
     dropped and a SessionError names every failed one. Returns every task's
     Measured results in the order they were queued.
@@ -408,7 +408,7 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
     names = set()
     queue, results = [], [[] for _ in tasks]
     batches = {}  # task position -> [Measured or None] of its running batch
-    depth = [0] * len(tasks)  # batches a task has finished
+    started = [0] * len(tasks)  # points of a task's sessions handed to a worker
     counts = {"done": 0, "total": 0}
     failed = []
 
@@ -425,12 +425,13 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
         log(f"{task.label}: {len(sessions)} sessions, {sum(len(session.points) for session in sessions)} points "
             "to run")
         for slot, session in enumerate(sessions):
-            queue.append(((depth[position], len(session.points), -counts["total"], -slot), (position, slot),
+            queue.append(((len(session.points), -counts["total"], -slot), (position, slot),
                           (session, kit.name, str(kit.pdk_root), header, Path(task.folder) / session.name, cache)))
 
     def take():
-        entry = max(queue, key=lambda found: found[0])
+        entry = max(queue, key=lambda found: (-started[found[1][0]],) + found[0])
         queue.remove(entry)
+        started[entry[1][0]] += entry[0][0]
         return entry[1:]
 
     def finished(where: tuple, measured: Measured):
@@ -447,7 +448,6 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
             return
         results[position] += batch
         del batches[position]
-        depth[position] += 1
         submit(position, tasks[position].then(batch))
 
     for position, task in enumerate(tasks):

@@ -271,7 +271,7 @@ def report_command(args):
         summary = reports.load_summary(Path(args.build)) if args.with_build else None
         section = reports.full_run(log.read_text(errors="replace"), args.made_by, args.workers, summary)
         output = Path(args.output)
-        text = output.read_text() if output.is_file() else "# Full set\n"
+        text = output.read_text() if output.is_file() else "# Runs of the full set\n"
         output.write_text(reports.with_section(text, reports.FULL_HEADING, section))
         print(f"wrote {args.output}")
         return 0

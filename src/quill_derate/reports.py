@@ -839,7 +839,7 @@ def full_run(log_text: str, made_by: str, workers: int, summary: dict | None = N
     lines = [FULL_HEADING, "",
              f"Written by `quill-derate report --full-log` from the log of {made_by}, on {workers} workers. The "
              f"fresh sessions and the rounds of the direct-run grids of the {len(shared)} cells share one pool, "
-             f"largest sessions of a batch first, and the rounds serve {sum(shared.values())} distinct direct runs "
+             f"and the rounds serve {sum(shared.values())} distinct direct runs "
              f"({', '.join(f'{count} for {cell}' for cell, count in shared.items())}).", "",
              "| Stage | Sessions | Points | Transients |", "|---|---|---|---|"]
     for stage, (sessions, points) in planned.items():

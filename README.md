@@ -87,7 +87,7 @@ Each pair, one timing group of one shared run with both its edges, grows a direc
 
 A pair is left out, and its timing group with it from every vector of its run, when its grid would pass 14 x 11 positions (the one grid that the earlier study needed for every arc, `reports/grid-study.md`), when a held-out point would sit at a validation position (the midpoint of kit interval 1-2, 3-4 or 6-7), or when any of its points fails at any level or step. No shift is then filled in. The group is listed in `build/omitted.txt` under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`) with the worst held-out miss or the failing point, and it must stand on `signoff/pending` like a fresh omission.
 
-A round runs the points that a cell's growing pairs lack, both time steps included, in blocks of whole shared runs of at least 200 points, so most rounds are one session of the cell. Each session sets the shift sources of a run with `alter` whenever its setting changes. At dvth = 0 every shift source is 0 and the netlist is the same for each run of the cell, so the cell's runs share that value at a point and time step. The shift of a point, D_aged - D_fresh, thus takes its fresh value from the same netlist, point and time step, mostly in the same session. The rounds of every cell and the fresh sessions share one pool, and a cell's next round starts as soon as its last one has finished, while other cells' sessions go on. The rule is deterministic, so the same inputs give the same grids and sessions, and a second run takes every session from the cache. `build/shifts.json` holds each pair's grid (values and kit positions), rounds and worst held-out point, and `reports/ci-cells.md` gives the grid sizes per cell (least, median and largest), the rounds, the session starts and the worst held-out share of each pair.
+A round runs the points that a cell's growing pairs lack, both time steps included, in blocks of whole shared runs of at least 200 points, so most rounds are one session of the cell. Each session sets the shift sources of a run with `alter` whenever its setting changes. At dvth = 0 every shift source is 0 and the netlist is the same for each run of the cell, so the cell's runs share that value at a point and time step. The shift of a point, D_aged - D_fresh, thus takes its fresh value from the same netlist, point and time step, mostly in the same session. The rounds of every cell and the fresh sessions share one pool, and a cell's next round is queued as soon as its last one has finished, while other cells' sessions go on. A free worker takes a session of the cell (or of the fresh stage) that has started the fewest points so far, its largest first, so a cell with small rounds is not held behind the large rounds of another. The rule is deterministic, so the same inputs give the same grids and sessions, and a second run takes every session from the cache. `build/shifts.json` holds each pair's grid (values and kit positions), rounds and worst held-out point, and `reports/ci-cells.md` gives the grid sizes per cell (least, median and largest), the rounds, the session starts and the worst held-out share of each pair.
 
 `quill-derate study` grows the same grids (from the cache after a run) and compares PCHIP, PCHIP of the shift over slew, and bilinear interpolation on every held-out point of every final grid. `reports/pair-grids.md` gives the grid sizes, the misses and worst share of each interpolant, and r and the floors per cell, and `--points` lists every held-out point.
 
