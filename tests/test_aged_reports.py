@@ -1,4 +1,5 @@
 import csv
+import json
 
 import pytest
 
@@ -260,6 +261,19 @@ def test_full_run_with_its_summary():
     assert "The run ended after 3600 s on 8 workers." in text
     assert "| aged | 1 | 600 | 5000 | 3500 |" in text
     assert f"| {CELL} | 4 | 3 |" in text and "## " not in text.split("## Full set", 1)[1]
+
+
+def test_full_run_names_its_signoff_run(tmp_path):
+    report = tmp_path / "report.json"
+    items = [{"name": "c/bti_51p5mV/delay/A-Y/rise", "status": "pass", "table_ps": 102.0, "ngspice_ps": [100.0]},
+             {"name": "c/bti_51p5mV/slew/A-Y/rise", "status": "pass", "table_ps": 50.0, "ngspice_ps": [51.0, 49.5]}]
+    report.write_text(json.dumps({"verdict": "PASS", "checks": {"arcs": {"items": items}}}))
+    text = reports.full_run(run_log(), "ci job 7", 8, signoff_runs=[("vectors-full", report)])
+    # 2 ps of a 5 ps bound against 1 ps of a 2.55 ps bound
+    assert ("signoff vectors-full: PASS, 2 delay and slew items of its arcs check, the worst "
+            "`c/bti_51p5mV/delay/A-Y/rise` at 102.00 ps against 100.00 ps, 0.40 of its bound.") in text
+    with pytest.raises(reports.ReportError, match="missing"):
+        reports.full_run(run_log(), "ci job 7", 8, signoff_runs=[("vectors-full", tmp_path / "none.json")])
 
 
 # the full set's section

@@ -269,7 +269,8 @@ def report_command(args):
         if not args.made_by or not args.workers:
             raise reports.ReportError("the full-set report needs --made-by and --workers")
         summary = reports.load_summary(Path(args.build)) if args.with_build else None
-        section = reports.full_run(log.read_text(errors="replace"), args.made_by, args.workers, summary)
+        runs = [(name, Path(args.build) / "signoff" / name / "report.json") for name in args.signoff or []]
+        section = reports.full_run(log.read_text(errors="replace"), args.made_by, args.workers, summary, runs)
         output = Path(args.output)
         text = output.read_text() if output.is_file() else "# Runs of the full set\n"
         output.write_text(reports.with_section(text, reports.FULL_HEADING, section))
@@ -451,6 +452,8 @@ def main(argv=None):
                                "from a run log whose lines lead with the epoch second")
     report_parser.add_argument("--with-build", action="store_true",
                                help="with --full-log, add the stages and grids of the finished run in --build")
+    report_parser.add_argument("--signoff", nargs="+", metavar="NAME",
+                               help="with --full-log, the signoff runs on --build to name (vectors-full)")
     report_parser.add_argument("--workers", type=int, help="workers of the run behind --full-log")
     report_parser.set_defaults(handler=report_command)
 

@@ -808,10 +808,13 @@ def with_section(text: str, heading: str, section: str) -> str:
     return text.rstrip("\n") + "\n\n" + section
 
 
-def full_run(log_text: str, made_by: str, workers: int, summary: dict | None = None) -> str:
+def full_run(log_text: str, made_by: str, workers: int, summary: dict | None = None,
+             signoff_runs: list | None = None) -> str:
     """Progress of a long run from its log, each line led by the epoch second it was printed.
 
-    With the summary of a finished run, its stages and the pairs' grids per cell follow.
+    With the summary of a finished run, its stages and the pairs' grids per
+    cell follow, and with (name, report.json) of signoff runs on its build,
+    their verdicts and worst arc items.
     """
     planned, finished, start, shared = {}, [], None, {}
     for line in log_text.splitlines():
@@ -865,4 +868,13 @@ def full_run(log_text: str, made_by: str, workers: int, summary: dict | None = N
                                 [[stage, len(timing["sessions"]), timing["points"], f"{timing['session_seconds']:.0f}",
                                   f"{timing['pool_seconds']:.0f}"] for stage, timing in summary["timing"].items()])
         lines += [""] + direct_grids(summary, per_pair=False)[2:]
+    for name, path in signoff_runs or []:
+        report = json.loads(Path(path).read_text()) if Path(path).is_file() else None
+        if report is None:
+            raise ReportError(f"{path} is missing; run signoff on {name} first")
+        items = arc_items(path)
+        top = worst(items)
+        lines += [f"signoff {name}: {report['verdict']}, {len(items)} delay and slew items of its arcs check, the "
+                  f"worst `{top['name']}` at {top['table_ps']:.2f} ps against {top['ngspice_ps']:.2f} ps, "
+                  f"{top['bound_ratio']:.2f} of its bound.", ""]
     return "\n".join(lines) + "\n"

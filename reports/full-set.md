@@ -1,8 +1,8 @@
-# Full set
+# Runs of the full set
 
 ## Full set
 
-Written by `quill-derate report --full-log` from the log of `quill-derate run --set full --workers 8` of commit c241a7d on the eight-core machine on 2026-12-20, with nothing else running and an empty cache, on 8 workers. The fresh sessions and the rounds of the direct-run grids of the 8 cells share one pool, largest sessions of a batch first, and the rounds serve 63 distinct direct runs (1 for sky130_fd_sc_hd__inv_1, 2 for sky130_fd_sc_hd__nor2_8, 4 for sky130_fd_sc_hd__xnor2_1, 4 for sky130_fd_sc_hd__and2_2, 24 for sky130_fd_sc_hd__a221oi_1, 14 for sky130_fd_sc_hd__o211ai_2, 8 for sky130_fd_sc_hd__fa_2, 6 for sky130_fd_sc_hd__mux2i_4).
+Written by `quill-derate report --full-log` from the log of `quill-derate run --set full --workers 8` of commit c241a7d on the eight-core machine on 2026-12-20, with nothing else running and an empty cache, and `signoff run signoff/vectors.toml -D set=full` on its build, on 8 workers. The fresh sessions and the rounds of the direct-run grids of the 8 cells share one pool, and the rounds serve 63 distinct direct runs (1 for sky130_fd_sc_hd__inv_1, 2 for sky130_fd_sc_hd__nor2_8, 4 for sky130_fd_sc_hd__xnor2_1, 4 for sky130_fd_sc_hd__and2_2, 24 for sky130_fd_sc_hd__a221oi_1, 14 for sky130_fd_sc_hd__o211ai_2, 8 for sky130_fd_sc_hd__fa_2, 6 for sky130_fd_sc_hd__mux2i_4).
 
 | Stage | Sessions | Points | Transients |
 |---|---|---|---|
@@ -30,4 +30,6 @@ Each pair (one timing group of one shared run) grows its own grid from kit slew 
 | sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 23.7 | 5.93 | 0.76 |
 | sky130_fd_sc_hd__o211ai_2 | 112 | 112 | 4 x 4 | 6 x 6 | 8 x 8 | 4030 | 3 | 36 | 200.9 | 5.58 | 0.88 |
 | sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 32.4 | 5.40 | 0.93 |
+
+signoff vectors-full: PASS, 32832 delay and slew items of its arcs check, the worst `sky130_fd_sc_hd__nor2_8__v01/bti_34p3mV/delay/B-Y@!A/fall/between` at 1.84 ps against 3.38 ps, 0.77 of its bound.
 
