@@ -32,7 +32,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **O5.** CI has no measured budget behind its 60 minutes. The case is given under B1.
      - moderate
      - As for B1.
-     - ``reports/ci-budget.md``, measured on two cores with the shift sessions at three levels.
+     - ``reports/ci-budget.md``, measured on two cores with the rounds of the pairs' grids at three levels.
    * - **Unranked, discharged source.** The series PMOS of xnor2_1 at A=1, B=0 has its gate low but its source discharged, and it was counted as stressed.
      - serious
      - A PMOS is stressed only when Vgs < -VDD/2.
@@ -135,15 +135,15 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:step:refine-aging``
    * - **R7.** On the first cells' 51.5 mV tables, the shift interpolated linearly along slew from all seven kit slews misses %aging by 4.1 pp (inv_1 ``cell_fall``, 988 ps, 1.34 fF, fresh 9.3 ps) and 5.3 pp (nor2_8 B ``cell_fall``, 988 ps, 8.37 fF, fresh 6.1 ps). PCHIP with scipy's end rule misses by 2.0 and 2.1 pp, and from kit positions 1, 3, 5 and 7 in both axes the worst misses are 18.7 and 20.9 pp bilinear against 6.2 and 8.0 pp PCHIP.
      - serious
-     - The shift is interpolated by scipy's PCHIP along slew and then load. The grid study compares it with bilinear interpolation and PCHIP of the shift divided by slew on every held-out point of every round, and kept PCHIP, the only interpolant that met every held-out point (bilinear still missed 24 on the chosen grid). ``lib scale`` stays bilinear, as specified.
-     - ``tests/test_factors.py::test_pchip_in_the_last_interval_of_both_axes``, ``tests/test_factors.py::test_bilinear_in_the_last_interval`` and ``reports/grid-study.md``.
+     - The shift is interpolated by scipy's PCHIP along slew and then load. The grid study compares it with bilinear interpolation and PCHIP of the shift divided by slew on every held-out point of every round, and kept PCHIP, the only interpolant that met every held-out point (bilinear still missed 24 on the chosen grid). On the pairs' own grids of the ci cells PCHIP meets all 4,432 held-out values, while bilinear misses 73 and PCHIP of the shift over slew 312 (``reports/pair-grids.md``). ``lib scale`` stays bilinear, as specified.
+     - ``tests/test_factors.py::test_pchip_in_the_last_interval_of_both_axes``, ``tests/test_factors.py::test_bilinear_in_the_last_interval``, ``reports/grid-study.md`` and ``reports/pair-grids.md``.
    * - **R8.** %aging summed over each cell's own direct-run grid cannot be compared across vectors or cells once the study adds positions per cell.
      - serious
      - %aging uses one selection grid (kit positions 1, 3, 5 and 7) for every vector and cell, while every stressed set runs on the study's grid. The worst vector and the ranking come with their steps. A cheaper variant that ran non-chosen vectors of the full set on the selection grid only was dropped after T2.
      - ``tests/test_shared_runs.py::test_aging_over_the_selection_grid``, ``reports/ci-cells.md``, ``quill:step:worst-vector`` and ``quill:step:rank``.
    * - **T1.** The CI aged line allowed 11,136 transients in 13 minutes on two cores, 0.14 core-seconds each, while nor2_8 alone needs 0.36 s and two-core runs were 1.55 times slower than eight-worker runs.
      - moderate
-     - The line was measured with the shift sessions at dvth 0 and three levels on the study's 14 x 11 grid, and the 60 minutes stay the bound. With the older deck the shift sessions took 46.9 to 63.2 min of the two cores. With ``alter`` and the early stop (V1, V2) they took 7.1 min and the whole run 12.8 min in the CI run of 0c88aa1, so every line that is built fits.
+     - The line was first measured with the shift sessions at dvth 0 and three levels on the study's 14 x 11 grid, and the 60 minutes stay the bound. With the older deck the shift sessions took 46.9 to 63.2 min of the two cores. With ``alter`` and the early stop (V1, V2) they took 7.1 min and the whole run 12.8 min in the CI run of 0c88aa1, and with the grids per pair (V3) 5.5 min in the CI run of 25a4ee8, so every line that is built fits.
      - ``reports/ci-budget.md``.
    * - **T2.** Non-chosen vectors of the full set were written from four positions and never judged on %aging. PCHIP from kit positions 1, 3, 5 and 7 misses by 6 to 8 pp, and nor2_8 v01 A-Y is chosen for neither edge.
      - serious
@@ -179,7 +179,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF`` and ``quill:step:refine-aging``.
    * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
      - moderate
-     - The budget table is kept from the two-core run of 0c88aa1 (12.8 min). The other two-core runs of the newer deck took 12.3 to 15.0 min, the slowest beside another CI run, so the 60 minutes hold. The install and unit tests took 105 to 139 s in the runs of the final sources, around their 2-minute line, and stay listed.
+     - The budget table is kept from the two-core ``.ci/run`` of 25a4ee8 (12.8 min, the grids per pair), beside the run of 0c88aa1 on the one grid (12.8 min). The aged cells took 5.5 min against 7.1, the planted faults 1.2 min against 0.6 (each grows inv_1's grid again), and the other two-core runs of the newer deck took 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests took 126 s in the run of 25a4ee8 and 105 to 139 s before, around their 2-minute line, and stay listed.
      - ``reports/ci-budget.md`` and ``quill:ci:tests-line``.
    * - **W1.** ``.meas`` cards are fixed when the deck is read and ``alter`` cannot change them, so a card on a pin that does not switch never fires: a two-input test deck ran all 5,014 time points instead of 121. This hits the shared fresh blocks of nor2_8 and and2_2, both outputs of fa_2 and every aged block with both pins.
      - moderate

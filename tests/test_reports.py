@@ -112,7 +112,7 @@ def test_budget_report_lines():
     assert "| install and unit tests | 2 | 1.1 |" in text
     assert "| round-trip | 4 | 0.6 |" in text
     assert "| fresh ci cells | 7 | 2.0 |" in text
-    assert "| aged ci cells | 13 | 4.0 (the rounds of every pair's direct-run grid, session starts included) |" in text
+    assert "| aged ci cells | 13 | 4.0 |" in text
     assert "| validation | 5 | not built yet |" in text
     assert "| signoff | 10 | 0.5 (less the planted faults) |" in text
     assert "| planted faults | 6 | 0.5 (1 of three built, run inside signoff) |" in text
@@ -143,6 +143,12 @@ def test_budget_report_beside_an_older_run():
     assert "| fresh | sky130_fd_sc_hd__inv_1 | 8 | 1.750 | 2.500 | 8 | 7.000 |" in text
     assert "| sky130_fd_sc_hd__inv_1 | 3 | 5.00 | 5.25 |" in text
     assert "an older test" in text and "empty sessions" in text
+
+
+def test_starts_before_come_from_the_older_summary_when_not_given():
+    before = {"summary": budget_summary(start=(6.0, 7.0, 8.0)), "log": OLD_LOG, "made_by": "an older test"}
+    text = reports.ci_budget(budget_summary(), CI_LOG, "a test", ["sky130_fd_sc_hd__inv_1"], before)
+    assert "| sky130_fd_sc_hd__inv_1 | 3 | 5.00 | 7.00 |" in text
 
 
 def test_session_without_a_start_time_fails():

@@ -566,7 +566,7 @@ def budget_parts(summary: dict, ci_log: str) -> tuple[dict, list, int]:
         if part == "fresh ci cells":
             value = f"{fresh / 60:.1f}"
         elif part == "aged ci cells":
-            value = f"{aged / 60:.1f} (the rounds of every pair's direct-run grid, session starts included)"
+            value = f"{aged / 60:.1f}"
         elif part == "margin":
             value = ""
         elif part == "planted faults":
@@ -605,7 +605,8 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list, before: dic
             raise ReportError("a CI log holds one step twice")
         old_transients = {(stage, cell): (count, mean) for stage, cell, count, mean, _ in
                           transient_figures(before["summary"], cells)}
-        old_starts = before.get("starts", {})
+        old_starts = before.get("starts") or {cell: mean for cell, (_, mean) in
+                                               start_figures(before["summary"], cells).items()}
 
     def extra(*cells):
         return list(cells) if before is not None else []
@@ -619,6 +620,8 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list, before: dic
         ["Part", "Budget (min)", "Measured (min)"] + extra("Before (min)"),
         [[part, minutes, values[part]] + extra(old_values.get(part)) for part, minutes, _ in BUDGET]
         + [["whole `.ci/run`", 60, f"{total / 60:.1f}"] + extra(f"{old_total / 60:.1f}")])
+    lines += ["", "The aged line is the summed time of the shift sessions over the workers, session starts included, "
+              "and the fresh line the same for the fresh sessions."]
     lines += ["", "Steps with no line of their own (the second run from the result cache and the pin capacitance "
               "proof) count against the margin.", ""]
 

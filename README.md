@@ -115,7 +115,7 @@ ngspice's analysis time runs on over a session, so a transient's own time is the
 
 `tools/deck_values.py` runs chosen sessions without the cache and writes their printed values and times as JSON (`run --stage fresh` for a set's fresh stage, `run --stage shift` for each cell's first round of direct runs). It takes its `quill_derate` from the import path, so `PYTHONPATH=OLD/src` runs an older checkout with the same script. `report --pair TITLE BEFORE AFTER --made-by "..."` compares two such runs value by value, fails on a session, point or field that the newer run lacks, and gives the time of a transient, of an empty session and of the rest of a point per cell. `reports/deck-repair.md` was written by it.
 
-Aged runs take one netlist a cell in which every MOS gate has a series source `VSH_<device>` at 0 V. A shift session sets every source with `alter @v.xdut.vsh_<device>[dc]` when its setting (run, level and time step) changes. The numeric netlist of each variant and level, which signoff simulates, is written by the same code. Fresh runs are split the same way by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
+Aged runs take one netlist a cell in which every MOS gate has a series source `VSH_<device>` at 0 V. A shift session sets every source with `alter @v.xdut.vsh_<device>[dc]` when its setting (run, level and time step) changes. The numeric netlist of each variant and level, which signoff simulates, is written by the same code. Fresh runs are split by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
 
 Every session's output is kept in a result cache (`build/cache`, or `--cache DIR`), under a key that hashes the deck, every file it includes in turn (the netlist, the model library and each file that includes), the output of `ngspice --version` and a digest of the measurement code. Included files enter the key by content, so a moved build still hits. Only an output that ends normally and parses is stored. It is written under a temporary name, renamed into place and ended with a marker line, and an entry without its marker is run again. A second `quill-derate run` with nothing changed starts no simulation and prints `sessions: 0 simulated`. `--cached-only` turns a miss into an error, as CI's second run uses it, and `--no-cache` simulates everything and stores nothing.
 
@@ -123,7 +123,7 @@ Every session's output is kept in a result cache (`build/cache`, or `--cache DIR
 
 ## Progress and failures
 
-`quill-derate run` prints one line for every finished ngspice session as it ends, with its stage, session, points, seconds, and done and total sessions of the stage. A line of the `make run` of 2026-12-20 on 8 workers reads `fresh: session sky130_fd_sc_hd__nor2_8, 338 points, 236.4 s, ok, 2 of 2 sessions`.
+`quill-derate run` prints one line for every finished ngspice session as it ends, with its stage, session, points, seconds, and the sessions done against those queued so far (a round is queued when the cell's last one has ended, so the total grows), and a line for each round that a cell has judged. A line of the `make run` of 2026-12-20 on 8 workers reads `fresh: session sky130_fd_sc_hd__nor2_8, 338 points, 236.4 s, ok, 2 of 2 sessions`.
 
 A session whose ngspice exits with a non-zero status, is killed by a signal, stops before its end marker, or reports that an `alter` named an unknown instance or parameter (which ngspice answers with status 0, keeping the old value) stops the run. The sessions not yet started are cancelled, the error names the session, the exit status and ngspice's first error line, the command exits non-zero, and no library is written. Libraries and summaries of an earlier run are removed when a run starts, so a failed run leaves none behind. A failed measurement inside a session that ends normally is not a session failure: it fails its point, as described above.
 

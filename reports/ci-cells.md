@@ -1,8 +1,8 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from `make run` and `signoff run` of both configurations inside the `.ci/run` of commit 7ff2828 on two cores (2026-12-20), where vectors-ci failed only `rebuilt`, against the 51.5 mV sample of the earlier direct runs that the next commit replaces with this run's library. Every figure below comes from that run.
+Written by `quill-derate report` from `make run` and `signoff run` of both configurations inside the `.ci/run` of commit 25a4ee8 on two cores (2026-12-20). Every figure below comes from that run.
 
-signoff verdicts: fresh-ci PASS, vectors-ci FAIL.
+signoff verdicts: fresh-ci PASS, vectors-ci PASS.
 
 ## Fresh tables against the kit
 
@@ -31,7 +31,7 @@ Entries by error band (%):
 | Configuration | Items | Worst item | Table (ps) | ngspice (ps) | Error | Share of the bound |
 |---|---|---|---|---|---|---|
 | fresh-ci | 72 | sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y@B/rise/between | 103.75 | 105.73 | -1.87 % | 0.37 |
-| vectors-ci | 1088 | sky130_fd_sc_hd__nor2_8__v01/bti_34p3mV/delay/B-Y@!A/fall/between | 1.83 | 3.38 | -45.72 % | 0.77 |
+| vectors-ci | 1088 | sky130_fd_sc_hd__nor2_8__v01/bti_34p3mV/delay/B-Y@!A/fall/between | 1.84 | 3.38 | -45.66 % | 0.77 |
 
 ## Id-Vg shift
 
@@ -65,7 +65,7 @@ Vectors with equal stressed sets share one direct run, and a vector that stresse
 
 ## %aging
 
-Per arc edge and vector, the summed shift over the summed fresh delay across the selection grid (kit slew and load positions 1, 3, 5 and 7), both from the same shift session.
+Per arc edge and vector, the summed shift over the summed fresh delay across the selection grid (kit slew and load positions 1, 3, 5 and 7), both from the pair's direct runs at the deck's time step.
 
 | Cell | Arc | Edge | Vector | 17.2 mV | 34.3 mV | 51.5 mV |
 |---|---|---|---|---|---|---|
@@ -147,69 +147,112 @@ The shift at 34.3 mV against the mean of the shifts at 17.2 and 51.5 mV, as the 
 | Cell | Run | Arc | Edge | Largest gap (ps) | Shift there (ps) | Summed gap (pp of %aging) |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | run_v0 | A-Y/always | cell_rise | -1.040 | 65.710 | -0.061 |
-| sky130_fd_sc_hd__inv_1 | run_v0 | A-Y/always | cell_fall | -0.126 | -8.854 | -0.008 |
-| sky130_fd_sc_hd__nor2_8 | run_v00 | A-Y/!B | cell_rise | -0.857 | 50.224 | -0.081 |
-| sky130_fd_sc_hd__nor2_8 | run_v00 | A-Y/!B | cell_fall | -0.095 | -6.603 | -0.015 |
+| sky130_fd_sc_hd__inv_1 | run_v0 | A-Y/always | cell_fall | -0.127 | -8.235 | -0.008 |
+| sky130_fd_sc_hd__nor2_8 | run_v00 | A-Y/!B | cell_rise | -0.835 | 58.690 | -0.081 |
+| sky130_fd_sc_hd__nor2_8 | run_v00 | A-Y/!B | cell_fall | -0.095 | -7.473 | -0.015 |
 | sky130_fd_sc_hd__nor2_8 | run_v00 | B-Y/!A | cell_rise | -0.851 | 52.778 | -0.075 |
-| sky130_fd_sc_hd__nor2_8 | run_v00 | B-Y/!A | cell_fall | -0.094 | -6.468 | -0.019 |
+| sky130_fd_sc_hd__nor2_8 | run_v00 | B-Y/!A | cell_fall | -0.096 | -5.870 | -0.019 |
 | sky130_fd_sc_hd__nor2_8 | run_v01 | A-Y/!B | cell_rise | -0.496 | 32.686 | -0.039 |
-| sky130_fd_sc_hd__nor2_8 | run_v01 | A-Y/!B | cell_fall | -0.108 | -6.843 | -0.018 |
-| sky130_fd_sc_hd__nor2_8 | run_v01 | B-Y/!A | cell_rise | -0.300 | 14.497 | -0.020 |
+| sky130_fd_sc_hd__nor2_8 | run_v01 | A-Y/!B | cell_fall | -0.105 | -6.932 | -0.018 |
+| sky130_fd_sc_hd__nor2_8 | run_v01 | B-Y/!A | cell_rise | -0.297 | 13.998 | -0.020 |
 | sky130_fd_sc_hd__nor2_8 | run_v01 | B-Y/!A | cell_fall | 0.002 | -0.121 | +0.000 |
 | sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/!B | cell_rise | -1.075 | 69.610 | -0.075 |
 | sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/!B | cell_fall | -0.117 | -6.190 | -0.007 |
 | sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/B | cell_rise | -0.159 | -5.868 | -0.016 |
-| sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/B | cell_fall | -0.272 | 38.321 | -0.028 |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/B | cell_fall | -0.270 | 38.124 | -0.028 |
 | sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/!A | cell_rise | -1.080 | 64.040 | -0.073 |
 | sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/!A | cell_fall | -0.138 | -6.446 | -0.010 |
-| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/A | cell_rise | -0.188 | -8.303 | -0.018 |
-| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/A | cell_fall | -0.302 | 19.450 | -0.030 |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/!B | cell_rise | -0.390 | 23.210 | -0.032 |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/A | cell_rise | -0.169 | -8.189 | -0.018 |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/A | cell_fall | -0.277 | 35.937 | -0.030 |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/!B | cell_rise | -0.385 | 20.080 | -0.032 |
 | sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/!B | cell_fall | -0.128 | -4.335 | -0.008 |
 | sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/B | cell_rise | -0.159 | -5.862 | -0.016 |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/B | cell_fall | -0.271 | 38.325 | -0.028 |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/!A | cell_rise | -0.380 | 18.770 | -0.022 |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/B | cell_fall | -0.269 | 38.128 | -0.028 |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/!A | cell_rise | -0.375 | 19.060 | -0.022 |
 | sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/!A | cell_fall | -0.002 | 0.071 | -0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/A | cell_rise | -0.001 | -0.004 | +0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/A | cell_fall | -0.001 | -0.003 | -0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/!B | cell_rise | -0.005 | -0.010 | +0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/!B | cell_fall | -0.002 | 0.037 | -0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/B | cell_rise | -0.001 | -0.004 | -0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/B | cell_fall | 0.001 | -0.002 | -0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/!A | cell_rise | -0.005 | 0.000 | +0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/!A | cell_fall | -0.001 | 0.026 | -0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/A | cell_rise | -0.187 | -8.298 | -0.018 |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/A | cell_fall | -0.304 | 19.596 | -0.031 |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/!B | cell_rise | 0.001 | 0.000 | +0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/A | cell_rise | 0.001 | -0.001 | +0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/A | cell_fall | -0.001 | -0.002 | -0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/!B | cell_rise | 0.001 | -0.001 | +0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/!B | cell_fall | -0.001 | 0.042 | -0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/B | cell_rise | 0.001 | -0.001 | -0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/B | cell_fall | -0.001 | -0.001 | -0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/!A | cell_rise | 0.005 | 0.010 | +0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/!A | cell_fall | -0.001 | 0.009 | -0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/A | cell_rise | -0.169 | -8.184 | -0.018 |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/A | cell_fall | -0.285 | 36.658 | -0.031 |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/!B | cell_rise | -0.001 | -0.001 | +0.000 |
 | sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/!B | cell_fall | 0.001 | -0.004 | +0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/B | cell_rise | -0.483 | 27.015 | -0.056 |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/B | cell_fall | 0.006 | -0.615 | +0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/!A | cell_rise | -0.001 | 0.000 | +0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/!A | cell_fall | -0.001 | -0.007 | -0.000 |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/A | cell_rise | -0.474 | 25.764 | -0.052 |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/A | cell_fall | 0.007 | -0.621 | +0.001 |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/B | cell_rise | -0.464 | 25.670 | -0.056 |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/B | cell_fall | 0.004 | -0.907 | +0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/!A | cell_rise | -0.001 | -0.001 | +0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/!A | cell_fall | -0.001 | -0.001 | -0.000 |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/A | cell_rise | -0.418 | 25.762 | -0.052 |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/A | cell_fall | 0.006 | -1.087 | +0.001 |
 | sky130_fd_sc_hd__and2_2 | run_v00 | A-X/B | cell_rise | -0.094 | -3.983 | -0.005 |
 | sky130_fd_sc_hd__and2_2 | run_v00 | A-X/B | cell_fall | -0.208 | 42.231 | -0.024 |
-| sky130_fd_sc_hd__and2_2 | run_v00 | B-X/A | cell_rise | -0.080 | -2.518 | -0.004 |
-| sky130_fd_sc_hd__and2_2 | run_v00 | B-X/A | cell_fall | -0.197 | 42.930 | -0.026 |
+| sky130_fd_sc_hd__and2_2 | run_v00 | B-X/A | cell_rise | -0.076 | -2.540 | -0.004 |
+| sky130_fd_sc_hd__and2_2 | run_v00 | B-X/A | cell_fall | -0.197 | 42.899 | -0.026 |
 | sky130_fd_sc_hd__and2_2 | run_v01 | A-X/B | cell_rise | -0.094 | -3.981 | -0.005 |
 | sky130_fd_sc_hd__and2_2 | run_v01 | A-X/B | cell_fall | -0.209 | 42.231 | -0.024 |
 | sky130_fd_sc_hd__and2_2 | run_v01 | B-X/A | cell_rise | 0.005 | 0.000 | +0.000 |
 | sky130_fd_sc_hd__and2_2 | run_v01 | B-X/A | cell_fall | -0.005 | -0.010 | -0.000 |
-| sky130_fd_sc_hd__and2_2 | run_v10 | A-X/B | cell_rise | -0.005 | -0.010 | -0.000 |
+| sky130_fd_sc_hd__and2_2 | run_v10 | A-X/B | cell_rise | -0.001 | -0.002 | -0.000 |
 | sky130_fd_sc_hd__and2_2 | run_v10 | A-X/B | cell_fall | -0.005 | -0.010 | -0.000 |
-| sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | cell_rise | -0.079 | -2.515 | -0.004 |
+| sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | cell_rise | -0.076 | -2.538 | -0.004 |
 | sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | cell_fall | -0.198 | 42.899 | -0.026 |
-| sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | cell_rise | -0.930 | 55.500 | -0.056 |
-| sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | cell_fall | 0.017 | -2.149 | +0.001 |
-| sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | cell_rise | -0.890 | 55.760 | -0.056 |
+| sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | cell_rise | -0.890 | 55.880 | -0.056 |
+| sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | cell_fall | -0.017 | -2.782 | +0.001 |
+| sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | cell_rise | -0.885 | 56.900 | -0.056 |
 | sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | cell_fall | -0.020 | -2.720 | +0.000 |
 
 The largest summed gap is -0.081 pp (sky130_fd_sc_hd__nor2_8 A-Y/!B cell_rise).
 
-## Grids and time
+## Direct-run grids
 
-Direct-run grid at kit positions [1.0, 1.6667, 3.0, 3.0741, 3.2222, 3.6667, 3.8148, 4.1111, 4.4074, 5.0, 5.6667, 6.1111, 6.4074, 7.0] in slew and [1.0, 1.6667, 2.1111, 3.0, 3.6667, 4.1111, 5.0, 5.6667, 6.1111, 6.4074, 7.0] in load, interpolated onto the fresh grid by pchip.
+Each pair (one timing group of one shared run) grows its own grid from kit slew and load positions 1, 3, 5 and 7 until two held-out points in every grid cell meet their bounds at 51.5 mV (`reports/pair-grids.md` gives the rule). Least, median and largest are over the cell's pairs; a round runs a cell's growing pairs together, and a session start is the time ngspice took before its first point.
+
+| Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 18.9 | 6.30 | 0.58 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 32.8 | 6.56 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 28.1 | 7.04 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 38.5 | 6.42 | 0.93 |
+
+The worst held-out point of each pair's final grid, with the share of its bound that pchip used (above 1 is a miss).
+
+| Cell | Run | Arc | Grid | Rounds | Worst share | Worst point | State |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__and2_2 | run_v00 | A-X/B | 6 x 4 | 2 | 0.41 | cell_fall at 0.3399 ns, 0.001019 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v00 | B-X/A | 6 x 4 | 2 | 0.58 | fall_transition at 0.3399 ns, 0.001019 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v01 | A-X/B | 6 x 4 | 2 | 0.41 | cell_fall at 0.3399 ns, 0.001019 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v01 | B-X/A | 4 x 4 | 1 | 0.00 | cell_rise at 0.01745 ns, 0.008623 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v10 | A-X/B | 4 x 4 | 1 | 0.00 | cell_rise at 0.01745 ns, 0.008623 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | 6 x 4 | 2 | 0.58 | fall_transition at 0.3399 ns, 0.001019 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | 4 x 4 | 1 | 0.55 | cell_rise at 0.8596 ns, 0.002076 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | 4 x 4 | 1 | 0.45 | cell_rise at 0.8596 ns, 0.1487 pF | met |
+| sky130_fd_sc_hd__inv_1 | run_v0 | A-Y/always | 12 x 11 | 5 | 0.85 | cell_rise at 0.1344 ns, 0.004435 pF | met |
+| sky130_fd_sc_hd__nor2_8 | run_v00 | A-Y/!B | 8 x 8 | 4 | 0.76 | cell_fall at 0.01745 ns, 0.00106 pF | met |
+| sky130_fd_sc_hd__nor2_8 | run_v00 | B-Y/!A | 9 x 9 | 4 | 0.71 | rise_transition at 0.1116 ns, 0.0008252 pF | met |
+| sky130_fd_sc_hd__nor2_8 | run_v01 | A-Y/!B | 8 x 5 | 3 | 0.69 | cell_rise at 0.1344 ns, 0.01011 pF | met |
+| sky130_fd_sc_hd__nor2_8 | run_v01 | B-Y/!A | 4 x 4 | 1 | 0.41 | cell_fall at 0.4926 ns, 0.00106 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/!B | 7 x 5 | 3 | 0.66 | cell_rise at 0.4092 ns, 0.00776 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/B | 5 x 4 | 2 | 0.64 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/!A | 7 x 7 | 3 | 0.36 | rise_transition at 0.1948 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/A | 4 x 4 | 1 | 0.92 | cell_rise at 0.8596 ns, 0.001497 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/!B | 6 x 4 | 2 | 0.93 | cell_rise at 0.4092 ns, 0.04021 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/B | 5 x 4 | 2 | 0.64 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/!A | 4 x 4 | 1 | 0.31 | cell_rise at 0.8596 ns, 0.001497 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/A | 4 x 4 | 1 | 0.00 | cell_rise at 0.03045 ns, 0.00776 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/!B | 4 x 4 | 1 | 0.05 | cell_fall at 0.01745 ns, 0.004484 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/B | 4 x 4 | 1 | 0.00 | cell_fall at 0.09272 ns, 0.004484 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/!A | 4 x 4 | 1 | 0.01 | cell_fall at 0.01745 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/A | 4 x 4 | 1 | 0.92 | cell_rise at 0.8596 ns, 0.001497 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/!B | 4 x 4 | 1 | 0.00 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/B | 4 x 4 | 1 | 0.38 | rise_transition at 0.8596 ns, 0.001497 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/!A | 4 x 4 | 1 | 0.01 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/A | 4 x 4 | 1 | 0.47 | rise_transition at 0.8596 ns, 0.001497 pF | met |
+
+## Written grids and time
 
 | Cell | Arc | Written grid (slews x loads) |
 |---|---|---|
@@ -227,10 +270,10 @@ Each session is one ngspice process on one thread, and the fresh and aged sessio
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 29 | 17864 | 7586 | 0.212 |
-| fresh | 9 | 1530 | 697 | 0.228 |
+| aged | 18 | 7666 | 656 | 0.043 |
+| fresh | 9 | 1530 | 130 | 0.042 |
 
-The whole run took 4179 s on 2 workers.
+The whole run took 458 s on 2 workers.
 
 ## Omitted timing groups
 
