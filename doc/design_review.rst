@@ -171,8 +171,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_decks.py::test_two_related_pins_stop_early_on_both_edges``, ``tests/test_decks.py::test_both_outputs_of_fa_2_stop_early_on_both_edges``, ``tests/test_decks.py::test_negative_delay_is_measured_before_the_stop`` (inv_1 at 1.5 ns and 0.5 fF), ``tests/test_decks.py::test_output_that_never_crosses_is_a_failed_point``, ``reports/deck-repair.md`` and ``reports/ci-budget.md``.
    * - **V3.** One direct-run grid for every arc gives every arc the hardest arc's density. The study kept 14 x 11 positions for inv_1 A and nor2_8 B at the largest slews, so the shift sessions took 30 to 63 minutes of CI on two cores and the full set about nine hours on six.
      - moderate
-     - Each pair (one timing group of one shared run) grows its own grid from kit positions 1, 3, 5 and 7 inside ``quill-derate run`` (``src/quill_derate/grids.py``), and a pair whose grid would pass 14 x 11 is left out and listed with its worst held-out miss. On the ci cells the 29 pairs keep 817 grid positions in all (4,466 on the one grid), from 4 x 4 to 12 x 11 (inv_1 A), and the aged stage ran 7,666 points instead of 17,864, with every pair met.
-     - ``tests/test_grids.py::test_shift_that_meets_every_bound_keeps_the_start_grid``, ``tests/test_grids.py::test_local_miss_gains_its_position_and_nothing_else``, ``tests/test_grids.py::test_pair_past_the_limit_is_left_out_and_listed``, ``tests/test_grids.py::test_larger_disagreement_wins_in_both_orders``, ``reports/ci-cells.md`` and ``reports/pair-grids.md``.
+     - Each pair (one timing group of one shared run) grows its own grid from kit positions 1, 3, 5 and 7 inside ``quill-derate run`` (``src/quill_derate/grids.py``), and a pair whose grid would pass 14 x 11 is left out and listed with its worst held-out miss. On the ci cells the 29 pairs keep 817 grid positions in all (4,466 on the one grid), from 4 x 4 to 12 x 11 (inv_1 A), and the aged stage ran 7,666 points instead of 17,864, with every pair met. The full set's 825 pairs keep 23,296 positions, from 4 x 4 to 12 x 11, and its run on eight workers ran 162,804 aged points (518,740 planned on the one grid) and ended in 1,876 s, with every pair met and vectors-full passing.
+     - ``tests/test_grids.py::test_shift_that_meets_every_bound_keeps_the_start_grid``, ``tests/test_grids.py::test_local_miss_gains_its_position_and_nothing_else``, ``tests/test_grids.py::test_pair_past_the_limit_is_left_out_and_listed``, ``tests/test_grids.py::test_larger_disagreement_wins_in_both_orders``, ``reports/ci-cells.md``, ``reports/pair-grids.md`` and ``reports/full-set.md``.
    * - **V4.** The random-point score at review (seed 20261221) read nor2_8 vector 00 B ``cell_fall`` at 778.8 ps and 6.83 fF, fresh delay 12.5 ps, 3.58 pp off the direct runs in %aging at 51.5 mV (1.75 pp at 25.8 mV), while the interpolated shift was off by only 0.093 ps and the fresh table read 0.89 ps low.
      - serious
      - The refinement of the written grid for %aging (R6) comes with the validation step, and the point stands on the pending list until a run there meets the bound.

@@ -2,34 +2,34 @@
 
 ## Full set
 
-Written by `quill-derate report --full-log` from the log of `quill-derate run --set full --workers 8` of commit c241a7d on the eight-core machine on 2026-12-20, with nothing else running and an empty cache, and `signoff run signoff/vectors.toml -D set=full` on its build, on 8 workers. The fresh sessions and the rounds of the direct-run grids of the 8 cells share one pool, and the rounds serve 63 distinct direct runs (1 for sky130_fd_sc_hd__inv_1, 2 for sky130_fd_sc_hd__nor2_8, 4 for sky130_fd_sc_hd__xnor2_1, 4 for sky130_fd_sc_hd__and2_2, 24 for sky130_fd_sc_hd__a221oi_1, 14 for sky130_fd_sc_hd__o211ai_2, 8 for sky130_fd_sc_hd__fa_2, 6 for sky130_fd_sc_hd__mux2i_4).
+Written by `quill-derate report --full-log` from the log of `quill-derate run --set full --workers 8` of commit 25a4ee8 on the eight-core machine on 2026-12-20, with nothing else running and an empty cache, and `signoff run signoff/vectors.toml -D set=full` on its build, on 8 workers. The fresh sessions and the rounds of the direct-run grids of the 8 cells share one pool, and the rounds serve 63 distinct direct runs (1 for sky130_fd_sc_hd__inv_1, 2 for sky130_fd_sc_hd__nor2_8, 4 for sky130_fd_sc_hd__xnor2_1, 4 for sky130_fd_sc_hd__and2_2, 24 for sky130_fd_sc_hd__a221oi_1, 14 for sky130_fd_sc_hd__o211ai_2, 8 for sky130_fd_sc_hd__fa_2, 6 for sky130_fd_sc_hd__mux2i_4).
 
 | Stage | Sessions | Points | Transients |
 |---|---|---|---|
 | fresh | 39 | 10540 | 21080 |
 | aged | 163 | 162804 | 325608 |
 
-202 of 202 sessions finished, 173344 of 173344 points, in 0.51 h of wall time, using 3.6 session-hours.
+202 of 202 sessions finished, 173344 of 173344 points, in 0.49 h of wall time, using 3.5 session-hours.
 
-The run ended after 1927 s on 8 workers.
+The run ended after 1876 s on 8 workers.
 
 | Stage | Sessions | Points | Session seconds | Pool wall time (s) |
 |---|---|---|---|---|
-| aged | 163 | 162804 | 12074 | 1852 |
-| fresh | 39 | 10540 | 1056 | 1852 |
+| aged | 163 | 162804 | 11732 | 1779 |
+| fresh | 39 | 10540 | 906 | 1779 |
 
 Each pair (one timing group of one shared run) grows its own grid from kit slew and load positions 1, 3, 5 and 7 until two held-out points in every grid cell meet their bounds at 51.5 mV (`reports/pair-grids.md` gives the rule). Least, median and largest are over the cell's pairs; a round runs a cell's growing pairs together, and a session start is the time ngspice took before its first point.
 
 | Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | 504 | 504 | 4 x 4 | 4 x 4 | 10 x 10 | 14683 | 6 | 80 | 445.2 | 5.56 | 1.00 |
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 14.3 | 4.77 | 0.58 |
-| sky130_fd_sc_hd__fa_2 | 144 | 144 | 4 x 4 | 4 x 4 | 6 x 4 | 2512 | 3 | 13 | 71.4 | 5.49 | 0.96 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 27.9 | 5.58 | 0.85 |
-| sky130_fd_sc_hd__mux2i_4 | 36 | 36 | 4 x 4 | 4 x 4 | 9 x 9 | 1254 | 4 | 16 | 97.0 | 6.07 | 0.89 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 23.7 | 5.93 | 0.76 |
-| sky130_fd_sc_hd__o211ai_2 | 112 | 112 | 4 x 4 | 6 x 6 | 8 x 8 | 4030 | 3 | 36 | 200.9 | 5.58 | 0.88 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 32.4 | 5.40 | 0.93 |
+| sky130_fd_sc_hd__a221oi_1 | 504 | 504 | 4 x 4 | 4 x 4 | 10 x 10 | 14683 | 6 | 80 | 435.3 | 5.44 | 1.00 |
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 17.6 | 5.86 | 0.58 |
+| sky130_fd_sc_hd__fa_2 | 144 | 144 | 4 x 4 | 4 x 4 | 6 x 4 | 2512 | 3 | 13 | 77.7 | 5.97 | 0.96 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 28.1 | 5.62 | 0.85 |
+| sky130_fd_sc_hd__mux2i_4 | 36 | 36 | 4 x 4 | 4 x 4 | 9 x 9 | 1254 | 4 | 16 | 92.5 | 5.78 | 0.89 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 21.7 | 5.43 | 0.76 |
+| sky130_fd_sc_hd__o211ai_2 | 112 | 112 | 4 x 4 | 6 x 6 | 8 x 8 | 4030 | 3 | 36 | 200.5 | 5.57 | 0.88 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 33.1 | 5.51 | 0.93 |
 
 signoff vectors-full: PASS, 32832 delay and slew items of its arcs check, the worst `sky130_fd_sc_hd__nor2_8__v01/bti_34p3mV/delay/B-Y@!A/fall/between` at 1.84 ps against 3.38 ps, 0.77 of its bound.
 
