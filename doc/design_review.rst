@@ -120,7 +120,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **S3.** One fresh session per cell makes fa_2 take 36 minutes on one core (18 groups x 169 points x 2 transients x 0.36 s), and the aged stage waited for it. The full set came to 73 to 112 minutes against one hour on eight cores.
      - moderate
      - Fresh sessions run by timing-group block, aged sessions share one pool with them and start without waiting, and the full-set time is restated from a measured run.
-     - ``tests/test_flow.py::test_blocks_of_at_least_200_points``, ``reports/fresh.md``, the Full set section of ``reports/grid-study.md`` and ``quill:set:full``.
+     - ``tests/test_flow.py::test_blocks_of_at_least_200_points``, ``reports/fresh.md``, the Full set section of ``reports/grid-study.md``, ``reports/full-set.md`` and ``quill:set:full``.
    * - **S4.** Comparing rise and fall %aging of the worst vectors passes with the shift on the NMOS, the fault of the second review, case 2. At vector A=0, fastest slew and largest load, an NMOS shift moves the rise by a fraction of a ps and the fall by tens of ps.
      - moderate
      - The comparison had already been replaced by ``quill-derate check aged-edge`` after the second review of the plan. The architecture's fault table now states the built check.
