@@ -143,7 +143,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_shared_runs.py::test_aging_over_the_selection_grid``, ``reports/ci-cells.md``, ``quill:step:worst-vector`` and ``quill:step:rank``.
    * - **T1.** The CI aged line allowed 11,136 transients in 13 minutes on two cores, 0.14 core-seconds each, while nor2_8 alone needs 0.36 s and two-core runs were 1.55 times slower than eight-worker runs.
      - moderate
-     - The line was first measured with the shift sessions at dvth 0 and three levels on the study's 14 x 11 grid, and the 60 minutes stay the bound. With the older deck the shift sessions took 46.9 to 63.2 min of the two cores. With ``alter`` and the early stop (V1, V2) they took 7.1 min and the whole run 12.8 min in the CI run of 0c88aa1, and with the grids per pair (V3) 5.5 min in the CI run of 25a4ee8, so every line that is built fits.
+     - The line was first measured with the shift sessions at dvth 0 and three levels on the study's 14 x 11 grid, and the 60 minutes stay the bound. With the older deck the shift sessions took 46.9 to 63.2 min of the two cores. With ``alter`` and the early stop (V1, V2) they took 7.1 min and the whole run 12.8 min in the CI run of 0c88aa1, and with the grids per pair (V3) 4.6 to 5.5 min in the CI runs of 1d007e2 and 25a4ee8, so every line that is built fits.
      - ``reports/ci-budget.md``.
    * - **T2.** Non-chosen vectors of the full set were written from four positions and never judged on %aging. PCHIP from kit positions 1, 3, 5 and 7 misses by 6 to 8 pp, and nor2_8 v01 A-Y is chosen for neither edge.
      - serious
@@ -179,7 +179,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF`` and ``quill:step:refine-aging``.
    * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
      - moderate
-     - The budget table is kept from the two-core ``.ci/run`` of 25a4ee8 (12.8 min, the grids per pair), beside the run of 0c88aa1 on the one grid (12.8 min). The aged cells took 5.5 min against 7.1, the planted faults 1.2 min against 0.6 (each grows inv_1's grid again), and the other two-core runs of the newer deck took 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests took 126 s in the run of 25a4ee8 and 105 to 139 s before, around their 2-minute line, and stay listed.
+     - The budget table is kept from the two-core ``.ci/run`` of 1d007e2 (11.8 min, the grids per pair), beside the run of 0c88aa1 on the one grid (12.8 min). The aged cells took 4.6 min against 7.1 and the planted faults 1.2 min against 0.6 (each grows inv_1's grid again). The run of 25a4ee8 with the same flow took 12.8 min and the other two-core runs of the newer deck 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests took 126 and 133 s in the runs of the grids per pair and 105 to 139 s before, around their 2-minute line, and stay listed.
      - ``reports/ci-budget.md`` and ``quill:ci:tests-line``.
    * - **W1.** ``.meas`` cards are fixed when the deck is read and ``alter`` cannot change them, so a card on a pin that does not switch never fires: a two-input test deck ran all 5,014 time points instead of 121. This hits the shared fresh blocks of nor2_8 and and2_2, both outputs of fa_2 and every aged block with both pins.
      - moderate

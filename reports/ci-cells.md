@@ -1,6 +1,6 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from `make run` and `signoff run` of both configurations inside the `.ci/run` of commit 25a4ee8 on two cores (2026-12-20). Every figure below comes from that run.
+Written by `quill-derate report` from `make run` and `signoff run` of both configurations inside the `.ci/run` of commit 1d007e2 on two cores (2026-12-20). Every figure below comes from that run.
 
 signoff verdicts: fresh-ci PASS, vectors-ci PASS.
 
@@ -213,10 +213,10 @@ Each pair (one timing group of one shared run) grows its own grid from kit slew 
 
 | Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 18.9 | 6.30 | 0.58 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 32.8 | 6.56 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 28.1 | 7.04 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 38.5 | 6.42 | 0.93 |
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 18.4 | 6.15 | 0.58 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 29.0 | 5.80 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 22.1 | 5.52 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 35.8 | 5.96 | 0.93 |
 
 The worst held-out point of each pair's final grid, with the share of its bound that pchip used (above 1 is a miss).
 
@@ -270,10 +270,10 @@ Each session is one ngspice process on one thread, and the fresh and aged sessio
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 18 | 7666 | 656 | 0.043 |
-| fresh | 9 | 1530 | 130 | 0.042 |
+| aged | 18 | 7666 | 549 | 0.036 |
+| fresh | 9 | 1530 | 105 | 0.034 |
 
-The whole run took 458 s on 2 workers.
+The whole run took 387 s on 2 workers.
 
 ## Omitted timing groups
 
