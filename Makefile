@@ -18,3 +18,4 @@ test: $(BIN)/quill-derate
 signoff:
 	signoff run signoff/fresh.toml
 	signoff run signoff/vectors.toml
+	signoff run signoff/aged.toml

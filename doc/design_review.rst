@@ -23,8 +23,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_characterize.py::test_refine_adds_the_midpoint_where_a_table_bends``, ``tests/test_characterize.py::test_refinement_limit``, ``reports/grid-study.md``, signoff's ``arcs`` check between points on fresh-ci and vectors-ci, and ``quill:step:validation``.
    * - **O3.** nor2_8 vector 00 has two points with ``cell_fall`` %aging of +131 % and -130 %, each larger than the whole rise signal. A mean of point ratios can then pick an unstressed vector.
      - serious
-     - The %aging of an arc edge is Σ(D_aged - D_fresh) / Σ D_fresh, with a unit case that holds a negative-delay point. The formula is built and the selection is not.
-     - ``tests/test_factors.py::test_aging_sums_every_entry``, ``tests/test_factors.py::test_aging_needs_a_positive_sum`` and ``quill:step:worst-vector``.
+     - The %aging of an arc edge is Σ(D_aged - D_fresh) / Σ D_fresh, with a unit case that holds a negative-delay point. The worst vector of each arc edge is chosen by that sum over the selection grid, read from the written fresh and vector libraries (``src/quill_derate/worst.py``).
+     - ``tests/test_factors.py::test_aging_sums_every_entry``, ``tests/test_factors.py::test_aging_needs_a_positive_sum``, ``tests/test_worst.py::test_aging_by_hand_over_the_selection_grid``, ``tests/test_worst.py::test_a_fresh_sum_that_is_not_positive_fails`` and ``quill-derate check worst`` in ``.ci/run``.
    * - **O4.** At 51.5 mV the loop delay grows by about 4 to 5 %, so an aged library with no ageing at all still lands within 10 % of the aged ngspice period.
      - moderate
      - The STA frequency loss must also lie within 1 percentage point of the ngspice loss, and any OpenSTA or Yosys warning fails the check. Not built yet.
@@ -39,16 +39,16 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_stress.py::test_series_pmos_with_discharged_source_is_not_stressed`` (xnor2_1 at A=1, B=0 in ngspice) and ``tests/test_stress.py::test_rule_just_past_half_supply``.
    * - **Unranked, one vector per timing group.** and2_2 ages its rise under vector 11 and its fall under 00, so one worst vector per timing group leaves one edge of a two-stage cell unaged.
      - serious
-     - The worst vector is chosen per arc edge, and the path reference drives the cut loop once per edge. and2_2 is a ci cell and its four vectors are run at 51.5 mV. The selection and the path are not built yet.
-     - ``quill:step:worst-vector`` and ``quill:step:path``.
+     - The worst vector is chosen per arc edge, and the path reference drives the cut loop once per edge. In the aged library of the ci run at 51.5 mV (``samples/aged/sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV.lib``) and2_2 A takes its ``cell_rise`` from vector 11 and its ``cell_fall`` from vector 01, and the timing group's ``comment`` names both. The path is not built yet.
+     - ``tests/test_worst.py::test_unequal_vectors_pick_the_largest_in_both_orders``, ``tests/test_worst.py::test_aged_library_takes_each_edge_from_its_vector``, ``tests/test_worst_check.py`` and ``quill:step:path``.
    * - **L1.** The fault of O1 on inv_1 ``cell_fall`` at 1.5 ns. The scaled value is -27.1 ps against a direct -37.0 ps.
      - serious
      - As for O1.
      - As for O1.
    * - **L2.** a221oi_1 with all inputs low is its slowest vector. If one of its points fails and the variant is dropped, selection takes the largest of the other 31 and every check agrees with the optimistic result. A single failed fresh point also dropped the whole cell and the path with it.
      - serious
-     - A failed fresh or aged point drops its timing group and keeps the cell, and the group is listed in ``build/omitted.txt``. Selection is made only when every vector of an arc edge ran, otherwise the timing group is left out and listed. The drop is built and the selection is not.
-     - ``tests/test_flow.py::test_failed_point_drops_only_its_timing_group``, ``tests/test_checks.py::test_omitted_groups_must_be_pending`` and ``quill:step:worst-vector``.
+     - A failed fresh or aged point drops its timing group and keeps the cell, and the group is listed in ``build/omitted.txt``. Selection is made only when every vector of an arc edge ran, otherwise the timing group is left out of the aged library and listed under ``CELL:ARC@aged_<corner>``.
+     - ``tests/test_flow.py::test_failed_point_drops_only_its_timing_group``, ``tests/test_checks.py::test_omitted_groups_must_be_pending``, ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_group_out`` and ``tests/test_worst_check.py::test_group_lacking_from_a_variant``.
    * - **L3.** The deck names the model file by path, so after an ngspice upgrade or a kit reinstall the deck text is unchanged and old results are replayed. A killed run could be cached as failed, and two workers could tear an entry.
      - serious
      - The key hashes the deck (with each included file named by its digest), every file it includes in turn (the model library and the files it includes), the output of ``ngspice --version`` and a digest of the measurement code. Only an output that ends normally and parses is stored, by rename, with an end marker. A torn entry is run again.
@@ -127,8 +127,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_checks.py::test_nmos_shift_fails`` and the planted fault ``tests/faults/nmos_shift.patch`` in signoff's faults check, as for the second review, case 2.
    * - **S5.** Adding per-edge %aging gives nor2_8 2.40 times inv_1 at 51.5 mV while per edge it is 1.20 times, and a221oi_1 with 42 edges would read about 21 times at equal ageing.
      - serious
-     - A cell's %aging pools every worst-vector shift over every edge and point against the summed fresh delay, with a test on two cells of unequal arc counts. Not built yet.
-     - ``quill:step:rank``
+     - A cell's %aging pools every worst-vector shift over every edge and point against the summed fresh delay (``src/quill_derate/rank.py``). On the ci run at 51.5 mV nor2_8 pools to 1.385 times inv_1 (``reports/ranking.md``).
+     - ``tests/test_rank.py::test_pooling_ignores_the_arc_count``, ``tests/test_rank.py::test_ratio_by_hand`` and ``reports/ranking.md``.
    * - **R6.** A random-point run on the first cells at 51.5 mV (seed 20261220) read inv_1 ``cell_rise`` at slew 45.6 ps and load 0.99 fF as a shift of 2.32 ps from the 11 x 13 tables against 2.12 ps direct, 0.54 pp of a 37 ps delay. The shift repeats to 0.003 ps across time steps of 2, 1 and 0.5 ps, so the miss comes from aged and fresh tables that bend differently near the smallest slews and loads.
      - moderate
      - Once shift tables exist, the refinement also adds a midpoint where the interpolated %aging misses that midpoint's own by more than 0.4 pp (T3). Not built yet.
@@ -140,7 +140,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **R8.** %aging summed over each cell's own direct-run grid cannot be compared across vectors or cells once the study adds positions per cell.
      - serious
      - %aging uses one selection grid (kit positions 1, 3, 5 and 7) for every vector and cell, while every stressed set runs on the study's grid. The worst vector and the ranking come with their steps. A cheaper variant that ran non-chosen vectors of the full set on the selection grid only was dropped after T2.
-     - ``tests/test_shared_runs.py::test_aging_over_the_selection_grid``, ``reports/ci-cells.md``, ``quill:step:worst-vector`` and ``quill:step:rank``.
+     - ``tests/test_shared_runs.py::test_aging_over_the_selection_grid``, ``reports/ci-cells.md``, ``tests/test_worst.py::test_aging_by_hand_over_the_selection_grid`` and ``tests/test_rank.py::test_selection_value_off_the_grid_fails``.
    * - **T1.** The CI aged line allowed 11,136 transients in 13 minutes on two cores, 0.14 core-seconds each, while nor2_8 alone needs 0.36 s and two-core runs were 1.55 times slower than eight-worker runs.
      - moderate
      - The line was first measured with the shift sessions at dvth 0 and three levels on the study's 14 x 11 grid, and the 60 minutes stay the bound. With the older deck the shift sessions took 46.9 to 63.2 min of the two cores. With ``alter`` and the early stop (V1, V2) they took 7.1 min and the whole run 12.8 min in the CI run of 0c88aa1, and with the grids per pair (V3) 4.6 to 5.5 min in the CI runs of 1d007e2 and 25a4ee8, so every line that is built fits.

@@ -1,19 +1,22 @@
 import argparse
 import shlex
-import shutil
 import sys
 import time
 from pathlib import Path
 
 from . import flow as flows
-from . import capacitance, checks, factors, grids, idvg, library, reports, sta_proof, stress, study
-from . import characterize as ch
-from .characterize import SessionError, progress_line
+from . import capacitance, checks, factors, grids, idvg, library, rank, reports, sta_proof, stress, study, worst
+from . import worst_check
+from .characterize import SessionError
 from .kit import DEFAULT_KIT, Kit, KitError
 from .logic import vectors
 from .liberty import LibertyError, edit, parse_file, roundtrip, scale, write_file
 from .spice import cache as results_cache
 from .spice.runner import NgspiceError, OutputError
+
+
+AGED_BENCH_REASON = ("each arc edge of an aged library comes from its own vector, so no one netlist stands "
+                     "for the cell")
 
 
 def kit_command(args):
@@ -24,6 +27,13 @@ def kit_command(args):
             for bits in vectors(kit.cell(name).inputs):
                 print(f'    "{stress.variant_name(name, bits)}",')
         print("]")
+        return 0
+    if args.aged:
+        names = flows.cell_set(args.set)
+        print("[library]\ncells = [" + "".join(f'\n    "{name}",' for name in names) + "\n]")
+        for name in names:
+            print(f'\n[[cell]]\nname = "{name}"\nbench = "aged_{name.removeprefix("sky130_fd_sc_hd__")}"\n'
+                  f'reason = "{AGED_BENCH_REASON}"')
         return 0
     header = kit.header()
     print(f"kit {kit.name}: {kit.liberty_file}")
@@ -39,119 +49,26 @@ def kit_command(args):
     return 0
 
 
-def clear_outputs(build: Path):
-    """Remove the libraries and summaries of an earlier run, so a failed run leaves none."""
-    shutil.rmtree(build / "lib", ignore_errors=True)
-    for name in ("summary.json", "omitted.txt"):
-        (build / name).unlink(missing_ok=True)
-
-
 def run_command(args):
     kit = Kit(args.kit)
-    build = Path(args.build)
     cache = None
     if not args.no_cache:
-        cache = results_cache.Cache(Path(args.cache) if args.cache else build / "cache", only=args.cached_only)
+        cache = results_cache.Cache(Path(args.cache) if args.cache else Path(args.build) / "cache",
+                                    only=args.cached_only)
         cache.settle()
     elif args.cached_only:
         raise flows.FlowError("--cached-only needs the cache")
-    flow = flows.Flow(build, kit, args.workers, cache=cache)
-    names = flows.cell_set(args.set)
-    if args.cells:
-        unknown = sorted(set(args.cells) - set(names))
-        if unknown:
-            raise flows.FlowError(f"not in set {args.set}: {', '.join(unknown)}")
-        names = [name for name in names if name in args.cells]
-    levels = tuple(sorted(args.levels))
-    unknown = [level for level in levels if level not in factors.LEVELS_MV]
-    if unknown:
-        raise flows.FlowError(f"{unknown[0]:g} mV is not a level of the shift tables "
-                              f"({', '.join(f'{level:g}' for level in factors.LEVELS_MV)} mV)")
-    if grids.JUDGED_LEVEL_MV not in levels:
-        raise flows.FlowError(f"held-out points are judged at {grids.JUDGED_LEVEL_MV:g} mV, so --levels must "
-                              "include it")
-    clear_outputs(build)
-    started = time.perf_counter()
-
-    # every stage runs before anything is written
-    start = time.perf_counter()
-    proof = idvg.measure(folder=build / "idvg", cache=cache)
-    idvg.check(proof)
-    flow.sessions["cached" if proof["cached"] else "simulated"] += 1
-    flows.say(progress_line("idvg", "idvg", len(proof["levels"]) + 1, time.perf_counter() - start, False, 1, 1,
-                            proof["cached"]))
-    flows.say("Id-Vg shifts: " + ", ".join(f"{row['dvth_mv']:g} mV -> {row['shift_mv']:.3f} mV"
-                                           for row in proof["levels"]))
-    stressed = flow.stress(names)
-    for name in names:
-        runs, unstressed = stress.shared_runs(name, stressed[name])
-        shared = "; ".join(f"{run.name.rsplit('__', 1)[1]} for {' '.join(run.vectors)}" for run in runs)
-        flows.say(f"{name}: {len(runs)} shared runs ({shared}), no run for {' '.join(unstressed) or 'no vector'}")
-
-    # the fresh sessions and every cell's rounds of direct-run grids share one pool
-    fresh_sessions, fresh_plan = flow.fresh_sessions(names)
-    fresh_task = ch.FixedSessions("fresh", fresh_sessions, flow.runs("fresh"))
-    growths = flow.growths(names, stressed, levels)
-    flow.schedule([fresh_task] + growths)
-    fresh, _ = flow.fresh_results(fresh_plan, fresh_task.measured)
-    shifts = flows.shift_tables(growths)
-    arcs_by_cell = {name: [arc.key for arc in ch.cell_arcs(kit.cell(name))] for name in names}
-    aging = flows.vector_aging(shifts, stressed, arcs_by_cell, levels)
-    written = list(levels)
-    if all(level in levels for level in factors.LEVELS_MV[:2]):
-        written.append(25.8)
-    vectors = {level: flows.vector_results(fresh, stressed, shifts, level) for level in written}
-
-    # libraries and netlists
-    fresh_path = build / "lib" / "fresh" / "tt.lib"
-    fresh_path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_library(fresh_path, kit.liberty(), kit.liberty().args[0],
-                          [(result, result.name) for result in fresh],
-                          library.generator_note("fresh tt characterisation"))
-    flows.say(f"wrote {fresh_path}")
-    for level in written:
-        corner = stress.corner_name(level)
-        kind = "direct" if level in levels else "interpolated in dVth from the 17.2 and 34.3 mV"
-        note = library.generator_note(f"fresh tables times factor tables from {kind} shifts at {level:g} mV, "
-                                      f"interpolated onto the fresh grid by {factors.INTERPOLANT}")
-        vectors_path = build / "lib" / "vectors" / f"{corner}.lib"
-        flows.write_vectors(vectors_path, build / "lib" / "factors" / f"{corner}.lib", kit.liberty(),
-                            f"{kit.liberty().args[0]}_vectors_{corner}", vectors[level], note)
-        flows.say(f"wrote {vectors_path} and its factor library")
-        netlists = build / "netlists" / corner
-        netlists.mkdir(parents=True, exist_ok=True)
-        for name in names:
-            cell = kit.cell(name)
-            for bits, found in stressed[name].items():
-                variant = stress.variant_name(name, bits)
-                shifted = stress.shifted_subcircuit(cell.subcircuit, variant, stress.level_shifts(found, level / 1000))
-                (netlists / f"{variant}.sp").write_text(shifted)
-
-    summary = flows.summarise(flow, fresh, stressed, shifts, aging, levels, time.perf_counter() - started, vectors)
-    summary["idvg"] = proof
-    summary["sessions"] = dict(flow.sessions)
-    summary["pair_grids"] = {task.growth.cell.name: task.growth.summary() for task in growths}
-    summary["interpolant"] = factors.INTERPOLANT
-    flows.save_json(summary, build / "summary.json")
-    flows.save_json(shift_data(shifts, summary["pair_grids"]), build / "shifts.json")
-    omitted = [(cell, key, reason) for cell, key, reason in summary["omitted"]]
-    for cell, key, reason in omitted:
-        flows.say(f"omitted: {cell} {key}: {reason}")
-    (build / "omitted.txt").write_text("".join(f"{c} {k} {r}\n" for c, k, r in omitted))
-    flows.say(f"sessions: {flow.sessions['simulated']} simulated, {flow.sessions['cached']} from the cache")
-    flows.say(f"run finished in {summary['seconds']:.0f} s")
+    flow = flows.Flow(Path(args.build), kit, args.workers, cache=cache)
+    flows.run(flow, flows.select_cells(args.set, args.cells), flows.checked_levels(args.levels))
     return 0
 
 
-def shift_data(shifts, pair_grids: dict) -> dict:
-    """The shift tables and direct-run grids of a run, kept under build/ and never committed."""
-    return {"edges": [{"cell": found.cell, "run": found.run, "arc": found.arc.key, "edge": found.edge,
-                       "slews": found.slews, "loads": found.loads, "slew_positions": found.slew_positions,
-                       "load_positions": found.load_positions, "fresh": found.fresh,
-                       "shifts": {f"{level:g}": tables for level, tables in found.shifts.items()}}
-                      for found in shifts.edges.values()],
-            "grids": pair_grids,
-            "omitted": [list(entry) for entry in shifts.omitted]}
+def age_command(args):
+    flow = flows.Flow(Path(args.build), Kit(args.kit))
+    for selection in flows.age(flow, sorted(args.levels)):
+        for cell, label, reason in selection.omitted:
+            print(f"left out: {cell} {label} at {selection.level_mv:g} mV: {reason}")
+    return 0
 
 
 def study_command(args):
@@ -194,6 +111,8 @@ def check_command(args):
         return roundtrip_sta(Kit(args.kit), build / "roundtrip-sta")
     if args.name == "capacitance":
         return capacitance_check(Kit(args.kit), build)
+    if args.name == "worst":
+        return worst_check_command(Kit(args.kit), build)
     fresh = build / "lib" / "fresh" / "tt.lib"
     aged = build / "lib" / "vectors" / f"{stress.corner_name(args.level)}.lib"
     result = checks.aged_edge(fresh, aged)
@@ -203,6 +122,34 @@ def check_command(args):
         print("aged-edge FAIL: the rise shift must be positive and larger in magnitude than the fall shift")
         return 1
     print("aged-edge PASS")
+    return 0
+
+
+def worst_check_command(kit, build):
+    lib = build / "lib"
+    fresh = lib / "fresh" / "tt.lib"
+    result = worst_check.check(fresh, lib / "vectors", lib / "aged", worst_check.kit_selection(kit, fresh))
+    for problem in result.problems:
+        print(f"  {problem}")
+    print(f"worst {'PASS' if result.passed else 'FAIL'}: {result.summary()}")
+    return 0 if result.passed else 1
+
+
+def rank_command(args):
+    build = Path(args.build)
+    ranking = flows.rank_libraries(build, Kit(args.kit), sorted(args.levels))
+    print(rank.table_markdown(ranking))
+    if args.report:
+        if not args.made_by:
+            raise rank.RankError("the ranking report needs --made-by")
+        report = Path(args.report)
+        picture = report.with_name(f"{report.stem}-{args.set}.png")
+        rank.histogram_png(ranking, picture, args.histogram_level)
+        section = reports.ranking(ranking, args.set, args.made_by, picture.name, args.histogram_level,
+                                  reports.load_summary(build) if args.with_build else None)
+        text = report.read_text() if report.is_file() else reports.RANKING_TITLE
+        report.write_text(reports.with_section(text, reports.ranking_heading(args.set), section))
+        print(f"wrote {report} and {picture}")
     return 0
 
 
@@ -409,6 +356,8 @@ def main(argv=None):
     kit_parser.add_argument("--set", default="ci")
     kit_parser.add_argument("--variants", action="store_true",
                             help="print the vector library's cells of the set as signoff's [library] list")
+    kit_parser.add_argument("--aged", action="store_true",
+                            help="print the aged library's cells of the set and their benches for signoff")
     kit_parser.set_defaults(handler=kit_command)
 
     run_parser = commands.add_parser("run", help="characterise a cell set fresh and aged")
@@ -424,6 +373,13 @@ def main(argv=None):
                             help="fail where a session is not in the cache instead of simulating it")
     run_parser.set_defaults(handler=run_command)
 
+    age_parser = commands.add_parser("age", help="the aged library of each level from the built fresh and vector "
+                                     "libraries, each arc edge from its worst vector")
+    age_parser.add_argument("--build", default="build")
+    age_parser.add_argument("--levels", type=float, nargs="+", default=flows.written_levels(factors.LEVELS_MV),
+                            help="dVth levels in mV (default 17.2, 34.3, 51.5 and 25.8)")
+    age_parser.set_defaults(handler=age_command)
+
     study_parser = commands.add_parser("study", help="compare interpolants on the held-out points of every "
                                        "pair's direct-run grid")
     study_parser.add_argument("--set", default="ci")
@@ -436,11 +392,23 @@ def main(argv=None):
     study_parser.set_defaults(handler=study_command)
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
-    check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance"])
+    check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance", "worst"])
     check_parser.add_argument("--pending", default="signoff/pending")
     check_parser.add_argument("--build", default="build")
     check_parser.add_argument("--level", type=float, default=51.5)
     check_parser.set_defaults(handler=check_command)
+
+    rank_parser = commands.add_parser("rank", help="cells against inv_1 at each level from the built aged libraries")
+    rank_parser.add_argument("--build", default="build")
+    rank_parser.add_argument("--set", default="ci", help="the set the build holds, which names the report's section")
+    rank_parser.add_argument("--levels", type=float, nargs="+", default=flows.written_levels(factors.LEVELS_MV))
+    rank_parser.add_argument("--report", help="write the set's section of this report (reports/ranking.md) and "
+                             "its histogram beside it")
+    rank_parser.add_argument("--made-by", help="the run that made the libraries")
+    rank_parser.add_argument("--with-build", action="store_true",
+                             help="add the stage times of the run in --build to the section")
+    rank_parser.add_argument("--histogram-level", type=float, default=51.5)
+    rank_parser.set_defaults(handler=rank_command)
 
     report_parser = commands.add_parser("report", help="the short report of a ci run and its signoff")
     report_parser.add_argument("--build", default="build")
@@ -522,7 +490,7 @@ def main(argv=None):
     except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
             reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
             library.LibraryError, sta_proof.StaProofError, results_cache.CacheError,
-            capacitance.CapacitanceError, factors.FactorError, grids.GridError) as error:
+            capacitance.CapacitanceError, factors.FactorError, grids.GridError, worst.WorstError, worst_check.WorstCheckError, rank.RankError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

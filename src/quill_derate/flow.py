@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -7,8 +8,7 @@ from importlib import resources
 from pathlib import Path
 
 from . import characterize as ch
-from . import factors, grids, stress
-from . import library
+from . import factors, grids, idvg, library, rank, stress, worst
 from .kit import Kit
 from .liberty import Group, scale, write_file
 from .logic import vectors
@@ -182,6 +182,18 @@ class Flow:
             result.capacitance = capacitance(cell, good, self.header.voltage)
             results.append(result)
         return results, written_grids
+
+    def idvg(self) -> dict:
+        """The Id-Vg proof of the shift source, which must hold before any shifted run."""
+        start = time.perf_counter()
+        proof = idvg.measure(folder=self.build / "idvg", cache=self.cache)
+        idvg.check(proof)
+        self.sessions["cached" if proof["cached"] else "simulated"] += 1
+        self.log(ch.progress_line("idvg", "idvg", len(proof["levels"]) + 1, time.perf_counter() - start, False,
+                                  1, 1, proof["cached"]))
+        self.log("Id-Vg shifts: " + ", ".join(f"{row['dvth_mv']:g} mV -> {row['shift_mv']:.3f} mV"
+                                             for row in proof["levels"]))
+        return proof
 
     def stress(self, names: list) -> dict:
         found = {}
@@ -432,3 +444,207 @@ def summarise(flow, fresh: list, stressed: dict, shifts: ShiftTables, aging: lis
         "shift_omitted": [list(entry) for entry in shifts.omitted],
         "omitted": omitted,
     }
+
+
+def select_cells(set_name: str, cells: list | None) -> list:
+    names = cell_set(set_name)
+    if cells:
+        unknown = sorted(set(cells) - set(names))
+        if unknown:
+            raise FlowError(f"not in set {set_name}: {', '.join(unknown)}")
+        names = [name for name in names if name in cells]
+    return names
+
+
+def checked_levels(levels) -> tuple:
+    levels = tuple(sorted(levels))
+    unknown = [level for level in levels if level not in factors.LEVELS_MV]
+    if unknown:
+        raise FlowError(f"{unknown[0]:g} mV is not a level of the shift tables "
+                        f"({', '.join(f'{level:g}' for level in factors.LEVELS_MV)} mV)")
+    if grids.JUDGED_LEVEL_MV not in levels:
+        raise FlowError(f"held-out points are judged at {grids.JUDGED_LEVEL_MV:g} mV, so the levels must "
+                        "include it")
+    return levels
+
+
+def written_levels(levels) -> list:
+    """The direct levels, and 25.8 mV from the shifts at 17.2 and 34.3 mV when both ran."""
+    written = list(levels)
+    if all(level in levels for level in factors.LEVELS_MV[:2]):
+        written.append(factors.UNSEEN_MV[1])
+    return written
+
+
+def clear_outputs(build: Path):
+    """Remove the libraries and summaries of an earlier run, so a failed run leaves none."""
+    shutil.rmtree(build / "lib", ignore_errors=True)
+    for name in ("summary.json", "omitted.txt"):
+        (build / name).unlink(missing_ok=True)
+
+
+def run(flow: Flow, names: list, levels: tuple) -> dict:
+    """Every stage of a cell set, each one call; every simulation runs before anything is written."""
+    build, kit = flow.build, flow.kit
+    clear_outputs(build)
+    started = time.perf_counter()
+
+    stages = {}
+
+    def timed(name, work):
+        start = time.perf_counter()
+        result = work()
+        stages[name] = round(time.perf_counter() - start, 1)
+        return result
+
+    proof = timed("idvg", flow.idvg)
+    stressed = timed("stress", lambda: flow.stress(names))
+    for name in names:
+        runs, unstressed = stress.shared_runs(name, stressed[name])
+        shared = "; ".join(f"{run.name.rsplit('__', 1)[1]} for {' '.join(run.vectors)}" for run in runs)
+        flow.log(f"{name}: {len(runs)} shared runs ({shared}), no run for {' '.join(unstressed) or 'no vector'}")
+
+    # the fresh sessions and every cell's rounds of direct-run grids share one pool
+    fresh_sessions, fresh_plan = flow.fresh_sessions(names)
+    fresh_task = ch.FixedSessions("fresh", fresh_sessions, flow.runs("fresh"))
+    growths = flow.growths(names, stressed, levels)
+    timed("pool", lambda: flow.schedule([fresh_task] + growths))
+    written = written_levels(levels)
+
+    def tables():
+        fresh, _ = flow.fresh_results(fresh_plan, fresh_task.measured)
+        shifts = shift_tables(growths)
+        arcs_by_cell = {name: [arc.key for arc in ch.cell_arcs(kit.cell(name))] for name in names}
+        aging = vector_aging(shifts, stressed, arcs_by_cell, levels)
+        return fresh, shifts, aging, {level: vector_results(fresh, stressed, shifts, level) for level in written}
+
+    fresh, shifts, aging, vectors = timed("tables", tables)
+
+    def libraries():
+        write_fresh(flow, fresh)
+        for level in written:
+            write_level(flow, names, stressed, vectors[level], level, direct=level in levels)
+
+    timed("vector libraries", libraries)
+    selections = timed("aged libraries", lambda: age(flow, written))
+    ranking = timed("ranking", lambda: rank_cells(flow, written))
+
+    summary = summarise(flow, fresh, stressed, shifts, aging, levels, time.perf_counter() - started, vectors)
+    summary["idvg"] = proof
+    summary["sessions"] = dict(flow.sessions)
+    summary["pair_grids"] = {task.growth.cell.name: task.growth.summary() for task in growths}
+    summary["interpolant"] = factors.INTERPOLANT
+    summary["worst"] = worst_summary(selections)
+    summary["ranking"] = ranking
+    summary["stage_seconds"] = stages
+    for selection in selections:
+        summary["omitted"] += [(cell, f"{label}@aged_{stress.corner_name(selection.level_mv)}", reason)
+                               for cell, label, reason in selection.omitted]
+    save_json(summary, build / "summary.json")
+    save_json(shift_data(shifts, summary["pair_grids"]), build / "shifts.json")
+    for cell, key, reason in summary["omitted"]:
+        flow.log(f"omitted: {cell} {key}: {reason}")
+    (build / "omitted.txt").write_text("".join(f"{c} {k} {r}\n" for c, k, r in summary["omitted"]))
+    flow.log(f"sessions: {flow.sessions['simulated']} simulated, {flow.sessions['cached']} from the cache")
+    flow.log(f"run finished in {summary['seconds']:.0f} s")
+    return summary
+
+
+def write_fresh(flow: Flow, fresh: list):
+    path = flow.build / "lib" / "fresh" / "tt.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    kit_library = flow.kit.liberty()
+    library.write_library(path, kit_library, kit_library.args[0], [(result, result.name) for result in fresh],
+                          library.generator_note("fresh tt characterisation"))
+    flow.log(f"wrote {path}")
+
+
+def write_level(flow: Flow, names: list, stressed: dict, pairs: list, level: float, direct: bool):
+    """The vector and factor libraries of one level, and the shifted netlist of each variant."""
+    corner = stress.corner_name(level)
+    kind = "direct" if direct else "interpolated in dVth from the 17.2 and 34.3 mV"
+    note = library.generator_note(f"fresh tables times factor tables from {kind} shifts at {level:g} mV, "
+                                  f"interpolated onto the fresh grid by {factors.INTERPOLANT}")
+    kit_library = flow.kit.liberty()
+    path = flow.build / "lib" / "vectors" / f"{corner}.lib"
+    write_vectors(path, flow.build / "lib" / "factors" / f"{corner}.lib", kit_library,
+                  f"{kit_library.args[0]}_vectors_{corner}", pairs, note)
+    flow.log(f"wrote {path} and its factor library")
+    netlists = flow.build / "netlists" / corner
+    netlists.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        cell = flow.kit.cell(name)
+        for bits, found in stressed[name].items():
+            variant = stress.variant_name(name, bits)
+            shifted = stress.shifted_subcircuit(cell.subcircuit, variant, stress.level_shifts(found, level / 1000))
+            (netlists / f"{variant}.sp").write_text(shifted)
+
+
+def age(flow: Flow, levels: list) -> list:
+    """The aged library of each level from the fresh and vector libraries in the build."""
+    def note(level):
+        return library.generator_note(f"each arc edge's delay and transition tables from its worst vector at "
+                                      f"{level:g} mV, every other attribute from the fresh library")
+
+    try:
+        written = worst.write_aged(flow.build, flow.kit, levels, note)
+    except worst.WorstError as error:
+        raise FlowError(str(error)) from None
+    for path, selection in written:
+        flow.log(f"wrote {path}: {len(selection.choices)} arc edges, {len(selection.omitted)} timing groups "
+                 "left out")
+    return [selection for _, selection in written]
+
+
+def worst_summary(selections: list) -> list:
+    return [{"cell": choice.cell, "arc": choice.label, "edge": choice.edge, "level_mv": selection.level_mv,
+             "vector": choice.vector, "agings": {bits: round(value, 6) for bits, value in choice.agings.items()}}
+            for selection in selections for choice in selection.choices]
+
+
+def shift_data(shifts: ShiftTables, pair_grids: dict) -> dict:
+    """The shift tables and direct-run grids of a run, kept under build/ and never committed."""
+    return {"edges": [{"cell": found.cell, "run": found.run, "arc": found.arc.key, "edge": found.edge,
+                       "slews": found.slews, "loads": found.loads, "slew_positions": found.slew_positions,
+                       "load_positions": found.load_positions, "fresh": found.fresh,
+                       "shifts": {f"{level:g}": tables for level, tables in found.shifts.items()}}
+                      for found in shifts.edges.values()],
+            "grids": pair_grids,
+            "omitted": [list(entry) for entry in shifts.omitted]}
+
+
+def rank_libraries(build: Path, kit: Kit, levels: list):
+    """Cells against inv_1 at each level, from the built aged and fresh libraries."""
+    lib = Path(build) / "lib"
+    fresh = lib / "fresh" / "tt.lib"
+    names = [cell.args[0] for cell in rank.read_root(fresh).groups("cell")]
+    paths = {level: lib / "aged" / f"{worst.aged_name(kit.liberty().args[0], level)}.lib" for level in levels}
+    return rank.rank_files(fresh, paths, {name: worst.selection_grid(kit.cell(name)) for name in names})
+
+
+def rank_cells(flow: Flow, levels: list) -> dict | None:
+    """The run's ranking for its summary; a run without inv_1 has none, and says so."""
+    names = [cell.args[0] for cell in rank.read_root(flow.build / "lib" / "fresh" / "tt.lib").groups("cell")]
+    if rank.INVERTER not in names:
+        flow.log(f"ranking: not formed, because {rank.INVERTER} is not among the cells of this run")
+        return None
+    try:
+        ranking = rank_libraries(flow.build, flow.kit, levels)
+    except rank.RankError as error:
+        raise FlowError(f"ranking: {error}") from None
+    for level in ranking.levels:
+        cells = ", ".join(f"{entry.cell.removeprefix('sky130_fd_sc_hd__')} {entry.aging_pct:.3f} % "
+                          f"({entry.ratio:.3f})" for entry in level.cells)
+        flow.log(f"ranking at {level.level_mv:g} mV, %aging (ratio to inv_1): {cells}; spread "
+                 f"{level.spread.difference_pp:.3f} pp")
+    return ranking_data(ranking)
+
+
+def ranking_data(ranking) -> dict:
+    return {f"{level.level_mv:g}": {
+        "inv_1_pct": level.baseline_pct,
+        "cells": [{"cell": entry.cell, "rank": entry.rank, "aging_pct": entry.aging_pct, "ratio": entry.ratio,
+                   "inv_1": entry.verdict, "edges": [[edge.arc, edge.edge, edge.aging_pct] for edge in entry.edges]}
+                  for entry in level.cells],
+        "incomplete": {entry.cell: list(entry.arcs) for entry in level.incomplete},
+        "spread_pp": level.spread.difference_pp} for level in ranking.levels}

@@ -870,14 +870,57 @@ def full_run(log_text: str, made_by: str, workers: int, summary: dict | None = N
         lines += markdown_table(["Stage", "Sessions", "Points", "Session seconds", "Pool wall time (s)"],
                                 [[stage, len(timing["sessions"]), timing["points"], f"{timing['session_seconds']:.0f}",
                                   f"{timing['pool_seconds']:.0f}"] for stage, timing in summary["timing"].items()])
+        stages = summary.get("stage_seconds")
+        if stages:
+            lines += ["", "Wall time of each step of the run:", ""]
+            lines += markdown_table(["Step", "Wall time (s)"], [[stage, f"{seconds:.1f}"]
+                                                               for stage, seconds in stages.items()])
         lines += [""] + direct_grids(summary, per_pair=False)[2:]
     for name, path in signoff_runs or []:
         report = json.loads(Path(path).read_text()) if Path(path).is_file() else None
         if report is None:
             raise ReportError(f"{path} is missing; run signoff on {name} first")
+        if not (report.get("checks", {}).get("arcs") or {}).get("items"):
+            states = ", ".join(f"{check} {entry['status']}" for check, entry in report["checks"].items())
+            lines += [f"signoff {name}: {report['verdict']}, with no arcs item ({states}).", ""]
+            continue
         items = arc_items(path)
         top = worst(items)
         lines += [f"signoff {name}: {report['verdict']}, {len(items)} delay and slew items of its arcs check, the "
                   f"worst `{top['name']}` at {top['table_ps']:.2f} ps against {top['ngspice_ps']:.2f} ps, "
                   f"{top['bound_ratio']:.2f} of its bound.", ""]
+    return "\n".join(lines) + "\n"
+
+
+RANKING_TITLE = "# Ranking against inv_1\n"
+
+
+def ranking_heading(set_name: str) -> str:
+    return f"## {set_name} set"
+
+
+def ranking(found, set_name: str, made_by: str, picture: str, histogram_level: float,
+            summary: dict | None = None) -> str:
+    """One set's section of reports/ranking.md: the ranking at each level, the histogram and the stage times."""
+    from . import rank
+
+    lines = [ranking_heading(set_name), "",
+             f"Written by `quill-derate rank` from the aged libraries of {made_by}. A cell's %aging pools every "
+             "arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid "
+             "(kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the "
+             "summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 "
+             "underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts "
+             "interpolated in dVth between 17.2 and 34.3 mV.", ""]
+    lines += rank.table_markdown(found, heading="###").splitlines()
+    lines += ["", f"![arc-edge %aging per cell at {histogram_level:g} mV]({picture})", "",
+              f"`{picture}` holds the histogram of arc-edge %aging per cell at {histogram_level:g} mV, with "
+              "inv_1's pooled figure marked.", ""]
+    if summary is not None:
+        stages = summary.get("stage_seconds")
+        if not stages:
+            raise ReportError("the summary holds no stage times")
+        lines += [f"The run took {summary['seconds']:.0f} s on {summary['workers']} workers.", ""]
+        lines += markdown_table(["Stage", "Wall time (s)"], [[stage, f"{seconds:.1f}"]
+                                                              for stage, seconds in stages.items()])
+        lines.append("")
     return "\n".join(lines) + "\n"

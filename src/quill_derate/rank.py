@@ -1,0 +1,308 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .liberty import LibertyError, parse_file
+
+INVERTER = "sky130_fd_sc_hd__inv_1"
+DELAY_TABLES = ("cell_rise", "cell_fall")
+INDEX_TOLERANCE = 1e-6
+
+UNDERESTIMATES = "underestimates"
+OVERESTIMATES = "overestimates"
+MATCHES = "matches"
+
+HISTOGRAM_BINS = 24
+FIGURE_INCHES = (8.0, 6.0)
+FIGURE_DPI = 80
+
+
+class RankError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class EdgeAging:
+    cell: str
+    arc: str  # related pin-output/when
+    edge: str  # cell_rise or cell_fall
+    fresh_ns: float  # summed over the selection grid
+    shift_ns: float
+    aging_pct: float
+
+
+@dataclass(frozen=True)
+class CellAging:
+    cell: str
+    rank: int
+    edges: tuple
+    fresh_ns: float
+    shift_ns: float
+    aging_pct: float  # pooled over every arc edge
+    ratio: float  # to inv_1 at the same level
+    verdict: str  # what inv_1 does to this cell
+
+
+@dataclass(frozen=True)
+class Incomplete:
+    cell: str
+    arcs: tuple  # timing groups the aged library lacks
+
+    @property
+    def missing(self) -> int:
+        return len(self.arcs)
+
+
+@dataclass(frozen=True)
+class Spread:
+    least_cell: str
+    least_pct: float
+    greatest_cell: str
+    greatest_pct: float
+
+    @property
+    def difference_pp(self) -> float:
+        return self.greatest_pct - self.least_pct
+
+
+@dataclass(frozen=True)
+class LevelRanking:
+    level_mv: float
+    baseline_pct: float  # inv_1
+    cells: tuple  # largest %aging first
+    incomplete: tuple
+    spread: Spread
+
+    def cell(self, name: str) -> CellAging:
+        for entry in self.cells:
+            if entry.cell == name:
+                return entry
+        raise RankError(f"{name} is not ranked at {self.level_mv:g} mV")
+
+
+@dataclass(frozen=True)
+class Ranking:
+    levels: tuple  # ascending level
+
+    def at(self, level_mv: float) -> LevelRanking:
+        for level in self.levels:
+            if math.isclose(level.level_mv, level_mv, abs_tol=1e-9):
+                return level
+        shown = ", ".join(f"{level.level_mv:g}" for level in self.levels)
+        raise RankError(f"no ranking at {level_mv:g} mV (levels {shown})")
+
+
+# reading
+def read_root(path):
+    try:
+        root = parse_file(path).root
+    except LibertyError as error:
+        raise RankError(str(error)) from None
+    if root.kind != "library":
+        raise RankError(f"{path}: top group is {root.kind}, not library")
+    return root
+
+
+def timing_groups(cell) -> dict:
+    """Timing groups of a cell by arc key (related pin-output/when)."""
+    name = cell.args[0]
+    found = {}
+    for pin in cell.groups("pin"):
+        for timing in pin.groups("timing"):
+            related = timing.attr("related_pin")
+            if related is None:
+                raise RankError(f"{name}: a timing group on {pin.args[0]} has no related_pin")
+            key = f"{related}-{pin.args[0]}/{timing.attr('when') or 'always'}"
+            if key in found:
+                raise RankError(f"{name}: two timing groups for {key}")
+            found[key] = timing
+    return found
+
+
+def places(index: list, values: list, what: str) -> list:
+    found = []
+    for value in values:
+        for place, entry in enumerate(index):
+            if math.isclose(entry, value, rel_tol=INDEX_TOLERANCE):
+                found.append(place)
+                break
+        else:
+            raise RankError(f"{what} {value:g} is not in the table's index {index}")
+    return found
+
+
+def selected_values(timing, table_name: str, selection: tuple, where: str) -> list:
+    table = timing.group(table_name)
+    if table is None:
+        raise RankError(f"{where} has no {table_name}")
+    slews, loads = selection
+    try:
+        table.check_table()
+        rows = table.matrix()
+        rows_at = places(table.index(1), slews, f"{where} {table_name}: slew")
+        columns_at = places(table.index(2), loads, f"{where} {table_name}: load")
+    except LibertyError as error:
+        raise RankError(f"{where}: {error}") from None
+    return [rows[i][j] for i in rows_at for j in columns_at]
+
+
+def fresh_edges(fresh_root, selection: dict) -> dict:
+    """Selected fresh delays of every cell as {cell: {arc: {table: values}}}."""
+    cells = {}
+    for cell in fresh_root.groups("cell"):
+        name = cell.args[0]
+        if name in cells:
+            raise RankError(f"the fresh library holds {name} twice")
+        if name not in selection:
+            raise RankError(f"no selection grid for {name}")
+        arcs = {}
+        for key, timing in timing_groups(cell).items():
+            arcs[key] = {}
+            for table_name in DELAY_TABLES:
+                if timing.group(table_name) is None:
+                    continue
+                values = selected_values(timing, table_name, selection[name], f"fresh {name} {key}")
+                if not math.fsum(values) > 0:
+                    raise RankError(f"fresh {name} {key} {table_name}: summed delay over the selection "
+                                    f"grid is {math.fsum(values):g} ns, not positive")
+                arcs[key][table_name] = values
+        cells[name] = arcs
+    return cells
+
+
+# ranking
+def measure_cell(name: str, arcs: dict, aged_groups: dict, selection: tuple, level_mv: float) -> tuple:
+    edges, fresh_all, shift_all = [], [], []
+    for key, tables in arcs.items():
+        for table_name, fresh in tables.items():
+            aged = selected_values(aged_groups[key], table_name, selection, f"{level_mv:g} mV {name} {key}")
+            shifts = [after - before for after, before in zip(aged, fresh)]
+            fresh_ns, shift_ns = math.fsum(fresh), math.fsum(shifts)
+            edges.append(EdgeAging(name, key, table_name, fresh_ns, shift_ns, 100.0 * shift_ns / fresh_ns))
+            fresh_all += fresh
+            shift_all += shifts
+
+    fresh_ns = math.fsum(fresh_all)
+    if not fresh_ns > 0:
+        raise RankError(f"{name}: summed fresh delay over its arc edges is {fresh_ns:g} ns, not positive")
+    shift_ns = math.fsum(shift_all)
+    return tuple(edges), fresh_ns, shift_ns, 100.0 * shift_ns / fresh_ns
+
+
+def verdict(ratio: float) -> str:
+    if ratio > 1:
+        return UNDERESTIMATES
+    if ratio < 1:
+        return OVERESTIMATES
+    return MATCHES
+
+
+def rank_level(fresh: dict, aged_root, level_mv: float, selection: dict) -> LevelRanking:
+    measured, incomplete = [], []
+    for name, arcs in fresh.items():
+        aged_cell = aged_root.group("cell", name)
+        aged_groups = timing_groups(aged_cell) if aged_cell is not None else {}
+        unknown = sorted(aged_groups.keys() - arcs.keys())
+        if unknown:
+            raise RankError(f"{level_mv:g} mV {name}: timing groups {', '.join(unknown)} are not in the fresh library")
+        lacking = tuple(key for key in arcs if key not in aged_groups)
+        if lacking:
+            incomplete.append(Incomplete(name, lacking))
+            continue
+        measured.append((name, *measure_cell(name, arcs, aged_groups, selection[name], level_mv)))
+
+    # sorted() is stable, so equal figures keep the fresh library's cell order
+    measured.sort(key=lambda entry: entry[4], reverse=True)
+    baseline = next((entry[4] for entry in measured if entry[0] == INVERTER), None)
+    if baseline is None:
+        raise RankError(f"{INVERTER} is not ranked at {level_mv:g} mV, so no cell can be set against it")
+    if not baseline > 0:
+        raise RankError(f"{INVERTER} ages by {baseline:g} % at {level_mv:g} mV, so ratios to it mean nothing")
+
+    cells = []
+    for place, (name, edges, fresh_ns, shift_ns, aging) in enumerate(measured, start=1):
+        ratio = aging / baseline
+        cells.append(CellAging(name, place, edges, fresh_ns, shift_ns, aging, ratio, verdict(ratio)))
+    spread = Spread(cells[-1].cell, cells[-1].aging_pct, cells[0].cell, cells[0].aging_pct)
+    return LevelRanking(level_mv, baseline, tuple(cells), tuple(incomplete), spread)
+
+
+def rank(fresh_root, aged_roots: dict, selection: dict) -> Ranking:
+    """Cells ranked by pooled %aging at every level, against inv_1.
+
+    aged_roots maps the level in mV to the aged library's root group, and
+    selection maps each cell to its (slews, loads) of the selection grid.
+    """
+    if fresh_root.group("cell", INVERTER) is None:
+        raise RankError(f"{INVERTER} is not in the fresh library")
+    if not aged_roots:
+        raise RankError("no aged library to rank")
+    fresh = fresh_edges(fresh_root, selection)
+    return Ranking(tuple(rank_level(fresh, aged_roots[level_mv], float(level_mv), selection)
+                         for level_mv in sorted(aged_roots)))
+
+
+def rank_files(fresh_path, aged_paths: dict, selection: dict) -> Ranking:
+    aged = {level_mv: read_root(path) for level_mv, path in aged_paths.items()}
+    return rank(read_root(fresh_path), aged, selection)
+
+
+# reporting
+def table_markdown(ranking: Ranking, heading: str = "##") -> str:
+    lines = []
+    for level in ranking.levels:
+        lines += [f"{heading} {level.level_mv:g} mV", "",
+                  "| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |",
+                  "|---|---|---|---|---|---|"]
+        for cell in level.cells:
+            lines.append(f"| {cell.rank} | {cell.cell} | {len(cell.edges)} | {cell.aging_pct:.3f} | "
+                         f"{cell.ratio:.3f} | {cell.verdict} |")
+        spread = level.spread
+        lines += ["", f"Single-cell %aging runs from {spread.least_pct:.3f} % ({spread.least_cell}) to "
+                      f"{spread.greatest_pct:.3f} % ({spread.greatest_cell}), a spread of "
+                      f"{spread.difference_pp:.3f} pp."]
+        if level.incomplete:
+            shown = ", ".join(f"{entry.cell} ({entry.missing} timing group{'s' if entry.missing > 1 else ''})"
+                              for entry in level.incomplete)
+            lines += ["", f"Not ranked, because the aged library lacks timing groups: {shown}."]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def histogram_png(ranking: Ranking, path, level_mv: float = 51.5) -> Path:
+    """One panel per cell with the histogram of its arc-edge %aging at one level."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.ticker import MaxNLocator
+
+    level = ranking.at(level_mv)
+    values = [edge.aging_pct for cell in level.cells for edge in cell.edges]
+    low, high = math.floor(min(values)), math.ceil(max(values))
+    if high == low:
+        high = low + 1
+    # every panel shares the bins, so the panels can be compared by eye
+    bins = [low + (high - low) * step / HISTOGRAM_BINS for step in range(HISTOGRAM_BINS + 1)]
+
+    count = len(level.cells)
+    columns = math.ceil(math.sqrt(count))
+    rows = -(-count // columns)
+    figure, axes = pyplot.subplots(rows, columns, figsize=FIGURE_INCHES, dpi=FIGURE_DPI,
+                                   sharex=True, squeeze=False)
+    for panel, cell in zip(axes.flat, level.cells):
+        panel.hist([edge.aging_pct for edge in cell.edges], bins=bins, color="#4a6f8a")
+        panel.axvline(level.baseline_pct, color="#b03a2e", linewidth=0.8)
+        panel.set_title(f"{cell.cell.removeprefix('sky130_fd_sc_hd__')}: {cell.aging_pct:.2f} %", fontsize=7)
+        panel.yaxis.set_major_locator(MaxNLocator(integer=True))
+        panel.tick_params(labelsize=6)
+    for panel in axes.flat[count:]:
+        panel.set_visible(False)
+    figure.supxlabel(f"arc-edge %aging at {level.level_mv:g} mV (red: inv_1 pooled)", fontsize=8)
+    figure.supylabel("arc edges", fontsize=8)
+    figure.tight_layout()
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": None})
+    pyplot.close(figure)
+    return path

@@ -1,0 +1,137 @@
+import pytest
+
+from quill_derate import worst
+from quill_derate.liberty import parse_text, write_text
+
+SLEWS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0]
+LOADS = [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]
+SELECTION = {"nand2": (SLEWS[0::2], LOADS[0::2])}
+INDEX = f'index_1 ("{", ".join(map(str, SLEWS))}") ; index_2 ("{", ".join(map(str, LOADS))}") ;'
+
+
+def rows(base, step=0.0):
+    """Entries that all differ, plus a constant step everywhere."""
+    return [[base + 0.01 * i + 0.001 * j + step for j in range(len(LOADS))] for i in range(len(SLEWS))]
+
+
+def table(kind, values):
+    text = ", ".join('"' + ", ".join(f"{value:.7g}" for value in row) + '"' for row in values)
+    return f"{kind} (qd_del_7_7) {{ {INDEX} values ({text}) ; }}\n"
+
+
+def cell(name, rise_step=0.0, fall_step=0.0, groups=("A", "B"), area="3.75", fall_base=0.04):
+    timings = ""
+    for related in groups:
+        side = "B" if related == "A" else "A"
+        timings += (f'timing () {{ related_pin : "{related}" ; timing_sense : negative_unate ; '
+                    f'when : "{side}" ;\n'
+                    + table("cell_rise", rows(0.05, rise_step)) + table("cell_fall", rows(fall_base, fall_step))
+                    + table("rise_transition", rows(0.03, 2 * rise_step))
+                    + table("fall_transition", rows(0.02, 2 * fall_step)) + "}\n")
+    return (f'cell ("{name}") {{ area : {area} ;\n pin ("A") {{ direction : input ; }}\n'
+            f' pin ("B") {{ direction : input ; }}\n pin ("Y") {{ direction : output ; function : "!(A&B)" ;\n'
+            f'{timings} }}\n}}\n')
+
+
+def library(name, cells):
+    return parse_text(f"library ({name}) {{\n" + "".join(cells) + "}\n").root
+
+
+def vectors_library(steps, lacking=None):
+    """steps: bits -> (rise step, fall step) in ns; lacking: a vector without the B timing group."""
+    return library("v", [cell(f"nand2__v{bits}", *steps[bits], groups=("A",) if bits == lacking else ("A", "B"))
+                         for bits in ("00", "01", "10", "11")])
+
+
+FRESH = library("fresh", [cell("nand2")])
+
+
+def picks(steps, **options):
+    selection = worst.choose(FRESH, vectors_library(steps, **options), SELECTION, 51.5)
+    return {(choice.label, choice.edge): choice.vector for choice in selection.choices}, selection
+
+
+def test_unequal_vectors_pick_the_largest_in_both_orders():
+    chosen, _ = picks({"00": (0.002, 0.0), "01": (0.001, 0.003), "10": (0.0, 0.0), "11": (0.0, 0.0)})
+    assert chosen[("A-Y/B", "cell_rise")] == "00" and chosen[("A-Y/B", "cell_fall")] == "01"
+
+    chosen, _ = picks({"00": (0.001, 0.003), "01": (0.002, 0.0), "10": (0.0, 0.0), "11": (0.0, 0.0)})
+    assert chosen[("A-Y/B", "cell_rise")] == "01" and chosen[("A-Y/B", "cell_fall")] == "00"
+
+
+def test_a_tie_goes_to_the_lower_vector_index():
+    chosen, _ = picks({"00": (0.0, 0.0), "01": (0.002, 0.0), "10": (0.002, 0.0), "11": (0.0, 0.0)})
+    assert chosen[("A-Y/B", "cell_rise")] == "01"
+    # every vector at zero ties, so the lowest index wins
+    assert chosen[("A-Y/B", "cell_fall")] == "00"
+
+
+def test_a_negative_shift_loses_to_no_shift():
+    chosen, selection = picks({"00": (-0.001, -0.002), "01": (0.0, -0.001), "10": (-0.003, 0.0),
+                               "11": (-0.001, -0.001)})
+    assert chosen[("A-Y/B", "cell_rise")] == "01" and chosen[("A-Y/B", "cell_fall")] == "10"
+    rise = next(choice for choice in selection.choices if choice.edge == "cell_rise")
+    assert rise.aging_pct == 0.0 and rise.agings["10"] < rise.agings["00"] < 0
+
+
+def test_aging_by_hand_over_the_selection_grid():
+    _, selection = picks({"00": (0.002, 0.0), "01": (0.0, 0.0), "10": (0.0, 0.0), "11": (0.0, 0.0)})
+    rise = next(choice for choice in selection.choices if choice.edge == "cell_rise")
+    # fresh at rows 0, 2, 4, 6 and columns 0, 2, 4, 6: 16 x 0.05 + 0.01 x 4 x 12 + 0.001 x 4 x 12 = 1.328 ns
+    assert rise.aging_pct == pytest.approx(100 * 16 * 0.002 / 1.328, rel=1e-6)
+
+
+def test_a_vector_lacking_a_timing_group_leaves_the_group_out():
+    steps = {"00": (0.002, 0.0), "01": (0.0, 0.0), "10": (0.0, 0.0), "11": (0.0, 0.0)}
+    vectors = vectors_library(steps, lacking="10")
+    selection = worst.choose(FRESH, vectors, SELECTION, 51.5)
+    assert [entry[:2] for entry in selection.omitted] == [("nand2", "B-Y/A")]
+    assert {choice.label for choice in selection.choices} == {"A-Y/B"}
+
+    root = worst.aged_root(FRESH, vectors, selection, "aged", "note")
+    timings = root.group("cell", "nand2").group("pin", "Y").groups("timing")
+    assert [timing.attr("related_pin") for timing in timings] == ["A"]
+
+
+def test_aged_library_takes_each_edge_from_its_vector():
+    steps = {"00": (0.002, 0.0), "01": (0.001, 0.003), "10": (0.0, 0.0), "11": (0.0, 0.0)}
+    vectors = vectors_library(steps)
+    selection = worst.choose(FRESH, vectors, SELECTION, 51.5)
+    root = worst.aged_root(FRESH, vectors, selection, "aged_51p5mV", "tables from the worst vectors")
+
+    assert root.args == ["aged_51p5mV"] and root.attr("comment") == "tables from the worst vectors"
+    aged = root.group("cell", "nand2")
+    assert aged.attr("area") == FRESH.group("cell", "nand2").attr("area")
+    timing = aged.group("pin", "Y").groups("timing")[0]
+    source = {bits: vectors.group("cell", f"nand2__v{bits}").group("pin", "Y").groups("timing")[0]
+              for bits in ("00", "01")}
+    assert timing.group("cell_rise").matrix() == source["00"].group("cell_rise").matrix()
+    assert timing.group("rise_transition").matrix() == source["00"].group("rise_transition").matrix()
+    assert timing.group("cell_fall").matrix() == source["01"].group("cell_fall").matrix()
+    assert timing.group("fall_transition").matrix() == source["01"].group("fall_transition").matrix()
+    assert timing.attr("comment").startswith("worst vectors at 51.5 mV by %aging over the selection grid: "
+                                             "cell_rise v00 +2.409639 %, cell_fall v01 +")
+    # the written text reads back
+    assert parse_text(write_text(root)).root.group("cell", "nand2") is not None
+
+
+def test_grids_must_agree_and_hold_the_selection():
+    vectors = vectors_library({bits: (0.0, 0.0) for bits in ("00", "01", "10", "11")})
+    with pytest.raises(worst.WorstError, match="lacks the selection value"):
+        worst.choose(FRESH, vectors, {"nand2": ([0.011] + SLEWS[2::2], LOADS[0::2])}, 51.5)
+    other = parse_text(write_text(vectors).replace("0.2, 0.5, 1", "0.2, 0.6, 1", 1)).root
+    with pytest.raises(worst.WorstError, match="grid differs"):
+        worst.choose(FRESH, other, SELECTION, 51.5)
+
+
+def test_a_fresh_sum_that_is_not_positive_fails():
+    # every selection entry of cell_fall at -0.2 + up to 0.066 ns
+    fresh = library("fresh", [cell("nand2", fall_base=-0.2)])
+    vectors = vectors_library({bits: (0.0, 0.0) for bits in ("00", "01", "10", "11")})
+    with pytest.raises(worst.WorstError, match="not positive"):
+        worst.choose(fresh, vectors, SELECTION, 51.5)
+
+
+def test_no_vector_to_choose_from_fails():
+    with pytest.raises(worst.WorstError):
+        worst.worst_vector({})
