@@ -3,7 +3,7 @@ Design review
 
 The table holds every finding of every review round of quill-derate, in the order of the rounds. Each row gives the failing case, its severity, the fix or the reason there is none, and the test, run or row of ``signoff/pending`` that covers it.
 
-Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5) and the review of the aged runs' cost (V1 to V5 and W1 to W4). Where a fix is not built yet, the pending row named in the last column carries its rule.
+Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5) the review of the aged runs' cost (V1 to V5 and W1 to W4) and the review of the worst vector, aged libraries and ranking (X1 to X11). Where a fix is not built yet, the pending row named in the last column carries its rule.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,47 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - moderate
      - A round adds all its missed positions at once and runs the points that a cell's growing pairs lack, both time steps included, in blocks of whole shared runs of at least 200 points, and a cell's next round starts as soon as its last has finished while other cells go on. The ci cells took 2 to 5 rounds and 18 sessions in all. The session starts are counted per cell in ``reports/ci-cells.md`` and ``reports/ci-budget.md``.
      - ``tests/test_grids.py::test_round_gathers_a_cells_pairs_and_both_steps``, ``tests/test_grids.py::test_large_round_splits_by_stressed_set``, ``tests/test_grids.py::test_second_round_runs_only_the_new_points``, ``tests/test_flow.py::test_later_batch_starts_once_its_first_has_finished``, ``reports/ci-cells.md`` and ``reports/ci-budget.md``.
+   * - **X1.** ``quill-derate check worst`` paired only the files it found, so with the 25.8 mV vector and aged libraries both deleted it passed on three levels, and a vector library of another level with an aged library built from it passed too.
+     - moderate
+     - The check takes the levels that the run wrote from ``build/summary.json`` (its direct levels, and 25.8 mV when 17.2 and 34.3 mV ran) and fails on each level whose pair is absent. It also fails when a vector library's name is not that of its level.
+     - ``tests/test_worst_check.py::test_a_level_the_run_wrote_must_be_there``, ``tests/test_worst_check.py::test_vector_library_of_another_level_fails`` and ``tests/test_worst_check.py::test_summary_levels``.
+   * - **X2.** The selection check compared cells only, so an aged library with ``time_unit : "1ps"`` and another voltage passed it, and aged-ci has no ``arcs`` check that would catch delays read 1000 times too small.
+     - moderate
+     - The check compares the aged library's header with the fresh one's (every attribute and group but the cells and the ``comment``), and the aged library keeps every template of the fresh header.
+     - ``tests/test_worst_check.py::test_aged_header_must_equal_the_fresh_one``.
+   * - **X3.** A ranking that cannot be formed (inv_1 left out of an aged library, or a cell whose every fresh timing group failed) stopped the run before ``build/omitted.txt`` and ``build/summary.json`` were written, so the listed omissions were lost.
+     - moderate
+     - The run writes the omissions and the summary before the ranking. A failed ranking is kept in the summary and fails the run after that. A cell with no delay table is listed as not ranked.
+     - ``tests/test_rank.py::test_cell_without_timing_groups_is_not_ranked``. The order inside ``flow.run`` has no test of its own, and the ``make run`` of ``.ci/run`` writes both files.
+   * - **X4.** With one variant deleted from a vector library, ``worst.py`` left both of the cell's timing groups out and listed them with a wrong reason, while the check failed on the missing variant, so the run passed and CI failed.
+     - moderate
+     - A variant missing from a vector library is a broken library, and the selection fails on it with the vector named. A timing group missing from one variant is still left out and listed.
+     - ``tests/test_worst.py::test_a_missing_variant_fails`` and ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_group_out``.
+   * - **X5.** No test called the run's new stages, the command-line ``check worst`` or ``kit --aged``, and the committed aged sample came from a standalone ``age``.
+     - minor
+     - Tests cover the cells and levels of a run, the written aged library against the check written apart, and the cells and benches of ``signoff/aged.ci.toml`` and ``signoff/aged.full.toml``. The sample is taken from the ``.ci/run`` build.
+     - ``tests/test_flow.py::test_cells_and_levels_of_a_run``, ``tests/test_worst.py::test_written_aged_library_passes_the_check_written_apart``, ``tests/test_kit.py::test_aged_cells_are_those_signoff_reads`` and signoff's ``rebuilt`` check on aged-ci.
+   * - **X6.** Rows S5 and R8 cited ``reports/ranking.md``, which had not been written.
+     - minor
+     - ``reports/ranking.md`` holds the ci set's section from the ``.ci/run`` build and the full set's from its run on eight workers, each naming its run.
+     - ``reports/ranking.md``.
+   * - **X7.** A standalone ``quill-derate age`` left ``build/omitted.txt`` as the earlier run wrote it, and ``age`` and ``rank`` failed on a build made with ``--levels 51.5`` because they asked for all four levels.
+     - minor
+     - Both default to the levels of the vector libraries in the build, and ``age`` replaces the aged rows of ``build/omitted.txt`` with its own.
+     - ``tests/test_flow.py::test_levels_of_a_build_and_its_aged_omissions``.
+   * - **X8.** A second ``cell_rise`` table appended to an aged timing group passed the check. OpenSTA reads the first, but another reader could take the last.
+     - minor
+     - The check fails on more than one table of a kind in a timing group and on a template name other than the vector's.
+     - ``tests/test_worst_check.py::test_a_second_table_of_one_kind_fails``.
+   * - **X9.** A vector timing group without its transition table made ``quill-derate age`` stop with a Python traceback instead of an error naming the table.
+     - minor
+     - The selection requires the delay and the transition table of every vector and names the one that is missing.
+     - ``tests/test_worst.py::test_a_variant_without_its_transition_table_fails``.
+   * - **X10.** The worst-vector table of ``reports/ci-cells.md`` showed no arc edge left out at every level, the ci cells' pending rows were keyed to ``aged`` rather than to the variant, and the stage times left out set-up and summaries, so they did not add up to the run's time.
+     - minor
+     - The table lists the timing groups left out of the aged libraries, the rows are keyed ``aged-ci`` and ``aged-full``, and the stages gain a set-up and summaries line that makes up the run's time.
+     - ``tests/test_aged_reports.py::test_worst_vectors_name_the_groups_left_out`` and ``signoff/pending``.
+   * - **X11.** The pooling test would also pass for a plain mean of per-edge percentages, because every edge ages by the same 10 %.
+     - minor
+     - No change to that test. The hand calculation's cells have unequal edges, and a mean of per-edge percentages misses its figures.
+     - ``tests/test_rank.py::test_ratio_by_hand``.

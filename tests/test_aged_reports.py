@@ -304,3 +304,24 @@ def test_distinct_runs_are_summed():
            "1060 fresh+aged: session a, 200 points, 50.0 s, ok, 1 of 3 sessions\n")
     text = reports.full_run(log, "ci job 7", 2)
     assert "3 distinct direct runs (1 for sky130_fd_sc_hd__inv_1, 2 for sky130_fd_sc_hd__nor2_8)" in text
+
+
+def test_worst_vectors_per_level():
+    found = [{"cell": "c", "arc": "A-Y/!B", "edge": "cell_rise", "level_mv": level, "vector": vector,
+              "agings": {"00": 1.234, "01": 2.5, "10": 0.0}}
+             for level, vector in ((51.5, "01"), (17.2, "00"))]
+    lines = reports.worst_vectors({"worst": found})
+    assert "| Cell | Arc | Edge | 17.2 mV | 51.5 mV |" in lines
+    assert "| c | A-Y/!B | cell_rise | 00 (+1.23 %) | 01 (+2.50 %) |" in lines
+    with pytest.raises(reports.ReportError, match="no worst vectors"):
+        reports.worst_vectors({})
+
+
+def test_worst_vectors_name_the_groups_left_out():
+    found = [{"cell": "c", "arc": "A-Y/!B", "edge": "cell_rise", "level_mv": 51.5, "vector": "01",
+              "agings": {"00": 1.0, "01": 2.0}}]
+    omitted = [("c", "B-Y/!A@aged_bti_51p5mV", "vector 10 was left without this timing group at 51.5 mV"),
+               ("c__v10", "B-Y/!A@bti_51p5mV", "round 0 failed")]
+    lines = reports.worst_vectors({"worst": found, "omitted": omitted})
+    assert "- c B-Y/!A@aged_bti_51p5mV: vector 10 was left without this timing group at 51.5 mV" in lines
+    assert not any("round 0 failed" in line for line in lines)

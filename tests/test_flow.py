@@ -264,3 +264,41 @@ def test_ci_set_is_the_four_ci_cells():
     assert flow.cell_set("ci") == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_8",
                                    "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__and2_2"]
     assert len(flow.cell_set("full")) == 8
+
+
+def test_cells_and_levels_of_a_run():
+    assert flow.select_cells("ci", ["sky130_fd_sc_hd__inv_1"]) == ["sky130_fd_sc_hd__inv_1"]
+    assert flow.select_cells("ci", None) == flow.cell_set("ci")
+    with pytest.raises(flow.FlowError, match="not in set ci: sky130_fd_sc_hd__fa_2"):
+        flow.select_cells("ci", ["sky130_fd_sc_hd__fa_2"])
+    assert flow.checked_levels([51.5, 17.2]) == (17.2, 51.5)
+    with pytest.raises(flow.FlowError, match="8.6 mV is not a level"):
+        flow.checked_levels([8.6, 51.5])
+    with pytest.raises(flow.FlowError, match="must include it"):
+        flow.checked_levels([17.2, 34.3])
+    assert flow.written_levels((17.2, 34.3, 51.5)) == [17.2, 34.3, 51.5, 25.8]
+    assert flow.written_levels((34.3, 51.5)) == [34.3, 51.5]
+
+
+def test_levels_of_a_build_and_its_aged_omissions(tmp_path):
+    from quill_derate import worst
+
+    vectors = tmp_path / "lib" / "vectors"
+    vectors.mkdir(parents=True)
+    with pytest.raises(flow.FlowError, match="holds no vector library"):
+        flow.built_levels(tmp_path)
+    for name in ("bti_51p5mV.lib", "bti_25p8mV.lib"):
+        (vectors / name).write_text("library (v) {}\n")
+    assert flow.built_levels(tmp_path) == [25.8, 51.5]
+    (vectors / "bti_5x5mV.lib").write_text("library (v) {}\n")
+    with pytest.raises(flow.FlowError, match="no level in its name"):
+        flow.built_levels(tmp_path)
+
+    with pytest.raises(flow.FlowError, match="omitted.txt is missing"):
+        flow.refresh_aged_omissions(tmp_path, [])
+    (tmp_path / "omitted.txt").write_text("c__v1 A-Y/always@bti_51p5mV round 0 failed\n"
+                                          "c A-Y/always@aged_bti_51p5mV vector 1 was left without it\n")
+    selection = worst.Selection(34.3, omitted=[("c", "A-Y/always", "vector 1 was left without it")])
+    flow.refresh_aged_omissions(tmp_path, [selection])
+    assert (tmp_path / "omitted.txt").read_text() == ("c__v1 A-Y/always@bti_51p5mV round 0 failed\n"
+                                                      "c A-Y/always@aged_bti_34p3mV vector 1 was left without it\n")

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from quill_derate import cli
@@ -86,3 +88,18 @@ def test_variants_list_every_vector_in_pin_order(capsys):
     assert len(names) == 2 + 4 + 4 + 4 + 32 + 16 + 8 + 8
     assert names[:2] == ["sky130_fd_sc_hd__inv_1__v0", "sky130_fd_sc_hd__inv_1__v1"]
     assert "sky130_fd_sc_hd__a221oi_1__v10110" in names
+
+
+@pytest.mark.parametrize("name", ["ci", "full"])
+def test_aged_cells_are_those_signoff_reads(capsys, name):
+    import tomllib
+
+    from quill_derate import cli, flow
+
+    assert cli.main(["kit", "--set", name, "--aged"]) == 0
+    printed = tomllib.loads(capsys.readouterr().out)
+    assert printed["library"]["cells"] == flow.cell_set(name)
+    assert [cell["bench"] for cell in printed["cell"]] == [
+        "aged_" + cell.removeprefix("sky130_fd_sc_hd__") for cell in flow.cell_set(name)]
+    committed = tomllib.loads((Path(__file__).parent.parent / "signoff" / f"aged.{name}.toml").read_text())
+    assert committed["library"] == printed["library"] and committed["cell"] == printed["cell"]

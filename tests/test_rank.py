@@ -211,3 +211,11 @@ def test_report_section(tmp_path):
     assert "| pool | 90.0 |" in text and "| ranking | 0.4 |" in text
     with pytest.raises(reports.ReportError, match="no stage times"):
         reports.ranking(ranking, "ci", "the run of abc1234", "ranking-ci.png", 51.5, {"seconds": 1, "workers": 1})
+
+
+def test_cell_without_timing_groups_is_not_ranked(tmp_path):
+    ranking = ranked(tmp_path, {INVERTER: [arc("A", rise=(20, 5), fall=(15, 5))], NAND: []})
+    level = ranking.at(51.5)
+    assert [cell.cell for cell in level.cells] == [INVERTER]
+    assert [(entry.cell, entry.missing) for entry in level.incomplete] == [(NAND, 0)]
+    assert f"{NAND} (no delay table in the fresh library)" in table_markdown(ranking)

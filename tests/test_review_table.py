@@ -13,6 +13,7 @@ LABELS = (
     + [f"R{n}" for n in range(1, 6)] + [f"S{n}" for n in range(1, 6)] + [f"R{n}" for n in range(6, 9)]
     + [f"T{n}" for n in range(1, 6)]
     + [f"V{n}" for n in range(1, 6)] + [f"W{n}" for n in range(1, 5)]
+    + [f"X{n}" for n in range(1, 12)]
 )
 
 

@@ -135,3 +135,52 @@ def test_a_fresh_sum_that_is_not_positive_fails():
 def test_no_vector_to_choose_from_fails():
     with pytest.raises(worst.WorstError):
         worst.worst_vector({})
+
+
+class StandInKit:
+    """The kit's library name and the cell's grid, as write_aged reads them."""
+
+    class Cell:
+        slews, loads = SLEWS, LOADS
+
+    def liberty(self):
+        return library("kitlib", [])
+
+    def cell(self, name):
+        return self.Cell()
+
+
+def test_written_aged_library_passes_the_check_written_apart(tmp_path):
+    from quill_derate import worst_check
+
+    steps = {"00": (0.002, 0.0), "01": (0.001, 0.003), "10": (0.0, 0.003), "11": (0.0, 0.0)}
+    lib = tmp_path / "lib"
+    (lib / "fresh").mkdir(parents=True)
+    (lib / "vectors").mkdir()
+    (lib / "fresh" / "tt.lib").write_text(write_text(library("kitlib", [cell("nand2")])))
+    vectors = vectors_library(steps)
+    vectors.args = ["kitlib_vectors_bti_51p5mV"]
+    (lib / "vectors" / "bti_51p5mV.lib").write_text(write_text(vectors))
+
+    (path, selection), = worst.write_aged(tmp_path, StandInKit(), [51.5], lambda level: f"aged at {level:g} mV")
+    assert path == lib / "aged" / "kitlib_bti_51p5mV.lib"
+    # v01 and v10 tie on the fall, so v01 takes it
+    assert [choice.vector for choice in selection.choices] == ["00", "01", "00", "01"]
+    result = worst_check.check(lib / "fresh" / "tt.lib", lib / "vectors", lib / "aged", SELECTION, ["51p5mV"])
+    assert result.passed, result.problems
+    assert result.edges == 4
+
+
+def test_a_missing_variant_fails():
+    vectors = vectors_library({bits: (0.0, 0.0) for bits in ("00", "01", "10", "11")})
+    vectors.children = [child for child in vectors.children if getattr(child, "args", None) != ["nand2__v10"]]
+    with pytest.raises(worst.WorstError, match="no variant for vector 10"):
+        worst.choose(FRESH, vectors, SELECTION, 51.5)
+
+
+def test_a_variant_without_its_transition_table_fails():
+    vectors = vectors_library({bits: (0.0, 0.0) for bits in ("00", "01", "10", "11")})
+    timing = vectors.group("cell", "nand2__v11").group("pin", "Y").groups("timing")[0]
+    timing.children = [child for child in timing.children if getattr(child, "kind", None) != "fall_transition"]
+    with pytest.raises(worst.WorstError, match="vector 11 at 51.5 mV: no fall_transition table"):
+        worst.choose(FRESH, vectors, SELECTION, 51.5)

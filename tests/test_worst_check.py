@@ -35,6 +35,7 @@ class Case:
     dropped: tuple = ()
     area: str = "5.0048"
     offset: int = 0
+    header: str = "delay_model : table_lookup ;"
 
     def rows(self, arc, kind, bits=None):
         shifts = self.shifts[bits].get(kind, {}) if bits else {}
@@ -85,8 +86,8 @@ class Case:
             (folder / name).mkdir(parents=True)
         aged_name = f"{LIBRARY}_bti_51p5mV"
         (folder / "fresh" / "tt.lib").write_text(library(LIBRARY, self.fresh()))
-        (folder / "vectors" / "bti_51p5mV.lib").write_text(library("vectors", self.vectors()))
-        (folder / "aged" / f"{aged_name}.lib").write_text(library(aged_name, self.aged()))
+        (folder / "vectors" / "bti_51p5mV.lib").write_text(library(f"{LIBRARY}_vectors_bti_51p5mV", self.vectors()))
+        (folder / "aged" / f"{aged_name}.lib").write_text(library(aged_name, self.aged(), self.header))
         return folder / "fresh" / "tt.lib", folder / "vectors", folder / "aged"
 
 
@@ -103,12 +104,12 @@ def cell(name, timing, area="5.0048"):
             f'pin ("Y") {{\ndirection : output ;\nfunction : "(!A&!B)" ;\n{timing}}}\n}}\n')
 
 
-def library(name, cells):
-    return f'library ("{name}") {{\ndelay_model : table_lookup ;\n{cells}}}\n'
+def library(name, cells, header="delay_model : table_lookup ;"):
+    return f'library ("{name}") {{\n{header}\n{cells}}}\n'
 
 
-def run(tmp_path, case):
-    return check(*case.write(tmp_path), SELECTION)
+def run(tmp_path, case, levels=("51p5mV",)):
+    return check(*case.write(tmp_path), SELECTION, list(levels))
 
 
 def test_worst_vectors_pass(tmp_path):
@@ -148,7 +149,7 @@ def test_missing_vector_library_raises(tmp_path):
     paths = Case().write(tmp_path)
     (paths[1] / "bti_51p5mV.lib").unlink()
     with pytest.raises(WorstCheckError, match="no level"):
-        check(*paths, SELECTION)
+        check(*paths, SELECTION, ["51p5mV"])
 
 
 def test_truncated_vector_library_raises(tmp_path):
@@ -156,7 +157,7 @@ def test_truncated_vector_library_raises(tmp_path):
     vectors = paths[1] / "bti_51p5mV.lib"
     vectors.write_text(vectors.read_text()[:5000])
     with pytest.raises(WorstCheckError):
-        check(*paths, SELECTION)
+        check(*paths, SELECTION, ["51p5mV"])
 
 
 @pytest.mark.parametrize("dropped,passed", [((), False), (("B",), True)])
@@ -179,4 +180,50 @@ def test_fresh_delay_not_positive_raises(tmp_path):
 def test_selection_off_the_grid_raises(tmp_path):
     paths = Case().write(tmp_path)
     with pytest.raises(WorstCheckError, match="not in the table's index"):
-        check(*paths, {CELL: ([0.01, 0.04, 0.16, 0.5], LOADS[0::2])})
+        check(*paths, {CELL: ([0.01, 0.04, 0.16, 0.5], LOADS[0::2])}, ["51p5mV"])
+
+
+def test_a_level_the_run_wrote_must_be_there(tmp_path):
+    result = run(tmp_path, Case(), levels=("51p5mV", "34p3mV"))
+    assert result.problems == ["34p3mV: the build lacks the vector or the aged library of this level"]
+    with pytest.raises(WorstCheckError, match="no level"):
+        check(tmp_path / "fresh" / "tt.lib", tmp_path / "vectors", tmp_path / "aged", SELECTION, [])
+
+
+def test_aged_header_must_equal_the_fresh_one(tmp_path):
+    result = run(tmp_path, Case(header='delay_model : table_lookup ;\ntime_unit : "1ps" ;'))
+    assert result.problems == ['51p5mV header: time_unit added']
+
+
+def test_vector_library_of_another_level_fails(tmp_path):
+    paths = Case().write(tmp_path)
+    vectors = tmp_path / "vectors" / "bti_51p5mV.lib"
+    vectors.write_text(vectors.read_text().replace("_vectors_bti_51p5mV", "_vectors_bti_34p3mV", 1))
+    result = check(*paths, SELECTION, ["51p5mV"])
+    assert any("names its library" in problem for problem in result.problems)
+
+
+def test_a_second_table_of_one_kind_fails(tmp_path):
+    paths = Case().write(tmp_path)
+    aged = next((tmp_path / "aged").glob("*.lib"))
+    text = aged.read_text()
+    first = text.index("cell_rise (")
+    end = text.index("}\n", first) + 2
+    aged.write_text(text[:end] + text[first:end] + text[end:])
+    result = check(*paths, SELECTION, ["51p5mV"])
+    assert any("2 tables of this kind" in problem for problem in result.problems)
+
+
+def test_summary_levels(tmp_path):
+    from quill_derate.worst_check import summary_levels
+
+    summary = tmp_path / "summary.json"
+    summary.write_text('{"levels_mv": [17.2, 34.3, 51.5]}')
+    assert summary_levels(summary) == ["17p2mV", "34p3mV", "51p5mV", "25p8mV"]
+    summary.write_text('{"levels_mv": [51.5]}')
+    assert summary_levels(summary) == ["51p5mV"]
+    summary.write_text('{"levels": [51.5]}')
+    with pytest.raises(WorstCheckError):
+        summary_levels(summary)
+    with pytest.raises(WorstCheckError):
+        summary_levels(tmp_path / "none.json")

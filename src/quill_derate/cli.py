@@ -64,10 +64,13 @@ def run_command(args):
 
 
 def age_command(args):
-    flow = flows.Flow(Path(args.build), Kit(args.kit))
-    for selection in flows.age(flow, sorted(args.levels)):
+    build = Path(args.build)
+    flow = flows.Flow(build, Kit(args.kit))
+    selections = flows.age(flow, sorted(args.levels or flows.built_levels(build)))
+    for selection in selections:
         for cell, label, reason in selection.omitted:
             print(f"left out: {cell} {label} at {selection.level_mv:g} mV: {reason}")
+    flows.refresh_aged_omissions(build, selections)
     return 0
 
 
@@ -128,7 +131,8 @@ def check_command(args):
 def worst_check_command(kit, build):
     lib = build / "lib"
     fresh = lib / "fresh" / "tt.lib"
-    result = worst_check.check(fresh, lib / "vectors", lib / "aged", worst_check.kit_selection(kit, fresh))
+    result = worst_check.check(fresh, lib / "vectors", lib / "aged", worst_check.kit_selection(kit, fresh),
+                               worst_check.summary_levels(build / "summary.json"))
     for problem in result.problems:
         print(f"  {problem}")
     print(f"worst {'PASS' if result.passed else 'FAIL'}: {result.summary()}")
@@ -137,7 +141,7 @@ def worst_check_command(kit, build):
 
 def rank_command(args):
     build = Path(args.build)
-    ranking = flows.rank_libraries(build, Kit(args.kit), sorted(args.levels))
+    ranking = flows.rank_libraries(build, Kit(args.kit), sorted(args.levels or flows.built_levels(build)))
     print(rank.table_markdown(ranking))
     if args.report:
         if not args.made_by:
@@ -376,8 +380,8 @@ def main(argv=None):
     age_parser = commands.add_parser("age", help="the aged library of each level from the built fresh and vector "
                                      "libraries, each arc edge from its worst vector")
     age_parser.add_argument("--build", default="build")
-    age_parser.add_argument("--levels", type=float, nargs="+", default=flows.written_levels(factors.LEVELS_MV),
-                            help="dVth levels in mV (default 17.2, 34.3, 51.5 and 25.8)")
+    age_parser.add_argument("--levels", type=float, nargs="+",
+                            help="dVth levels in mV (default every level of build/lib/vectors)")
     age_parser.set_defaults(handler=age_command)
 
     study_parser = commands.add_parser("study", help="compare interpolants on the held-out points of every "
@@ -401,7 +405,8 @@ def main(argv=None):
     rank_parser = commands.add_parser("rank", help="cells against inv_1 at each level from the built aged libraries")
     rank_parser.add_argument("--build", default="build")
     rank_parser.add_argument("--set", default="ci", help="the set the build holds, which names the report's section")
-    rank_parser.add_argument("--levels", type=float, nargs="+", default=flows.written_levels(factors.LEVELS_MV))
+    rank_parser.add_argument("--levels", type=float, nargs="+",
+                             help="dVth levels in mV (default every level of build/lib/vectors)")
     rank_parser.add_argument("--report", help="write the set's section of this report (reports/ranking.md) and "
                              "its histogram beside it")
     rank_parser.add_argument("--made-by", help="the run that made the libraries")

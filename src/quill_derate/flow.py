@@ -527,27 +527,73 @@ def run(flow: Flow, names: list, levels: tuple) -> dict:
 
     timed("vector libraries", libraries)
     selections = timed("aged libraries", lambda: age(flow, written))
-    ranking = timed("ranking", lambda: rank_cells(flow, written))
 
-    summary = summarise(flow, fresh, stressed, shifts, aging, levels, time.perf_counter() - started, vectors)
+    # the omissions and the summary are written before the ranking, which can fail on its own
+    summary = summarise(flow, fresh, stressed, shifts, aging, levels, 0.0, vectors)
     summary["idvg"] = proof
     summary["sessions"] = dict(flow.sessions)
     summary["pair_grids"] = {task.growth.cell.name: task.growth.summary() for task in growths}
     summary["interpolant"] = factors.INTERPOLANT
     summary["worst"] = worst_summary(selections)
-    summary["ranking"] = ranking
-    summary["stage_seconds"] = stages
-    for selection in selections:
-        summary["omitted"] += [(cell, f"{label}@aged_{stress.corner_name(selection.level_mv)}", reason)
-                               for cell, label, reason in selection.omitted]
-    save_json(summary, build / "summary.json")
+    summary["omitted"] += aged_omissions(selections)
     save_json(shift_data(shifts, summary["pair_grids"]), build / "shifts.json")
     for cell, key, reason in summary["omitted"]:
         flow.log(f"omitted: {cell} {key}: {reason}")
-    (build / "omitted.txt").write_text("".join(f"{c} {k} {r}\n" for c, k, r in summary["omitted"]))
+    write_omitted(build, summary["omitted"])
+
+    failure = None
+    try:
+        summary["ranking"] = timed("ranking", lambda: rank_cells(flow, written))
+    except FlowError as error:
+        summary["ranking"], failure = None, str(error)
+    summary["seconds"] = time.perf_counter() - started
+    stages["set-up and summaries"] = round(summary["seconds"] - sum(stages.values()), 1)
+    summary["stage_seconds"] = stages
+    save_json(summary, build / "summary.json")
+    if failure:
+        raise FlowError(failure)
     flow.log(f"sessions: {flow.sessions['simulated']} simulated, {flow.sessions['cached']} from the cache")
     flow.log(f"run finished in {summary['seconds']:.0f} s")
     return summary
+
+
+def aged_omissions(selections: list) -> list:
+    return [(cell, f"{label}@aged_{stress.corner_name(selection.level_mv)}", reason)
+            for selection in selections for cell, label, reason in selection.omitted]
+
+
+def write_omitted(build: Path, omitted: list):
+    (build / "omitted.txt").write_text("".join(f"{cell} {key} {reason}\n" for cell, key, reason in omitted))
+
+
+def built_levels(build: Path) -> list:
+    """Levels of the vector libraries in a build, from their file names (bti_51p5mV.lib)."""
+    found = []
+    for path in sorted((Path(build) / "lib" / "vectors").glob("bti_*mV.lib")):
+        text = path.stem.removeprefix("bti_").removesuffix("mV")
+        try:
+            level = float(text.replace("p", "."))
+        except ValueError:
+            raise FlowError(f"{path}: no level in its name") from None
+        if stress.corner_name(level) != path.stem:
+            raise FlowError(f"{path}: no level in its name")
+        found.append(level)
+    if not found:
+        raise FlowError(f"{Path(build) / 'lib' / 'vectors'} holds no vector library")
+    return found
+
+
+def refresh_aged_omissions(build: Path, selections: list):
+    """omitted.txt with the aged rows of these selections in place of the earlier ones."""
+    path = Path(build) / "omitted.txt"
+    if not path.is_file():
+        raise FlowError(f"{path} is missing; run the characterisation first")
+    kept = []
+    for line in path.read_text().splitlines():
+        cell, key, reason = (line.split(" ", 2) + ["", ""])[:3]
+        if "@aged_" not in key:
+            kept.append((cell, key, reason))
+    write_omitted(build, kept + aged_omissions(selections))
 
 
 def write_fresh(flow: Flow, fresh: list):

@@ -206,7 +206,8 @@ def rank_level(fresh: dict, aged_root, level_mv: float, selection: dict) -> Leve
         if unknown:
             raise RankError(f"{level_mv:g} mV {name}: timing groups {', '.join(unknown)} are not in the fresh library")
         lacking = tuple(key for key in arcs if key not in aged_groups)
-        if lacking:
+        # a cell whose every fresh timing group failed has nothing to pool
+        if lacking or not any(arcs.values()):
             incomplete.append(Incomplete(name, lacking))
             continue
         measured.append((name, *measure_cell(name, arcs, aged_groups, selection[name], level_mv)))
@@ -263,6 +264,7 @@ def table_markdown(ranking: Ranking, heading: str = "##") -> str:
                       f"{spread.difference_pp:.3f} pp."]
         if level.incomplete:
             shown = ", ".join(f"{entry.cell} ({entry.missing} timing group{'s' if entry.missing > 1 else ''})"
+                              if entry.missing else f"{entry.cell} (no delay table in the fresh library)"
                               for entry in level.incomplete)
             lines += ["", f"Not ranked, because the aged library lacks timing groups: {shown}."]
         lines.append("")

@@ -172,7 +172,9 @@ def ci_cells(build: Path, made_by: str) -> str:
 
     fresh = signoff_report(build, "fresh-ci")
     vectors = signoff_report(build, "vectors-ci")
-    lines += [f"signoff verdicts: fresh-ci {fresh['verdict']}, vectors-ci {vectors['verdict']}.", ""]
+    aged = signoff_report(build, "aged-ci")
+    lines += [f"signoff verdicts: fresh-ci {fresh['verdict']}, vectors-ci {vectors['verdict']}, "
+              f"aged-ci {aged['verdict']}.", ""]
 
     classes = reference_classes(build / "signoff" / "fresh-ci" / "models" / "reference.tt.csv")
     figure = fresh.get("figures", {}).get("kit_median_error_tt_plain_pct")
@@ -261,6 +263,7 @@ def ci_cells(build: Path, made_by: str) -> str:
         lines += ["", f"The largest summed gap is {largest['aging_pp']:+.3f} pp ({largest['cell']} {largest['arc']} "
                   f"{largest['edge']}).", ""]
 
+    lines += worst_vectors(summary)
     lines += direct_grids(summary)
     lines += ["## Written grids and time", "",
               "| Cell | Arc | Written grid (slews x loads) |", "|---|---|---|"]
@@ -278,6 +281,33 @@ def ci_cells(build: Path, made_by: str) -> str:
     lines += ["## Omitted timing groups", ""]
     lines += [f"- {cell} {key}: {reason}" for cell, key, reason in summary["omitted"]] or ["None."]
     return "\n".join(lines) + "\n"
+
+
+def worst_vectors(summary: dict) -> list:
+    """The vector each aged library takes for each arc edge, with its %aging from the written libraries."""
+    found = summary.get("worst")
+    if not found:
+        raise ReportError("the summary holds no worst vectors")
+    levels = sorted({entry["level_mv"] for entry in found})
+    chosen = {}
+    for entry in found:
+        chosen.setdefault((entry["cell"], entry["arc"], entry["edge"]), {})[entry["level_mv"]] = entry
+
+    def shown(entry):
+        if entry is None:
+            return "left out"
+        return f"{entry['vector']} ({entry['agings'][entry['vector']]:+.2f} %)"
+
+    rows = [[cell, arc, edge] + [shown(by_level.get(level)) for level in levels]
+            for (cell, arc, edge), by_level in chosen.items()]
+    lines = ["## Worst vectors", "",
+             "The vector whose tables each aged library takes for an arc edge, with its %aging over the selection "
+             "grid read from the written vector and fresh libraries. The largest %aging wins and a tie goes to the "
+             "lower vector index. `reports/ranking.md` ranks the cells by these tables.", ""]
+    lines += markdown_table(["Cell", "Arc", "Edge"] + [f"{level:g} mV" for level in levels], rows)
+    left_out = [f"- {cell} {key}: {reason}" for cell, key, reason in summary.get("omitted", []) if "@aged_" in key]
+    lines += ["", "Timing groups left out of an aged library:", ""] + left_out if left_out else []
+    return lines + [""]
 
 
 def direct_grids(summary: dict, per_pair: bool = True) -> list:

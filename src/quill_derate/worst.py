@@ -5,7 +5,6 @@ from pathlib import Path
 
 from . import factors, stress
 from .liberty import Group, LibertyError, Simple, parse_file, write_file
-from .library import drop_unused_templates
 from .logic import vector_index, vectors
 
 INDEX_TOLERANCE = 1e-6
@@ -111,21 +110,26 @@ def choose(fresh_root: Group, vector_root: Group, selection: dict, level_mv: flo
         slews, loads = selection[name]
         variants = {bits: vector_root.group("cell", stress.variant_name(name, bits))
                     for bits in vectors(input_pins(cell))}
-        groups = {bits: ({} if variant is None else timing_groups(variant)) for bits, variant in variants.items()}
+        missing = [bits for bits, variant in variants.items() if variant is None]
+        if missing:
+            raise WorstError(f"{name}: the vector library at {level_mv:g} mV has no variant for vector "
+                             f"{missing[0]}")
+        groups = {bits: timing_groups(variant) for bits, variant in variants.items()}
         for key, timing in timing_groups(cell).items():
             label = f"{key[1]}-{key[0]}/{key[2] or 'always'}"
             lacking = [bits for bits in variants if key not in groups[bits]]
             if lacking:
-                found.omitted.append((name, label, f"vector {lacking[0]} has no such timing group at "
+                found.omitted.append((name, label, f"vector {lacking[0]} was left without this timing group at "
                                                    f"{level_mv:g} mV, so no worst vector is chosen"))
                 continue
             for edge in factors.EDGES:
                 agings = {}
                 for bits in variants:
                     where = f"{name} {label} {edge} vector {bits} at {level_mv:g} mV"
+                    for table_name in (edge, factors.EDGES[edge]):
+                        if timing.group(table_name) is None or groups[bits][key].group(table_name) is None:
+                            raise WorstError(f"{where}: no {table_name} table")
                     table = groups[bits][key].group(edge)
-                    if timing.group(edge) is None or table is None:
-                        raise WorstError(f"{where}: no {edge} table")
                     agings[bits] = edge_aging(timing.group(edge), table, slews, loads, where)
                 bits = worst_vector(agings)
                 found.choices.append(Choice(name, key, edge, bits, agings[bits], agings))
@@ -167,7 +171,6 @@ def aged_root(fresh_root: Group, vector_root: Group, selection: Selection, name:
                 place_comment(child, comment_text(choices, selection.level_mv))
                 kept.append(child)
             pin.children = kept
-    drop_unused_templates(root)
     return root
 
 

@@ -46,18 +46,24 @@ def kit_selection(kit, fresh_path) -> dict:
     return selection
 
 
-def check(fresh_path, vectors_folder, aged_folder, selection: dict) -> Result:
+def check(fresh_path, vectors_folder, aged_folder, selection: dict, levels: list) -> Result:
     """Confirm that each aged library holds the worst vector's tables for every arc edge.
 
-    selection maps a cell name to its four slews and four loads of the selection grid.
+    selection maps a cell name to its four slews and four loads of the selection grid,
+    and levels names every level the build must hold (51p5mV).
     """
     fresh = load(fresh_path)
     library_name = fresh.args[0] if fresh.args else None
     if fresh.kind != "library" or not library_name:
         raise WorstCheckError(f"{fresh_path}: not a named library")
+    if not levels:
+        raise WorstCheckError("no level to check")
 
     result = Result()
     pairs = level_pairs(Path(vectors_folder), Path(aged_folder), library_name, result.problems)
+    for level in levels:
+        if level not in pairs:
+            result.problems.append(f"{level}: the build lacks the vector or the aged library of this level")
     for level, (vectors_path, aged_path) in pairs.items():
         result.levels += 1
         vectors = load(vectors_path)
@@ -65,8 +71,26 @@ def check(fresh_path, vectors_folder, aged_folder, selection: dict) -> Result:
         if aged.args[:1] != [aged_path.stem]:
             result.problems.append(f"{level}: {aged_path.name} names its library "
                                    f"{', '.join(aged.args) or 'nothing'}, not {aged_path.stem}")
+        expected = f"{library_name}_vectors_bti_{level}"
+        if vectors.args[:1] != [expected]:
+            result.problems.append(f"{level}: {vectors_path.name} names its library "
+                                   f"{', '.join(vectors.args) or 'nothing'}, not {expected}")
+        result.problems += [f"{level} header: {difference}"
+                            for difference in differences(fresh, aged, {"cell", "comment"})]
         check_level(Level(level, fresh, vectors, aged, selection, result))
     return result
+
+
+def summary_levels(summary_path) -> list:
+    """Level texts of every library a run wrote: its direct levels, and 25.8 mV when 17.2 and 34.3 ran."""
+    import json
+
+    try:
+        direct = json.loads(Path(summary_path).read_text())["levels_mv"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise WorstCheckError(f"{summary_path}: no levels to read ({error})") from None
+    levels = list(direct) + ([25.8] if 17.2 in direct and 34.3 in direct else [])
+    return [f"{level:g}".replace(".", "p") + "mV" for level in levels]
 
 
 def load(path):
@@ -273,6 +297,13 @@ def same_tables(level: Level, where: str, edge: str, aged, variants: dict, bits:
             raise WorstCheckError(f"{where} {kind}: v{bits} lacks the table")
         if found is None:
             level.problem(f"{where} {kind}: missing, {worst}")
+            return False
+        if len(aged.groups(kind)) > 1:
+            level.problem(f"{where} {kind}: {len(aged.groups(kind))} tables of this kind")
+            return False
+        if found.args != expected.args:
+            level.problem(f"{where} {kind}: template {', '.join(found.args) or 'none'}, "
+                          f"v{bits} has {', '.join(expected.args) or 'none'}")
             return False
         content = table_content(f"{where} {kind} of the aged library", found)
         if content == table_content(f"{where} {kind} of v{bits}", expected):

@@ -6,14 +6,14 @@ Ageing follows the threshold-shift model of the reference documents. At each inp
 
 ## Set-up
 
-Two commands do all the set-up on a machine with the tools below. The first builds the virtual environment, characterises the ci cells (inv_1, nor2_8, xnor2_1 and and2_2) and writes the libraries. The second passes the tests.
+Two commands do all the set-up on a machine with the tools below. The first builds the virtual environment, characterises the ci cells (inv_1, nor2_8, xnor2_1 and and2_2), writes the libraries and ranks the cells against inv_1. The second passes the tests.
 
 ```
 make run
 make test
 ```
 
-`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run`, runs the characterisation a second time from the result cache (where it must start no simulation), runs the pin capacitance proof, calls `signoff run` on both configurations, and prints the pending list.
+`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run`, runs the characterisation a second time from the result cache (where it must start no simulation), runs the pin capacitance proof and the worst-vector selection check, calls `signoff run` on the three configurations (fresh, vectors and aged), and prints the pending list.
 
 | Tool | Used for |
 |---|---|
@@ -23,6 +23,7 @@ make test
 | `signoff` | the project's sign-off, which simulates the written libraries again |
 | OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff`, and time the round-trip proof |
 | liberty-parser 0.0.29 (installed with the tests) | the peer that reads the same Liberty files for the round-trip report |
+| matplotlib (the `plot` extra, installed with the tests) | the histograms of `reports/fresh/` and `reports/ranking-*.png` |
 
 `signoff` is a tool the project needs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 
@@ -33,20 +34,24 @@ make test
 | `build/lib/fresh/tt.lib` | fresh tt library of the characterised cells |
 | `build/lib/vectors/bti_<level>mV.lib` | one variant a cell and input vector (`<cell>__v<bits>`, inputs in Liberty pin order), the fresh tables times the factor tables, at 17.2, 34.3 and 51.5 mV and at the unseen 25.8 mV |
 | `build/lib/factors/bti_<level>mV.lib` | the factor tables (1 + shift / fresh value on the fresh grid) of each variant and level |
+| `build/lib/aged/sky130_fd_sc_hd__tt_025C_1v80_bti_<level>mV.lib` | the aged library of each level, which users take: the fresh library with each arc edge's delay and transition tables from its worst vector |
 | `build/netlists/<corner>/<variant>.sp` | the shifted netlist of each variant at each level, with numeric shift sources |
 | `build/shifts.json` | the shift tables of every arc edge, shared run and level on its pair's direct-run grid, with their fresh values, and every pair's grid, rounds and worst held-out point |
-| `build/summary.json` | stressed devices and shared runs per vector, written grids, pin capacitances, %aging per arc edge, vector and level, run times |
+| `build/summary.json` | stressed devices and shared runs per vector, written grids, pin capacitances, %aging per arc edge, vector and level, the worst vectors, the ranking, the time of each stage |
 | `build/cache/` | raw ngspice output of every session, by key |
 | `build/omitted.txt` | timing groups left out because a point failed, with the first failing point |
 
-The two libraries of the last recorded run are committed as samples (`samples/fresh/tt.lib`, `samples/vectors/bti_51p5mV.lib`), and signoff's `rebuilt` check holds each new build to them. `reports/ci-cells.md` holds the figures of that run, written by `quill-derate report` after `signoff run`.
+Three libraries of the last recorded run are committed as samples (`samples/fresh/tt.lib`, `samples/vectors/bti_51p5mV.lib` and `samples/aged/sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV.lib`), and signoff's `rebuilt` check holds each new build to them. `reports/ci-cells.md` holds the figures of that run, written by `quill-derate report` after `signoff run`.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set (with `--variants`, the vector library's cells as signoff's `[library]` list) |
-| `quill-derate run --set ci` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the fresh, factor and vector libraries |
+| `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set (with `--variants`, the vector library's cells as signoff's `[library]` list, and with `--aged`, the aged library's cells and their benches) |
+| `quill-derate run --set ci` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the fresh, factor, vector and aged libraries, and the ranking |
+| `quill-derate age` | the aged libraries again from the fresh and vector libraries of a build (`--levels` to choose) |
+| `quill-derate rank --set SET --made-by "..." --report reports/ranking.md [--with-build]` | the ranking against inv_1 from a build's aged libraries, written as the set's section of the report with its histogram `reports/ranking-SET.png` |
+| `quill-derate check worst` | reads the built aged, vector and fresh libraries and confirms that each arc edge's tables and comment are those of the vector with the largest %aging |
 | `quill-derate study --set ci --report reports/pair-grids.md --points build/study/held-out.csv` | grows every pair's direct-run grid as `run` does and compares the interpolants on the held-out points of the final grids; the csv lists r and the floor of every held-out point |
 | `quill-derate run --set ci --cached-only` | the same from the result cache, failing where a session is not in it |
 | `quill-derate budget --ci-log LOG --made-by "..."` | writes `reports/ci-budget.md` from a `.ci/run` log and its build |
@@ -93,11 +98,21 @@ A round runs the points that a cell's growing pairs lack, both time steps includ
 
 A shift is interpolated onto the fresh written grid along slew and then along load by scipy's `PchipInterpolator` in the index values, and linearly in dVth for the unseen 25.8 mV, with a shift of 0 at 0 mV. It is never extrapolated. The factor on the fresh grid is 1 + shift / fresh value, written as a factor library for each level, and the vector library is the fresh tables times the factor tables by the rule of `lib scale`. Pin capacitances of the vector libraries are the fresh ones.
 
-%aging of an arc edge at a vector and level is the summed shift over the summed fresh delay on the selection grid (kit positions 1, 3, 5 and 7, which every pair's grid holds), both from the pair's direct runs at the deck's time step, and it is exactly 0 for a vector with no stressed device.
+%aging of an arc edge at a vector and level is the summed shift over the summed fresh delay on the selection grid (kit positions 1, 3, 5 and 7, which every pair's grid holds), both from the pair's direct runs at the deck's time step, and it is exactly 0 for a vector with no stressed device. `build/summary.json` keeps it under `aging`.
+
+## Worst vector, aged libraries and ranking
+
+An arc edge is one delay table of a timing group (`cell_rise` or `cell_fall`) with its transition table. For each arc edge and level, `quill-derate run` (and `quill-derate age` on its own) reads the written fresh and vector libraries and sums, over the selection grid, the vector's delay less the fresh delay and the fresh delay itself. The vector with the largest ratio of the two sums is the worst, and a tie goes to the lower vector index. Reading the written tables keeps the choice exact against any tool that reads the same files. The aged library of the level is the fresh library with each arc edge's delay and transition tables taken from its worst vector, and a `comment` in the timing group names the vector and its %aging for each edge (and2_2 A at 51.5 mV in the ci sample reads `cell_rise v11 +5.807340 %, cell_fall v01 +5.584692 %`). An inverter's fall is not slowed by any vector at 51.5 mV, so its `cell_fall` comes from the unstressed vector 1 at 0 %. A timing group that some vector of the cell lacks is left out of the aged library and listed in `build/omitted.txt` under `CELL:ARC@aged_<corner>`, so it must stand on `signoff/pending`. The aged libraries are written at 17.2, 34.3 and 51.5 mV and at 25.8 mV, whose vector library comes from interpolated shifts.
+
+`quill-derate check worst` is the selection check, written apart from `src/quill_derate/worst.py` in `src/quill_derate/worst_check.py`. It pairs each aged library with the vector library of its level, recomputes every vector's %aging of every arc edge, and fails when an arc edge's tables or comment name another vector, when a timing group is kept although a vector lacks it or dropped although every vector has it, when any other attribute differs from the fresh cell, or when a library is missing or does not parse. The planted fault `tests/faults/least_aged.patch` makes the selection take the least-aged vector, and signoff's `faults` check on aged-ci requires this check to fail on it.
+
+A cell's %aging at a level pools its arc edges: the summed shift of every `cell_rise` and `cell_fall` table of the aged library over the selection grid, divided by the summed fresh delay there, so a cell with more arcs does not rank higher for that reason. `quill-derate rank` ranks the cells by it at each level, gives each cell's ratio to inv_1 (above 1, inv_1 underestimates the cell), the spread between the least and the most aged cell, and a histogram of arc-edge %aging per cell (`reports/ranking-ci.png` and `reports/ranking-full.png`). `reports/ranking.md` holds a section for each set and names the run that made it.
 
 ## Cell sets
 
-`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml` and `signoff/vectors.toml` judge either set with no edit between the two: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants as `quill-derate kit --set SET --variants` prints them). Only the ci set has committed samples for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md` and `reports/pair-grids.md`.
+`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants as `quill-derate kit --set SET --variants` prints them, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches as `quill-derate kit --set SET --aged` prints them).
+
+An aged library takes each arc edge from its own vector, so no one netlist stands for an aged cell, and signoff's `arcs` check cannot simulate it. Each aged cell therefore names a bench (`aged_<cell>`) that stands in for its logic and arcs, while signoff's `liberty` check reads the aged libraries in OpenSTA and Yosys, checks pins, conditions and senses, and fails on any warning. The benches compare the aged tables with direct aged runs and come with the validation step. Until then signoff's `logic` check finds no bench, and each aged cell stands on `signoff/pending` under `aged:logic:CELL/bench`. Only the ci set has committed samples for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md` and `reports/pair-grids.md`.
 
 `reports/fresh.md` gives the median error against the kit's tables per arc class and per cell for each set, from signoff's `models/reference.tt.csv`, with a histogram of each class (`reports/fresh/*.png`, drawn with matplotlib). It is written by `quill-derate report --fresh SET SIGNOFF_FOLDER "RUN"`, once for each set.
 
