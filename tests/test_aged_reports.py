@@ -278,13 +278,14 @@ def test_full_run_names_its_signoff_run(tmp_path):
 
 def test_full_run_with_stage_times_and_a_run_without_arcs(tmp_path):
     summary = grid_summary()
-    summary.update(seconds=3600.0, workers=8, stage_seconds={"pool": 3400.0, "aged libraries": 12.5})
+    summary.update(seconds=3600.0, workers=8, stage_seconds={"aged libraries": 12.5, "pool": 3400.0})
     summary["timing"]["aged"].update(sessions={"a": [1, 1]}, points=600, session_seconds=5000.0, pool_seconds=3500.0)
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"verdict": "FAIL", "checks": {"liberty": {"status": "pass", "items": []},
                                                                  "arcs": {"status": "n/a", "items": []}}}))
     text = reports.full_run(run_log(), "ci job 7", 8, summary, signoff_runs=[("aged-full", report)])
     assert "| pool | 3400.0 |" in text and "| aged libraries | 12.5 |" in text
+    assert text.index("| pool |") < text.index("| aged libraries |")
     assert "signoff aged-full: FAIL, with no arcs item (liberty pass, arcs n/a)." in text
 
 

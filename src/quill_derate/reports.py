@@ -903,8 +903,7 @@ def full_run(log_text: str, made_by: str, workers: int, summary: dict | None = N
         stages = summary.get("stage_seconds")
         if stages:
             lines += ["", "Wall time of each step of the run:", ""]
-            lines += markdown_table(["Step", "Wall time (s)"], [[stage, f"{seconds:.1f}"]
-                                                               for stage, seconds in stages.items()])
+            lines += markdown_table(["Step", "Wall time (s)"], stage_rows(stages))
         lines += [""] + direct_grids(summary, per_pair=False)[2:]
     for name, path in signoff_runs or []:
         report = json.loads(Path(path).read_text()) if Path(path).is_file() else None
@@ -923,6 +922,14 @@ def full_run(log_text: str, made_by: str, workers: int, summary: dict | None = N
 
 
 RANKING_TITLE = "# Ranking against inv_1\n"
+RUN_STAGES = ("idvg", "stress", "pool", "tables", "vector libraries", "aged libraries", "ranking",
+              "set-up and summaries")
+
+
+def stage_rows(stages: dict) -> list:
+    """A run's stage times in the order the run takes them."""
+    order = [stage for stage in RUN_STAGES if stage in stages] + [stage for stage in stages if stage not in RUN_STAGES]
+    return [[stage, f"{stages[stage]:.1f}"] for stage in order]
 
 
 def ranking_heading(set_name: str) -> str:
@@ -950,7 +957,6 @@ def ranking(found, set_name: str, made_by: str, picture: str, histogram_level: f
         if not stages:
             raise ReportError("the summary holds no stage times")
         lines += [f"The run took {summary['seconds']:.0f} s on {summary['workers']} workers.", ""]
-        lines += markdown_table(["Stage", "Wall time (s)"], [[stage, f"{seconds:.1f}"]
-                                                              for stage, seconds in stages.items()])
+        lines += markdown_table(["Stage", "Wall time (s)"], stage_rows(stages))
         lines.append("")
     return "\n".join(lines) + "\n"
