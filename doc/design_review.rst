@@ -179,7 +179,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF`` and ``quill:step:refine-aging``.
    * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
      - moderate
-     - The budget table is kept from the two-core ``.ci/run`` of 1d007e2 (11.8 min, the grids per pair), beside the run of 0c88aa1 on the one grid (12.8 min). The aged cells took 4.6 min against 7.1 and the planted faults 1.2 min against 0.6 (each grows inv_1's grid again). The run of 25a4ee8 with the same flow took 12.8 min and the other two-core runs of the newer deck 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests took 126 and 133 s in the runs of the grids per pair and 105 to 139 s before, around their 2-minute line, and stay listed.
+     - The budget table is kept from the two-core ``.ci/run`` of b39c062 (11.7 min, with the aged libraries, aged-ci and three planted faults), beside the run of 1d007e2 (11.8 min, the grids per pair). The run of 1d007e2 had in turn taken the aged cells from 7.1 to 4.6 min against the run of 0c88aa1 on the one grid (12.8 min). The run of 25a4ee8 took 12.8 min and the other two-core runs of the newer deck 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests took 102 s in the run of b39c062, 126 and 133 s in the two runs before it and 105 to 139 s earlier, around their 2-minute line, and stay listed.
      - ``reports/ci-budget.md`` and ``quill:ci:tests-line``.
    * - **W1.** ``.meas`` cards are fixed when the deck is read and ``alter`` cannot change them, so a card on a pin that does not switch never fires: a two-input test deck ran all 5,014 time points instead of 121. This hits the shared fresh blocks of nor2_8 and and2_2, both outputs of fa_2 and every aged block with both pins.
      - moderate

@@ -216,3 +216,11 @@ def test_histogram_of_an_empty_class_fails(tmp_path):
     table.write_text(FIVE_ROWS)
     with pytest.raises(reports.ReportError, match="no transition rise entry"):
         reports.draw_histograms(table, tmp_path / "figures", "ci")
+
+
+def test_budget_names_the_steps_without_a_line():
+    log = CI_LOG.replace("== 10:08:00 signoff", "== 10:07:50 worst-vector selection\n== 10:08:00 signoff")
+    text = reports.ci_budget(budget_summary(), log, "a test", ["sky130_fd_sc_hd__inv_1"])
+    assert "Steps with no line of their own (worst-vector selection) count against the margin." in text
+    assert "Steps with no line" not in reports.ci_budget(budget_summary(), CI_LOG, "a test",
+                                                         ["sky130_fd_sc_hd__inv_1"])

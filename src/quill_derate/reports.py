@@ -652,8 +652,11 @@ def ci_budget(summary: dict, ci_log: str, made_by: str, cells: list, before: dic
         + [["whole `.ci/run`", 60, f"{total / 60:.1f}"] + extra(f"{old_total / 60:.1f}")])
     lines += ["", "The aged line is the summed time of the shift sessions over the workers, session starts included, "
               "and the fresh line the same for the fresh sessions."]
-    lines += ["", "Steps with no line of their own (the second run from the result cache and the pin capacitance "
-              "proof) count against the margin.", ""]
+    covered = [prefix for _, _, prefixes in BUDGET for prefix in prefixes or ()] + ["characterisation", "pending"]
+    unlisted = [name for name, _ in steps if not any(name.startswith(prefix) for prefix in covered)]
+    if unlisted:
+        lines += ["", f"Steps with no line of their own ({', '.join(unlisted)}) count against the margin."]
+    lines.append("")
 
     lines += ["## Steps of `.ci/run`", ""] + markdown_table(
         ["Step", "Seconds"] + extra("Before (s)"),

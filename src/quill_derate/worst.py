@@ -26,8 +26,7 @@ class Choice:
 
     @property
     def label(self) -> str:
-        output, related, when = self.timing
-        return f"{related}-{output}/{when or 'always'}"
+        return timing_label(self.timing)
 
 
 @dataclass
@@ -49,6 +48,12 @@ def selection_grid(cell) -> tuple[list, list]:
 
 def timing_key(pin: Group, timing: Group) -> tuple:
     return pin.args[0], timing.attr("related_pin"), timing.attr("when")
+
+
+def timing_label(key: tuple) -> str:
+    """The arc key of the characterisation (A-Y/!B), as omissions and pending rows name it."""
+    output, related, when = key
+    return f"{related}-{output}/{when or 'always'}"
 
 
 def timing_groups(cell: Group) -> dict:
@@ -116,7 +121,7 @@ def choose(fresh_root: Group, vector_root: Group, selection: dict, level_mv: flo
                              f"{missing[0]}")
         groups = {bits: timing_groups(variant) for bits, variant in variants.items()}
         for key, timing in timing_groups(cell).items():
-            label = f"{key[1]}-{key[0]}/{key[2] or 'always'}"
+            label = timing_label(key)
             lacking = [bits for bits in variants if key not in groups[bits]]
             if lacking:
                 found.omitted.append((name, label, f"vector {lacking[0]} was left without this timing group at "
@@ -158,7 +163,7 @@ def aged_root(fresh_root: Group, vector_root: Group, selection: Selection, name:
                     kept.append(child)
                     continue
                 key = timing_key(pin, child)
-                if (cell.args[0], f"{key[1]}-{key[0]}/{key[2] or 'always'}") in left_out:
+                if (cell.args[0], timing_label(key)) in left_out:
                     continue
                 choices = chosen.get((cell.args[0], key))
                 if not choices or len(choices) != len(factors.EDGES):

@@ -1,8 +1,8 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from `make run` and `signoff run` of both configurations inside the `.ci/run` of commit 1d007e2 on two cores (2026-12-20). Every figure below comes from that run.
+Written by `quill-derate report` from `make run` and `signoff run` of the three configurations inside the `.ci/run` of commit b39c062 on two cores (2026-12-20). Every figure below comes from that run.
 
-signoff verdicts: fresh-ci PASS, vectors-ci PASS.
+signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci OPEN.
 
 ## Fresh tables against the kit
 
@@ -207,16 +207,41 @@ The shift at 34.3 mV against the mean of the shifts at 17.2 and 51.5 mV, as the 
 
 The largest summed gap is -0.081 pp (sky130_fd_sc_hd__nor2_8 A-Y/!B cell_rise).
 
+## Worst vectors
+
+The vector whose tables each aged library takes for an arc edge, with its %aging over the selection grid read from the written vector and fresh libraries. The largest %aging wins and a tie goes to the lower vector index. `reports/ranking.md` ranks the cells by these tables.
+
+| Cell | Arc | Edge | 17.2 mV | 25.8 mV | 34.3 mV | 51.5 mV |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A-Y/always | cell_rise | 0 (+2.55 %) | 0 (+3.87 %) | 0 (+5.18 %) | 0 (+7.94 %) |
+| sky130_fd_sc_hd__inv_1 | A-Y/always | cell_fall | 1 (+0.00 %) | 1 (+0.00 %) | 1 (+0.00 %) | 1 (+0.00 %) |
+| sky130_fd_sc_hd__nor2_8 | A-Y/!B | cell_rise | 00 (+3.20 %) | 00 (+4.87 %) | 00 (+6.52 %) | 00 (+10.00 %) |
+| sky130_fd_sc_hd__nor2_8 | A-Y/!B | cell_fall | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.00 %) |
+| sky130_fd_sc_hd__nor2_8 | B-Y/!A | cell_rise | 00 (+2.94 %) | 00 (+4.46 %) | 00 (+5.98 %) | 00 (+9.17 %) |
+| sky130_fd_sc_hd__nor2_8 | B-Y/!A | cell_fall | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.00 %) |
+| sky130_fd_sc_hd__xnor2_1 | A-Y/!B | cell_rise | 00 (+3.04 %) | 00 (+4.63 %) | 00 (+6.19 %) | 00 (+9.49 %) |
+| sky130_fd_sc_hd__xnor2_1 | A-Y/!B | cell_fall | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.01 %) | 10 (+0.01 %) |
+| sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_rise | 11 (+1.87 %) | 11 (+2.85 %) | 11 (+3.82 %) | 11 (+5.88 %) |
+| sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_fall | 01 (+2.15 %) | 01 (+3.25 %) | 01 (+4.34 %) | 01 (+6.59 %) |
+| sky130_fd_sc_hd__xnor2_1 | B-Y/!A | cell_rise | 00 (+2.83 %) | 00 (+4.31 %) | 00 (+5.77 %) | 00 (+8.86 %) |
+| sky130_fd_sc_hd__xnor2_1 | B-Y/!A | cell_fall | 01 (+0.01 %) | 01 (+0.01 %) | 01 (+0.01 %) | 01 (+0.02 %) |
+| sky130_fd_sc_hd__xnor2_1 | B-Y/A | cell_rise | 11 (+1.90 %) | 11 (+2.90 %) | 11 (+3.88 %) | 11 (+5.96 %) |
+| sky130_fd_sc_hd__xnor2_1 | B-Y/A | cell_fall | 10 (+2.18 %) | 10 (+3.29 %) | 10 (+4.39 %) | 10 (+6.67 %) |
+| sky130_fd_sc_hd__and2_2 | A-X/B | cell_rise | 11 (+1.84 %) | 11 (+2.81 %) | 11 (+3.77 %) | 11 (+5.81 %) |
+| sky130_fd_sc_hd__and2_2 | A-X/B | cell_fall | 01 (+1.83 %) | 01 (+2.76 %) | 01 (+3.68 %) | 01 (+5.58 %) |
+| sky130_fd_sc_hd__and2_2 | B-X/A | cell_rise | 11 (+1.85 %) | 11 (+2.82 %) | 11 (+3.78 %) | 11 (+5.82 %) |
+| sky130_fd_sc_hd__and2_2 | B-X/A | cell_fall | 10 (+1.81 %) | 10 (+2.74 %) | 10 (+3.66 %) | 10 (+5.55 %) |
+
 ## Direct-run grids
 
 Each pair (one timing group of one shared run) grows its own grid from kit slew and load positions 1, 3, 5 and 7 until two held-out points in every grid cell meet their bounds at 51.5 mV (`reports/pair-grids.md` gives the rule). Least, median and largest are over the cell's pairs; a round runs a cell's growing pairs together, and a session start is the time ngspice took before its first point.
 
 | Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 18.4 | 6.15 | 0.58 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 29.0 | 5.80 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 22.1 | 5.52 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 35.8 | 5.96 | 0.93 |
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 18.2 | 6.06 | 0.58 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 32.2 | 6.44 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 21.3 | 5.33 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 35.0 | 5.84 | 0.93 |
 
 The worst held-out point of each pair's final grid, with the share of its bound that pchip used (above 1 is a miss).
 
@@ -270,10 +295,10 @@ Each session is one ngspice process on one thread, and the fresh and aged sessio
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 18 | 7666 | 549 | 0.036 |
-| fresh | 9 | 1530 | 105 | 0.034 |
+| aged | 18 | 7666 | 575 | 0.037 |
+| fresh | 9 | 1530 | 109 | 0.036 |
 
-The whole run took 387 s on 2 workers.
+The whole run took 389 s on 2 workers.
 
 ## Omitted timing groups
 

@@ -1,8 +1,73 @@
 # Ranking against inv_1
 
+## ci set
+
+Written by `quill-derate rank` from the aged libraries of `make run` inside the `.ci/run` of commit b39c062 on two cores (2026-12-20). A cell's %aging pools every arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid (kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts interpolated in dVth between 17.2 and 34.3 mV.
+
+### 17.2 mV
+
+| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |
+|---|---|---|---|---|---|
+| 1 | sky130_fd_sc_hd__nor2_8 | 4 | 2.428 | 1.381 | underestimates |
+| 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 2.093 | 1.191 | underestimates |
+| 3 | sky130_fd_sc_hd__and2_2 | 4 | 1.833 | 1.043 | underestimates |
+| 4 | sky130_fd_sc_hd__inv_1 | 2 | 1.758 | 1.000 | matches |
+
+Single-cell %aging runs from 1.758 % (sky130_fd_sc_hd__inv_1) to 2.428 % (sky130_fd_sc_hd__nor2_8), a spread of 0.670 pp.
+
+### 25.8 mV
+
+| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |
+|---|---|---|---|---|---|
+| 1 | sky130_fd_sc_hd__nor2_8 | 4 | 3.693 | 1.382 | underestimates |
+| 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 3.180 | 1.190 | underestimates |
+| 3 | sky130_fd_sc_hd__and2_2 | 4 | 2.783 | 1.042 | underestimates |
+| 4 | sky130_fd_sc_hd__inv_1 | 2 | 2.671 | 1.000 | matches |
+
+Single-cell %aging runs from 2.671 % (sky130_fd_sc_hd__inv_1) to 3.693 % (sky130_fd_sc_hd__nor2_8), a spread of 1.021 pp.
+
+### 34.3 mV
+
+| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |
+|---|---|---|---|---|---|
+| 1 | sky130_fd_sc_hd__nor2_8 | 4 | 4.943 | 1.383 | underestimates |
+| 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 4.254 | 1.190 | underestimates |
+| 3 | sky130_fd_sc_hd__and2_2 | 4 | 3.722 | 1.041 | underestimates |
+| 4 | sky130_fd_sc_hd__inv_1 | 2 | 3.574 | 1.000 | matches |
+
+Single-cell %aging runs from 3.574 % (sky130_fd_sc_hd__inv_1) to 4.943 % (sky130_fd_sc_hd__nor2_8), a spread of 1.368 pp.
+
+### 51.5 mV
+
+| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |
+|---|---|---|---|---|---|
+| 1 | sky130_fd_sc_hd__nor2_8 | 4 | 7.581 | 1.385 | underestimates |
+| 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 6.510 | 1.189 | underestimates |
+| 3 | sky130_fd_sc_hd__and2_2 | 4 | 5.692 | 1.040 | underestimates |
+| 4 | sky130_fd_sc_hd__inv_1 | 2 | 5.475 | 1.000 | matches |
+
+Single-cell %aging runs from 5.475 % (sky130_fd_sc_hd__inv_1) to 7.581 % (sky130_fd_sc_hd__nor2_8), a spread of 2.106 pp.
+
+![arc-edge %aging per cell at 51.5 mV](ranking-ci.png)
+
+`ranking-ci.png` holds the histogram of arc-edge %aging per cell at 51.5 mV, with inv_1's pooled figure marked.
+
+The run took 389 s on 2 workers.
+
+| Stage | Wall time (s) |
+|---|---|
+| idvg | 4.8 |
+| stress | 18.9 |
+| pool | 363.3 |
+| tables | 0.9 |
+| vector libraries | 0.6 |
+| aged libraries | 0.5 |
+| ranking | 0.1 |
+| set-up and summaries | 0.1 |
+
 ## full set
 
-Written by `quill-derate rank` from the aged libraries of `quill-derate run --set full --workers 8` of commit ec8040b on the eight-core machine on 2026-12-20 (their aged libraries written again by `quill-derate age` of b08966a came out byte-identical). A cell's %aging pools every arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid (kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts interpolated in dVth between 17.2 and 34.3 mV.
+Written by `quill-derate rank` from the aged libraries of `quill-derate run --set full --workers 8` of commit ec8040b on the eight-core machine on 2026-12-20, with unit tests and a reviewer's short scripts beside it (their aged libraries, written again by `quill-derate age` of b08966a, came out byte-identical). A cell's %aging pools every arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid (kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts interpolated in dVth between 17.2 and 34.3 mV.
 
 ### 17.2 mV
 
@@ -72,11 +137,11 @@ The run took 2045 s on 8 workers.
 
 | Stage | Wall time (s) |
 |---|---|
-| aged libraries | 4.8 |
 | idvg | 7.4 |
-| pool | 1945.6 |
-| ranking | 0.6 |
 | stress | 56.5 |
+| pool | 1945.6 |
 | tables | 17.5 |
 | vector libraries | 12.0 |
+| aged libraries | 4.8 |
+| ranking | 0.6 |
 
