@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from quill_derate import characterize as ch
-from quill_derate import stress
+from quill_derate import capacitance, idvg, stress
 from quill_derate.characterize import TimingArc
 from quill_derate.spice import runner
 
@@ -31,7 +31,7 @@ class Header:
 
 
 class FakeKit:
-    models = Path("/models/sky130.lib.spice")
+    model_lines = '.param mc_switch=0\n.include "/models/fet.spice"'
 
 
 def control(deck: str) -> list:
@@ -108,6 +108,25 @@ def test_charge_deck_never_stops_early():
         tran = next(line for line in block if line.startswith("tran "))
         integral = next(line for line in block if line.startswith("meas tran q"))
         assert integral.endswith(f"to={tran.split()[2]}"), "the charge integral runs to the stop time"
+
+
+def test_every_deck_takes_the_model_section_lines(kit):
+    cell = nor2()
+    arcs = ch.cell_arcs(cell)
+    decks = {
+        "delay": ch.grid_session("nor2", "nor2", Path("nor2.sp"), cell, arcs, {0: ([0.1], [0.01])}).deck(
+            FakeKit(), Header()),
+        "charge": ch.charge_session("nor2__charge", "nor2", Path("nor2.sp"), cell, arcs, 0.1, 0.001).deck(
+            FakeKit(), Header()),
+        "op": stress.op_deck(cell, FakeKit(), Header(), Path("nor2.sp")),
+        "capacitance": capacitance.sweep_deck(cell, arcs[0], "A", FakeKit(), Header(), Path("nor2.sp"), 0.001),
+    }
+    for name, deck in decks.items():
+        assert FakeKit.model_lines in deck, name
+        assert not re.search(r"^\s*\.lib\b", deck, re.MULTILINE | re.IGNORECASE), name
+    proof = idvg.deck(kit=kit)
+    assert kit.model_lines in proof
+    assert not re.search(r"^\s*\.lib\b", proof, re.MULTILINE | re.IGNORECASE)
 
 
 def test_transient_times_are_differences_of_running_totals():

@@ -79,7 +79,7 @@ def sessions_on_stand_in(tmp_path, monkeypatch, stand_in, count):
     monkeypatch.setenv("PATH", f"{STAND_INS / stand_in}{os.pathsep}{os.environ['PATH']}")
     models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     models.parent.mkdir(parents=True)
-    models.write_text("* empty\n")
+    models.write_text(".lib tt\n.param corner_factor=1\n.endl tt\n")
     cell = nor2()
     arcs = ch.cell_arcs(cell)
     netlist = tmp_path / "nor2.sp"

@@ -152,7 +152,7 @@ def circuit_text(kit: Kit, header: Header, netlist: Path, subckt: str, ports: li
         raise CharacterizationError(f"{subckt}: port {error} has no net in the deck") from None
     loads = "\n".join(f"c_{pin} out_{pin} 0 1f" for pin in outputs)
     return render(
-        runner.template("circuit.sp"), models=kit.models, netlist=Path(netlist).resolve(),
+        runner.template("circuit.sp"), models=kit.model_lines, netlist=Path(netlist).resolve(),
         temperature=number(header.temperature), vdd=number(header.voltage), input_sources=input_sources,
         loads=loads, ports=port_nets, subckt=subckt).rstrip()
 

@@ -40,7 +40,7 @@ def _levels(levels_mv) -> tuple[float, ...]:
 def deck(levels_mv=LEVELS_MV, kit: Kit | None = None) -> str:
     levels = _levels(levels_mv)
     try:
-        models = (kit or Kit()).models
+        models = (kit or Kit()).model_lines
     except KitError as error:
         raise IdVgError(str(error)) from error
     return render(runner.template("idvg.sp"), models=models, width=f"{WIDTH_UM:g}", length=f"{LENGTH_UM:g}",

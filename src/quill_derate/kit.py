@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .liberty import LibertyError, parse_file
+from .spice.models import ModelError, section_lines
 
 
 class KitError(RuntimeError):
@@ -16,6 +17,7 @@ class KitLayout:
     pdk: str
     library: str
     tt_liberty: str
+    model_section: str
 
 
 KITS = {
@@ -24,6 +26,7 @@ KITS = {
         pdk="sky130A",
         library="sky130_fd_sc_hd",
         tt_liberty="sky130_fd_sc_hd__tt_025C_1v80.lib",
+        model_section="tt",
     ),
 }
 DEFAULT_KIT = "sky130hd"
@@ -129,6 +132,7 @@ class Kit:
         self.pdk_root = Path(root)
         self._liberty = None
         self._spice = None
+        self._model_lines = None
 
     @property
     def name(self) -> str:
@@ -147,6 +151,16 @@ class Kit:
     def models(self) -> Path:
         return self._need(self.pdk_root / self.layout.pdk / "libs.tech" / "combined" / "sky130.lib.spice",
                           "device model library")
+
+    @property
+    def model_lines(self) -> str:
+        """The .param and .include lines of the model library's section, for every deck."""
+        if self._model_lines is None:
+            try:
+                self._model_lines = section_lines(self.models, self.layout.model_section)
+            except ModelError as error:
+                raise KitError(str(error)) from None
+        return self._model_lines
 
     @property
     def spice_file(self) -> Path:

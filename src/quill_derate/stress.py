@@ -61,7 +61,7 @@ def op_deck(cell: Cell, kit: Kit, header: Header, netlist: Path) -> str:
             points.append(f"alter vin_{pin} dc = {number(header.voltage if bit == '1' else 0.0)}")
         points += ["op", f'echo "QD BEGIN v{bits}"', "print all", 'echo "QD STOP"', "destroy all"]
     return render(
-        runner.template("op.sp"), cell=cell.name, models=kit.models, netlist=netlist.resolve(),
+        runner.template("op.sp"), cell=cell.name, models=kit.model_lines, netlist=netlist.resolve(),
         temperature=number(header.temperature), vdd=number(header.voltage),
         input_sources="\n".join(f"vin_{pin} {nets[pin]} 0 dc 0" for pin in inputs),
         ports=" ".join(nets[port] for port in cell.subcircuit.ports), subckt=cell.subcircuit.name,

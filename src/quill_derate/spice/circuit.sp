@@ -1,4 +1,4 @@
-.lib "{{models}}" tt
+{{models}}
 .include "{{netlist}}"
 .option scale=1e-6
 .temp {{temperature}}

@@ -1,5 +1,5 @@
 * pfet_01v8_hvt id-vg sweep with a series threshold-shift source
-.lib "{{models}}" tt
+{{models}}
 .option scale=1e-6
 .temp 25
 

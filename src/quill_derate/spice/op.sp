@@ -1,5 +1,5 @@
 * quill-derate operating point at every input vector: {{cell}}
-.lib "{{models}}" tt
+{{models}}
 .include "{{netlist}}"
 .option scale=1e-6
 .temp {{temperature}}

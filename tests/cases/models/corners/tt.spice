@@ -1,0 +1,1 @@
+.param tt_corner=1
