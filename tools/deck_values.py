@@ -21,8 +21,10 @@ def chosen_sessions(flow, names: list, stage: str, first_only: bool) -> list:
     else:
         stressed = flow.stress(names)
         if hasattr(flow, "growths"):
-            # grids per arc and shared run: the first round of each cell
-            return [session for task in flow.growths(names, stressed) for session in task.first()]
+            # grids per arc and shared run: the first round of each cell, or its first session
+            rounds = [task.first() for task in flow.growths(names, stressed)]
+            return [found[0] for found in rounds if found] if first_only else [
+                session for found in rounds for session in found]
         sessions, plan = flow.shift_sessions(names, stressed, flows.shift_positions())
         if first_only:
             firsts = {}
@@ -196,6 +198,69 @@ def same_builds(old: Path, new: Path) -> tuple[list, list]:
     return equal, differing
 
 
+OUTPUT_FOLDERS = ("runs", "idvg", "capacitance")
+
+
+def printed_lines(path: Path) -> list:
+    """The QD lines a session printed, each split into its tag and its fields as printed."""
+    found = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        parts = line.split()
+        if not parts or parts[0] != "QD" or parts[1:] == ["END"]:
+            continue
+        fields = []
+        for token in parts[2:]:
+            name, equals, value = token.partition("=")
+            if not equals or not name:
+                raise ValueError(f"{path}:{number}: cannot read {token!r}")
+            fields.append((name, value))
+        if len(parts) < 3:
+            raise ValueError(f"{path}:{number}: a QD line without fields")
+        found.append((parts[1], fields))
+    if not found:
+        raise ValueError(f"{path}: no QD line")
+    return found
+
+
+def session_outputs(build: Path) -> dict:
+    return {path.relative_to(build).as_posix(): path for folder in OUTPUT_FOLDERS
+            for path in sorted((build / folder).glob("**/ngspice.out"))}
+
+
+def same_outputs(old: Path, new: Path) -> dict:
+    """Every printed value of every session that ran in two builds, paired by run folder."""
+    before, after = session_outputs(Path(old)), session_outputs(Path(new))
+    if not before:
+        raise ValueError(f"{old} holds no session output")
+    one_only = sorted(set(before) ^ set(after))
+    if one_only:
+        raise ValueError(f"session output {one_only[0]} is in one build only")
+    counted, differences = 0, []
+    for name in sorted(before):
+        first, second = printed_lines(before[name]), printed_lines(after[name])
+        if [tag for tag, _ in first] != [tag for tag, _ in second]:
+            raise ValueError(f"{name}: the two runs printed other points")
+        for (tag, fields), (_, others) in zip(first, second):
+            if [field for field, _ in fields] != [field for field, _ in others]:
+                raise ValueError(f"{name}: point {tag} printed other fields")
+            for (field, value), (_, other) in zip(fields, others):
+                counted += 1
+                if value != other:
+                    differences.append((name, tag, field, value, other))
+    return {"sessions": len(before), "values": counted, "differences": differences}
+
+
+def outputs_section(title: str, old: Path, new: Path) -> list:
+    found = same_outputs(old, new)
+    lines = [f"## {title}", "", f"{found['sessions']} sessions, {found['values']} printed values compared as "
+             f"printed, {len(found['differences'])} differ."]
+    if found["differences"]:
+        lines += ["", "| Session | Point | Field | Before | After |", "|---|---|---|---|---|"]
+        lines += [f"| {name} | {tag} | {field} | {first} | {second} |"
+                  for name, tag, field, first, second in found["differences"]]
+    return lines
+
+
 def builds_section(title: str, old: Path, new: Path) -> list:
     equal, differing = same_builds(Path(old), Path(new))
     lines = [f"## {title}", "", f"{len(equal) + len(differing)} files compared byte by byte, "
@@ -205,23 +270,30 @@ def builds_section(title: str, old: Path, new: Path) -> list:
     return lines
 
 
-def report(pairs: list, made_by: str, builds: list = (), remarks: dict | None = None) -> str:
-    lines = ["# Deck repairs: values and times before and after", "",
+DECK_REPAIR = ("Deck repairs: values and times before and after",
+               "the older deck (`alterparam` and `reset` at every point, every transient to its stop time) and "
+               "the newer one (`alter`, and an early stop for delay transients)")
+
+
+def report(pairs: list, made_by: str, builds: list = (), remarks: dict | None = None, outputs: list = (),
+           title: str = DECK_REPAIR[0], decks: str = DECK_REPAIR[1]) -> str:
+    lines = [f"# {title}", "",
              f"Made by {made_by}, and written by `tools/deck_values.py report`. Each pair of runs simulated the "
-             "same sessions with the older deck (`alterparam` and `reset` at every point, every transient to "
-             "its stop time) and the newer one (`alter`, and an early stop for delay transients), without the "
+             f"same sessions with {decks}, without the "
              "result cache. A value agrees when the printed digits are equal. A transient's time is ngspice's "
              "analysis time. The empty session is the same deck with no point and one operating point, timed "
              "as a whole process, and the rest of a point is a session's time less its start and its "
              "transients, over its points. The start is the one the session printed where every session "
              "printed one (the newer deck), and the empty session's time otherwise."]
     remarks = dict(remarks or {})
-    titles = [title for title, *_ in pairs] + [title for title, *_ in builds]
+    titles = [title for title, *_ in pairs] + [title for title, *_ in builds] + [title for title, *_ in outputs]
     unknown = sorted(set(remarks) - set(titles))
     if unknown:
         raise ValueError(f"a remark names no section: {unknown[0]}")
     for title, old, new in pairs:
         lines += [""] + section(title, old, new) + (["", remarks[title]] if title in remarks else [])
+    for title, old, new in outputs:
+        lines += [""] + outputs_section(title, old, new) + (["", remarks[title]] if title in remarks else [])
     for title, old, new in builds:
         lines += [""] + builds_section(title, old, new) + (["", remarks[title]] if title in remarks else [])
     return "\n".join(lines) + "\n"
@@ -235,18 +307,21 @@ def main(argv=None) -> int:
     runner.add_argument("--cells", nargs="+")
     runner.add_argument("--stage", choices=STAGES, required=True)
     runner.add_argument("--first-block", action="store_true",
-                        help="only each cell's first shift session of an older checkout (grids per pair take "
-                             "each cell's first round either way)")
+                        help="only each cell's first shift session (of its first round, with grids per pair)")
     runner.add_argument("--workers", type=int, default=None)
     runner.add_argument("--start-runs", type=int, default=3, help="empty sessions a cell to time the start")
     runner.add_argument("--build", required=True)
     runner.add_argument("--output", required=True)
     reporter = commands.add_parser("report", help="compare pairs of runs value by value")
-    reporter.add_argument("--pair", nargs=3, action="append", required=True, metavar=("TITLE", "BEFORE", "AFTER"))
+    reporter.add_argument("--pair", nargs=3, action="append", default=[], metavar=("TITLE", "BEFORE", "AFTER"))
     reporter.add_argument("--builds", nargs=3, action="append", default=[], metavar=("TITLE", "BEFORE", "AFTER"),
                           help="two build folders whose libraries and shift tables must be equal")
     reporter.add_argument("--remark", nargs=2, action="append", default=[], metavar=("TITLE", "TEXT"),
                           help="a paragraph after the section of that title, such as the cause of a difference")
+    reporter.add_argument("--outputs", nargs=3, action="append", default=[], metavar=("TITLE", "BEFORE", "AFTER"),
+                          help="two build folders whose sessions all ran: every printed value of each session")
+    reporter.add_argument("--title", default=DECK_REPAIR[0])
+    reporter.add_argument("--decks", default=DECK_REPAIR[1], help="the two decks compared, as a phrase")
     reporter.add_argument("--made-by", required=True)
     reporter.add_argument("--output", help="write the report here, else print it")
     args = parser.parse_args(argv)
@@ -256,10 +331,13 @@ def main(argv=None) -> int:
         Path(args.output).write_text(json.dumps(result))
         print(f"wrote {args.output}: {len(result['sessions'])} sessions in {result['wall_seconds']:.0f} s")
         return 0
+    if not (args.pair or args.builds or args.outputs):
+        print("deck_values: nothing to compare (give --pair, --outputs or --builds)", file=sys.stderr)
+        return 2
     try:
         pairs = [(title, *(json.loads(Path(path).read_text()) for path in (before, after)))
                  for title, before, after in args.pair]
-        text = report(pairs, args.made_by, args.builds, dict(args.remark))
+        text = report(pairs, args.made_by, args.builds, dict(args.remark), args.outputs, args.title, args.decks)
     except (OSError, ValueError, KeyError) as error:
         print(f"deck_values: {error}", file=sys.stderr)
         return 2
