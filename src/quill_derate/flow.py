@@ -15,7 +15,7 @@ from .logic import vectors
 
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_LOAD_INDEX = 0
-# a session's start (program, model library and circuit) is about 5 s, so blocks of fewer points waste it
+# blocks of at least 200 points keep a session's start (program, models and circuit) a small share
 BLOCK_POINTS = 200
 
 

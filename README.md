@@ -1,6 +1,6 @@
 # quill-derate
 
-quill-derate characterises sky130_fd_sc_hd cells in ngspice, fresh and under DC NBTI stress, and writes Liberty libraries that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists with the kit's device models (`libs.tech/combined/sky130.lib.spice`, section `tt`). The kit's tt Liberty file supplies the header (units, thresholds, slew derate, driver waveform, operating conditions), each cell's pins, function and index grid, and serves as the reference that the fresh tables are compared with.
+quill-derate characterises sky130_fd_sc_hd cells in ngspice, fresh and under DC NBTI stress, and writes Liberty libraries that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on the kit's SPICE netlists with the kit's device models (section `tt` of `libs.tech/combined/sky130.lib.spice`). The kit's tt Liberty file supplies the header (units, thresholds, slew derate, driver waveform, operating conditions), each cell's pins, function and index grid, and serves as the reference that the fresh tables are compared with.
 
 Ageing follows the threshold-shift model of the reference documents. At each input vector a DC operating point decides which PMOS devices are stressed (gate low against a high source, Vgs < -VDD/2). Every MOS gate gets its own series source `VSH_<device>`, set to the shift dVth for a stressed PMOS and to 0 otherwise, which raises the magnitude of that device's threshold by dVth. The aged netlists are written per cell, vector and level, and the same files are characterised and signed off.
 
@@ -122,17 +122,19 @@ signoff compares pin capacitance with its own simulation only within a factor of
 
 ## Decks, sessions and the cache
 
-The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). Each ngspice process runs one session on one thread (`-b`, no `.spiceinit`, `set num_threads=1`, `set rndseed=1`) in a run folder of its own. The circuit and its models are built once a session. Its control block sets every value of a point with `alter` on the instance it belongs to (the load capacitor, the input source's `pulse` vector and each shift source's `dc`), runs the transients, prints one `QD` line an edge with the measured values, and ends the point with `destroy all`. `alterparam` with `reset` would rebuild the circuit and its models at every point, which took 47 to 70 % of a session's time. A stage runs its sessions in a pool of one worker a core (`--workers` sets another count), and no limit is set in seconds.
+The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). The models are the kit's `tt` section written into the deck as its own lines. The section's `.param` lines and its `.include` lines are read from `sky130.lib.spice` when the deck is made, in their order, with each include resolved against the library file's folder, so nothing of the kit is retyped. `.lib FILE tt` would make ngspice read the whole library file for one section, which took 6.4 s before the first point against 0.49 s for the section's own lines. A section that is missing or never ends, an include that does not exist, a nested `.lib` and any other card inside the section are errors that name the file and line.
+
+Each ngspice process runs one session on one thread (`-b`, no `.spiceinit`, `set num_threads=1`, `set rndseed=1`) in a run folder of its own. The circuit and its models are built once a session. Its control block sets every value of a point with `alter` on the instance it belongs to (the load capacitor, the input source's `pulse` vector and each shift source's `dc`), runs the transients, prints one `QD` line an edge with the measured values, and ends the point with `destroy all`. `alterparam` with `reset` would rebuild the circuit and its models at every point, which took 47 to 70 % of a session's time. A stage runs its sessions in a pool of one worker a core (`--workers` sets another count), and no limit is set in seconds.
 
 Each delay transient keeps its time step and stop time as the arguments of `tran` and ends early, through a control-block `stop when` condition, once the switching output has crossed its far slew threshold (80 % rising, 20 % falling) and the related input has crossed its delay threshold. The condition is set again for every transient (`delete all`, then `stop when`), so it follows the point's own output and edge. A `.meas` card in the deck could not do that, because cards are fixed when the deck is read and a card on an output that does not switch never fires. The input condition keeps a negative delay measurable, since there the output crosses before the input does. Up to the stop the run is the same as a full one, so the printed values are too, and the `QD` line carries the time each transient ended (`e1`, `e2`). A point whose output never crosses fails its measurements, whether the transient runs to its stop time or, where the output already sits past its far threshold, ends once the input crosses. The pin-charge, operating-point and Id-Vg decks never stop early, because the charge integral runs to the stop time and one cut short reads low with no error.
 
-ngspice's analysis time runs on over a session, so a transient's own time is the difference of the running totals that `rusage time` prints before and after it. A session also prints `rusage totalcputime` before its first point, the elapsed time since ngspice started, which is the session start (the program, the model library and the circuit). `reports/ci-budget.md` gives its mean per cell.
+ngspice's analysis time runs on over a session, so a transient's own time is the difference of the running totals that `rusage time` prints before and after it. A session also prints `rusage totalcputime` before its first point, the elapsed time since ngspice started, which is the session start (the program, the models and the circuit). `reports/ci-budget.md` gives its mean per cell.
 
-`tools/deck_values.py` runs chosen sessions without the cache and writes their printed values and times as JSON (`run --stage fresh` for a set's fresh stage, `run --stage shift` for each cell's first round of direct runs). It takes its `quill_derate` from the import path, so `PYTHONPATH=OLD/src` runs an older checkout with the same script. `report --pair TITLE BEFORE AFTER --made-by "..."` compares two such runs value by value, fails on a session, point or field that the newer run lacks, and gives the time of a transient, of an empty session and of the rest of a point per cell. `reports/deck-repair.md` was written by it.
+`tools/deck_values.py` runs chosen sessions without the cache and writes their printed values and times as JSON (`run --stage fresh` for a set's fresh stage, `run --stage shift` for each cell's first round of direct runs, or its first session with `--first-block`). It takes its `quill_derate` from the import path, so `PYTHONPATH=OLD/src` runs an older checkout with the same script. `report --pair TITLE BEFORE AFTER --made-by "..."` compares two such runs value by value, fails on a session, point or field that the newer run lacks, and gives the time of a transient, of an empty session and of the rest of a point per cell. `report --outputs TITLE BEFORE AFTER` compares every printed value of every session that ran in two builds (`runs/`, `idvg/` and `capacitance/`), paired by run folder, and `--builds` compares their libraries and shift tables byte by byte. `reports/deck-repair.md` and `reports/model-lines.md` were written by it.
 
 Aged runs take one netlist a cell in which every MOS gate has a series source `VSH_<device>` at 0 V. A shift session sets every source with `alter @v.xdut.vsh_<device>[dc]` when its setting (run, level and time step) changes. The numeric netlist of each variant and level, which signoff simulates, is written by the same code. Fresh runs are split by timing group: a block holds whole timing groups and at least 200 points, so fa_2's eighteen groups run as nine sessions of two groups and share the cores.
 
-Every session's output is kept in a result cache (`build/cache`, or `--cache DIR`), under a key that hashes the deck, every file it includes in turn (the netlist, the model library and each file that includes), the output of `ngspice --version` and a digest of the measurement code. Included files enter the key by content, so a moved build still hits. Only an output that ends normally and parses is stored. It is written under a temporary name, renamed into place and ended with a marker line, and an entry without its marker is run again. A second `quill-derate run` with nothing changed starts no simulation and prints `sessions: 0 simulated`. `--cached-only` turns a miss into an error, as CI's second run uses it, and `--no-cache` simulates everything and stores nothing.
+Every session's output is kept in a result cache (`build/cache`, or `--cache DIR`), under a key that hashes the deck, every file it includes in turn (the netlist, the model files of the section and each file they include), the output of `ngspice --version` and a digest of the measurement code. Included files enter the key by content, so a moved build still hits. Only an output that ends normally and parses is stored. It is written under a temporary name, renamed into place and ended with a marker line, and an entry without its marker is run again. A second `quill-derate run` with nothing changed starts no simulation and prints `sessions: 0 simulated`. `--cached-only` turns a miss into an error, as CI's second run uses it, and `--no-cache` simulates everything and stores nothing.
 
 `reports/ci-budget.md` holds the measured time of each step of `.ci/run` on two cores against the architecture's budget, with the mean and worst time of one transient and the mean session start for each ci cell. `quill-derate budget --ci-log LOG --made-by "..."` writes it from the log of a `.ci/run` and the summary of its build. `--before-log`, `--before-build` and `--before-made-by` set an older run's figures beside them, and `--before-starts JSON MADE_BY` its session starts as `tools/deck_values.py` measured them.
 
