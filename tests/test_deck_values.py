@@ -168,3 +168,17 @@ def test_report_of_outputs_only_and_of_nothing(tmp_path, capsys):
     assert text.startswith("# Model lines\n") and "2 sessions, 8 printed values compared as printed, 0 differ." in text
     assert deck_values.main(["report", "--made-by", "a test"]) == 2
     assert "nothing to compare" in capsys.readouterr().err
+
+
+def test_empty_deck_has_no_point_and_one_operating_point():
+    from quill_derate import characterize as ch
+    from fake_cells import nor2
+    from test_decks import FakeKit, Header
+
+    cell = nor2()
+    session = ch.grid_session("nor2", "nor2", Path("nor2.sp"), cell, ch.cell_arcs(cell), {0: ([0.1], [0.01])})
+    deck = deck_values.empty_deck(session, FakeKit(), Header())
+    control = deck[deck.index(".control"):deck.index(".endc")].splitlines()
+    assert not [line for line in control if line.startswith(("tran", "alter", "meas"))]
+    assert control[-2:] == ["op", 'echo "QD END"']
+    assert FakeKit.model_lines in deck

@@ -34,13 +34,40 @@ def chosen_sessions(flow, names: list, stage: str, first_only: bool) -> list:
     return sessions
 
 
+def empty_deck(session, kit, header) -> str:
+    """The session's deck with no points: ngspice's start, the models and the circuit."""
+    empty = type(session)(**{**session.__dict__, "points": []})
+    # batch ngspice fails a control block that runs no analysis, so one op stands in
+    return empty.deck(kit, header).replace('echo "QD END"', 'op\necho "QD END"')
+
+
+def write_empty_decks(args) -> list:
+    """One empty session deck a cell, from its first session of the stage, for timing as a whole process."""
+    from quill_derate import flow as flows
+    from quill_derate.kit import Kit
+
+    kit = Kit("sky130hd")
+    build = Path(args.build)
+    flow = flows.Flow(build, kit, 1, cache=None)
+    names = flows.cell_set(args.set)
+    if args.cells:
+        names = [name for name in names if name in args.cells]
+    written = []
+    for session in chosen_sessions(flow, names, args.stage, True):
+        if session.kind != "delay" or any(session.subckt == Path(path).stem for path in written):
+            continue
+        path = Path(args.output) / f"{session.subckt}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(empty_deck(session, kit, flow.header))
+        written.append(path)
+    return written
+
+
 def session_start(session, kit, header, folder: Path, runs: int) -> float:
     """Mean wall time of the session's deck with no points: ngspice's start and model load."""
     from quill_derate.spice import runner
 
-    empty = type(session)(**{**session.__dict__, "points": []})
-    # batch ngspice fails a control block that runs no analysis, so one op stands in
-    deck = empty.deck(kit, header).replace('echo "QD END"', 'op\necho "QD END"')
+    deck = empty_deck(session, kit, header)
     seconds = []
     for number in range(runs):
         start = time.perf_counter()
@@ -312,6 +339,12 @@ def main(argv=None) -> int:
     runner.add_argument("--start-runs", type=int, default=3, help="empty sessions a cell to time the start")
     runner.add_argument("--build", required=True)
     runner.add_argument("--output", required=True)
+    empties = commands.add_parser("empty", help="write each cell's empty session deck, to time its start")
+    empties.add_argument("--set", default="ci")
+    empties.add_argument("--cells", nargs="+")
+    empties.add_argument("--stage", choices=STAGES, default="fresh")
+    empties.add_argument("--build", required=True)
+    empties.add_argument("--output", required=True, help="folder for the decks, one a cell")
     reporter = commands.add_parser("report", help="compare pairs of runs value by value")
     reporter.add_argument("--pair", nargs=3, action="append", default=[], metavar=("TITLE", "BEFORE", "AFTER"))
     reporter.add_argument("--builds", nargs=3, action="append", default=[], metavar=("TITLE", "BEFORE", "AFTER"),
@@ -325,6 +358,10 @@ def main(argv=None) -> int:
     reporter.add_argument("--made-by", required=True)
     reporter.add_argument("--output", help="write the report here, else print it")
     args = parser.parse_args(argv)
+    if args.command == "empty":
+        for path in write_empty_decks(args):
+            print(f"wrote {path}")
+        return 0
     if args.command == "run":
         result = run(args)
         Path(args.output).parent.mkdir(parents=True, exist_ok=True)
