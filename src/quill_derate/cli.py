@@ -9,7 +9,7 @@ from . import capacitance, checks, factors, grids, idvg, library, rank, reports,
 from . import worst_check
 from .characterize import SessionError
 from .kit import DEFAULT_KIT, Kit, KitError
-from .logic import vectors
+from .logic import LogicError, vectors
 from .liberty import LibertyError, edit, parse_file, roundtrip, scale, write_file
 from .spice import cache as results_cache
 from .spice.runner import NgspiceError, OutputError
@@ -81,6 +81,7 @@ def study_command(args):
     cache.settle()
     flow = flows.Flow(build, kit, args.workers, cache=cache)
     names = flows.cell_set(args.set)
+    flows.check_cells(kit, names)
     stressed = flow.stress(names)
     started = time.perf_counter()
     growths = study.run(flow, names, stressed)
@@ -495,7 +496,8 @@ def main(argv=None):
     except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
             reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
             library.LibraryError, sta_proof.StaProofError, results_cache.CacheError,
-            capacitance.CapacitanceError, factors.FactorError, grids.GridError, worst.WorstError, worst_check.WorstCheckError, rank.RankError) as error:
+            capacitance.CapacitanceError, factors.FactorError, grids.GridError, worst.WorstError,
+            worst_check.WorstCheckError, rank.RankError, LogicError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

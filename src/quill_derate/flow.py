@@ -9,14 +9,16 @@ from pathlib import Path
 
 from . import characterize as ch
 from . import factors, grids, idvg, library, rank, stress, worst
-from .kit import Kit
+from .kit import Kit, KitError
 from .liberty import Group, scale, write_file
-from .logic import vectors
+from .logic import LogicError, vectors
 
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_LOAD_INDEX = 0
 # a session's start (program, model library and circuit) is about 5 s, so blocks of fewer points waste it
 BLOCK_POINTS = 200
+CELL_LIST = resources.files("quill_derate") / "cells.toml"
+SEQUENTIAL_GROUPS = ("ff", "latch", "statetable")
 
 
 class FlowError(RuntimeError):
@@ -28,12 +30,41 @@ def say(text: str):
 
 
 def cell_set(name: str) -> list:
-    data = tomllib.loads(resources.files("quill_derate").joinpath("cells.toml").read_text())
+    data = tomllib.loads(CELL_LIST.read_text())
     names = [entry["name"] for entry in data["cell"] if name in entry["sets"]]
     if not names:
         known = sorted({set_name for entry in data["cell"] for set_name in entry["sets"]})
-        raise FlowError(f"unknown cell set {name!r}; cells.toml has the sets {', '.join(known)}")
+        raise FlowError(f"unknown cell set {name!r}; {CELL_LIST.name} has the sets {', '.join(known)}")
     return names
+
+
+def check_cells(kit: Kit, names: list):
+    """Refuse every cell that cannot be characterised, all in one message, before any simulation."""
+    liberty = kit.liberty()
+    problems = []
+    for name in names:
+        group = liberty.group("cell", name)
+        if group is None:
+            problems.append(f"{name}: not a cell of the kit's tt Liberty {kit.liberty_file}")
+            continue
+        kinds = [kind for kind in SEQUENTIAL_GROUPS if group.group(kind) is not None]
+        if kinds:
+            problems.append(f"{name}: sequential (Liberty group{'s' if len(kinds) > 1 else ''} "
+                            f"{' and '.join(kinds)}), and sequential cells are not characterised")
+            continue
+        try:
+            cell = kit.cell(name)
+            arcs = ch.cell_arcs(cell)
+            stress.net_names(cell.subcircuit, cell.inputs, [pin.name for pin in cell.outputs])
+        except (KitError, LogicError, stress.StressError) as error:
+            text = str(error)
+            problems.append(text if text.startswith(name) else f"{name}: {text}")
+            continue
+        if not arcs:
+            problems.append(f"{name}: its functions give no timing arc")
+    if problems:
+        raise FlowError("the run stops before any simulation, because these cells cannot be characterised:\n"
+                        + "\n".join(f"  {problem}" for problem in problems))
 
 
 def default_workers() -> int:
@@ -487,6 +518,7 @@ def run(flow: Flow, names: list, levels: tuple) -> dict:
     """Every stage of a cell set, each one call; every simulation runs before anything is written."""
     build, kit = flow.build, flow.kit
     clear_outputs(build)
+    check_cells(kit, names)
     started = time.perf_counter()
 
     stages = {}

@@ -1,0 +1,3 @@
+[[cell]]
+name = "madeup_tie_1"
+sets = ["tie"]
