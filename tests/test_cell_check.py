@@ -139,3 +139,22 @@ def test_logic_error_of_a_command_gives_exit_2(monkeypatch, capsys):
     assert cli.main(["kit", "--set", "tie", "--variants"]) == 2
     error = capsys.readouterr().err
     assert error == "quill-derate: a vector needs at least one input pin\n"
+
+
+@pytest.mark.kit
+def test_three_state_cell_is_refused(kit):
+    with pytest.raises(flow.FlowError) as caught:
+        flow.check_cells(kit, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__ebufn_1"])
+    assert problem_lines(str(caught.value)) == ["sky130_fd_sc_hd__ebufn_1: three-state output Z, and three-state "
+                                                "cells are not characterised"]
+
+
+@pytest.mark.parametrize("text", ['[[cell]]\nname = "sky130_fd_sc_hd__inv_1"\n', "[[cell]\nname = ", "cell = 3\n"])
+def test_garbled_cell_list_fails(tmp_path, monkeypatch, text):
+    (tmp_path / "cells.toml").write_text(text)
+    monkeypatch.setattr(flow, "CELL_LIST", tmp_path / "cells.toml")
+    with pytest.raises(flow.FlowError, match="cannot read the cell list"):
+        flow.cell_set("ci")
+    (tmp_path / "cells.toml").unlink()
+    with pytest.raises(flow.FlowError, match="cannot read the cell list"):
+        flow.cell_set("ci")

@@ -30,8 +30,11 @@ def say(text: str):
 
 
 def cell_set(name: str) -> list:
-    data = tomllib.loads(CELL_LIST.read_text())
-    names = [entry["name"] for entry in data["cell"] if name in entry["sets"]]
+    try:
+        data = tomllib.loads(CELL_LIST.read_text())
+        names = [entry["name"] for entry in data["cell"] if name in entry["sets"]]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise FlowError(f"cannot read the cell list {CELL_LIST}: {type(error).__name__}: {error}") from None
     if not names:
         known = sorted({set_name for entry in data["cell"] for set_name in entry["sets"]})
         raise FlowError(f"unknown cell set {name!r}; {CELL_LIST.name} has the sets {', '.join(known)}")
@@ -51,6 +54,12 @@ def check_cells(kit: Kit, names: list):
         if kinds:
             problems.append(f"{name}: sequential (Liberty group{'s' if len(kinds) > 1 else ''} "
                             f"{' and '.join(kinds)}), and sequential cells are not characterised")
+            continue
+        # an enable arc comes from three_state, which the arcs leave out, so such a cell would be written short
+        three_state = [pin.args[0] for pin in group.groups("pin") if pin.attr("three_state") is not None]
+        if three_state:
+            problems.append(f"{name}: three-state output {' '.join(three_state)}, and three-state cells are not "
+                            "characterised")
             continue
         try:
             cell = kit.cell(name)
