@@ -283,16 +283,28 @@ def test_cells_and_levels_of_a_run():
 def test_levels_of_a_build_and_its_aged_omissions(tmp_path):
     from quill_derate import worst
 
-    vectors = tmp_path / "lib" / "vectors"
-    vectors.mkdir(parents=True)
-    with pytest.raises(flow.FlowError, match="holds no vector library"):
-        flow.built_levels(tmp_path)
-    for name in ("bti_51p5mV.lib", "bti_25p8mV.lib"):
-        (vectors / name).write_text("library (v) {}\n")
-    assert flow.built_levels(tmp_path) == [25.8, 51.5]
-    (vectors / "bti_5x5mV.lib").write_text("library (v) {}\n")
-    with pytest.raises(flow.FlowError, match="no level in its name"):
-        flow.built_levels(tmp_path)
+    summary = tmp_path / "summary.json"
+    with pytest.raises(flow.FlowError, match="summary.json: no levels of the run"):
+        flow.run_levels(tmp_path)
+    for garbled in ('{"levels_mv": [51.5', '{"levels": [51.5]}', '[51.5]', '{"levels_mv": "51.5"}',
+                    '{"levels_mv": [51.5, 51.5]}', '{"levels_mv": [true, 51.5]}'):
+        summary.write_text(garbled)
+        with pytest.raises(flow.FlowError, match="summary.json"):
+            flow.run_levels(tmp_path)
+    summary.write_text('{"levels_mv": [8.6, 51.5]}')
+    with pytest.raises(flow.FlowError, match="summary.json: 8.6 mV is not a level"):
+        flow.run_levels(tmp_path)
+    # the files in lib/vectors play no part
+    (tmp_path / "lib" / "vectors").mkdir(parents=True)
+    (tmp_path / "lib" / "vectors" / "bti_17p2mV.lib").write_text("library (v) {}\n")
+    summary.write_text('{"levels_mv": [51.5]}')
+    assert flow.run_levels(tmp_path) == [51.5]
+    summary.write_text('{"levels_mv": [51.5, 34.3, 17.2]}')
+    assert flow.run_levels(tmp_path) == [17.2, 25.8, 34.3, 51.5]
+    assert flow.chosen_levels(tmp_path) == [17.2, 25.8, 34.3, 51.5]
+    assert flow.chosen_levels(tmp_path, [51.5, 25.8]) == [25.8, 51.5]
+    with pytest.raises(flow.FlowError, match="wrote no library at 8.6 mV; it wrote 17.2, 25.8, 34.3, 51.5 mV"):
+        flow.chosen_levels(tmp_path, [51.5, 8.6])
 
     with pytest.raises(flow.FlowError, match="omitted.txt is missing"):
         flow.refresh_aged_omissions(tmp_path, [])
@@ -302,3 +314,67 @@ def test_levels_of_a_build_and_its_aged_omissions(tmp_path):
     flow.refresh_aged_omissions(tmp_path, [selection])
     assert (tmp_path / "omitted.txt").read_text() == ("c__v1 A-Y/always@bti_51p5mV round 0 failed\n"
                                                       "c A-Y/always@aged_bti_34p3mV vector 1 was left without it\n")
+
+
+def made_up_age(tmp_path, monkeypatch, *options):
+    from made_up_build import StandInKit
+
+    monkeypatch.setattr(cli, "Kit", StandInKit)
+    return cli.main(["age", "--build", str(tmp_path), *options])
+
+
+def test_age_takes_the_levels_of_the_run_and_leaves_no_older_aged_library(tmp_path, monkeypatch, capsys):
+    from made_up_build import aged_path, write_build
+
+    lib = write_build(tmp_path, levels=(51.5,))
+    # a vector library, an aged library and an aged omission that this run did not write
+    (lib / "vectors" / "bti_17p2mV.lib").write_text((lib / "vectors" / "bti_51p5mV.lib").read_text())
+    aged_path(lib, 17.2).parent.mkdir()
+    aged_path(lib, 17.2).write_text("library (kitlib_bti_17p2mV) {}\n")
+    with (tmp_path / "omitted.txt").open("a") as omitted:
+        omitted.write("sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_17p2mV vector 1 was left without it\n")
+
+    assert made_up_age(tmp_path, monkeypatch) == 0
+    assert sorted((lib / "aged").iterdir()) == [aged_path(lib, 51.5)]
+    assert "@aged_" not in (tmp_path / "omitted.txt").read_text()
+    assert "@bti_51p5mV round 0 failed" in (tmp_path / "omitted.txt").read_text()
+
+    # a level that the run did not write is refused, even with its vector library there
+    capsys.readouterr()
+    assert made_up_age(tmp_path, monkeypatch, "--levels", "17.2") == 2
+    assert "wrote no library at 17.2 mV" in capsys.readouterr().err
+
+
+def test_age_without_a_vector_library_of_the_run_fails_and_leaves_no_aged_library(tmp_path, monkeypatch, capsys):
+    from made_up_build import aged_path, write_build
+
+    lib = write_build(tmp_path, levels=(17.2, 34.3, 51.5))
+    assert made_up_age(tmp_path, monkeypatch) == 0
+    assert sorted((lib / "aged").iterdir()) == sorted(aged_path(lib, level) for level in (17.2, 25.8, 34.3, 51.5))
+    assert cli.main(["check", "worst", "--build", str(tmp_path)]) == 0
+    assert "worst PASS: 4 levels" in capsys.readouterr().out
+
+    (lib / "vectors" / "bti_34p3mV.lib").unlink()
+    with (tmp_path / "omitted.txt").open("a") as omitted:
+        omitted.write("sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_51p5mV vector 1 was left without it\n")
+    capsys.readouterr()
+    assert made_up_age(tmp_path, monkeypatch) == 2
+    assert "bti_34p3mV.lib: the vector library at 34.3 mV is missing" in capsys.readouterr().err
+    assert not aged_path(lib, 34.3).exists()
+    # the other levels' libraries of the earlier age are gone too, so none passes for a new one
+    assert not (lib / "aged").exists()
+    assert cli.main(["check", "worst", "--build", str(tmp_path)]) == 2
+    # and so are their rows of omitted.txt, while the others stay
+    assert (tmp_path / "omitted.txt").read_text() == "sky130_fd_sc_hd__inv_1__v1 A-Y/always@bti_51p5mV round 0 failed\n"
+
+
+def test_age_without_the_runs_summary_fails(tmp_path, monkeypatch, capsys):
+    from made_up_build import aged_path, write_build
+
+    lib = write_build(tmp_path)
+    assert made_up_age(tmp_path, monkeypatch) == 0
+    (tmp_path / "summary.json").write_text('{"levels_mv": ')
+    capsys.readouterr()
+    assert made_up_age(tmp_path, monkeypatch) == 2
+    assert "summary.json: no levels of the run to read" in capsys.readouterr().err
+    assert not aged_path(lib, 51.5).exists()

@@ -76,30 +76,71 @@ def test_kit_cells_have_pins_grids_and_netlists(kit):
         kit.cell("sky130_fd_sc_hd__nocell_1")
 
 
+SIGNOFF = Path(__file__).parent.parent / "signoff"
+
+
+@pytest.fixture
+def shared_kit(kit, monkeypatch):
+    """The command line takes the session's kit, so the kit's Liberty file is parsed once."""
+    monkeypatch.setattr(cli, "Kit", lambda name: kit)
+
+
 @pytest.mark.kit
-def test_variants_list_every_vector_in_pin_order(capsys):
-    from quill_derate import cli
+def test_variants_list_every_vector_in_pin_order(capsys, shared_kit):
+    import tomllib
 
     assert cli.main(["kit", "--set", "full", "--variants"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[:2] == ["[library]", "cells = ["] and lines[-1] == "]"
-    names = [line.strip().strip('",') for line in lines[2:-1]]
+    printed = tomllib.loads(capsys.readouterr().out)
+    names = printed["library"]["cells"]
     # a221oi_1 has five inputs, o211ai_2 four, fa_2 and mux2i_4 three
     assert len(names) == 2 + 4 + 4 + 4 + 32 + 16 + 8 + 8
     assert names[:2] == ["sky130_fd_sc_hd__inv_1__v0", "sky130_fd_sc_hd__inv_1__v1"]
     assert "sky130_fd_sc_hd__a221oi_1__v10110" in names
+    assert printed["library"]["netlist"] == "build/netlists/{corner}/{cell}.sp"
 
 
+@pytest.mark.kit
+@pytest.mark.parametrize("include,option", [("vectors", "--variants"), ("aged", "--aged")])
 @pytest.mark.parametrize("name", ["ci", "full"])
-def test_aged_cells_are_those_signoff_reads(capsys, name):
+def test_printed_includes_are_the_committed_ones(capsys, shared_kit, include, option, name):
+    """signoff/vectors.SET.toml and signoff/aged.SET.toml are what kit prints, byte for byte."""
+    assert cli.main(["kit", "--set", name, option]) == 0
+    assert capsys.readouterr().out == (SIGNOFF / f"{include}.{name}.toml").read_text()
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name", ["ci", "full"])
+def test_aged_cells_are_those_signoff_reads(capsys, shared_kit, name):
     import tomllib
 
-    from quill_derate import cli, flow
+    from quill_derate import flow
 
     assert cli.main(["kit", "--set", name, "--aged"]) == 0
     printed = tomllib.loads(capsys.readouterr().out)
     assert printed["library"]["cells"] == flow.cell_set(name)
     assert [cell["bench"] for cell in printed["cell"]] == [
         "aged_" + cell.removeprefix("sky130_fd_sc_hd__") for cell in flow.cell_set(name)]
-    committed = tomllib.loads((Path(__file__).parent.parent / "signoff" / f"aged.{name}.toml").read_text())
-    assert committed["library"] == printed["library"] and committed["cell"] == printed["cell"]
+    # only the ci set has committed samples
+    assert [entry["committed"] for entry in printed.get("rebuilt", [])] == (
+        ["samples/aged/sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV.lib"] if name == "ci" else [])
+
+
+@pytest.mark.parametrize("option", ["--variants", "--aged", None])
+def test_unknown_set_prints_nothing(capsys, option):
+    assert cli.main(["kit", "--set", "nosuchset"] + ([option] if option else [])) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "unknown cell set 'nosuchset'; cells.toml has the sets ci, full" in captured.err
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("option", ["--variants", "--aged", None])
+def test_unknown_cell_prints_nothing(capsys, monkeypatch, shared_kit, option):
+    from quill_derate import flow
+
+    # the unknown cell comes after a good one, so a line printed as it goes would show
+    monkeypatch.setattr(flow, "cell_set", lambda name: ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nocell_1"])
+    assert cli.main(["kit", "--set", "ci"] + ([option] if option else [])) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "cell sky130_fd_sc_hd__nocell_1 is not in" in captured.err

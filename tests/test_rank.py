@@ -143,8 +143,27 @@ def test_equal_figures_keep_the_library_order(tmp_path):
 
 
 def test_missing_inverter_fails(tmp_path):
-    with pytest.raises(RankError, match="inv_1 is not in the fresh library"):
+    with pytest.raises(RankError, match="inv_1 is not among the cells to rank"):
         ranked(tmp_path, {NAND: [arc("A", "B", rise=(30, 5), fall=(25, 5))]})
+    fresh, aged = write(tmp_path, {NAND: [arc("A", "B", rise=(30, 5), fall=(25, 5))]})
+    with pytest.raises(RankError, match=f"fresh.lib lacks {INVERTER} of the cells to rank"):
+        rank_files(fresh, aged, {INVERTER: SELECTION, NAND: SELECTION})
+
+
+def test_the_cells_ranked_are_those_asked_for(tmp_path):
+    cells = {INVERTER: [arc("A", rise=(20, 5), fall=(15, 5))], NAND: [arc("A", "B", rise=(30, 8), fall=(25, 8))],
+             NOR: [arc("A", "!B", rise=(30, 3), fall=(25, 3))]}
+    fresh, aged = write(tmp_path, cells, levels=(34.3, 51.5))
+    ranking = rank_files(fresh, aged, {INVERTER: SELECTION, NOR: SELECTION})
+    assert [[cell.cell for cell in level.cells] for level in ranking.levels] == [[INVERTER, NOR]] * 2
+
+    # a cell to rank that an aged library lacks fails, naming the cell and the file
+    text = aged[34.3].read_text()
+    # the last cell goes, and the library's closing brace stays
+    aged[34.3].write_text(text[:text.index(f'  cell ("{NOR}")')] + "}\n")
+    with pytest.raises(RankError, match=f"aged_34.3.lib lacks {NOR} of the cells to rank"):
+        rank_files(fresh, aged, {INVERTER: SELECTION, NOR: SELECTION})
+    assert rank_files(fresh, aged, {INVERTER: SELECTION, NAND: SELECTION}).at(34.3).cell(NAND).rank == 1
 
 
 def test_unaged_inverter_fails(tmp_path):
@@ -219,3 +238,56 @@ def test_cell_without_timing_groups_is_not_ranked(tmp_path):
     assert [cell.cell for cell in level.cells] == [INVERTER]
     assert [(entry.cell, entry.missing) for entry in level.incomplete] == [(NAND, 0)]
     assert f"{NAND} (no delay table in the fresh library)" in table_markdown(ranking)
+
+
+def made_up_rank(tmp_path, monkeypatch, *options):
+    from quill_derate import cli
+
+    from made_up_build import StandInKit
+
+    monkeypatch.setattr(cli, "Kit", StandInKit)
+    return cli.main(["rank", "--build", str(tmp_path / "build"), "--report", str(tmp_path / "ranking.md"),
+                     "--made-by", "a made-up run", *options])
+
+
+def test_rank_of_an_unknown_set_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
+    from made_up_build import write_build
+
+    write_build(tmp_path / "build")
+    assert made_up_rank(tmp_path, monkeypatch, "--set", "nosuchset") == 2
+    captured = capsys.readouterr()
+    assert "unknown cell set 'nosuchset'; cells.toml has the sets ci, full" in captured.err
+    assert captured.out == ""
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["build"]
+
+
+def test_rank_fails_on_a_cell_of_the_set_that_an_aged_library_lacks(tmp_path, monkeypatch, capsys):
+    from quill_derate import cli
+    from quill_derate.liberty import parse_file, write_file
+
+    from made_up_build import CI, StandInKit, aged_path, write_build
+
+    build = tmp_path / "build"
+    # the build holds a cell that is not of the ci set, and it is not ranked
+    lib = write_build(build, names=CI + ["sky130_fd_sc_hd__buf_1"], levels=(17.2, 34.3, 51.5))
+    monkeypatch.setattr(cli, "Kit", StandInKit)
+    assert cli.main(["age", "--build", str(build)]) == 0
+    root = parse_file(aged_path(lib, 34.3)).root
+    root.children = [child for child in root.children if getattr(child, "args", None) != [CI[1]]]
+    write_file(root, aged_path(lib, 34.3))
+    capsys.readouterr()
+
+    assert made_up_rank(tmp_path, monkeypatch, "--set", "ci") == 2
+    captured = capsys.readouterr()
+    assert f"{aged_path(lib, 34.3)} lacks {CI[1]} of the cells to rank" in captured.err
+    assert captured.out == ""
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["build"]
+
+    # the levels are the run's, and --levels chooses among them
+    assert made_up_rank(tmp_path, monkeypatch, "--set", "ci", "--levels", "8.6") == 2
+    assert "wrote no library at 8.6 mV" in capsys.readouterr().err
+    assert made_up_rank(tmp_path, monkeypatch, "--set", "ci", "--levels", "51.5", "25.8") == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["build", "ranking-ci.png", "ranking.md"]
+    text = (tmp_path / "ranking.md").read_text()
+    assert "### 25.8 mV" in text and "### 51.5 mV" in text and "### 34.3 mV" not in text
+    assert all(text.count(f"| {name} |") == 2 for name in CI) and "buf_1" not in text

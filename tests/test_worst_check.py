@@ -215,15 +215,18 @@ def test_a_second_table_of_one_kind_fails(tmp_path):
 
 
 def test_summary_levels(tmp_path):
-    from quill_derate.worst_check import summary_levels
+    """The check takes the levels of the run as age and rank do, from its summary."""
+    from quill_derate.flow import FlowError, run_levels
+    from quill_derate.worst_check import level_text
 
     summary = tmp_path / "summary.json"
     summary.write_text('{"levels_mv": [17.2, 34.3, 51.5]}')
-    assert summary_levels(summary) == ["17p2mV", "34p3mV", "51p5mV", "25p8mV"]
+    assert [level_text(level) for level in run_levels(tmp_path)] == ["17p2mV", "25p8mV", "34p3mV", "51p5mV"]
     summary.write_text('{"levels_mv": [51.5]}')
-    assert summary_levels(summary) == ["51p5mV"]
+    assert [level_text(level) for level in run_levels(tmp_path)] == ["51p5mV"]
     summary.write_text('{"levels": [51.5]}')
-    with pytest.raises(WorstCheckError):
-        summary_levels(summary)
-    with pytest.raises(WorstCheckError):
-        summary_levels(tmp_path / "none.json")
+    with pytest.raises(FlowError):
+        run_levels(tmp_path)
+    summary.unlink()
+    with pytest.raises(FlowError):
+        run_levels(tmp_path)

@@ -17,36 +17,70 @@ from .spice.runner import NgspiceError, OutputError
 
 AGED_BENCH_REASON = ("each arc edge of an aged library comes from its own vector, so no one netlist stands "
                      "for the cell")
+VARIANT_NETLIST = "build/netlists/{corner}/{cell}.sp"
+# the ci set's build is committed under samples/, and signoff's rebuilt check holds each build to it
+SAMPLED_SET = "ci"
+SAMPLE_LEVEL_MV = 51.5
 
 
 def kit_command(args):
     kit = Kit(args.kit)
+    names = flows.cell_set(args.set)
     if args.variants:
-        print("[library]\ncells = [")
-        for name in flows.cell_set(args.set):
-            for bits in vectors(kit.cell(name).inputs):
-                print(f'    "{stress.variant_name(name, bits)}",')
-        print("]")
-        return 0
-    if args.aged:
-        names = flows.cell_set(args.set)
-        print("[library]\ncells = [" + "".join(f'\n    "{name}",' for name in names) + "\n]")
-        for name in names:
-            print(f'\n[[cell]]\nname = "{name}"\nbench = "aged_{name.removeprefix("sky130_fd_sc_hd__")}"\n'
-                  f'reason = "{AGED_BENCH_REASON}"')
-        return 0
-    header = kit.header()
-    print(f"kit {kit.name}: {kit.liberty_file}")
-    print(f"operating conditions {header.operating_conditions}: {header.voltage} V, {header.temperature} C")
-    for name, value in sorted(header.thresholds.items()):
-        print(f"{name} {value:g}")
-    print(f"slew_derate_from_library {header.slew_derate:g}, driver waveform {header.driver_waveform}")
-    for name in flows.cell_set(args.set):
-        cell = kit.cell(name)
-        print(f"{name}: inputs {' '.join(cell.inputs)}, outputs "
-              f"{' '.join(f'{pin.name}={pin.function}' for pin in cell.outputs)}, "
-              f"grid {len(cell.slews)} x {len(cell.loads)}, {len(cell.subcircuit.devices)} devices")
+        text = variants_include(kit, args.set, names)
+    elif args.aged:
+        text = aged_include(kit, args.set, names)
+    else:
+        text = kit_text(kit, names)
+    # the whole text is formed first, so an error prints nothing
+    sys.stdout.write(text)
     return 0
+
+
+def cells_list(names: list) -> str:
+    return "[library]\ncells = [\n" + "".join(f'    "{name}",\n' for name in names) + "]\n"
+
+
+def rebuilt_section(folder: str, name: str) -> str:
+    return (f'\n[[rebuilt]]\ncommitted = "samples/{folder}/{name}.lib"\n'
+            f'built = "build/lib/{folder}/{name}.lib"\n')
+
+
+def variants_include(kit, set_name: str, names: list) -> str:
+    """signoff/vectors.SET.toml: the vector library's variants of the set, and the committed sample's check."""
+    variants = [stress.variant_name(name, bits) for name in names for bits in vectors(kit.cell(name).inputs)]
+    text = (f"# the variants as `quill-derate kit --set {set_name} --variants` prints them\n" + cells_list(variants)
+            + f'netlist = "{VARIANT_NETLIST}"\n')
+    if set_name == SAMPLED_SET:
+        text += rebuilt_section("vectors", stress.corner_name(SAMPLE_LEVEL_MV))
+    return text
+
+
+def aged_include(kit, set_name: str, names: list) -> str:
+    """signoff/aged.SET.toml: the aged library's cells of the set with their benches, and the sample's check."""
+    for name in names:
+        kit.cell(name)
+    text = f"# the cells and benches as `quill-derate kit --set {set_name} --aged` prints them\n" + cells_list(names)
+    for name in names:
+        text += (f'\n[[cell]]\nname = "{name}"\nbench = "aged_{name.removeprefix("sky130_fd_sc_hd__")}"\n'
+                 f'reason = "{AGED_BENCH_REASON}"\n')
+    if set_name == SAMPLED_SET:
+        text += rebuilt_section("aged", worst.aged_name(kit.liberty().args[0], SAMPLE_LEVEL_MV))
+    return text
+
+
+def kit_text(kit, names: list) -> str:
+    header = kit.header()
+    lines = [f"kit {kit.name}: {kit.liberty_file}",
+             f"operating conditions {header.operating_conditions}: {header.voltage} V, {header.temperature} C"]
+    lines += [f"{name} {value:g}" for name, value in sorted(header.thresholds.items())]
+    lines.append(f"slew_derate_from_library {header.slew_derate:g}, driver waveform {header.driver_waveform}")
+    for name in names:
+        cell = kit.cell(name)
+        lines.append(f"{name}: inputs {' '.join(cell.inputs)}, outputs "
+                     f"{' '.join(f'{pin.name}={pin.function}' for pin in cell.outputs)}, "
+                     f"grid {len(cell.slews)} x {len(cell.loads)}, {len(cell.subcircuit.devices)} devices")
+    return "".join(line + "\n" for line in lines)
 
 
 def run_command(args):
@@ -64,13 +98,10 @@ def run_command(args):
 
 
 def age_command(args):
-    build = Path(args.build)
-    flow = flows.Flow(build, Kit(args.kit))
-    selections = flows.age(flow, sorted(args.levels or flows.built_levels(build)))
-    for selection in selections:
+    flow = flows.Flow(Path(args.build), Kit(args.kit))
+    for selection in flows.age_build(flow, args.levels):
         for cell, label, reason in selection.omitted:
             print(f"left out: {cell} {label} at {selection.level_mv:g} mV: {reason}")
-    flows.refresh_aged_omissions(build, selections)
     return 0
 
 
@@ -132,7 +163,7 @@ def worst_check_command(kit, build):
     lib = build / "lib"
     fresh = lib / "fresh" / "tt.lib"
     result = worst_check.check(fresh, lib / "vectors", lib / "aged", worst_check.kit_selection(kit, fresh),
-                               worst_check.summary_levels(build / "summary.json"))
+                               [worst_check.level_text(level) for level in flows.run_levels(build)])
     for problem in result.problems:
         print(f"  {problem}")
     print(f"worst {'PASS' if result.passed else 'FAIL'}: {result.summary()}")
@@ -141,18 +172,24 @@ def worst_check_command(kit, build):
 
 def rank_command(args):
     build = Path(args.build)
-    ranking = flows.rank_libraries(build, Kit(args.kit), sorted(args.levels or flows.built_levels(build)))
-    print(rank.table_markdown(ranking))
+    names = flows.cell_set(args.set)
+    if args.report and not args.made_by:
+        raise rank.RankError("the ranking report needs --made-by")
+    ranking = flows.rank_libraries(build, Kit(args.kit), flows.chosen_levels(build, args.levels), names)
+    table = rank.table_markdown(ranking)
     if args.report:
-        if not args.made_by:
-            raise rank.RankError("the ranking report needs --made-by")
+        # the section and the page are formed before the picture or the report is written
         report = Path(args.report)
         picture = report.with_name(f"{report.stem}-{args.set}.png")
-        rank.histogram_png(ranking, picture, args.histogram_level)
+        ranking.at(args.histogram_level)
         section = reports.ranking(ranking, args.set, args.made_by, picture.name, args.histogram_level,
                                   reports.load_summary(build) if args.with_build else None)
         text = report.read_text() if report.is_file() else reports.RANKING_TITLE
-        report.write_text(reports.with_section(text, reports.ranking_heading(args.set), section))
+        page = reports.with_section(text, reports.ranking_heading(args.set), section)
+        rank.histogram_png(ranking, picture, args.histogram_level)
+        report.write_text(page)
+    print(table)
+    if args.report:
         print(f"wrote {report} and {picture}")
     return 0
 
@@ -358,10 +395,11 @@ def main(argv=None):
 
     kit_parser = commands.add_parser("kit", help="print the kit's header, pins and grids")
     kit_parser.add_argument("--set", default="ci")
-    kit_parser.add_argument("--variants", action="store_true",
-                            help="print the vector library's cells of the set as signoff's [library] list")
-    kit_parser.add_argument("--aged", action="store_true",
-                            help="print the aged library's cells of the set and their benches for signoff")
+    include = kit_parser.add_mutually_exclusive_group()
+    include.add_argument("--variants", action="store_true",
+                         help="print signoff's include of the set's vector library (signoff/vectors.SET.toml)")
+    include.add_argument("--aged", action="store_true",
+                         help="print signoff's include of the set's aged library (signoff/aged.SET.toml)")
     kit_parser.set_defaults(handler=kit_command)
 
     run_parser = commands.add_parser("run", help="characterise a cell set fresh and aged")
@@ -381,7 +419,8 @@ def main(argv=None):
                                      "libraries, each arc edge from its worst vector")
     age_parser.add_argument("--build", default="build")
     age_parser.add_argument("--levels", type=float, nargs="+",
-                            help="dVth levels in mV (default every level of build/lib/vectors)")
+                            help="dVth levels in mV among those the run wrote (default all of them, from "
+                            "build/summary.json); the earlier aged libraries are removed")
     age_parser.set_defaults(handler=age_command)
 
     study_parser = commands.add_parser("study", help="compare interpolants on the held-out points of every "
@@ -404,9 +443,10 @@ def main(argv=None):
 
     rank_parser = commands.add_parser("rank", help="cells against inv_1 at each level from the built aged libraries")
     rank_parser.add_argument("--build", default="build")
-    rank_parser.add_argument("--set", default="ci", help="the set the build holds, which names the report's section")
+    rank_parser.add_argument("--set", default="ci", help="the cells to rank, which also name the report's section")
     rank_parser.add_argument("--levels", type=float, nargs="+",
-                             help="dVth levels in mV (default every level of build/lib/vectors)")
+                             help="dVth levels in mV among those the run wrote (default all of them, from "
+                             "build/summary.json)")
     rank_parser.add_argument("--report", help="write the set's section of this report (reports/ranking.md) and "
                              "its histogram beside it")
     rank_parser.add_argument("--made-by", help="the run that made the libraries")

@@ -566,25 +566,40 @@ def write_omitted(build: Path, omitted: list):
     (build / "omitted.txt").write_text("".join(f"{cell} {key} {reason}\n" for cell, key, reason in omitted))
 
 
-def built_levels(build: Path) -> list:
-    """Levels of the vector libraries in a build, from their file names (bti_51p5mV.lib)."""
-    found = []
-    for path in sorted((Path(build) / "lib" / "vectors").glob("bti_*mV.lib")):
-        text = path.stem.removeprefix("bti_").removesuffix("mV")
-        try:
-            level = float(text.replace("p", "."))
-        except ValueError:
-            raise FlowError(f"{path}: no level in its name") from None
-        if stress.corner_name(level) != path.stem:
-            raise FlowError(f"{path}: no level in its name")
-        found.append(level)
-    if not found:
-        raise FlowError(f"{Path(build) / 'lib' / 'vectors'} holds no vector library")
-    return found
+def run_levels(build: Path) -> list:
+    """The levels of every library the run in build wrote, ascending, from its build/summary.json.
+
+    They are the run's direct levels (levels_mv) and 25.8 mV when 17.2 and
+    34.3 mV ran, whatever files stand in build/lib.
+    """
+    path = Path(build) / "summary.json"
+    try:
+        direct = json.loads(path.read_text())["levels_mv"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{path}: no levels of the run to read ({error})") from None
+    if (not isinstance(direct, list) or len(set(direct)) != len(direct)
+            or not all(type(level) in (int, float) for level in direct)):
+        raise FlowError(f"{path}: levels_mv is {direct!r}, not a list of distinct levels in mV")
+    try:
+        return sorted(written_levels(checked_levels(direct)))
+    except FlowError as error:
+        raise FlowError(f"{path}: {error}") from None
 
 
-def refresh_aged_omissions(build: Path, selections: list):
-    """omitted.txt with the aged rows of these selections in place of the earlier ones."""
+def chosen_levels(build: Path, asked=None) -> list:
+    """The levels the run in build wrote, or those of them that asked names; a level it did not write fails."""
+    levels = run_levels(build)
+    if not asked:
+        return levels
+    unwritten = [level for level in asked if level not in levels]
+    if unwritten:
+        raise FlowError(f"the run in {build} wrote no library at {unwritten[0]:g} mV; it wrote "
+                        f"{', '.join(f'{level:g}' for level in levels)} mV")
+    return sorted(set(asked))
+
+
+def unaged_omissions(build: Path) -> list:
+    """The rows of omitted.txt that are not of an aged library."""
     path = Path(build) / "omitted.txt"
     if not path.is_file():
         raise FlowError(f"{path} is missing; run the characterisation first")
@@ -593,7 +608,12 @@ def refresh_aged_omissions(build: Path, selections: list):
         cell, key, reason = (line.split(" ", 2) + ["", ""])[:3]
         if "@aged_" not in key:
             kept.append((cell, key, reason))
-    write_omitted(build, kept + aged_omissions(selections))
+    return kept
+
+
+def refresh_aged_omissions(build: Path, selections: list):
+    """omitted.txt with the aged rows of these selections in place of the earlier ones."""
+    write_omitted(build, unaged_omissions(build) + aged_omissions(selections))
 
 
 def write_fresh(flow: Flow, fresh: list):
@@ -626,20 +646,48 @@ def write_level(flow: Flow, names: list, stressed: dict, pairs: list, level: flo
             (netlists / f"{variant}.sp").write_text(shifted)
 
 
+def aged_folder(build: Path) -> Path:
+    return Path(build) / "lib" / "aged"
+
+
 def age(flow: Flow, levels: list) -> list:
-    """The aged library of each level from the fresh and vector libraries in the build."""
+    """The aged library of each level from the fresh and vector libraries in the build.
+
+    The aged folder ends up holding exactly these libraries: the earlier ones
+    go first, every library is formed before any is written, and a failure
+    leaves no aged library.
+    """
     def note(level):
         return library.generator_note(f"each arc edge's delay and transition tables from its worst vector at "
                                       f"{level:g} mV, every other attribute from the fresh library")
 
+    folder = aged_folder(flow.build)
+    shutil.rmtree(folder, ignore_errors=True)
     try:
         written = worst.write_aged(flow.build, flow.kit, levels, note)
-    except worst.WorstError as error:
-        raise FlowError(str(error)) from None
+    except BaseException as error:
+        shutil.rmtree(folder, ignore_errors=True)
+        if isinstance(error, worst.WorstError):
+            raise FlowError(str(error)) from None
+        raise
     for path, selection in written:
         flow.log(f"wrote {path}: {len(selection.choices)} arc edges, {len(selection.omitted)} timing groups "
                  "left out")
     return [selection for _, selection in written]
+
+
+def age_build(flow: Flow, asked=None) -> list:
+    """quill-derate age: the aged libraries again at the levels the run wrote (or those of them asked for).
+
+    The earlier aged libraries and their rows of omitted.txt go first, so a
+    failed age leaves neither, and a good one leaves the new libraries' rows.
+    """
+    shutil.rmtree(aged_folder(flow.build), ignore_errors=True)
+    kept = unaged_omissions(flow.build)
+    write_omitted(flow.build, kept)
+    selections = age(flow, chosen_levels(flow.build, asked))
+    write_omitted(flow.build, kept + aged_omissions(selections))
+    return selections
 
 
 def worst_summary(selections: list) -> list:
@@ -659,13 +707,12 @@ def shift_data(shifts: ShiftTables, pair_grids: dict) -> dict:
             "omitted": [list(entry) for entry in shifts.omitted]}
 
 
-def rank_libraries(build: Path, kit: Kit, levels: list):
-    """Cells against inv_1 at each level, from the built aged and fresh libraries."""
+def rank_libraries(build: Path, kit: Kit, levels: list, names: list):
+    """The cells named, against inv_1 at each level, from the built aged and fresh libraries."""
     lib = Path(build) / "lib"
-    fresh = lib / "fresh" / "tt.lib"
-    names = [cell.args[0] for cell in rank.read_root(fresh).groups("cell")]
-    paths = {level: lib / "aged" / f"{worst.aged_name(kit.liberty().args[0], level)}.lib" for level in levels}
-    return rank.rank_files(fresh, paths, {name: worst.selection_grid(kit.cell(name)) for name in names})
+    paths = {level: aged_folder(build) / f"{worst.aged_name(kit.liberty().args[0], level)}.lib" for level in levels}
+    return rank.rank_files(lib / "fresh" / "tt.lib", paths,
+                           {name: worst.selection_grid(kit.cell(name)) for name in names})
 
 
 def rank_cells(flow: Flow, levels: list) -> dict | None:
@@ -675,7 +722,7 @@ def rank_cells(flow: Flow, levels: list) -> dict | None:
         flow.log(f"ranking: not formed, because {rank.INVERTER} is not among the cells of this run")
         return None
     try:
-        ranking = rank_libraries(flow.build, flow.kit, levels)
+        ranking = rank_libraries(flow.build, flow.kit, levels, names)
     except rank.RankError as error:
         raise FlowError(f"ranking: {error}") from None
     for level in ranking.levels:

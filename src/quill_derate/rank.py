@@ -147,27 +147,32 @@ def selected_values(timing, table_name: str, selection: tuple, where: str) -> li
 
 
 def fresh_edges(fresh_root, selection: dict) -> dict:
-    """Selected fresh delays of every cell as {cell: {arc: {table: values}}}."""
+    """Selected fresh delays of every cell of selection as {cell: {arc: {table: values}}}."""
     cells = {}
-    for cell in fresh_root.groups("cell"):
-        name = cell.args[0]
-        if name in cells:
+    for name, grid in selection.items():
+        found = [cell for cell in fresh_root.groups("cell") if cell.args[:1] == [name]]
+        if not found:
+            raise RankError(f"the fresh library lacks {name}")
+        if len(found) > 1:
             raise RankError(f"the fresh library holds {name} twice")
-        if name not in selection:
-            raise RankError(f"no selection grid for {name}")
         arcs = {}
-        for key, timing in timing_groups(cell).items():
+        for key, timing in timing_groups(found[0]).items():
             arcs[key] = {}
             for table_name in DELAY_TABLES:
                 if timing.group(table_name) is None:
                     continue
-                values = selected_values(timing, table_name, selection[name], f"fresh {name} {key}")
+                values = selected_values(timing, table_name, grid, f"fresh {name} {key}")
                 if not math.fsum(values) > 0:
                     raise RankError(f"fresh {name} {key} {table_name}: summed delay over the selection "
                                     f"grid is {math.fsum(values):g} ns, not positive")
                 arcs[key][table_name] = values
         cells[name] = arcs
     return cells
+
+
+def lacking_cells(root, names) -> list:
+    held = {cell.args[0] for cell in root.groups("cell") if cell.args}
+    return [name for name in names if name not in held]
 
 
 # ranking
@@ -201,7 +206,9 @@ def rank_level(fresh: dict, aged_root, level_mv: float, selection: dict) -> Leve
     measured, incomplete = [], []
     for name, arcs in fresh.items():
         aged_cell = aged_root.group("cell", name)
-        aged_groups = timing_groups(aged_cell) if aged_cell is not None else {}
+        if aged_cell is None:
+            raise RankError(f"the aged library at {level_mv:g} mV lacks {name}")
+        aged_groups = timing_groups(aged_cell)
         unknown = sorted(aged_groups.keys() - arcs.keys())
         if unknown:
             raise RankError(f"{level_mv:g} mV {name}: timing groups {', '.join(unknown)} are not in the fresh library")
@@ -229,13 +236,14 @@ def rank_level(fresh: dict, aged_root, level_mv: float, selection: dict) -> Leve
 
 
 def rank(fresh_root, aged_roots: dict, selection: dict) -> Ranking:
-    """Cells ranked by pooled %aging at every level, against inv_1.
+    """The cells of selection ranked by pooled %aging at every level, against inv_1.
 
     aged_roots maps the level in mV to the aged library's root group, and
-    selection maps each cell to its (slews, loads) of the selection grid.
+    selection maps each cell to rank, in order, to its (slews, loads) of the
+    selection grid. A cell that the fresh or an aged library lacks fails.
     """
-    if fresh_root.group("cell", INVERTER) is None:
-        raise RankError(f"{INVERTER} is not in the fresh library")
+    if INVERTER not in selection:
+        raise RankError(f"{INVERTER} is not among the cells to rank, so no cell can be set against it")
     if not aged_roots:
         raise RankError("no aged library to rank")
     fresh = fresh_edges(fresh_root, selection)
@@ -244,8 +252,14 @@ def rank(fresh_root, aged_roots: dict, selection: dict) -> Ranking:
 
 
 def rank_files(fresh_path, aged_paths: dict, selection: dict) -> Ranking:
+    """rank() on the libraries in these files; a cell to rank that one of them lacks fails, naming the file."""
+    fresh = read_root(fresh_path)
     aged = {level_mv: read_root(path) for level_mv, path in aged_paths.items()}
-    return rank(read_root(fresh_path), aged, selection)
+    for path, root in [(fresh_path, fresh)] + [(aged_paths[level_mv], aged[level_mv]) for level_mv in aged]:
+        lacking = lacking_cells(root, selection)
+        if lacking:
+            raise RankError(f"{path} lacks {', '.join(lacking)} of the cells to rank")
+    return rank(fresh, aged, selection)
 
 
 # reporting

@@ -194,25 +194,32 @@ def place_comment(timing: Group, text: str):
 
 
 def write_aged(build: Path, kit, levels: list, note) -> list:
-    """An aged library per level from the fresh and vector libraries in build/lib."""
+    """An aged library per level from the fresh and vector libraries in build/lib.
+
+    Every level's vector library must be there, and every aged library is
+    formed before the first is written.
+    """
+    vector_paths = {level: build / "lib" / "vectors" / f"{stress.corner_name(level)}.lib" for level in levels}
+    for level, path in vector_paths.items():
+        if not path.is_file():
+            raise WorstError(f"{path}: the vector library at {level:g} mV is missing")
     try:
         fresh_root = parse_file(build / "lib" / "fresh" / "tt.lib").root
     except (LibertyError, OSError) as error:
         raise WorstError(f"fresh library: {error}") from None
     kit_library = kit.liberty()
     selection_grids = {cell.args[0]: selection_grid(kit.cell(cell.args[0])) for cell in fresh_root.groups("cell")}
-    written = []
-    for level in levels:
-        corner = stress.corner_name(level)
+    formed = []
+    for level, vector_path in vector_paths.items():
         try:
-            vector_root = parse_file(build / "lib" / "vectors" / f"{corner}.lib").root
+            vector_root = parse_file(vector_path).root
         except (LibertyError, OSError) as error:
             raise WorstError(f"vector library at {level:g} mV: {error}") from None
         selection = choose(fresh_root, vector_root, selection_grids, level)
         name = aged_name(kit_library.args[0], level)
-        root = aged_root(fresh_root, vector_root, selection, name, note(level))
-        path = build / "lib" / "aged" / f"{name}.lib"
+        formed.append((build / "lib" / "aged" / f"{name}.lib", aged_root(fresh_root, vector_root, selection, name,
+                                                                       note(level)), selection))
+    for path, root, _ in formed:
         path.parent.mkdir(parents=True, exist_ok=True)
         write_file(root, path)
-        written.append((path, selection))
-    return written
+    return [(path, selection) for path, _, selection in formed]

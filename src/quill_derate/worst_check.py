@@ -81,16 +81,9 @@ def check(fresh_path, vectors_folder, aged_folder, selection: dict, levels: list
     return result
 
 
-def summary_levels(summary_path) -> list:
-    """Level texts of every library a run wrote: its direct levels, and 25.8 mV when 17.2 and 34.3 ran."""
-    import json
-
-    try:
-        direct = json.loads(Path(summary_path).read_text())["levels_mv"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise WorstCheckError(f"{summary_path}: no levels to read ({error})") from None
-    levels = list(direct) + ([25.8] if 17.2 in direct and 34.3 in direct else [])
-    return [f"{level:g}".replace(".", "p") + "mV" for level in levels]
+def level_text(level_mv: float) -> str:
+    """The level as library names hold it (51p5mV)."""
+    return f"{level_mv:g}".replace(".", "p") + "mV"
 
 
 def load(path):
@@ -121,7 +114,7 @@ def level_pairs(vectors_folder: Path, aged_folder: Path, library_name: str, prob
 def level_value(level: str) -> float:
     match = LEVEL_TEXT.fullmatch(level)
     value = float(f"{match[1]}.{match[2] or 0}") if match else None
-    if value is None or f"{value:g}".replace(".", "p") + "mV" != level:
+    if value is None or level_text(value) != level:
         raise WorstCheckError(f"cannot read a level from {level!r}")
     return value
 

@@ -47,10 +47,10 @@ Three libraries of the last recorded run are committed as samples (`samples/fres
 
 | Command | Does |
 |---|---|
-| `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set (with `--variants`, the vector library's cells as signoff's `[library]` list, and with `--aged`, the aged library's cells and their benches) |
+| `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set (with `--variants`, signoff's include of the set's vector library, `signoff/vectors.SET.toml`, and with `--aged`, that of its aged library, `signoff/aged.SET.toml`, each printed whole or, on an error, not at all) |
 | `quill-derate run --set ci` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the fresh, factor, vector and aged libraries, and the ranking |
-| `quill-derate age` | the aged libraries again from the fresh and vector libraries of a build (`--levels` to choose) |
-| `quill-derate rank --set SET --made-by "..." --report reports/ranking.md [--with-build]` | the ranking against inv_1 from a build's aged libraries, written as the set's section of the report with its histogram `reports/ranking-SET.png` |
+| `quill-derate age` | the aged libraries again from the fresh and vector libraries of a build, at the levels the run wrote (`build/summary.json`; `--levels` chooses among them); the earlier aged libraries are removed first, so the aged folder holds exactly the new ones, or none when `age` fails |
+| `quill-derate rank --set SET --made-by "..." --report reports/ranking.md [--with-build]` | the ranking of the set's cells against inv_1 from a build's aged libraries at the levels the run wrote, written as the set's section of the report with its histogram `reports/ranking-SET.png`; a cell of the set that a library lacks fails, and nothing is written |
 | `quill-derate check worst` | reads the built aged, vector and fresh libraries and confirms that each arc edge's tables and comment are those of the vector with the largest %aging |
 | `quill-derate study --set ci --report reports/pair-grids.md --points build/study/held-out.csv` | grows every pair's direct-run grid as `run` does and compares the interpolants on the held-out points of the final grids; the csv lists r and the floor of every held-out point |
 | `quill-derate run --set ci --cached-only` | the same from the result cache, failing where a session is not in it |
@@ -110,7 +110,7 @@ A cell's %aging at a level pools its arc edges: the summed shift of every `cell_
 
 ## Cell sets
 
-`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants as `quill-derate kit --set SET --variants` prints them, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches as `quill-derate kit --set SET --aged` prints them).
+`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants and their netlists, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches). The vector and aged includes are, byte for byte, what `quill-derate kit --set SET --variants` and `--aged` print, the ci set's with the `rebuilt` check of its committed sample.
 
 An aged library takes each arc edge from its own vector, so no one netlist stands for an aged cell, and signoff's `arcs` check cannot simulate it. Each aged cell therefore names a bench (`aged_<cell>`) that stands in for its logic and arcs, while signoff's `liberty` check reads the aged libraries in OpenSTA and Yosys, checks pins, conditions and senses, and fails on any warning. The benches compare the aged tables with direct aged runs and come with the validation step. Until then signoff's `logic` check finds no bench, and each aged cell stands on `signoff/pending` under `aged:logic:CELL/bench`. Only the ci set has committed samples for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`, `reports/pair-grids.md`, `reports/full-set.md` and `reports/ranking.md`.
 
