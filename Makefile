@@ -4,16 +4,17 @@ BIN := $(VENV)/bin
 
 .PHONY: run test signoff
 
+# no bytecode at install, which is half of pip's time; the first import compiles what is used
 $(BIN)/quill-derate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --no-cache-dir --quiet --disable-pip-version-check -e '.[test]'
+	$(BIN)/pip install --no-cache-dir --no-compile --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
 run: $(BIN)/quill-derate
 	$(BIN)/quill-derate run --set ci
 
 test: $(BIN)/quill-derate
-	$(BIN)/python -m pytest -q -p no:cacheprovider
+	$(BIN)/python -m pytest -q -p no:cacheprovider -n 2
 
 signoff:
 	signoff run signoff/fresh.toml

@@ -223,7 +223,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``reports/ranking.md``.
    * - **X7.** A standalone ``quill-derate age`` left ``build/omitted.txt`` as the earlier run wrote it, and ``age`` and ``rank`` failed on a build made with ``--levels 51.5`` because they asked for all four levels.
      - minor
-     - Both default to the levels of the vector libraries in the build, and ``age`` replaces the aged rows of ``build/omitted.txt`` with its own.
+     - Both take the levels that the run wrote from ``build/summary.json`` (Y3), and ``age`` replaces the aged rows of ``build/omitted.txt`` with its own.
      - ``tests/test_flow.py::test_levels_of_a_build_and_its_aged_omissions``.
    * - **X8.** A second ``cell_rise`` table appended to an aged timing group passed the check. OpenSTA reads the first, but another reader could take the last.
      - minor

@@ -1,11 +1,9 @@
-import os
 from pathlib import Path
 
 import pytest
 
 from quill_derate import cli
 from quill_derate.flow import cell_set
-from quill_derate.kit import Kit
 from quill_derate.liberty import LibertyError, Number, parse_file, parse_text, write_text
 from quill_derate.liberty import edit, scale
 
@@ -347,10 +345,7 @@ def write(path, text):
 
 
 @pytest.mark.kit
-def test_kit_subset_split_merge_round_trip(tmp_path, capsys):
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    kit = Kit(pdk_root=root)
+def test_kit_subset_split_merge_round_trip(kit, tmp_path, capsys):
     names = cell_set("ci")
     subset_path = tmp_path / "subset.lib"
     assert run(["lib", "subset", str(kit.liberty_file), *names, "-o", str(subset_path)], capsys)[0] == 0

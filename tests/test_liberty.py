@@ -397,14 +397,15 @@ def test_write_file_leaves_nothing_on_error(tmp_path):
 
 # kit
 @pytest.mark.kit
-def test_kit_tt_round_trip():
+def test_kit_tt_round_trip(kit):
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
     path = Path(root) / KIT_TT
     assert path.is_file(), f"{path} is missing"
 
-    document = parse_file(path)
-    library = document.root
+    # the session's one parse of the kit's tt file stands for the first
+    assert kit.liberty_file == path
+    library = kit.liberty()
     assert library.kind == "library"
     assert len(library.groups("cell")) > 400
     assert library.attr_text("nom_voltage") is not None

@@ -1,10 +1,11 @@
+import copy
 import os
 
 import pytest
 
 from quill_derate import sta_proof
 from quill_derate.kit import Kit
-from quill_derate.liberty import Complex, parse_file, write_file
+from quill_derate.liberty import Complex, write_file
 from quill_derate.sta_proof import StaProofError, compare_reports, parse_slacks, roundtrip_slacks
 
 PATH_TEMPLATE = """Startpoint: data[0] (input port clocked by clk)
@@ -49,13 +50,13 @@ def test_rewrite_of_the_kit_tt_library_times_exactly_alike(tmp_path):
 
 
 @pytest.mark.kit
-def test_planted_table_change_is_seen(tmp_path):
-    kit_lib = Kit().liberty_file
+def test_planted_table_change_is_seen(kit, tmp_path):
+    kit_lib = kit.liberty_file
     netlist = sta_proof.map_design(kit_lib, tmp_path)
     assert "sky130_fd_sc_hd__nor4_1" in netlist.read_text()
 
     # row 2, column 4 brackets the input slew and load of the nor4 that drives match
-    root = parse_file(kit_lib).root
+    root = copy.deepcopy(kit.liberty())
     pin = root.group("cell", "sky130_fd_sc_hd__nor4_1").group("pin", "Y")
     timing = next(timing for timing in pin.groups("timing") if timing.attr("related_pin") == "A")
     table = timing.group("cell_rise")

@@ -22,6 +22,7 @@ make test
 | the sky130A kit under `$PDK_ROOT` | netlists, device models, the tt Liberty header and grids |
 | `signoff` | the project's sign-off, which simulates the written libraries again |
 | OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff`, and time the round-trip proof |
+| pytest with pytest-xdist (installed with the tests) | the unit tests, on two workers |
 | liberty-parser 0.0.29 (installed with the tests) | the peer that reads the same Liberty files for the round-trip report |
 | matplotlib (the `plot` extra, installed with the tests) | the histograms of `reports/fresh/` and `reports/ranking-*.png` |
 
