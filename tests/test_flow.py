@@ -1,6 +1,11 @@
+import multiprocessing
 import os
 import re
+import signal
+import sys
+import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -217,6 +222,65 @@ def test_failing_simulator_writes_no_library(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / "build" / "summary.json").exists()
 
 
+def interrupting(*args, **kwargs):
+    raise KeyboardInterrupt
+
+
+def made_up_kit(name=None):
+    return SimpleNamespace(header=lambda: HEADER, cell=lambda name: nor2())
+
+
+def test_interrupted_run_writes_no_library(tmp_path, monkeypatch, capsys):
+    build = tmp_path / "build"
+    stale = ["lib/fresh/tt.lib", "summary.json", "omitted.txt", "shifts.json"]
+    for name in stale:
+        (build / name).parent.mkdir(parents=True, exist_ok=True)
+        (build / name).write_text("stale\n")
+    monkeypatch.setattr(cli, "Kit", made_up_kit)
+    monkeypatch.setattr(flow.idvg, "measure", interrupting)
+    status = cli.main(["run", "--set", "ci", "--build", str(build), "--workers", "2", "--no-cache"])
+    assert status == 130
+    assert capsys.readouterr().err.splitlines() == [
+        "interrupted: 0 sessions finished, 1 cancelled (1 of them ended while running)"]
+    assert [name for name in stale if (build / name).exists()] == []
+    assert not (build / "lib").exists()
+
+
+def test_stopped_run_counts_every_stage(tmp_path, monkeypatch):
+    answers = iter([({}, False), ({}, True)])
+
+    def analyse(*args):
+        for answer in answers:
+            return answer
+        raise ch.Terminated(signal.SIGTERM)
+
+    monkeypatch.setattr(flow.stress, "analyse", analyse)
+    run = flow.Flow(tmp_path, made_up_kit(), 2, log=lambda line: None)
+    with pytest.raises(KeyboardInterrupt) as stop:
+        run.stress(flow.cell_set("ci"))
+    found = run.interrupted(stop.value)
+    assert (found.finished, found.cancelled, found.running, found.status) == (2, 2, 1, 143)
+
+    # the pool's counts follow the sessions finished before it
+    def pool(*args):
+        raise ch.Interrupted(3, 5, 2)
+
+    monkeypatch.setattr(ch, "run_tasks", pool)
+    with pytest.raises(ch.Interrupted) as stop:
+        run.schedule([])
+    assert (stop.value.finished, stop.value.cancelled, stop.value.running, stop.value.status) == (5, 5, 2, 130)
+    assert run.interrupted(stop.value) is stop.value
+
+
+def test_stop_line_names_its_counts_and_signal():
+    assert ch.Interrupted(1, 0, 0).line() == "interrupted: 1 session finished, 0 cancelled (0 of them ended while running)"
+    assert ch.Interrupted(12, 20, 2, signal.SIGHUP).line() == (
+        "stopped by SIGHUP: 12 sessions finished, 20 cancelled (2 of them ended while running)")
+    assert (ch.Interrupted(0, 1, 1).status, ch.Interrupted(0, 1, 1, signal.SIGTERM).status) == (130, 143)
+    assert ch.Interrupted(2, 3, 1, signal.SIGTERM).after(4).line() == (
+        "stopped by SIGTERM: 6 sessions finished, 3 cancelled (1 of them ended while running)")
+
+
 def broken_session(job):
     raise RuntimeError("worker lost its deck")
 
@@ -302,3 +366,143 @@ def test_levels_of_a_build_and_its_aged_omissions(tmp_path):
     flow.refresh_aged_omissions(tmp_path, [selection])
     assert (tmp_path / "omitted.txt").read_text() == ("c__v1 A-Y/always@bti_51p5mV round 0 failed\n"
                                                       "c A-Y/always@aged_bti_34p3mV vector 1 was left without it\n")
+
+
+def stand_in_child(work, output):
+    """Run work as the run command does, in a session of its own, printing into output."""
+    os.setsid()
+    sys.stdout = sys.stderr = open(output, "w", buffering=1)
+
+    def command(args):
+        work()
+        return 0
+
+    sys.exit(cli.stoppable(command)(None))
+
+
+def start_child(work, output):
+    child = multiprocessing.get_context("fork").Process(target=stand_in_child, args=(work, output))
+    child.start()
+    return child
+
+
+def wait_for(condition, seconds=10.0):
+    deadline = time.monotonic() + seconds
+    while not condition():
+        assert time.monotonic() < deadline, "timed out"
+        time.sleep(0.02)
+
+
+def records(log: Path, state: str) -> list:
+    """(pid, folder) of each stand-in record of one state."""
+    lines = log.read_text().splitlines() if log.exists() else []
+    return [(int(pid), folder) for found, pid, folder in (line.split() for line in lines) if found == state]
+
+
+def alive(pid: int) -> bool:
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except FileNotFoundError:
+        return False
+    return stat.rpartition(")")[2].split()[0] not in ("Z", "X")
+
+
+def stop_child(child, target: str, number: int) -> float:
+    """Send the signal and return the seconds until the child exited."""
+    sent = time.monotonic()
+    try:
+        (os.killpg if target == "group" else os.kill)(child.pid, number)
+        child.join(20)
+        return time.monotonic() - sent
+    finally:
+        if child.is_alive():
+            os.killpg(child.pid, signal.SIGKILL)
+            child.join()
+
+
+def sleeping_sessions(tmp_path, monkeypatch, quick: str):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "sleeps", 5)
+    monkeypatch.setenv("QD_STAND_IN_LOG", str(tmp_path / "stand_in.log"))
+    monkeypatch.setenv("QD_STAND_IN_SLEEP", "60")
+    monkeypatch.setenv("QD_STAND_IN_QUICK", quick)
+    return sessions, kit, results_cache.Cache(tmp_path / "cache", ngspice_version="stand-in", measurement="m")
+
+
+def check_stopped(tmp_path, child, seconds, number, started, running):
+    """Status, stand-in records, the printed counts and the cache after a stop with one session finished."""
+    log = tmp_path / "stand_in.log"
+    assert child.exitcode == 128 + number
+    assert seconds < 5
+    assert sorted(folder for _, folder in records(log, "start")) == started
+    assert [folder for _, folder in records(log, "end")] == started[:1]
+    assert [pid for pid, _ in records(log, "start") if alive(pid)] == []
+    cause = "interrupted" if number == signal.SIGINT else "stopped by SIGTERM"
+    lines = (tmp_path / "output.txt").read_text().splitlines()
+    assert lines[-1] == f"{cause}: 1 session finished, 4 cancelled ({running} of them ended while running)"
+    assert not any("Traceback" in line for line in lines)
+
+    # the finished session's entry stays whole, and the stopped ones left none
+    entries = list((tmp_path / "cache").glob("*/*"))
+    assert [entry.suffix for entry in entries] == [".out"]
+    cache = results_cache.Cache(tmp_path / "cache", ngspice_version="stand-in", measurement="m")
+    assert cache.load(entries[0].stem) is not None
+
+
+@pytest.mark.parametrize("workers, target, number", [
+    (1, "group", signal.SIGINT), (2, "group", signal.SIGINT), (2, "main", signal.SIGINT),
+    (2, "group", signal.SIGTERM)])
+def test_signal_stops_the_pool(tmp_path, monkeypatch, workers, target, number):
+    # the largest sessions go first, block1 ahead of its equals, and block1 answers at once
+    sessions, kit, cache = sleeping_sessions(tmp_path, monkeypatch, "nor2_block1")
+    task = ch.FixedSessions("fresh", sessions, tmp_path / "fresh")
+    child = start_child(lambda: ch.run_tasks([task], kit, HEADER, workers, print, cache), tmp_path / "output.txt")
+
+    wait_for(lambda: len(records(tmp_path / "stand_in.log", "start")) >= workers + 1)
+    seconds = stop_child(child, target, number)
+
+    check_stopped(tmp_path, child, seconds, number, ["nor2_block1", "nor2_block2", "nor2_block3"][:workers + 1],
+                  workers)
+    only = results_cache.Cache(tmp_path / "cache", ngspice_version="stand-in", measurement="m", only=True)
+    again = ch.run_tasks([ch.FixedSessions("fresh", sessions[1:2], tmp_path / "fresh")], kit, HEADER, 1,
+                         lambda line: None, only)
+    assert again[0][0].cached and not again[0][0].error
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_interrupt_stops_a_stage(tmp_path, monkeypatch, workers):
+    sessions, kit, cache = sleeping_sessions(tmp_path, monkeypatch, "nor2_block0")
+    child = start_child(lambda: ch.run_sessions(sessions, kit, HEADER, tmp_path / "runs", workers, "fresh", print,
+                                                cache), tmp_path / "output.txt")
+
+    wait_for(lambda: len(records(tmp_path / "stand_in.log", "start")) >= workers + 1)
+    seconds = stop_child(child, "group", signal.SIGINT)
+
+    check_stopped(tmp_path, child, seconds, signal.SIGINT, ["nor2_block0", "nor2_block1", "nor2_block2"][:workers + 1],
+                  workers)
+
+
+def deaf_session(job):
+    for number in ch.STOP_SIGNALS:
+        signal.signal(number, signal.SIG_IGN)
+    with open(os.environ["QD_STAND_IN_LOG"], "a") as log:
+        log.write(f"start {os.getpid()} {job[0].name}\n")
+    time.sleep(60)
+
+
+def test_worker_deaf_past_its_grace_is_killed(tmp_path, monkeypatch):
+    sessions, kit = sessions_on_stand_in(tmp_path, monkeypatch, "echoes", 3)
+    log = tmp_path / "stand_in.log"
+    monkeypatch.setenv("QD_STAND_IN_LOG", str(log))
+    monkeypatch.setattr(ch, "run_session", deaf_session)
+    monkeypatch.setattr(ch, "WORKER_GRACE", 0.3)
+    task = ch.FixedSessions("fresh", sessions, tmp_path / "fresh")
+    child = start_child(lambda: ch.run_tasks([task], kit, HEADER, 2, print), tmp_path / "output.txt")
+
+    wait_for(lambda: len(records(log, "start")) == 2)
+    seconds = stop_child(child, "group", signal.SIGINT)
+
+    assert child.exitcode == 130
+    assert 0.3 < seconds < 5
+    assert [pid for pid, _ in records(log, "start") if alive(pid)] == []
+    lines = (tmp_path / "output.txt").read_text().splitlines()
+    assert lines[-1] == "interrupted: 0 sessions finished, 3 cancelled (2 of them ended while running)"

@@ -1,8 +1,12 @@
 import math
+import os
 import re
+import signal
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_completed, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from contextlib import contextmanager
 from dataclasses import dataclass, field
+from multiprocessing import connection
 from pathlib import Path
 
 from .kit import Cell, Header, Kit
@@ -28,6 +32,10 @@ MAX_STEP_AT_LARGEST_LOAD = 40e-12
 REFINE_SHARE = 0.025
 REFINE_SECONDS = 1e-12
 
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+# seconds an ended worker has to kill its ngspice and exit before it is killed itself
+WORKER_GRACE = 5.0
+
 
 class CharacterizationError(RuntimeError):
     pass
@@ -39,6 +47,47 @@ class SessionError(RuntimeError):
         self.errors = list(errors)
         shown = "\n  ".join(self.errors)
         super().__init__(f"{stage}: {len(self.errors)} ngspice session(s) failed, so nothing is written\n  {shown}")
+
+
+class Terminated(KeyboardInterrupt):
+    """SIGTERM or SIGHUP as an exception, so either ends a run as Ctrl-C does."""
+
+    def __init__(self, number: int):
+        super().__init__(number)
+        self.number = number
+
+
+class Interrupted(KeyboardInterrupt):
+    """A run stopped by a signal, with its sessions finished and its queued sessions cancelled.
+
+    The cancelled sessions include those running at the signal, whose ngspice
+    was killed.
+    """
+
+    def __init__(self, finished: int, cancelled: int, running: int, number: int = signal.SIGINT):
+        super().__init__(finished, cancelled, running, number)
+        self.finished, self.cancelled, self.running, self.number = finished, cancelled, running, number
+
+    @property
+    def status(self) -> int:
+        return 128 + self.number
+
+    def line(self) -> str:
+        cause = "interrupted" if self.number == signal.SIGINT else f"stopped by {signal.Signals(self.number).name}"
+        return (f"{cause}: {self.finished} session{'' if self.finished == 1 else 's'} finished, "
+                f"{self.cancelled} cancelled ({self.running} of them ended while running)")
+
+    def after(self, finished: int) -> "Interrupted":
+        """The same stop with sessions finished before it added."""
+        return Interrupted(finished + self.finished, self.cancelled, self.running, self.number)
+
+
+def signal_number(stop: KeyboardInterrupt) -> int:
+    return getattr(stop, "number", signal.SIGINT)
+
+
+def raise_terminated(number, frame):
+    raise Terminated(number)
 
 
 @dataclass(frozen=True)
@@ -307,6 +356,81 @@ def worker_failure(session: Session, error: Exception) -> Measured:
     return measured
 
 
+_worker_busy = False
+
+
+def worker_start():
+    for number in STOP_SIGNALS:
+        signal.signal(number, worker_stop)
+
+
+def worker_stop(number, frame):
+    # a busy worker raises, so its ngspice is killed and a half-written cache
+    # entry removed on the way out; an idle one has nothing to clean up
+    if not _worker_busy:
+        os._exit(128 + number)
+    raise Terminated(number)
+
+
+def pooled(job) -> Measured:
+    """run_session in a worker, which exits when stopped instead of taking its next session."""
+    global _worker_busy
+    _worker_busy = True
+    try:
+        return run_session(job)
+    except KeyboardInterrupt as stop:
+        os._exit(128 + signal_number(stop))
+    finally:
+        _worker_busy = False
+
+
+@contextmanager
+def held_signals():
+    """Ignore further stop signals, so a second Ctrl-C cannot cut the ending of a pool short."""
+    previous = {number: signal.signal(number, signal.SIG_IGN) for number in STOP_SIGNALS}
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def end_pool(pool: ProcessPoolExecutor):
+    """Drop the queued sessions and end every worker with its ngspice."""
+    # the executor of Python 3.11 has no call that ends its workers, so its own table of them is read
+    workers = list((pool._processes or {}).values())
+    pool.shutdown(wait=False, cancel_futures=True)
+    for process in workers:
+        process.terminate()
+    pending = {process.sentinel: process for process in workers}
+    deadline = time.monotonic() + WORKER_GRACE
+    while pending and time.monotonic() < deadline:
+        for sentinel in connection.wait(list(pending), deadline - time.monotonic()):
+            del pending[sentinel]
+    for process in pending.values():
+        process.kill()
+
+
+@contextmanager
+def session_pool(workers: int):
+    """A pool of workers that an interrupt ends at once, with their sessions."""
+    pool = ProcessPoolExecutor(max_workers=workers, initializer=worker_start)
+    try:
+        try:
+            yield pool
+        except KeyboardInterrupt:
+            raise
+        except BaseException:
+            pool.shutdown()
+            raise
+        pool.shutdown()
+    except KeyboardInterrupt:
+        # an interrupt while the pool waits for its running sessions ends them too
+        with held_signals():
+            end_pool(pool)
+        raise
+
+
 def guarded(job) -> Measured:
     try:
         return run_session(job)
@@ -326,7 +450,9 @@ def run_sessions(sessions: list, kit: Kit, header: Header, root: Path | None, wo
 
     A session that fails as a whole (ngspice's status, a crash, output cut
     short or garbled) stops the stage: the sessions not yet started are
-    cancelled and a SessionError names every failed one.
+    cancelled and a SessionError names every failed one. An interrupt
+    cancels the sessions not yet started, kills the running ones and raises
+    Interrupted with the counts.
     """
     folders = folders or {session.name: root for session in sessions}
     jobs = [(session, kit.name, str(kit.pdk_root), header, Path(folders[session.name]) / session.name, cache)
@@ -342,25 +468,34 @@ def run_sessions(sessions: list, kit: Kit, header: Header, root: Path | None, wo
         if measured.error:
             failed.append(measured)
 
-    if workers <= 1:
-        for position, job in enumerate(jobs):
-            finished(position, guarded(job))
-            if failed:
-                break
-    else:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            futures = {pool.submit(run_session, job): position for position, job in enumerate(jobs)}
-            for future in as_completed(futures):
-                position = futures[future]
-                try:
-                    measured = future.result()
-                except Exception as error:
-                    measured = worker_failure(jobs[position][0], error)
+    waiting = list(enumerate(jobs))
+    busy = {}  # future (None in this process) -> position, of the sessions handed out
+    try:
+        if workers <= 1:
+            while waiting and not failed:
+                position, job = waiting.pop(0)
+                busy[None] = position
+                measured = guarded(job)
+                del busy[None]
                 finished(position, measured)
-                if failed:
-                    for other in futures:
-                        other.cancel()
-                    break
+        else:
+            # no more sessions go to the pool than it has workers, so each one handed out is running
+            with session_pool(workers) as pool:
+                while (waiting or busy) and not failed:
+                    while waiting and len(busy) < workers:
+                        position, job = waiting.pop(0)
+                        busy[pool.submit(pooled, job)] = position
+                    done, _ = wait(busy, return_when=FIRST_COMPLETED)
+                    for future in done:
+                        position = busy.pop(future)
+                        try:
+                            measured = future.result()
+                        except Exception as error:
+                            measured = worker_failure(jobs[position][0], error)
+                        finished(position, measured)
+    except KeyboardInterrupt as stop:
+        count = sum(result is not None for result in results)
+        raise Interrupted(count, len(jobs) - count, len(busy), signal_number(stop)) from None
     if failed:
         raise SessionError(stage, [measured.error for measured in failed])
     return results
@@ -402,8 +537,10 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
     every task's rounds keep moving and none waits behind another's large
     batches. The progress line counts sessions against those queued so far. A session that
     fails as a whole stops every task: the sessions not yet started are
-    dropped and a SessionError names every failed one. Returns every task's
-    Measured results in the order they were queued.
+    dropped and a SessionError names every failed one. An interrupt cancels
+    the queued sessions, kills the running ones and raises Interrupted with
+    the counts of the sessions queued so far. Returns every task's Measured
+    results in the order they were queued.
     """
     names = set()
     queue, results = [], [[] for _ in tasks]
@@ -450,28 +587,35 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
         del batches[position]
         submit(position, tasks[position].then(batch))
 
-    for position, task in enumerate(tasks):
-        submit(position, task.first())
-    if workers <= 1:
-        while queue and not failed:
-            where, job = take()
-            finished(where, guarded(job))
-    else:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            running = {}
-            # a failed session, or a task that raises, leaves the rest of the queue unstarted
-            while (queue or running) and not failed:
-                while queue and len(running) < workers:
-                    where, job = take()
-                    running[pool.submit(run_session, job)] = (where, job)
-                done, _ = wait(running, return_when=FIRST_COMPLETED)
-                for future in done:
-                    where, job = running.pop(future)
-                    try:
-                        measured = future.result()
-                    except Exception as error:
-                        measured = worker_failure(job[0], error)
-                    finished(where, measured)
+    running = {}  # future (None in this process) -> (where, job)
+    try:
+        for position, task in enumerate(tasks):
+            submit(position, task.first())
+        if workers <= 1:
+            while queue and not failed:
+                where, job = take()
+                running[None] = (where, job)
+                measured = guarded(job)
+                del running[None]
+                finished(where, measured)
+        else:
+            with session_pool(workers) as pool:
+                # a failed session, or a task that raises, leaves the rest of the queue unstarted
+                while (queue or running) and not failed:
+                    while queue and len(running) < workers:
+                        where, job = take()
+                        running[pool.submit(pooled, job)] = (where, job)
+                    done, _ = wait(running, return_when=FIRST_COMPLETED)
+                    for future in done:
+                        where, job = running.pop(future)
+                        try:
+                            measured = future.result()
+                        except Exception as error:
+                            measured = worker_failure(job[0], error)
+                        finished(where, measured)
+    except KeyboardInterrupt as stop:
+        raise Interrupted(counts["done"], counts["total"] - counts["done"], len(running),
+                          signal_number(stop)) from None
     if failed:
         raise SessionError("+".join(dict.fromkeys(task.label for task in tasks)),
                            [measured.error for measured in failed])

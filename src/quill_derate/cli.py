@@ -1,5 +1,6 @@
 import argparse
 import shlex
+import signal
 import sys
 import time
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 from . import flow as flows
 from . import capacitance, checks, factors, grids, idvg, library, rank, reports, sta_proof, stress, study, worst
 from . import worst_check
+from . import characterize as ch
 from .characterize import SessionError
 from .kit import DEFAULT_KIT, Kit, KitError
 from .logic import vectors
@@ -17,6 +19,24 @@ from .spice.runner import NgspiceError, OutputError
 
 AGED_BENCH_REASON = ("each arc edge of an aged library comes from its own vector, so no one netlist stands "
                      "for the cell")
+
+
+def stoppable(command):
+    """A command that SIGTERM and SIGHUP stop as Ctrl-C does, ending with the counts and 128 plus the signal."""
+    def stopped(args):
+        previous = {number: signal.signal(number, ch.raise_terminated) for number in (signal.SIGTERM, signal.SIGHUP)}
+        try:
+            return command(args)
+        except KeyboardInterrupt as stop:
+            # a stop before the first session has no counts of its own
+            if not isinstance(stop, ch.Interrupted):
+                stop = ch.Interrupted(0, 0, 0, ch.signal_number(stop))
+            print(stop.line(), file=sys.stderr, flush=True)
+            return stop.status
+        finally:
+            for number, handler in previous.items():
+                signal.signal(number, handler)
+    return stopped
 
 
 def kit_command(args):
@@ -80,6 +100,13 @@ def study_command(args):
     cache = results_cache.Cache(Path(args.cache) if args.cache else build / "cache")
     cache.settle()
     flow = flows.Flow(build, kit, args.workers, cache=cache)
+    try:
+        return study_outputs(args, flow)
+    except KeyboardInterrupt as stop:
+        raise flow.interrupted(stop) from None
+
+
+def study_outputs(args, flow):
     names = flows.cell_set(args.set)
     stressed = flow.stress(names)
     started = time.perf_counter()
@@ -375,7 +402,7 @@ def main(argv=None):
     run_parser.add_argument("--no-cache", action="store_true", help="simulate every session and store nothing")
     run_parser.add_argument("--cached-only", action="store_true",
                             help="fail where a session is not in the cache instead of simulating it")
-    run_parser.set_defaults(handler=run_command)
+    run_parser.set_defaults(handler=stoppable(run_command))
 
     age_parser = commands.add_parser("age", help="the aged library of each level from the built fresh and vector "
                                      "libraries, each arc edge from its worst vector")
@@ -393,7 +420,7 @@ def main(argv=None):
     study_parser.add_argument("--report", help="write the study's report here")
     study_parser.add_argument("--points", help="write every held-out point of the final grids as csv here")
     study_parser.add_argument("--made-by", help="the run that made the figures")
-    study_parser.set_defaults(handler=study_command)
+    study_parser.set_defaults(handler=stoppable(study_command))
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
     check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance", "worst"])

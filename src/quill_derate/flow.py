@@ -79,6 +79,7 @@ class Flow:
         self.build = Path(build)
         self.cache = cache
         self.sessions = {"simulated": 0, "cached": 0}
+        self.pending = 0  # sessions of a stage run in this process, not yet finished
         self.kit = kit
         self.header = kit.header()
         self.workers = workers or default_workers()
@@ -105,7 +106,10 @@ class Flow:
         sessions over the workers, and the pool's wall time is kept beside it.
         """
         start = time.perf_counter()
-        measured = ch.run_tasks(tasks, self.kit, self.header, self.workers, self.log, self.cache)
+        try:
+            measured = ch.run_tasks(tasks, self.kit, self.header, self.workers, self.log, self.cache)
+        except ch.Interrupted as stop:
+            raise stop.after(sum(self.sessions.values())) from None
         elapsed = time.perf_counter() - start
         for label in dict.fromkeys(task.label for task in tasks):
             found = [result for task, results in zip(tasks, measured) if task.label == label for result in results]
@@ -123,6 +127,17 @@ class Flow:
         self.log(f"pool of {sum(len(results) for results in measured)} sessions: {elapsed:.0f} s on "
                  f"{self.workers} workers")
         return measured
+
+    def interrupted(self, stop: KeyboardInterrupt) -> ch.Interrupted:
+        """The counts of a run stopped by a signal.
+
+        The pool's own stop already holds them. Elsewhere the session in
+        progress of a stage run in this process counts as running.
+        """
+        if isinstance(stop, ch.Interrupted):
+            return stop
+        return ch.Interrupted(sum(self.sessions.values()), self.pending, min(self.pending, 1),
+                              ch.signal_number(stop))
 
     def fresh_sessions(self, names: list) -> tuple[list, list]:
         """Kit grid plus midpoints for every arc, in sessions by timing-group block, and the charge sessions."""
@@ -186,7 +201,9 @@ class Flow:
     def idvg(self) -> dict:
         """The Id-Vg proof of the shift source, which must hold before any shifted run."""
         start = time.perf_counter()
+        self.pending = 1
         proof = idvg.measure(folder=self.build / "idvg", cache=self.cache)
+        self.pending = 0
         idvg.check(proof)
         self.sessions["cached" if proof["cached"] else "simulated"] += 1
         self.log(ch.progress_line("idvg", "idvg", len(proof["levels"]) + 1, time.perf_counter() - start, False,
@@ -198,11 +215,13 @@ class Flow:
     def stress(self, names: list) -> dict:
         found = {}
         for done, name in enumerate(names, start=1):
+            self.pending = len(names) - done + 1
             cell = self.kit.cell(name)
             start = time.perf_counter()
             found[name], cached = stress.analyse(cell, self.kit, self.header, self.runs("stress") / name,
                                                  self.cache)
             self.sessions["cached" if cached else "simulated"] += 1
+            self.pending -= 1
             self.log(ch.progress_line("stress", name, len(found[name]), time.perf_counter() - start, False,
                                       done, len(names), cached))
         return found
@@ -477,16 +496,28 @@ def written_levels(levels) -> list:
 
 
 def clear_outputs(build: Path):
-    """Remove the libraries and summaries of an earlier run, so a failed run leaves none."""
+    """Remove the libraries and summaries of an earlier run, so a failed or stopped run leaves none."""
     shutil.rmtree(build / "lib", ignore_errors=True)
-    for name in ("summary.json", "omitted.txt"):
+    for name in ("summary.json", "omitted.txt", "shifts.json"):
         (build / name).unlink(missing_ok=True)
 
 
 def run(flow: Flow, names: list, levels: tuple) -> dict:
-    """Every stage of a cell set, each one call; every simulation runs before anything is written."""
+    """Every stage of a cell set, each one call; every simulation runs before anything is written.
+
+    A run stopped by a signal removes whatever it had written and raises
+    characterize.Interrupted with its counts.
+    """
+    clear_outputs(flow.build)
+    try:
+        return run_stages(flow, names, levels)
+    except KeyboardInterrupt as stop:
+        clear_outputs(flow.build)
+        raise flow.interrupted(stop) from None
+
+
+def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
     build, kit = flow.build, flow.kit
-    clear_outputs(build)
     started = time.perf_counter()
 
     stages = {}

@@ -83,10 +83,22 @@ def run(deck: str, folder: Path, name: str = "deck.sp", session: str | None = No
     env = {key: value for key, value in os.environ.items() if not key.startswith("SPICE")}
     env.update(HOME=str(folder.resolve()), OMP_NUM_THREADS="1", LC_ALL="C")
     try:
-        done = subprocess.run([ngspice_binary(), "-b", "-n", name], cwd=folder, env=env,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+        process = subprocess.Popen([ngspice_binary(), "-b", "-n", name], cwd=folder, env=env,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                   text=True, errors="replace")
     except OSError as error:
         raise NgspiceError(f"session {label}: ngspice could not be started: {error}") from None
+
+    # ngspice is killed and reaped on any exception, as subprocess.run leaves
+    # it unreaped after a KeyboardInterrupt
+    with process:
+        try:
+            stdout, stderr = process.communicate()
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    done = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
     (folder / "ngspice.out").write_text(done.stdout + "\n--- stderr\n" + done.stderr)
 
     # a failed measure leaves the status at 0, so any other status is a
