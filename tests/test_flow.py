@@ -506,3 +506,16 @@ def test_worker_deaf_past_its_grace_is_killed(tmp_path, monkeypatch):
     assert [pid for pid, _ in records(log, "start") if alive(pid)] == []
     lines = (tmp_path / "output.txt").read_text().splitlines()
     assert lines[-1] == "interrupted: 0 sessions finished, 3 cancelled (2 of them ended while running)"
+
+
+def test_ignored_signal_stays_ignored():
+    before = {number: signal.getsignal(number) for number in (signal.SIGHUP, signal.SIGTERM)}
+    signal.signal(signal.SIGHUP, signal.SIG_IGN)
+    try:
+        previous = ch.catch((signal.SIGHUP, signal.SIGTERM), ch.raise_terminated)
+        assert previous == {signal.SIGHUP: signal.SIG_IGN, signal.SIGTERM: before[signal.SIGTERM]}
+        assert signal.getsignal(signal.SIGHUP) == signal.SIG_IGN
+        assert signal.getsignal(signal.SIGTERM) == ch.raise_terminated
+    finally:
+        for number, handler in before.items():
+            signal.signal(number, handler)

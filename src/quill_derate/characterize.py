@@ -90,6 +90,19 @@ def raise_terminated(number, frame):
     raise Terminated(number)
 
 
+def catch(numbers, handler) -> dict:
+    """Set a handler for each signal the process does not ignore, and return the handlers it had.
+
+    A signal ignored from the start stays ignored, so a run under nohup
+    still outlives its terminal.
+    """
+    previous = {number: signal.getsignal(number) for number in numbers}
+    for number, found in previous.items():
+        if found != signal.SIG_IGN:
+            signal.signal(number, handler)
+    return previous
+
+
 @dataclass(frozen=True)
 class TimingArc:
     output: str
@@ -360,8 +373,7 @@ _worker_busy = False
 
 
 def worker_start():
-    for number in STOP_SIGNALS:
-        signal.signal(number, worker_stop)
+    catch(STOP_SIGNALS, worker_stop)
 
 
 def worker_stop(number, frame):

@@ -24,7 +24,7 @@ AGED_BENCH_REASON = ("each arc edge of an aged library comes from its own vector
 def stoppable(command):
     """A command that SIGTERM and SIGHUP stop as Ctrl-C does, ending with the counts and 128 plus the signal."""
     def stopped(args):
-        previous = {number: signal.signal(number, ch.raise_terminated) for number in (signal.SIGTERM, signal.SIGHUP)}
+        previous = ch.catch((signal.SIGTERM, signal.SIGHUP), ch.raise_terminated)
         try:
             return command(args)
         except KeyboardInterrupt as stop:
