@@ -121,7 +121,9 @@ def test_remark_follows_its_section_and_an_unknown_title_fails():
 def outputs(folder: Path, d1="1.02577e-11", extra_session=False) -> Path:
     sessions = {"runs/fresh/inv/ngspice.out": f"Circuit: inv\nQD p0r d1={d1} t1=4.68714e-12 e1=8e-11\nQD p0f d2= t2=1e-11 "
                                                "e2=9e-11\nQD END\n",
-                "idvg/ngspice.out": "QD P0 applied=0 vth=-0.41\nQD END\n"}
+                "idvg/ngspice.out": "QD P0 applied=0 vth=-0.41\nQD END\n",
+                "runs/stress/inv/ngspice.out": "QD BEGIN v0\nin_a = 0.000000e+00\nout_y = 1.800000e+00\nQD STOP\n"
+                                               "QD END\n"}
     if extra_session:
         sessions["runs/aged/inv__round0/ngspice.out"] = "QD p0r d1=1e-11\nQD END\n"
     for name, text in sessions.items():
@@ -133,7 +135,7 @@ def outputs(folder: Path, d1="1.02577e-11", extra_session=False) -> Path:
 def test_every_session_output_compared_as_printed(tmp_path):
     found = deck_values.same_outputs(outputs(tmp_path / "old"), outputs(tmp_path / "new"))
     # an empty field (a failed measure) is compared as printed too
-    assert found == {"sessions": 2, "values": 8, "differences": []}
+    assert found == {"sessions": 3, "values": 10, "differences": []}
 
 
 @pytest.mark.parametrize("first, second", [("1.02577e-11", "1.02578e-11"), ("1.02578e-11", "1.02577e-11")])
@@ -155,6 +157,13 @@ def test_session_in_one_build_only_or_garbled_output_fails(tmp_path):
     (garbled / "idvg" / "ngspice.out").write_text("ngspice stopped\n")
     with pytest.raises(ValueError, match="no QD line"):
         deck_values.same_outputs(old, garbled)
+    (garbled / "idvg" / "ngspice.out").write_text("QD P0 applied=0 vth=-0.41\nQD END\n")
+    (garbled / "runs" / "stress" / "inv" / "ngspice.out").write_text("QD BEGIN v0\nin_a = 0\nQD END\n")
+    with pytest.raises(ValueError, match="cannot read 'QD END' in the block of v0"):
+        deck_values.same_outputs(old, garbled)
+    (garbled / "runs" / "stress" / "inv" / "ngspice.out").write_text("QD BEGIN v0\nin_a = 0\n")
+    with pytest.raises(ValueError, match="block of v0 has no QD STOP"):
+        deck_values.same_outputs(old, garbled)
     other = outputs(tmp_path / "other")
     (other / "idvg" / "ngspice.out").write_text("QD P1 applied=0 vth=-0.41\nQD END\n")
     with pytest.raises(ValueError, match="other points"):
@@ -165,7 +174,7 @@ def test_report_of_outputs_only_and_of_nothing(tmp_path, capsys):
     old, new = outputs(tmp_path / "old"), outputs(tmp_path / "new")
     text = deck_values.report([], "a test", outputs=[("every session", old, new)], title="Model lines",
                               decks="the section read through `.lib` and its own lines")
-    assert text.startswith("# Model lines\n") and "2 sessions, 8 printed values compared as printed, 0 differ." in text
+    assert text.startswith("# Model lines\n") and "3 sessions, 10 printed values compared as printed, 0 differ." in text
     assert deck_values.main(["report", "--made-by", "a test"]) == 2
     assert "nothing to compare" in capsys.readouterr().err
 

@@ -205,7 +205,7 @@ def section(title: str, old: dict, new: dict) -> list:
     return lines
 
 
-BUILD_FILES = ("lib/fresh/tt.lib", "lib/vectors/*.lib", "lib/factors/*.lib", "shifts.json")
+BUILD_FILES = ("lib/fresh/tt.lib", "lib/vectors/*.lib", "lib/factors/*.lib", "lib/aged/*.lib", "shifts.json")
 
 
 def same_builds(old: Path, new: Path) -> tuple[list, list]:
@@ -229,10 +229,26 @@ OUTPUT_FOLDERS = ("runs", "idvg", "capacitance")
 
 
 def printed_lines(path: Path) -> list:
-    """The QD lines a session printed, each split into its tag and its fields as printed."""
-    found = []
+    """The points a session printed, each as its tag and its fields as printed.
+
+    A point is a QD line of fields, or an operating point's block of
+    `node = value` lines between `QD BEGIN tag` and `QD STOP`.
+    """
+    found, block = [], None
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         parts = line.split()
+        if block is not None:
+            if parts == ["QD", "STOP"]:
+                found.append(block)
+                block = None
+            elif len(parts) == 3 and parts[1] == "=":
+                block[1].append((parts[0], parts[2]))
+            elif parts:
+                raise ValueError(f"{path}:{number}: cannot read {line.strip()!r} in the block of {block[0]}")
+            continue
+        if parts[:2] == ["QD", "BEGIN"] and len(parts) == 3:
+            block = (parts[2], [])
+            continue
         if not parts or parts[0] != "QD" or parts[1:] == ["END"]:
             continue
         fields = []
@@ -244,6 +260,8 @@ def printed_lines(path: Path) -> list:
         if len(parts) < 3:
             raise ValueError(f"{path}:{number}: a QD line without fields")
         found.append((parts[1], fields))
+    if block is not None:
+        raise ValueError(f"{path}: the block of {block[0]} has no QD STOP")
     if not found:
         raise ValueError(f"{path}: no QD line")
     return found
