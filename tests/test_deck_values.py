@@ -191,3 +191,12 @@ def test_empty_deck_has_no_point_and_one_operating_point():
     assert not [line for line in control if line.startswith(("tran", "alter", "meas"))]
     assert control[-2:] == ["op", 'echo "QD END"']
     assert FakeKit.model_lines in deck
+
+
+def test_session_starts_and_their_ratio():
+    lines = deck_values.starts_section("starts", {"nor": {"before_s": 10.0, "after_s": 0.5},
+                                                  "inv": {"before_s": 8.0, "after_s": 0.4}})
+    assert lines[-2:] == ["| inv | 8.00 | 0.40 | 0.050 |", "| nor | 10.00 | 0.50 | 0.050 |"]
+    for bad in ({}, {"inv": {"before_s": 0.0, "after_s": 0.4}}, {"inv": {"before_s": 8.0}}):
+        with pytest.raises((ValueError, KeyError)):
+            deck_values.starts_section("starts", bad)

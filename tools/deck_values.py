@@ -306,6 +306,19 @@ def outputs_section(title: str, old: Path, new: Path) -> list:
     return lines
 
 
+def starts_section(title: str, starts: dict) -> list:
+    """Median wall time of each cell's empty session with each deck, and their ratio."""
+    lines = [f"## {title}", "", "| Cell | Before (s) | After (s) | After over before |", "|---|---|---|---|"]
+    for cell in sorted(starts):
+        before, after = float(starts[cell]["before_s"]), float(starts[cell]["after_s"])
+        if not (before > 0 and after > 0):
+            raise ValueError(f"{cell}: a session start of {before} or {after} s is not a time")
+        lines.append(f"| {cell} | {before:.2f} | {after:.2f} | {after / before:.3f} |")
+    if not starts:
+        raise ValueError(f"{title}: no session start")
+    return lines
+
+
 def builds_section(title: str, old: Path, new: Path) -> list:
     equal, differing = same_builds(Path(old), Path(new))
     lines = [f"## {title}", "", f"{len(equal) + len(differing)} files compared byte by byte, "
@@ -321,7 +334,7 @@ DECK_REPAIR = ("Deck repairs: values and times before and after",
 
 
 def report(pairs: list, made_by: str, builds: list = (), remarks: dict | None = None, outputs: list = (),
-           title: str = DECK_REPAIR[0], decks: str = DECK_REPAIR[1]) -> str:
+           title: str = DECK_REPAIR[0], decks: str = DECK_REPAIR[1], starts: list = ()) -> str:
     lines = [f"# {title}", "",
              f"Made by {made_by}, and written by `tools/deck_values.py report`. Each pair of runs simulated the "
              f"same sessions with {decks}, without the "
@@ -331,7 +344,7 @@ def report(pairs: list, made_by: str, builds: list = (), remarks: dict | None = 
              "transients, over its points. The start is the one the session printed where every session "
              "printed one (the newer deck), and the empty session's time otherwise."]
     remarks = dict(remarks or {})
-    titles = [title for title, *_ in pairs] + [title for title, *_ in builds] + [title for title, *_ in outputs]
+    titles = [name for name, *_ in [*pairs, *builds, *outputs, *starts]]
     unknown = sorted(set(remarks) - set(titles))
     if unknown:
         raise ValueError(f"a remark names no section: {unknown[0]}")
@@ -339,6 +352,8 @@ def report(pairs: list, made_by: str, builds: list = (), remarks: dict | None = 
         lines += [""] + section(title, old, new) + (["", remarks[title]] if title in remarks else [])
     for title, old, new in outputs:
         lines += [""] + outputs_section(title, old, new) + (["", remarks[title]] if title in remarks else [])
+    for title, found in starts:
+        lines += [""] + starts_section(title, found) + (["", remarks[title]] if title in remarks else [])
     for title, old, new in builds:
         lines += [""] + builds_section(title, old, new) + (["", remarks[title]] if title in remarks else [])
     return "\n".join(lines) + "\n"
@@ -371,6 +386,8 @@ def main(argv=None) -> int:
                           help="a paragraph after the section of that title, such as the cause of a difference")
     reporter.add_argument("--outputs", nargs=3, action="append", default=[], metavar=("TITLE", "BEFORE", "AFTER"),
                           help="two build folders whose sessions all ran: every printed value of each session")
+    reporter.add_argument("--starts", nargs=2, action="append", default=[], metavar=("TITLE", "JSON"),
+                          help="each cell's empty-session time with each deck, {cell: {before_s, after_s}}")
     reporter.add_argument("--title", default=DECK_REPAIR[0])
     reporter.add_argument("--decks", default=DECK_REPAIR[1], help="the two decks compared, as a phrase")
     reporter.add_argument("--made-by", required=True)
@@ -386,13 +403,15 @@ def main(argv=None) -> int:
         Path(args.output).write_text(json.dumps(result))
         print(f"wrote {args.output}: {len(result['sessions'])} sessions in {result['wall_seconds']:.0f} s")
         return 0
-    if not (args.pair or args.builds or args.outputs):
+    if not (args.pair or args.builds or args.outputs or args.starts):
         print("deck_values: nothing to compare (give --pair, --outputs or --builds)", file=sys.stderr)
         return 2
     try:
         pairs = [(title, *(json.loads(Path(path).read_text()) for path in (before, after)))
                  for title, before, after in args.pair]
-        text = report(pairs, args.made_by, args.builds, dict(args.remark), args.outputs, args.title, args.decks)
+        starts = [(title, json.loads(Path(path).read_text())) for title, path in args.starts]
+        text = report(pairs, args.made_by, args.builds, dict(args.remark), args.outputs, args.title, args.decks,
+                      starts)
     except (OSError, ValueError, KeyError) as error:
         print(f"deck_values: {error}", file=sys.stderr)
         return 2

@@ -145,6 +145,10 @@ Every session's output is kept in a result cache (`build/cache`, or `--cache DIR
 
 A session whose ngspice exits with a non-zero status, is killed by a signal, stops before its end marker, or reports that an `alter` named an unknown instance or parameter (which ngspice answers with status 0, keeping the old value) stops the run. The sessions not yet started are cancelled, the error names the session, the exit status and ngspice's first error line, the command exits non-zero, and no library is written. Libraries and summaries of an earlier run are removed when a run starts, so a failed run leaves none behind. A failed measurement inside a session that ends normally is not a session failure: it fails its point, as described above.
 
+Before any simulation the run checks every cell of its list, and one message names each cell it refuses, with exit status 2. A cell is refused when the kit's tt Liberty lacks it, when it holds an `ff`, `latch` or `statetable` group (sequential cells are not characterised), when an output is three-state, when a port of its subcircuit is neither a pin nor a supply, or when its functions give no arc or cannot be read.
+
+Ctrl-C (SIGINT to the run's process group, or to its main process alone) stops a run or a study at once. The queued sessions never start, each worker ends its running ngspice and exits, and the cache entries stored before the signal stay, while a session cut short stores nothing. The run prints one line such as `interrupted: 7 sessions finished, 15 cancelled (2 of them ended while running)`, removes whatever libraries and summaries it had written, and exits with status 130. SIGTERM and SIGHUP do the same with status 143 and 129, and a signal that the run was started with ignored (as under `nohup`) stays ignored. A second run takes the finished sessions from the cache.
+
 ## Liberty files
 
 The parser is a lark LALR grammar in `src/quill_derate/liberty/`. Its tree holds groups, simple and complex attributes and `define` statements in source order, so a parse, write and parse gives an equal tree. A number read from a file keeps its source text, and a number the project computes is written with seven significant digits. A table is any group that holds `values`, and its size must be the product of every `index_1` to `index_4` present, as the ccsnoise `vector` groups need. Comments and stray semicolons are dropped, and `lib roundtrip` lists each with its line and counts them.
