@@ -3,7 +3,7 @@ Design review
 
 The table holds every finding of every review round of quill-derate, in the order of the rounds. Each row gives the failing case, its severity, the fix or the reason there is none, and the test, run or row of ``signoff/pending`` that covers it.
 
-Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5) the review of the aged runs' cost (V1 to V5 and W1 to W4) and the review of the worst vector, aged libraries and ranking (X1 to X11). Where a fix is not built yet, the pending row named in the last column carries its rule.
+Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5), the review of the aged runs' cost (V1 to V5 and W1 to W4), the review of the worst vector, aged libraries and ranking (X1 to X11), the fourth review, of the worst vector, the aged libraries and the grids per arc (Y1 to Y8), and the review of the next release's design (Z1 to Z5). Where a fix is not built yet, the pending row named in the last column carries its rule.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +241,55 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - minor
      - No change to that test. The hand calculation's cells have unequal edges, and a mean of per-edge percentages misses its figures.
      - ``tests/test_rank.py::test_ratio_by_hand``.
+   * - **Y1.** Every deck loaded the models with ``.lib "<kit>/libs.tech/combined/sky130.lib.spice" tt``, so ngspice read the whole library file for one section. That took 6.4 s on an idle core before the first point (13 to 15 s on a loaded machine), against 0.49 s for the section's own ``.param`` and ``.include`` lines, with equal values to every printed digit on an inv_1 transient. Session starts were about a fifth of CI's characterisation and of the worker time of a six-worker run.
+     - moderate
+     - The delay, charge, operating-point, Id-Vg and capacitance decks take the ``tt`` section as its own lines, read from the kit's file when the deck is made (``src/quill_derate/spice/models.py``), with each include resolved against the library's folder. A missing section, a section without ``.endl``, a missing include, a nested ``.lib`` and any other card inside the section fail with the file and line. MODEL_LINES_FIGURES
+     - ``tests/test_models.py::test_section_lines_in_order_with_includes_resolved``, ``tests/test_models.py::test_bad_library_fails_with_file_and_line``, ``tests/test_models.py::test_kit_whose_section_is_broken_or_missing_fails``, ``tests/test_models.py::test_one_transient_is_equal_with_the_section_lines_and_with_lib``, ``tests/test_decks.py::test_every_deck_takes_the_model_section_lines``, ``reports/model-lines.md``, ``reports/ci-budget.md`` and ``quill:ci:tests-line``.
+   * - **Y2.** ``quill-derate rank --set nosuchset`` ranked the build's aged libraries under that name, wrote the report section and its PNG, and exited 0.
+     - minor
+     - An unknown set fails as ``run --set`` does, naming the sets of ``cells.toml``, before anything is written. The cells ranked are those of the set, a cell of the set that the fresh or an aged library lacks fails the ranking with the cell and the file, and the levels are those of the run.
+     - ``tests/test_rank.py::test_rank_of_an_unknown_set_fails_and_writes_nothing``, ``tests/test_rank.py::test_rank_fails_on_a_cell_of_the_set_that_an_aged_library_lacks`` and ``tests/test_rank.py::test_the_cells_ranked_are_those_asked_for``.
+   * - **Y3.** ``quill-derate age`` took its levels from the files in ``build/lib/vectors``. With one vector library missing it wrote the other levels, kept the earlier run's aged library of the missing level beside them, and exited 0.
+     - moderate
+     - The levels come from the run's ``build/summary.json`` (its direct levels, and 25.8 mV when 17.2 and 34.3 mV ran), and ``--levels`` may only choose among them. The earlier aged libraries and their rows of ``build/omitted.txt`` are removed first, every aged library is formed before any is written, and a missing vector library or summary fails with no aged library left.
+     - ``tests/test_flow.py::test_age_without_a_vector_library_of_the_run_fails_and_leaves_no_aged_library``, ``tests/test_flow.py::test_age_takes_the_levels_of_the_run_and_leaves_no_older_aged_library``, ``tests/test_flow.py::test_age_without_the_runs_summary_fails`` and ``tests/test_flow.py::test_levels_of_a_build_and_its_aged_omissions``.
+   * - **Y4.** ``quill-derate kit --set nosuchset --variants`` printed ``cells = [`` before its error, so a redirected include was left half-written, and its include lacked the ``netlist`` line that the vectors include needs.
+     - minor
+     - The whole text is formed before any of it is printed, so an error prints nothing. ``--variants`` and ``--aged`` print the whole include, comment, ``netlist`` line and the ci set's ``rebuilt`` check included, and the four committed includes are that output unchanged.
+     - ``tests/test_kit.py::test_printed_includes_are_the_committed_ones`` (ci and full, vectors and aged, byte for byte), ``tests/test_kit.py::test_unknown_set_prints_nothing`` and ``tests/test_kit.py::test_unknown_cell_prints_nothing``.
+   * - **Y5.** An 8-bit adder mapped with ``synth`` and ``abc -liberty`` stopped with "ABC failed with status B" on the fresh, vector, aged and factor libraries of a CI build and on the kit's own four ci cells, and mapped once buf_1 was added. The factor libraries are read by nothing in CI.
+     - moderate
+     - buf_1 joins both sets, and a mapping check maps the adder with every written library, reads the factor libraries in OpenSTA and times the adder fresh and aged, with one path summed again from the tables. Not built yet.
+     - ``quill:cell:sky130_fd_sc_hd__buf_1`` and ``quill:step:mapping``.
+   * - **Y6.** sky130_fd_sc_hd__dfxtp_1 in the cell list ended ``quill-derate run`` in a ``LogicError`` traceback from the arc derivation, and an unknown cell failed only after the Id-Vg proof had run.
+     - minor
+     - Every cell of a run is checked before any simulation (``flow.check_cells``), and one message names each refused cell with its reason: a cell the kit's tt Liberty lacks, a cell with an ``ff``, ``latch`` or ``statetable`` group, a three-state output, a port that is neither a pin nor a supply, and a function the arcs cannot be derived from or that gives no arc. ``LogicError`` exits with status 2, and a garbled cell list fails with its file.
+     - ``tests/test_cell_check.py::test_sequential_cell_stops_the_run_before_any_simulation``, ``tests/test_cell_check.py::test_unknown_cell_stops_the_run_before_the_idvg_proof``, ``tests/test_cell_check.py::test_every_refused_cell_is_named_in_one_message``, ``tests/test_cell_check.py::test_made_up_cells_name_each_problem``, ``tests/test_cell_check.py::test_three_state_cell_is_refused``, ``tests/test_cell_check.py::test_garbled_cell_list_fails`` and ``tests/test_cell_check.py::test_run_command_refuses_with_exit_2_and_no_traceback``.
+   * - **Y7.** The fixed validation set, run at review on the full build of bb9df0d at 51.5 mV, met every delay and transition and every ci value, but missed %aging at 91 of 18,468 full-set delay values, all at slew 988 ps and loads of 0.74 to 0.82 fF on falls of a221oi_1 C1 and mux2i_4 (fresh delays of 2.9 to 10.5 ps). At the worst, a221oi_1 v00000, the fresh table read 2.446 ps against 2.905 ps, 38 pp of %aging.
+     - serious
+     - The %aging refinement runs before the validation is judged and its added positions are reported per cell. A cell or arc edge that still misses is left out of the full set's libraries and listed with its error, and the bound does not move. Not built yet.
+     - ``quill:step:refine-aging``, ``quill:step:validation`` and ``quill:point:o211ai_2-v1000-C1-fall-1089p7ps-1p214fF``.
+   * - **Y8.** SIGINT to the process group of a ci run on six workers, as a terminal sends it, left the run going for more than four minutes to the end of every queued session, because the pool waited for its queued work when it closed. SIGTERM stopped it at once.
+     - minor
+     - A signal stops the pool at once. Each worker ends its running ngspice (killed and reaped) and exits instead of taking its next session, the queued sessions are dropped, and a worker still alive after 5 s is killed. An entry is stored in the cache only by rename once its session has ended, so the stored ones stay and a session cut short stores nothing. The run prints one line with the sessions finished and cancelled (the running ones among them), removes what it had written, and exits with 130 for SIGINT, 143 for SIGTERM and 129 for SIGHUP. A signal ignored at the start stays ignored. An interrupt of a ci run on two workers after 45 s ended in 0.29 s with 7 sessions finished and 15 cancelled, no ngspice left, and the re-run took those 7 from the cache.
+     - ``tests/test_flow.py::test_signal_stops_the_pool`` (one and two workers, SIGINT to the group or to the main process, SIGTERM), ``tests/test_flow.py::test_interrupt_stops_a_stage``, ``tests/test_flow.py::test_worker_deaf_past_its_grace_is_killed``, ``tests/test_flow.py::test_interrupted_run_writes_no_library``, ``tests/test_flow.py::test_stopped_run_counts_every_stage``, ``tests/test_flow.py::test_stop_line_names_its_counts_and_signal`` and ``tests/test_flow.py::test_ignored_signal_stays_ignored``, with the stand-in ngspice ``tests/cases/ngspice/sleeps``.
+   * - **Z1.** Under the default AC profile inv_1's PMOS (NBTI, duty 0.5) and NMOS (PBTI, duty 0.5) each took a BTI part of 0.89 L, and the most damaged one L more from HCD: 1.89 L, about 97 mV at 51.5 mV, outside the range the Id-Vg proof covers.
+     - serious
+     - The BTI and HCD parts carry weights that sum to 1, and H_ref is the largest per-width charge of any single event over the full set's cells, so no device of those cells passes L. A device of another cell above it is listed and its cell left out. Next release, not built.
+     - ``quill:next:hcd`` and ``quill:next:pbti``.
+   * - **Z2.** HCD damage was summed over timing arcs, not over input events, and ignored width. mux2i_4's select inverter also switches when A0 equals A1, where no S arc exists, fa_2's events that move COUT and SUM were counted twice, and and2_2's 0.42 um devices carry more current per width than their charge says.
+     - serious
+     - H sums over input events (each input, both edges, every side state by its probability) with every output loaded, each event once, and Q is divided by the device's width. Next release, not built.
+     - ``quill:next:hcd``.
+   * - **Z3.** The planted toggle-rate fault was invisible under the default profile, because every rate of ``ac50`` is equal and H_ref used inv_1's own rate, so a weighting that ignored the rate left every library unchanged.
+     - moderate
+     - H_ref is the profile's reference rate times a fixed per-width charge, and a profile with unequal rates in ``tests/cases/`` builds nor2_8's AC variant in both orders for the fault's check. A zero rate or one above the reference fails. Next release, not built.
+     - ``quill:next:hcd``.
+   * - **Z4.** ngspice 45 rejects the ASAP7 netlist's ``M`` lines on an OSDI model, and with ``N`` lines rejects ``W``. ASAP7's slew thresholds are 10 and 90 %, and a FinFET has no W for the Id-Vg criterion.
+     - moderate
+     - The kit class rewrites the netlist (``N``, no ``W``), the ramp takes the header's thresholds, the Id-Vg criterion is per fin, and signoff's ``arcs`` check proves the adapted netlist. Next release, not built.
+     - ``quill:next:asap7``.
+   * - **Z5.** The ASAP7 kit median bound eased the requirement. Its netlists are extracted, so the bound is 10 %, while signoff applies 25 % to ASAP7.
+     - moderate
+     - The project gates the ASAP7 median itself per arc class at 10 %, or at one measured figure per class of at most 20 %, and a corner or cell that misses is left out and listed. Next release, not built.
+     - ``quill:next:asap7``.

@@ -449,6 +449,10 @@ def test_age_without_the_runs_summary_fails(tmp_path, monkeypatch, capsys):
 def stand_in_child(work, output):
     """Run work as the run command does, in a session of its own, printing into output."""
     os.setsid()
+    # a shell starts a background job with SIGINT ignored, and a run from a terminal has it set
+    signal.signal(signal.SIGINT, signal.default_int_handler)
+    for number in (signal.SIGTERM, signal.SIGHUP):
+        signal.signal(number, signal.SIG_DFL)
     sys.stdout = sys.stderr = open(output, "w", buffering=1)
 
     def command(args):

@@ -14,6 +14,7 @@ LABELS = (
     + [f"T{n}" for n in range(1, 6)]
     + [f"V{n}" for n in range(1, 6)] + [f"W{n}" for n in range(1, 5)]
     + [f"X{n}" for n in range(1, 12)]
+    + [f"Y{n}" for n in range(1, 9)] + [f"Z{n}" for n in range(1, 6)]
 )
 
 
