@@ -243,7 +243,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_rank.py::test_ratio_by_hand``.
    * - **Y1.** Every deck loaded the models with ``.lib "<kit>/libs.tech/combined/sky130.lib.spice" tt``, so ngspice read the whole library file for one section. That took 6.4 s on an idle core before the first point (13 to 15 s on a loaded machine), against 0.49 s for the section's own ``.param`` and ``.include`` lines, with equal values to every printed digit on an inv_1 transient. Session starts were about a fifth of CI's characterisation and of the worker time of a six-worker run.
      - moderate
-     - The delay, charge, operating-point, Id-Vg and capacitance decks take the ``tt`` section as its own lines, read from the kit's file when the deck is made (``src/quill_derate/spice/models.py``), with each include resolved against the library's folder. A missing section, a section without ``.endl``, a missing include, a nested ``.lib`` and any other card inside the section fail with the file and line. MODEL_LINES_FIGURES
+     - The delay, charge, operating-point, Id-Vg and capacitance decks take the ``tt`` section as its own lines, read from the kit's file when the deck is made (``src/quill_derate/spice/models.py``), with each include resolved against the library's folder. A missing section, a section without ``.endl``, a missing include, a nested ``.lib`` and any other card inside the section fail with the file and line. On every session of the ci cells (33 sessions, 56,091 printed values), the full set's fresh stage (39 sessions, 62,992 values) and the first shift session of each full-set cell (8 sessions, 51,600 values) every printed value was equal, and the ci run's fresh, factor, vector and aged libraries and ``shifts.json`` were byte-identical, as were the committed samples. An empty session took 11.0 to 12.6 s before and 0.50 to 0.86 s after, by the medians of five runs of each deck in turn per cell on a loaded machine (``reports/model-lines.md``).
      - ``tests/test_models.py::test_section_lines_in_order_with_includes_resolved``, ``tests/test_models.py::test_bad_library_fails_with_file_and_line``, ``tests/test_models.py::test_kit_whose_section_is_broken_or_missing_fails``, ``tests/test_models.py::test_one_transient_is_equal_with_the_section_lines_and_with_lib``, ``tests/test_decks.py::test_every_deck_takes_the_model_section_lines``, ``reports/model-lines.md``, ``reports/ci-budget.md`` and ``quill:ci:tests-line``.
    * - **Y2.** ``quill-derate rank --set nosuchset`` ranked the build's aged libraries under that name, wrote the report section and its PNG, and exited 0.
      - minor

@@ -123,7 +123,7 @@ signoff compares pin capacitance with its own simulation only within a factor of
 
 ## Decks, sessions and the cache
 
-The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). The models are the kit's `tt` section written into the deck as its own lines. The section's `.param` lines and its `.include` lines are read from `sky130.lib.spice` when the deck is made, in their order, with each include resolved against the library file's folder, so nothing of the kit is retyped. `.lib FILE tt` would make ngspice read the whole library file for one section, which took 6.4 s before the first point against 0.49 s for the section's own lines. A section that is missing or never ends, an include that does not exist, a nested `.lib` and any other card inside the section are errors that name the file and line.
+The decks are templates in `src/quill_derate/spice/`: `circuit.sp` (the cell with its supplies, input sources and loads), `delay.sp` (delay and transition), `capacitance.sp` (pin charge), `op.sp` (operating point at every input vector) and `idvg.sp` (the Id-Vg proof). The models are the kit's `tt` section written into the deck as its own lines. The section's `.param` lines and its `.include` lines are read from `sky130.lib.spice` when the deck is made, in their order, with each include resolved against the library file's folder, so nothing of the kit is retyped. `.lib FILE tt` would make ngspice read the whole library file for one section: an empty session took 11.0 to 12.6 s that way against 0.50 to 0.86 s with the section's own lines, by the medians of `reports/model-lines.md`, with equal printed values in every session compared there. A section that is missing or never ends, an include that does not exist, a nested `.lib` and any other card inside the section are errors that name the file and line.
 
 Each ngspice process runs one session on one thread (`-b`, no `.spiceinit`, `set num_threads=1`, `set rndseed=1`) in a run folder of its own. The circuit and its models are built once a session. Its control block sets every value of a point with `alter` on the instance it belongs to (the load capacitor, the input source's `pulse` vector and each shift source's `dc`), runs the transients, prints one `QD` line an edge with the measured values, and ends the point with `destroy all`. `alterparam` with `reset` would rebuild the circuit and its models at every point, which took 47 to 70 % of a session's time. A stage runs its sessions in a pool of one worker a core (`--workers` sets another count), and no limit is set in seconds.
 
