@@ -456,6 +456,37 @@ def progress_line(stage: str, session: str, points: int, seconds: float, failed:
     return f"{stage}: session {session}, {points} points, {seconds:.1f} s, {state}, {done} of {total} sessions"
 
 
+def serve(workers: int, queued, take, finished, failed: list, running: dict):
+    """Hand queued sessions to the workers until none is left or one has failed.
+
+    take() gives the next (where, job) and finished(where, measured) takes its
+    result; running maps each future (None in this process) to its (where, job).
+    """
+    if workers <= 1:
+        while queued() and not failed:
+            where, job = take()
+            running[None] = (where, job)
+            measured = guarded(job)
+            del running[None]
+            finished(where, measured)
+        return
+    # no more sessions go to the pool than it has workers, so each one handed out is running;
+    # a failed session, or a task that raises, leaves the rest of the queue unstarted
+    with session_pool(workers) as pool:
+        while (queued() or running) and not failed:
+            while queued() and len(running) < workers:
+                where, job = take()
+                running[pool.submit(pooled, job)] = (where, job)
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                where, job = running.pop(future)
+                try:
+                    measured = future.result()
+                except Exception as error:
+                    measured = worker_failure(job[0], error)
+                finished(where, measured)
+
+
 def run_sessions(sessions: list, kit: Kit, header: Header, root: Path | None, workers: int,
                  stage: str = "run", log=print, cache=None, folders: dict | None = None) -> list:
     """Run every session and return the results in session order.
@@ -481,33 +512,12 @@ def run_sessions(sessions: list, kit: Kit, header: Header, root: Path | None, wo
             failed.append(measured)
 
     waiting = list(enumerate(jobs))
-    busy = {}  # future (None in this process) -> position, of the sessions handed out
+    running = {}
     try:
-        if workers <= 1:
-            while waiting and not failed:
-                position, job = waiting.pop(0)
-                busy[None] = position
-                measured = guarded(job)
-                del busy[None]
-                finished(position, measured)
-        else:
-            # no more sessions go to the pool than it has workers, so each one handed out is running
-            with session_pool(workers) as pool:
-                while (waiting or busy) and not failed:
-                    while waiting and len(busy) < workers:
-                        position, job = waiting.pop(0)
-                        busy[pool.submit(pooled, job)] = position
-                    done, _ = wait(busy, return_when=FIRST_COMPLETED)
-                    for future in done:
-                        position = busy.pop(future)
-                        try:
-                            measured = future.result()
-                        except Exception as error:
-                            measured = worker_failure(jobs[position][0], error)
-                        finished(position, measured)
+        serve(workers, lambda: bool(waiting), lambda: waiting.pop(0), finished, failed, running)
     except KeyboardInterrupt as stop:
         count = sum(result is not None for result in results)
-        raise Interrupted(count, len(jobs) - count, len(busy), signal_number(stop)) from None
+        raise Interrupted(count, len(jobs) - count, len(running), signal_number(stop)) from None
     if failed:
         raise SessionError(stage, [measured.error for measured in failed])
     return results
@@ -599,32 +609,11 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
         del batches[position]
         submit(position, tasks[position].then(batch))
 
-    running = {}  # future (None in this process) -> (where, job)
+    running = {}
     try:
         for position, task in enumerate(tasks):
             submit(position, task.first())
-        if workers <= 1:
-            while queue and not failed:
-                where, job = take()
-                running[None] = (where, job)
-                measured = guarded(job)
-                del running[None]
-                finished(where, measured)
-        else:
-            with session_pool(workers) as pool:
-                # a failed session, or a task that raises, leaves the rest of the queue unstarted
-                while (queue or running) and not failed:
-                    while queue and len(running) < workers:
-                        where, job = take()
-                        running[pool.submit(pooled, job)] = (where, job)
-                    done, _ = wait(running, return_when=FIRST_COMPLETED)
-                    for future in done:
-                        where, job = running.pop(future)
-                        try:
-                            measured = future.result()
-                        except Exception as error:
-                            measured = worker_failure(job[0], error)
-                        finished(where, measured)
+        serve(workers, lambda: bool(queue), take, finished, failed, running)
     except KeyboardInterrupt as stop:
         raise Interrupted(counts["done"], counts["total"] - counts["done"], len(running),
                           signal_number(stop)) from None
