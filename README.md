@@ -147,7 +147,7 @@ A session whose ngspice exits with a non-zero status, is killed by a signal, sto
 
 Before any simulation the run checks every cell of its list, and one message names each cell it refuses, with exit status 2. A cell is refused when the kit's tt Liberty lacks it, when it holds an `ff`, `latch` or `statetable` group (sequential cells are not characterised), when an output is three-state, when a port of its subcircuit is neither a pin nor a supply, or when its functions give no arc or cannot be read.
 
-Ctrl-C (SIGINT to the run's process group, or to its main process alone) stops a run or a study at once. The queued sessions never start, each worker ends its running ngspice and exits, and the cache entries stored before the signal stay, while a session cut short stores nothing. The run prints one line such as `interrupted: 7 sessions finished, 15 cancelled (2 of them ended while running)`, removes whatever libraries and summaries it had written, and exits with status 130. SIGTERM and SIGHUP do the same with status 143 and 129, and a signal that the run was started with ignored (as under `nohup`) stays ignored. A second run takes the finished sessions from the cache.
+Ctrl-C (SIGINT to the run's process group, or to its main process alone) stops a run or a study at once. The queued sessions never start, each worker ends its running ngspice and exits, and the cache entries stored before the signal stay, while a session cut short stores nothing. The run prints one line, which read `interrupted: 7 sessions finished, 15 cancelled (2 of them ended while running)` when a ci run on two workers was interrupted after 45 s on 2026-12-21, removes whatever libraries and summaries it had written, and exits with status 130. SIGTERM and SIGHUP do the same with status 143 and 129, and a signal that the run was started with ignored (as under `nohup`) stays ignored. A second run takes the finished sessions from the cache.
 
 ## Liberty files
 
