@@ -4,7 +4,10 @@ BIN := $(VENV)/bin
 
 .PHONY: run test signoff
 
-# no bytecode at install, which is half of pip's time; the first import compiles what is used
+# no bytecode at install, which is half of pip's time: the first import compiles what is used and
+# keeps it, so an environment that forbids writing bytecode would compile it again in every process
+unexport PYTHONDONTWRITEBYTECODE
+
 $(BIN)/quill-derate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --no-cache-dir --no-compile --quiet --disable-pip-version-check -e '.[test]'
