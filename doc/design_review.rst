@@ -271,7 +271,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:step:refine-aging``, ``quill:step:validation`` and ``quill:point:o211ai_2-v1000-C1-fall-1089p7ps-1p214fF``.
    * - **Y8.** SIGINT to the process group of a ci run on six workers, as a terminal sends it, left the run going for more than four minutes to the end of every queued session, because the pool waited for its queued work when it closed. SIGTERM stopped it at once.
      - minor
-     - A signal stops the pool at once. Each worker ends its running ngspice (killed and reaped) and exits instead of taking its next session, the queued sessions are dropped, and a worker still alive after 5 s is killed. An entry is stored in the cache only by rename once its session has ended, so the stored ones stay and a session cut short stores nothing. The run prints one line with the sessions finished and cancelled (the running ones among them), removes what it had written, and exits with 130 for SIGINT, 143 for SIGTERM and 129 for SIGHUP. A signal ignored at the start stays ignored. An interrupt of a ci run on two workers after 45 s ended in 0.29 s with 7 sessions finished and 15 cancelled, no ngspice left, and the re-run took those 7 from the cache.
+     - A signal stops the pool at once. Each worker ends its running ngspice (killed and reaped) and exits instead of taking its next session, the queued sessions are dropped, and a worker still alive after 5 s is killed. An entry is stored in the cache only by rename once its session has ended, so the stored ones stay and a session cut short stores nothing. The run prints one line with the sessions finished and cancelled (the running ones among them), removes what it had written, and exits with 130 for SIGINT, 143 for SIGTERM and 129 for SIGHUP. A signal ignored at the start stays ignored. The executor's own thread is joined before the run returns, because the exit hook of Python 3.11's process pool can race that thread's closing of its wake-up pipe, and one CI run of 508167f failed ``test_worker_deaf_past_its_grace_is_killed`` with status 1 instead of 130 that way. An interrupt of a ci run on two workers after 45 s ended in 0.29 s with 7 sessions finished and 15 cancelled, no ngspice left, and the re-run took those 7 from the cache.
      - ``tests/test_flow.py::test_signal_stops_the_pool`` (one and two workers, SIGINT to the group or to the main process, SIGTERM), ``tests/test_flow.py::test_interrupt_stops_a_stage``, ``tests/test_flow.py::test_worker_deaf_past_its_grace_is_killed``, ``tests/test_flow.py::test_interrupted_run_writes_no_library``, ``tests/test_flow.py::test_stopped_run_counts_every_stage``, ``tests/test_flow.py::test_stop_line_names_its_counts_and_signal`` and ``tests/test_flow.py::test_ignored_signal_stays_ignored``, with the stand-in ngspice ``tests/cases/ngspice/sleeps``.
    * - **Z1.** Under the default AC profile inv_1's PMOS (NBTI, duty 0.5) and NMOS (PBTI, duty 0.5) each took a BTI part of 0.89 L, and the most damaged one L more from HCD: 1.89 L, about 97 mV at 51.5 mV, outside the range the Id-Vg proof covers.
      - serious

@@ -421,6 +421,9 @@ def end_pool(pool: ProcessPoolExecutor):
             del pending[sentinel]
     for process in pending.values():
         process.kill()
+    # the executor's own thread must be done before the interpreter exits, because in Python 3.11
+    # its exit hook can race that thread's closing of a pipe and fail the exit (status 1, not 128 + N)
+    pool.shutdown(wait=True)
 
 
 @contextmanager
