@@ -179,8 +179,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF`` and ``quill:step:refine-aging``.
    * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
      - moderate
-     - The budget table is kept from the two-core ``.ci/run`` of b39c062 (11.7 min, with the aged libraries, aged-ci and three planted faults), beside the run of 1d007e2 (11.8 min, the grids per pair). The run of 1d007e2 had in turn taken the aged cells from 7.1 to 4.6 min against the run of 0c88aa1 on the one grid (12.8 min). The run of 25a4ee8 took 12.8 min and the other two-core runs of the newer deck 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests took 102 s in the run of b39c062, 126 and 133 s in the two runs before it and 105 to 139 s earlier, around their 2-minute line, and stay listed.
-     - ``reports/ci-budget.md`` and ``quill:ci:tests-line``.
+     - The budget table is kept from the two-core ``.ci/run`` of f63bf1c (12.2 min), beside the run of bb9df0d, the last landing, on the same machine the same day (18.5 min, with the models read through ``.lib``). Both ran on a machine whose transients take about 1.5 times as long as on the machine of the earlier runs (nor2_8's aged mean 0.093 s against 0.062 s), where the run of b39c062 took 11.7 min, that of 1d007e2 11.8 min, that of 0c88aa1 on the one grid 12.8 min and the other two-core runs of the newer deck 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests had taken 102 to 139 s. With the section's own model lines (Y1), the venv installed without bytecode and the tests on two workers they took 94, 97 and 97 s in three runs of f63bf1c in a row, under their 2-minute line.
+     - ``reports/ci-budget.md``.
    * - **W1.** ``.meas`` cards are fixed when the deck is read and ``alter`` cannot change them, so a card on a pin that does not switch never fires: a two-input test deck ran all 5,014 time points instead of 121. This hits the shared fresh blocks of nor2_8 and and2_2, both outputs of fa_2 and every aged block with both pins.
      - moderate
      - The stop is a control-block ``stop when`` condition, cleared with ``delete all`` and set again for every transient on its own output, edge and related input.
@@ -244,7 +244,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **Y1.** Every deck loaded the models with ``.lib "<kit>/libs.tech/combined/sky130.lib.spice" tt``, so ngspice read the whole library file for one section. That took 6.4 s on an idle core before the first point (13 to 15 s on a loaded machine), against 0.49 s for the section's own ``.param`` and ``.include`` lines, with equal values to every printed digit on an inv_1 transient. Session starts were about a fifth of CI's characterisation and of the worker time of a six-worker run.
      - moderate
      - The delay, charge, operating-point, Id-Vg and capacitance decks take the ``tt`` section as its own lines, read from the kit's file when the deck is made (``src/quill_derate/spice/models.py``), with each include resolved against the library's folder. A missing section, a section without ``.endl``, a missing include, a nested ``.lib`` and any other card inside the section fail with the file and line. On every session of the ci cells (33 sessions, 56,091 printed values), the full set's fresh stage (39 sessions, 62,992 values) and the first shift session of each full-set cell (8 sessions, 51,600 values) every printed value was equal, and the ci run's fresh, factor, vector and aged libraries and ``shifts.json`` were byte-identical, as were the committed samples. An empty session took 11.0 to 12.6 s before and 0.50 to 0.86 s after, by the medians of five runs of each deck in turn per cell on a loaded machine (``reports/model-lines.md``).
-     - ``tests/test_models.py::test_section_lines_in_order_with_includes_resolved``, ``tests/test_models.py::test_bad_library_fails_with_file_and_line``, ``tests/test_models.py::test_kit_whose_section_is_broken_or_missing_fails``, ``tests/test_models.py::test_one_transient_is_equal_with_the_section_lines_and_with_lib``, ``tests/test_decks.py::test_every_deck_takes_the_model_section_lines``, ``reports/model-lines.md``, ``reports/ci-budget.md`` and ``quill:ci:tests-line``.
+     - ``tests/test_models.py::test_section_lines_in_order_with_includes_resolved``, ``tests/test_models.py::test_bad_library_fails_with_file_and_line``, ``tests/test_models.py::test_kit_whose_section_is_broken_or_missing_fails``, ``tests/test_models.py::test_one_transient_is_equal_with_the_section_lines_and_with_lib``, ``tests/test_decks.py::test_every_deck_takes_the_model_section_lines``, ``reports/model-lines.md`` and ``reports/ci-budget.md``.
    * - **Y2.** ``quill-derate rank --set nosuchset`` ranked the build's aged libraries under that name, wrote the report section and its PNG, and exited 0.
      - minor
      - An unknown set fails as ``run --set`` does, naming the sets of ``cells.toml``, before anything is written. The cells ranked are those of the set, a cell of the set that the fresh or an aged library lacks fails the ranking with the cell and the file, and the levels are those of the run.

@@ -1,6 +1,6 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from `make run` and `signoff run` of the three configurations inside the `.ci/run` of commit b39c062 on two cores (2026-12-20). Every figure below comes from that run.
+Written by `quill-derate report` from `make run` and `signoff run` of the three configurations inside the `.ci/run` of commit f63bf1c on two cores (2026-12-21). Every figure below comes from that run.
 
 signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci OPEN.
 
@@ -238,10 +238,10 @@ Each pair (one timing group of one shared run) grows its own grid from kit slew 
 
 | Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 18.2 | 6.06 | 0.58 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 32.2 | 6.44 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 21.3 | 5.33 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 35.0 | 5.84 | 0.93 |
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 1.3 | 0.42 | 0.58 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1.7 | 0.34 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2.5 | 0.61 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 2.8 | 0.46 | 0.93 |
 
 The worst held-out point of each pair's final grid, with the share of its bound that pchip used (above 1 is a miss).
 
@@ -295,10 +295,10 @@ Each session is one ngspice process on one thread, and the fresh and aged sessio
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 18 | 7666 | 575 | 0.037 |
-| fresh | 9 | 1530 | 109 | 0.036 |
+| aged | 18 | 7666 | 642 | 0.042 |
+| fresh | 9 | 1530 | 89 | 0.029 |
 
-The whole run took 389 s on 2 workers.
+The whole run took 417 s on 2 workers.
 
 ## Omitted timing groups
 
