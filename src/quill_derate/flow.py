@@ -725,22 +725,21 @@ def aged_folder(build: Path) -> Path:
 def age(flow: Flow, levels: list) -> list:
     """The aged library of each level from the fresh and vector libraries in the build.
 
-    The aged folder ends up holding exactly these libraries: the earlier ones
-    go first, every library is formed before any is written, and a failure
-    leaves no aged library.
+    The callers remove the earlier aged libraries first (run clears build/lib,
+    age_build the aged folder), every library is formed before any is
+    written, and a failure leaves no aged library.
     """
     def note(level):
         return library.generator_note(f"each arc edge's delay and transition tables from its worst vector at "
                                       f"{level:g} mV, every other attribute from the fresh library")
 
-    folder = aged_folder(flow.build)
-    shutil.rmtree(folder, ignore_errors=True)
     try:
         written = worst.write_aged(flow.build, flow.kit, levels, note)
-    except BaseException as error:
-        shutil.rmtree(folder, ignore_errors=True)
-        if isinstance(error, worst.WorstError):
-            raise FlowError(str(error)) from None
+    except worst.WorstError as error:
+        shutil.rmtree(aged_folder(flow.build), ignore_errors=True)
+        raise FlowError(str(error)) from None
+    except BaseException:
+        shutil.rmtree(aged_folder(flow.build), ignore_errors=True)
         raise
     for path, selection in written:
         flow.log(f"wrote {path}: {len(selection.choices)} arc edges, {len(selection.omitted)} timing groups "
