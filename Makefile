@@ -14,7 +14,7 @@ $(BIN)/quill-derate: pyproject.toml
 	touch $@
 
 run: $(BIN)/quill-derate
-	$(BIN)/quill-derate run --set ci
+	$(BIN)/quill-derate run --set ci --review-points signoff/pending
 
 test: $(BIN)/quill-derate
 	$(BIN)/python -m pytest -q -p no:cacheprovider -n 2

@@ -166,13 +166,14 @@ class Session:
     shift_sources: list = field(default_factory=list)  # devices whose VSH_ source the session sets
     kind: str = "delay"  # or "charge", the pin charge over one input edge
     step_scale: float = 1.0  # 0.5 runs a point again at half the time step, for its repeatability
+    models: str | None = None  # lines that load the device models, in place of the kit's tt section
 
     def deck(self, kit: Kit, header: Header) -> str:
         # every value a point changes is set with alter on its instance, so the
         # circuit and its models are built once a session
         input_sources = "\n".join(f"v_{pin} in_{pin} 0 pulse(0 0 0 1p 1p 1n 1)" for pin in self.inputs)
         circuit = circuit_text(kit, header, self.netlist, self.subckt, self.ports, self.inputs, self.outputs,
-                               input_sources)
+                               input_sources, self.models)
         lines = ["rusage totalcputime"]
         current = None
         for tag, variant_index, arc_index, slew, load in self.points:
@@ -203,7 +204,7 @@ def shift_instance(device: str) -> str:
 
 
 def circuit_text(kit: Kit, header: Header, netlist: Path, subckt: str, ports: list, inputs: list, outputs: list,
-                 input_sources: str) -> str:
+                 input_sources: str, models: str | None = None) -> str:
     """The cell between its supplies, input sources and output loads (circuit.sp)."""
     nets = {pin: f"in_{pin}" for pin in inputs}
     nets.update({pin: f"out_{pin}" for pin in outputs})
@@ -214,7 +215,7 @@ def circuit_text(kit: Kit, header: Header, netlist: Path, subckt: str, ports: li
         raise CharacterizationError(f"{subckt}: port {error} has no net in the deck") from None
     loads = "\n".join(f"c_{pin} out_{pin} 0 1f" for pin in outputs)
     return render(
-        runner.template("circuit.sp"), models=kit.model_lines, netlist=Path(netlist).resolve(),
+        runner.template("circuit.sp"), models=kit.model_lines if models is None else models, netlist=Path(netlist).resolve(),
         temperature=number(header.temperature), vdd=number(header.voltage), input_sources=input_sources,
         loads=loads, ports=port_nets, subckt=subckt).rstrip()
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import flow as flows
 from . import capacitance, checks, factors, grids, idvg, library, rank, reports, sta_proof, stress, study, worst
-from . import worst_check
+from . import validate, worst_check
 from . import characterize as ch
 from .characterize import SessionError
 from .kit import DEFAULT_KIT, Kit, KitError
@@ -82,10 +82,29 @@ def aged_include(kit, set_name: str, names: list) -> str:
         kit.cell(name)
     text = f"# the cells and benches as `quill-derate kit --set {set_name} --aged` prints them\n" + cells_list(names)
     for name in names:
-        text += (f'\n[[cell]]\nname = "{name}"\nbench = "aged_{name.removeprefix("sky130_fd_sc_hd__")}"\n'
+        text += (f'\n[[cell]]\nname = "{name}"\nbench = "{bench_name(name)}"\n'
                  f'reason = "{AGED_BENCH_REASON}"\n')
+    for name in names:
+        text += bench_section(name)
     if set_name == SAMPLED_SET:
         text += rebuilt_section("aged", worst.aged_name(kit.liberty().args[0], SAMPLE_LEVEL_MV))
+    return text
+
+
+def bench_name(name: str) -> str:
+    return "aged_" + name.removeprefix("sky130_fd_sc_hd__")
+
+def bench_section(name: str) -> str:
+    """The bench of one aged cell and its two binding rows."""
+    bench = bench_name(name)
+    text = (f'\n[[bench]]\nname = "{bench}"\ncell = ["{name}"]\n'
+            f'command = "PYTHONPATH=src .venv/bin/python -m quill_derate.cli bench aged --cell {name}"\n')
+    rows = (("worst_bound_ratio", "", "largest delay or transition error against the direct aged run over its "
+             "bound of 5 % or 2 ps"),
+            ("worst_aging_error_pp", "pp", "largest %aging error at the points whose fresh delay reaches the floor"))
+    for figure, unit, about in rows:
+        text += (f'\n[[spec]]\nname = "{bench}_{figure}"\nfigure = "{bench}.{figure}"\nmax = 1\n'
+                 + (f'unit = "{unit}"\n' if unit else "") + f'about = "{about}"\n')
     return text
 
 
@@ -113,7 +132,23 @@ def run_command(args):
     elif args.cached_only:
         raise flows.FlowError("--cached-only needs the cache")
     flow = flows.Flow(Path(args.build), kit, args.workers, cache=cache)
+    flow.validation_set = args.set
+    if args.review_points:
+        flow.review_points = validate.review_points(Path(args.review_points))
     flows.run(flow, flows.select_cells(args.set, args.cells), flows.checked_levels(args.levels))
+    return 0
+
+
+def bench_command(args):
+    """signoff's aged bench of one cell at its corner: two figures on standard output, the rest on standard error."""
+    result = validate.bench(Kit(args.kit), Path(args.build), args.cell)
+    if result["aging_pp"] is None:
+        raise validate.ValidationError(f"{args.cell}: no point reached its floor, so %aging was not judged")
+    for name, found in (("ratio", result["ratio_at"]), ("aging_pp", result["aging_at"])):
+        print(f"worst {name}: {found['vector']} {found['arc']} {found['edge']} at slew {found['slew']:.4g} ns, "
+              f"load {found['load']:.4g} pF", file=sys.stderr)
+    print(f"worst_bound_ratio = {result['ratio']:.6g}")
+    print(f"worst_aging_error_pp = {result['aging_pp']:.6g}")
     return 0
 
 
@@ -175,6 +210,12 @@ def check_command(args):
         return capacitance_check(Kit(args.kit), build)
     if args.name == "worst":
         return worst_check_command(Kit(args.kit), build)
+    if args.name == "validation":
+        passed, lines = validate.check(build, Path(args.pending))
+        for line in lines:
+            print(f"  {line}")
+        print("validation PASS" if passed else "validation FAIL")
+        return 0 if passed else 1
     fresh = build / "lib" / "fresh" / "tt.lib"
     aged = build / "lib" / "vectors" / f"{stress.corner_name(args.level)}.lib"
     result = checks.aged_edge(fresh, aged)
@@ -441,7 +482,16 @@ def main(argv=None):
     run_parser.add_argument("--no-cache", action="store_true", help="simulate every session and store nothing")
     run_parser.add_argument("--cached-only", action="store_true",
                             help="fail where a session is not in the cache instead of simulating it")
+    run_parser.add_argument("--review-points", metavar="PENDING",
+                            help="also run the quill:point rows of this pending list (signoff/pending)")
     run_parser.set_defaults(handler=stoppable(run_command))
+
+    bench_parser = commands.add_parser("bench", help="signoff's bench of an aged cell, from $SIGNOFF_CORNER, "
+                                       "$SIGNOFF_HEADER and $SIGNOFF_NETLIST")
+    bench_parser.add_argument("kind", choices=["aged"])
+    bench_parser.add_argument("--cell", required=True)
+    bench_parser.add_argument("--build", default="build")
+    bench_parser.set_defaults(handler=stoppable(bench_command))
 
     age_parser = commands.add_parser("age", help="the aged library of each level from the built fresh and vector "
                                      "libraries, each arc edge from its worst vector")
@@ -463,7 +513,8 @@ def main(argv=None):
     study_parser.set_defaults(handler=stoppable(study_command))
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
-    check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance", "worst"])
+    check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance", "worst",
+                                               "validation"])
     check_parser.add_argument("--pending", default="signoff/pending")
     check_parser.add_argument("--build", default="build")
     check_parser.add_argument("--level", type=float, default=51.5)
@@ -564,7 +615,7 @@ def main(argv=None):
             reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
             library.LibraryError, sta_proof.StaProofError, results_cache.CacheError,
             capacitance.CapacitanceError, factors.FactorError, grids.GridError, worst.WorstError,
-            worst_check.WorstCheckError, rank.RankError, LogicError) as error:
+            worst_check.WorstCheckError, rank.RankError, LogicError, validate.ValidationError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

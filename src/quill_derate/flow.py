@@ -8,7 +8,7 @@ from importlib import resources
 from pathlib import Path
 
 from . import characterize as ch
-from . import factors, grids, idvg, library, rank, stress, worst
+from . import factors, grids, idvg, library, rank, stress, validate, worst
 from .kit import Kit, KitError
 from .liberty import Group, scale, write_file
 from .logic import LogicError, vectors
@@ -88,6 +88,7 @@ class CellResult:
     arcs: list = field(default_factory=list)       # ArcTables, in arc order
     capacitance: dict = field(default_factory=dict)  # pin -> (rise pF, fall pF)
     omitted: list = field(default_factory=list)    # (arc key, reason)
+    dense: dict = field(default_factory=dict)      # arc index -> ArcTables on the kit grid and its midpoints
 
 
 def capacitance_point(cell) -> tuple:
@@ -125,6 +126,9 @@ class Flow:
         self.workers = workers or default_workers()
         self.log = log
         self.timing = {}
+        # the validation's cell set and review points; a run without a set validates nothing and says so
+        self.validation_set = None
+        self.review_points = []
 
     def runs(self, stage: str) -> Path:
         return self.build / "runs" / stage
@@ -228,6 +232,7 @@ class Flow:
                     continue
                 slews, loads, added = ch.refine(dense, cell.slews, cell.loads)
                 grids[index] = (slews, loads)
+                result.dense[index] = dense
                 result.arcs.append(subset_tables(dense, slews, loads))
                 self.log(f"{cell.name} {arc.key}: written grid {len(slews)} x {len(loads)} "
                          f"from the kit's {len(cell.slews)} x {len(cell.loads)}")
@@ -538,7 +543,8 @@ def written_levels(levels) -> list:
 def clear_outputs(build: Path):
     """Remove the libraries and summaries of an earlier run, so a failed or stopped run leaves none."""
     shutil.rmtree(build / "lib", ignore_errors=True)
-    for name in ("summary.json", "omitted.txt", "shifts.json"):
+    shutil.rmtree(build / "validation", ignore_errors=True)
+    for name in ("summary.json", "omitted.txt", "shifts.json", "validation.json"):
         (build / name).unlink(missing_ok=True)
 
 
@@ -576,16 +582,19 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
         shared = "; ".join(f"{run.name.rsplit('__', 1)[1]} for {' '.join(run.vectors)}" for run in runs)
         flow.log(f"{name}: {len(runs)} shared runs ({shared}), no run for {' '.join(unstressed) or 'no vector'}")
 
-    # the fresh sessions and every cell's rounds of direct-run grids share one pool
+    # the fresh sessions, every cell's rounds of direct-run grids and the validation's first phase share one pool
     fresh_sessions, fresh_plan = flow.fresh_sessions(names)
     fresh_task = ch.FixedSessions("fresh", fresh_sessions, flow.runs("fresh"))
     growths = flow.growths(names, stressed, levels)
-    timed("pool", lambda: flow.schedule([fresh_task] + growths))
+    checking, not_checked = validation_plan(flow, names, stressed, levels)
+    first = [] if checking is None else [ch.FixedSessions("validation", checking.first, flow.runs("validation"))]
+    timed("pool", lambda: flow.schedule([fresh_task] + growths + first))
     written = written_levels(levels)
 
     def tables():
         fresh, _ = flow.fresh_results(fresh_plan, fresh_task.measured)
         shifts = shift_tables(growths)
+        refine_for_aging(flow, fresh, shifts)
         arcs_by_cell = {name: [arc.key for arc in ch.cell_arcs(kit.cell(name))] for name in names}
         aging = vector_aging(shifts, stressed, arcs_by_cell, levels)
         return fresh, shifts, aging, {level: vector_results(fresh, stressed, shifts, level) for level in written}
@@ -598,6 +607,13 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
             write_level(flow, names, stressed, vectors[level], level, direct=level in levels)
 
     timed("vector libraries", libraries)
+    if checking is not None:
+        report = timed("validation", lambda: validation_stage(flow, checking, names, stressed, fresh, shifts,
+                                                              vectors, levels, first[0].measured))
+    else:
+        report = {"run": False, "reason": not_checked}
+        flow.log(f"validation: not run, because {not_checked}")
+    save_json(report, build / "validation.json")
     selections = timed("aged libraries", lambda: age(flow, written))
 
     # the omissions and the summary are written before the ranking, which can fail on its own
@@ -627,6 +643,119 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
     flow.log(f"sessions: {flow.sessions['simulated']} simulated, {flow.sessions['cached']} from the cache")
     flow.log(f"run finished in {summary['seconds']:.0f} s")
     return summary
+
+
+def validation_plan(flow: Flow, names: list, stressed: dict, levels: tuple):
+    """The validation's first phase, or None and the reason it is not run."""
+    if flow.validation_set is None:
+        return None, "no cell set was given for the validation"
+    if tuple(levels) != factors.LEVELS_MV:
+        return None, (f"the run's levels are {', '.join(f'{level:g}' for level in levels)} mV, and the validation "
+                      f"levels lie between {', '.join(f'{level:g}' for level in factors.LEVELS_MV)} mV")
+    try:
+        return validate.prepare(flow.kit, names, stressed, flow.validation_set, flow.review_points,
+                                flow.runs("validation")), None
+    except validate.ValidationError as error:
+        raise FlowError(f"validation: {error}") from None
+
+
+def validation_stage(flow: Flow, checking, names: list, stressed: dict, fresh: list, shifts, vectors: dict,
+                     levels: tuple, first: list) -> dict:
+    """The worst vectors' second phase, every record judged, and the misses left out of every written library.
+
+    The levels without a written library (8.6 and 42.9 mV) get their vector
+    libraries under build/validation, so every judged table is read from a
+    written file.
+    """
+    kit_library = flow.kit.liberty()
+    roots = {}
+    for level in validate.CHECKED_LEVELS_MV:
+        corner = stress.corner_name(level)
+        if level in vectors:
+            path = flow.build / "lib" / "vectors" / f"{corner}.lib"
+        else:
+            path = flow.build / "validation" / "lib" / "vectors" / f"{corner}.lib"
+            note = library.generator_note(f"fresh tables times factor tables from shifts at {level:g} mV "
+                                          "interpolated in dVth, written only to be validated")
+            write_vectors(path, flow.build / "validation" / "lib" / "factors" / f"{corner}.lib", kit_library,
+                          f"{kit_library.args[0]}_vectors_{corner}",
+                          vector_results(fresh, stressed, shifts, level), note)
+        roots[level] = validate.read_library(path, "vector library")
+    fresh_root = validate.read_library(flow.build / "lib" / "fresh" / "tt.lib", "fresh library")
+    try:
+        second = validate.second_phase(checking, flow.kit, fresh_root, roots)
+        measured = [first]
+        if second:
+            [measured_second] = flow.pool([("validation-worst", second, flow.runs("validation"))])
+            measured.append(measured_second)
+        records = validate.judge_run(checking, flow.header, measured, fresh_root, roots, shifts)
+        report = validate.summary(checking, records)
+    except validate.ValidationError as error:
+        raise FlowError(f"validation: {error}") from None
+    report["run"] = True
+    save_json(records, flow.build / "validation" / "points.json")
+
+    missed = validate.misses(records)
+    for (cell, bits, arc), reason in sorted(missed.items()):
+        flow.log(f"validation: {stress.variant_name(cell, bits)} {arc} left out of every written library: {reason}")
+    if missed:
+        for level, pairs in vectors.items():
+            leave_out(pairs, missed)
+            write_level(flow, names, stressed, pairs, level, direct=level in levels)
+    for name, found in report["cells"].items():
+        for level, entry in found.items():
+            aging = entry["worst_aging_pp"]
+            flow.log(f"validation: {name} at {level} mV, {entry['points']} points, worst bound ratio "
+                     f"{entry['worst_ratio']:.3f}, worst %aging error "
+                     f"{'none above the floor' if aging is None else f'{aging:.3f} pp'}, {entry['missed']} missed")
+    for key, entry in report["review"].items():
+        flow.log(f"validation: review point {key} {'met' if entry['met'] else 'missed'}")
+    return report
+
+
+def leave_out(pairs: list, missed: dict):
+    """Drop each missed timing group from its vector's scaled and factor tables, with the reason."""
+    for scaled, factor in pairs:
+        gone = {arc: reason for (cell, bits, arc), reason in missed.items()
+                if stress.variant_name(cell, bits) == scaled.name}
+        if not gone:
+            continue
+        keep = [position for position, tables in enumerate(scaled.arcs) if tables.arc.key not in gone]
+        scaled.omitted += [(tables.arc.key, gone[tables.arc.key]) for tables in scaled.arcs
+                           if tables.arc.key in gone]
+        scaled.arcs = [scaled.arcs[position] for position in keep]
+        factor.arcs = [factor.arcs[position] for position in keep]
+
+
+def refine_for_aging(flow: Flow, fresh: list, shifts: "ShiftTables"):
+    """The written grids again, once shift tables exist: a midpoint joins where %aging read off-grid misses its own.
+
+    Every shared run and direct level of an arc's shifts is judged on the
+    dense fresh grid, with each shift interpolated onto it as the factor
+    tables interpolate it.
+    """
+    interpolate = factors.interpolant(factors.INTERPOLANT)
+    for result in fresh:
+        for index, tables in enumerate(result.arcs):
+            dense = result.dense.get(index)
+            if dense is None or not tables.ok:
+                continue
+            by_setting = {}
+            for (cell, run, arc_key, edge), found in shifts.edges.items():
+                if cell != result.name or arc_key != tables.arc.key:
+                    continue
+                for level in found.shifts:
+                    by_setting.setdefault((run, level), {})[edge] = interpolate(
+                        found.slews, found.loads, found.at(level, edge), dense.slews, dense.loads)
+            settings = [by_setting[key] for key in sorted(by_setting)]
+            slews, loads, added = ch.refine_aging(dense, tables.slews, tables.loads, settings)
+            if not added:
+                continue
+            refined = subset_tables(dense, slews, loads)
+            refined.charge = dict(tables.charge)
+            result.arcs[index] = refined
+            flow.log(f"{result.name} {tables.arc.key}: written grid {len(slews)} x {len(loads)} after the %aging "
+                     f"refinement over {len(settings)} shifts ({len(added)} added)")
 
 
 def aged_omissions(selections: list) -> list:
