@@ -318,7 +318,25 @@ def roundtrip_sta(kit, folder):
     return 0
 
 
+REPORT_OUTPUTS = {"validation": "reports/validation.md", "fresh": "reports/fresh.md",
+                  "full_log": "reports/full-set.md"}
+
+
 def report_command(args):
+    modes = [mode for mode in REPORT_OUTPUTS if getattr(args, mode)]
+    if len(modes) > 1:
+        raise reports.ReportError("name one of --validation, --fresh and --full-log")
+    if args.output is None:
+        args.output = REPORT_OUTPUTS[modes[0]] if modes else "reports/ci-cells.md"
+    if args.validation:
+        set_name, build, made_by = args.validation
+        output = Path(args.output)
+        text = output.read_text() if output.is_file() else None
+        page = reports.validation(text, set_name, reports.load_validation(Path(build)), made_by)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(page)
+        print(f"wrote {args.output}")
+        return 0
     if args.full_log:
         log = Path(args.full_log)
         if not log.is_file():
@@ -536,10 +554,14 @@ def main(argv=None):
 
     report_parser = commands.add_parser("report", help="the short report of a ci run and its signoff")
     report_parser.add_argument("--build", default="build")
-    report_parser.add_argument("--output", default="reports/ci-cells.md")
+    report_parser.add_argument("--output", help="the page to write, by default reports/ci-cells.md, or "
+                               "reports/validation.md, fresh.md or full-set.md for the modes below")
     report_parser.add_argument("--made-by", help="the run that made the figures")
     report_parser.add_argument("--fresh", nargs=3, action="append", metavar=("SET", "SIGNOFF_FOLDER", "MADE_BY"),
                                help="write reports/fresh.md from signoff's fresh run of a set instead")
+    report_parser.add_argument("--validation", nargs=3, metavar=("SET", "BUILD", "MADE_BY"),
+                               help="write the set's section of reports/validation.md from BUILD/validation.json "
+                               "instead")
     report_parser.add_argument("--full-log", help="write the full set's section of --output (reports/full-set.md) "
                                "from a run log whose lines lead with the epoch second")
     report_parser.add_argument("--with-build", action="store_true",
