@@ -1,4 +1,5 @@
 import math
+import numbers
 import os
 import re
 import signal
@@ -31,6 +32,12 @@ MAX_STEP_AT_LARGEST_LOAD = 40e-12
 # misses it by more than this share or this time (half the sign-off bound)
 REFINE_SHARE = 0.025
 REFINE_SECONDS = 1e-12
+
+# and where the %aging read from the written fresh and aged tables misses the
+# point's own by more than this many percentage points
+AGING_REFINE_PP = 0.4
+DELAY_TABLES = ("cell_rise", "cell_fall")
+CRITERIA = ("fresh", "aging")
 
 STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 # seconds an ended worker has to kill its ngspice and exit before it is killed itself
@@ -749,15 +756,26 @@ def interpolate(x: float, x0: float, x1: float, y0: float, y1: float) -> float:
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
+def allowance(actual: float) -> float:
+    """The larger of the share and the absolute allowance, in ns."""
+    return max(REFINE_SHARE * abs(actual), REFINE_SECONDS * 1e9)
+
+
 def misses(actual: float, estimate: float) -> bool:
     """Values in ns; a miss is beyond both the share and the absolute allowance."""
-    error = abs(estimate - actual)
-    return error > max(REFINE_SHARE * abs(actual), REFINE_SECONDS * 1e9)
+    return abs(estimate - actual) > allowance(actual)
 
 
-def bilinear(slews, loads, rows, slew, load):
-    i = max(k for k in range(len(slews) - 1) if slews[k] <= slew) if slew < slews[-1] else len(slews) - 2
-    j = max(k for k in range(len(loads) - 1) if loads[k] <= load) if load < loads[-1] else len(loads) - 2
+def interval(axis, value) -> int:
+    """The interval of a sorted axis that bilinear interpolation reads a value from."""
+    if value >= axis[-1]:
+        return len(axis) - 2
+    return max(k for k in range(len(axis) - 1) if axis[k] <= value)
+
+
+def bilinear(slews, loads, rows, slew, load, i=None, j=None):
+    i = interval(slews, slew) if i is None else i
+    j = interval(loads, load) if j is None else j
     low = interpolate(load, loads[j], loads[j + 1], rows[i][j], rows[i][j + 1])
     high = interpolate(load, loads[j], loads[j + 1], rows[i + 1][j], rows[i + 1][j + 1])
     return interpolate(slew, slews[i], slews[i + 1], low, high)
@@ -766,41 +784,116 @@ def bilinear(slews, loads, rows, slew, load):
 def refine(dense: ArcTables, kit_slews: list, kit_loads: list) -> tuple[list, list, list]:
     """Choose the written grid from the dense (kit plus midpoint) tables.
 
-    Starting from the kit's grid, every dense point off the current grid is
-    interpolated. Points off the grid in one axis are judged first, and the
-    worst miss adds its off-grid coordinate; a point off in both axes adds its
-    slew first. The search repeats until every dense point is met.
+    This is refine_aging without shifts, started from the kit's grid, and
+    each addition is (slew, load, table).
     """
-    slews, loads = set(kit_slews), set(kit_loads)
-    lookup = {name: {(s, l): dense.tables[name][i][j] for i, s in enumerate(dense.slews)
-                     for j, l in enumerate(dense.loads)} for name in TABLES}
+    slews, loads, added = refine_aging(dense, kit_slews, kit_loads, [])
+    return slews, loads, [(slew, load, table) for slew, load, table, _ in added]
+
+
+def refine_aging(dense: ArcTables, slews: list, loads: list, shifts: list) -> tuple[list, list, list]:
+    """Grow a written grid until it meets the dense fresh values and their %aging.
+
+    Every dense point off the grid is read bilinearly from the grid's nodes.
+    Its fresh value misses beyond 2.5 % or 1 ps in any table, and its %aging
+    (each shift's delay table over the fresh one, for every shift dict) misses
+    beyond AGING_REFINE_PP. A point whose own fresh delay is not positive is
+    not judged on %aging, and one whose delay is positive but reads as not
+    positive from the grid always misses.
+
+    Each step adds one coordinate of the worst miss, measured as its error
+    over its allowance. Points off the grid in one axis come before points off
+    in both, and a point off in both adds its slew. Ties go to the lower slew,
+    load, table (in TABLES order) and fresh before %aging, so the order of the
+    shifts does not matter. Returns the slews, the loads and the additions as
+    (slew, load, table, "fresh" or "aging").
+    """
+    shape = (len(dense.slews), len(dense.loads))
+    fresh = {name: checked_rows(dense.tables.get(name), shape, f"fresh {name}") for name in TABLES}
+    aged = []
+    for position, shift in enumerate(shifts):
+        if not isinstance(shift, dict) or not shift:
+            raise CharacterizationError(f"shift {position} holds no delay table")
+        for name in shift:
+            if name not in DELAY_TABLES:
+                raise CharacterizationError(f"shift {position}: {name!r} is not a delay table")
+        aged.append({name: checked_rows(rows, shape, f"shift {position} {name}") for name, rows in shift.items()})
+    slews, loads = set(slews), set(loads)
+    for axis, grid, dense_axis in (("slew", slews, dense.slews), ("load", loads, dense.loads)):
+        outside = sorted(value for value in grid if value not in dense_axis)
+        if outside:
+            raise CharacterizationError(f"written {axis}s off the dense grid: {outside}")
+        if dense_axis[0] not in grid or dense_axis[-1] not in grid:
+            raise CharacterizationError(f"the written {axis}s must hold both ends of the dense grid")
+
+    order = {name: position for position, name in enumerate(TABLES)}
     added = []
     while True:
         grid_s, grid_l = sorted(slews), sorted(loads)
-        grids = {name: [[lookup[name][(s, l)] for l in grid_l] for s in grid_s] for name in TABLES}
-        worst = {1: None, 2: None}
-        for s in dense.slews:
-            for l in dense.loads:
-                off = (s not in slews) + (l not in loads)
+        at_s = [dense.slews.index(slew) for slew in grid_s]
+        at_l = [dense.loads.index(load) for load in grid_l]
+
+        def nodes(rows):
+            return [[rows[i][j] for j in at_l] for i in at_s]
+
+        fresh_nodes = {name: nodes(fresh[name]) for name in TABLES}
+        shift_nodes = [{name: nodes(rows) for name, rows in shift.items()} for shift in aged]
+
+        # candidates sort by (axes off, -ratio, slew, load, table, criterion)
+        worst = None
+        for i, slew in enumerate(dense.slews):
+            for j, load in enumerate(dense.loads):
+                off = (slew not in slews) + (load not in loads)
                 if off == 0:
                     continue
+                cell = (interval(grid_s, slew), interval(grid_l, load))
+                found = []
+                estimates = {}
                 for name in TABLES:
-                    actual = lookup[name][(s, l)]
-                    estimate = bilinear(grid_s, grid_l, grids[name], s, l)
-                    if not misses(actual, estimate):
-                        continue
-                    error = abs(estimate - actual)
-                    if worst[off] is None or error > worst[off][0]:
-                        worst[off] = (error, s, l, name)
-        found = worst[1] or worst[2]
-        if found is None:
+                    actual = fresh[name][i][j]
+                    estimates[name] = bilinear(grid_s, grid_l, fresh_nodes[name], slew, load, *cell)
+                    if misses(actual, estimates[name]):
+                        found.append((abs(estimates[name] - actual) / allowance(actual), name, 0))
+                for shift, shift_grid in zip(aged, shift_nodes):
+                    for name, rows in shift.items():
+                        own = fresh[name][i][j]
+                        if own <= 0:
+                            continue
+                        read = estimates[name]
+                        if read <= 0:
+                            found.append((math.inf, name, 1))
+                            continue
+                        estimate = bilinear(grid_s, grid_l, shift_grid[name], slew, load, *cell)
+                        error = abs(100 * estimate / read - 100 * rows[i][j] / own)
+                        if not error <= AGING_REFINE_PP:
+                            found.append((error / AGING_REFINE_PP if math.isfinite(error) else math.inf, name, 1))
+                for ratio, name, criterion in found:
+                    key = (off, -ratio, slew, load, order[name], criterion)
+                    if worst is None or key < worst:
+                        worst = key
+        if worst is None:
             return grid_s, grid_l, added
-        _, s, l, name = found
-        added.append((s, l, name))
-        if s not in slews:
-            slews.add(s)
+        _, _, slew, load, table, criterion = worst
+        added.append((slew, load, TABLES[table], CRITERIA[criterion]))
+        if slew not in slews:
+            slews.add(slew)
         else:
-            loads.add(l)
+            loads.add(load)
+
+
+def checked_rows(rows, shape: tuple, label: str) -> list:
+    """Rows of finite numbers in the dense grid's shape, as lists of floats."""
+    try:
+        found = [list(row) for row in rows]
+    except TypeError:
+        raise CharacterizationError(f"{label}: no rows") from None
+    if len(found) != shape[0] or any(len(row) != shape[1] for row in found):
+        raise CharacterizationError(f"{label}: the rows do not match the dense grid of {shape[0]} x {shape[1]}")
+    for row in found:
+        for value in row:
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise CharacterizationError(f"{label}: {value!r} is not a finite number")
+    return [[float(value) for value in row] for row in found]
 
 
 def table_rows(measured: Measured, arc_index: int, slews: list, loads: list, derate: float,
