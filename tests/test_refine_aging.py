@@ -13,7 +13,7 @@ LOADS = ch.with_midpoints(KIT_LOADS)
 
 
 def dense_tables(function, changes=None, functions=None):
-    """Made-up 5 x 5 tables in ns; changes adds {(table, slew index, load index): ns} to single values."""
+    """Made-up 5 x 5 tables in ns, with changes {(table, slew index, load index): ns} added to single values."""
     changes = changes or {}
     functions = functions or {}
     tables = ArcTables(TimingArc("Y", "A", None, "negative_unate", ()), list(SLEWS), list(LOADS))
@@ -136,7 +136,7 @@ def test_equal_misses_go_to_the_lower_slew(reverse):
               for i in (1, 3)]
     if reverse:
         shifts.reverse()
-    slews, loads, added = refine_aging(dense, shifts)
+    added = refine_aging(dense, shifts)[2]
     assert added == [(SLEWS[1], LOADS[2], "cell_rise", "aging"), (SLEWS[3], LOADS[2], "cell_rise", "aging")]
 
 
@@ -148,7 +148,7 @@ def test_the_larger_share_of_either_allowance_is_added_first(fresh_larger):
                          {("rise_transition", 1, 2): fresh_ratio * 0.001})
     shifts = [{"cell_rise": shift_rows(lambda s, l: 0.003,
                                        {(2, 3): bump_for(dense, "cell_rise", 2, 3, aging_ratio * 0.4)})}]
-    slews, loads, added = refine_aging(dense, shifts)
+    added = refine_aging(dense, shifts)[2]
     fresh = (SLEWS[1], LOADS[2], "rise_transition", "fresh")
     aging = (SLEWS[2], LOADS[3], "cell_rise", "aging")
     assert added[0] == (fresh if fresh_larger else aging)
