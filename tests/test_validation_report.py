@@ -242,3 +242,14 @@ def test_command_takes_one_mode(tmp_path, capsys):
     assert cli.main(["report", "--validation", "ci", str(build), "run", "--full-log", "log",
                      "--output", str(tmp_path / "page.md")]) == 2
     assert "name one of" in capsys.readouterr().err and not (tmp_path / "page.md").exists()
+
+
+def test_refinement_table_sums_the_grids_and_a_missing_refinement_fails():
+    lines = reports.refinement_lines({"c": {"A-Y/always": {"fresh": [11, 13], "written": [12, 13],
+                                                           "added": [[0.035, 0.0005, "cell_rise", "aging"]]},
+                                            "B-Y/!A": {"fresh": [7, 7], "written": [7, 7], "added": []}}})
+    assert "| c | 2 | 1 | 1 | 192 | 205 | 12 x 13 |" in lines
+    with pytest.raises(reports.ReportError):
+        reports.refinement_lines(None)
+    with pytest.raises(reports.ReportError):
+        reports.refinement_lines({"c": {"A-Y/always": {"fresh": [11]}}})

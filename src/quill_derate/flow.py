@@ -590,11 +590,12 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
     first = [] if checking is None else [ch.FixedSessions("validation", checking.first, flow.runs("validation"))]
     timed("pool", lambda: flow.schedule([fresh_task] + growths + first))
     written = written_levels(levels)
+    refined = {}
 
     def tables():
         fresh, _ = flow.fresh_results(fresh_plan, fresh_task.measured)
         shifts = shift_tables(growths)
-        refine_for_aging(flow, fresh, shifts)
+        refined.update(refine_for_aging(flow, fresh, shifts))
         arcs_by_cell = {name: [arc.key for arc in ch.cell_arcs(kit.cell(name))] for name in names}
         aging = vector_aging(shifts, stressed, arcs_by_cell, levels)
         return fresh, shifts, aging, {level: vector_results(fresh, stressed, shifts, level) for level in written}
@@ -613,6 +614,7 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
     else:
         report = {"run": False, "reason": not_checked}
         flow.log(f"validation: not run, because {not_checked}")
+    report["refinement"] = refined
     save_json(report, build / "validation.json")
     selections = timed("aged libraries", lambda: age(flow, written))
 
@@ -623,6 +625,7 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
     summary["pair_grids"] = {task.growth.cell.name: task.growth.summary() for task in growths}
     summary["interpolant"] = factors.INTERPOLANT
     summary["worst"] = worst_summary(selections)
+    summary["aging_refinement"] = refined
     summary["omitted"] += aged_omissions(selections)
     save_json(shift_data(shifts, summary["pair_grids"]), build / "shifts.json")
     for cell, key, reason in summary["omitted"]:
@@ -735,6 +738,7 @@ def refine_for_aging(flow: Flow, fresh: list, shifts: "ShiftTables"):
     tables interpolate it.
     """
     interpolate = factors.interpolant(factors.INTERPOLANT)
+    found = {}
     for result in fresh:
         for index, tables in enumerate(result.arcs):
             dense = result.dense.get(index)
@@ -749,6 +753,10 @@ def refine_for_aging(flow: Flow, fresh: list, shifts: "ShiftTables"):
                         found.slews, found.loads, found.at(level, edge), dense.slews, dense.loads)
             settings = [by_setting[key] for key in sorted(by_setting)]
             slews, loads, added = ch.refine_aging(dense, tables.slews, tables.loads, settings)
+            found.setdefault(result.name, {})[tables.arc.key] = {
+                "fresh": [len(tables.slews), len(tables.loads)], "written": [len(slews), len(loads)],
+                "added": [[slew, load, table, criterion] for slew, load, table, criterion in added],
+                "shifts": len(settings)}
             if not added:
                 continue
             refined = subset_tables(dense, slews, loads)
@@ -756,6 +764,7 @@ def refine_for_aging(flow: Flow, fresh: list, shifts: "ShiftTables"):
             result.arcs[index] = refined
             flow.log(f"{result.name} {tables.arc.key}: written grid {len(slews)} x {len(loads)} after the %aging "
                      f"refinement over {len(settings)} shifts ({len(added)} added)")
+    return found
 
 
 def aged_omissions(selections: list) -> list:

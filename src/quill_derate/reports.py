@@ -1187,6 +1187,7 @@ def validation_section(set_name: str, report: dict, made_by: str) -> str:
     if said:
         lines += [""] + [" ".join(said)]
 
+    lines += ["", "### %aging refinement of the written grids", ""] + refinement_lines(report.get("refinement"))
     lines += ["", "### Review points", ""]
     if reviewed:
         lines += ["A review point is met when every arc from its pin meets both bounds at every level.", ""]
@@ -1206,6 +1207,28 @@ def validation_section(set_name: str, report: dict, made_by: str) -> str:
     else:
         lines.append("No point of the fixed set missed, so the run left nothing out of the written libraries.")
     return "\n".join(lines) + "\n"
+
+
+def refinement_lines(refinement) -> list:
+    """The written grids of each cell before and after the %aging refinement."""
+    if not isinstance(refinement, dict) or not refinement:
+        raise ReportError("the validation report holds no refinement of the written grids")
+    rows = []
+    for cell, arcs in sorted(refinement.items()):
+        try:
+            before = sum(entry["fresh"][0] * entry["fresh"][1] for entry in arcs.values())
+            after = sum(entry["written"][0] * entry["written"][1] for entry in arcs.values())
+            added = [entry for entry in arcs.values() if entry["added"]]
+            largest = max(arcs.values(), key=lambda entry: entry["written"][0] * entry["written"][1])
+        except (KeyError, TypeError, IndexError, AttributeError, ValueError) as error:
+            raise ReportError(f"the refinement of {cell} is garbled ({type(error).__name__}: {error})") from None
+        rows.append([cell, len(arcs), len(added), sum(len(entry["added"]) for entry in added), before, after,
+                     f"{largest['written'][0]} x {largest['written'][1]}"])
+    return (["Once the shift tables exist, a midpoint joins a timing group's written grid where the %aging read "
+             "from its tables misses the midpoint's own by more than 0.4 pp at any shared run and direct level. "
+             "Grid points are summed over the cell's timing groups.", ""]
+            + markdown_table(["Cell", "Timing groups", "Grown", "Coordinates added", "Grid points before",
+                              "Grid points after", "Largest grid"], rows))
 
 
 def validation(text: str | None, set_name: str, report: dict, made_by: str) -> str:

@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run`, runs the characterisation a second time from the result cache (where it must start no simulation), runs the pin capacitance proof and the worst-vector selection check, calls `signoff run` on the three configurations (fresh, vectors and aged), and prints the pending list.
+`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run`, runs the characterisation a second time from the result cache (where it must start no simulation), runs the pin capacitance proof, the validation check and the worst-vector selection check, calls `signoff run` on the three configurations (fresh, vectors and aged), and prints the pending list.
 
 | Tool | Used for |
 |---|---|
@@ -40,7 +40,8 @@ make test
 | `build/shifts.json` | the shift tables of every arc edge, shared run and level on its pair's direct-run grid, with their fresh values, and every pair's grid, rounds and worst held-out point |
 | `build/summary.json` | stressed devices and shared runs per vector, written grids, pin capacitances, %aging per arc edge, vector and level, the worst vectors, the ranking, the time of each stage |
 | `build/cache/` | raw ngspice output of every session, by key |
-| `build/omitted.txt` | timing groups left out because a point failed, with the first failing point |
+| `build/omitted.txt` | timing groups left out because a point failed or missed the validation, with the first failing point or the worst miss |
+| `build/validation.json` | the validation's worst point per cell and level, its floors, the review points and the misses; `build/validation/points.json` holds every judged point and `build/validation/lib/` the vector libraries at 8.6 and 42.9 mV, written only to be judged |
 
 Three libraries of the last recorded run are committed as samples (`samples/fresh/tt.lib`, `samples/vectors/bti_51p5mV.lib` and `samples/aged/sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV.lib`), and signoff's `rebuilt` check holds each new build to them. `reports/ci-cells.md` holds the figures of that run, written by `quill-derate report` after `signoff run`.
 
@@ -49,7 +50,10 @@ Three libraries of the last recorded run are committed as samples (`samples/fres
 | Command | Does |
 |---|---|
 | `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set (with `--variants`, signoff's include of the set's vector library, `signoff/vectors.SET.toml`, and with `--aged`, that of its aged library, `signoff/aged.SET.toml`, each printed whole or, on an error, not at all) |
-| `quill-derate run --set ci` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the fresh, factor, vector and aged libraries, and the ranking |
+| `quill-derate run --set ci [--review-points signoff/pending]` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the validation (with the `quill:point` rows of the pending list named), the fresh, factor, vector and aged libraries, and the ranking |
+| `quill-derate check validation` | reads `build/validation.json`: every cell is judged at every level of its set, every miss is left out of the written libraries, a review point's row stands exactly while its point misses, and every such row of the set's cells was run |
+| `quill-derate bench aged --cell CELL` | signoff's bench of an aged cell: the aged library at `$SIGNOFF_CORNER` against direct runs from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, printing `worst_bound_ratio` and `worst_aging_error_pp` |
+| `quill-derate report --validation SET BUILD "RUN"` | writes the set's section of `reports/validation.md` from the build's `validation.json` |
 | `quill-derate age` | the aged libraries again from the fresh and vector libraries of a build, at the levels the run wrote (`build/summary.json`; `--levels` chooses among them); the earlier aged libraries are removed first, so the aged folder holds exactly the new ones, or none when `age` fails |
 | `quill-derate rank --set SET --made-by "..." --report reports/ranking.md [--with-build]` | the ranking of the set's cells against inv_1 from a build's aged libraries at the levels the run wrote, written as the set's section of the report with its histogram `reports/ranking-SET.png`; a cell of the set that a library lacks fails, and nothing is written |
 | `quill-derate check worst` | reads the built aged, vector and fresh libraries and confirms that each arc edge's tables and comment are those of the vector with the largest %aging |
@@ -79,7 +83,7 @@ Arcs come from the Liberty function of each output. Every assignment of the side
 
 Pin capacitance is the charge delivered by the input source over one edge divided by the swing, at the kit's fourth slew and smallest load, the largest over the pin's arcs. It is measured in a session of its own, one point an arc. A point whose measurement fails is recorded as failed, and its timing group is left out of the library and listed in `build/omitted.txt`. CI fails until each such group stands on `signoff/pending` under the key `CELL:ARC` (for example `sky130_fd_sc_hd__nor2_8:A-Y/!B`) with its reason.
 
-The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats.
+The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats. Once the shift tables exist, a midpoint also joins where the %aging read bilinearly from the aged and fresh tables (100 x S_t / F_t, with the shift and the fresh value read from the grid) misses the midpoint's own (its simulated fresh delay and its shift interpolated as the factor tables interpolate it) by more than 0.4 percentage point, for any shared run at 17.2, 34.3 or 51.5 mV. The error is linear in the shift, so the unseen levels between them are held too. Only a midpoint with a positive fresh delay is judged on %aging, and the grid can only grow to the dense 13 x 13, so midpoints near a delay's zero crossing may join without any need of the validation. Each step adds the coordinate of the largest miss as a share of its allowance, a point off the grid in one axis before one off in both, and both rules are judged again after every step.
 
 The written header holds the kit's header values that were read and matched (units, thresholds, slew derate, operating conditions, voltage maps and the other library attributes) and the tables that the project computes. The wire-load models, the power and constraint templates and any template that no written table uses are left out, because the library holds no such data. The ramp's `normalized_driver_waveform` is computed from the slew thresholds and the derate: at an index slew s and normalised voltage v the time is s x derate x v / (upper - lower), so 0.01 ns at 0.5 gives 0.01 x 0.5 / 0.6 ns with the kit's 20 and 80 % thresholds.
 
@@ -101,6 +105,28 @@ A shift is interpolated onto the fresh written grid along slew and then along lo
 
 %aging of an arc edge at a vector and level is the summed shift over the summed fresh delay on the selection grid (kit positions 1, 3, 5 and 7, which every pair's grid holds), both from the pair's direct runs at the deck's time step, and it is exactly 0 for a vector with no stressed device. `build/summary.json` keeps it under `aging`.
 
+## Validation
+
+The scaled aged tables are judged against direct aged runs at levels and points that no table was made from. The points are the geometric midpoints of the kit's slew and load intervals 1-2, 3-4 and 6-7 (nine a timing group), which no direct-run grid holds. The levels and vectors depend on the set:
+
+| Set | Every arc edge and vector | Each arc edge's worst vector |
+|---|---|---|
+| ci | 8.6, 25.8 and 42.9 mV | 17.2, 34.3 and 51.5 mV |
+| full | 25.8 mV | 8.6, 17.2, 34.3, 42.9 and 51.5 mV |
+
+Each point runs at dvth = 0 and at its level in one session, at the deck's time step and at half of it, one session a shared run. The first phase (every vector, and the review points) shares the pool with the fresh and aged sessions. The worst vectors are chosen from the written vector libraries as `age` chooses them, and their sessions run once the libraries are written. The vector libraries at 8.6 and 42.9 mV are written under `build/validation/lib/` only to be judged, so every judged value is read from a written file, bilinearly on its grid as OpenSTA reads it.
+
+| Figure | Bound |
+|---|---|
+| delay and transition of the scaled table against the direct aged run | 5 % or 2 ps, whichever is larger |
+| %aging read from the scaled and fresh tables against the direct runs' (D_aged - D_fresh) / D_fresh | 1 percentage point, where the direct fresh delay is at least the point's floor |
+
+The floor of a point is 1000 times its repeatability r, the change of its shift between the two time steps. The 1 pp is split into 0.4 for the shift's interpolation, 0.4 for the written grid and 0.2 for measurement, and the validation reports each part at the worst point. A timing group of a vector that misses is left out of that vector in every written vector and factor library, and so of every aged library, and listed in `build/omitted.txt` with its worst miss, so it must stand on `signoff/pending`. A vector with no stressed device is judged against the dvth = 0 runs. `reports/validation.md` gives the worst point per cell and level of each set and names the run.
+
+A `quill:point` row of `signoff/pending` names a point that missed in the random-point score of a review (cell, vector, pin, edge, slew and load). `--review-points signoff/pending` runs each such point of the set's cells at 25.8 and 51.5 mV, the score's levels, on every timing group of its pin. Such a point gates nothing, and `quill-derate check validation` fails while a met point keeps its row or a missed one has none.
+
+signoff cannot simulate an aged library, since each arc edge comes from its own vector. Each aged cell therefore has a bench (`aged_<cell>` in `signoff/aged.SET.toml`) whose command, `quill-derate bench aged`, reads each timing group's comment for its worst vectors, shifts signoff's own netlist of the cell, runs the nine points of each arc edge at dvth = 0 and the corner's level from signoff's header, and prints `worst_bound_ratio` and `worst_aging_error_pp`, each held at most 1 by a `[[spec]]` row.
+
 ## Worst vector, aged libraries and ranking
 
 An arc edge is one delay table of a timing group (`cell_rise` or `cell_fall`) with its transition table. For each arc edge and level, `quill-derate run` (and `quill-derate age` on its own) reads the written fresh and vector libraries and sums, over the selection grid, the vector's delay less the fresh delay and the fresh delay itself. The vector with the largest ratio of the two sums is the worst, and a tie goes to the lower vector index. Reading the written tables keeps the choice exact against any tool that reads the same files. The aged library of the level is the fresh library with each arc edge's delay and transition tables taken from its worst vector, and a `comment` in the timing group names the vector and its %aging for each edge (and2_2 A at 51.5 mV in the ci sample reads `cell_rise v11 +5.807340 %, cell_fall v01 +5.584692 %`). An inverter's fall is not slowed by any vector at 51.5 mV, so its `cell_fall` comes from the unstressed vector 1 at 0 %. A timing group that some vector of the cell lacks is left out of the aged library and listed in `build/omitted.txt` under `CELL:ARC@aged_<corner>`, so it must stand on `signoff/pending`. The aged libraries are written at 17.2, 34.3 and 51.5 mV and at 25.8 mV, whose vector library comes from interpolated shifts.
@@ -113,7 +139,7 @@ A cell's %aging at a level pools its arc edges: the summed shift of every `cell_
 
 `src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants and their netlists, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches). The vector and aged includes are, byte for byte, what `quill-derate kit --set SET --variants` and `--aged` print, the ci set's with the `rebuilt` check of its committed sample.
 
-An aged library takes each arc edge from its own vector, so no one netlist stands for an aged cell, and signoff's `arcs` check cannot simulate it. Each aged cell therefore names a bench (`aged_<cell>`) that stands in for its logic and arcs, while signoff's `liberty` check reads the aged libraries in OpenSTA and Yosys, checks pins, conditions and senses, and fails on any warning. The benches compare the aged tables with direct aged runs and come with the validation step. Until then signoff's `logic` check finds no bench, and each aged cell stands on `signoff/pending` under `aged:logic:CELL/bench`. Only the ci set has committed samples for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`, `reports/pair-grids.md`, `reports/full-set.md` and `reports/ranking.md`.
+An aged library takes each arc edge from its own vector, so no one netlist stands for an aged cell, and signoff's `arcs` check cannot simulate it. Each aged cell therefore names a bench (`aged_<cell>`) that stands in for its logic and arcs, while signoff's `liberty` check reads the aged libraries in OpenSTA and Yosys, checks pins, conditions and senses, and fails on any warning. The benches compare the aged tables with direct aged runs at the nine validation points of every arc edge (section Validation). Only the ci set has committed samples for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`, `reports/pair-grids.md`, `reports/full-set.md` and `reports/ranking.md`.
 
 `reports/fresh.md` gives the median error against the kit's tables per arc class and per cell for each set, from signoff's `models/reference.tt.csv`, with a histogram of each class (`reports/fresh/*.png`, drawn with matplotlib). It is written by `quill-derate report --fresh SET SIGNOFF_FOLDER "RUN"`, once for each set.
 
