@@ -20,7 +20,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **O2.** nor2_8 ``cell_rise`` at 0.65 ns and 0.5 fF has a direct %aging of 17.6 % against 14.7 % interpolated from a 4 x 4 factor grid, which misses the 1 percentage point bound. %aging rises steeply across the last slew interval.
      - serious
      - A grid study chooses the direct-run grid to its share of the bounds at held-out points, the gate uses fixed midpoints that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The refinement and the study are built, and the gate comes with the validation step.
-     - ``tests/test_characterize.py::test_refine_adds_the_midpoint_where_a_table_bends``, ``tests/test_characterize.py::test_refinement_limit``, ``reports/grid-study.md``, signoff's ``arcs`` check between points on fresh-ci and vectors-ci, and ``quill:step:validation``.
+     - ``tests/test_characterize.py::test_refine_adds_the_midpoint_where_a_table_bends``, ``tests/test_characterize.py::test_refinement_limit``, ``reports/grid-study.md``, signoff's ``arcs`` check between points on fresh-ci and vectors-ci, and ``quill-derate check validation`` in ``.ci/run`` with ``reports/validation.md``.
    * - **O3.** nor2_8 vector 00 has two points with ``cell_fall`` %aging of +131 % and -130 %, each larger than the whole rise signal. A mean of point ratios can then pick an unstressed vector.
      - serious
      - The %aging of an arc edge is Σ(D_aged - D_fresh) / Σ D_fresh, with a unit case that holds a negative-delay point. The worst vector of each arc edge is chosen by that sum over the selection grid, read from the written fresh and vector libraries (``src/quill_derate/worst.py``).
@@ -116,7 +116,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **S2.** A scaled %aging combines up to four measured delays from different sessions, so at a floor of 150 r a +r/-r pair alone gives 1.3 pp.
      - moderate
      - Each shift takes D_fresh from the run at dvth = 0 on the same netlist, point and time step (the cell's shared runs share it, since every shift source is then 0), and each held-out point's floor is 1000 times its own repeatability. ``reports/pair-grids.md`` gives r per cell on the pairs' final grids.
-     - ``tests/test_factors.py::test_floor_decides_whether_aging_is_judged``, ``tests/test_grids.py::test_round_gathers_a_cells_pairs_and_both_steps``, ``reports/pair-grids.md`` (r and the floor per cell), and ``quill:step:validation`` for the validation points.
+     - ``tests/test_factors.py::test_floor_decides_whether_aging_is_judged``, ``tests/test_grids.py::test_round_gathers_a_cells_pairs_and_both_steps``, ``reports/pair-grids.md`` (r and the floor per cell), and ``tests/test_validate.py::test_floor_just_past_in_both_directions`` with the floors of ``reports/validation.md`` for the validation points.
    * - **S3.** One fresh session per cell makes fa_2 take 36 minutes on one core (18 groups x 169 points x 2 transients x 0.36 s), and the aged stage waited for it. The full set came to 73 to 112 minutes against one hour on eight cores.
      - moderate
      - Fresh sessions run by timing-group block, aged sessions share one pool with them and start without waiting, and the full-set time is restated from a measured run.
@@ -131,8 +131,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_rank.py::test_pooling_ignores_the_arc_count``, ``tests/test_rank.py::test_ratio_by_hand`` and ``reports/ranking.md``.
    * - **R6.** A random-point run on the first cells at 51.5 mV (seed 20261220) read inv_1 ``cell_rise`` at slew 45.6 ps and load 0.99 fF as a shift of 2.32 ps from the 11 x 13 tables against 2.12 ps direct, 0.54 pp of a 37 ps delay. The shift repeats to 0.003 ps across time steps of 2, 1 and 0.5 ps, so the miss comes from aged and fresh tables that bend differently near the smallest slews and loads.
      - moderate
-     - Once shift tables exist, the refinement also adds a midpoint where the interpolated %aging misses that midpoint's own by more than 0.4 pp (T3). Not built yet.
-     - ``quill:step:refine-aging``
+     - Once shift tables exist, the refinement also adds a midpoint where the %aging read from the interpolated aged and fresh tables misses that midpoint's own (its simulated fresh delay with its interpolated shift) by more than 0.4 pp, at every shared run and direct level (T3). Built as ``characterize.refine_aging``, which judges the fresh bound again after every step. On the ci run it grew inv_1 A from 11 x 13 to 12 x 13 at 35 ps and 0.5 fF, where R6 missed, and three more timing groups by one or two coordinates (``reports/validation.md``).
+     - ``tests/test_refine_aging.py::test_a_bent_shift_adds_its_midpoint``, ``tests/test_refine_aging.py::test_flat_or_bilinear_shift_adds_nothing``, ``tests/test_refine_aging.py::test_limit_of_aging_miss``, ``tests/test_refine_aging.py::test_fresh_values_are_judged_again_after_an_aging_addition``, and the refinement table of ``reports/validation.md``.
    * - **R7.** On the first cells' 51.5 mV tables, the shift interpolated linearly along slew from all seven kit slews misses %aging by 4.1 pp (inv_1 ``cell_fall``, 988 ps, 1.34 fF, fresh 9.3 ps) and 5.3 pp (nor2_8 B ``cell_fall``, 988 ps, 8.37 fF, fresh 6.1 ps). PCHIP with scipy's end rule misses by 2.0 and 2.1 pp, and from kit positions 1, 3, 5 and 7 in both axes the worst misses are 18.7 and 20.9 pp bilinear against 6.2 and 8.0 pp PCHIP.
      - serious
      - The shift is interpolated by scipy's PCHIP along slew and then load. The grid study compares it with bilinear interpolation and PCHIP of the shift divided by slew on every held-out point of every round, and kept PCHIP, the only interpolant that met every held-out point (bilinear still missed 24 on the chosen grid). On the pairs' own grids of the ci cells PCHIP meets all 4,432 held-out values, while bilinear misses 73 and PCHIP of the shift over slew 312 (``reports/pair-grids.md``). ``lib scale`` stays bilinear, as specified.
@@ -147,12 +147,12 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``reports/ci-budget.md``.
    * - **T2.** Non-chosen vectors of the full set were written from four positions and never judged on %aging. PCHIP from kit positions 1, 3, 5 and 7 misses by 6 to 8 pp, and nor2_8 v01 A-Y is chosen for neither edge.
      - serious
-     - Every stressed set of every cell runs on the study's grid, and the full set's validation judges every arc edge and vector at 25.8 mV. The full set's shift sessions are measured in the Full set section of ``reports/grid-study.md``, and the validation is not built yet.
-     - The Full set section of ``reports/grid-study.md``, ``quill:step:validation`` and ``quill:set:full``.
+     - Every stressed set of every cell runs on the study's grid, and the full set's validation judges every arc edge and vector at 25.8 mV. The full set's shift sessions are measured in the Full set section of ``reports/grid-study.md``, and its validation judges every vector at 25.8 mV and each arc edge's worst vector at the other five levels (``reports/validation.md``).
+     - The Full set section of ``reports/grid-study.md``, the full set's section of ``reports/validation.md`` and ``quill:set:full``.
    * - **T3.** The 1 pp bound was spent three times near the floor. A 400 r floor let repeatability take the whole point, and the study's 0.5 pp and the refinement's 0.5 pp came on top.
      - moderate
-     - The bound is split once into 0.4 pp for shift interpolation, 0.4 pp for the written grid and 0.2 pp for measurement, and each point's floor is 1000 times its own measured repeatability. The study holds its 0.4 pp with these floors, and the validation is not built yet.
-     - ``tests/test_factors.py::test_aging_bound_in_percentage_points``, ``tests/test_factors.py::test_floor_decides_whether_aging_is_judged``, ``reports/grid-study.md`` and ``quill:step:validation``.
+     - The bound is split once into 0.4 pp for shift interpolation, 0.4 pp for the written grid and 0.2 pp for measurement, and each point's floor is 1000 times its own measured repeatability. The study holds its 0.4 pp with these floors, and the validation writes each part at the worst point of every cell and level.
+     - ``tests/test_factors.py::test_aging_bound_in_percentage_points``, ``tests/test_factors.py::test_floor_decides_whether_aging_is_judged``, ``reports/grid-study.md``, ``tests/test_validate.py::test_aging_parts_add_up_to_the_error`` and the parts at each worst point in ``reports/validation.md``.
    * - **T4.** Recounted with the two tiers, the full-set estimate was about 100 minutes. Without them (T2) it is 3 to 3.5 hours.
      - moderate
      - The architecture states that estimate, and the speed step is measured against it.
@@ -175,8 +175,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_grids.py::test_shift_that_meets_every_bound_keeps_the_start_grid``, ``tests/test_grids.py::test_local_miss_gains_its_position_and_nothing_else``, ``tests/test_grids.py::test_pair_past_the_limit_is_left_out_and_listed``, ``tests/test_grids.py::test_larger_disagreement_wins_in_both_orders``, ``reports/ci-cells.md``, ``reports/pair-grids.md`` and ``reports/full-set.md``.
    * - **V4.** The random-point score at review (seed 20261221) read nor2_8 vector 00 B ``cell_fall`` at 778.8 ps and 6.83 fF, fresh delay 12.5 ps, 3.58 pp off the direct runs in %aging at 51.5 mV (1.75 pp at 25.8 mV), while the interpolated shift was off by only 0.093 ps and the fresh table read 0.89 ps low.
      - serious
-     - The refinement of the written grid for %aging (R6) comes with the validation step, and the point stands on the pending list until a run there meets the bound.
-     - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF`` and ``quill:step:refine-aging``.
+     - The refinement of the written grid for %aging (R6) is built, and the validation runs the point at 25.8 and 51.5 mV on every ci run. It still misses, by 3.44 pp at 51.5 mV on the ci run, almost all of it the written grid's part (-3.38 pp), because the point lies between the dense fresh grid's points, where neither refinement has a simulated value to judge. The point stands on the pending list until a run there meets the bound, beside the row that names this limit of the refinement.
+     - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF``, ``quill:limit:refinement-between-dense-points`` and ``quill-derate check validation`` in ``.ci/run``, which fails while a met point keeps its row.
    * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
      - moderate
      - The budget table is kept from the two-core ``.ci/run`` of f63bf1c (12.2 min), beside the run of bb9df0d, the last landing, on the same machine the same day (18.5 min, with the models read through ``.lib``). Both ran on a machine whose transients take about 1.5 times as long as on the machine of the earlier runs (nor2_8's aged mean 0.093 s against 0.062 s), where the run of b39c062 took 11.7 min, that of 1d007e2 11.8 min, that of 0c88aa1 on the one grid 12.8 min and the other two-core runs of the newer deck 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests had taken 102 to 139 s. With the section's own model lines (Y1), the venv installed without bytecode and the tests on two workers they took 94, 97 and 97 s in three runs of f63bf1c in a row, under their 2-minute line.
@@ -267,8 +267,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_cell_check.py::test_sequential_cell_stops_the_run_before_any_simulation``, ``tests/test_cell_check.py::test_unknown_cell_stops_the_run_before_the_idvg_proof``, ``tests/test_cell_check.py::test_every_refused_cell_is_named_in_one_message``, ``tests/test_cell_check.py::test_made_up_cells_name_each_problem``, ``tests/test_cell_check.py::test_three_state_cell_is_refused``, ``tests/test_cell_check.py::test_garbled_cell_list_fails`` and ``tests/test_cell_check.py::test_run_command_refuses_with_exit_2_and_no_traceback``.
    * - **Y7.** The fixed validation set, run at review on the full build of bb9df0d at 51.5 mV, met every delay and transition and every ci value, but missed %aging at 91 of 18,468 full-set delay values, all at slew 988 ps and loads of 0.74 to 0.82 fF on falls of a221oi_1 C1 and mux2i_4 (fresh delays of 2.9 to 10.5 ps). At the worst, a221oi_1 v00000, the fresh table read 2.446 ps against 2.905 ps, 38 pp of %aging.
      - serious
-     - The %aging refinement runs before the validation is judged and its added positions are reported per cell. A cell or arc edge that still misses is left out of the full set's libraries and listed with its error, and the bound does not move. Not built yet.
-     - ``quill:step:refine-aging``, ``quill:step:validation`` and ``quill:point:o211ai_2-v1000-C1-fall-1089p7ps-1p214fF``.
+     - The %aging refinement runs on the shift tables before the vector libraries are formed, and the validation report gives its grids per cell. A timing group of a vector that still misses at any judged level is left out of that vector in every written library, and so of the aged libraries, and listed in ``build/omitted.txt`` with its worst miss, so it must stand on the pending list. The bound does not move.
+     - ``tests/test_validate.py::test_misses_keep_the_worst_point_of_each_timing_group_in_both_orders``, ``tests/test_validate.py::test_check_fails_a_miss_still_written_and_passes_it_left_out``, the full set's section of ``reports/validation.md`` and ``quill:point:o211ai_2-v1000-C1-fall-1089p7ps-1p214fF``.
    * - **Y8.** SIGINT to the process group of a ci run on six workers, as a terminal sends it, left the run going for more than four minutes to the end of every queued session, because the pool waited for its queued work when it closed. SIGTERM stopped it at once.
      - minor
      - A signal stops the pool at once. Each worker ends its running ngspice (killed and reaped) and exits instead of taking its next session, the queued sessions are dropped, and a worker still alive after 5 s is killed. An entry is stored in the cache only by rename once its session has ended, so the stored ones stay and a session cut short stores nothing. The run prints one line with the sessions finished and cancelled (the running ones among them), removes what it had written, and exits with 130 for SIGINT, 143 for SIGTERM and 129 for SIGHUP. A signal ignored at the start stays ignored. The executor's own thread is joined before the run returns, because the exit hook of Python 3.11's process pool can race that thread's closing of its wake-up pipe, and one CI run of 508167f failed ``test_worker_deaf_past_its_grace_is_killed`` with status 1 instead of 130 that way. An interrupt of a ci run on two workers after 45 s ended in 0.29 s with 7 sessions finished and 15 cancelled, no ngspice left, and the re-run took those 7 from the cache.
