@@ -19,7 +19,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_factors.py::test_factor_rows``, ``tests/test_shared_runs.py::test_left_out_pair_leaves_its_group_out_of_the_run`` (factors of 1 + shift / fresh), signoff's ``arcs`` check on vectors-ci at every level, and the fresh library of the ``make run`` of 2026-12-20 (``samples/fresh/tt.lib``), which holds an inv_1 ``cell_fall`` of -62.9 ps at 1.5 ns and 0.5 fF.
    * - **O2.** nor2_8 ``cell_rise`` at 0.65 ns and 0.5 fF has a direct %aging of 17.6 % against 14.7 % interpolated from a 4 x 4 factor grid, which misses the 1 percentage point bound. %aging rises steeply across the last slew interval.
      - serious
-     - A grid study chooses the direct-run grid to its share of the bounds at held-out points, the gate uses fixed midpoints that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The refinement and the study are built, and the gate comes with the validation step.
+     - A grid study chooses the direct-run grid to its share of the bounds at held-out points, the gate uses fixed midpoints that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The refinement, the study and the gate are built. The gate's points are midpoints of the dense fresh grid, which the refinements judge, so a point between the dense points stays the random-point score's to find (``quill:limit:refinement-between-dense-points``).
      - ``tests/test_characterize.py::test_refine_adds_the_midpoint_where_a_table_bends``, ``tests/test_characterize.py::test_refinement_limit``, ``reports/grid-study.md``, signoff's ``arcs`` check between points on fresh-ci and vectors-ci, and ``quill-derate check validation`` in ``.ci/run`` with ``reports/validation.md``.
    * - **O3.** nor2_8 vector 00 has two points with ``cell_fall`` %aging of +131 % and -130 %, each larger than the whole rise signal. A mean of point ratios can then pick an unstressed vector.
      - serious

@@ -121,6 +121,16 @@ def test_budget_report_lines():
     assert "| sky130_fd_sc_hd__inv_1 | 3 | 5.00 |" in text
 
 
+def test_budget_validation_is_its_stages_share_and_its_check():
+    summary = budget_summary()
+    for stage, share in (("validation", 90.0), ("validation-worst", 24.0)):
+        summary["timing"][stage] = dict(summary["timing"]["fresh"], seconds=share)
+    log = CI_LOG.replace("== 10:08:00 signoff", "== 10:07:54 validation at unseen levels and points\n== 10:08:00 signoff")
+    values, _, _ = reports.budget_parts(summary, log)
+    # (90 + 24 + 6) s
+    assert values["validation"] == "2.0"
+
+
 OLD_LOG = CI_LOG.replace("10:08:00 signoff", "10:41:40 signoff").replace("10:09:00", "10:42:40").replace(
     "10:09:01", "10:42:41")
 

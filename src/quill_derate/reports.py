@@ -497,7 +497,7 @@ BUDGET = [
     ("round-trip", 4, ("liberty round-trip", "round-trip slacks")),
     ("fresh ci cells", 7, None),
     ("aged ci cells", 13, None),
-    ("validation", 5, ()),
+    ("validation", 5, ("validation",)),
     ("path", 3, ()),
     ("signoff", 10, ("signoff",)),
     ("planted faults", 6, ()),
@@ -598,6 +598,9 @@ def budget_parts(summary: dict, ci_log: str) -> tuple[dict, list, int]:
             value = f"{fresh / 60:.1f}"
         elif part == "aged ci cells":
             value = f"{aged / 60:.1f}"
+        elif part == "validation":
+            shares = [seconds for stage, seconds in stages.items() if stage.startswith("validation")]
+            value = f"{(sum(shares) + (measured(prefixes) or 0)) / 60:.1f}" if shares else "not built yet"
         elif part == "margin":
             value = ""
         elif part == "planted faults":
