@@ -601,3 +601,42 @@ def test_ignored_signal_stays_ignored():
     finally:
         for number, handler in before.items():
             signal.signal(number, handler)
+
+
+def test_refine_for_aging_grows_the_written_grid_where_a_shift_bends_and_keeps_the_charge():
+    arc = ch.TimingArc("Y", "A", None, "negative_unate", ())
+    axis = [1.0, 2.0, 4.0]
+    dense = ch.ArcTables(arc, axis, axis)
+    # bilinear fresh tables, so the fresh bound adds nothing
+    dense.tables = {name: [[10.0 + slew + load for load in axis] for slew in axis] for name in ch.TABLES}
+    written = flow.subset_tables(dense, [1.0, 4.0], [1.0, 4.0])
+    written.charge = {(1.0, 1.0): (1e-15, 1e-15)}
+    result = flow.CellResult("made_up", None, arcs=[written], dense={0: dense})
+    bent = [[0.0, 0.0, 0.0], [0.0, 1.0, 0.0], [0.0, 0.0, 0.0]]
+    flat = [[0.1] * 3 for _ in axis]
+    shifts = flow.ShiftTables()
+    for edge, rows in (("cell_rise", bent), ("cell_fall", flat)):
+        shifts.edges[("made_up", "run_v0", arc.key, edge)] = flow.ShiftEdge(
+            "made_up", "run_v0", arc, edge, axis, axis, {}, {51.5: {edge: rows}})
+    found = flow.refine_for_aging(SimpleNamespace(log=lambda text: None), [result], shifts)
+    entry = found["made_up"][arc.key]
+    assert entry["fresh"] == [2, 2] and entry["shifts"] == 1
+    assert entry["added"] and {tuple(added[2:]) for added in entry["added"]} == {("cell_rise", "aging")}
+    assert (len(result.arcs[0].slews), len(result.arcs[0].loads)) == tuple(entry["written"]) != (2, 2)
+    assert result.arcs[0].charge == written.charge
+
+
+def test_leave_out_drops_the_missed_group_of_its_vector_only():
+    arcs = [ch.TimingArc("Y", pin, None, "negative_unate", ()) for pin in ("A", "B")]
+
+    def pair(name):
+        scaled = flow.CellResult(name, None, arcs=[ch.ArcTables(arc, [], []) for arc in arcs])
+        return scaled, flow.CellResult(name, None, arcs=[ch.ArcTables(arc, [], []) for arc in arcs])
+
+    pairs = [pair("made_up__v0"), pair("made_up__v1")]
+    flow.leave_out(pairs, {("made_up", "0", "B-Y/always"): "validation: made up"})
+    (missed, missed_factor), (kept, kept_factor) = pairs
+    assert [tables.arc.key for tables in missed.arcs] == ["A-Y/always"]
+    assert [tables.arc.key for tables in missed_factor.arcs] == ["A-Y/always"]
+    assert missed.omitted == [("B-Y/always", "validation: made up")]
+    assert len(kept.arcs) == len(kept_factor.arcs) == 2 and not kept.omitted

@@ -745,12 +745,12 @@ def refine_for_aging(flow: Flow, fresh: list, shifts: "ShiftTables"):
             if dense is None or not tables.ok:
                 continue
             by_setting = {}
-            for (cell, run, arc_key, edge), found in shifts.edges.items():
+            for (cell, run, arc_key, edge), edge_shift in shifts.edges.items():
                 if cell != result.name or arc_key != tables.arc.key:
                     continue
-                for level in found.shifts:
+                for level in edge_shift.shifts:
                     by_setting.setdefault((run, level), {})[edge] = interpolate(
-                        found.slews, found.loads, found.at(level, edge), dense.slews, dense.loads)
+                        edge_shift.slews, edge_shift.loads, edge_shift.at(level, edge), dense.slews, dense.loads)
             settings = [by_setting[key] for key in sorted(by_setting)]
             slews, loads, added = ch.refine_aging(dense, tables.slews, tables.loads, settings)
             found.setdefault(result.name, {})[tables.arc.key] = {
