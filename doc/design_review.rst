@@ -267,7 +267,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_cell_check.py::test_sequential_cell_stops_the_run_before_any_simulation``, ``tests/test_cell_check.py::test_unknown_cell_stops_the_run_before_the_idvg_proof``, ``tests/test_cell_check.py::test_every_refused_cell_is_named_in_one_message``, ``tests/test_cell_check.py::test_made_up_cells_name_each_problem``, ``tests/test_cell_check.py::test_three_state_cell_is_refused``, ``tests/test_cell_check.py::test_garbled_cell_list_fails`` and ``tests/test_cell_check.py::test_run_command_refuses_with_exit_2_and_no_traceback``.
    * - **Y7.** The fixed validation set, run at review on the full build of bb9df0d at 51.5 mV, met every delay and transition and every ci value, but missed %aging at 91 of 18,468 full-set delay values, all at slew 988 ps and loads of 0.74 to 0.82 fF on falls of a221oi_1 C1 and mux2i_4 (fresh delays of 2.9 to 10.5 ps). At the worst, a221oi_1 v00000, the fresh table read 2.446 ps against 2.905 ps, 38 pp of %aging.
      - serious
-     - The %aging refinement runs on the shift tables before the vector libraries are formed, and the validation report gives its grids per cell. A timing group of a vector that still misses at any judged level is left out of that vector in every written library, and so of the aged libraries, and listed in ``build/omitted.txt`` with its worst miss, so it must stand on the pending list. The bound does not move.
+     - The %aging refinement runs on the shift tables before the vector libraries are formed, and the validation report gives its grids per cell. A timing group of a vector that still misses at any judged level is left out of that vector in every written library, and so of the aged libraries, and listed in ``build/omitted.txt`` with its worst miss, so it must stand on the pending list. The bound does not move. On the full run of 6f6eb5f the refinement grew 9 of a221oi_1's 21 timing groups and 4 of mux2i_4's 6, and no point of the full set missed: the worst %aging errors were 0.618 pp (a221oi_1) and 0.672 pp (mux2i_4) at 25.8 mV.
      - ``tests/test_validate.py::test_misses_keep_the_worst_point_of_each_timing_group_in_both_orders``, ``tests/test_validate.py::test_check_fails_a_miss_still_written_and_passes_it_left_out``, the full set's section of ``reports/validation.md`` and ``quill:point:o211ai_2-v1000-C1-fall-1089p7ps-1p214fF``.
    * - **Y8.** SIGINT to the process group of a ci run on six workers, as a terminal sends it, left the run going for more than four minutes to the end of every queued session, because the pool waited for its queued work when it closed. SIGTERM stopped it at once.
      - minor

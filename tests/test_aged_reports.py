@@ -71,6 +71,16 @@ def test_planned_lines_of_one_stage_add_up():
     assert "1 of 4 sessions finished, 150 of 800 points" in text
 
 
+def test_a_stage_with_a_hyphen_counts_its_planned_sessions():
+    log = ("1000 validation: 1 sessions, 100 points to run\n"
+           "1050 validation: session a, 100 points, 50.0 s, ok, 1 of 1 sessions\n"
+           "1060 validation-worst: 1 sessions, 40 points to run\n"
+           "1080 validation-worst: session b, 40 points, 20.0 s, ok, 1 of 1 sessions\n")
+    text = reports.full_run(log, "ci job 7", 2)
+    assert "| validation-worst | 1 | 40 | 80 |" in text
+    assert "2 of 2 sessions finished, 140 of 140 points" in text
+
+
 def test_sessions_from_the_cache_in_the_first_second():
     log = ("1000 fresh: 2 sessions, 400 points to run\n"
            "1000 fresh: session a, 100 points, 5.0 s, from the cache, 1 of 2 sessions\n")

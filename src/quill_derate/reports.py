@@ -832,7 +832,7 @@ def held_out_csv(points: list) -> str:
 
 _STAMPED = re.compile(r"^(\d+) (\S+): session (\S+), (\d+) points, ([\d.]+) s, (ok|FAILED|from the cache), "
                       r"(\d+) of (\d+) sessions$")
-_PLANNED = re.compile(r"^(\d+) (\w+): (\d+) sessions, (\d+) points to run$")
+_PLANNED = re.compile(r"^(\d+) ([\w-]+): (\d+) sessions, (\d+) points to run$")
 _SHARED = re.compile(r"^\d+ (\S+): (\d+) shared runs ")
 
 

@@ -1,37 +1,37 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from `make run` and `signoff run` of the three configurations inside the `.ci/run` of commit f63bf1c on two cores (2026-12-21). Every figure below comes from that run.
+Written by `quill-derate report` from the .ci/run of cc1dd68 on a clean clone on two cores (taskset -c 0,1) on 2026-12-21, beside a full-set run on seven workers. Every figure below comes from that run.
 
-signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci OPEN.
+signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci PASS.
 
 ## Fresh tables against the kit
 
-The error of each fresh delay and transition entry against the kit's tt table, from signoff's reference csv (signoff's own median over the same entries is 14.61 %).
+The error of each fresh delay and transition entry against the kit's tt table, from signoff's reference csv (signoff's own median over the same entries is 14.85 %).
 
 | Arc class | Entries | Median error (%) |
 |---|---|---|
-| delay rise | 839 | 18.0 |
-| delay fall | 839 | 13.0 |
-| transition rise | 839 | 16.2 |
-| transition fall | 839 | 11.7 |
-| all | 3356 | 14.6 |
+| delay rise | 897 | 18.2 |
+| delay fall | 897 | 13.2 |
+| transition rise | 897 | 16.6 |
+| transition fall | 897 | 11.8 |
+| all | 3588 | 14.8 |
 
 Entries by error band (%):
 
 | Arc class | 0-5 | 5-10 | 10-15 | 15-20 | 20-25 | 25-30 | 30-35 | 35-40 | 40-45 | 45-50 | >=50 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| delay rise | 108 | 103 | 119 | 154 | 183 | 115 | 36 | 14 | 7 | 0 | 0 |
-| delay fall | 156 | 178 | 155 | 132 | 75 | 60 | 29 | 15 | 8 | 4 | 27 |
-| transition rise | 163 | 124 | 112 | 85 | 146 | 118 | 52 | 17 | 10 | 12 | 0 |
-| transition fall | 207 | 160 | 135 | 123 | 89 | 48 | 44 | 17 | 7 | 6 | 3 |
-| all | 634 | 565 | 521 | 494 | 493 | 341 | 161 | 63 | 32 | 22 | 30 |
+| delay rise | 122 | 105 | 125 | 157 | 198 | 127 | 38 | 16 | 9 | 0 | 0 |
+| delay fall | 170 | 182 | 159 | 133 | 86 | 72 | 33 | 17 | 9 | 4 | 32 |
+| transition rise | 175 | 126 | 115 | 94 | 155 | 131 | 54 | 17 | 18 | 12 | 0 |
+| transition fall | 220 | 166 | 143 | 138 | 96 | 53 | 45 | 17 | 8 | 7 | 4 |
+| all | 687 | 579 | 542 | 522 | 535 | 383 | 170 | 67 | 44 | 23 | 36 |
 
 ## Tables against signoff's own ngspice runs
 
 | Configuration | Items | Worst item | Table (ps) | ngspice (ps) | Error | Share of the bound |
 |---|---|---|---|---|---|---|
 | fresh-ci | 72 | sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y@B/rise/between | 103.75 | 105.73 | -1.87 % | 0.37 |
-| vectors-ci | 1088 | sky130_fd_sc_hd__nor2_8__v01/bti_34p3mV/delay/B-Y@!A/fall/between | 1.84 | 3.38 | -45.66 % | 0.77 |
+| vectors-ci | 1088 | sky130_fd_sc_hd__nor2_8__v01/bti_34p3mV/slew/B-Y@!A/rise/between | 38.73 | 40.18 | -3.59 % | 0.72 |
 
 ## Id-Vg shift
 
@@ -238,10 +238,10 @@ Each pair (one timing group of one shared run) grows its own grid from kit slew 
 
 | Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 1.3 | 0.42 | 0.58 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1.7 | 0.34 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2.5 | 0.61 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 2.8 | 0.46 | 0.93 |
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 3.1 | 1.02 | 0.58 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 2.4 | 0.48 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 4.4 | 1.09 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 4.9 | 0.81 | 0.93 |
 
 The worst held-out point of each pair's final grid, with the share of its bound that pchip used (above 1 is a miss).
 
@@ -283,22 +283,24 @@ The worst held-out point of each pair's final grid, with the share of its bound 
 |---|---|---|
 | sky130_fd_sc_hd__and2_2 | A-X/B | 9 x 7 |
 | sky130_fd_sc_hd__and2_2 | B-X/A | 9 x 7 |
-| sky130_fd_sc_hd__inv_1 | A-Y/always | 11 x 13 |
-| sky130_fd_sc_hd__nor2_8 | A-Y/!B | 11 x 11 |
-| sky130_fd_sc_hd__nor2_8 | B-Y/!A | 12 x 11 |
+| sky130_fd_sc_hd__inv_1 | A-Y/always | 12 x 13 |
+| sky130_fd_sc_hd__nor2_8 | A-Y/!B | 11 x 12 |
+| sky130_fd_sc_hd__nor2_8 | B-Y/!A | 12 x 12 |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/!B | 10 x 7 |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/B | 9 x 7 |
-| sky130_fd_sc_hd__xnor2_1 | B-Y/!A | 11 x 11 |
+| sky130_fd_sc_hd__xnor2_1 | B-Y/!A | 11 x 13 |
 | sky130_fd_sc_hd__xnor2_1 | B-Y/A | 9 x 7 |
 
 Each session is one ngspice process on one thread, and the fresh and aged sessions share one pool. A point is two transients, one for each input edge.
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 18 | 7666 | 642 | 0.042 |
-| fresh | 9 | 1530 | 89 | 0.029 |
+| aged | 18 | 7666 | 775 | 0.051 |
+| fresh | 9 | 1530 | 113 | 0.037 |
+| validation | 11 | 2094 | 218 | 0.052 |
+| validation-worst | 9 | 1080 | 122 | 0.056 |
 
-The whole run took 417 s on 2 workers.
+The whole run took 667 s on 2 workers.
 
 ## Omitted timing groups
 
