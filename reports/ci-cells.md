@@ -1,6 +1,6 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from the .ci/run of cc1dd68 on a clean clone on two cores (taskset -c 0,1) on 2026-12-21, beside a full-set run on seven workers. Every figure below comes from that run.
+Written by `quill-derate report` from the .ci/run of d9c9c61 on a clean clone on two cores (taskset -c 0,1) on 2026-12-21, with the other six cores idle. Every figure below comes from that run.
 
 signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci PASS.
 
@@ -238,10 +238,10 @@ Each pair (one timing group of one shared run) grows its own grid from kit slew 
 
 | Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 3.1 | 1.02 | 0.58 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 2.4 | 0.48 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 4.4 | 1.09 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 4.9 | 0.81 | 0.93 |
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 1.4 | 0.45 | 0.58 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1.7 | 0.35 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2.8 | 0.69 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 2.9 | 0.48 | 0.93 |
 
 The worst held-out point of each pair's final grid, with the share of its bound that pchip used (above 1 is a miss).
 
@@ -295,12 +295,12 @@ Each session is one ngspice process on one thread, and the fresh and aged sessio
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 18 | 7666 | 775 | 0.051 |
-| fresh | 9 | 1530 | 113 | 0.037 |
-| validation | 11 | 2094 | 218 | 0.052 |
-| validation-worst | 9 | 1080 | 122 | 0.056 |
+| aged | 18 | 7666 | 644 | 0.042 |
+| fresh | 9 | 1530 | 75 | 0.024 |
+| validation | 11 | 2094 | 175 | 0.042 |
+| validation-worst | 9 | 1080 | 96 | 0.045 |
 
-The whole run took 667 s on 2 workers.
+The whole run took 538 s on 2 workers.
 
 ## Omitted timing groups
 

@@ -12,7 +12,7 @@ A delay or transition read from the tables must lie within 5 % of the direct age
 
 ## ci set
 
-Made by the .ci/run of cc1dd68 on a clean clone on two cores (taskset -c 0,1) on 2026-12-21.
+Made by the .ci/run of d9c9c61 on a clean clone on two cores (taskset -c 0,1) on 2026-12-21, with the other six cores idle.
 
 The run judged every one of its 2324 points.
 
