@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -142,7 +143,7 @@ def store_with(values: dict, failed=()):
         point = Point("p")
         point.values = {"d2": delay * 1e-12, "t2": transition * 1e-12, "d1": 0.0, "t1": 0.0}
         point.failed = list(failed)
-        store.values[("run_v0", level, step, 0, 0.1, 0.01)] = point
+        store.values[("set", "run_v0", level, step, 0, 0.1, 0.01)] = point
     return store
 
 
@@ -271,3 +272,19 @@ def test_bench_without_signoff_environment_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(validate.ValidationError, match="SIGNOFF_CORNER"):
         validate.bench(None, tmp_path, "sky130_fd_sc_hd__inv_1")
+
+
+def test_a_target_reads_only_its_own_phases_session():
+    root = parse_file(CASES / "tables.lib").root
+    store = store_with({(0.0, 1.0): (45.0, 55.0), (0.0, 0.5): (45.0, 55.0), (51.5, 1.0): (45.4, 55.0),
+                        (51.5, 0.5): (45.4, 55.0)})
+    worst_phase = validate.Target("made_up_inv", "0", "run_v0", 0, "cell_rise", 51.5, validate.AGED, 0.1, 0.01,
+                                  phase="worst")
+    with pytest.raises(validate.ValidationError, match="no direct run"):
+        validate.judge(made_up_plan(), worst_phase, store, root, root, "made_up_inv")
+
+
+def test_sessions_refuse_a_target_of_another_phase():
+    plan = SimpleNamespace(name="made_up_inv", arcs=[ARC], runs={"run_v0": None})
+    with pytest.raises(validate.ValidationError, match="worst sessions among the set sessions"):
+        validate.sessions(plan, [dataclasses.replace(target(), phase="worst")], Path("unused.sp"), "set")

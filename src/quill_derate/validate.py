@@ -233,6 +233,7 @@ class Target:
     slew: float
     load: float
     key: str = ""  # the pending row of a review point
+    phase: str = "set"  # the sessions that run it, whose dvth 0 values it takes
 
 
 @dataclass
@@ -265,7 +266,7 @@ def every_vector_targets(plan: CellPlan, levels) -> list:
             for level in levels for slew, load in grid_points(plan.cell)]
 
 
-def chosen_targets(plan: CellPlan, choices: list, level: float, kind: str) -> list:
+def chosen_targets(plan: CellPlan, choices: list, level: float, kind: str, phase: str) -> list:
     """The nine points of each arc edge's worst vector at a level (worst.Choice of the cell)."""
     index_of = {(arc.output, arc.related_pin, arc.when): index for index, arc in enumerate(plan.arcs)}
     found = []
@@ -276,7 +277,7 @@ def chosen_targets(plan: CellPlan, choices: list, level: float, kind: str) -> li
             raise ValidationError(f"{plan.name}: the worst vector {choice.vector} of {choice.label} is not one "
                                   "of the cell's arcs and vectors")
         found += [Target(plan.name, choice.vector, plan.run_of[choice.vector], index_of[choice.timing],
-                         choice.edge, level, kind, slew, load) for slew, load in grid_points(plan.cell)]
+                         choice.edge, level, kind, slew, load, phase=phase) for slew, load in grid_points(plan.cell)]
     return found
 
 
@@ -317,6 +318,8 @@ def sessions(plan: CellPlan, targets: list, netlist: Path, phase: str) -> list:
     """One session a shared run, over every value its targets need; each point runs at dvth 0 there too."""
     wanted = {}
     for target in targets:
+        if target.phase != phase:
+            raise ValidationError(f"{plan.name}: a target of the {target.phase} sessions among the {phase} sessions")
         run = session_run(plan, target)
         points = wanted.setdefault(run, set())
         for level, step in settings_of(target):
@@ -333,6 +336,7 @@ def sessions(plan: CellPlan, targets: list, netlist: Path, phase: str) -> list:
                                    [(place[point[:2]], *point[2:]) for point in ordered], variants, sources)
         session.settings = settings
         session.run = run
+        session.phase = phase
         found.append(session)
     return found
 
@@ -346,7 +350,11 @@ def variant(plan: CellPlan, run: str | None, level: float, step: float) -> ch.Va
 
 
 class Store:
-    """Direct values of the validation sessions by (run, level, step, arc, slew, load)."""
+    """Direct values of the validation sessions by (phase, run, level, step, arc, slew, load).
+
+    A target reads the dvth 0 values of its own phase's session, so each
+    shift is formed within one session.
+    """
 
     def __init__(self, header):
         self.header = header
@@ -359,12 +367,13 @@ class Store:
             settings = result.session.settings
             for _, position, index, slew, load in result.session.points:
                 level, step = settings[position]
-                self.values[(result.session.run, level, step, index, slew, load)] = \
+                self.values[(result.session.phase, result.session.run, level, step, index, slew, load)] = \
                     result.value(index, slew, load, position)
 
     def value(self, plan: CellPlan, target: Target, level: float, step: float, table: str) -> float:
         arc = plan.arcs[target.arc]
-        point = self.values.get((session_run(plan, target), level, step, target.arc, target.slew, target.load))
+        point = self.values.get((target.phase, session_run(plan, target), level, step, target.arc, target.slew,
+                                 target.load))
         field_name = {name: field for field, name in arc.tables_for().items()}[table]
         where = (f"{plan.name} vector {target.bits} {arc.key} {table} at slew {target.slew:.4g} ns, load "
                  f"{target.load:.4g} pF, {level:g} mV, {'half' if step != 1.0 else 'deck'} step")
@@ -525,7 +534,7 @@ def bench(kit, build: Path, cell_name: str, log=None) -> dict:
     aged_path = Path(build) / "lib" / "aged" / f"{worst.aged_name(kit.liberty().args[0], level)}.lib"
     aged_root = read_library(aged_path, "aged library")
     fresh_root = read_library(Path(build) / "lib" / "fresh" / "tt.lib", "fresh library")
-    targets = chosen_targets(plan, aged_choices(aged_root, plan, level), level, AGED)
+    targets = chosen_targets(plan, aged_choices(aged_root, plan, level), level, AGED, "bench")
 
     try:
         subcircuit = read_subcircuit(netlist_path.read_text(), cell.subcircuit.name)
@@ -593,7 +602,7 @@ def second_phase(validation: Validation, kit, fresh_root: Group, vector_roots: d
         except worst.WorstError as error:
             raise ValidationError(f"worst vectors at {level:g} mV: {error}") from None
         for plan in validation.plans.values():
-            targets += chosen_targets(plan, selection.choices, level, AGED)
+            targets += chosen_targets(plan, selection.choices, level, AGED, "worst")
     validation.targets += targets
     netlists = validation.folder / "netlists"
     validation.second = []
