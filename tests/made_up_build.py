@@ -15,8 +15,8 @@ SLEWS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0]
 LOADS = [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]
 INDEX = f'index_1 ("{", ".join(map(str, SLEWS))}") ; index_2 ("{", ".join(map(str, LOADS))}") ;'
 CI = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_8", "sky130_fd_sc_hd__xnor2_1",
-      "sky130_fd_sc_hd__and2_2"]
-INPUTS = {"sky130_fd_sc_hd__inv_1": ["A"], "sky130_fd_sc_hd__xnor2_1": ["A", "B"]}
+      "sky130_fd_sc_hd__and2_2", "sky130_fd_sc_hd__buf_1"]
+INPUTS = {"sky130_fd_sc_hd__inv_1": ["A"], "sky130_fd_sc_hd__xnor2_1": ["A", "B"], "sky130_fd_sc_hd__buf_1": ["A"]}
 
 
 def table(kind: str, base: float, step: float) -> str:

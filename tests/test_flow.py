@@ -261,7 +261,7 @@ def test_stopped_run_counts_every_stage(tmp_path, monkeypatch):
     with pytest.raises(KeyboardInterrupt) as stop:
         run.stress(flow.cell_set("ci"))
     found = run.interrupted(stop.value)
-    assert (found.finished, found.cancelled, found.running, found.status) == (2, 2, 1, 143)
+    assert (found.finished, found.cancelled, found.running, found.status) == (2, 3, 1, 143)
 
     # the pool's counts follow the sessions finished before it
     def pool(*args):
@@ -326,10 +326,12 @@ def test_made_up_set_name_fails_clearly():
         flow.cell_set("nosuchset")
 
 
-def test_ci_set_is_the_four_ci_cells():
+def test_ci_set_is_the_five_ci_cells():
     assert flow.cell_set("ci") == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_8",
-                                   "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__and2_2"]
-    assert len(flow.cell_set("full")) == 8
+                                   "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__and2_2",
+                                   "sky130_fd_sc_hd__buf_1"]
+    assert len(flow.cell_set("full")) == 9
+    assert flow.buffer_cells() == ["sky130_fd_sc_hd__buf_1"]
 
 
 def test_cells_and_levels_of_a_run():

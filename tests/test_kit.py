@@ -93,7 +93,7 @@ def test_variants_list_every_vector_in_pin_order(capsys, shared_kit):
     printed = tomllib.loads(capsys.readouterr().out)
     names = printed["library"]["cells"]
     # a221oi_1 has five inputs, o211ai_2 four, fa_2 and mux2i_4 three
-    assert len(names) == 2 + 4 + 4 + 4 + 32 + 16 + 8 + 8
+    assert len(names) == 2 + 4 + 4 + 4 + 2 + 32 + 16 + 8 + 8
     assert names[:2] == ["sky130_fd_sc_hd__inv_1__v0", "sky130_fd_sc_hd__inv_1__v1"]
     assert "sky130_fd_sc_hd__a221oi_1__v10110" in names
     assert printed["library"]["netlist"] == "build/netlists/{corner}/{cell}.sp"

@@ -269,7 +269,7 @@ def test_rank_fails_on_a_cell_of_the_set_that_an_aged_library_lacks(tmp_path, mo
 
     build = tmp_path / "build"
     # the build holds a cell that is not of the ci set, and it is not ranked
-    lib = write_build(build, names=CI + ["sky130_fd_sc_hd__buf_1"], levels=(17.2, 34.3, 51.5))
+    lib = write_build(build, names=CI + ["sky130_fd_sc_hd__a221oi_1"], levels=(17.2, 34.3, 51.5))
     monkeypatch.setattr(cli, "Kit", StandInKit)
     assert cli.main(["age", "--build", str(build)]) == 0
     root = parse_file(aged_path(lib, 34.3)).root
@@ -290,4 +290,4 @@ def test_rank_fails_on_a_cell_of_the_set_that_an_aged_library_lacks(tmp_path, mo
     assert sorted(path.name for path in tmp_path.iterdir()) == ["build", "ranking-ci.png", "ranking.md"]
     text = (tmp_path / "ranking.md").read_text()
     assert "### 25.8 mV" in text and "### 51.5 mV" in text and "### 34.3 mV" not in text
-    assert all(text.count(f"| {name} |") == 2 for name in CI) and "buf_1" not in text
+    assert all(text.count(f"| {name} |") == 2 for name in CI) and "a221oi_1" not in text

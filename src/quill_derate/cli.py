@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import flow as flows
 from . import capacitance, checks, factors, grids, idvg, library, rank, reports, sta_proof, stress, study, worst
-from . import validate, worst_check
+from . import mapping, validate, worst_check
 from . import characterize as ch
 from .characterize import SessionError
 from .kit import DEFAULT_KIT, Kit, KitError
@@ -210,6 +210,8 @@ def check_command(args):
         return capacitance_check(Kit(args.kit), build)
     if args.name == "worst":
         return worst_check_command(Kit(args.kit), build)
+    if args.name == "mapping":
+        return mapping_check(Kit(args.kit), build)
     if args.name == "validation":
         passed, lines = validate.check(build, Path(args.pending))
         for line in lines:
@@ -226,6 +228,28 @@ def check_command(args):
         return 1
     print("aged-edge PASS")
     return 0
+
+
+def mapping_check(kit, build):
+    levels = flows.run_levels(build)
+    validation = validate.load_report(build)
+    extra = [level for level in validate.CHECKED_LEVELS_MV if level not in levels] if validation["run"] else []
+    libraries = mapping.written_libraries(build, kit.liberty().args[0], levels, extra)
+    result = mapping.check(libraries, build / "mapping", flows.buffer_cells(), levels)
+    for label, mapped in result.mapped.items():
+        cells = ", ".join(f"{count} {name}" for name, count in mapped["cells"].items())
+        print(f"{label}: {sum(mapped['cells'].values())} cells ({cells})")
+    for label in result.read:
+        print(f"{label}: read by OpenSTA with no warning")
+    for label, timed in result.timed.items():
+        print(f"{label}: {timed['end']} arrives at {timed['arrival_ns']:.4f} ns, summed from the tables "
+              f"{timed['summed_ns']:.4f} ns ({timed['error_pct']:+.3f} %)")
+    for problem in result.problems:
+        print(f"  {problem}")
+    mapping.save(result, build / "mapping.json", {"libraries": [str(library.path) for library in libraries]})
+    print(f"mapping {'PASS' if result.passed else 'FAIL'}: {len(result.mapped)} of {len(libraries)} libraries "
+          f"mapped, {len(result.read)} factor libraries read, {len(result.timed)} timed")
+    return 0 if result.passed else 1
 
 
 def worst_check_command(kit, build):
@@ -531,7 +555,7 @@ def main(argv=None):
     study_parser.set_defaults(handler=stoppable(study_command))
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
-    check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance", "worst",
+    check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance", "worst", "mapping",
                                                "validation"])
     check_parser.add_argument("--pending", default="signoff/pending")
     check_parser.add_argument("--build", default="build")
@@ -637,7 +661,8 @@ def main(argv=None):
             reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
             library.LibraryError, sta_proof.StaProofError, results_cache.CacheError,
             capacitance.CapacitanceError, factors.FactorError, grids.GridError, worst.WorstError,
-            worst_check.WorstCheckError, rank.RankError, LogicError, validate.ValidationError) as error:
+            worst_check.WorstCheckError, rank.RankError, LogicError, validate.ValidationError,
+            mapping.MappingError) as error:
         print(f"quill-derate: {error}", file=sys.stderr)
         return 2
 

@@ -41,6 +41,15 @@ def cell_set(name: str) -> list:
     return names
 
 
+def buffer_cells() -> list:
+    """The cells of the list whose role is the buffer that a mapper needs."""
+    try:
+        data = tomllib.loads(CELL_LIST.read_text())
+        return [entry["name"] for entry in data["cell"] if entry.get("role") == "buffer"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise FlowError(f"cannot read the cell list {CELL_LIST}: {type(error).__name__}: {error}") from None
+
+
 def check_cells(kit: Kit, names: list):
     """Refuse every cell that cannot be characterised, all in one message, before any simulation."""
     liberty = kit.liberty()

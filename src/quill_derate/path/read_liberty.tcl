@@ -1,0 +1,2 @@
+read_liberty $::env(MAPPING_LIBERTY)
+puts "MAPPING END"

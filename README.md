@@ -6,14 +6,14 @@ Ageing follows the threshold-shift model of the reference documents. At each inp
 
 ## Set-up
 
-Two commands do all the set-up on a machine with the tools below. The first builds the virtual environment, characterises the ci cells (inv_1, nor2_8, xnor2_1 and and2_2), writes the libraries and ranks the cells against inv_1. The second passes the tests.
+Two commands do all the set-up on a machine with the tools below. The first builds the virtual environment, characterises the ci cells (inv_1, nor2_8, xnor2_1, and2_2 and buf_1), writes the libraries and ranks the cells against inv_1. The second passes the tests.
 
 ```
 make run
 make test
 ```
 
-`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run`, runs the characterisation a second time from the result cache (where it must start no simulation), runs the pin capacitance proof, the validation check and the worst-vector selection check, calls `signoff run` on the three configurations (fresh, vectors and aged), and prints the pending list.
+`.ci/run` calls `make test`, round-trips the kit's tt file and one ccsnoise file, runs the OpenSTA round-trip proof, then calls `make run`, runs the characterisation a second time from the result cache (where it must start no simulation), runs the pin capacitance proof, the worst-vector selection check, the validation check and the mapping check, calls `signoff run` on the three configurations (fresh, vectors and aged), and prints the pending list.
 
 | Tool | Used for |
 |---|---|
@@ -21,7 +21,7 @@ make test
 | ngspice 45 | every simulation |
 | the sky130A kit under `$PDK_ROOT` | netlists, device models, the tt Liberty header and grids |
 | `signoff` | the project's sign-off, which simulates the written libraries again |
-| OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff`, and time the round-trip proof |
+| OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff`, time the round-trip proof, and map and time the adder of the mapping check |
 | pytest with pytest-xdist (installed with the tests) | the unit tests, on two workers |
 | liberty-parser 0.0.29 (installed with the tests) | the peer that reads the same Liberty files for the round-trip report |
 | matplotlib (the `plot` extra, installed with the tests) | the histograms of `reports/fresh/` and `reports/ranking-*.png` |
@@ -56,6 +56,8 @@ Three libraries of the last recorded run are committed as samples (`samples/fres
 | `quill-derate report --validation SET BUILD "RUN"` | writes the set's section of `reports/validation.md` from the build's `validation.json` |
 | `quill-derate age` | the aged libraries again from the fresh and vector libraries of a build, at the levels the run wrote (`build/summary.json`; `--levels` chooses among them); the earlier aged libraries are removed first, so the aged folder holds exactly the new ones, or none when `age` fails |
 | `quill-derate rank --set SET --made-by "..." --report reports/ranking.md [--with-build]` | the ranking of the set's cells against inv_1 from a build's aged libraries at the levels the run wrote, written as the set's section of the report with its histogram `reports/ranking-SET.png`; a cell of the set that a library lacks fails, and nothing is written |
+| `quill-derate check mapping` | maps an 8-bit adder with every Liberty file the run in `build` wrote, reads the factor libraries in OpenSTA, times the adder fresh and aged and sums one path again from the tables; writes `build/mapping.json` |
+| `quill-derate report --mapping BUILD "RUN"` | writes `reports/mapping.md` from the build's `mapping.json` |
 | `quill-derate check worst` | reads the built aged, vector and fresh libraries and confirms that each arc edge's tables and comment are those of the vector with the largest %aging |
 | `quill-derate study --set ci --report reports/pair-grids.md --points build/study/held-out.csv` | grows every pair's direct-run grid as `run` does and compares the interpolants on the held-out points of the final grids; the csv lists r and the floor of every held-out point |
 | `quill-derate run --set ci --cached-only` | the same from the result cache, failing where a session is not in it |
@@ -137,7 +139,7 @@ A cell's %aging at a level pools its arc edges: the summed shift of every `cell_
 
 ## Cell sets
 
-`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1 and and2_2) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants and their netlists, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches). The vector and aged includes are, byte for byte, what `quill-derate kit --set SET --variants` and `--aged` print, the ci set's with the `rebuilt` check of its committed sample.
+`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1, and2_2 and buf_1) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants and their netlists, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches). The vector and aged includes are, byte for byte, what `quill-derate kit --set SET --variants` and `--aged` print, the ci set's with the `rebuilt` check of its committed sample.
 
 An aged library takes each arc edge from its own vector, so no one netlist stands for an aged cell, and signoff's `arcs` check cannot simulate it. Each aged cell therefore names a bench (`aged_<cell>`) that stands in for its logic and arcs, while signoff's `liberty` check reads the aged libraries in OpenSTA and Yosys, checks pins, conditions and senses, and fails on any warning. The benches compare the aged tables with direct aged runs at the nine validation points of every arc edge (section Validation). Only the ci set has committed samples for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`, `reports/pair-grids.md`, `reports/full-set.md` and `reports/ranking.md`.
 
@@ -190,6 +192,14 @@ A path step is a group kind with its name in parentheses, `kind[N]` for the Nth 
 An error in any `lib` command (an unreadable input, a bad path, a failed rule) exits with status 2 and writes nothing.
 
 The OpenSTA proof maps a small accumulator (`src/quill_derate/path/roundtrip.v`) onto the kit's tt file with Yosys, constrains it with `roundtrip.sdc`, and times it with `report_checks` (`roundtrip.tcl`) once on the kit's file and once on its rewrite. Every slack and every line of the two reports must be identical. Any warning from Yosys or OpenSTA fails the proof, except abc's two notes on a combinational network and on multi-output cells.
+
+## Mapping
+
+A written library is only useful to a synthesis flow if Yosys can map a design with it, and ABC's mapper stops with "ABC failed with status B" on a library that holds no buffer. buf_1 is in both sets for that reason, with the role `buffer` in `cells.toml`, and it is characterised, aged, signed off and ranked like any other cell.
+
+`quill-derate check mapping` maps an 8-bit adder with carry-in (`src/quill_derate/path/add8.v`) with every Liberty file the run wrote: the fresh library, the factor, vector and aged libraries at every written level, and the factor and vector libraries that the validation writes at 8.6 and 42.9 mV. Yosys runs `add8_map.tcl` (`synth -flatten`, `abc -liberty`, `hierarchy -check`, `check -assert`, `stat -liberty`). The check fails on a missing or unreadable library, on a library without a buffer (before Yosys is called, naming the set's buffer), on any warning or error from Yosys or ABC except ABC's notes on a combinational network and on multi-output cells, and on a mapped netlist that holds a cell outside the library or an internal gate left unmapped. OpenSTA also reads each factor library (`read_liberty.tcl`), and any warning fails.
+
+The netlist mapped with the fresh library is then timed in OpenSTA (`add8_sta.tcl` and `add8.sdc`, 50 ps input transition and 5 fF on each output) on the fresh library and on the aged library of each level, and the worst path to `co` is reported. Each stage of that path is read again from the library's own `cell_rise` or `cell_fall` table by the project's bilinear interpolation, at the input slew and output load that OpenSTA reports, from the timing group whose `timing_sense` fits the stage's edges (the largest where several fit). The sum must agree with OpenSTA's arrival within 1 % on every timed library. `reports/mapping.md` gives the cells of each mapping, the `co` arrival and its loss against fresh at each level, and the summed path, and names the run that made it.
 
 ## Review
 
