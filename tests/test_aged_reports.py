@@ -3,7 +3,11 @@ import json
 
 import pytest
 
-from quill_derate import grids, reports, study
+from quill_derate import grids, study
+from quill_derate.reports.ci_cells import aging_by_hand, linearity, worst_vectors
+from quill_derate.reports.common import ReportError, direct_grids, with_section
+from quill_derate.reports.full_set import FULL_HEADING, full_run
+from quill_derate.reports.grids import grid_study, held_out_csv
 from quill_derate.factors import Judged
 
 CELL = "sky130_fd_sc_hd__nand2_1"
@@ -23,7 +27,7 @@ def run_log(*extra):
 
 
 def test_full_run_figures_by_hand():
-    text = reports.full_run(run_log("8300 pool of 5 sessions: 7300 s on 2 workers"), "ci job 7", 2)
+    text = full_run(run_log("8300 pool of 5 sessions: 7300 s on 2 workers"), "ci job 7", 2)
     assert "| fresh | 3 | 600 | 1200 |" in text
     assert "| aged | 2 | 400 | 800 |" in text
 
@@ -36,20 +40,20 @@ def test_full_run_figures_by_hand():
 def test_finished_run_has_no_rate_line():
     done = ["9000 fresh+aged: session d, 250 points, 900.0 s, ok, 4 of 5 sessions",
             "9800 fresh+aged: session e, 150 points, 700.0 s, ok, 5 of 5 sessions"]
-    text = reports.full_run(run_log(*done), "ci job 7", 2)
+    text = full_run(run_log(*done), "ci job 7", 2)
     assert "5 of 5 sessions finished, 1000 of 1000 points, in 2.44 h" in text
     assert "measured rate" not in text
 
 
 def test_log_without_planned_line_fails():
-    with pytest.raises(reports.ReportError):
-        reports.full_run("\n".join(FINISHED) + "\n", "ci job 7", 2)
+    with pytest.raises(ReportError):
+        full_run("\n".join(FINISHED) + "\n", "ci job 7", 2)
 
 
 def test_failed_session_fails():
     failed = "8400 fresh+aged: session d, 250 points, 90.0 s, FAILED, 4 of 5 sessions"
-    with pytest.raises(reports.ReportError):
-        reports.full_run(run_log(failed), "ci job 7", 2)
+    with pytest.raises(ReportError):
+        full_run(run_log(failed), "ci job 7", 2)
 
 
 @pytest.mark.parametrize("garbled", [
@@ -57,7 +61,7 @@ def test_failed_session_fails():
     "9900 fresh+aged: session d, 250 points, 9O.0 s, ok, 4 of 5 sessions",
     "9900 fresh+aged: session d, 250 points, 90.0 s, ok, 4 of 5 sessio"])
 def test_garbled_progress_line_is_not_finished(garbled):
-    text = reports.full_run(run_log(garbled), "ci job 7", 2)
+    text = full_run(run_log(garbled), "ci job 7", 2)
     assert "3 of 5 sessions finished, 600 of 1000 points, in 2.00 h of wall time" in text
 
 
@@ -66,7 +70,7 @@ def test_planned_lines_of_one_stage_add_up():
            "1000 fresh: 1 sessions, 100 points to run\n"
            "1060 aged: session a__round0, 150 points, 50.0 s, ok, 1 of 3 sessions\n"
            "1061 aged: 1 sessions, 300 points to run\n")
-    text = reports.full_run(log, "ci job 7", 2)
+    text = full_run(log, "ci job 7", 2)
     assert "| aged | 3 | 700 | 1400 |" in text
     assert "1 of 4 sessions finished, 150 of 800 points" in text
 
@@ -76,7 +80,7 @@ def test_a_stage_with_a_hyphen_counts_its_planned_sessions():
            "1050 validation: session a, 100 points, 50.0 s, ok, 1 of 1 sessions\n"
            "1060 validation-worst: 1 sessions, 40 points to run\n"
            "1080 validation-worst: session b, 40 points, 20.0 s, ok, 1 of 1 sessions\n")
-    text = reports.full_run(log, "ci job 7", 2)
+    text = full_run(log, "ci job 7", 2)
     assert "| validation-worst | 1 | 40 | 80 |" in text
     assert "2 of 2 sessions finished, 140 of 140 points" in text
 
@@ -84,7 +88,7 @@ def test_a_stage_with_a_hyphen_counts_its_planned_sessions():
 def test_sessions_from_the_cache_in_the_first_second():
     log = ("1000 fresh: 2 sessions, 400 points to run\n"
            "1000 fresh: session a, 100 points, 5.0 s, from the cache, 1 of 2 sessions\n")
-    text = reports.full_run(log, "ci job 7", 2)
+    text = full_run(log, "ci job 7", 2)
     assert "1 of 2 sessions finished, 100 of 400 points, in 0.00 h" in text
     assert "No rate can be given" in text
 
@@ -120,7 +124,7 @@ def shift_edge(gap, grid=GRID):
 
 
 def test_aging_by_hand_sums_the_selection_only():
-    found = reports.aging_by_hand({"edges": [shift_edge(table(lambda i, j: 0.0))]}, 51.5)
+    found = aging_by_hand({"edges": [shift_edge(table(lambda i, j: 0.0))]}, 51.5)
     assert (found["cell"], found["run"], found["arc"], found["edge"]) == (CELL, RUN, "A-Y/always", "cell_rise")
     assert found["vector"] == "01"
 
@@ -139,7 +143,7 @@ def test_linearity_gap_over_grid_and_summed_over_selection(rising, sign):
     gap = table(base)
     # the largest gap sits in slew row 1, which the selection grid leaves out
     gap[1][2] = sign * 5e-5
-    (found,) = reports.linearity({"edges": [shift_edge(gap)]}, LEVELS)
+    (found,) = linearity({"edges": [shift_edge(gap)]}, LEVELS)
 
     assert (found["cell"], found["run"], found["edge"]) == (CELL, RUN, "cell_rise")
     assert found["gap_ps"] == pytest.approx(sign * 0.05)
@@ -151,15 +155,15 @@ def test_linearity_gap_over_grid_and_summed_over_selection(rising, sign):
 def test_grid_without_position_five_fails():
     grid = {"slews": [1.0, 2.0, 3.0, 4.0, 7.0], "loads": GRID["loads"]}
     shifts = {"edges": [shift_edge(table(lambda i, j: 0.0), grid)]}
-    with pytest.raises(reports.ReportError, match="selection position"):
-        reports.aging_by_hand(shifts, 51.5)
-    with pytest.raises(reports.ReportError, match="selection position"):
-        reports.linearity(shifts, LEVELS)
+    with pytest.raises(ReportError, match="selection position"):
+        aging_by_hand(shifts, 51.5)
+    with pytest.raises(ReportError, match="selection position"):
+        linearity(shifts, LEVELS)
 
 
 def test_run_without_shift_table_fails():
-    with pytest.raises(reports.ReportError):
-        reports.aging_by_hand({"edges": []}, 51.5)
+    with pytest.raises(ReportError):
+        aging_by_hand({"edges": []}, 51.5)
 
 
 # grid study
@@ -194,7 +198,7 @@ def study_inputs(reverse=False):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_grid_study_report(reverse):
-    text = reports.grid_study(*study_inputs(reverse), "ci job 7", 95.0, 2)
+    text = grid_study(*study_inputs(reverse), "ci job 7", 95.0, 2)
     assert "The invocation that wrote this report took 95 s on 2 workers" in text
     # sizes by points: 16, 20, 42 and 154, and the lower of the two middle ones
     assert f"| {CELL} | 4 | 3 | 1 | 4 x 4 | 5 x 4 | 14 x 11 | 3 | 4 |" in text
@@ -213,11 +217,11 @@ def test_grid_study_report(reverse):
 def test_grid_study_without_met_pairs_fails():
     summaries, _ = study_inputs()
     with pytest.raises(study.StudyError, match="no pair met"):
-        reports.grid_study(summaries, [], "ci job 7", 95.0, 2)
+        grid_study(summaries, [], "ci job 7", 95.0, 2)
 
 
 def test_held_out_csv_lists_every_point():
-    lines = reports.held_out_csv(study_inputs()[1]).splitlines()
+    lines = held_out_csv(study_inputs()[1]).splitlines()
     assert lines[0].startswith("# ")
     assert len(lines) == 2 + 3
 
@@ -245,29 +249,29 @@ def grid_summary(start=5.0):
 
 
 def test_grids_per_cell_and_pair():
-    text = "\n".join(reports.direct_grids(grid_summary()))
+    text = "\n".join(direct_grids(grid_summary()))
     # sizes 16, 20, 30 and 56 points: the lower middle is 5 x 4; starts 5, 6, 7 and 8 s
     assert f"| {CELL} | 4 | 3 | 4 x 4 | 5 x 4 | 14 x 4 | 122 | 4 | 4 | 26.0 | 6.50 | 0.93 |" in text
     assert f"| {CELL} | run_v01 | A-Y/always | 6 x 5 | 3 | 0.93 | cell_rise at 0.02 ns, 0.004 pF | met |" in text
     assert f"| {CELL} | run_v01 | B-Y/always | 14 x 4 | 4 |  |  | left out: its grid would grow to 15 x 4 |" in text
-    short = "\n".join(reports.direct_grids(grid_summary(), per_pair=False))
+    short = "\n".join(direct_grids(grid_summary(), per_pair=False))
     assert "run_v01" not in short
 
 
 def test_grids_without_a_start_or_grids_fail():
     summary = grid_summary()
     del summary["timing"]["aged"]["transients"][f"{CELL}__round2"]
-    with pytest.raises(reports.ReportError, match="no start time"):
-        reports.direct_grids(summary)
-    with pytest.raises(reports.ReportError, match="no direct-run grids"):
-        reports.direct_grids({"timing": {}})
+    with pytest.raises(ReportError, match="no start time"):
+        direct_grids(summary)
+    with pytest.raises(ReportError, match="no direct-run grids"):
+        direct_grids({"timing": {}})
 
 
 def test_full_run_with_its_summary():
     summary = grid_summary()
     summary.update(seconds=3600.0, workers=8)
     summary["timing"]["aged"].update(sessions={"a": [1, 1]}, points=600, session_seconds=5000.0, pool_seconds=3500.0)
-    text = reports.full_run(run_log(), "ci job 7", 8, summary)
+    text = full_run(run_log(), "ci job 7", 8, summary)
     assert "The run ended after 3600 s on 8 workers." in text
     assert "| aged | 1 | 600 | 5000 | 3500 |" in text
     assert f"| {CELL} | 4 | 3 |" in text and "## " not in text.split("## Full set", 1)[1]
@@ -278,12 +282,12 @@ def test_full_run_names_its_signoff_run(tmp_path):
     items = [{"name": "c/bti_51p5mV/delay/A-Y/rise", "status": "pass", "table_ps": 102.0, "ngspice_ps": [100.0]},
              {"name": "c/bti_51p5mV/slew/A-Y/rise", "status": "pass", "table_ps": 50.0, "ngspice_ps": [51.0, 49.5]}]
     report.write_text(json.dumps({"verdict": "PASS", "checks": {"arcs": {"items": items}}}))
-    text = reports.full_run(run_log(), "ci job 7", 8, signoff_runs=[("vectors-full", report)])
+    text = full_run(run_log(), "ci job 7", 8, signoff_runs=[("vectors-full", report)])
     # 2 ps of a 5 ps bound against 1 ps of a 2.55 ps bound
     assert ("signoff vectors-full: PASS, 2 delay and slew items of its arcs check, the worst "
             "`c/bti_51p5mV/delay/A-Y/rise` at 102.00 ps against 100.00 ps, 0.40 of its bound.") in text
-    with pytest.raises(reports.ReportError, match="missing"):
-        reports.full_run(run_log(), "ci job 7", 8, signoff_runs=[("vectors-full", tmp_path / "none.json")])
+    with pytest.raises(ReportError, match="missing"):
+        full_run(run_log(), "ci job 7", 8, signoff_runs=[("vectors-full", tmp_path / "none.json")])
 
 
 def test_full_run_with_stage_times_and_a_run_without_arcs(tmp_path):
@@ -293,7 +297,7 @@ def test_full_run_with_stage_times_and_a_run_without_arcs(tmp_path):
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"verdict": "FAIL", "checks": {"liberty": {"status": "pass", "items": []},
                                                                  "arcs": {"status": "n/a", "items": []}}}))
-    text = reports.full_run(run_log(), "ci job 7", 8, summary, signoff_runs=[("aged-full", report)])
+    text = full_run(run_log(), "ci job 7", 8, summary, signoff_runs=[("aged-full", report)])
     assert "| pool | 3400.0 |" in text and "| aged libraries | 12.5 |" in text
     assert text.index("| pool |") < text.index("| aged libraries |")
     assert "signoff aged-full: FAIL, with no arcs item (liberty pass, arcs n/a)." in text
@@ -302,9 +306,9 @@ def test_full_run_with_stage_times_and_a_run_without_arcs(tmp_path):
 # the full set's section
 def test_section_replaced_or_added():
     text = "# Study\n\nbody\n\n## Full set\n\nold\n\n## Later\n\nkept\n"
-    replaced = reports.with_section(text, reports.FULL_HEADING, "## Full set\n\nnew\n")
+    replaced = with_section(text, FULL_HEADING, "## Full set\n\nnew\n")
     assert "old" not in replaced and "new" in replaced and replaced.endswith("## Later\n\nkept\n")
-    added = reports.with_section("# Study\n\nbody\n", reports.FULL_HEADING, "## Full set\n\nnew\n")
+    added = with_section("# Study\n\nbody\n", FULL_HEADING, "## Full set\n\nnew\n")
     assert added == "# Study\n\nbody\n\n## Full set\n\nnew\n"
 
 
@@ -313,7 +317,7 @@ def test_distinct_runs_are_summed():
            "901 sky130_fd_sc_hd__nor2_8: 2 shared runs (run_v00 for 00; run_v01 for 01), no run for 10 11\n"
            "1000 aged: 3 sessions, 600 points to run\n"
            "1060 fresh+aged: session a, 200 points, 50.0 s, ok, 1 of 3 sessions\n")
-    text = reports.full_run(log, "ci job 7", 2)
+    text = full_run(log, "ci job 7", 2)
     assert "3 distinct direct runs (1 for sky130_fd_sc_hd__inv_1, 2 for sky130_fd_sc_hd__nor2_8)" in text
 
 
@@ -321,11 +325,11 @@ def test_worst_vectors_per_level():
     found = [{"cell": "c", "arc": "A-Y/!B", "edge": "cell_rise", "level_mv": level, "vector": vector,
               "agings": {"00": 1.234, "01": 2.5, "10": 0.0}}
              for level, vector in ((51.5, "01"), (17.2, "00"))]
-    lines = reports.worst_vectors({"worst": found})
+    lines = worst_vectors({"worst": found})
     assert "| Cell | Arc | Edge | 17.2 mV | 51.5 mV |" in lines
     assert "| c | A-Y/!B | cell_rise | 00 (+1.23 %) | 01 (+2.50 %) |" in lines
-    with pytest.raises(reports.ReportError, match="no worst vectors"):
-        reports.worst_vectors({})
+    with pytest.raises(ReportError, match="no worst vectors"):
+        worst_vectors({})
 
 
 def test_worst_vectors_name_the_groups_left_out():
@@ -333,6 +337,6 @@ def test_worst_vectors_name_the_groups_left_out():
               "agings": {"00": 1.0, "01": 2.0}}]
     omitted = [("c", "B-Y/!A@aged_bti_51p5mV", "vector 10 was left without this timing group at 51.5 mV"),
                ("c__v10", "B-Y/!A@bti_51p5mV", "round 0 failed")]
-    lines = reports.worst_vectors({"worst": found, "omitted": omitted})
+    lines = worst_vectors({"worst": found, "omitted": omitted})
     assert "- c B-Y/!A@aged_bti_51p5mV: vector 10 was left without this timing group at 51.5 mV" in lines
     assert not any("round 0 failed" in line for line in lines)

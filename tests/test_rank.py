@@ -218,18 +218,19 @@ def test_histogram_is_byte_stable(tmp_path):
 
 
 def test_report_section(tmp_path):
-    from quill_derate import reports
+    from quill_derate.reports.common import ReportError
+    from quill_derate.reports.ranking import ranking as ranking_section
 
     ranking = ranked(tmp_path, {INVERTER: [arc("A", rise=(20, 0, 2), fall=(15, 0, 1))],
                                 NAND: [arc("A", "B", rise=(30, 0, 3), fall=(25, 0, 1))]})
     summary = {"seconds": 100.0, "workers": 2, "stage_seconds": {"pool": 90.0, "ranking": 0.4}}
-    text = reports.ranking(ranking, "ci", "the run of abc1234", "ranking-ci.png", 51.5, summary)
+    text = ranking_section(ranking, "ci", "the run of abc1234", "ranking-ci.png", 51.5, summary)
     assert text.startswith("## ci set\n") and "### 51.5 mV" in text
     assert "from the aged libraries of the run of abc1234" in text
     assert "![arc-edge %aging per cell at 51.5 mV](ranking-ci.png)" in text
     assert "| pool | 90.0 |" in text and "| ranking | 0.4 |" in text
-    with pytest.raises(reports.ReportError, match="no stage times"):
-        reports.ranking(ranking, "ci", "the run of abc1234", "ranking-ci.png", 51.5, {"seconds": 1, "workers": 1})
+    with pytest.raises(ReportError, match="no stage times"):
+        ranking_section(ranking, "ci", "the run of abc1234", "ranking-ci.png", 51.5, {"seconds": 1, "workers": 1})
 
 
 def test_cell_without_timing_groups_is_not_ranked(tmp_path):

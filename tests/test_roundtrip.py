@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from quill_derate import cli, reports
+from quill_derate import cli
+from quill_derate.reports.common import ReportError
+from quill_derate.reports.roundtrip import liberty_roundtrip
 from quill_derate.kit import Kit, KitError
 from quill_derate.liberty import LibertyError, parse_file, parse_text, write_text
 from quill_derate.liberty import roundtrip
@@ -232,8 +234,7 @@ def test_report_lists_corners_and_ratio():
                   errors=[], seconds=12.0, workers=2)
     speed = Speed(path="/kit/sky130_fd_sc_hd__tt_025C_1v80.lib", runs=3, ours=[1.0, 1.1, 1.2],
                   peer=[4.0, 4.4, 5.0])
-    text = reports.liberty_roundtrip(batch, speed, "quill-derate lib roundtrip --kit-corners",
-                                     "2026-12-20", "0.0.29")
+    text = liberty_roundtrip(batch, speed, "quill-derate lib roundtrip --kit-corners", "2026-12-20", "0.0.29")
     assert "Made by `quill-derate lib roundtrip --kit-corners` on 2026-12-20" in text
     assert "2 corner files (1 NLDM files and 1 ccsnoise files)" in text
     assert "| tt_025C_1v80 | 2.0 | 1 | 2 | 2 | 8 | 1 | equal | 1.00 | 0.20 | 100 | 3.00 | 90 | 0 |" in text
@@ -246,7 +247,7 @@ def test_report_shows_differences():
     batch = Batch(trips=[trip("tt_025C_1v80", "library (x): 1 children against 2")],
                   peers=[peer_run("tt_025C_1v80", total=1)], errors=[], seconds=1.0, workers=1)
     speed = Speed(path="tt.lib", runs=1, ours=[1.0], peer=[2.0])
-    text = reports.liberty_roundtrip(batch, speed, "c", "d", "v")
+    text = liberty_roundtrip(batch, speed, "c", "d", "v")
     assert "| DIFFERS |" in text
     assert "- tt_025C_1v80: library (x): 1 children against 2" in text
     assert "- tt_025C_1v80 against the peer: library (x)/values: 1 against 2" in text
@@ -254,8 +255,8 @@ def test_report_shows_differences():
 
 def test_report_without_peer_fails():
     batch = Batch(trips=[trip("tt_025C_1v80")], peers=[], errors=[], seconds=1.0, workers=1)
-    with pytest.raises(reports.ReportError, match="needs the peer"):
-        reports.liberty_roundtrip(batch, None, "c", "d", "v")
+    with pytest.raises(ReportError, match="needs the peer"):
+        liberty_roundtrip(batch, None, "c", "d", "v")
 
 
 # kit corners

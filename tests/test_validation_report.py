@@ -5,7 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from quill_derate import cli, reports
+from quill_derate import cli
+from quill_derate.reports.common import ReportError
+from quill_derate.reports.validation import (VALIDATION_TITLE, load_validation, refinement_lines, validation,
+                                             validation_section, worst_table)
 
 CASES = Path(__file__).parent / "cases" / "reports"
 CELL = "sky130_fd_sc_hd__inv_1"
@@ -33,33 +36,33 @@ def write_build(folder: Path, report: dict) -> Path:
 
 # the page
 def test_section_appears_once_and_is_replaced():
-    page = reports.validation(None, "ci", ci_report(), "run one")
-    assert page.startswith(reports.VALIDATION_TITLE + "\n")
+    page = validation(None, "ci", ci_report(), "run one")
+    assert page.startswith(VALIDATION_TITLE + "\n")
     assert page.count("## ci set") == 1 and "Made by run one." in page
-    again = reports.validation(page, "ci", ci_report(), "run two")
-    assert again.count("## ci set") == 1 and again.count(reports.VALIDATION_TITLE) == 1
+    again = validation(page, "ci", ci_report(), "run two")
+    assert again.count("## ci set") == 1 and again.count(VALIDATION_TITLE) == 1
     assert "run one" not in again and "Made by run two." in again
-    assert again == reports.validation(None, "ci", ci_report(), "run two")
+    assert again == validation(None, "ci", ci_report(), "run two")
 
 
 def test_other_sets_section_is_kept():
-    page = reports.validation(None, "full", full_report(), "the full run")
-    page = reports.validation(page, "ci", ci_report(), "ci run one")
+    page = validation(None, "full", full_report(), "the full run")
+    page = validation(page, "ci", ci_report(), "ci run one")
     full_section = page[page.index("## full set"):page.index("## ci set")]
     assert "Made by the full run." in full_section and "| 25.8 | every vector |" in full_section
-    page = reports.validation(page, "ci", ci_report(), "ci run two")
+    page = validation(page, "ci", ci_report(), "ci run two")
     assert page[page.index("## full set"):page.index("## ci set")] == full_section
     assert "ci run one" not in page and page.count("## full set") == 1 and page.count("## ci set") == 1
     assert page.count("The scaled aged tables are judged") == 1
 
 
 def test_a_page_of_another_kind_is_refused():
-    with pytest.raises(reports.ReportError, match="does not begin with"):
-        reports.validation("# Ranking against inv_1\n\n## ci set\n\nold\n", "ci", ci_report(), "run")
+    with pytest.raises(ReportError, match="does not begin with"):
+        validation("# Ranking against inv_1\n\n## ci set\n\nold\n", "ci", ci_report(), "run")
 
 
 def test_design_takes_the_bounds_from_the_report():
-    page = reports.validation(None, "ci", ci_report(), "run")
+    page = validation(None, "ci", ci_report(), "run")
     assert "within 5 % of the direct aged value or within 2 ps" in page
     assert "within 1 pp of the direct runs' %aging" in page and "The floor is 1000 r" in page
     assert "| shift | 0.4 |" in page and "| grid | 0.4 |" in page and "| measurement | 0.2 |" in page
@@ -69,7 +72,7 @@ def test_design_takes_the_bounds_from_the_report():
     report = ci_report()
     report["bounds"].update(share=0.04, seconds_ps=3.0, floor_repeats=500)
     report["bounds"]["split_pp"].update(shift=0.5, grid=0.3)
-    page = reports.validation(None, "ci", report, "run")
+    page = validation(None, "ci", report, "run")
     assert "within 4 % of the direct aged value or within 3 ps" in page and "The floor is 500 r" in page
     assert "| shift | 0.5 |" in page and "| grid | 0.3 |" in page
     # the shares follow the budgets
@@ -78,7 +81,7 @@ def test_design_takes_the_bounds_from_the_report():
 
 # rows
 def test_parts_in_pp_with_their_share_of_each_budget():
-    text = reports.validation_section("ci", ci_report(), "run")
+    text = validation_section("ci", ci_report(), "run")
     assert "| 0.250 | v0 A-Y/always cell_rise, 80.67 ps, 5.826 fF | 0.107 (0.27) | 0.143 (0.36) | 0.050 (0.25) |" \
         in row(text, "25.8")
     assert "| -0.150 (0.37) | -0.050 (0.12) | 0.010 (0.05) |" in row(text, "17.2")
@@ -88,20 +91,20 @@ def test_parts_in_pp_with_their_share_of_each_budget():
 
 
 def test_an_infinite_error_is_printed_as_such():
-    text = reports.validation_section("ci", ci_report(), "run")
+    text = validation_section("ci", ci_report(), "run")
     assert "| infinite | v1 A-Y/always cell_fall, 15.18 ps, 0.8171 fF | 0.000 (0.00) |  | 0.000 (0.00) |" \
         in row(text, "42.9")
     assert "An infinite %aging error marks a point" in text and "A blank part could not be formed" in text
 
 
 def test_every_point_under_the_floor_and_a_missing_shift_part():
-    text = reports.validation_section("ci", ci_report(), "run")
+    text = validation_section("ci", ci_report(), "run")
     assert "| all under the floor |  |  |  |  | 70.0 | 90.0 | 36 | 0 |" in row(text, "8.6")
     assert "| 0.300 | v0 A-Y/always cell_rise, 80.67 ps, 81.42 fF |  | 0.300 (0.75) |" in row(text, "34.3")
 
 
 def test_worst_point_named_with_the_table_that_gave_its_ratio():
-    text = reports.validation_section("ci", ci_report(), "run")
+    text = validation_section("ci", ci_report(), "run")
     assert "| 0.600 | v1 A-Y/always fall_transition, 987.6 ps, 5.826 fF |" in row(text, "25.8")
     assert "| 0.700 | v0 A-Y/always cell_fall, 987.6 ps, 81.42 fF |" in row(text, "51.5")
 
@@ -110,20 +113,20 @@ def test_worst_point_named_with_the_table_that_gave_its_ratio():
     (0.7, 0.65, "cell_fall"), (0.65, 0.7, "fall_transition"), (0.5, 0.5, "cell_fall")])
 def test_worst_table_in_both_orders(delay, transition, table):
     record = {"edge": "cell_fall", "cell_fall": {"ratio": delay}, "fall_transition": {"ratio": transition}}
-    assert reports.worst_table(record) == table
+    assert worst_table(record) == table
 
 
 def test_a_level_without_an_entry_says_so():
     report = ci_report()
     del report["cells"][CELL]["34.3"]
-    text = reports.validation_section("ci", report, "run")
+    text = validation_section("ci", report, "run")
     assert row(text, "34.3").startswith(f"| {CELL} | 34.3 | worst vectors | none judged |")
     assert "A level marked none judged holds no judged point of the cell." in text
 
 
 # review points, rows not run and misses
 def test_review_points_with_their_worst_figures_at_each_level():
-    text = reports.validation_section("ci", ci_report(), "run")
+    text = validation_section("ci", ci_report(), "run")
     missed = "| quill:point:inv_1-v0-A-fall-987p6ps-81p42fF |"
     assert f"{missed} 25.8 | 1 | met | 0.400 | A-Y/always fall_transition | 0.500 | A-Y/always cell_fall |" in text
     assert f"{missed} 51.5 | 1 | missed | 0.400 | A-Y/always fall_transition | 1.400 | A-Y/always cell_fall |" \
@@ -141,7 +144,7 @@ def test_worst_review_arc_in_both_orders():
     other["fall_transition"]["ratio"] = 0.9
     for order in ([first, other], [other, first]):
         entry["records"] = [record for record in entry["records"] if record["level_mv"] != 51.5] + order
-        text = reports.validation_section("ci", report, "run")
+        text = validation_section("ci", report, "run")
         assert "| 51.5 | 2 | missed | 0.900 | A-Y/other fall_transition | 1.400 | A-Y/always cell_fall |" in text
 
 
@@ -149,14 +152,14 @@ def test_a_review_point_without_a_judged_level():
     report = ci_report()
     entry = report["review"]["quill:point:inv_1-v0-A-rise-80p67ps-5p826fF"]
     entry["records"] = [record for record in entry["records"] if record["level_mv"] == 25.8]
-    text = reports.validation_section("ci", report, "run")
+    text = validation_section("ci", report, "run")
     assert "| quill:point:inv_1-v0-A-rise-80p67ps-5p826fF | 51.5 | 0 | not judged |" in text
 
 
 def test_sentences_when_nothing_is_listed():
     report = ci_report()
     report.update(review={}, review_not_run=[], missed=[], left_out=0, judged=166)
-    text = reports.validation_section("ci", report, "run")
+    text = validation_section("ci", report, "run")
     assert "No review point's cell is in this set." in text
     assert "Every review row's cell is in the set." in text
     assert "No point of the fixed set missed, so the run left nothing out of the written libraries." in text
@@ -165,18 +168,18 @@ def test_sentences_when_nothing_is_listed():
 
 # reports that must fail
 def test_a_report_that_was_not_run_fails():
-    with pytest.raises(reports.ReportError, match="not run: levels"):
-        reports.validation(None, "ci", {"run": False, "reason": "levels"}, "run")
-    with pytest.raises(reports.ReportError, match="not a validation report"):
-        reports.validation(None, "ci", {"set": "ci"}, "run")
+    with pytest.raises(ReportError, match="not run: levels"):
+        validation(None, "ci", {"run": False, "reason": "levels"}, "run")
+    with pytest.raises(ReportError, match="not a validation report"):
+        validation(None, "ci", {"set": "ci"}, "run")
 
 
 @pytest.mark.parametrize("section", ["cells", "review", "review_not_run", "missed", "bounds"])
 def test_a_missing_section_fails(section):
     report = ci_report()
     del report[section]
-    with pytest.raises(reports.ReportError, match=f"no section {section}"):
-        reports.validation(None, "ci", report, "run")
+    with pytest.raises(ReportError, match=f"no section {section}"):
+        validation(None, "ci", report, "run")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -197,15 +200,15 @@ def test_a_missing_section_fails(section):
 def test_a_garbled_report_fails(change, message):
     report = ci_report()
     change(report)
-    with pytest.raises(reports.ReportError, match=message):
-        reports.validation(None, "ci", report, "run")
+    with pytest.raises(ReportError, match=message):
+        validation(None, "ci", report, "run")
 
 
 def test_a_report_of_the_other_set_or_an_unknown_set_fails():
-    with pytest.raises(reports.ReportError, match="of the ci set, not the full set"):
-        reports.validation(None, "full", ci_report(), "run")
-    with pytest.raises(reports.ReportError, match="no validation set"):
-        reports.validation(None, "nokit", ci_report(), "run")
+    with pytest.raises(ReportError, match="of the ci set, not the full set"):
+        validation(None, "full", ci_report(), "run")
+    with pytest.raises(ReportError, match="no validation set"):
+        validation(None, "nokit", ci_report(), "run")
 
 
 # the command line
@@ -216,7 +219,7 @@ def test_command_writes_the_default_page(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == "wrote reports/validation.md\n"
     page = (tmp_path / "reports" / "validation.md").read_text()
     assert "Made by a made-up run." in page and not (tmp_path / "reports" / "ci-cells.md").exists()
-    assert math.isinf(reports.load_validation(build)["cells"][CELL]["42.9"]["worst_aging_pp"])
+    assert math.isinf(load_validation(build)["cells"][CELL]["42.9"]["worst_aging_pp"])
 
 
 def test_command_that_fails_writes_nothing(tmp_path, capsys):
@@ -245,11 +248,11 @@ def test_command_takes_one_mode(tmp_path, capsys):
 
 
 def test_refinement_table_sums_the_grids_and_a_missing_refinement_fails():
-    lines = reports.refinement_lines({"c": {"A-Y/always": {"fresh": [11, 13], "written": [12, 13],
-                                                           "added": [[0.035, 0.0005, "cell_rise", "aging"]]},
-                                            "B-Y/!A": {"fresh": [7, 7], "written": [7, 7], "added": []}}})
+    lines = refinement_lines({"c": {"A-Y/always": {"fresh": [11, 13], "written": [12, 13],
+                                                   "added": [[0.035, 0.0005, "cell_rise", "aging"]]},
+                                    "B-Y/!A": {"fresh": [7, 7], "written": [7, 7], "added": []}}})
     assert "| c | 2 | 1 | 1 | 192 | 205 | 12 x 13 |" in lines
-    with pytest.raises(reports.ReportError):
-        reports.refinement_lines(None)
-    with pytest.raises(reports.ReportError):
-        reports.refinement_lines({"c": {"A-Y/always": {"fresh": [11]}}})
+    with pytest.raises(ReportError):
+        refinement_lines(None)
+    with pytest.raises(ReportError):
+        refinement_lines({"c": {"A-Y/always": {"fresh": [11]}}})

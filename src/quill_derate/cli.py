@@ -6,13 +6,23 @@ import time
 from pathlib import Path
 
 from . import flow as flows
-from . import capacitance, checks, factors, grids, idvg, library, rank, reports, sta_proof, stress, study, worst
+from . import capacitance, checks, factors, grids, idvg, library, rank, sta_proof, stress, study, worst
 from . import validate, worst_check
 from . import characterize as ch
 from .characterize import SessionError
 from .kit import DEFAULT_KIT, Kit, KitError
 from .logic import LogicError, vectors
 from .liberty import LibertyError, edit, parse_file, roundtrip, scale, write_file
+from .reports.budget import ci_budget, load_starts
+from .reports.ci_cells import ci_cells
+from .reports.common import ReportError, load_summary, with_section
+from .reports.fresh import fresh as fresh_report
+from .reports.full_set import FULL_HEADING, full_run
+from .reports.grids import grid_study, held_out_csv
+from .reports.ranking import RANKING_TITLE, ranking_heading
+from .reports.ranking import ranking as ranking_section
+from .reports.roundtrip import liberty_roundtrip
+from .reports.validation import load_validation, validation
 from .spice import cache as results_cache
 from .spice.runner import NgspiceError, OutputError
 
@@ -185,13 +195,13 @@ def study_outputs(args, flow):
               f"{entry['worst'].judged[name].ratio:.2f}")
     if args.report:
         summaries = {task.growth.cell.name: task.growth.summary() for task in growths}
-        text = reports.grid_study(summaries, points, args.made_by or "an unnamed run", seconds, flow.workers)
+        text = grid_study(summaries, points, args.made_by or "an unnamed run", seconds, flow.workers)
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
         print(f"wrote {args.report}")
     if args.points:
         Path(args.points).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.points).write_text(reports.held_out_csv(points))
+        Path(args.points).write_text(held_out_csv(points))
         print(f"wrote {args.points}")
     return 0
 
@@ -251,10 +261,10 @@ def rank_command(args):
         report = Path(args.report)
         picture = report.with_name(f"{report.stem}-{args.set}.png")
         ranking.at(args.histogram_level)
-        section = reports.ranking(ranking, args.set, args.made_by, picture.name, args.histogram_level,
-                                  reports.load_summary(build) if args.with_build else None)
-        text = report.read_text() if report.is_file() else reports.RANKING_TITLE
-        page = reports.with_section(text, reports.ranking_heading(args.set), section)
+        section = ranking_section(ranking, args.set, args.made_by, picture.name, args.histogram_level,
+                                  load_summary(build) if args.with_build else None)
+        text = report.read_text() if report.is_file() else RANKING_TITLE
+        page = with_section(text, ranking_heading(args.set), section)
         rank.histogram_png(ranking, picture, args.histogram_level)
         report.write_text(page)
     print(table)
@@ -266,22 +276,21 @@ def rank_command(args):
 def budget_command(args):
     log = Path(args.ci_log)
     if not log.is_file():
-        raise reports.ReportError(f"{log}: no such file")
-    summary = reports.load_summary(Path(args.build))
+        raise ReportError(f"{log}: no such file")
+    summary = load_summary(Path(args.build))
     before = None
     if args.before_log or args.before_build:
         if not (args.before_log and args.before_build and args.before_made_by):
-            raise reports.ReportError("the figures before need --before-log, --before-build and --before-made-by")
+            raise ReportError("the figures before need --before-log, --before-build and --before-made-by")
         old_log = Path(args.before_log)
         if not old_log.is_file():
-            raise reports.ReportError(f"{old_log}: no such file")
-        before = {"summary": reports.load_summary(Path(args.before_build)),
+            raise ReportError(f"{old_log}: no such file")
+        before = {"summary": load_summary(Path(args.before_build)),
                   "log": old_log.read_text(errors="replace"), "made_by": args.before_made_by}
         if args.before_starts:
-            before["starts"] = reports.load_starts(Path(args.before_starts[0]))
+            before["starts"] = load_starts(Path(args.before_starts[0]))
             before["starts_made_by"] = args.before_starts[1]
-    text = reports.ci_budget(summary, log.read_text(errors="replace"), args.made_by, flows.cell_set(args.set),
-                             before)
+    text = ci_budget(summary, log.read_text(errors="replace"), args.made_by, flows.cell_set(args.set), before)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"wrote {args.output}")
@@ -325,14 +334,14 @@ REPORT_OUTPUTS = {"validation": "reports/validation.md", "fresh": "reports/fresh
 def report_command(args):
     modes = [mode for mode in REPORT_OUTPUTS if getattr(args, mode)]
     if len(modes) > 1:
-        raise reports.ReportError("name one of --validation, --fresh and --full-log")
+        raise ReportError("name one of --validation, --fresh and --full-log")
     if args.output is None:
         args.output = REPORT_OUTPUTS[modes[0]] if modes else "reports/ci-cells.md"
     if args.validation:
         set_name, build, made_by = args.validation
         output = Path(args.output)
         text = output.read_text() if output.is_file() else None
-        page = reports.validation(text, set_name, reports.load_validation(Path(build)), made_by)
+        page = validation(text, set_name, load_validation(Path(build)), made_by)
         output.parent.mkdir(parents=True, exist_ok=True)
         output.write_text(page)
         print(f"wrote {args.output}")
@@ -340,26 +349,26 @@ def report_command(args):
     if args.full_log:
         log = Path(args.full_log)
         if not log.is_file():
-            raise reports.ReportError(f"{log}: no such file")
+            raise ReportError(f"{log}: no such file")
         if not args.made_by or not args.workers:
-            raise reports.ReportError("the full-set report needs --made-by and --workers")
-        summary = reports.load_summary(Path(args.build)) if args.with_build else None
+            raise ReportError("the full-set report needs --made-by and --workers")
+        summary = load_summary(Path(args.build)) if args.with_build else None
         runs = [(name, Path(args.build) / "signoff" / name / "report.json") for name in args.signoff or []]
-        section = reports.full_run(log.read_text(errors="replace"), args.made_by, args.workers, summary, runs)
+        section = full_run(log.read_text(errors="replace"), args.made_by, args.workers, summary, runs)
         output = Path(args.output)
         text = output.read_text() if output.is_file() else "# Runs of the full set\n"
-        output.write_text(reports.with_section(text, reports.FULL_HEADING, section))
+        output.write_text(with_section(text, FULL_HEADING, section))
         print(f"wrote {args.output}")
         return 0
     if args.fresh:
-        text = reports.fresh([tuple(section) for section in args.fresh], Path(args.output))
+        text = fresh_report([tuple(section) for section in args.fresh], Path(args.output))
         Path(args.output).parent.mkdir(parents=True, exist_ok=True)
         Path(args.output).write_text(text)
         print(f"wrote {args.output}")
         return 0
     if not args.made_by:
-        raise reports.ReportError("the ci-cells report needs --made-by")
-    text = reports.ci_cells(Path(args.build), args.made_by)
+        raise ReportError("the ci-cells report needs --made-by")
+    text = ci_cells(Path(args.build), args.made_by)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"wrote {args.output}")
@@ -418,8 +427,7 @@ def roundtrip_command(args):
         print(f"wrote {path}")
     if args.report:
         command = "quill-derate " + shlex.join(args.argv)
-        text = reports.liberty_roundtrip(batch, speed, command, time.strftime("%Y-%m-%d"),
-                                         roundtrip.peer_version())
+        text = liberty_roundtrip(batch, speed, command, time.strftime("%Y-%m-%d"), roundtrip.peer_version())
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
         print(f"wrote {args.report}")
@@ -634,7 +642,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (KitError, LibertyError, flows.FlowError, checks.CheckError, idvg.IdVgError,
-            reports.ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
+            ReportError, SessionError, NgspiceError, OutputError, stress.StressError,
             library.LibraryError, sta_proof.StaProofError, results_cache.CacheError,
             capacitance.CapacitanceError, factors.FactorError, grids.GridError, worst.WorstError,
             worst_check.WorstCheckError, rank.RankError, LogicError, validate.ValidationError) as error:
