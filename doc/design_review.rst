@@ -63,8 +63,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_liberty.py::test_ccsnoise_vectors`` on ``tests/cases/liberty/ccsnoise_vector.lib``, and both ccsnoise corners round-tripped with equal trees in ``reports/liberty-roundtrip.md``.
    * - **B1.** The ring's arcs pulled in all 32 vectors of a221oi_1 and 16 of o211ai_2 (9,500 transients), and signoff on 78 variants at 4 corners took 10 to 40 minutes more. The estimate of 75 to 90 minutes does not fit CI's 60 minutes on two cores.
      - moderate
-     - The ci set (inv_1, nor2_8, xnor2_1 and and2_2) has its own ring, signoff judges only its 14 variants in CI, and the budget table is measured on two cores and kept in ``reports/ci-budget.md``. The ring is not built yet.
-     - ``reports/ci-budget.md``, ``tests/test_flow.py::test_ci_set_is_the_four_ci_cells`` and ``quill:step:path``.
+     - The ci set (inv_1, nor2_8, xnor2_1 and and2_2, with buf_1 since finding Y5) has its own ring, signoff judges only its variants in CI (16 with buf_1), and the budget table is measured on two cores and kept in ``reports/ci-budget.md``. The ring is not built yet.
+     - ``reports/ci-budget.md``, ``tests/test_flow.py::test_ci_set_is_the_five_ci_cells`` and ``quill:step:path``.
    * - **B2.** a221oi_1 alone needs about 54,000 transients, 3.7 to 6 hours in one process on one thread. ngspice kept about 4 MB per point, so 24 GiB is used up after about 6,000 points.
      - moderate
      - Sessions run by (cell, shared run, block of timing groups) of at least 200 points, each looping over slew, load and dVth, with ``destroy all`` after each point, and the full set is an eight-core run.
@@ -259,8 +259,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_kit.py::test_printed_includes_are_the_committed_ones`` (ci and full, vectors and aged, byte for byte), ``tests/test_kit.py::test_unknown_set_prints_nothing`` and ``tests/test_kit.py::test_unknown_cell_prints_nothing``.
    * - **Y5.** An 8-bit adder mapped with ``synth`` and ``abc -liberty`` stopped with "ABC failed with status B" on the fresh, vector, aged and factor libraries of a CI build and on the kit's own four ci cells, and mapped once buf_1 was added. The factor libraries are read by nothing in CI.
      - moderate
-     - buf_1 joins both sets, and a mapping check maps the adder with every written library, reads the factor libraries in OpenSTA and times the adder fresh and aged, with one path summed again from the tables. Not built yet.
-     - ``quill:cell:sky130_fd_sc_hd__buf_1`` and ``quill:step:mapping``.
+     - buf_1 joins both sets as the one cell beyond those that the ranking and the ring need, because ABC's mapper needs a buffer in every library it maps to. It carries the role ``buffer`` in ``cells.toml`` and is characterised, aged, signed off and ranked like the others. ``quill-derate check mapping``, run by ``.ci/run``, maps the adder (``src/quill_derate/path/add8.v``) with every Liberty file the run wrote, 17 for a ci build. It fails on a library without a buffer before Yosys is called, naming the set's buffer, on a missing library, on any Yosys or ABC warning or error other than ABC's two notes that the round-trip proof also accepts, and on a mapped netlist holding a cell outside the library or an unmapped internal gate. OpenSTA reads each factor library, and any warning fails. The fresh mapping is timed on the fresh and aged libraries, and each stage of the path to ``co`` is read again from the tables, within 1 % of OpenSTA's arrival. The figures are in ``reports/mapping.md``.
+     - ``tests/test_mapping.py::test_buffer_found_and_missing``, ``tests/test_mapping.py::test_yosys_log_with_a_warning_fails``, ``tests/test_mapping.py::test_unmapped_gate_and_foreign_cell_fail``, ``tests/test_mapping.py::test_missing_factor_library_fails``, ``tests/test_mapping.py::test_path_sum_against_hand_in_both_orders``, ``tests/test_mapping.py::test_swapped_edges_and_a_factor_of_two_fail`` and the ``check mapping`` step of ``.ci/run``.
    * - **Y6.** sky130_fd_sc_hd__dfxtp_1 in the cell list ended ``quill-derate run`` in a ``LogicError`` traceback from the arc derivation, and an unknown cell failed only after the Id-Vg proof had run.
      - minor
      - Every cell of a run is checked before any simulation (``flow.check_cells``), and one message names each refused cell with its reason: a cell the kit's tt Liberty lacks, a cell with an ``ff``, ``latch`` or ``statetable`` group, a three-state output, a port that is neither a pin nor a supply, and a function the arcs cannot be derived from or that gives no arc. ``LogicError`` exits with status 2, and a garbled cell list fails with its file.

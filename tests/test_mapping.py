@@ -135,7 +135,9 @@ def test_unmapped_gate_and_foreign_cell_fail():
              "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__buf_1"}
     mapped = mapping.netlist_cells((CASES / "adder_mapped.v").read_text())
     assert sum(mapped.values()) == 55 and mapping.netlist_problems(mapped, cells) == []
-    unmapped = mapping.netlist_cells((CASES / "unmapped.v").read_text())
+    # one AND cell swapped for Yosys's internal gate
+    text = (CASES / "adder_mapped.v").read_text().replace("sky130_fd_sc_hd__and2_2 _085_", "\\$_AND_ _085_", 1)
+    unmapped = mapping.netlist_cells(text)
     assert mapping.netlist_problems(unmapped, cells) == ["1 internal gate \\$_AND_ left unmapped"]
     assert "not in the library" in mapping.netlist_problems(mapped, cells - {"sky130_fd_sc_hd__inv_1"})[0]
     with pytest.raises(mapping.MappingError, match="no module add8"):
@@ -159,3 +161,41 @@ def test_missing_factor_library_fails(tmp_path):
     assert result.problems == [f"the factor 17.2 mV library {libraries[1].path} is missing"]
     assert list(result.mapped) == ["fresh"] and list(result.timed) == ["fresh"]
     assert abs(result.timed["fresh"]["error_pct"]) <= mapping.SUM_BOUND_PCT
+
+
+# reports/mapping.md, from the mapping.json that the check wrote on a ci build, cut to the 51.5 mV libraries
+def mapping_record() -> dict:
+    import json
+
+    return json.loads((Path(__file__).parent / "cases" / "reports" / "mapping.json").read_text())
+
+
+def test_report_gives_arrivals_losses_and_stages():
+    from quill_derate.reports.mapping import MAPPING_TITLE, mapping as page
+
+    record = mapping_record()
+    text = page(None, "ci", record, "run one")
+    assert text.startswith(MAPPING_TITLE + "\n") and "on the build of run one" in text
+    fresh, aged = record["timed"]["fresh"]["arrival_ns"], record["timed"]["aged 51.5 mV"]["arrival_ns"]
+    loss = 100 * (aged - fresh) / fresh
+    assert f"| aged 51.5 mV | {aged:.4f} | {loss:+.2f} |" in text
+    assert text.count("| _0") == len(record["timed"]["fresh"]["stages"])
+    again = page(page(text, "full", record, "run two"), "ci", record, "run three")
+    assert again.count("## ci set") == 1 and "run two" in again and "run three" in again and "run one" not in again
+
+
+@pytest.mark.parametrize("cut", ["timed", "mapped", "problems"])
+def test_report_fails_on_a_missing_section(tmp_path, cut):
+    import json
+
+    from quill_derate.reports.common import ReportError
+    from quill_derate.reports.mapping import load_mapping
+
+    record = mapping_record()
+    del record[cut]
+    (tmp_path / "mapping.json").write_text(json.dumps(record))
+    with pytest.raises(ReportError, match=f"no section {cut}"):
+        load_mapping(tmp_path)
+    (tmp_path / "mapping.json").write_text("{garbled")
+    with pytest.raises(ReportError, match="no mapping check to read"):
+        load_mapping(tmp_path)

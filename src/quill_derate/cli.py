@@ -19,6 +19,8 @@ from .reports.common import ReportError, load_summary, with_section
 from .reports.fresh import fresh as fresh_report
 from .reports.full_set import FULL_HEADING, full_run
 from .reports.grids import grid_study, held_out_csv
+from .reports.mapping import load_mapping
+from .reports.mapping import mapping as mapping_page
 from .reports.ranking import RANKING_TITLE, ranking_heading
 from .reports.ranking import ranking as ranking_section
 from .reports.roundtrip import liberty_roundtrip
@@ -352,20 +354,23 @@ def roundtrip_sta(kit, folder):
 
 
 REPORT_OUTPUTS = {"validation": "reports/validation.md", "fresh": "reports/fresh.md",
-                  "full_log": "reports/full-set.md"}
+                  "full_log": "reports/full-set.md", "mapping": "reports/mapping.md"}
 
 
 def report_command(args):
     modes = [mode for mode in REPORT_OUTPUTS if getattr(args, mode)]
     if len(modes) > 1:
-        raise ReportError("name one of --validation, --fresh and --full-log")
+        raise ReportError("name one of --validation, --mapping, --fresh and --full-log")
     if args.output is None:
         args.output = REPORT_OUTPUTS[modes[0]] if modes else "reports/ci-cells.md"
-    if args.validation:
-        set_name, build, made_by = args.validation
+    if args.validation or args.mapping:
+        set_name, build, made_by = args.validation or args.mapping
         output = Path(args.output)
         text = output.read_text() if output.is_file() else None
-        page = validation(text, set_name, load_validation(Path(build)), made_by)
+        if args.validation:
+            page = validation(text, set_name, load_validation(Path(build)), made_by)
+        else:
+            page = mapping_page(text, set_name, load_mapping(Path(build)), made_by)
         output.parent.mkdir(parents=True, exist_ok=True)
         output.write_text(page)
         print(f"wrote {args.output}")
@@ -587,13 +592,15 @@ def main(argv=None):
     report_parser = commands.add_parser("report", help="the short report of a ci run and its signoff")
     report_parser.add_argument("--build", default="build")
     report_parser.add_argument("--output", help="the page to write, by default reports/ci-cells.md, or "
-                               "reports/validation.md, fresh.md or full-set.md for the modes below")
+                               "reports/validation.md, mapping.md, fresh.md or full-set.md for the modes below")
     report_parser.add_argument("--made-by", help="the run that made the figures")
     report_parser.add_argument("--fresh", nargs=3, action="append", metavar=("SET", "SIGNOFF_FOLDER", "MADE_BY"),
                                help="write reports/fresh.md from signoff's fresh run of a set instead")
     report_parser.add_argument("--validation", nargs=3, metavar=("SET", "BUILD", "MADE_BY"),
                                help="write the set's section of reports/validation.md from BUILD/validation.json "
                                "instead")
+    report_parser.add_argument("--mapping", nargs=3, metavar=("SET", "BUILD", "MADE_BY"),
+                               help="write the set's section of reports/mapping.md from BUILD/mapping.json instead")
     report_parser.add_argument("--full-log", help="write the full set's section of --output (reports/full-set.md) "
                                "from a run log whose lines lead with the epoch second")
     report_parser.add_argument("--with-build", action="store_true",
