@@ -259,7 +259,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_kit.py::test_printed_includes_are_the_committed_ones`` (ci and full, vectors and aged, byte for byte), ``tests/test_kit.py::test_unknown_set_prints_nothing`` and ``tests/test_kit.py::test_unknown_cell_prints_nothing``.
    * - **Y5.** An 8-bit adder mapped with ``synth`` and ``abc -liberty`` stopped with "ABC failed with status B" on the fresh, vector, aged and factor libraries of a CI build and on the kit's own four ci cells, and mapped once buf_1 was added. The factor libraries are read by nothing in CI.
      - moderate
-     - buf_1 joins both sets as the one cell beyond those that the ranking and the ring need, because ABC's mapper needs a buffer in every library it maps to. It carries the role ``buffer`` in ``cells.toml`` and is characterised, aged, signed off and ranked like the others. ``quill-derate check mapping``, run by ``.ci/run``, maps the adder (``src/quill_derate/path/add8.v``) with every Liberty file the run wrote, 17 for a ci build. It fails on a library without a buffer before Yosys is called, naming the set's buffer, on a missing library, on any Yosys or ABC warning or error other than ABC's two notes that the round-trip proof also accepts, and on a mapped netlist holding a cell outside the library or an unmapped internal gate. OpenSTA reads each factor library, and any warning fails. The fresh mapping is timed on the fresh and aged libraries, and each stage of the path to ``co`` is read again from the tables, within 1 % of OpenSTA's arrival. The figures are in ``reports/mapping.md``.
+     - buf_1 joins both sets as the one cell beyond those that the ranking and the ring need, because ABC's mapper needs a buffer in every library it maps to. It carries the role ``buffer`` in ``cells.toml`` and is characterised, aged, signed off and ranked like the others. ``quill-derate check mapping``, run by ``.ci/run``, maps the adder (``src/quill_derate/path/add8.v``) with every Liberty file the run wrote, 17 for a ci build. It fails on a library without a buffer before Yosys is called, naming the set's buffer, on a missing library, on any Yosys or ABC warning or error other than ABC's two notes that the round-trip proof also accepts, and on a mapped netlist holding a cell outside the library or an unmapped internal gate. OpenSTA reads each library that signoff does not read (the factor libraries and the validation's vector and factor libraries), and any warning fails. The fresh mapping is timed on the fresh and aged libraries, and each stage of the path to ``co`` is read again from the tables, within 1 % of OpenSTA's arrival. The figures are in ``reports/mapping.md``.
      - ``tests/test_mapping.py::test_buffer_found_and_missing``, ``tests/test_mapping.py::test_yosys_log_with_a_warning_fails``, ``tests/test_mapping.py::test_unmapped_gate_and_foreign_cell_fail``, ``tests/test_mapping.py::test_missing_factor_library_fails``, ``tests/test_mapping.py::test_path_sum_against_hand_in_both_orders``, ``tests/test_mapping.py::test_swapped_edges_and_a_factor_of_two_fail`` and the ``check mapping`` step of ``.ci/run``.
    * - **Y6.** sky130_fd_sc_hd__dfxtp_1 in the cell list ended ``quill-derate run`` in a ``LogicError`` traceback from the arc derivation, and an unknown cell failed only after the Id-Vg proof had run.
      - minor

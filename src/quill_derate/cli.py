@@ -260,7 +260,7 @@ def mapping_check(kit, build):
         print(f"  {problem}")
     mapping.save(result, build / "mapping.json", {"libraries": [str(library.path) for library in libraries]})
     print(f"mapping {'PASS' if result.passed else 'FAIL'}: {len(result.mapped)} of {len(libraries)} libraries "
-          f"mapped, {len(result.read)} factor libraries read, {len(result.timed)} timed")
+          f"mapped, {len(result.read)} read in OpenSTA, {len(result.timed)} timed")
     return 0 if result.passed else 1
 
 

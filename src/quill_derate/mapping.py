@@ -14,6 +14,8 @@ OUTPUT = "co"
 END_MARK = "MAPPING END"
 PATH_MARK = "MAPPING PATH"
 SUM_BOUND_PCT = 1.0
+# signoff's liberty check reads the fresh, vector and aged libraries
+READ_IN_STA = ("factor", "validation factor", "validation vector")
 
 # abc's own notes, printed on every mapping of a combinational design (and on
 # libraries with multi-output cells), the same two the round-trip proof accepts
@@ -332,8 +334,8 @@ def path_problem(path: TimedPath, label: str) -> str | None:
 
 # the check
 def check(libraries: list, folder: Path, wanted_buffers: list, timed_levels: list) -> Result:
-    """Map the adder with every library, read the factor libraries in OpenSTA, and time the fresh mapping
-    on the fresh and aged libraries, one path summed again from the tables at each."""
+    """Map the adder with every library, read those that signoff does not read in OpenSTA, and time the
+    fresh mapping on the fresh and aged libraries, one path summed again from the tables at each."""
     result = Result()
     roots = {}
     for library in libraries:
@@ -342,7 +344,7 @@ def check(libraries: list, folder: Path, wanted_buffers: list, timed_levels: lis
             need_buffer(root, library, wanted_buffers)
             cells = map_adder(library, root, Path(folder) / library.folder_name)
             result.mapped[library.label] = {"path": str(library.path), "cells": dict(sorted(cells.items()))}
-            if library.kind == "factor":
+            if library.kind in READ_IN_STA:
                 read_in_sta(library, Path(folder) / library.folder_name)
                 result.read.append(library.label)
         except MappingError as error:

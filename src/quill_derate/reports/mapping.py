@@ -57,8 +57,12 @@ def mapping_section(set_name: str, record: dict, made_by: str) -> str:
     lines = [mapping_heading(set_name), "",
              f"Written by `quill-derate report --mapping` from `quill-derate check mapping` on the build of "
              f"{made_by}. The check {verdict}: Yosys mapped the adder with {len(mapped)} of the "
-             f"{len(record['libraries'])} libraries the run wrote, and OpenSTA read {len(record['read_in_sta'])} "
-             "factor libraries with no warning.", ""]
+             f"{len(record['libraries'])} libraries the run wrote, and OpenSTA read with no warning the "
+             f"{len(record['read_in_sta'])} that signoff does not read (the factor libraries and the validation's "
+             "vector and factor libraries).", ""]
+    if record["passed"]:
+        lines += ["Yosys and ABC printed no warning or error beyond ABC's note on a combinational network and, for "
+                  "a library with multi-output cells, its note on them.", ""]
     if record["problems"]:
         lines += ["Problems:", ""] + [f"- {problem}" for problem in record["problems"]] + [""]
 
