@@ -179,7 +179,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF``, ``quill:limit:refinement-between-dense-points`` and ``quill-derate check validation`` in ``.ci/run``, which fails while a met point keeps its row.
    * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
      - moderate
-     - The budget table is kept from the two-core ``.ci/run`` of d9c9c61 (17.6 min with the validation, 2.3 min of it, and the aged benches inside signoff), beside that of 037d2df, the landing before the validation, on the same machine the same day (13.1 min). Before that it was kept from the run of f63bf1c (12.2 min), beside that of bb9df0d (18.5 min, with the models read through ``.lib``). Both ran on a machine whose transients take about 1.5 times as long as on the machine of the earlier runs (nor2_8's aged mean 0.093 s against 0.062 s), where the run of b39c062 took 11.7 min, that of 1d007e2 11.8 min, that of 0c88aa1 on the one grid 12.8 min and the other two-core runs of the newer deck 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests had taken 102 to 139 s. With the section's own model lines (Y1), the venv installed without bytecode and the tests on two workers they took 94, 97 and 97 s in three runs of f63bf1c in a row, under their 2-minute line.
+     - The budget table is kept from the two-core ``.ci/run`` of 6060d19 (21.4 min with buf_1 and the mapping check, 16 s of it, beside a signoff of the full set on the other six cores). Before that it was kept from the run of d9c9c61 (17.6 min with the validation, 2.3 min of it, and the aged benches inside signoff, with the other cores idle), beside that of 037d2df, the landing before the validation, on the same machine the same day (13.1 min). Before that it was kept from the run of f63bf1c (12.2 min), beside that of bb9df0d (18.5 min, with the models read through ``.lib``). Both ran on a machine whose transients take about 1.5 times as long as on the machine of the earlier runs (nor2_8's aged mean 0.093 s against 0.062 s), where the run of b39c062 took 11.7 min, that of 1d007e2 11.8 min, that of 0c88aa1 on the one grid 12.8 min and the other two-core runs of the newer deck 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests had taken 102 to 139 s. With the section's own model lines (Y1), the venv installed without bytecode and the tests on two workers they took 94, 97 and 97 s in three runs of f63bf1c in a row, under their 2-minute line.
      - ``reports/ci-budget.md``.
    * - **W1.** ``.meas`` cards are fixed when the deck is read and ``alter`` cannot change them, so a card on a pin that does not switch never fires: a two-input test deck ran all 5,014 time points instead of 121. This hits the shared fresh blocks of nor2_8 and and2_2, both outputs of fa_2 and every aged block with both pins.
      - moderate

@@ -1,37 +1,37 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from the .ci/run of d9c9c61 on a clean clone on two cores (taskset -c 0,1) on 2026-12-21, with the other six cores idle. Every figure below comes from that run.
+Written by `quill-derate report` from the .ci/run of 6060d19 on a clean clone on two cores (taskset -c 0,1) with an empty HOME on 2026-12-21, beside a signoff of the full set on the other six cores. Every figure below comes from that run.
 
 signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci PASS.
 
 ## Fresh tables against the kit
 
-The error of each fresh delay and transition entry against the kit's tt table, from signoff's reference csv (signoff's own median over the same entries is 14.85 %).
+The error of each fresh delay and transition entry against the kit's tt table, from signoff's reference csv (signoff's own median over the same entries is 14.59 %).
 
 | Arc class | Entries | Median error (%) |
 |---|---|---|
-| delay rise | 897 | 18.2 |
-| delay fall | 897 | 13.2 |
-| transition rise | 897 | 16.6 |
-| transition fall | 897 | 11.8 |
-| all | 3588 | 14.8 |
+| delay rise | 960 | 17.9 |
+| delay fall | 960 | 12.7 |
+| transition rise | 960 | 16.1 |
+| transition fall | 960 | 11.8 |
+| all | 3840 | 14.6 |
 
 Entries by error band (%):
 
 | Arc class | 0-5 | 5-10 | 10-15 | 15-20 | 20-25 | 25-30 | 30-35 | 35-40 | 40-45 | 45-50 | >=50 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| delay rise | 122 | 105 | 125 | 157 | 198 | 127 | 38 | 16 | 9 | 0 | 0 |
-| delay fall | 170 | 182 | 159 | 133 | 86 | 72 | 33 | 17 | 9 | 4 | 32 |
-| transition rise | 175 | 126 | 115 | 94 | 155 | 131 | 54 | 17 | 18 | 12 | 0 |
-| transition fall | 220 | 166 | 143 | 138 | 96 | 53 | 45 | 17 | 8 | 7 | 4 |
-| all | 687 | 579 | 542 | 522 | 535 | 383 | 170 | 67 | 44 | 23 | 36 |
+| delay rise | 131 | 115 | 141 | 164 | 206 | 134 | 40 | 18 | 10 | 0 | 1 |
+| delay fall | 194 | 200 | 170 | 139 | 90 | 72 | 33 | 17 | 9 | 4 | 32 |
+| transition rise | 182 | 136 | 136 | 110 | 158 | 134 | 57 | 17 | 18 | 12 | 0 |
+| transition fall | 242 | 171 | 152 | 149 | 104 | 57 | 46 | 20 | 8 | 7 | 4 |
+| all | 749 | 622 | 599 | 562 | 558 | 397 | 176 | 72 | 45 | 23 | 37 |
 
 ## Tables against signoff's own ngspice runs
 
 | Configuration | Items | Worst item | Table (ps) | ngspice (ps) | Error | Share of the bound |
 |---|---|---|---|---|---|---|
-| fresh-ci | 72 | sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y@B/rise/between | 103.75 | 105.73 | -1.87 % | 0.37 |
-| vectors-ci | 1088 | sky130_fd_sc_hd__nor2_8__v01/bti_34p3mV/slew/B-Y@!A/rise/between | 38.73 | 40.18 | -3.59 % | 0.72 |
+| fresh-ci | 80 | sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y@B/rise/between | 103.75 | 105.73 | -1.87 % | 0.37 |
+| vectors-ci | 1152 | sky130_fd_sc_hd__nor2_8__v01/bti_34p3mV/slew/B-Y@!A/rise/between | 38.73 | 40.18 | -3.59 % | 0.72 |
 
 ## Id-Vg shift
 
@@ -53,6 +53,8 @@ Vectors with equal stressed sets share one direct run, and a vector that stresse
 | sky130_fd_sc_hd__and2_2 | run_v01 | 01 | X1 |
 | sky130_fd_sc_hd__and2_2 | run_v10 | 10 | X3 |
 | sky130_fd_sc_hd__and2_2 | run_v11 | 11 | X0 X7 |
+| sky130_fd_sc_hd__buf_1 | run_v0 | 0 | X1 |
+| sky130_fd_sc_hd__buf_1 | run_v1 | 1 | X3 |
 | sky130_fd_sc_hd__inv_1 | run_v0 | 0 | X1 |
 | sky130_fd_sc_hd__inv_1 | none | 1 | none |
 | sky130_fd_sc_hd__nor2_8 | run_v00 | 00 | X0 X10 X12 X16 X18 X2 X21 X22 X23 X24 X25 X27 X28 X4 X5 X7 |
@@ -137,6 +139,10 @@ Per arc edge and vector, the summed shift over the summed fresh delay across the
 | sky130_fd_sc_hd__and2_2 | A-X/B | cell_fall | 11 | -0.14 % | -0.29 % | -0.43 % |
 | sky130_fd_sc_hd__and2_2 | B-X/A | cell_rise | 11 | +1.85 % | +3.78 % | +5.82 % |
 | sky130_fd_sc_hd__and2_2 | B-X/A | cell_fall | 11 | -0.14 % | -0.27 % | -0.41 % |
+| sky130_fd_sc_hd__buf_1 | A-X/always | cell_rise | 0 | -0.27 % | -0.51 % | -0.74 % |
+| sky130_fd_sc_hd__buf_1 | A-X/always | cell_fall | 0 | +1.86 % | +3.75 % | +5.70 % |
+| sky130_fd_sc_hd__buf_1 | A-X/always | cell_rise | 1 | +2.19 % | +4.48 % | +6.91 % |
+| sky130_fd_sc_hd__buf_1 | A-X/always | cell_fall | 1 | -0.08 % | -0.15 % | -0.23 % |
 
 Summed again in plain Python from the shift table entries of sky130_fd_sc_hd__inv_1 A-Y/always cell_rise at 51.5 mV (run_v0): the 16 selection entries sum to a shift of 700.313 ps over a fresh delay of 8820.970 ps, 7.9392 %, against 7.9392 % above.
 
@@ -204,6 +210,10 @@ The shift at 34.3 mV against the mean of the shifts at 17.2 and 51.5 mV, as the 
 | sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | cell_fall | -0.017 | -2.782 | +0.001 |
 | sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | cell_rise | -0.885 | 56.900 | -0.056 |
 | sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | cell_fall | -0.020 | -2.720 | +0.000 |
+| sky130_fd_sc_hd__buf_1 | run_v0 | A-X/always | cell_rise | -0.149 | -8.056 | -0.009 |
+| sky130_fd_sc_hd__buf_1 | run_v0 | A-X/always | cell_fall | -0.298 | 35.897 | -0.027 |
+| sky130_fd_sc_hd__buf_1 | run_v1 | A-X/always | cell_rise | -0.965 | 59.130 | -0.068 |
+| sky130_fd_sc_hd__buf_1 | run_v1 | A-X/always | cell_fall | 0.005 | -1.067 | +0.001 |
 
 The largest summed gap is -0.081 pp (sky130_fd_sc_hd__nor2_8 A-Y/!B cell_rise).
 
@@ -231,6 +241,8 @@ The vector whose tables each aged library takes for an arc edge, with its %aging
 | sky130_fd_sc_hd__and2_2 | A-X/B | cell_fall | 01 (+1.83 %) | 01 (+2.76 %) | 01 (+3.68 %) | 01 (+5.58 %) |
 | sky130_fd_sc_hd__and2_2 | B-X/A | cell_rise | 11 (+1.85 %) | 11 (+2.82 %) | 11 (+3.78 %) | 11 (+5.82 %) |
 | sky130_fd_sc_hd__and2_2 | B-X/A | cell_fall | 10 (+1.81 %) | 10 (+2.74 %) | 10 (+3.66 %) | 10 (+5.55 %) |
+| sky130_fd_sc_hd__buf_1 | A-X/always | cell_rise | 1 (+2.19 %) | 1 (+3.34 %) | 1 (+4.48 %) | 1 (+6.91 %) |
+| sky130_fd_sc_hd__buf_1 | A-X/always | cell_fall | 0 (+1.86 %) | 0 (+2.81 %) | 0 (+3.75 %) | 0 (+5.70 %) |
 
 ## Direct-run grids
 
@@ -238,10 +250,11 @@ Each pair (one timing group of one shared run) grows its own grid from kit slew 
 
 | Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 1.4 | 0.45 | 0.58 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1.7 | 0.35 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2.8 | 0.69 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 2.9 | 0.48 | 0.93 |
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 1.7 | 0.58 | 0.58 |
+| sky130_fd_sc_hd__buf_1 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 0.9 | 0.46 | 0.67 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 2.8 | 0.56 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 4.5 | 1.12 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 3.6 | 0.60 | 0.93 |
 
 The worst held-out point of each pair's final grid, with the share of its bound that pchip used (above 1 is a miss).
 
@@ -255,6 +268,8 @@ The worst held-out point of each pair's final grid, with the share of its bound 
 | sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | 6 x 4 | 2 | 0.58 | fall_transition at 0.3399 ns, 0.001019 pF | met |
 | sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | 4 x 4 | 1 | 0.55 | cell_rise at 0.8596 ns, 0.002076 pF | met |
 | sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | 4 x 4 | 1 | 0.45 | cell_rise at 0.8596 ns, 0.1487 pF | met |
+| sky130_fd_sc_hd__buf_1 | run_v0 | A-X/always | 5 x 4 | 2 | 0.67 | cell_fall at 0.1618 ns, 0.00172 pF | met |
+| sky130_fd_sc_hd__buf_1 | run_v1 | A-X/always | 4 x 4 | 1 | 0.57 | rise_transition at 0.8596 ns, 0.00172 pF | met |
 | sky130_fd_sc_hd__inv_1 | run_v0 | A-Y/always | 12 x 11 | 5 | 0.85 | cell_rise at 0.1344 ns, 0.004435 pF | met |
 | sky130_fd_sc_hd__nor2_8 | run_v00 | A-Y/!B | 8 x 8 | 4 | 0.76 | cell_fall at 0.01745 ns, 0.00106 pF | met |
 | sky130_fd_sc_hd__nor2_8 | run_v00 | B-Y/!A | 9 x 9 | 4 | 0.71 | rise_transition at 0.1116 ns, 0.0008252 pF | met |
@@ -283,6 +298,7 @@ The worst held-out point of each pair's final grid, with the share of its bound 
 |---|---|---|
 | sky130_fd_sc_hd__and2_2 | A-X/B | 9 x 7 |
 | sky130_fd_sc_hd__and2_2 | B-X/A | 9 x 7 |
+| sky130_fd_sc_hd__buf_1 | A-X/always | 9 x 7 |
 | sky130_fd_sc_hd__inv_1 | A-Y/always | 12 x 13 |
 | sky130_fd_sc_hd__nor2_8 | A-Y/!B | 11 x 12 |
 | sky130_fd_sc_hd__nor2_8 | B-Y/!A | 12 x 12 |
@@ -295,12 +311,12 @@ Each session is one ngspice process on one thread, and the fresh and aged sessio
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 18 | 7666 | 644 | 0.042 |
-| fresh | 9 | 1530 | 75 | 0.024 |
-| validation | 11 | 2094 | 175 | 0.042 |
-| validation-worst | 9 | 1080 | 96 | 0.045 |
+| aged | 20 | 7950 | 784 | 0.049 |
+| fresh | 11 | 1700 | 111 | 0.033 |
+| validation | 13 | 2238 | 214 | 0.048 |
+| validation-worst | 11 | 1224 | 109 | 0.045 |
 
-The whole run took 538 s on 2 workers.
+The whole run took 663 s on 2 workers.
 
 ## Omitted timing groups
 

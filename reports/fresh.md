@@ -4,19 +4,20 @@ Each delay and transition entry of the fresh library is compared with the kit's 
 
 ## The ci set
 
-Made by the .ci/run of cc1dd68 on a clean clone on two cores, whose fresh-ci signoff it is, on 2026-12-21.
+Made by the .ci/run of 6060d19 on a clean clone on two cores (taskset -c 0,1) with an empty HOME on 2026-12-21, beside a signoff of the full set on the other six cores, whose fresh-ci signoff it is.
 
 | Arc class | Entries | Median error (%) | Histogram |
 |---|---|---|---|
-| delay rise | 897 | 18.2 | [ci-delay-rise.png](fresh/ci-delay-rise.png) |
-| delay fall | 897 | 13.2 | [ci-delay-fall.png](fresh/ci-delay-fall.png) |
-| transition rise | 897 | 16.6 | [ci-transition-rise.png](fresh/ci-transition-rise.png) |
-| transition fall | 897 | 11.8 | [ci-transition-fall.png](fresh/ci-transition-fall.png) |
-| all | 3588 | 14.8 | |
+| delay rise | 960 | 17.9 | [ci-delay-rise.png](fresh/ci-delay-rise.png) |
+| delay fall | 960 | 12.7 | [ci-delay-fall.png](fresh/ci-delay-fall.png) |
+| transition rise | 960 | 16.1 | [ci-transition-rise.png](fresh/ci-transition-rise.png) |
+| transition fall | 960 | 11.8 | [ci-transition-fall.png](fresh/ci-transition-fall.png) |
+| all | 3840 | 14.6 | |
 
 | Cell | Entries | Median (%) | Delay rise | Delay fall | Transition rise | Transition fall |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__and2_2 | 504 | 10.4 | 15.3 | 8.3 | 6.7 | 13.0 |
+| sky130_fd_sc_hd__buf_1 | 252 | 11.9 | 13.9 | 6.6 | 14.2 | 11.2 |
 | sky130_fd_sc_hd__inv_1 | 624 | 11.7 | 20.3 | 9.2 | 14.9 | 6.7 |
 | sky130_fd_sc_hd__nor2_8 | 1104 | 22.3 | 22.8 | 18.2 | 24.1 | 18.9 |
 | sky130_fd_sc_hd__xnor2_1 | 1356 | 10.9 | 12.4 | 13.3 | 10.2 | 8.2 |
@@ -25,20 +26,21 @@ Worst arc item against signoff's runs: `sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y@B/
 
 ## The full set
 
-Made by `quill-derate run --set full` of 6f6eb5f, written again from its cache by 078acc1, then `signoff run signoff/fresh.toml -D set=full`, on 2026-12-21.
+Made by `quill-derate run --set full --workers 6` of 1d34291 on 2026-12-21 (4574 s, beside a ci run with its signoff and a .ci/run on the other two cores), and its fresh-full signoff run at 6060d19.
 
 | Arc class | Entries | Median error (%) | Histogram |
 |---|---|---|---|
-| delay rise | 5624 | 17.9 | [full-delay-rise.png](fresh/full-delay-rise.png) |
-| delay fall | 5624 | 20.3 | [full-delay-fall.png](fresh/full-delay-fall.png) |
-| transition rise | 5624 | 21.4 | [full-transition-rise.png](fresh/full-transition-rise.png) |
-| transition fall | 5624 | 18.3 | [full-transition-fall.png](fresh/full-transition-fall.png) |
-| all | 22496 | 19.4 | |
+| delay rise | 5687 | 17.8 | [full-delay-rise.png](fresh/full-delay-rise.png) |
+| delay fall | 5687 | 20.2 | [full-delay-fall.png](fresh/full-delay-fall.png) |
+| transition rise | 5687 | 21.2 | [full-transition-rise.png](fresh/full-transition-rise.png) |
+| transition fall | 5687 | 18.3 | [full-transition-fall.png](fresh/full-transition-fall.png) |
+| all | 22748 | 19.3 | |
 
 | Cell | Entries | Median (%) | Delay rise | Delay fall | Transition rise | Transition fall |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__a221oi_1 | 8632 | 20.1 | 19.8 | 17.2 | 24.8 | 18.0 |
 | sky130_fd_sc_hd__and2_2 | 504 | 10.4 | 15.3 | 8.3 | 6.7 | 13.0 |
+| sky130_fd_sc_hd__buf_1 | 252 | 11.9 | 13.9 | 6.6 | 14.2 | 11.2 |
 | sky130_fd_sc_hd__fa_2 | 3764 | 20.9 | 18.5 | 24.2 | 13.8 | 22.3 |
 | sky130_fd_sc_hd__inv_1 | 624 | 11.7 | 20.3 | 9.2 | 14.9 | 6.7 |
 | sky130_fd_sc_hd__mux2i_4 | 2696 | 26.4 | 27.2 | 23.5 | 29.1 | 20.8 |

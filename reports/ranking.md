@@ -2,7 +2,7 @@
 
 ## ci set
 
-Written by `quill-derate rank` from the aged libraries of `make run` inside the `.ci/run` of commit b39c062 on two cores (2026-12-20). A cell's %aging pools every arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid (kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts interpolated in dVth between 17.2 and 34.3 mV.
+Written by `quill-derate rank` from the aged libraries of `make run` inside the .ci/run of 6060d19 on a clean clone on two cores (taskset -c 0,1) with an empty HOME on 2026-12-21, beside a signoff of the full set on the other six cores. A cell's %aging pools every arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid (kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts interpolated in dVth between 17.2 and 34.3 mV.
 
 ### 17.2 mV
 
@@ -10,8 +10,9 @@ Written by `quill-derate rank` from the aged libraries of `make run` inside the 
 |---|---|---|---|---|---|
 | 1 | sky130_fd_sc_hd__nor2_8 | 4 | 2.428 | 1.381 | underestimates |
 | 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 2.093 | 1.191 | underestimates |
-| 3 | sky130_fd_sc_hd__and2_2 | 4 | 1.833 | 1.043 | underestimates |
-| 4 | sky130_fd_sc_hd__inv_1 | 2 | 1.758 | 1.000 | matches |
+| 3 | sky130_fd_sc_hd__buf_1 | 2 | 2.046 | 1.164 | underestimates |
+| 4 | sky130_fd_sc_hd__and2_2 | 4 | 1.833 | 1.043 | underestimates |
+| 5 | sky130_fd_sc_hd__inv_1 | 2 | 1.758 | 1.000 | matches |
 
 Single-cell %aging runs from 1.758 % (sky130_fd_sc_hd__inv_1) to 2.428 % (sky130_fd_sc_hd__nor2_8), a spread of 0.670 pp.
 
@@ -21,8 +22,9 @@ Single-cell %aging runs from 1.758 % (sky130_fd_sc_hd__inv_1) to 2.428 % (sky130
 |---|---|---|---|---|---|
 | 1 | sky130_fd_sc_hd__nor2_8 | 4 | 3.693 | 1.382 | underestimates |
 | 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 3.180 | 1.190 | underestimates |
-| 3 | sky130_fd_sc_hd__and2_2 | 4 | 2.783 | 1.042 | underestimates |
-| 4 | sky130_fd_sc_hd__inv_1 | 2 | 2.671 | 1.000 | matches |
+| 3 | sky130_fd_sc_hd__buf_1 | 2 | 3.112 | 1.165 | underestimates |
+| 4 | sky130_fd_sc_hd__and2_2 | 4 | 2.783 | 1.042 | underestimates |
+| 5 | sky130_fd_sc_hd__inv_1 | 2 | 2.671 | 1.000 | matches |
 
 Single-cell %aging runs from 2.671 % (sky130_fd_sc_hd__inv_1) to 3.693 % (sky130_fd_sc_hd__nor2_8), a spread of 1.021 pp.
 
@@ -32,8 +34,9 @@ Single-cell %aging runs from 2.671 % (sky130_fd_sc_hd__inv_1) to 3.693 % (sky130
 |---|---|---|---|---|---|
 | 1 | sky130_fd_sc_hd__nor2_8 | 4 | 4.943 | 1.383 | underestimates |
 | 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 4.254 | 1.190 | underestimates |
-| 3 | sky130_fd_sc_hd__and2_2 | 4 | 3.722 | 1.041 | underestimates |
-| 4 | sky130_fd_sc_hd__inv_1 | 2 | 3.574 | 1.000 | matches |
+| 3 | sky130_fd_sc_hd__buf_1 | 2 | 4.165 | 1.165 | underestimates |
+| 4 | sky130_fd_sc_hd__and2_2 | 4 | 3.722 | 1.041 | underestimates |
+| 5 | sky130_fd_sc_hd__inv_1 | 2 | 3.574 | 1.000 | matches |
 
 Single-cell %aging runs from 3.574 % (sky130_fd_sc_hd__inv_1) to 4.943 % (sky130_fd_sc_hd__nor2_8), a spread of 1.368 pp.
 
@@ -43,8 +46,9 @@ Single-cell %aging runs from 3.574 % (sky130_fd_sc_hd__inv_1) to 4.943 % (sky130
 |---|---|---|---|---|---|
 | 1 | sky130_fd_sc_hd__nor2_8 | 4 | 7.581 | 1.385 | underestimates |
 | 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 6.510 | 1.189 | underestimates |
-| 3 | sky130_fd_sc_hd__and2_2 | 4 | 5.692 | 1.040 | underestimates |
-| 4 | sky130_fd_sc_hd__inv_1 | 2 | 5.475 | 1.000 | matches |
+| 3 | sky130_fd_sc_hd__buf_1 | 2 | 6.385 | 1.166 | underestimates |
+| 4 | sky130_fd_sc_hd__and2_2 | 4 | 5.692 | 1.040 | underestimates |
+| 5 | sky130_fd_sc_hd__inv_1 | 2 | 5.475 | 1.000 | matches |
 
 Single-cell %aging runs from 5.475 % (sky130_fd_sc_hd__inv_1) to 7.581 % (sky130_fd_sc_hd__nor2_8), a spread of 2.106 pp.
 
@@ -52,22 +56,10 @@ Single-cell %aging runs from 5.475 % (sky130_fd_sc_hd__inv_1) to 7.581 % (sky130
 
 `ranking-ci.png` holds the histogram of arc-edge %aging per cell at 51.5 mV, with inv_1's pooled figure marked.
 
-The run took 389 s on 2 workers.
-
-| Stage | Wall time (s) |
-|---|---|
-| idvg | 4.8 |
-| stress | 18.9 |
-| pool | 363.3 |
-| tables | 0.9 |
-| vector libraries | 0.6 |
-| aged libraries | 0.5 |
-| ranking | 0.1 |
-| set-up and summaries | 0.1 |
 
 ## full set
 
-Written by `quill-derate rank` from the aged libraries of `quill-derate run --set full --workers 8` of commit ec8040b on the eight-core machine on 2026-12-20, with unit tests and a reviewer's short scripts beside it (their aged libraries, written again by `quill-derate age` of b08966a, came out byte-identical). A cell's %aging pools every arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid (kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts interpolated in dVth between 17.2 and 34.3 mV.
+Written by `quill-derate rank` from the aged libraries of `quill-derate run --set full --workers 6` of 1d34291 on 2026-12-21 (4574 s, beside a ci run with its signoff and a .ci/run on the other two cores). A cell's %aging pools every arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid (kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts interpolated in dVth between 17.2 and 34.3 mV.
 
 ### 17.2 mV
 
@@ -77,10 +69,11 @@ Written by `quill-derate rank` from the aged libraries of `quill-derate run --se
 | 2 | sky130_fd_sc_hd__a221oi_1 | 42 | 2.386 | 1.357 | underestimates |
 | 3 | sky130_fd_sc_hd__mux2i_4 | 12 | 2.149 | 1.222 | underestimates |
 | 4 | sky130_fd_sc_hd__xnor2_1 | 8 | 2.093 | 1.191 | underestimates |
-| 5 | sky130_fd_sc_hd__fa_2 | 36 | 1.885 | 1.072 | underestimates |
-| 6 | sky130_fd_sc_hd__and2_2 | 4 | 1.833 | 1.043 | underestimates |
-| 7 | sky130_fd_sc_hd__inv_1 | 2 | 1.758 | 1.000 | matches |
-| 8 | sky130_fd_sc_hd__o211ai_2 | 16 | 1.749 | 0.995 | overestimates |
+| 5 | sky130_fd_sc_hd__buf_1 | 2 | 2.046 | 1.164 | underestimates |
+| 6 | sky130_fd_sc_hd__fa_2 | 36 | 1.885 | 1.072 | underestimates |
+| 7 | sky130_fd_sc_hd__and2_2 | 4 | 1.833 | 1.043 | underestimates |
+| 8 | sky130_fd_sc_hd__inv_1 | 2 | 1.758 | 1.000 | matches |
+| 9 | sky130_fd_sc_hd__o211ai_2 | 16 | 1.749 | 0.995 | overestimates |
 
 Single-cell %aging runs from 1.749 % (sky130_fd_sc_hd__o211ai_2) to 2.428 % (sky130_fd_sc_hd__nor2_8), a spread of 0.679 pp.
 
@@ -92,10 +85,11 @@ Single-cell %aging runs from 1.749 % (sky130_fd_sc_hd__o211ai_2) to 2.428 % (sky
 | 2 | sky130_fd_sc_hd__a221oi_1 | 42 | 3.631 | 1.359 | underestimates |
 | 3 | sky130_fd_sc_hd__mux2i_4 | 12 | 3.265 | 1.222 | underestimates |
 | 4 | sky130_fd_sc_hd__xnor2_1 | 8 | 3.180 | 1.190 | underestimates |
-| 5 | sky130_fd_sc_hd__fa_2 | 36 | 2.866 | 1.073 | underestimates |
-| 6 | sky130_fd_sc_hd__and2_2 | 4 | 2.783 | 1.042 | underestimates |
-| 7 | sky130_fd_sc_hd__inv_1 | 2 | 2.671 | 1.000 | matches |
-| 8 | sky130_fd_sc_hd__o211ai_2 | 16 | 2.651 | 0.992 | overestimates |
+| 5 | sky130_fd_sc_hd__buf_1 | 2 | 3.112 | 1.165 | underestimates |
+| 6 | sky130_fd_sc_hd__fa_2 | 36 | 2.866 | 1.073 | underestimates |
+| 7 | sky130_fd_sc_hd__and2_2 | 4 | 2.783 | 1.042 | underestimates |
+| 8 | sky130_fd_sc_hd__inv_1 | 2 | 2.671 | 1.000 | matches |
+| 9 | sky130_fd_sc_hd__o211ai_2 | 16 | 2.651 | 0.992 | overestimates |
 
 Single-cell %aging runs from 2.651 % (sky130_fd_sc_hd__o211ai_2) to 3.693 % (sky130_fd_sc_hd__nor2_8), a spread of 1.042 pp.
 
@@ -107,10 +101,11 @@ Single-cell %aging runs from 2.651 % (sky130_fd_sc_hd__o211ai_2) to 3.693 % (sky
 | 2 | sky130_fd_sc_hd__a221oi_1 | 42 | 4.861 | 1.360 | underestimates |
 | 3 | sky130_fd_sc_hd__mux2i_4 | 12 | 4.369 | 1.222 | underestimates |
 | 4 | sky130_fd_sc_hd__xnor2_1 | 8 | 4.254 | 1.190 | underestimates |
-| 5 | sky130_fd_sc_hd__fa_2 | 36 | 3.836 | 1.073 | underestimates |
-| 6 | sky130_fd_sc_hd__and2_2 | 4 | 3.722 | 1.041 | underestimates |
-| 7 | sky130_fd_sc_hd__inv_1 | 2 | 3.574 | 1.000 | matches |
-| 8 | sky130_fd_sc_hd__o211ai_2 | 16 | 3.543 | 0.991 | overestimates |
+| 5 | sky130_fd_sc_hd__buf_1 | 2 | 4.165 | 1.165 | underestimates |
+| 6 | sky130_fd_sc_hd__fa_2 | 36 | 3.836 | 1.073 | underestimates |
+| 7 | sky130_fd_sc_hd__and2_2 | 4 | 3.722 | 1.041 | underestimates |
+| 8 | sky130_fd_sc_hd__inv_1 | 2 | 3.574 | 1.000 | matches |
+| 9 | sky130_fd_sc_hd__o211ai_2 | 16 | 3.543 | 0.991 | overestimates |
 
 Single-cell %aging runs from 3.543 % (sky130_fd_sc_hd__o211ai_2) to 4.943 % (sky130_fd_sc_hd__nor2_8), a spread of 1.400 pp.
 
@@ -122,10 +117,11 @@ Single-cell %aging runs from 3.543 % (sky130_fd_sc_hd__o211ai_2) to 4.943 % (sky
 | 2 | sky130_fd_sc_hd__a221oi_1 | 42 | 7.461 | 1.363 | underestimates |
 | 3 | sky130_fd_sc_hd__mux2i_4 | 12 | 6.691 | 1.222 | underestimates |
 | 4 | sky130_fd_sc_hd__xnor2_1 | 8 | 6.510 | 1.189 | underestimates |
-| 5 | sky130_fd_sc_hd__fa_2 | 36 | 5.878 | 1.074 | underestimates |
-| 6 | sky130_fd_sc_hd__and2_2 | 4 | 5.692 | 1.040 | underestimates |
-| 7 | sky130_fd_sc_hd__inv_1 | 2 | 5.475 | 1.000 | matches |
-| 8 | sky130_fd_sc_hd__o211ai_2 | 16 | 5.406 | 0.987 | overestimates |
+| 5 | sky130_fd_sc_hd__buf_1 | 2 | 6.385 | 1.166 | underestimates |
+| 6 | sky130_fd_sc_hd__fa_2 | 36 | 5.878 | 1.074 | underestimates |
+| 7 | sky130_fd_sc_hd__and2_2 | 4 | 5.692 | 1.040 | underestimates |
+| 8 | sky130_fd_sc_hd__inv_1 | 2 | 5.475 | 1.000 | matches |
+| 9 | sky130_fd_sc_hd__o211ai_2 | 16 | 5.406 | 0.987 | overestimates |
 
 Single-cell %aging runs from 5.406 % (sky130_fd_sc_hd__o211ai_2) to 7.581 % (sky130_fd_sc_hd__nor2_8), a spread of 2.175 pp.
 
@@ -133,15 +129,17 @@ Single-cell %aging runs from 5.406 % (sky130_fd_sc_hd__o211ai_2) to 7.581 % (sky
 
 `ranking-full.png` holds the histogram of arc-edge %aging per cell at 51.5 mV, with inv_1's pooled figure marked.
 
-The run took 2045 s on 8 workers.
+The run took 4574 s on 6 workers.
 
 | Stage | Wall time (s) |
 |---|---|
-| idvg | 7.4 |
-| stress | 56.5 |
-| pool | 1945.6 |
-| tables | 17.5 |
-| vector libraries | 12.0 |
-| aged libraries | 4.8 |
-| ranking | 0.6 |
+| idvg | 0.8 |
+| stress | 4.7 |
+| pool | 4033.2 |
+| tables | 30.9 |
+| vector libraries | 16.2 |
+| aged libraries | 9.1 |
+| ranking | 0.9 |
+| set-up and summaries | 3.0 |
+| validation | 474.9 |
 

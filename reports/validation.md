@@ -12,9 +12,9 @@ A delay or transition read from the tables must lie within 5 % of the direct age
 
 ## ci set
 
-Made by the .ci/run of d9c9c61 on a clean clone on two cores (taskset -c 0,1) on 2026-12-21, with the other six cores idle.
+Made by the .ci/run of 6060d19 on a clean clone on two cores (taskset -c 0,1) with an empty HOME on 2026-12-21, beside a signoff of the full set on the other six cores.
 
-The run judged every one of its 2324 points.
+The run judged every one of its 2486 points.
 
 Each row holds one cell at one level. The worst bound ratio is the largest over the delays and transitions of its points, and the worst %aging error the largest over the points above their floor, whose parts follow it.
 
@@ -26,6 +26,12 @@ Each row holds one cell at one level. The worst bound ratio is the largest over 
 | sky130_fd_sc_hd__and2_2 | 34.3 | worst vectors | 36 | 3 | 0.290 | v01 A-X/B fall_transition, 988 ps, 7.217 fF | 0.175 | v11 A-X/B cell_rise, 988 ps, 0.8528 fF | -0.178 (0.44) | 0.003 (0.01) | 0.002 (0.01) | 0.0 | 60.0 | 0 | 0 |
 | sky130_fd_sc_hd__and2_2 | 42.9 | every vector | 144 | 4 | 0.289 | v01 A-X/B fall_transition, 988 ps, 7.217 fF | 0.217 | v11 A-X/B cell_rise, 988 ps, 0.8528 fF | -0.221 (0.55) | 0.004 (0.01) | 0.000 (0.00) | 0.0 | 82.0 | 0 | 0 |
 | sky130_fd_sc_hd__and2_2 | 51.5 | worst vectors | 36 | 3 | 0.286 | v01 A-X/B fall_transition, 988 ps, 7.217 fF | 0.264 | v11 A-X/B cell_rise, 988 ps, 0.8528 fF | -0.268 (0.67) | 0.004 (0.01) | 0.001 (0.00) | 0.0 | 104.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 8.6 | every vector | 36 | 2 | 0.354 | v0 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.036 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | -0.008 (0.02) | 0.044 (0.11) | 0.002 (0.01) | 0.0 | 31.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 17.2 | worst vectors | 18 | 2 | 0.354 | v1 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.071 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | -0.018 (0.04) | 0.089 (0.22) | 0.006 (0.03) | 0.0 | 65.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 25.8 | every vector | 36 | 2 | 0.355 | v0 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.122 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | -0.009 (0.02) | 0.131 (0.33) | 0.001 (0.01) | 0.0 | 67.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 34.3 | worst vectors | 18 | 2 | 0.350 | v1 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.168 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | -0.005 (0.01) | 0.173 (0.43) | 0.006 (0.03) | 0.0 | 81.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 42.9 | every vector | 36 | 2 | 0.355 | v0 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.229 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | 0.012 (0.03) | 0.217 (0.54) | 0.004 (0.02) | 0.0 | 90.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 51.5 | worst vectors | 18 | 2 | 0.349 | v1 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.274 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | 0.012 (0.03) | 0.262 (0.65) | 0.001 (0.00) | 0.0 | 93.0 | 0 | 0 |
 | sky130_fd_sc_hd__inv_1 | 8.6 | every vector | 36 | 2 | 0.135 | v1 A-Y/always fall_transition, 15.18 ps, 0.8171 fF | 0.021 | v0 A-Y/always cell_rise, 80.67 ps, 0.8171 fF | 0.021 (0.05) | 0.000 (0.00) | 0.028 (0.14) | 0.0 | 20.0 | 2 | 0 |
 | sky130_fd_sc_hd__inv_1 | 17.2 | worst vectors | 18 | 2 | 0.135 | v1 A-Y/always fall_transition, 15.18 ps, 0.8171 fF | 0.040 | v0 A-Y/always cell_rise, 80.67 ps, 5.826 fF | -0.040 (0.10) | 0.000 (0.00) | 0.002 (0.01) | 0.0 | 30.0 | 1 | 0 |
 | sky130_fd_sc_hd__inv_1 | 25.8 | every vector | 36 | 2 | 0.135 | v1 A-Y/always fall_transition, 15.18 ps, 0.8171 fF | 0.049 | v0 A-Y/always cell_rise, 80.67 ps, 5.826 fF | -0.049 (0.12) | 0.000 (0.00) | 0.004 (0.02) | 0.0 | 27.0 | 2 | 0 |
@@ -52,6 +58,7 @@ Once the shift tables exist, a midpoint joins a timing group's written grid wher
 | Cell | Timing groups | Grown | Coordinates added | Grid points before | Grid points after | Largest grid |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__and2_2 | 2 | 0 | 0 | 126 | 126 | 9 x 7 |
+| sky130_fd_sc_hd__buf_1 | 1 | 0 | 0 | 63 | 63 | 9 x 7 |
 | sky130_fd_sc_hd__inv_1 | 1 | 1 | 1 | 143 | 156 | 12 x 13 |
 | sky130_fd_sc_hd__nor2_8 | 2 | 2 | 2 | 253 | 276 | 12 x 12 |
 | sky130_fd_sc_hd__xnor2_1 | 4 | 1 | 2 | 317 | 339 | 11 x 13 |
@@ -77,9 +84,9 @@ No point of the fixed set missed, so the run left nothing out of the written lib
 
 ## full set
 
-Made by `quill-derate run --set full --workers 7` of 6f6eb5f on 2026-12-21 (4430 s, beside a .ci/run for its first 22 minutes), whose validation.json was written again by the same run of 078acc1 from its cache (--cached-only, 0 sessions simulated, every library byte-identical).
+Made by `quill-derate run --set full --workers 6` of 1d34291 on 2026-12-21 (4574 s, beside a ci run with its signoff and a .ci/run on the other two cores).
 
-The run judged every one of its 24056 points.
+The run judged every one of its 24182 points.
 
 Each row holds one cell at one level. The worst bound ratio is the largest over the delays and transitions of its points, and the worst %aging error the largest over the points above their floor, whose parts follow it.
 
@@ -97,6 +104,12 @@ Each row holds one cell at one level. The worst bound ratio is the largest over 
 | sky130_fd_sc_hd__and2_2 | 34.3 | worst vectors | 36 | 3 | 0.290 | v01 A-X/B fall_transition, 988 ps, 7.217 fF | 0.175 | v11 A-X/B cell_rise, 988 ps, 0.8528 fF | -0.178 (0.44) | 0.003 (0.01) | 0.002 (0.01) | 0.0 | 60.0 | 0 | 0 |
 | sky130_fd_sc_hd__and2_2 | 42.9 | worst vectors | 36 | 3 | 0.289 | v01 A-X/B fall_transition, 988 ps, 7.217 fF | 0.217 | v11 A-X/B cell_rise, 988 ps, 0.8528 fF | -0.221 (0.55) | 0.004 (0.01) | 0.000 (0.00) | 0.0 | 81.0 | 0 | 0 |
 | sky130_fd_sc_hd__and2_2 | 51.5 | worst vectors | 36 | 3 | 0.286 | v01 A-X/B fall_transition, 988 ps, 7.217 fF | 0.264 | v11 A-X/B cell_rise, 988 ps, 0.8528 fF | -0.268 (0.67) | 0.004 (0.01) | 0.001 (0.00) | 0.0 | 104.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 8.6 | worst vectors | 18 | 2 | 0.354 | v1 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.036 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | -0.008 (0.02) | 0.044 (0.11) | 0.002 (0.01) | 0.0 | 31.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 17.2 | worst vectors | 18 | 2 | 0.354 | v1 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.071 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | -0.018 (0.04) | 0.089 (0.22) | 0.006 (0.03) | 0.0 | 65.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 25.8 | every vector | 36 | 2 | 0.355 | v0 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.122 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | -0.009 (0.02) | 0.131 (0.33) | 0.001 (0.01) | 0.0 | 67.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 34.3 | worst vectors | 18 | 2 | 0.350 | v1 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.168 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | -0.005 (0.01) | 0.173 (0.43) | 0.006 (0.03) | 0.0 | 81.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 42.9 | worst vectors | 18 | 2 | 0.348 | v1 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.229 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | 0.012 (0.03) | 0.217 (0.54) | 0.004 (0.02) | 0.0 | 90.0 | 0 | 0 |
+| sky130_fd_sc_hd__buf_1 | 51.5 | worst vectors | 18 | 2 | 0.349 | v1 A-X/always cell_rise, 80.67 ps, 0.7947 fF | 0.274 | v0 A-X/always cell_fall, 80.67 ps, 0.7947 fF | 0.012 (0.03) | 0.262 (0.65) | 0.001 (0.00) | 0.0 | 93.0 | 0 | 0 |
 | sky130_fd_sc_hd__fa_2 | 8.6 | worst vectors | 324 | 8 | 0.395 | v110 B-SUM/A&!CIN cell_fall, 988 ps, 7.116 fF | 0.067 | v100 CIN-SUM/A&!B cell_rise, 988 ps, 0.8504 fF | -0.067 (0.17) | 0.000 (0.00) | 0.000 (0.00) | 0.0 | 140.0 | 0 | 0 |
 | sky130_fd_sc_hd__fa_2 | 17.2 | worst vectors | 324 | 8 | 0.393 | v110 B-SUM/A&!CIN cell_fall, 988 ps, 7.116 fF | 0.142 | v100 CIN-SUM/A&!B cell_rise, 988 ps, 0.8504 fF | -0.143 (0.36) | 0.001 (0.00) | 0.000 (0.00) | 0.0 | 140.0 | 0 | 0 |
 | sky130_fd_sc_hd__fa_2 | 25.8 | every vector | 2592 | 8 | 0.403 | v001 B-SUM/A&!CIN cell_fall, 988 ps, 7.116 fF | 0.215 | v101 B-SUM/!A&!CIN cell_fall, 988 ps, 0.8504 fF | -0.217 (0.54) | 0.002 (0.00) | 0.000 (0.00) | 0.0 | 154.0 | 0 | 0 |
@@ -142,6 +155,7 @@ Once the shift tables exist, a midpoint joins a timing group's written grid wher
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__a221oi_1 | 21 | 9 | 9 | 2059 | 2158 | 11 x 13 |
 | sky130_fd_sc_hd__and2_2 | 2 | 0 | 0 | 126 | 126 | 9 x 7 |
+| sky130_fd_sc_hd__buf_1 | 1 | 0 | 0 | 63 | 63 | 9 x 7 |
 | sky130_fd_sc_hd__fa_2 | 18 | 3 | 3 | 1015 | 1036 | 9 x 7 |
 | sky130_fd_sc_hd__inv_1 | 1 | 1 | 1 | 143 | 156 | 12 x 13 |
 | sky130_fd_sc_hd__mux2i_4 | 6 | 4 | 6 | 608 | 674 | 11 x 13 |
