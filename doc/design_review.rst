@@ -3,7 +3,7 @@ Design review
 
 The table holds every finding of every review round of quill-derate, in the order of the rounds. Each row gives the failing case, its severity, the fix or the reason there is none, and the test, run or row of ``signoff/pending`` that covers it.
 
-Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5), the review of the aged runs' cost (V1 to V5 and W1 to W4), the review of the worst vector, aged libraries and ranking (X1 to X11), the fourth review, of the worst vector, the aged libraries and the grids per arc (Y1 to Y8), and the review of the next release's design (Z1 to Z5). Where a fix is not built yet, the pending row named in the last column carries its rule.
+Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5), the review of the aged runs' cost (V1 to V5 and W1 to W4), the review of the worst vector, aged libraries and ranking (X1 to X11), the fourth review, of the worst vector, the aged libraries and the grids per arc (Y1 to Y8), the review of the next release's design (Z1 to Z5), and the review of the fifth turn's repairs (P1 to P4 and Q1 to Q5). Where a fix is not built yet, the pending row named in the last column carries its rule.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_factors.py::test_factor_rows``, ``tests/test_shared_runs.py::test_left_out_pair_leaves_its_group_out_of_the_run`` (factors of 1 + shift / fresh), signoff's ``arcs`` check on vectors-ci at every level, and the fresh library of the ``make run`` of 2026-12-20 (``samples/fresh/tt.lib``), which holds an inv_1 ``cell_fall`` of -62.9 ps at 1.5 ns and 0.5 fF.
    * - **O2.** nor2_8 ``cell_rise`` at 0.65 ns and 0.5 fF has a direct %aging of 17.6 % against 14.7 % interpolated from a 4 x 4 factor grid, which misses the 1 percentage point bound. %aging rises steeply across the last slew interval.
      - serious
-     - A grid study chooses the direct-run grid to its share of the bounds at held-out points, the gate uses fixed midpoints that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The refinement, the study and the gate are built. The gate's points are midpoints of the dense fresh grid, which the refinements judge, so a point between the dense points stays the random-point score's to find (``quill:limit:refinement-between-dense-points``).
+     - A grid study chooses the direct-run grid to its share of the bounds at held-out points, the gate uses fixed points that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The refinement, the study and the gate are built. The gate's points were midpoints of the dense fresh grid, which the refinements judge, so a point between the dense points was the random-point score's to find (``quill:limit:refinement-between-dense-points``). Since Q3 they lie between the dense points.
      - ``tests/test_characterize.py::test_refine_adds_the_midpoint_where_a_table_bends``, ``tests/test_characterize.py::test_refinement_limit``, ``reports/grid-study.md``, signoff's ``arcs`` check between points on fresh-ci and vectors-ci, and ``quill-derate check validation`` in ``.ci/run`` with ``reports/validation.md``.
    * - **O3.** nor2_8 vector 00 has two points with ``cell_fall`` %aging of +131 % and -130 %, each larger than the whole rise signal. A mean of point ratios can then pick an unstressed vector.
      - serious
@@ -293,3 +293,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - moderate
      - The project gates the ASAP7 median itself per arc class at 10 %, or at one measured figure per class of at most 20 %, and a corner or cell that misses is left out and listed. Next release, not built.
      - ``quill:next:asap7``.
+   * - **Q3.** The refinement could write the validation's own coordinates. The validation points were the midpoints of kit intervals 1-2, 3-4 and 6-7, which are dense coordinates, and the first cells' 11 x 13 grid already held every midpoint on one axis. A point on a written row or column judges only the shift's interpolation, so the written grid's part of its error went unjudged there. Run at review at positions 1.25, 3.75 and 6.75 on a CI build at 51.5 mV with no floor applied, 5 of 648 delay values missed %aging by more than 1 pp against none at the midpoints, three of them with fresh delays of 8 to 17 ps at 1,217 ps (nor2_8 A ``cell_fall`` -17.4 pp at 0.66 fF), and the worst delay share rose from 0.36 to 0.86. On the full set's build 124 of 18,504 delay values missed, nearly all falls at 1,217 ps under 1 fF with fresh delays of 3 to 13 ps, against 91 at the midpoints before the %aging refinement.
+     - serious
+     - The validation points lie at kit positions 1.25, 3.75 and 6.75 in slew and in load (``factors.VALIDATION_POSITIONS``), the geometric one-quarter point of interval 1-2 and the three-quarter points of intervals 3-4 and 6-7, and signoff's aged benches take the same points. Before any run, ``validate.prepare`` fails when one of the validation's slews or loads, the review points' included, equals within a relative 1e-9 a coordinate that a grid can take (``validate.grid_coordinates``): a kit value, a dense midpoint, the one-third or two-thirds point of a dense interval, a start position of the pair grids or the one-third or two-thirds point of a start interval. The message names the cell, the axis, the value and the coordinate. A kit index of other than 7 values fails too. Before the worst vectors' phase, the run's validation fails in the same way when one of them is an index value of a timing table of a validated cell in the written fresh library, compared as computed and as the Liberty writer prints it (7 significant digits), or a coordinate of one of the cell's pair grids (``validate.check_grids``). Both checks pass on the kit's cells of the full set and on the written grids of ``samples/fresh/tt.lib``, and both fail there at the old midpoints. ``reports/validation.md`` still gives the runs at the midpoints.
+     - ``tests/test_validation_positions.py::test_positions_are_a_quarter_and_three_quarters_into_unequal_kit_intervals``, ``tests/test_validation_positions.py::test_no_position_is_a_dense_coordinate_a_dense_third_or_a_pair_grid_position``, ``tests/test_validation_positions.py::test_a_planted_candidate_equal_to_a_validation_value_fails_prepare``, ``tests/test_validation_positions.py::test_a_planted_candidate_just_past_the_tolerance``, ``tests/test_validation_positions.py::test_a_start_grid_third_on_a_validation_position_fails_prepare``, ``tests/test_validation_positions.py::test_a_planted_written_index_value_fails_and_one_1e_6_off_passes``, ``tests/test_validation_positions.py::test_a_written_index_printed_from_the_exact_value_fails``, ``tests/test_validation_positions.py::test_a_planted_pair_grid_coordinate_fails``, ``tests/test_validation_positions.py::test_a_kit_index_of_6_values_fails``, ``tests/test_validation_positions.py::test_missing_or_garbled_grids_fail``, ``tests/test_validation_positions.py::test_the_flow_fails_its_validation_on_a_written_clash``, ``tests/test_grids.py::test_held_out_point_at_a_validation_position_fails_the_pair`` and ``quill-derate check validation`` in ``.ci/run``.

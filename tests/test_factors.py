@@ -230,8 +230,8 @@ def test_value_outside_raises(value):
         factors.value_position(KIT, value)
 
 
-@pytest.mark.parametrize("position, expected", [(1.5, True), (3.5, True), (6.5, True), (1.0, False),
-                                                (2.5, False), (4.5, False), (5.5, False), (7.0, False),
-                                                (1.6, False)])
+@pytest.mark.parametrize("position, expected", [(1.25, True), (3.75, True), (6.75, True), (1.5, False),
+                                                (3.5, False), (6.5, False), (1.0, False), (7.0, False),
+                                                (3.75 + 5e-10, True), (3.75 - 2e-9, False), (6.75 + 2e-9, False)])
 def test_validation_positions(position, expected):
     assert factors.is_validation_position(position) is expected

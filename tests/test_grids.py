@@ -86,12 +86,12 @@ def test_two_held_out_points_in_every_grid_cell():
 
 
 def test_held_out_point_at_a_validation_position_fails_the_pair():
-    # the one-third point of 0.01 to 0.08 ns is 0.02 ns, kit position 1.5 of these slews
-    kit = [0.01, 0.04, 0.08, 0.2, 0.5, 1.0, 1.5]
+    # steps of 2 ** 0.8 and 2 put the one-third point of kit positions 3 to 5 at position 3.75
+    kit = [0.01, 0.02, 0.04, 0.04 * 2 ** 0.8, 0.04 * 2 ** 1.8, 0.4, 0.8]
     found = growth(kit_slews=kit)
-    assert factors.value_position(kit, factors.one_third(0.01, 0.08)) == pytest.approx(1.5, abs=1e-12)
+    assert factors.value_position(kit, factors.one_third(kit[2], kit[4])) == pytest.approx(3.75, abs=1e-12)
     assert {pair.state for pair in found.pairs} == {grids.LEFT_OUT}
-    assert all("validation slew position 1.5" in pair.reason for pair in found.pairs)
+    assert all("validation slew position 3.75" in pair.reason for pair in found.pairs)
     assert found.round_sessions() == []
     edges, omitted = found.edges()
     assert edges == [] and len(omitted) == 2 * len(found.pairs)

@@ -16,9 +16,9 @@ KIT_SLEWS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5]
 
 
 # points, levels and rows
-def test_validation_values_are_the_geometric_midpoints_of_intervals_1_2_3_4_and_6_7():
+def test_validation_values_are_a_quarter_into_interval_1_2_and_three_quarters_into_3_4_and_6_7():
     assert validate.validation_values(KIT_SLEWS) == pytest.approx(
-        [math.sqrt(0.01 * 0.02), math.sqrt(0.05 * 0.1), math.sqrt(0.5 * 1.5)])
+        [0.01 * 2 ** 0.25, 0.05 * 2 ** 0.75, 0.5 * 3 ** 0.75], rel=1e-12)
     with pytest.raises(validate.ValidationError, match="7 values"):
         validate.validation_values(KIT_SLEWS[:6])
 

@@ -10,8 +10,10 @@ UNSEEN_MV = (8.6, 25.8, 42.9)
 
 # kit positions are counted from 1; the selection grid is the same for every cell
 SELECTION_POSITIONS = (1, 3, 5, 7)
-# midpoints of kit intervals 1-2, 3-4 and 6-7, kept free for the validation set
-VALIDATION_POSITIONS = (1.5, 3.5, 6.5)
+# the geometric one-quarter point of kit interval 1-2 and the three-quarter points of 3-4 and 6-7, kept free
+# for the validation set. The dense grid and its thirds lie on sixths of a kit interval, while the thirds of
+# the pair grids move with the kit's steps, so the validation checks every grid's candidates before a run.
+VALIDATION_POSITIONS = (1.25, 3.75, 6.75)
 
 EDGES = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
 DELAY_TABLES = tuple(EDGES)

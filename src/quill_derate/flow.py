@@ -695,6 +695,7 @@ def validation_stage(flow: Flow, checking, names: list, stressed: dict, fresh: l
         roots[level] = validate.read_library(path, "vector library")
     fresh_root = validate.read_library(flow.build / "lib" / "fresh" / "tt.lib", "fresh library")
     try:
+        validate.check_grids(checking, fresh_root, shifts)
         second = validate.second_phase(checking, flow.kit, fresh_root, roots)
         measured = [first]
         if second:

@@ -8,10 +8,11 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from . import characterize as ch
-from . import factors, stress, worst
+from . import factors, grids, stress, worst
 from .kit import KitError, read_subcircuit
 from .liberty import Group, LibertyError, parse_file
 from .liberty import scale
+from .liberty.tree import number_text
 
 # the fixed set: every vector at these levels, each arc edge's worst vector at the others
 EVERY_VECTOR_MV = {"ci": factors.UNSEEN_MV, "full": (factors.UNSEEN_MV[1],)}
@@ -27,6 +28,9 @@ AGING_PP = 1.0
 SPLIT_PP = {"shift": 0.4, "grid": 0.4, "measurement": 0.2}
 
 SET, AGED, REVIEW = "set", "aged", "review"
+# a validation coordinate on a grid coordinate, compared as computed and as the Liberty writer prints it
+SAME_REL = 1e-9
+UNITS = {"slew": "ns", "load": "pF"}
 REVIEW_KEY = re.compile(r"quill:point:(?P<cell>[a-z0-9_]+)-v(?P<bits>[01]+)-(?P<pin>[A-Za-z0-9_]+)-"
                         r"(?P<edge>rise|fall)-(?P<slew>\d+(?:p\d+)?)ps-(?P<load>\d+(?:p\d+)?)fF")
 CORNER = re.compile(r"bti_(\d+)(?:p(\d+))?mV")
@@ -39,10 +43,125 @@ class ValidationError(RuntimeError):
 
 # points and levels
 def validation_values(kit_values: list) -> list:
-    """Geometric midpoints of the kit's intervals 1-2, 3-4 and 6-7."""
+    """Index values at kit positions 1.25, 3.75 and 6.75, geometric within each kit interval."""
     if len(kit_values) != 7:
         raise ValidationError(f"the validation positions need a kit index of 7 values, not {len(kit_values)}")
     return [factors.position_value(kit_values, position) for position in factors.VALIDATION_POSITIONS]
+
+
+# coordinates that a grid can take
+def grid_coordinates(kit_values: list) -> list:
+    """(value, description) of every coordinate a written or pair grid can take on one kit axis.
+
+    The written grids take the dense grid's values and the thirds of its
+    intervals, and the pair grids start at kit positions 1, 3, 5 and 7 and
+    take the thirds of the start grid's intervals.
+    """
+    dense = ch.with_midpoints(kit_values)
+    dense_positions = [1 + number / 2 for number in range(len(dense))]
+    start = [factors.position_value(kit_values, position) for position in grids.START_POSITIONS]
+    found = [(value, f"the kit value at position {position}") for position, value in enumerate(kit_values, 1)]
+    found += [(value, f"the dense midpoint at kit position {position:g}")
+              for position, value in zip(dense_positions[1::2], dense[1::2])]
+    found += [(value, f"the pair grids' start position {position}")
+              for position, value in zip(grids.START_POSITIONS, start)]
+    for name, values, positions in (("dense", dense, dense_positions), ("start", start, grids.START_POSITIONS)):
+        for low, high, low_position, high_position in zip(values, values[1:], positions, positions[1:]):
+            interval = f"of the {name} interval at kit positions {low_position:g} to {high_position:g}"
+            found += [(factors.one_third(low, high), f"the one-third point {interval}"),
+                      (factors.two_thirds(low, high), f"the two-thirds point {interval}")]
+    return found
+
+
+def same_coordinate(value: float, coordinate: float) -> bool:
+    return any(math.isclose(candidate, coordinate, rel_tol=SAME_REL, abs_tol=0.0)
+               for candidate in (value, float(number_text(value))))
+
+
+def own_values(cell, review: list) -> list:
+    """(axis, value, description) of every slew and load that the validation runs on a cell."""
+    found = [(axis, value, f"validation {axis}") for axis, kit_values in (("slew", cell.slews), ("load", cell.loads))
+             for value in validation_values(kit_values)]
+    for point in review:
+        if point.cell == cell.name:
+            found += [("slew", point.slew, f"slew of {point.key}"), ("load", point.load, f"load of {point.key}")]
+    return found
+
+
+def clash(cell_name: str, values: list, coordinates: dict):
+    """Fails on the first value that equals a coordinate; coordinates maps an axis to (value, description)."""
+    for axis, value, what in values:
+        for coordinate, about in coordinates[axis]:
+            if same_coordinate(value, coordinate):
+                unit = UNITS[axis]
+                raise ValidationError(f"{cell_name}: the {what} {value:.7g} {unit} equals {about} "
+                                      f"({coordinate:.7g} {unit}), so a grid can hold it")
+
+
+def check_free(cell, review: list):
+    """Before any run: no slew or load of the validation may be a coordinate that a grid can take."""
+    for axis, kit_values in (("slew", cell.slews), ("load", cell.loads)):
+        if len(kit_values) != 7:
+            raise ValidationError(f"{cell.name}: the validation positions need a kit {axis} index of 7 values, "
+                                  f"not {len(kit_values)}")
+    clash(cell.name, own_values(cell, review),
+          {"slew": grid_coordinates(cell.slews), "load": grid_coordinates(cell.loads)})
+
+
+def written_coordinates(fresh_root: Group, cell_name: str) -> dict:
+    """axis -> (value, description) of every index of every timing table of a cell in the fresh library."""
+    cell = fresh_root.group("cell", cell_name)
+    if cell is None:
+        raise ValidationError(f"fresh library: no cell {cell_name}, so its written grids cannot be checked")
+    found = {"slew": [], "load": []}
+    tables = 0
+    for pin in cell.groups("pin"):
+        for timing in pin.groups("timing"):
+            label = f"pin {pin.args[0] if pin.args else '?'} from {timing.attr('related_pin')}"
+            if timing.attr("when") is not None:
+                label += f" when {timing.attr('when')}"
+            for table in timing.groups():
+                if not table.is_table:
+                    continue
+                where = f"fresh {cell_name} {label} {table.kind}"
+                try:
+                    axes = scale.table_axes(table, where)
+                except LibertyError as error:
+                    raise ValidationError(str(error)) from None
+                if len(axes) != 2:
+                    raise ValidationError(f"{where}: a table of {len(axes)} indices, so its grid cannot be checked")
+                tables += 1
+                for axis, index in zip(("slew", "load"), axes):
+                    found[axis] += [(value, f"a written {axis} of {where}") for value in index]
+    if not tables:
+        raise ValidationError(f"fresh library: {cell_name} holds no timing table, so its written grids cannot be "
+                              "checked")
+    return found
+
+
+def pair_coordinates(shifts, cell_name: str) -> dict:
+    """axis -> (value, description) of every coordinate of a cell's pair grids."""
+    edges = getattr(shifts, "edges", None)
+    if not isinstance(edges, dict):
+        raise ValidationError("no shift tables, so the pair grids cannot be checked")
+    found = {"slew": [], "load": []}
+    for key, edge in edges.items():
+        if edge.cell != cell_name:
+            continue
+        where = f"the pair grid of {' '.join(str(part) for part in key[1:])}"
+        found["slew"] += [(value, f"a slew of {where}") for value in edge.slews]
+        found["load"] += [(value, f"a load of {where}") for value in edge.loads]
+    return found
+
+
+def check_grids(validation: "Validation", fresh_root: Group, shifts):
+    """After the run: no slew or load of the validation may be a coordinate of a written or a pair grid."""
+    if not validation.plans:
+        raise ValidationError("no cell to validate, so the grids cannot be checked")
+    for name, plan in validation.plans.items():
+        values = own_values(plan.cell, validation.review)
+        clash(name, values, written_coordinates(fresh_root, name))
+        clash(name, values, pair_coordinates(shifts, name))
 
 
 def levels_of(set_name: str) -> tuple[tuple, tuple]:
@@ -579,6 +698,9 @@ def prepare(kit, names: list, stressed: dict, set_name: str, points: list, folde
     found = Validation(set_name, every, worst_levels, {}, Path(folder))
     found.review = [point for point in points if point.cell in names]
     found.unrun = [point for point in points if point.cell not in names]
+    for name in names:
+        check_free(kit.cell(name), found.review)
+
     netlists = found.folder / "netlists"
     netlists.mkdir(parents=True, exist_ok=True)
     for name in names:

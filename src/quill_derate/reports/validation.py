@@ -78,8 +78,11 @@ def validation_head(bounds: dict) -> str:
     lines = [VALIDATION_TITLE, "",
              "The scaled aged tables are judged against direct aged runs at levels and points from which no table "
              f"was made. The levels are {spoken(factors.UNSEEN_MV)} mV, between and below the written levels "
-             f"{spoken(factors.LEVELS_MV)} mV, and the nine points of a cell lie at the geometric midpoints of the "
-             f"kit's intervals {intervals} in slew and in load. {judged} A worst vector is the one that the "
+             f"{spoken(factors.LEVELS_MV)} mV, and the nine points of a cell lie at kit positions "
+             f"{spoken(factors.VALIDATION_POSITIONS)} in slew and in load, geometric within the kit's intervals "
+             f"{intervals}. No written or pair grid can take these coordinates, and the validation fails before "
+             "its runs and again before judging if one of its slews or loads equals a grid's coordinate. "
+             f"{judged} A worst vector is the one that the "
              "aged libraries' rule takes at that level from the vector libraries, and the vector libraries at "
              "the levels that have no written library are written under `build/validation` for this step "
              "only. Each review point of the pending list (a `quill:point` row) whose cell is in the set "

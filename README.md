@@ -98,7 +98,7 @@ Vectors whose stressed sets are equal have identical shifted netlists, so they s
 
 Each pair, one timing group of one shared run with both its edges, grows a direct-run grid of its own. The grid starts from the kit's slew and load positions 1, 3, 5 and 7, and every cell of the grid holds two held-out points, one at the geometric one-third in slew and in load and one at the geometric two-thirds in both. A grid point is run at dvth = 0, 17.2, 34.3 and 51.5 mV at the deck's time step, and a held-out point at dvth = 0 and 51.5 mV at the deck's time step and at half of it. A held-out point is met when the shift that PCHIP reads from the grid gives the aged delay or transition within 2.5 % or 1 ps and, for a delay at least 1000 times its repeatability r (the shift's change between the two time steps), %aging within 0.4 percentage point. Where a point misses, its slew or its load joins the pair's grid, in the axis where PCHIP and linear interpolation of the grid's shifts disagree more around it (slew on a tie). Every miss of a round adds its position at once, and the next round runs the new rows and columns at every level and the held-out points of the new grid cells. A pair is done once every held-out point of its grid is met, so every interval of a final grid holds a met held-out point.
 
-A pair is left out, and its timing group with it from every vector of its run, when its grid would pass 14 x 11 positions (the one grid that the earlier study needed for every arc, `reports/grid-study.md`), when a held-out point would sit at a validation position (the midpoint of kit interval 1-2, 3-4 or 6-7), or when any of its points fails at any level or step. No shift is then filled in. The group is listed in `build/omitted.txt` under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`) with the worst held-out miss or the failing point, and it must stand on `signoff/pending` like a fresh omission.
+A pair is left out, and its timing group with it from every vector of its run, when its grid would pass 14 x 11 positions (the one grid that the earlier study needed for every arc, `reports/grid-study.md`), when a held-out point would sit at a validation position (kit position 1.25, 3.75 or 6.75), or when any of its points fails at any level or step. No shift is then filled in. The group is listed in `build/omitted.txt` under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`) with the worst held-out miss or the failing point, and it must stand on `signoff/pending` like a fresh omission.
 
 A round runs the points that a cell's growing pairs lack, both time steps included, in blocks of whole shared runs of at least 200 points, so most rounds are one session of the cell. Each session sets the shift sources of a run with `alter` whenever its setting changes. At dvth = 0 every shift source is 0 and the netlist is the same for each run of the cell, so the cell's runs share that value at a point and time step. The shift of a point, D_aged - D_fresh, thus takes its fresh value from the same netlist, point and time step, mostly in the same session. The rounds of every cell and the fresh sessions share one pool, and a cell's next round is queued as soon as its last one has finished, while other cells' sessions go on. A free worker takes a session of the cell (or of the fresh stage) that has started the fewest points so far, its largest first, so a cell with small rounds is not held behind the large rounds of another. The rule is deterministic, so the same inputs give the same grids and sessions, and a second run takes every session from the cache. `build/shifts.json` holds each pair's grid (values and kit positions), rounds and worst held-out point, and `reports/ci-cells.md` gives the grid sizes per cell (least, median and largest), the rounds, the session starts and the worst held-out share of each pair.
 
@@ -110,7 +110,7 @@ A shift is interpolated onto the fresh written grid along slew and then along lo
 
 ## Validation
 
-The scaled aged tables are judged against direct aged runs at levels and points that no table was made from. The points are the geometric midpoints of the kit's slew and load intervals 1-2, 3-4 and 6-7 (nine a timing group), which no direct-run grid holds. The levels and vectors depend on the set:
+The scaled aged tables are judged against direct aged runs at levels and points that no table was made from. The points lie at kit positions 1.25, 3.75 and 6.75 in slew and in load (nine a timing group), which are the geometric one-quarter point of kit interval 1-2 and the three-quarter points of intervals 3-4 and 6-7. The dense fresh grid holds the kit's positions and their midpoints, the refinements choose from those and from the one-third and two-thirds points of dense cells, and the pair grids grow by thirds from positions 1, 3, 5 and 7. The dense grid and its thirds lie on sixths of a kit interval, so they never reach these positions, but the start grid's thirds move with the kit's steps. Before any run the validation therefore fails when one of its slews or loads, the review points' included, equals a kit value, a dense midpoint, a third of a dense interval, a start position or a third of a start interval (relative tolerance 1e-9), and it names the cell, the axis, the value and the coordinate. A pair whose later held-out point would sit at a validation position is left out, as described above. Before judging, the validation fails again when one of its slews or loads is an index value of a written fresh table of the cell or a coordinate of one of its pair grids, compared both as computed and as the Liberty writer prints it. The levels and vectors depend on the set:
 
 | Set | Every arc edge and vector | Each arc edge's worst vector |
 |---|---|---|
