@@ -1,6 +1,8 @@
 import pytest
 
+import refine_calls
 from quill_derate import characterize as ch
+from quill_derate import refine as rf
 from quill_derate import flow
 from quill_derate.characterize import ArcTables, TimingArc
 
@@ -13,7 +15,7 @@ ROWS = [[1.0, 2.0, 4.0],
 
 def test_bilinear_in_last_interval_of_both_axes():
     # slew 0.55 is halfway through 0.1..1.0, load 0.028 is a fifth of 0.01..0.1
-    value = ch.bilinear(SLEWS, LOADS, ROWS, 0.55, 0.028)
+    value = rf.bilinear(SLEWS, LOADS, ROWS, 0.55, 0.028)
     low = 5.0 + (11.0 - 5.0) * 0.2      # slew 0.1 row
     high = 13.0 + (29.0 - 13.0) * 0.2   # slew 1.0 row
     assert value == pytest.approx(low + (high - low) * 0.5)
@@ -21,8 +23,8 @@ def test_bilinear_in_last_interval_of_both_axes():
 
 
 def test_bilinear_in_first_interval_and_on_grid():
-    assert ch.bilinear(SLEWS, LOADS, ROWS, 0.055, 0.001) == pytest.approx(2.0)
-    assert ch.bilinear(SLEWS, LOADS, ROWS, 1.0, 0.1) == pytest.approx(29.0)
+    assert rf.bilinear(SLEWS, LOADS, ROWS, 0.055, 0.001) == pytest.approx(2.0)
+    assert rf.bilinear(SLEWS, LOADS, ROWS, 1.0, 0.1) == pytest.approx(29.0)
 
 
 @pytest.mark.parametrize("actual,estimate,missed", [
@@ -34,7 +36,7 @@ def test_bilinear_in_first_interval_and_on_grid():
     (-0.040, -0.0389, True),   # 1.1 ps
 ])
 def test_refinement_limit(actual, estimate, missed):
-    assert ch.misses(actual, estimate) is missed
+    assert rf.misses(actual, estimate) is missed
 
 
 def dense_tables(function):
@@ -49,14 +51,14 @@ def dense_tables(function):
 
 def test_refine_keeps_kit_grid_for_bilinear_tables():
     dense = dense_tables(lambda s, l: 0.05 + 2 * s + 3 * l + 4 * s * l)
-    slews, loads, added = ch.refine(dense, [0.01, 0.1, 1.0], [0.001, 0.01, 0.1])
+    slews, loads, added = refine_calls.refine(dense, [0.01, 0.1, 1.0], [0.001, 0.01, 0.1])
     assert (slews, loads, added) == ([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], [])
 
 
 def test_refine_adds_the_midpoint_where_a_table_bends():
     # curved in slew only: the slew midpoints join, the loads stay
     dense = dense_tables(lambda s, l: 0.05 + 0.5 * s * s + 3 * l)
-    slews, loads, added = ch.refine(dense, [0.01, 0.1, 1.0], [0.001, 0.01, 0.1])
+    slews, loads, added = refine_calls.refine(dense, [0.01, 0.1, 1.0], [0.001, 0.01, 0.1])
     assert loads == [0.001, 0.01, 0.1]
     assert ch.midpoint(0.1, 1.0) in slews
     assert added

@@ -605,7 +605,7 @@ def test_ignored_signal_stays_ignored():
             signal.signal(number, handler)
 
 
-def test_refine_for_aging_grows_the_written_grid_where_a_shift_bends_and_keeps_the_charge():
+def test_refine_written_grows_the_written_grid_where_a_shift_bends_and_keeps_the_charge():
     arc = ch.TimingArc("Y", "A", None, "negative_unate", ())
     axis = [1.0, 2.0, 4.0]
     dense = ch.ArcTables(arc, axis, axis)
@@ -619,8 +619,8 @@ def test_refine_for_aging_grows_the_written_grid_where_a_shift_bends_and_keeps_t
     shifts = flow.ShiftTables()
     for edge, rows in (("cell_rise", bent), ("cell_fall", flat)):
         shifts.edges[("made_up", "run_v0", arc.key, edge)] = flow.ShiftEdge(
-            "made_up", "run_v0", arc, edge, axis, axis, {}, {51.5: {edge: rows}})
-    found = flow.refine_for_aging(SimpleNamespace(log=lambda text: None), [result], shifts)
+            "made_up", "run_v0", arc, edge, axis, axis, {}, {51.5: {edge: rows}}, repeatability=[[0.0] * 2] * 2)
+    found = flow.refine_written(SimpleNamespace(log=lambda text: None), [result], shifts)
     entry = found["made_up"][arc.key]
     assert entry["fresh"] == [2, 2] and entry["shifts"] == 1
     assert entry["added"] and {tuple(added[2:]) for added in entry["added"]} == {("cell_rise", "aging")}

@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
+import refine_calls
 from quill_derate import characterize as ch
+from quill_derate import refine as rf
 from quill_derate.characterize import ArcTables, CharacterizationError, TimingArc
 
 KIT_SLEWS = [0.01, 0.1, 1.0]
@@ -41,7 +43,7 @@ def grid(*extra_slews, loads=()):
 
 
 def refine_aging(dense, shifts):
-    return ch.refine_aging(dense, KIT_SLEWS, KIT_LOADS, shifts)
+    return refine_calls.refine_aging(dense, KIT_SLEWS, KIT_LOADS, shifts)
 
 
 def smooth(s, l):
@@ -64,7 +66,7 @@ def test_a_bent_shift_adds_its_midpoint():
     shifts = [{"cell_rise": shift_rows(lambda s, l: 0.003, {(1, 2): bump})}]
     slews, loads = grid(SLEWS[1])
     assert refine_aging(dense, shifts) == (slews, loads, [(SLEWS[1], LOADS[2], "cell_rise", "aging")])
-    assert ch.refine(dense, KIT_SLEWS, KIT_LOADS) == (KIT_SLEWS, KIT_LOADS, [])
+    assert refine_calls.refine(dense, KIT_SLEWS, KIT_LOADS) == (KIT_SLEWS, KIT_LOADS, [])
 
 
 @pytest.mark.parametrize("pp,adds", [(0.401, True), (0.399, False)])
@@ -87,7 +89,7 @@ def test_fresh_bend_within_its_allowance_adds_through_aging():
     shifts = [{"cell_rise": shift_rows(lambda s, l: 0.0025)}]
     slews, loads = grid(SLEWS[1])
     assert refine_aging(dense, shifts) == (slews, loads, [(SLEWS[1], LOADS[0], "cell_rise", "aging")])
-    assert ch.refine(dense, KIT_SLEWS, KIT_LOADS) == (KIT_SLEWS, KIT_LOADS, [])
+    assert refine_calls.refine(dense, KIT_SLEWS, KIT_LOADS) == (KIT_SLEWS, KIT_LOADS, [])
 
 
 def falling_fresh(s, l):
@@ -101,7 +103,7 @@ def test_only_a_positive_fresh_delay_is_judged(fresh, adds):
     dense.tables["cell_fall"][3][0] = fresh
     # a large bend at a point whose fresh delay is negative is never judged
     shifts = [{"cell_fall": shift_rows(lambda s, l: 0.0001, {(3, 1): 0.05, (3, 0): 0.05})}]
-    assert ch.bilinear(KIT_SLEWS, KIT_LOADS, [[dense.tables["cell_fall"][i][j] for j in (0, 2, 4)]
+    assert rf.bilinear(KIT_SLEWS, KIT_LOADS, [[dense.tables["cell_fall"][i][j] for j in (0, 2, 4)]
                                               for i in (0, 2, 4)], SLEWS[3], LOADS[0]) < 0
     slews, loads, added = refine_aging(dense, shifts)
     if adds:
@@ -163,7 +165,7 @@ def test_refine_takes_the_larger_share_not_the_larger_time(first_larger):
                  "cell_fall": lambda s, l: 0.02 + 0.01 * s + 0.05 * l}
     dense = dense_tables(smooth, {("cell_rise", 1, 2): large, ("cell_fall", 2, 3): small}, functions)
     first = (SLEWS[1], LOADS[2], "cell_rise") if first_larger else (SLEWS[2], LOADS[3], "cell_fall")
-    slews, loads, added = ch.refine(dense, KIT_SLEWS, KIT_LOADS)
+    slews, loads, added = refine_calls.refine(dense, KIT_SLEWS, KIT_LOADS)
     assert added[0] == first
     assert refine_aging(dense, []) == (slews, loads, [point + ("fresh",) for point in added])
 
@@ -206,7 +208,7 @@ def test_fresh_values_are_judged_again_after_an_aging_addition():
                ("rise_transition", 1, 1): -0.0009}
     dense = dense_tables(lambda s, l: 0.02 + 0.01 * s + 0.5 * l, changes)
     shifts = [{"cell_rise": shift_rows(lambda s, l: 0.003, {(1, 0): bump_for(dense, "cell_rise", 1, 0, 0.5)})}]
-    assert ch.refine(dense, KIT_SLEWS, KIT_LOADS) == (KIT_SLEWS, KIT_LOADS, [])
+    assert refine_calls.refine(dense, KIT_SLEWS, KIT_LOADS) == (KIT_SLEWS, KIT_LOADS, [])
     assert refine_aging(dense, shifts) == (*grid(SLEWS[1], loads=[LOADS[1]]),
                                            [(SLEWS[1], LOADS[0], "cell_rise", "aging"),
                                             (SLEWS[1], LOADS[1], "rise_transition", "fresh")])
@@ -220,9 +222,9 @@ def test_fresh_values_are_judged_again_after_an_aging_addition():
 ])
 def test_without_shifts_it_is_the_fresh_refinement(function):
     dense = dense_tables(function)
-    slews, loads, added = ch.refine(dense, KIT_SLEWS, KIT_LOADS)
+    slews, loads, added = refine_calls.refine(dense, KIT_SLEWS, KIT_LOADS)
     assert refine_aging(dense, []) == (slews, loads, [point + ("fresh",) for point in added])
-    assert ch.refine_aging(dense, slews, loads, []) == (slews, loads, [])
+    assert refine_calls.refine_aging(dense, slews, loads, []) == (slews, loads, [])
 
 
 def test_grid_grows_to_the_dense_grid_at_most():
@@ -263,7 +265,7 @@ def test_garbled_fresh_fails():
     with pytest.raises(CharacterizationError):
         refine_aging(dense, [])
     with pytest.raises(CharacterizationError):
-        ch.refine(dense, KIT_SLEWS, KIT_LOADS)
+        refine_calls.refine(dense, KIT_SLEWS, KIT_LOADS)
     del dense.tables["fall_transition"]
     with pytest.raises(CharacterizationError):
         refine_aging(dense, [])
@@ -276,7 +278,7 @@ def test_garbled_fresh_fails():
 ])
 def test_written_grid_off_the_dense_grid_fails(slews, loads):
     with pytest.raises(CharacterizationError):
-        ch.refine_aging(dense_tables(smooth), slews, loads, [])
+        refine_calls.refine_aging(dense_tables(smooth), slews, loads, [])
 
 
 def test_shift_rows_may_be_an_array():

@@ -1,5 +1,4 @@
 import math
-import numbers
 import os
 import re
 import signal
@@ -27,17 +26,6 @@ SETTLE_AT_LARGEST_LOAD = 12e-9
 # 5 % long, so the step is capped at 2 ps, growing with the load
 MAX_STEP_FIXED = 2e-12
 MAX_STEP_AT_LARGEST_LOAD = 40e-12
-
-# refinement: a midpoint joins the written grid where bilinear interpolation
-# misses it by more than this share or this time (half the sign-off bound)
-REFINE_SHARE = 0.025
-REFINE_SECONDS = 1e-12
-
-# and where the %aging read from the written fresh and aged tables misses the
-# point's own by more than this many percentage points
-AGING_REFINE_PP = 0.4
-DELAY_TABLES = ("cell_rise", "cell_fall")
-CRITERIA = ("fresh", "aging")
 
 STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 # seconds an ended worker has to kill its ngspice and exit before it is killed itself
@@ -635,8 +623,8 @@ def run_tasks(tasks: list, kit: Kit, header: Header, workers: int, log=print, ca
 
 
 def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, grids: dict,
-                 variants: list | None = None, shift_sources=()) -> Session:
-    """A session over each arc's own slew and load grid, for each variant in turn."""
+                 variants: list | None = None, shift_sources=(), extra: dict | None = None) -> Session:
+    """A session over each arc's own slew and load grid and its extra (slew, load) points, each variant in turn."""
     variants = variants or [Variant(name)]
     points = []
     for variant_index in range(len(variants)):
@@ -647,6 +635,8 @@ def grid_session(name: str, subckt: str, netlist: Path, cell: Cell, arcs: list, 
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):
                     points.append((f"v{variant_index}a{arc_index}s{i}l{j}", variant_index, arc_index, slew, load))
+            for k, (slew, load) in enumerate((extra or {}).get(arc_index, ())):
+                points.append((f"v{variant_index}a{arc_index}x{k}", variant_index, arc_index, slew, load))
     return Session(name=name, subckt=subckt, netlist=netlist, ports=cell.subcircuit.ports,
                    inputs=cell.inputs, outputs=[pin.name for pin in cell.outputs], arcs=arcs, points=points,
                    largest_load=max(cell.loads), variants=list(variants), shift_sources=list(shift_sources))
@@ -716,6 +706,7 @@ class ArcTables:
     tables: dict = field(default_factory=dict)  # name -> rows in ns
     charge: dict = field(default_factory=dict)  # (slew, load) -> (q rise, q fall) in coulomb
     failed: list = field(default_factory=list)  # (slew, load, fields)
+    extra: dict = field(default_factory=dict)  # (slew, load) -> {table: ns} at simulated points off the grid
 
     @property
     def ok(self) -> bool:
@@ -723,13 +714,21 @@ class ArcTables:
 
 
 def arc_tables(measured: Measured, arc_index: int, slews: list, loads: list, derate: float,
-               variant: int = 0) -> ArcTables:
+               variant: int = 0, extra=()) -> ArcTables:
+    """An arc's tables on a grid, and its values at the extra points off the grid."""
     arc = measured.session.arcs[arc_index]
     result = ArcTables(arc, list(slews), list(loads))
     if measured.error:
         result.failed.append((None, None, measured.error))
         return result
     names = arc.tables_for()
+    for slew, load in extra:
+        point = measured.value(arc_index, slew, load, variant)
+        if point is None or not point.ok:
+            result.failed.append((slew, load, "not simulated" if point is None else ",".join(point.failed)))
+            continue
+        result.extra[(slew, load)] = {table: point.values[field_name] / (derate if field_name.startswith("t") else 1)
+                                      * 1e9 for field_name, table in names.items()}
     rows = {name: [] for name in names.values()}
     for slew in slews:
         row = {name: [] for name in names.values()}
@@ -751,150 +750,6 @@ def arc_tables(measured: Measured, arc_index: int, slews: list, loads: list, der
     if not result.failed:
         result.tables = {table: rows[table] for table in TABLES}
     return result
-
-
-def interpolate(x: float, x0: float, x1: float, y0: float, y1: float) -> float:
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-
-
-def allowance(actual: float) -> float:
-    """The larger of the share and the absolute allowance, in ns."""
-    return max(REFINE_SHARE * abs(actual), REFINE_SECONDS * 1e9)
-
-
-def misses(actual: float, estimate: float) -> bool:
-    """Values in ns; a miss is beyond both the share and the absolute allowance."""
-    return abs(estimate - actual) > allowance(actual)
-
-
-def interval(axis, value) -> int:
-    """The interval of a sorted axis that bilinear interpolation reads a value from."""
-    if value >= axis[-1]:
-        return len(axis) - 2
-    return max(k for k in range(len(axis) - 1) if axis[k] <= value)
-
-
-def bilinear(slews, loads, rows, slew, load, i=None, j=None):
-    i = interval(slews, slew) if i is None else i
-    j = interval(loads, load) if j is None else j
-    low = interpolate(load, loads[j], loads[j + 1], rows[i][j], rows[i][j + 1])
-    high = interpolate(load, loads[j], loads[j + 1], rows[i + 1][j], rows[i + 1][j + 1])
-    return interpolate(slew, slews[i], slews[i + 1], low, high)
-
-
-def refine(dense: ArcTables, kit_slews: list, kit_loads: list) -> tuple[list, list, list]:
-    """Choose the written grid from the dense (kit plus midpoint) tables.
-
-    This is refine_aging without shifts, started from the kit's grid, and
-    each addition is (slew, load, table).
-    """
-    slews, loads, added = refine_aging(dense, kit_slews, kit_loads, [])
-    return slews, loads, [(slew, load, table) for slew, load, table, _ in added]
-
-
-def refine_aging(dense: ArcTables, slews: list, loads: list, shifts: list) -> tuple[list, list, list]:
-    """Grow a written grid until it meets the dense fresh values and their %aging.
-
-    Every dense point off the grid is read bilinearly from the grid's nodes.
-    Its fresh value misses beyond 2.5 % or 1 ps in any table, and its %aging
-    (each shift's delay table over the fresh one, for every shift dict) misses
-    beyond AGING_REFINE_PP. A point whose own fresh delay is not positive is
-    not judged on %aging, and one whose delay is positive but reads as not
-    positive from the grid always misses.
-
-    Each step adds one coordinate of the worst miss, measured as its error
-    over its allowance. Points off the grid in one axis come before points off
-    in both, and a point off in both adds its slew. Ties go to the lower slew,
-    load, table (in TABLES order) and fresh before %aging, so the order of the
-    shifts does not matter. Returns the slews, the loads and the additions as
-    (slew, load, table, "fresh" or "aging").
-    """
-    shape = (len(dense.slews), len(dense.loads))
-    fresh = {name: checked_rows(dense.tables.get(name), shape, f"fresh {name}") for name in TABLES}
-    aged = []
-    for position, shift in enumerate(shifts):
-        if not isinstance(shift, dict) or not shift:
-            raise CharacterizationError(f"shift {position} holds no delay table")
-        for name in shift:
-            if name not in DELAY_TABLES:
-                raise CharacterizationError(f"shift {position}: {name!r} is not a delay table")
-        aged.append({name: checked_rows(rows, shape, f"shift {position} {name}") for name, rows in shift.items()})
-    slews, loads = set(slews), set(loads)
-    for axis, grid, dense_axis in (("slew", slews, dense.slews), ("load", loads, dense.loads)):
-        outside = sorted(value for value in grid if value not in dense_axis)
-        if outside:
-            raise CharacterizationError(f"written {axis}s off the dense grid: {outside}")
-        if dense_axis[0] not in grid or dense_axis[-1] not in grid:
-            raise CharacterizationError(f"the written {axis}s must hold both ends of the dense grid")
-
-    order = {name: position for position, name in enumerate(TABLES)}
-    added = []
-    while True:
-        grid_s, grid_l = sorted(slews), sorted(loads)
-        at_s = [dense.slews.index(slew) for slew in grid_s]
-        at_l = [dense.loads.index(load) for load in grid_l]
-
-        def nodes(rows):
-            return [[rows[i][j] for j in at_l] for i in at_s]
-
-        fresh_nodes = {name: nodes(fresh[name]) for name in TABLES}
-        shift_nodes = [{name: nodes(rows) for name, rows in shift.items()} for shift in aged]
-
-        # candidates sort by (axes off, -ratio, slew, load, table, criterion)
-        worst = None
-        for i, slew in enumerate(dense.slews):
-            for j, load in enumerate(dense.loads):
-                off = (slew not in slews) + (load not in loads)
-                if off == 0:
-                    continue
-                cell = (interval(grid_s, slew), interval(grid_l, load))
-                found = []
-                estimates = {}
-                for name in TABLES:
-                    actual = fresh[name][i][j]
-                    estimates[name] = bilinear(grid_s, grid_l, fresh_nodes[name], slew, load, *cell)
-                    if misses(actual, estimates[name]):
-                        found.append((abs(estimates[name] - actual) / allowance(actual), name, 0))
-                for shift, shift_grid in zip(aged, shift_nodes):
-                    for name, rows in shift.items():
-                        own = fresh[name][i][j]
-                        if own <= 0:
-                            continue
-                        read = estimates[name]
-                        if read <= 0:
-                            found.append((math.inf, name, 1))
-                            continue
-                        estimate = bilinear(grid_s, grid_l, shift_grid[name], slew, load, *cell)
-                        error = abs(100 * estimate / read - 100 * rows[i][j] / own)
-                        if not error <= AGING_REFINE_PP:
-                            found.append((error / AGING_REFINE_PP if math.isfinite(error) else math.inf, name, 1))
-                for ratio, name, criterion in found:
-                    key = (off, -ratio, slew, load, order[name], criterion)
-                    if worst is None or key < worst:
-                        worst = key
-        if worst is None:
-            return grid_s, grid_l, added
-        _, _, slew, load, table, criterion = worst
-        added.append((slew, load, TABLES[table], CRITERIA[criterion]))
-        if slew not in slews:
-            slews.add(slew)
-        else:
-            loads.add(load)
-
-
-def checked_rows(rows, shape: tuple, label: str) -> list:
-    """Rows of finite numbers in the dense grid's shape, as lists of floats."""
-    try:
-        found = [list(row) for row in rows]
-    except TypeError:
-        raise CharacterizationError(f"{label}: no rows") from None
-    if len(found) != shape[0] or any(len(row) != shape[1] for row in found):
-        raise CharacterizationError(f"{label}: the rows do not match the dense grid of {shape[0]} x {shape[1]}")
-    for row in found:
-        for value in row:
-            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-                raise CharacterizationError(f"{label}: {value!r} is not a finite number")
-    return [[float(value) for value in row] for row in found]
 
 
 def table_rows(measured: Measured, arc_index: int, slews: list, loads: list, derate: float,

@@ -8,6 +8,7 @@ from importlib import resources
 from pathlib import Path
 
 from . import characterize as ch
+from . import refine as rf
 from . import factors, grids, idvg, library, rank, stress, validate, worst
 from .kit import Kit, KitError
 from .liberty import Group, scale, write_file
@@ -97,7 +98,8 @@ class CellResult:
     arcs: list = field(default_factory=list)       # ArcTables, in arc order
     capacitance: dict = field(default_factory=dict)  # pin -> (rise pF, fall pF)
     omitted: list = field(default_factory=list)    # (arc key, reason)
-    dense: dict = field(default_factory=dict)      # arc index -> ArcTables on the kit grid and its midpoints
+    dense: dict = field(default_factory=dict)      # arc index -> ArcTables on the dense grid, with its third points
+    aging_omitted: dict = field(default_factory=dict)  # arc key -> why its aged tables are left out
 
 
 def capacitance_point(cell) -> tuple:
@@ -193,7 +195,8 @@ class Flow:
                               ch.signal_number(stop))
 
     def fresh_sessions(self, names: list) -> tuple[list, list]:
-        """Kit grid plus midpoints for every arc, in sessions by timing-group block, and the charge sessions."""
+        """Kit grid plus midpoints and the third points of its cells for every arc, in sessions by timing-group
+        block, and the charge sessions."""
         folder = self.runs("fresh")
         sessions, plan, charges, charge_plan = [], [], [], []
         for name in names:
@@ -203,20 +206,22 @@ class Flow:
             netlist.write_text(cell.subcircuit.text + "\n")
             arcs = ch.cell_arcs(cell)
             dense = (ch.with_midpoints(cell.slews), ch.with_midpoints(cell.loads))
-            units = [(index, len(dense[0]) * len(dense[1])) for index in range(len(arcs))]
+            thirds = rf.third_points(*dense)
+            units = [(index, len(dense[0]) * len(dense[1]) + len(thirds)) for index in range(len(arcs))]
             groups = ch.blocks(units, BLOCK_POINTS)
             for block in groups:
                 label = cell.name if len(groups) == 1 else f"{cell.name}__groups_{block[0]}_to_{block[-1]}"
                 sessions.append(ch.grid_session(label, cell.subcircuit.name, netlist, cell, arcs,
-                                                {index: dense for index in block}))
+                                                {index: dense for index in block},
+                                                extra={index: thirds for index in block}))
                 plan.append(("groups", cell, block))
             charges.append(ch.charge_session(f"{cell.name}__charge", cell.subcircuit.name, netlist, cell, arcs,
                                              *capacitance_point(cell)))
             charge_plan.append(("charge", cell, None))
         return sessions + charges, plan + charge_plan
 
-    def fresh_results(self, plan: list, measured: list) -> tuple[list, dict]:
-        """The refined written grid and tables of every arc."""
+    def fresh_results(self, plan: list, measured: list) -> list:
+        """The dense tables of every arc, each written on the kit's grid until the refinement grows it."""
         by_arc, charges, cells = {}, {}, []
         for (kind, cell, block), session_result in zip(plan, measured):
             if kind == "charge":
@@ -226,31 +231,26 @@ class Flow:
             for index in block:
                 by_arc[(cell.name, index)] = session_result
 
-        results, written_grids = [], {}
+        results = []
         for cell in cells:
             charge = charges[cell.name]
             result = CellResult(cell.name, cell)
-            grids = {}
+            dense_axes = ch.with_midpoints(cell.slews), ch.with_midpoints(cell.loads)
             for index, arc in enumerate(charge.session.arcs):
                 session_result = by_arc[(cell.name, index)]
-                dense = ch.arc_tables(session_result, index, ch.with_midpoints(cell.slews),
-                                      ch.with_midpoints(cell.loads), self.header.slew_derate)
+                dense = ch.arc_tables(session_result, index, *dense_axes, self.header.slew_derate,
+                                      extra=rf.third_points(*dense_axes))
                 if not dense.ok:
                     result.omitted.append((arc.key, failure_text(dense)))
                     result.arcs.append(dense)
                     continue
-                slews, loads, added = ch.refine(dense, cell.slews, cell.loads)
-                grids[index] = (slews, loads)
                 result.dense[index] = dense
-                result.arcs.append(subset_tables(dense, slews, loads))
-                self.log(f"{cell.name} {arc.key}: written grid {len(slews)} x {len(loads)} "
-                         f"from the kit's {len(cell.slews)} x {len(cell.loads)}")
-            written_grids[cell.name] = grids
+                result.arcs.append(subset_tables(dense, cell.slews, cell.loads))
             ch.attach_charge(result.arcs, charge, *capacitance_point(cell))
             good = [tables for tables in result.arcs if tables.ok]
             result.capacitance = capacitance(cell, good, self.header.voltage)
             results.append(result)
-        return results, written_grids
+        return results
 
     def idvg(self) -> dict:
         """The Id-Vg proof of the shift source, which must hold before any shifted run."""
@@ -328,10 +328,11 @@ def shift_tables(growths: list) -> "ShiftTables":
     found = ShiftTables()
     for task in growths:
         edges, omitted = task.growth.edges()
-        for cell, run, arc, edge, slews, loads, fresh, shifts in edges:
+        for cell, run, arc, edge, slews, loads, fresh, shifts, repeats in edges:
             found.edges[(cell, run, arc.key, edge)] = ShiftEdge(cell, run, arc, edge, slews, loads, fresh, shifts,
                                                                 factors.positions_of(task.growth.cell.slews, slews),
-                                                                factors.positions_of(task.growth.cell.loads, loads))
+                                                                factors.positions_of(task.growth.cell.loads, loads),
+                                                                repeats)
         found.omitted += omitted
     return found
 
@@ -349,9 +350,14 @@ class ShiftEdge:
     shifts: dict  # level in mV -> table -> rows, ns
     slew_positions: list = field(default_factory=list)  # kit positions of slews
     load_positions: list = field(default_factory=list)
+    repeatability: list = field(default_factory=list)  # largest held-out r of the delay table a grid cell, ns
 
     def at(self, level_mv: float, table: str) -> list:
         return factors.shift_at_level({level: tables[table] for level, tables in self.shifts.items()}, level_mv)
+
+    def floor(self, slew: float, load: float) -> float:
+        """The least fresh delay at which %aging is judged near a point: 1000 times its grid cell's repeatability."""
+        return factors.FLOOR_REPEATS * self.repeatability[rf.interval(self.slews, slew)][rf.interval(self.loads, load)]
 
 
 @dataclass
@@ -445,6 +451,9 @@ def vector_results(fresh: list, stressed: dict, shifts: ShiftTables, level_mv: f
             factor = CellResult(variant, result.cell, capacitance=dict(result.capacitance))
             for tables in result.arcs:
                 if not tables.ok:
+                    continue
+                if tables.arc.key in result.aging_omitted:
+                    scaled.omitted.append((tables.arc.key, result.aging_omitted[tables.arc.key]))
                     continue
                 dropped = shifts.dropped(result.name, run, tables.arc.key) if run else []
                 missing = [edge for edge in factors.EDGES
@@ -599,12 +608,13 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
     first = [] if checking is None else [ch.FixedSessions("validation", checking.first, flow.runs("validation"))]
     timed("pool", lambda: flow.schedule([fresh_task] + growths + first))
     written = written_levels(levels)
-    refined = {}
+    refined, refined_fresh = {}, {}
 
     def tables():
-        fresh, _ = flow.fresh_results(fresh_plan, fresh_task.measured)
+        fresh = flow.fresh_results(fresh_plan, fresh_task.measured)
+        refined_fresh.update(refine_written(flow, fresh))
         shifts = shift_tables(growths)
-        refined.update(refine_for_aging(flow, fresh, shifts))
+        refined.update(refine_written(flow, fresh, shifts))
         arcs_by_cell = {name: [arc.key for arc in ch.cell_arcs(kit.cell(name))] for name in names}
         aging = vector_aging(shifts, stressed, arcs_by_cell, levels)
         return fresh, shifts, aging, {level: vector_results(fresh, stressed, shifts, level) for level in written}
@@ -635,6 +645,7 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
     summary["interpolant"] = factors.INTERPOLANT
     summary["worst"] = worst_summary(selections)
     summary["aging_refinement"] = refined
+    summary["fresh_refinement"] = refined_fresh
     summary["omitted"] += aged_omissions(selections)
     save_json(shift_data(shifts, summary["pair_grids"]), build / "shifts.json")
     for cell, key, reason in summary["omitted"]:
@@ -739,40 +750,140 @@ def leave_out(pairs: list, missed: dict):
         factor.arcs = [factor.arcs[position] for position in keep]
 
 
-def refine_for_aging(flow: Flow, fresh: list, shifts: "ShiftTables"):
-    """The written grids again, once shift tables exist: a midpoint joins where %aging read off-grid misses its own.
+def shift_settings(shifts: "ShiftTables", cell: str, dense) -> list:
+    """Every shared run and direct level of an arc's shifts, on its dense grid and at its points off it.
 
-    Every shared run and direct level of an arc's shifts is judged on the
-    dense fresh grid, with each shift interpolated onto it as the factor
-    tables interpolate it.
+    Each shift is interpolated as the factor tables interpolate it, and its
+    floor is 1000 times the largest repeatability of the pair grid's held-out
+    points in the grid cell around a point.
     """
     interpolate = factors.interpolant(factors.INTERPOLANT)
-    found = {}
+    extra = sorted(dense.extra)
+    at_slews = sorted({slew for slew, _ in extra})
+    at_loads = sorted({load for _, load in extra})
+    by_setting = {}
+    for (name, run, arc_key, edge), edge_shift in shifts.edges.items():
+        if name != cell or arc_key != dense.arc.key:
+            continue
+        for level in edge_shift.shifts:
+            rows = edge_shift.at(level, edge)
+            setting = by_setting.setdefault((run, level), {"rows": {}, "extra": {}, "edges": {}})
+            setting["rows"][edge] = interpolate(edge_shift.slews, edge_shift.loads, rows, dense.slews, dense.loads)
+            setting["edges"][edge] = edge_shift
+            if extra:
+                off = interpolate(edge_shift.slews, edge_shift.loads, rows, at_slews, at_loads)
+                for slew, load in extra:
+                    setting["extra"].setdefault((slew, load), {})[edge] = off[at_slews.index(slew)][at_loads.index(load)]
+
+    def floor_of(edges):
+        return lambda table, slew, load: edges[table].floor(slew, load)
+
+    return [rf.Shift(setting["rows"], setting["extra"], floor_of(setting["edges"]))
+            for _, setting in sorted(by_setting.items())]
+
+
+def row_sessions(flow: Flow, fresh: list, requests: dict, label: str) -> tuple[list, dict]:
+    """One fresh session a cell for the new dense rows and columns its arcs asked for."""
+    sessions, wanted = [], {}
+    for result in fresh:
+        points = []
+        for index in sorted(index for name, index in requests if name == result.name):
+            axis, value = requests[(result.name, index)]
+            found = rf.new_points(result.dense[index], axis, value)
+            wanted[(result.name, index)] = found
+            points += [(0, index, slew, load) for slew, load in found]
+        if not points:
+            continue
+        netlist = flow.runs("fresh") / "netlists" / f"{result.name}.sp"
+        arcs = ch.cell_arcs(result.cell)
+        sessions.append(ch.point_session(f"{result.name}__{label}", result.cell.subcircuit.name, netlist,
+                                         result.cell, arcs, points, [ch.Variant(f"{result.name}__{label}")]))
+    return sessions, wanted
+
+
+def refine_written(flow: Flow, fresh: list, shifts: "ShiftTables | None" = None, most: int = rf.MOST_WRITTEN) -> dict:
+    """Grow every written grid by the fresh rule, or by both rules once shift tables exist.
+
+    Each round judges every open timing group on its dense grid and third
+    points. Groups that ask for a new dense row or column get it simulated
+    in one pool for the round, and are judged again on the grown grid. A
+    group whose grid would pass 14 x 14, or whose new row fails, is left out
+    of the written library and listed.
+    """
+    phase = "fresh" if shifts is None else "aging"
+    entries = {}
     for result in fresh:
         for index, tables in enumerate(result.arcs):
-            dense = result.dense.get(index)
-            if dense is None or not tables.ok:
-                continue
-            by_setting = {}
-            for (cell, run, arc_key, edge), edge_shift in shifts.edges.items():
-                if cell != result.name or arc_key != tables.arc.key:
+            if index in result.dense and tables.ok:
+                entries[(result.name, index)] = {
+                    "result": result, "slews": list(tables.slews), "loads": list(tables.loads),
+                    "start": [len(tables.slews), len(tables.loads)], "added": [], "rows": [], "shifts": 0}
+    found, open_keys, number = {}, list(entries), 0
+    while open_keys:
+        requests = {}
+        for key in open_keys:
+            entry = entries[key]
+            result, index = entry["result"], key[1]
+            dense = result.dense[index]
+            settings = [] if shifts is None else shift_settings(shifts, result.name, dense)
+            entry["shifts"] = len(settings)
+            try:
+                refined = rf.refine_grid(dense, entry["slews"], entry["loads"], settings, most)
+            except (ch.CharacterizationError, IndexError) as error:
+                raise FlowError(f"{result.name} {dense.arc.key}: {phase} refinement: {error}") from None
+            entry["slews"], entry["loads"] = refined.slews, refined.loads
+            entry["added"] += [[slew, load, table, criterion] for slew, load, table, criterion in refined.added]
+            if refined.left_out:
+                entry["left_out"] = refined.left_out
+            elif refined.request:
+                requests[key] = refined.request
+        if requests:
+            label = f"{phase}_rows{number}"
+            sessions, wanted = row_sessions(flow, fresh, requests, label)
+            [measured] = flow.pool([(f"fresh rows {phase} {number}", sessions, flow.runs("fresh"))])
+            by_cell = {found_session.session.name: found_session for found_session in measured}
+            for key, (axis, value) in requests.items():
+                entry = entries[key]
+                result, index = entry["result"], key[1]
+                dense = result.dense[index]
+                session_result = by_cell[f"{result.name}__{label}"]
+                simulated = ch.arc_tables(session_result, index, [], [], flow.header.slew_derate,
+                                          extra=wanted[key])
+                if simulated.failed:
+                    entry["left_out"] = f"its new dense {axis} {value:g} failed: {failure_text(simulated)}"
                     continue
-                for level in edge_shift.shifts:
-                    by_setting.setdefault((run, level), {})[edge] = interpolate(
-                        edge_shift.slews, edge_shift.loads, edge_shift.at(level, edge), dense.slews, dense.loads)
-            settings = [by_setting[key] for key in sorted(by_setting)]
-            slews, loads, added = ch.refine_aging(dense, tables.slews, tables.loads, settings)
-            found.setdefault(result.name, {})[tables.arc.key] = {
-                "fresh": [len(tables.slews), len(tables.loads)], "written": [len(slews), len(loads)],
-                "added": [[slew, load, table, criterion] for slew, load, table, criterion in added],
-                "shifts": len(settings)}
-            if not added:
-                continue
-            refined = subset_tables(dense, slews, loads)
+                rf.insert(dense, axis, value, simulated.extra)
+                entry[f"{axis}s"] = sorted(entry[f"{axis}s"] + [value])
+                entry["rows"].append([axis, value])
+        open_keys = [key for key in requests if "left_out" not in entries[key]]
+        number += 1
+
+    for key, entry in entries.items():
+        result, index = entry["result"], key[1]
+        tables = result.arcs[index]
+        arc = tables.arc
+        if "left_out" in entry and shifts is not None:
+            # the fresh tables met the fresh rule, so only the tables scaled from them are left out
+            result.aging_omitted[arc.key] = f"aging refinement: {entry['left_out']}"
+            flow.log(f"{result.name} {arc.key}: left out of every vector, factor and aged library, because "
+                     f"{entry['left_out']}")
+        elif "left_out" in entry:
+            gone = ch.ArcTables(arc, [], [])
+            gone.failed.append((None, None, entry["left_out"]))
+            result.arcs[index] = gone
+            result.omitted.append((arc.key, f"{phase} refinement: {entry['left_out']}"))
+            flow.log(f"{result.name} {arc.key}: left out, because {entry['left_out']}")
+        elif entry["slews"] != tables.slews or entry["loads"] != tables.loads:
+            refined = subset_tables(result.dense[index], entry["slews"], entry["loads"])
             refined.charge = dict(tables.charge)
             result.arcs[index] = refined
-            flow.log(f"{result.name} {tables.arc.key}: written grid {len(slews)} x {len(loads)} after the %aging "
-                     f"refinement over {len(settings)} shifts ({len(added)} added)")
+            flow.log(f"{result.name} {arc.key}: written grid {len(entry['slews'])} x {len(entry['loads'])} after "
+                     f"the {phase} refinement from {entry['start'][0]} x {entry['start'][1]} "
+                     f"({len(entry['added'])} added, {len(entry['rows'])} new dense rows or columns)")
+        found.setdefault(result.name, {})[arc.key] = {
+            "fresh": entry["start"], "written": [len(entry["slews"]), len(entry["loads"])],
+            "added": entry["added"], "rows": entry["rows"], "shifts": entry["shifts"],
+            "left_out": entry.get("left_out")}
     return found
 
 

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from . import characterize as ch
-from . import factors, stress
+from . import factors, refine, stress
 
 START_POSITIONS = (1, 3, 5, 7)
 JUDGED_LEVEL_MV = 51.5
@@ -91,12 +91,7 @@ class Pair:
 
 def held_out_points(slews: list, loads: list) -> list:
     """Two points in every grid cell, at the geometric one-third and two-thirds in both axes."""
-    points = []
-    for low_s, high_s in zip(slews, slews[1:]):
-        for low_l, high_l in zip(loads, loads[1:]):
-            points.append((factors.one_third(low_s, high_s), factors.one_third(low_l, high_l)))
-            points.append((factors.two_thirds(low_s, high_s), factors.two_thirds(low_l, high_l)))
-    return points
+    return refine.third_points(slews, loads)
 
 
 def validation_clash(kit_slews: list, kit_loads: list, points: list) -> str | None:
@@ -342,8 +337,20 @@ class CellGrowth:
                 fresh = {table: self.rows(pair, None, table) for table in tables}
                 shifts = {level: {table: self.rows(pair, level, table) for table in tables} for level in self.levels}
                 found.append((self.cell.name, pair.run.name, pair.arc, edge, list(pair.slews), list(pair.loads),
-                              fresh, shifts))
+                              fresh, shifts, self.repeatability(pair, edge)))
         return found, omitted
+
+    def repeatability(self, pair: Pair, table: str) -> list:
+        """The largest repeatability of a table's held-out points in each cell of the pair's grid, ns."""
+        rows = [[None] * (len(pair.loads) - 1) for _ in pair.slews[1:]]
+        for point in pair.points:
+            if point.table != table:
+                continue
+            i, j = refine.interval(pair.slews, point.slew), refine.interval(pair.loads, point.load)
+            rows[i][j] = point.r if rows[i][j] is None else max(rows[i][j], point.r)
+        if any(value is None for row in rows for value in row):
+            raise GridError(f"{pair.name}: a cell of its grid has no held-out point of {table}")
+        return rows
 
     def summary(self) -> dict:
         """Grid, rounds and worst held-out point of every pair, for build/ and the reports."""
