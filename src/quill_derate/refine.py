@@ -257,27 +257,32 @@ def refine_grid(dense: ArcTables, slews: list, loads: list, shifts=(), most: int
             allow = np.maximum(REFINE_SHARE * np.abs(target), REFINE_SECONDS * 1e9)
             error = np.abs(estimates[name] - target)
             for k in np.nonzero((error > allow) & (off > 0))[0]:
-                found[(k, name, 0)] = error[k] / allow[k]
+                found[(k, name, 0)] = (error[k] / allow[k], f"fresh {target[k] * 1000:.3f} ps, read "
+                                                           f"{estimates[name][k] * 1000:.3f} ps")
         for (shift, rows), own_shift, floor in zip(aged, shift_actual, floors):
             for name in rows:
                 own = actual[name]
                 judged = (off > 0) & (own > 0) & (own >= floor[name])
                 fresh_read = estimates[name]
                 with np.errstate(divide="ignore", invalid="ignore"):
-                    error = np.abs(100 * read(rows[name][pick], grid_s, grid_l, at_s, at_l) / fresh_read
-                                   - 100 * own_shift[name] / own)
+                    read_pct = 100 * read(rows[name][pick], grid_s, grid_l, at_s, at_l) / fresh_read
+                    own_pct = 100 * own_shift[name] / own
+                    error = np.abs(read_pct - own_pct)
                 ratio = np.where(fresh_read <= 0, np.inf, error / AGING_REFINE_PP)
                 ratio = np.where(np.isfinite(ratio), ratio, np.inf)
                 for k in np.nonzero(judged & ((fresh_read <= 0) | ~(error <= AGING_REFINE_PP)))[0]:
-                    found[(k, name, 1)] = max(found.get((k, name, 1), 0.0), float(ratio[k]))
+                    if (k, name, 1) not in found or float(ratio[k]) > found[(k, name, 1)][0]:
+                        found[(k, name, 1)] = (float(ratio[k]), (
+                            f"fresh {own[k] * 1000:.3f} ps over a floor of {floor[name][k] * 1000:.3f} ps, "
+                            f"%aging read {read_pct[k]:.2f} % against {own_pct[k]:.2f} %"))
         if not found:
             return Refined(grid_s, grid_l, added)
 
         def key(entry):
-            (k, name, criterion), ratio = entry
+            (k, name, criterion), (ratio, _) = entry
             return (int(off[k]), -ratio, points[k][0], points[k][1], order[name], criterion)
 
-        (k, name, criterion), ratio = min(found.items(), key=key)
+        (k, name, criterion), (ratio, detail) = min(found.items(), key=key)
         slew, load = points[k]
         if slew in slews:
             axis = "load"
@@ -292,7 +297,7 @@ def refine_grid(dense: ArcTables, slews: list, loads: list, shifts=(), most: int
         grown = (len(slews) + (axis == "slew"), len(loads) + (axis == "load"))
         if max(grown) > most:
             where = (f"{name} {CRITERIA[criterion]} at slew {slew:.4g} ns, load {load:.4g} pF, "
-                     f"{ratio:.2f} of its bound")
+                     f"{ratio:.2f} of its bound ({detail})")
             return Refined(grid_s, grid_l, added, left_out=(
                 f"its written grid would grow to {grown[0]} x {grown[1]}, past {most} x {most}; worst miss {where}"))
         added.append((value if axis == "slew" else slew, value if axis == "load" else load, name,
