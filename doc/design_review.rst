@@ -293,7 +293,39 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - moderate
      - The project gates the ASAP7 median itself per arc class at 10 %, or at one measured figure per class of at most 20 %, and a corner or cell that misses is left out and listed. Next release, not built.
      - ``quill:next:asap7``.
+   * - **P1.** A review point that misses does not leave its model out. In the CI build the nor2_8 review point (vector 00, B ``cell_fall`` at 778.8 ps and 6.83 fF) is 3.44 pp off in %aging at 51.5 mV and 1.68 pp off at 25.8 mV, yet ``build/omitted.txt`` is empty and every vector, factor and aged library still holds the timing group. The specification keeps a model that misses out of the libraries until it passes.
+     - serious
+     - Not built yet. A miss at a review point will leave its vector's timing group out as a miss of the fixed validation points does, and the point's tables will be kept under ``build/validation/`` so that the point can be judged again. The issue "Repairs from the fifth review, part 2: a model that misses is left out, loudly, and sets that run from the cell list alone" builds it.
+     - ``quill:step:review-point-leaves-model-out``
+   * - **P2.** The written grid was judged only on the dense grid (the kit's points and their geometric midpoints). Both review points lie between dense points, and nearly all of their error was the written grid's part (for nor2_8 the fresh table read 11.59 ps where a direct run gave 12.48 ps).
+     - serious
+     - Both refinements also judge the points at one third and two thirds of every dense cell. Their fresh values are simulated in the fresh sessions and their shifts are read from the pair grids by PCHIP. A miss adds the dense cell's nearer coordinate on the axis where the written tables bend more, by the pair grids' own rule of PCHIP against linear (for %aging the bend of the shift plus the fresh bend times shift over fresh). A third point in a written cell adds its own slew or load instead, as a new dense row or column that one more fresh session simulates (``refine.refine_grid`` and ``flow.refine_written``).
+     - ``tests/test_refine_thirds.py::test_a_third_point_grows_the_grid_past_04_pp``, ``tests/test_refine_thirds.py::test_a_third_point_grows_the_grid_past_25_percent``, ``tests/test_refine_thirds.py::test_a_third_point_in_a_written_cell_asks_for_its_own_row``, ``tests/test_refine_thirds.py::test_a_new_row_is_simulated_and_joins_the_dense_and_written_grids``, ``tests/test_refine_thirds.py::test_a_fresh_miss_takes_the_axis_that_bends_more``, ``tests/test_refine_thirds.py::test_an_aging_miss_takes_the_axis_where_the_shift_bends_more`` and ``quill-derate check validation`` in ``.ci/run`` with ``reports/validation.md``.
+   * - **P3.** No set other than ci and full can run. A set ``ho`` of five further cells and inv_1 stopped after the stress analysis with "no validation set for the cell set 'ho'", because the code keys the validation plan by the names of those two sets.
+     - moderate
+     - Not built yet. The validation plan of a set will be part of the cell list, and a set that names none will take every vector at every unseen level. The issue "Repairs from the fifth review, part 2: a model that misses is left out, loudly, and sets that run from the cell list alone" builds it.
+     - ``quill:step:set-from-cell-list``
+   * - **P4.** Shared runs that age an arc in the same way each grow a grid of their own. On the five further cells at 51.5 mV the shared runs of one arc edge fall into classes whose shifts agree within 0.1 ps or 1 % at every kit position. nand4_1 has 16 classes for its 120 pairs (0.13 of the pairs), a2bb2oi_1 0.42, o22ai_1 0.45 and mux2_1 0.79, against 0.75 to 1.00 for the ci cells. A stressed device that stays off through the arc changes only its leakage.
+     - moderate
+     - Not built yet, and no issue builds it yet. The pairs whose shift maps agree on every device that does not stay off will form a run class, and only the first shared run of a class will grow a grid. A device stays off when its gate is within a tenth of the supply of its off rail at both end states of the arc.
+     - ``quill:step:run-classes``
+   * - **Q1.** Leaving out one timing group keeps a cell with an input that has no arc. With the B group of nor2_8's vector 00 left out, no worst vector can be chosen for B and the aged nor2_8 holds only the A to Y arc. OpenSTA drops every path through B of a nor2_8 in a netlist without a warning, so an aged path can come out shorter than the fresh one, and neither signoff's liberty check nor the mapping check notices.
+     - serious
+     - Not built yet. A cell with any timing group left out will be left out of that aged library whole and listed, so that a netlist using it fails to link. The vector and factor libraries will still leave out only the vector's timing group. The issue "Repairs from the fifth review, part 2: a model that misses is left out, loudly, and sets that run from the cell list alone" builds it.
+     - ``quill:step:review-point-leaves-model-out``
+   * - **Q2.** The refinement had neither a floor nor a cap. nor2_8 B ``cell_fall`` crosses zero inside the last slew interval (6.1 ps at 650.7 ps and -71.0 ps at 1.5 ns, both at 0.5 fF). At 2.9 ps and -194 % the 0.4 pp rule would have needed the fresh table within 6 fs, and each added row makes new cells with new third points near the same crossing, so the fresh stage would not have ended.
+     - moderate
+     - The %aging rule judges a point only where its fresh delay is at least 1000 r, where r is the largest repeatability of the pair grid's held-out points in the grid cell around the point. A point under that floor is still judged on its delay. A written grid stops at 14 x 14, and a timing group whose refinement would grow past that size is left out and listed with its worst miss. A miss by the fresh rule leaves the group out of every library. A miss by the %aging rule leaves it out of every vector, factor and aged library, and the fresh library keeps the grid that the fresh rule gave it.
+     - ``tests/test_refine_thirds.py::test_only_a_point_over_its_floor_is_judged_on_aging``, ``tests/test_refine_thirds.py::test_a_point_under_its_floor_is_still_judged_on_delay``, ``tests/test_refine_thirds.py::test_a_grid_at_its_cap_that_would_grow_again_is_left_out_with_its_worst_miss``, ``tests/test_refine_thirds.py::test_a_group_at_the_cap_is_left_out_of_the_written_library_and_listed`` and ``quill-derate check omitted`` in ``.ci/run``.
    * - **Q3.** The refinement could write the validation's own coordinates. The validation points were the midpoints of kit intervals 1-2, 3-4 and 6-7, which are dense coordinates, and the first cells' 11 x 13 grid already held every midpoint on one axis. A point on a written row or column judges only the shift's interpolation, so the written grid's part of its error went unjudged there. Run at review at positions 1.25, 3.75 and 6.75 on a CI build at 51.5 mV with no floor applied, 5 of 648 delay values missed %aging by more than 1 pp against none at the midpoints, three of them with fresh delays of 8 to 17 ps at 1,217 ps (nor2_8 A ``cell_fall`` -17.4 pp at 0.66 fF), and the worst delay share rose from 0.36 to 0.86. On the full set's build 124 of 18,504 delay values missed, nearly all falls at 1,217 ps under 1 fF with fresh delays of 3 to 13 ps, against 91 at the midpoints before the %aging refinement.
      - serious
      - The validation points lie at kit positions 1.25, 3.75 and 6.75 in slew and in load (``factors.VALIDATION_POSITIONS``), the geometric one-quarter point of interval 1-2 and the three-quarter points of intervals 3-4 and 6-7, and signoff's aged benches take the same points. Before any run, ``validate.prepare`` fails when one of the validation's slews or loads, the review points' included, equals within a relative 1e-9 a coordinate that a grid can take (``validate.grid_coordinates``): a kit value, a dense midpoint, the one-third or two-thirds point of a dense interval, a start position of the pair grids or the one-third or two-thirds point of a start interval. The message names the cell, the axis, the value and the coordinate. A kit index of other than 7 values fails too. Before the worst vectors' phase, the run's validation fails in the same way when one of them is an index value of a timing table of a validated cell in the written fresh library, compared as computed and as the Liberty writer prints it (7 significant digits), or a coordinate of one of the cell's pair grids (``validate.check_grids``). Both checks pass on the kit's cells of the full set and on the written grids of ``samples/fresh/tt.lib``, and both fail there at the old midpoints. ``reports/validation.md`` still gives the runs at the midpoints.
      - ``tests/test_validation_positions.py::test_positions_are_a_quarter_and_three_quarters_into_unequal_kit_intervals``, ``tests/test_validation_positions.py::test_no_position_is_a_dense_coordinate_a_dense_third_or_a_pair_grid_position``, ``tests/test_validation_positions.py::test_a_planted_candidate_equal_to_a_validation_value_fails_prepare``, ``tests/test_validation_positions.py::test_a_planted_candidate_just_past_the_tolerance``, ``tests/test_validation_positions.py::test_a_start_grid_third_on_a_validation_position_fails_prepare``, ``tests/test_validation_positions.py::test_a_planted_written_index_value_fails_and_one_1e_6_off_passes``, ``tests/test_validation_positions.py::test_a_written_index_printed_from_the_exact_value_fails``, ``tests/test_validation_positions.py::test_a_planted_pair_grid_coordinate_fails``, ``tests/test_validation_positions.py::test_a_kit_index_of_6_values_fails``, ``tests/test_validation_positions.py::test_missing_or_garbled_grids_fail``, ``tests/test_validation_positions.py::test_the_flow_fails_its_validation_on_a_written_clash``, ``tests/test_grids.py::test_held_out_point_at_a_validation_position_fails_the_pair`` and ``quill-derate check validation`` in ``.ci/run``.
+   * - **Q4.** A set taken from the cell list can lack what the mapping and path checks need, and can judge less than ci does. The next release's ss and ff sample (inv_1 and nor2_8) holds no buffer, so ABC stops with status B on its libraries after every simulation has run, and the sample has no enable gate for the ring. A ci plan of 25.8 mV alone would cut the judged point-levels from 783 to 261, and no check would notice.
+     - moderate
+     - Not built yet. No plan will be allowed to judge less than the full set's rule, and a set will have to hold a cell of role ``buffer`` and either name its ring or state that it has none, all checked before any simulation. The issue "Repairs from the fifth review, part 2: a model that misses is left out, loudly, and sets that run from the cell list alone" builds it.
+     - ``quill:step:set-from-cell-list``
+   * - **Q5.** The members of a run class share one table, yet a miss would leave out only one of them. In xnor2_1's A group with B = 1, vectors 00 and 01 reduce to the same devices, so v01 takes the shift tables of v00. A miss on v00 would leave v00 out and keep the same table in v01, unlisted.
+     - serious
+     - Not built yet, and no issue builds it yet. A miss will leave out the timing group of every member of its class, and a member that misses where its representative meets the bound will be listed as a miss of the class rule, with the devices taken as off. Classes are never split on results.
+     - ``quill:step:run-classes``
