@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 from .liberty import LibertyError, parse_file
@@ -81,23 +82,50 @@ def pending_keys(pending_path: Path) -> set:
     return keys
 
 
+def listed(key: str, keys: set) -> bool:
+    """Whether a pending row covers a key; a row's key may hold * for any run of characters."""
+    return key in keys or any("*" in row and fnmatchcase(key, row) for row in keys)
+
+
+def omission_rows(omitted_path: Path) -> list:
+    """(cell, key, reason) of every line of build/omitted.txt, 'CELL KEY REASON'."""
+    path = Path(omitted_path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing; run the characterisation first")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split(" ", 2)
+        if len(parts) < 3 or not parts[2].strip():
+            raise CheckError(f"{path}:{number}: cannot read {line!r}")
+        rows.append(tuple(parts))
+    return rows
+
+
 def unlisted_omissions(omitted_path: Path, pending_path: Path) -> list:
     """Timing groups left out of a written library but absent from the pending list.
 
     Each line of the omitted file is 'CELL ARC REASON'; its row is 'CELL:ARC'.
     """
-    path = Path(omitted_path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing; run the characterisation first")
     keys = pending_keys(pending_path)
-    unlisted = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+    return [(f"{cell}:{key}", reason) for cell, key, reason in omission_rows(omitted_path)
+            if not listed(f"{cell}:{key}", keys)]
+
+
+def listed_absent(omitted_path: Path, pending_path: Path, corner: str) -> dict:
+    """Cells that the aged library of a corner leaves out, each with its reasons, where pending lists them all.
+
+    A cell counts when omitted.txt holds at least one of its '@aged_<corner>'
+    lines and pending covers every one of them.
+    """
+    keys = pending_keys(pending_path)
+    found, unlisted = {}, set()
+    for cell, key, reason in omission_rows(omitted_path):
+        if not key.endswith(f"@aged_{corner}"):
             continue
-        parts = line.split(" ", 2)
-        if len(parts) < 3:
-            raise CheckError(f"{path}:{number}: cannot read {line!r}")
-        key = f"{parts[0]}:{parts[1]}"
-        if key not in keys:
-            unlisted.append((key, parts[2]))
-    return unlisted
+        if listed(f"{cell}:{key}", keys):
+            found.setdefault(cell, []).append(reason)
+        else:
+            unlisted.add(cell)
+    return {cell: reasons for cell, reasons in found.items() if cell not in unlisted}
