@@ -48,7 +48,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **L2.** a221oi_1 with all inputs low is its slowest vector. If one of its points fails and the variant is dropped, selection takes the largest of the other 31 and every check agrees with the optimistic result. A single failed fresh point also dropped the whole cell and the path with it.
      - serious
      - A failed fresh or aged point drops its timing group and keeps the cell, and the group is listed in ``build/omitted.txt``. Selection is made only when every vector of an arc edge ran, otherwise the timing group is left out of the aged library and listed under ``CELL:ARC@aged_<corner>``.
-     - ``tests/test_flow.py::test_failed_point_drops_only_its_timing_group``, ``tests/test_checks.py::test_omitted_groups_must_be_pending``, ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_group_out`` and ``tests/test_worst_check.py::test_group_lacking_from_a_variant``.
+     - ``tests/test_flow.py::test_failed_point_drops_only_its_timing_group``, ``tests/test_checks.py::test_omitted_groups_must_be_pending``, ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_cell_out_whole`` and ``tests/test_worst_check.py::test_a_group_lacking_from_a_variant_leaves_the_cell_out_whole``.
    * - **L3.** The deck names the model file by path, so after an ngspice upgrade or a kit reinstall the deck text is unchanged and old results are replayed. A killed run could be cached as failed, and two workers could tear an entry.
      - serious
      - The key hashes the deck (with each included file named by its digest), every file it includes in turn (the model library and the files it includes), the output of ``ngspice --version`` and a digest of the measurement code. Only an output that ends normally and parses is stored, by rename, with an end marker. A torn entry is run again.
@@ -212,7 +212,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **X4.** With one variant deleted from a vector library, ``worst.py`` left both of the cell's timing groups out and listed them with a wrong reason, while the check failed on the missing variant, so the run passed and CI failed.
      - moderate
      - A variant missing from a vector library is a broken library, and the selection fails on it with the vector named. A timing group missing from one variant is still left out and listed.
-     - ``tests/test_worst.py::test_a_missing_variant_fails`` and ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_group_out``.
+     - ``tests/test_worst.py::test_a_missing_variant_fails`` and ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_cell_out_whole``.
    * - **X5.** No test called the run's new stages, the command-line ``check worst`` or ``kit --aged``, and the committed aged sample came from a standalone ``age``.
      - minor
      - Tests cover the cells and levels of a run, the written aged library against the check written apart, and the cells and benches of ``signoff/aged.ci.toml`` and ``signoff/aged.full.toml``. The sample is taken from the ``.ci/run`` build.

@@ -53,7 +53,7 @@ def write_build(build, names=CI, levels=(51.5,), step=0.002):
                  for name in names for bits in vectors(inputs(name))]
         (lib / "vectors" / f"{corner_name(level)}.lib").write_text(
             library_text(f"{KIT_LIBRARY}_vectors_{corner_name(level)}", cells))
-    (build / "summary.json").write_text(json.dumps({"levels_mv": list(levels)}))
+    (build / "summary.json").write_text(json.dumps({"levels_mv": list(levels), "aging_refinement": {}}))
     (build / "omitted.txt").write_text(f"{names[0]}__v1 A-Y/always@bti_51p5mV round 0 failed\n")
     return lib
 

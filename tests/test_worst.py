@@ -81,16 +81,33 @@ def test_aging_by_hand_over_the_selection_grid():
     assert rise.aging_pct == pytest.approx(100 * 16 * 0.002 / 1.328, rel=1e-6)
 
 
-def test_a_vector_lacking_a_timing_group_leaves_the_group_out():
+def test_a_vector_lacking_a_timing_group_leaves_the_cell_out_whole():
     steps = {"00": (0.002, 0.0), "01": (0.0, 0.0), "10": (0.0, 0.0), "11": (0.0, 0.0)}
     vectors = vectors_library(steps, lacking="10")
     selection = worst.choose(FRESH, vectors, SELECTION, 51.5)
     assert [entry[:2] for entry in selection.omitted] == [("nand2", "B-Y/A")]
     assert {choice.label for choice in selection.choices} == {"A-Y/B"}
+    assert selection.cells_left_out() == ["nand2"]
 
     root = worst.aged_root(FRESH, vectors, selection, "aged", "note")
-    timings = root.group("cell", "nand2").group("pin", "Y").groups("timing")
-    assert [timing.attr("related_pin") for timing in timings] == ["A"]
+    assert root.group("cell", "nand2") is None
+
+
+def test_aged_tables_left_out_by_the_run_leave_the_cell_out_whole():
+    vectors = vectors_library({"00": (0.002, 0.0), "01": (0.0, 0.0), "10": (0.0, 0.0), "11": (0.0, 0.0)})
+    selection = worst.choose(FRESH, vectors, SELECTION, 51.5, left_out={("nand2", "A-Y/B"): "aging refinement: cap"})
+    assert selection.omitted == [("nand2", "A-Y/B", "aging refinement: cap")]
+    assert {choice.label for choice in selection.choices} == {"B-Y/A"}
+    assert worst.aged_root(FRESH, vectors, selection, "aged", "note").group("cell", "nand2") is None
+
+
+def test_a_group_that_the_fresh_library_left_out_leaves_the_cell_out_whole():
+    vectors = vectors_library({"00": (0.002, 0.0), "01": (0.0, 0.0), "10": (0.0, 0.0), "11": (0.0, 0.0)})
+    selection = worst.choose(FRESH, vectors, SELECTION, 51.5, {("nand2", "C-Y/always"): "fresh refinement: cap"})
+    assert selection.omitted == [("nand2", "C-Y/always", "fresh refinement: cap")]
+    assert worst.aged_root(FRESH, vectors, selection, "aged", "note").group("cell", "nand2") is None
+    kept = worst.choose(FRESH, vectors, SELECTION, 51.5, {("nor2", "C-Y/always"): "fresh refinement: cap"})
+    assert not kept.omitted and worst.aged_root(FRESH, vectors, kept, "aged", "note").group("cell", "nand2")
 
 
 def test_aged_library_takes_each_edge_from_its_vector():

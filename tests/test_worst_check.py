@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 
 import pytest
 
-from quill_derate.worst_check import WorstCheckError, check
+from quill_derate.worst_check import WorstCheckError, check, label_key
 
 LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__nor2_1"
@@ -33,6 +33,7 @@ class Case:
     comments: dict = field(default_factory=dict)
     lacking: tuple = ()
     dropped: tuple = ()
+    absent: bool = False
     area: str = "5.0048"
     offset: int = 0
     header: str = "delay_model : table_lookup ;"
@@ -87,7 +88,8 @@ class Case:
         aged_name = f"{LIBRARY}_bti_51p5mV"
         (folder / "fresh" / "tt.lib").write_text(library(LIBRARY, self.fresh()))
         (folder / "vectors" / "bti_51p5mV.lib").write_text(library(f"{LIBRARY}_vectors_bti_51p5mV", self.vectors()))
-        (folder / "aged" / f"{aged_name}.lib").write_text(library(aged_name, self.aged(), self.header))
+        (folder / "aged" / f"{aged_name}.lib").write_text(library(aged_name, "" if self.absent else self.aged(),
+                                                                  self.header))
         return folder / "fresh" / "tt.lib", folder / "vectors", folder / "aged"
 
 
@@ -160,11 +162,46 @@ def test_truncated_vector_library_raises(tmp_path):
         check(*paths, SELECTION, ["51p5mV"])
 
 
-@pytest.mark.parametrize("dropped,passed", [((), False), (("B",), True)])
-def test_group_lacking_from_a_variant(tmp_path, dropped, passed):
-    result = run(tmp_path, Case(lacking=(("11", "B"),), dropped=dropped))
+@pytest.mark.parametrize("dropped, absent, passed", [((), False, False), (("B",), False, False),
+                                                     ((), True, True)])
+def test_a_group_lacking_from_a_variant_leaves_the_cell_out_whole(tmp_path, dropped, absent, passed):
+    result = run(tmp_path, Case(lacking=(("11", "B"),), dropped=dropped, absent=absent))
     assert result.passed is passed, result.problems
-    assert passed or "kept although v11 lacks it" in result.problems[0]
+    if passed:
+        assert result.left_out == [(CELL, "v11 lacks Y from B when !A")]
+    else:
+        assert "kept in the aged library although v11 lacks Y from B when !A" in result.problems[0]
+
+
+def test_a_cell_missing_without_a_reason_fails(tmp_path):
+    result = run(tmp_path, Case(absent=True))
+    assert result.problems == [f"51p5mV {CELL}: missing from the aged library"]
+
+
+@pytest.mark.parametrize("absent, passed", [(True, True), (False, False)])
+def test_aged_tables_left_out_by_the_run_leave_the_cell_out(tmp_path, absent, passed):
+    result = check(*Case(absent=absent).write(tmp_path), SELECTION, ["51p5mV"], left_out={CELL: [("Y", "A", "!B")]})
+    assert result.passed is passed, result.problems
+    assert passed or "kept in the aged library although the run left out the aged tables of Y from A" in \
+        result.problems[0]
+
+
+@pytest.mark.parametrize("absent, passed", [(True, True), (False, False)])
+def test_a_group_left_out_of_the_fresh_library_leaves_the_cell_out(tmp_path, absent, passed):
+    result = check(*Case(absent=absent).write(tmp_path), SELECTION, ["51p5mV"], left_out={CELL: [("Y", "C", None)]})
+    assert result.passed is passed, result.problems
+    assert passed or "although the run left Y from C out of the fresh library" in result.problems[0]
+
+
+@pytest.mark.parametrize("label, key", [("A-Y/!B", ("Y", "A", "!B")), ("CIN-COUT/always", ("COUT", "CIN", None))])
+def test_label_key(label, key):
+    assert label_key(label) == key
+
+
+@pytest.mark.parametrize("label", ["A-Y", "AY/B", "-Y/B", "A-/B", "A-Y/"])
+def test_a_garbled_label_fails(label):
+    with pytest.raises(WorstCheckError):
+        label_key(label)
 
 
 def test_changed_attribute_fails(tmp_path):

@@ -267,8 +267,13 @@ def mapping_check(kit, build):
 def worst_check_command(kit, build):
     lib = build / "lib"
     fresh = lib / "fresh" / "tt.lib"
+    left_out = {}
+    for cell, label in flows.aged_left_out(build):
+        left_out.setdefault(cell, []).append(worst_check.label_key(label))
     result = worst_check.check(fresh, lib / "vectors", lib / "aged", worst_check.kit_selection(kit, fresh),
-                               [worst_check.level_text(level) for level in flows.run_levels(build)])
+                               [worst_check.level_text(level) for level in flows.run_levels(build)], left_out)
+    for name, reason in dict.fromkeys(result.left_out):
+        print(f"  {name}: left out of the aged libraries, because {reason}")
     for problem in result.problems:
         print(f"  {problem}")
     print(f"worst {'PASS' if result.passed else 'FAIL'}: {result.summary()}")

@@ -99,7 +99,6 @@ class CellResult:
     capacitance: dict = field(default_factory=dict)  # pin -> (rise pF, fall pF)
     omitted: list = field(default_factory=list)    # (arc key, reason)
     dense: dict = field(default_factory=dict)      # arc index -> ArcTables on the dense grid, with its third points
-    aging_omitted: dict = field(default_factory=dict)  # arc key -> why its aged tables are left out
 
 
 def capacitance_point(cell) -> tuple:
@@ -452,9 +451,6 @@ def vector_results(fresh: list, stressed: dict, shifts: ShiftTables, level_mv: f
             for tables in result.arcs:
                 if not tables.ok:
                     continue
-                if tables.arc.key in result.aging_omitted:
-                    scaled.omitted.append((tables.arc.key, result.aging_omitted[tables.arc.key]))
-                    continue
                 dropped = shifts.dropped(result.name, run, tables.arc.key) if run else []
                 missing = [edge for edge in factors.EDGES
                            if run and (result.name, run, tables.arc.key, edge) not in shifts.edges]
@@ -635,7 +631,9 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
         flow.log(f"validation: not run, because {not_checked}")
     report["refinement"] = refined
     save_json(report, build / "validation.json")
-    selections = timed("aged libraries", lambda: age(flow, written))
+    left_out = {(result.name, key): reason for result in fresh for key, reason in result.omitted}
+    left_out.update(aging_left_out(refined))
+    selections = timed("aged libraries", lambda: age(flow, written, left_out))
 
     # the omissions and the summary are written before the ranking, which can fail on its own
     summary = summarise(flow, fresh, stressed, shifts, aging, levels, 0.0, vectors)
@@ -864,10 +862,9 @@ def refine_written(flow: Flow, fresh: list, shifts: "ShiftTables | None" = None,
         tables = result.arcs[index]
         arc = tables.arc
         if "left_out" in entry and shifts is not None:
-            # the fresh tables met the fresh rule, so only the tables scaled from them are left out
-            result.aging_omitted[arc.key] = f"aging refinement: {entry['left_out']}"
-            flow.log(f"{result.name} {arc.key}: left out of every vector, factor and aged library, because "
-                     f"{entry['left_out']}")
+            # the fresh tables met the fresh rule; the vector libraries keep the group for signoff and the
+            # validation, and the aged libraries, which users read %aging from, leave its cell out
+            flow.log(f"{result.name} {arc.key}: left out of every aged library, because {entry['left_out']}")
         elif "left_out" in entry:
             gone = ch.ArcTables(arc, [], [])
             gone.failed.append((None, None, entry["left_out"]))
@@ -981,7 +978,39 @@ def aged_folder(build: Path) -> Path:
     return Path(build) / "lib" / "aged"
 
 
-def age(flow: Flow, levels: list) -> list:
+def aging_left_out(refinement: dict) -> dict:
+    """(cell, arc key) -> reason of every timing group whose %aging refinement would pass its cap."""
+    try:
+        return {(cell, arc): f"aging refinement: {entry['left_out']}" for cell, arcs in refinement.items()
+                for arc, entry in arcs.items() if entry.get("left_out")}
+    except (AttributeError, TypeError) as error:
+        raise FlowError(f"the %aging refinement's record is garbled ({error})") from None
+
+
+def refinement_of(build: Path) -> dict:
+    """The %aging refinement a run recorded in build/summary.json."""
+    path = Path(build) / "summary.json"
+    try:
+        found = json.loads(path.read_text())["aging_refinement"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{path}: no %aging refinement ({error})") from None
+    if not isinstance(found, dict):
+        raise FlowError(f"{path}: the %aging refinement is not a table of cells")
+    return found
+
+
+def aged_left_out(build: Path) -> dict:
+    """(cell, arc key) -> reason of every timing group the run left out of the fresh library or of its aged tables.
+
+    The fresh library's are omitted.txt's rows without a level, the aged
+    tables' the %aging refinement's record in summary.json.
+    """
+    found = {(cell, key): reason for cell, key, reason in unaged_omissions(build) if "@" not in key}
+    found.update(aging_left_out(refinement_of(build)))
+    return found
+
+
+def age(flow: Flow, levels: list, left_out: dict | None = None) -> list:
     """The aged library of each level from the fresh and vector libraries in the build.
 
     The callers remove the earlier aged libraries first (run clears build/lib,
@@ -993,7 +1022,7 @@ def age(flow: Flow, levels: list) -> list:
                                       f"{level:g} mV, every other attribute from the fresh library")
 
     try:
-        written = worst.write_aged(flow.build, flow.kit, levels, note)
+        written = worst.write_aged(flow.build, flow.kit, levels, note, left_out)
     except worst.WorstError as error:
         shutil.rmtree(aged_folder(flow.build), ignore_errors=True)
         raise FlowError(str(error)) from None
@@ -1001,8 +1030,9 @@ def age(flow: Flow, levels: list) -> list:
         shutil.rmtree(aged_folder(flow.build), ignore_errors=True)
         raise
     for path, selection in written:
+        gone = selection.cells_left_out()
         flow.log(f"wrote {path}: {len(selection.choices)} arc edges, {len(selection.omitted)} timing groups "
-                 "left out")
+                 f"left out" + (f", so {', '.join(gone)} left out whole" if gone else ""))
     return [selection for _, selection in written]
 
 
@@ -1015,7 +1045,7 @@ def age_build(flow: Flow, asked=None) -> list:
     shutil.rmtree(aged_folder(flow.build), ignore_errors=True)
     kept = unaged_omissions(flow.build)
     write_omitted(flow.build, kept)
-    selections = age(flow, chosen_levels(flow.build, asked))
+    selections = age(flow, chosen_levels(flow.build, asked), aged_left_out(flow.build))
     write_omitted(flow.build, kept + aged_omissions(selections))
     return selections
 

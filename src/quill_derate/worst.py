@@ -35,6 +35,10 @@ class Selection:
     choices: list = field(default_factory=list)
     omitted: list = field(default_factory=list)  # (cell, timing label, reason)
 
+    def cells_left_out(self) -> list:
+        """Cells with a timing group left out, which the aged library leaves out whole."""
+        return list(dict.fromkeys(cell for cell, _, _ in self.omitted))
+
 
 def aged_name(kit_name: str, level_mv: float) -> str:
     return f"{kit_name}_{stress.corner_name(level_mv)}"
@@ -105,13 +109,22 @@ def worst_vector(agings: dict) -> str:
     return max(agings, key=lambda bits: (agings[bits], -vector_index(bits)))
 
 
-def choose(fresh_root: Group, vector_root: Group, selection: dict, level_mv: float) -> Selection:
-    """The worst vector of every arc edge of every fresh cell at one level."""
+def choose(fresh_root: Group, vector_root: Group, selection: dict, level_mv: float,
+           left_out: dict | None = None) -> Selection:
+    """The worst vector of every arc edge of every fresh cell at one level.
+
+    left_out maps (cell, label) to the reason the run left that timing group
+    out, of the fresh library or of the aged tables alone.
+    """
     found = Selection(level_mv)
+    left_out = left_out or {}
     for cell in fresh_root.groups("cell"):
         name = cell.args[0]
         if name not in selection:
             raise WorstError(f"{name}: no selection grid")
+        held = {timing_label(key) for key in timing_groups(cell)}
+        found.omitted += [(name, label, reason) for (owner, label), reason in left_out.items()
+                          if owner == name and label not in held]
         slews, loads = selection[name]
         variants = {bits: vector_root.group("cell", stress.variant_name(name, bits))
                     for bits in vectors(input_pins(cell))}
@@ -122,6 +135,9 @@ def choose(fresh_root: Group, vector_root: Group, selection: dict, level_mv: flo
         groups = {bits: timing_groups(variant) for bits, variant in variants.items()}
         for key, timing in timing_groups(cell).items():
             label = timing_label(key)
+            if (name, label) in left_out:
+                found.omitted.append((name, label, left_out[(name, label)]))
+                continue
             lacking = [bits for bits in variants if key not in groups[bits]]
             if lacking:
                 found.omitted.append((name, label, f"vector {lacking[0]} was left without this timing group at "
@@ -154,7 +170,10 @@ def aged_root(fresh_root: Group, vector_root: Group, selection: Selection, name:
     chosen = {}
     for choice in selection.choices:
         chosen.setdefault((choice.cell, choice.timing), []).append(choice)
-    left_out = {(cell, label) for cell, label, _ in selection.omitted}
+    # a cell kept with an input that has no arc would let OpenSTA drop its paths unwarned
+    gone = set(selection.cells_left_out())
+    root.children = [child for child in root.children
+                     if not (type(child) is Group and child.kind == "cell" and child.args[0] in gone)]
     for cell in root.groups("cell"):
         for pin in cell.groups("pin"):
             kept = []
@@ -163,8 +182,6 @@ def aged_root(fresh_root: Group, vector_root: Group, selection: Selection, name:
                     kept.append(child)
                     continue
                 key = timing_key(pin, child)
-                if (cell.args[0], timing_label(key)) in left_out:
-                    continue
                 choices = chosen.get((cell.args[0], key))
                 if not choices or len(choices) != len(factors.EDGES):
                     raise WorstError(f"{cell.args[0]} {key}: not every edge has a worst vector")
@@ -193,11 +210,13 @@ def place_comment(timing: Group, text: str):
     timing.children.insert(position, Simple("comment", text))
 
 
-def write_aged(build: Path, kit, levels: list, note) -> list:
+def write_aged(build: Path, kit, levels: list, note, left_out: dict | None = None) -> list:
     """An aged library per level from the fresh and vector libraries in build/lib.
 
     Every level's vector library must be there, and every aged library is
-    formed before the first is written.
+    formed before the first is written. A cell with any timing group left
+    out, of a vector or by left_out ((cell, label) -> reason), is left out
+    of that aged library whole.
     """
     vector_paths = {level: build / "lib" / "vectors" / f"{stress.corner_name(level)}.lib" for level in levels}
     for level, path in vector_paths.items():
@@ -215,7 +234,7 @@ def write_aged(build: Path, kit, levels: list, note) -> list:
             vector_root = parse_file(vector_path).root
         except (LibertyError, OSError) as error:
             raise WorstError(f"vector library at {level:g} mV: {error}") from None
-        selection = choose(fresh_root, vector_root, selection_grids, level)
+        selection = choose(fresh_root, vector_root, selection_grids, level, left_out)
         name = aged_name(kit_library.args[0], level)
         formed.append((build / "lib" / "aged" / f"{name}.lib", aged_root(fresh_root, vector_root, selection, name,
                                                                        note(level)), selection))

@@ -25,6 +25,7 @@ class Result:
     timing_groups: int = 0
     edges: int = 0
     problems: list = field(default_factory=list)
+    left_out: list = field(default_factory=list)  # (cell, reason), once a level
 
     @property
     def passed(self) -> bool:
@@ -32,7 +33,8 @@ class Result:
 
     def summary(self) -> str:
         return (f"{self.levels} levels, {self.cells} cells, {self.timing_groups} timing groups, "
-                f"{self.edges} arc edges confirmed, {len(self.problems)} problems")
+                f"{self.edges} arc edges confirmed, {len(self.left_out)} cells rightly left out, "
+                f"{len(self.problems)} problems")
 
 
 def kit_selection(kit, fresh_path) -> dict:
@@ -46,11 +48,16 @@ def kit_selection(kit, fresh_path) -> dict:
     return selection
 
 
-def check(fresh_path, vectors_folder, aged_folder, selection: dict, levels: list) -> Result:
+def check(fresh_path, vectors_folder, aged_folder, selection: dict, levels: list,
+          left_out: dict | None = None) -> Result:
     """Confirm that each aged library holds the worst vector's tables for every arc edge.
 
     selection maps a cell name to its four slews and four loads of the selection grid,
-    and levels names every level the build must hold (51p5mV).
+    and levels names every level the build must hold (51p5mV). A cell must be
+    missing from an aged library exactly when one of its timing groups is
+    left out: left_out maps a cell to the (pin, related pin, when) keys that
+    the run left out of the fresh library or of the aged tables, and every
+    vector must hold every other group of the fresh cell.
     """
     fresh = load(fresh_path)
     library_name = fresh.args[0] if fresh.args else None
@@ -77,7 +84,7 @@ def check(fresh_path, vectors_folder, aged_folder, selection: dict, levels: list
                                    f"{', '.join(vectors.args) or 'nothing'}, not {expected}")
         result.problems += [f"{level} header: {difference}"
                             for difference in differences(fresh, aged, {"cell", "comment"})]
-        check_level(Level(level, fresh, vectors, aged, selection, result))
+        check_level(Level(level, fresh, vectors, aged, selection, result, left_out or {}))
     return result
 
 
@@ -127,6 +134,7 @@ class Level:
     aged: object
     selection: dict
     result: Result
+    left_out: dict = field(default_factory=dict)
 
     def problem(self, text: str):
         self.result.problems.append(f"{self.name} {text}")
@@ -152,6 +160,19 @@ def check_level(level: Level):
             level.problem(f"{name}: {len(cells)} cells of this name in the aged library")
 
     for name, (fresh_cell, *_) in fresh_cells.items():
+        vectors = cell_vectors(fresh_cell)
+        absent = [bits for bits in vectors if f"{name}__v{bits}" not in variants]
+        if absent:
+            level.problem(f"{name}: the vector library lacks " + ", ".join(f"v{bits}" for bits in absent))
+            continue
+        cell_variants = {bits: variants[f"{name}__v{bits}"] for bits in vectors}
+        reason = left_out_reason(level, name, fresh_cell, cell_variants)
+        if reason and name in aged_cells:
+            level.problem(f"{name}: kept in the aged library although {reason}")
+            continue
+        if reason:
+            level.result.left_out.append((name, reason))
+            continue
         if name not in aged_cells:
             level.problem(f"{name}: missing from the aged library")
             continue
@@ -159,16 +180,24 @@ def check_level(level: Level):
         level.result.cells += 1
         for difference in differences(fresh_cell, aged_cell, {"timing"}):
             level.problem(f"{name}: {difference}")
-
-        vectors = cell_vectors(fresh_cell)
-        absent = [bits for bits in vectors if f"{name}__v{bits}" not in variants]
-        if absent:
-            level.problem(f"{name}: the vector library lacks " + ", ".join(f"v{bits}" for bits in absent))
-            continue
         if name not in level.selection:
             raise WorstCheckError(f"{name}: no selection grid given")
-        cell_variants = {bits: variants[f"{name}__v{bits}"] for bits in vectors}
         check_cell(level, name, fresh_cell, aged_cell, cell_variants)
+
+
+def left_out_reason(level: Level, name: str, fresh_cell, variants: dict) -> str | None:
+    """Why a cell must be missing from the aged library, or None where every timing group has its tables."""
+    fresh = timing_groups(fresh_cell, f"{name} of the fresh library")
+    for key in level.left_out.get(name, ()):
+        if key in fresh:
+            return f"the run left out the aged tables of {timing_label(key)}"
+        return f"the run left {timing_label(key)} out of the fresh library"
+    for bits, cell in variants.items():
+        held = timing_groups(cell, f"{name}__v{bits}")
+        lacking = [key for key in fresh if key not in held]
+        if lacking:
+            return f"v{bits} lacks {timing_label(lacking[0])}"
+    return None
 
 
 def cell_vectors(cell) -> list:
@@ -187,6 +216,15 @@ def timing_groups(cell, where: str) -> dict:
     return groups
 
 
+def label_key(label: str) -> tuple:
+    """(pin, related pin, when) of a characterisation arc key such as A-Y/!B or A-Y/always."""
+    arc, slash, state = label.partition("/")
+    related, dash, pin = arc.partition("-")
+    if not (slash and dash and related and pin and state):
+        raise WorstCheckError(f"{label!r} is not an arc key")
+    return pin, related, None if state == "always" else state
+
+
 def timing_label(key) -> str:
     pin, related, when = key
     return f"{pin} from {related}" + (f" when {when}" if when is not None else "")
@@ -202,12 +240,6 @@ def check_cell(level: Level, name: str, fresh_cell, aged_cell, variants: dict):
 
     for key, fresh_group in fresh.items():
         where = f"{name} {timing_label(key)}"
-        lacking = [bits for bits in variants if key not in held[bits]]
-        if lacking:
-            if key in aged:
-                level.problem(f"{where}: kept although " + ", ".join(f"v{bits}" for bits in lacking)
-                              + " lacks it")
-            continue
         if key not in aged:
             level.problem(f"{where}: missing although every vector holds it")
             continue
