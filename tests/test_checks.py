@@ -103,3 +103,82 @@ def test_omitted_check_fails_on_missing_or_garbled_input(tmp_path):
         unlisted_omissions(omitted, pending)
     with pytest.raises(CheckError, match="missing"):
         unlisted_omissions(omitted, tmp_path / "absent")
+
+
+# pending rows with wildcards
+INV = "sky130_fd_sc_hd__inv_1"
+NOR = "sky130_fd_sc_hd__nor2_8"
+
+
+@pytest.mark.parametrize("key,found", [
+    (f"{INV}:A-Y/always@aged_bti_51p5mV", True),
+    (f"{INV}:B-Y/always@aged_bti_25p8mV", True),
+    # another cell whose name starts alike, and the same arc of the vector library
+    (f"{INV}2:A-Y/always@aged_bti_51p5mV", False),
+    (f"{INV}:A-Y/always@bti_51p5mV", False),
+])
+def test_a_wildcard_row_covers_the_keys_it_matches(key, found):
+    from quill_derate.checks import listed
+    assert listed(key, {f"{INV}:*@aged_*", "quill:step:path"}) is found
+
+
+@pytest.mark.parametrize("key", [
+    f"{NOR}:A-Y/!B@aged_bti_51p5mV",   # the exact row's key with a corner after it
+    f"{NOR}:A-Y/!",                     # one character short
+    f"{NOR}:A-Y/!b",                    # another case
+    f" {NOR}:A-Y/!B",
+])
+def test_a_key_just_off_an_exact_row_is_not_listed(key):
+    from quill_derate.checks import listed
+    keys = {f"{NOR}:A-Y/!B"}
+    assert listed(f"{NOR}:A-Y/!B", keys)
+    assert not listed(key, keys)
+
+
+def test_a_wildcard_row_lists_only_the_omissions_it_matches(tmp_path):
+    from quill_derate.checks import unlisted_omissions
+    omitted = tmp_path / "omitted.txt"
+    pending = tmp_path / "pending"
+    omitted.write_text(f"{NOR} A-Y/!B@aged_bti_51p5mV vector 01 was left without this timing group\n"
+                       f"{NOR} A-Y/!B 1 failed points, first at slew 1.5 ns, load 0.43 pF: d2\n"
+                       f"{INV} A-Y/always@aged_bti_34p3mV vector 1 was left without this timing group\n")
+    pending.write_text(f"{NOR}:*@aged_* nor2_8 is dropped from the aged libraries\n")
+    assert unlisted_omissions(omitted, pending) == [
+        (f"{NOR}:A-Y/!B", "1 failed points, first at slew 1.5 ns, load 0.43 pF: d2"),
+        (f"{INV}:A-Y/always@aged_bti_34p3mV", "vector 1 was left without this timing group")]
+
+
+@pytest.mark.parametrize("first", [INV, NOR])
+@pytest.mark.parametrize("unlisted_first", [True, False])
+def test_a_cell_with_an_unlisted_line_is_not_listed_absent(tmp_path, first, unlisted_first):
+    from quill_derate.checks import listed_absent
+    lines = {INV: [f"{INV} A-Y/always@aged_bti_51p5mV vector 1 was left without it\n",
+                   f"{INV} A-Y/always@aged_bti_34p3mV vector 1 was left without it\n"],
+             NOR: [f"{NOR} A-Y/!B@aged_bti_51p5mV vector 01 was left without it\n",
+                   f"{NOR} B-Y/!A@aged_bti_51p5mV vector 10 was left without it\n"]}
+    if not unlisted_first:
+        lines[NOR].reverse()
+    second = NOR if first == INV else INV
+    (tmp_path / "omitted.txt").write_text("".join(lines[first] + lines[second]))
+    # every inv_1 line is listed, and nor2_8's B-Y/!A is not
+    (tmp_path / "pending").write_text(f"{INV}:*@aged_* dropped whole\n{NOR}:A-Y/!B@aged_bti_51p5mV dropped\n")
+    assert listed_absent(tmp_path / "omitted.txt", tmp_path / "pending", "bti_51p5mV") == {
+        INV: ["vector 1 was left without it"]}
+    # at 34.3 mV nor2_8 has no line, so only inv_1 counts
+    assert listed_absent(tmp_path / "omitted.txt", tmp_path / "pending", "bti_34p3mV") == {
+        INV: ["vector 1 was left without it"]}
+
+
+@pytest.mark.parametrize("line", [
+    f"{NOR} A-Y/!B@aged_bti_51p5mV\n",
+    f"{NOR} A-Y/!B@aged_bti_51p5mV  \n",
+    f"{NOR}\n",
+])
+def test_a_garbled_omitted_line_fails_listed_absent(tmp_path, line):
+    from quill_derate.checks import listed_absent
+    (tmp_path / "omitted.txt").write_text(f"{INV} A-Y/always@aged_bti_51p5mV vector 1 was left without it\n" + line)
+    (tmp_path / "pending").write_text(f"{INV}:*@aged_* dropped whole\n")
+    with pytest.raises(CheckError, match="omitted.txt:2: cannot read"):
+        listed_absent(tmp_path / "omitted.txt", tmp_path / "pending", "bti_51p5mV")
+    with pytest.raises(CheckError, match="missing"):
+        listed_absent(tmp_path / "absent.txt", tmp_path / "pending", "bti_51p5mV")

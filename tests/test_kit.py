@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -144,3 +145,189 @@ def test_unknown_cell_prints_nothing(capsys, monkeypatch, shared_kit, option):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "cell sky130_fd_sc_hd__nocell_1 is not in" in captured.err
+
+
+# the aged include of a build
+NOR = "sky130_fd_sc_hd__nor2_8"
+NOR_GONE = (f"{NOR} A-Y/!B@aged_bti_34p3mV vector 01 was left without this timing group at 34.3 mV, so no worst "
+            "vector is chosen\n")
+
+
+class NamedKit:
+    """The stand-in kit under the kit's own library name, so the include's sample path is the committed one."""
+
+    def __init__(self, name=None):
+        from made_up_build import StandInKit
+
+        self.stand_in = StandInKit(name)
+
+    def liberty(self):
+        return parse_text("library (sky130_fd_sc_hd__tt_025C_1v80) {}\n").root
+
+    def cell(self, name):
+        return self.stand_in.cell(name)
+
+
+def aged_build(build, lacking=(), levels=(17.2, 34.3, 51.5), omitted=""):
+    """A build whose aged libraries hold the ci set but for the (cell, level) pairs in lacking."""
+    from quill_derate import flow, stress, worst
+
+    from made_up_build import CI, cell_text, inputs, library_text
+
+    build.mkdir()
+    (build / "summary.json").write_text(json.dumps({"levels_mv": list(levels)}))
+    (build / "omitted.txt").write_text(omitted)
+    folder = build / "lib" / "aged"
+    folder.mkdir(parents=True)
+    for level in flow.written_levels(levels):
+        name = worst.aged_name("sky130_fd_sc_hd__tt_025C_1v80", level)
+        cells = [cell_text(cell, inputs(cell)) for cell in CI if (cell, level) not in lacking]
+        (folder / f"{name}.lib").write_text(library_text(name, cells))
+    return build
+
+
+def aged_kit(capsys, monkeypatch, *options):
+    monkeypatch.setattr(cli, "Kit", NamedKit)
+    status = cli.main(["kit", "--set", "ci", "--aged", *options])
+    return status, capsys.readouterr()
+
+
+@pytest.mark.parametrize("name", ["ci", "full"])
+def test_aged_include_without_a_build_is_the_committed_one(tmp_path, capsys, monkeypatch, name):
+    """The stand-in kit needs no PDK, and a build that holds every cell changes no byte."""
+    monkeypatch.setattr(cli, "Kit", NamedKit)
+    assert cli.main(["kit", "--set", name, "--aged"]) == 0
+    assert capsys.readouterr().out == (SIGNOFF / f"aged.{name}.toml").read_text()
+    if name == "ci":
+        build = aged_build(tmp_path / "build")
+        assert cli.main(["kit", "--set", name, "--aged", "--build", str(build),
+                         "--pending", str(SIGNOFF / "pending")]) == 0
+        assert capsys.readouterr().out == (SIGNOFF / f"aged.{name}.toml").read_text()
+
+
+def test_a_listed_cell_left_out_loses_its_entries_and_bench(tmp_path, capsys, monkeypatch):
+    import tomllib
+
+    from made_up_build import CI
+
+    build = aged_build(tmp_path / "build", lacking=[(NOR, 34.3)], omitted=NOR_GONE)
+    pending = tmp_path / "pending"
+    pending.write_text(f"{NOR}:*@aged_* an aged library drops nor2_8 whole\n")
+    status, captured = aged_kit(capsys, monkeypatch, "--build", str(build), "--pending", str(pending))
+    assert (status, captured.err) == (0, "")
+
+    kept = [name for name in CI if name != NOR]
+    first, rest = cli.aged_include(NamedKit(), "ci", kept).split("\n", 1)
+    comment = f"# {NOR} is left out of the aged libraries of {build} at 34.3 mV, so it has no bench\n"
+    assert captured.out == first + "\n" + comment + rest
+    printed = tomllib.loads(captured.out)
+    assert printed["library"]["cells"] == kept
+    assert "nor2_8" not in " ".join(entry["name"] for entry in printed["cell"] + printed["bench"] + printed["spec"])
+    assert len(printed["bench"]) == 4 and len(printed["spec"]) == 8
+
+
+@pytest.mark.parametrize("pending_text,omitted", [
+    ("quill:step:path the path oscillators are not built\n", NOR_GONE),
+    # a row of another corner, or one of its two lines unlisted
+    (f"{NOR}:*@aged_bti_51p5mV dropped at 51.5 mV\n", NOR_GONE),
+    (f"{NOR}:A-Y/!B@aged_bti_34p3mV dropped\n", NOR_GONE + NOR_GONE.replace("A-Y/!B", "B-Y/!A")),
+    # listed, but omitted.txt gives no line for it
+    (f"{NOR}:*@aged_* dropped\n", ""),
+])
+def test_an_unlisted_cell_left_out_fails_and_prints_nothing(tmp_path, capsys, monkeypatch, pending_text, omitted):
+    build = aged_build(tmp_path / "build", lacking=[(NOR, 34.3)], omitted=omitted)
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text)
+    status, captured = aged_kit(capsys, monkeypatch, "--build", str(build), "--pending", str(pending))
+    assert (status, captured.out) == (2, "")
+    assert f"the aged library of {build} at 34.3 mV leaves out {NOR}, and {pending} does not list it" in captured.err
+
+
+def test_a_cell_left_out_at_every_level_is_named_with_each(tmp_path, capsys, monkeypatch):
+    lacking = [(NOR, level) for level in (17.2, 25.8, 34.3, 51.5)]
+    omitted = "".join(NOR_GONE.replace("bti_34p3mV", f"bti_{corner}") for corner in ("17p2mV", "25p8mV", "34p3mV",
+                                                                                    "51p5mV"))
+    build = aged_build(tmp_path / "build", lacking=lacking, omitted=omitted)
+    pending = tmp_path / "pending"
+    pending.write_text(f"{NOR}:*@aged_* dropped\n")
+    status, captured = aged_kit(capsys, monkeypatch, "--build", str(build), "--pending", str(pending))
+    assert status == 0
+    assert f"left out of the aged libraries of {build} at 17.2, 25.8, 34.3, 51.5 mV" in captured.out
+
+
+def test_a_set_with_no_cell_in_every_aged_library_fails(tmp_path, capsys, monkeypatch):
+    from made_up_build import CI
+
+    build = aged_build(tmp_path / "build", lacking=[(cell, 51.5) for cell in CI],
+                       omitted="".join(f"{cell} A-Y/always@aged_bti_51p5mV dropped\n" for cell in CI))
+    pending = tmp_path / "pending"
+    pending.write_text("sky130_fd_sc_hd__*:*@aged_* dropped\n")
+    status, captured = aged_kit(capsys, monkeypatch, "--build", str(build), "--pending", str(pending))
+    assert (status, captured.out) == (2, "")
+    assert f"no cell of the set ci is in every aged library of {build}" in captured.err
+
+
+def break_summary(build):
+    (build / "summary.json").write_text('{"levels_mv": ')
+
+
+def drop_library(build):
+    next((build / "lib" / "aged").glob("*_bti_25p8mV.lib")).unlink()
+
+
+def garble_library(build):
+    path = next((build / "lib" / "aged").glob("*_bti_51p5mV.lib"))
+    path.write_text(path.read_text().replace("area : 3.75 ;", "area : 3.75", 1).replace("}\n", "", 1))
+
+
+def unname_cell(build):
+    path = next((build / "lib" / "aged").glob("*_bti_51p5mV.lib"))
+    path.write_text(path.read_text().replace(f'cell ("{NOR}")', "cell ()"))
+
+
+def drop_omitted(build):
+    (build / "omitted.txt").unlink()
+
+
+def garble_omitted(build):
+    (build / "omitted.txt").write_text(f"{NOR} A-Y/!B@aged_bti_34p3mV\n")
+
+
+@pytest.mark.parametrize("breaking,message", [
+    (None, "summary.json: no levels of the run to read"),
+    (break_summary, "summary.json: no levels of the run to read"),
+    (drop_library, "the aged library at 25.8 mV is missing"),
+    (garble_library, "the aged library at 51.5 mV cannot be read: "),
+    (unname_cell, "a cell group has no name"),
+    (drop_omitted, "omitted.txt is missing"),
+    (garble_omitted, "cannot read"),
+])
+def test_a_missing_or_garbled_build_fails_and_prints_nothing(tmp_path, capsys, monkeypatch, breaking, message):
+    build = tmp_path / "build"
+    if breaking is not None:
+        aged_build(build, lacking=[(NOR, 34.3)], omitted=NOR_GONE)
+        breaking(build)
+    pending = tmp_path / "pending"
+    pending.write_text(f"{NOR}:*@aged_* dropped\n")
+    status, captured = aged_kit(capsys, monkeypatch, "--build", str(build), "--pending", str(pending))
+    assert (status, captured.out) == (2, "")
+    assert message in captured.err and "Traceback" not in captured.err
+
+
+def test_a_missing_pending_list_fails(tmp_path, capsys, monkeypatch):
+    build = aged_build(tmp_path / "build", lacking=[(NOR, 34.3)], omitted=NOR_GONE)
+    status, captured = aged_kit(capsys, monkeypatch, "--build", str(build), "--pending", str(tmp_path / "absent"))
+    assert (status, captured.out) == (2, "")
+    assert "absent is missing" in captured.err
+
+
+@pytest.mark.parametrize("options,message", [
+    (["--variants", "--build", "build"], "--build and --pending go with --aged"),
+    (["--build", "build"], "--build and --pending go with --aged"),
+    (["--aged", "--pending", "signoff/pending"], "--pending goes with --build"),
+])
+def test_build_and_pending_options_go_with_aged(capsys, monkeypatch, options, message):
+    monkeypatch.setattr(cli, "Kit", NamedKit)
+    assert cli.main(["kit", "--set", "ci", *options]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and message in captured.err

@@ -35,6 +35,7 @@ VARIANT_NETLIST = "build/netlists/{corner}/{cell}.sp"
 # the ci set's build is committed under samples/, and signoff's rebuilt check holds each build to it
 SAMPLED_SET = "ci"
 SAMPLE_LEVEL_MV = 51.5
+DEFAULT_PENDING = "signoff/pending"
 
 
 def stoppable(command):
@@ -56,12 +57,17 @@ def stoppable(command):
 
 
 def kit_command(args):
+    if (args.build is not None or args.pending is not None) and not args.aged:
+        raise checks.CheckError("--build and --pending go with --aged")
+    if args.pending is not None and args.build is None:
+        raise checks.CheckError("--pending goes with --build")
     kit = Kit(args.kit)
     names = flows.cell_set(args.set)
     if args.variants:
         text = variants_include(kit, args.set, names)
     elif args.aged:
-        text = aged_include(kit, args.set, names)
+        build = Path(args.build) if args.build is not None else None
+        text = aged_include(kit, args.set, names, build, Path(args.pending or DEFAULT_PENDING))
     else:
         text = kit_text(kit, names)
     # the whole text is formed first, so an error prints nothing
@@ -88,11 +94,23 @@ def variants_include(kit, set_name: str, names: list) -> str:
     return text
 
 
-def aged_include(kit, set_name: str, names: list) -> str:
-    """signoff/aged.SET.toml: the aged library's cells of the set with their benches, and the sample's check."""
+def aged_include(kit, set_name: str, names: list, build: Path = None, pending: Path = None) -> str:
+    """signoff/aged.SET.toml: the aged library's cells of the set with their benches, and the sample's check.
+
+    With a build, a cell that one of its aged libraries leaves out gets a
+    comment in place of its entries, because its bench could only fail.
+    """
     for name in names:
         kit.cell(name)
-    text = f"# the cells and benches as `quill-derate kit --set {set_name} --aged` prints them\n" + cells_list(names)
+    left_out = left_out_cells(kit, build, pending, names) if build is not None else {}
+    if left_out and len(left_out) == len(names):
+        raise checks.CheckError(f"no cell of the set {set_name} is in every aged library of {build}")
+    text = f"# the cells and benches as `quill-derate kit --set {set_name} --aged` prints them\n"
+    for name, levels in left_out.items():
+        text += (f"# {name} is left out of the aged libraries of {build} at "
+                 f"{', '.join(f'{level:g}' for level in levels)} mV, so it has no bench\n")
+    names = [name for name in names if name not in left_out]
+    text += cells_list(names)
     for name in names:
         text += (f'\n[[cell]]\nname = "{name}"\nbench = "{bench_name(name)}"\n'
                  f'reason = "{AGED_BENCH_REASON}"\n')
@@ -101,6 +119,48 @@ def aged_include(kit, set_name: str, names: list) -> str:
     if set_name == SAMPLED_SET:
         text += rebuilt_section("aged", worst.aged_name(kit.liberty().args[0], SAMPLE_LEVEL_MV))
     return text
+
+
+def aged_cells(kit, build: Path) -> dict:
+    """The names of the cells of each aged library that the run in build wrote, by level."""
+    held = {}
+    for level in flows.run_levels(build):
+        path = flows.aged_folder(build) / f"{worst.aged_name(kit.liberty().args[0], level)}.lib"
+        if not path.is_file():
+            raise checks.CheckError(f"{path}: the aged library at {level:g} mV is missing")
+        try:
+            cells = parse_file(path).root.groups("cell")
+        except (LibertyError, OSError) as error:
+            raise checks.CheckError(f"the aged library at {level:g} mV cannot be read: {error}") from None
+        if not all(cell.args for cell in cells):
+            raise checks.CheckError(f"{path}: a cell group has no name")
+        held[level] = {cell.args[0] for cell in cells}
+    return held
+
+
+def left_out_cells(kit, build: Path, pending: Path, names: list) -> dict:
+    """The cells of names that an aged library of the build lacks, each with the levels that lack it.
+
+    Every such cell must stand on pending at each of those levels.
+    """
+    held = aged_cells(kit, build)
+    left_out = {}
+    for name in names:
+        levels = [level for level, cells in held.items() if name not in cells]
+        if levels:
+            left_out[name] = levels
+    listed = {}
+    for name, levels in left_out.items():
+        for level in levels:
+            corner = stress.corner_name(level)
+            if corner not in listed:
+                listed[corner] = checks.listed_absent(build / "omitted.txt", pending, corner)
+            if name not in listed[corner]:
+                raise checks.CheckError(
+                    f"the aged library of {build} at {level:g} mV leaves out {name}, and {pending} does not list "
+                    f"it (each of its @aged_{corner} lines of {build / 'omitted.txt'} must stand there, and it "
+                    "needs at least one)")
+    return left_out
 
 
 def bench_name(name: str) -> str:
@@ -524,6 +584,9 @@ def main(argv=None):
                          help="print signoff's include of the set's vector library (signoff/vectors.SET.toml)")
     include.add_argument("--aged", action="store_true",
                          help="print signoff's include of the set's aged library (signoff/aged.SET.toml)")
+    kit_parser.add_argument("--build", help="with --aged, leave out the cells that an aged library of this "
+                            "build lacks, each of which must stand on --pending")
+    kit_parser.add_argument("--pending", help=f"with --build, the pending list (default {DEFAULT_PENDING})")
     kit_parser.set_defaults(handler=kit_command)
 
     run_parser = commands.add_parser("run", help="characterise a cell set fresh and aged")

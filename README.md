@@ -51,6 +51,7 @@ Three libraries of the last recorded run are committed as samples (`samples/fres
 | Command | Does |
 |---|---|
 | `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set (with `--variants`, signoff's include of the set's vector library, `signoff/vectors.SET.toml`, and with `--aged`, that of its aged library, `signoff/aged.SET.toml`, each printed whole or, on an error, not at all) |
+| `quill-derate kit --set SET --aged [--build BUILD [--pending signoff/pending]]` | signoff's include of the set's aged library, with `--build` without the cells that an aged library of that build leaves out (section Cell sets) |
 | `quill-derate run --set ci [--review-points signoff/pending]` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the validation (with the `quill:point` rows of the pending list named), the fresh, factor, vector and aged libraries, and the ranking |
 | `quill-derate check validation` | reads `build/validation.json`: every cell is judged at every level of its set, every miss is left out of the written libraries, a review point's row stands exactly while its point misses, and every such row of the set's cells was run |
 | `quill-derate bench aged --cell CELL` | signoff's bench of an aged cell: the aged library at `$SIGNOFF_CORNER` against direct runs from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, printing `worst_bound_ratio` and `worst_aging_error_pp` |
@@ -140,7 +141,7 @@ A cell's %aging at a level pools its arc edges: the summed shift of every `cell_
 
 ## Cell sets
 
-`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1, and2_2 and buf_1) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants and their netlists, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches). The vector and aged includes are, byte for byte, what `quill-derate kit --set SET --variants` and `--aged` print, the ci set's with the `rebuilt` check of its committed sample.
+`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1, and2_2 and buf_1) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants and their netlists, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches). The vector and aged includes are, byte for byte, what `quill-derate kit --set SET --variants` and `--aged` print, the ci set's with the `rebuilt` check of its committed sample. With `--build BUILD`, `--aged` drops a cell that an aged library of that build lacks, with its bench (which could only fail), names it in a comment, and fails unless the pending list (`--pending`, by default `signoff/pending`) covers each of the cell's `@aged_` lines in `BUILD/omitted.txt`.
 
 An aged library takes each arc edge from its own vector, so no one netlist stands for an aged cell, and signoff's `arcs` check cannot simulate it. Each aged cell therefore names a bench (`aged_<cell>`) that stands in for its logic and arcs, while signoff's `liberty` check reads the aged libraries in OpenSTA and Yosys, checks pins, conditions and senses, and fails on any warning. The benches compare the aged tables with direct aged runs at the nine validation points of every arc edge (section Validation). Only the ci set has committed samples for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`, `reports/pair-grids.md`, `reports/full-set.md` and `reports/ranking.md`.
 
