@@ -87,7 +87,7 @@ Arcs come from the Liberty function of each output. Every assignment of the side
 
 Pin capacitance is the charge delivered by the input source over one edge divided by the swing, at the kit's fourth slew and smallest load, the largest over the pin's arcs. It is measured in a session of its own, one point an arc. A point whose measurement fails is recorded as failed, and its timing group is left out of the library and listed in `build/omitted.txt`. CI fails until each such group stands on `signoff/pending` under the key `CELL:ARC` (for example `sky130_fd_sc_hd__nor2_8:A-Y/!B`) with its reason.
 
-The fresh grid is the kit's 7 x 7 grid of each cell, with every interval's geometric midpoint simulated too. Where bilinear interpolation on the current grid misses a midpoint by more than 2.5 % or 1 ps, that midpoint joins the written grid, and the search repeats. Once the shift tables exist, a midpoint also joins where the %aging read bilinearly from the aged and fresh tables (100 x S_t / F_t, with the shift and the fresh value read from the grid) misses the midpoint's own (its simulated fresh delay and its shift interpolated as the factor tables interpolate it) by more than 0.4 percentage point, for any shared run at 17.2, 34.3 or 51.5 mV. The error is linear in the shift, so the unseen levels between them are held too. Only a midpoint with a positive fresh delay is judged on %aging, and the grid can only grow to the dense 13 x 13, so midpoints near a delay's zero crossing may join without any need of the validation. Each step adds the coordinate of the largest miss as a share of its allowance, a point off the grid in one axis before one off in both, and both rules are judged again after every step.
+The fresh grid is the kit's 7 x 7 grid of each cell with every interval's geometric midpoint, the dense 13 x 13 grid, and in every dense cell two more points, at the geometric one-third in slew and in load and at the geometric two-thirds in both (457 points a timing group, all simulated in the fresh sessions). The written grid starts from the kit's grid. Every simulated point off it is read bilinearly from the written grid's nodes, and a point whose reading misses its simulated value by more than 2.5 % or 1 ps adds a coordinate. Once the shift tables exist, a point also adds one where the %aging read from the aged and fresh tables (100 x S_t / F_t, the shift and the fresh value both read from the grid) misses the point's own (its simulated fresh delay and its shift read from the pair grid as the factor tables read it) by more than 0.4 percentage point, for any shared run at 17.2, 34.3 or 51.5 mV. The error is linear in the shift, so the unseen levels between them are held too. %aging is judged only where the point's fresh delay is positive and at least its floor, 1000 times the largest repeatability of the pair grid's held-out points in the grid cell around it, and a point under the floor is judged on the delay rule alone. Each step adds one coordinate for the largest miss as a share of its allowance, a point off the grid in one axis before one off in both. A dense node adds its own coordinate (its slew where it is off in both). A third point takes the axis where the written tables bend more around it (PCHIP against linear interpolation of the written nodes, as the pair grids choose; for %aging the shift's bend plus the fresh bend times shift over fresh) and adds its dense cell's nearer coordinate on that axis, or the farther one. Where both are written, the point's own slew or load becomes a new dense row or column: one more fresh session a cell simulates its nodes and the third points of the two new dense cells, the row joins the written grid, and both rules are judged again on the grown grid. A written grid never passes 14 x 14. A timing group whose grid would pass it is left out and listed in `build/omitted.txt` with its worst miss, its fresh delay, floor and %aging: by the delay rule out of every library, and by the %aging rule out of every aged library, while the fresh, vector and factor libraries keep it for signoff and the validation. `build/summary.json` records both refinements of every timing group (`fresh_refinement`, `aging_refinement`) with each coordinate added and each new dense row.
 
 The written header holds the kit's header values that were read and matched (units, thresholds, slew derate, operating conditions, voltage maps and the other library attributes) and the tables that the project computes. The wire-load models, the power and constraint templates and any template that no written table uses are left out, because the library holds no such data. The ramp's `normalized_driver_waveform` is computed from the slew thresholds and the derate: at an index slew s and normalised voltage v the time is s x derate x v / (upper - lower), so 0.01 ns at 0.5 gives 0.01 x 0.5 / 0.6 ns with the kit's 20 and 80 % thresholds.
 
@@ -125,7 +125,7 @@ Each point runs at dvth = 0 and at its level in one session, at the deck's time 
 | delay and transition of the scaled table against the direct aged run | 5 % or 2 ps, whichever is larger |
 | %aging read from the scaled and fresh tables against the direct runs' (D_aged - D_fresh) / D_fresh | 1 percentage point, where the direct fresh delay is at least the point's floor |
 
-The floor of a point is 1000 times its repeatability r, the change of its shift between the two time steps. The 1 pp is split into 0.4 for the shift's interpolation, 0.4 for the written grid and 0.2 for measurement, and the validation reports each part at the worst point. A timing group of a vector that misses is left out of that vector in every written vector and factor library, and so of every aged library, and listed in `build/omitted.txt` with its worst miss, so it must stand on `signoff/pending`. A vector with no stressed device is judged against the dvth = 0 runs. `reports/validation.md` gives the worst point per cell and level of each set and names the run.
+The floor of a point is 1000 times its repeatability r, the change of its shift between the two time steps. The 1 pp is split into 0.4 for the shift's interpolation, 0.4 for the written grid and 0.2 for measurement, and the validation reports each part at the worst point. A timing group of a vector that misses is left out of that vector in every written vector and factor library, and its cell out of every aged library, and listed in `build/omitted.txt` with its worst miss, so it must stand on `signoff/pending`. A vector with no stressed device is judged against the dvth = 0 runs. `reports/validation.md` gives the worst point per cell and level of each set and names the run.
 
 A `quill:point` row of `signoff/pending` names a point that missed in the random-point score of a review (cell, vector, pin, edge, slew and load). `--review-points signoff/pending` runs each such point of the set's cells at 25.8 and 51.5 mV, the score's levels, on every timing group of its pin. Such a point gates nothing, and `quill-derate check validation` fails while a met point keeps its row or a missed one has none.
 
@@ -133,9 +133,9 @@ signoff cannot simulate an aged library, since each arc edge comes from its own 
 
 ## Worst vector, aged libraries and ranking
 
-An arc edge is one delay table of a timing group (`cell_rise` or `cell_fall`) with its transition table. For each arc edge and level, `quill-derate run` (and `quill-derate age` on its own) reads the written fresh and vector libraries and sums, over the selection grid, the vector's delay less the fresh delay and the fresh delay itself. The vector with the largest ratio of the two sums is the worst, and a tie goes to the lower vector index. Reading the written tables keeps the choice exact against any tool that reads the same files. The aged library of the level is the fresh library with each arc edge's delay and transition tables taken from its worst vector, and a `comment` in the timing group names the vector and its %aging for each edge (and2_2 A at 51.5 mV in the ci sample reads `cell_rise v11 +5.807340 %, cell_fall v01 +5.584692 %`). An inverter's fall is not slowed by any vector at 51.5 mV, so its `cell_fall` comes from the unstressed vector 1 at 0 %. A timing group that some vector of the cell lacks is left out of the aged library and listed in `build/omitted.txt` under `CELL:ARC@aged_<corner>`, so it must stand on `signoff/pending`. The aged libraries are written at 17.2, 34.3 and 51.5 mV and at 25.8 mV, whose vector library comes from interpolated shifts.
+An arc edge is one delay table of a timing group (`cell_rise` or `cell_fall`) with its transition table. For each arc edge and level, `quill-derate run` (and `quill-derate age` on its own) reads the written fresh and vector libraries and sums, over the selection grid, the vector's delay less the fresh delay and the fresh delay itself. The vector with the largest ratio of the two sums is the worst, and a tie goes to the lower vector index. Reading the written tables keeps the choice exact against any tool that reads the same files. The aged library of the level is the fresh library with each arc edge's delay and transition tables taken from its worst vector, and a `comment` in the timing group names the vector and its %aging for each edge (and2_2 A at 51.5 mV in the ci sample reads `cell_rise v11 +5.807340 %, cell_fall v01 +5.584692 %`). An inverter's fall is not slowed by any vector at 51.5 mV, so its `cell_fall` comes from the unstressed vector 1 at 0 %. A cell with a timing group that some vector lacks, that the fresh library left out, or whose aged tables the %aging refinement left out, is left out of the aged library whole, because a cell kept with an input that has no arc lets OpenSTA drop every path through that pin without a warning, while a missing cell stops the link of any netlist that uses it. Each such timing group is listed in `build/omitted.txt` under `CELL:ARC@aged_<corner>`, so it must stand on `signoff/pending` (a row's key may hold `*`). The aged libraries are written at 17.2, 34.3 and 51.5 mV and at 25.8 mV, whose vector library comes from interpolated shifts.
 
-`quill-derate check worst` is the selection check, written apart from `src/quill_derate/worst.py` in `src/quill_derate/worst_check.py`. It pairs each aged library with the vector library of its level, recomputes every vector's %aging of every arc edge, and fails when an arc edge's tables or comment name another vector, when a timing group is kept although a vector lacks it or dropped although every vector has it, when any other attribute differs from the fresh cell, or when a library is missing or does not parse. The planted fault `tests/faults/least_aged.patch` makes the selection take the least-aged vector, and signoff's `faults` check on aged-ci requires this check to fail on it.
+`quill-derate check worst` is the selection check, written apart from `src/quill_derate/worst.py` in `src/quill_derate/worst_check.py`. It pairs each aged library with the vector library of its level, recomputes every vector's %aging of every arc edge, and fails when an arc edge's tables or comment name another vector, when a cell is kept although one of its timing groups is left out (by a vector, or by the run's record of what it left out of the fresh library and of the aged tables) or is missing although none is, when any other attribute differs from the fresh cell, or when a library is missing or does not parse. The planted fault `tests/faults/least_aged.patch` makes the selection take the least-aged vector, and signoff's `faults` check on aged-ci requires this check to fail on it.
 
 A cell's %aging at a level pools its arc edges: the summed shift of every `cell_rise` and `cell_fall` table of the aged library over the selection grid, divided by the summed fresh delay there, so a cell with more arcs does not rank higher for that reason. `quill-derate rank` ranks the cells by it at each level, gives each cell's ratio to inv_1 (above 1, inv_1 underestimates the cell), the spread between the least and the most aged cell, and a histogram of arc-edge %aging per cell (`reports/ranking-ci.png` and `reports/ranking-full.png`). `reports/ranking.md` holds a section for each set and names the run that made it.
 
