@@ -251,7 +251,12 @@ def test_refinement_table_sums_the_grids_and_a_missing_refinement_fails():
     lines = refinement_lines({"c": {"A-Y/always": {"fresh": [11, 13], "written": [12, 13],
                                                    "added": [[0.035, 0.0005, "cell_rise", "aging"]]},
                                     "B-Y/!A": {"fresh": [7, 7], "written": [7, 7], "added": []}}})
-    assert "| c | 2 | 1 | 1 | 192 | 205 | 12 x 13 |" in lines
+    assert "| c | 2 | 1 | 1 | 0 | 192 | 205 | 12 x 13 |" in lines
+    assert lines[-1] == "No timing group's grid would pass 14 x 14, so the refinement left nothing out."
+    lines = refinement_lines({"c": {"A-Y/always": {"fresh": [13, 14], "written": [13, 14], "added": [],
+                                                   "rows": [["load", 0.003]], "left_out": "past 14 x 14"}}})
+    assert "| c | 1 | 0 | 0 | 1 | 182 | 182 | 13 x 14 |" in lines
+    assert lines[-1] == "- c A-Y/always: past 14 x 14"
     with pytest.raises(ReportError):
         refinement_lines(None)
     with pytest.raises(ReportError):

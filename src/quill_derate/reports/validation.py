@@ -251,25 +251,36 @@ def validation_section(set_name: str, report: dict, made_by: str) -> str:
 
 
 def refinement_lines(refinement) -> list:
-    """The written grids of each cell before and after the %aging refinement."""
+    """The written grids of each cell before and after the %aging refinement, and what it left out."""
     if not isinstance(refinement, dict) or not refinement:
         raise ReportError("the validation report holds no refinement of the written grids")
-    rows = []
+    rows, gone = [], []
     for cell, arcs in sorted(refinement.items()):
         try:
             before = sum(entry["fresh"][0] * entry["fresh"][1] for entry in arcs.values())
             after = sum(entry["written"][0] * entry["written"][1] for entry in arcs.values())
             added = [entry for entry in arcs.values() if entry["added"]]
             largest = max(arcs.values(), key=lambda entry: entry["written"][0] * entry["written"][1])
+            new_rows = sum(len(entry.get("rows", [])) for entry in arcs.values())
+            gone += [(cell, arc, entry["left_out"]) for arc, entry in sorted(arcs.items()) if entry.get("left_out")]
         except (KeyError, TypeError, IndexError, AttributeError, ValueError) as error:
             raise ReportError(f"the refinement of {cell} is garbled ({type(error).__name__}: {error})") from None
-        rows.append([cell, len(arcs), len(added), sum(len(entry["added"]) for entry in added), before, after,
-                     f"{largest['written'][0]} x {largest['written'][1]}"])
-    return (["Once the shift tables exist, a midpoint joins a timing group's written grid where the %aging read "
-             "from its tables misses the midpoint's own by more than 0.4 pp at any shared run and direct level. "
-             "Grid points are summed over the cell's timing groups.", ""]
-            + markdown_table(["Cell", "Timing groups", "Grown", "Coordinates added", "Grid points before",
-                              "Grid points after", "Largest grid"], rows))
+        rows.append([cell, len(arcs), len(added), sum(len(entry["added"]) for entry in added), new_rows, before,
+                     after, f"{largest['written'][0]} x {largest['written'][1]}"])
+    lines = (["Once the shift tables exist, a simulated point off the written grid (a dense node, or a one-third or "
+              "two-thirds point of a dense cell) adds a coordinate where the %aging read from the tables misses its "
+              "own by more than 0.4 pp at any shared run and direct level, and where its fresh delay reaches the "
+              "floor. A new row or column is a third point's own slew or load, simulated in one more fresh session. "
+              "Grid points are summed over the cell's timing groups.", ""]
+             + markdown_table(["Cell", "Timing groups", "Grown", "Coordinates added", "New dense rows or columns",
+                               "Grid points before", "Grid points after", "Largest grid"], rows))
+    if gone:
+        lines += ["", "These timing groups would pass the written grid's 14 x 14, so the run left them out of every "
+                  "aged library, each with its worst miss:", ""]
+        lines += [f"- {cell} {arc}: {reason}" for cell, arc, reason in gone]
+    else:
+        lines += ["", "No timing group's grid would pass 14 x 14, so the refinement left nothing out."]
+    return lines
 
 
 def validation(text: str | None, set_name: str, report: dict, made_by: str) -> str:
