@@ -334,3 +334,25 @@ def test_read_equals_bilinear_off_the_grid_and_in_the_last_interval():
     expected = [rf.bilinear(slews, loads, rows.tolist(), s, l) for s, l in zip(at_s, at_l)]
     assert list(found) == expected
     assert found[1] == pytest.approx(11.2)
+
+
+@pytest.mark.parametrize("gap, axis", [(0.9, "slew"), (1.1, "load")])
+def test_bends_closer_than_the_tie_are_equal(gap, axis, monkeypatch):
+    # the load bend exceeds the slew bend by gap times TIE_NS
+    monkeypatch.setattr(rf, "bends", lambda *args: {"slew": 1e-6, "load": 1e-6 + gap * rf.TIE_NS})
+    assert rf.larger_miss(bent("slew"), [], KIT_SLEWS, KIT_LOADS, 0.3, 0.03, 0, 0.5, []) == axis
+
+
+def test_a_written_grid_at_14_x_14_that_would_grow_again_is_left_out():
+    axis_s = [0.01 * 1.3 ** k for k in range(14)]
+    axis_l = [0.001 * 1.3 ** k for k in range(14)]
+    dense = ArcTables(TimingArc("Y", "A", None, "negative_unate", ()), axis_s, axis_l)
+    dense.tables = {name: [[smooth(s, l) for l in axis_l] for s in axis_s] for name in ch.TABLES}
+    dense.extra = {point: {name: smooth(*point) for name in ch.TABLES} for point in rf.third_points(axis_s, axis_l)}
+    point = rf.third_points(axis_s[5:7], axis_l[5:7])[1]
+    dense.extra[point]["cell_fall"] = smooth(*point) / (1 - 0.03)
+    found = rf.refine_grid(dense, axis_s, axis_l)
+    assert found.request is None and found.added == []
+    assert found.left_out.startswith("its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall "
+                                     "fresh")
+    assert rf.MOST_WRITTEN == 14
