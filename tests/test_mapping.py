@@ -8,6 +8,9 @@ from quill_derate.liberty import parse_file
 
 CASES = Path(__file__).parent / "cases" / "mapping"
 SAMPLE = Path(__file__).parents[1] / "samples" / "fresh" / "tt.lib"
+AGED_SAMPLE = Path(__file__).parents[1] / "samples" / "aged" / "sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV.lib"
+NOR = "sky130_fd_sc_hd__nor2_8"
+XNOR = "sky130_fd_sc_hd__xnor2_1"
 needs_tools = pytest.mark.skipif(not (shutil.which("yosys") and shutil.which("sta")),
                                  reason="yosys and sta are not on PATH")
 
@@ -156,11 +159,130 @@ def test_written_libraries_are_listed_whether_or_not_they_exist(tmp_path):
 def test_missing_factor_library_fails(tmp_path):
     libraries = [mapping.Library("fresh", None, SAMPLE),
                  mapping.Library("factor", 17.2, tmp_path / "lib" / "factors" / "bti_17p2mV.lib")]
-    result = mapping.check(libraries, tmp_path / "mapping", ["sky130_fd_sc_hd__buf_1"], [])
+    result = mapping.check(libraries, tmp_path / "mapping", ["sky130_fd_sc_hd__buf_1"], [], tmp_path / "omitted.txt",
+                           tmp_path / "pending")
     assert not result.passed
     assert result.problems == [f"the factor 17.2 mV library {libraries[1].path} is missing"]
     assert list(result.mapped) == ["fresh"] and list(result.timed) == ["fresh"]
     assert abs(result.timed["fresh"]["error_pct"]) <= mapping.SUM_BOUND_PCT
+
+
+# aged libraries that leave cells out
+def listing(tmp_path, omitted, pending):
+    (tmp_path / "omitted.txt").write_text("".join(line + "\n" for line in omitted))
+    (tmp_path / "pending").write_text("".join(line + "\n" for line in pending))
+    return tmp_path / "omitted.txt", tmp_path / "pending"
+
+
+def omitted_line(cell, corner="bti_51p5mV"):
+    return f"{cell} A-Y/B@aged_{corner} no model of vector 00 meets the %aging bound"
+
+
+def pending_row(cell, corner="bti_51p5mV"):
+    return f"{cell}:*@aged_{corner} left out of the aged library"
+
+
+AGED = mapping.Library("aged", 51.5, Path("aged.lib"))
+
+
+def test_listed_absent_cell_is_named(tmp_path):
+    found = mapping.listed_cells(AGED, [NOR], *listing(tmp_path, [omitted_line(NOR)], [pending_row(NOR)]))
+    assert found == {NOR: ["no model of vector 00 meets the %aging bound"]}
+
+
+@pytest.mark.parametrize("rows", [[], [pending_row(NOR, "bti_34p3mV")], [pending_row(XNOR)]])
+def test_the_same_cell_unlisted_fails(tmp_path, rows):
+    with pytest.raises(mapping.MappingError, match=f"aged.lib lacks {NOR} of the fresh library, and the pending "
+                                                   "list does not cover its lines"):
+        mapping.listed_cells(AGED, [NOR], *listing(tmp_path, [omitted_line(NOR)], rows))
+
+
+@pytest.mark.parametrize("text", ["garbled\n", None])
+def test_garbled_or_missing_omitted_file_fails(tmp_path, text):
+    omitted, pending = listing(tmp_path, [], [pending_row(NOR)])
+    if text is None:
+        omitted.unlink()
+    else:
+        omitted.write_text(text)
+    with pytest.raises(mapping.MappingError, match="cannot be read against it: .*(cannot read 'garbled'|missing)"):
+        mapping.listed_cells(AGED, [NOR], omitted, pending)
+
+
+@pytest.mark.parametrize("order", [(NOR, XNOR), (XNOR, NOR)])
+@pytest.mark.parametrize("unlisted", [None, NOR, XNOR])
+def test_two_absent_cells_in_both_orders(tmp_path, order, unlisted):
+    paths = listing(tmp_path, [omitted_line(cell) for cell in order],
+                    [pending_row(cell) for cell in order if cell != unlisted])
+    if unlisted:
+        with pytest.raises(mapping.MappingError, match=f"lacks {unlisted} of the fresh library"):
+            mapping.listed_cells(AGED, [NOR, XNOR], *paths)
+        return
+    assert list(mapping.listed_cells(AGED, [NOR, XNOR], *paths)) == [NOR, XNOR]
+
+
+def aged_without(tmp_path, name):
+    from quill_derate.liberty import write_file
+
+    root = parse_file(AGED_SAMPLE).root
+    root.children = [child for child in root.children if getattr(child, "args", None) != [name]]
+    path = tmp_path / "lib" / "aged" / AGED_SAMPLE.name
+    path.parent.mkdir(parents=True)
+    write_file(root, path)
+    return path
+
+
+@needs_tools
+def test_aged_library_left_out_for_a_listed_cell_is_not_mapped_or_timed(tmp_path):
+    libraries = [mapping.Library("fresh", None, SAMPLE), mapping.Library("aged", 51.5, aged_without(tmp_path, NOR))]
+    omitted, pending = listing(tmp_path, [omitted_line(NOR)], [pending_row(NOR)])
+    result = mapping.check(libraries, tmp_path / "mapping", ["sky130_fd_sc_hd__buf_1"], [51.5], omitted, pending)
+    assert result.passed, result.problems
+    assert result.left_out == {"aged 51.5 mV": {NOR: ["no model of vector 00 meets the %aging bound"]}}
+    assert list(result.mapped) == ["fresh"] and list(result.timed) == ["fresh"]
+
+    # unlisted, it fails and is neither mapped nor timed
+    pending.write_text(pending_row(XNOR) + "\n")
+    result = mapping.check(libraries, tmp_path / "mapping", ["sky130_fd_sc_hd__buf_1"], [51.5], omitted, pending)
+    assert not result.passed and result.left_out == {}
+    assert result.problems == [f"the aged 51.5 mV library {libraries[1].path} lacks {NOR} of the fresh library, "
+                               "and the pending list does not cover its lines of omitted.txt"]
+    assert list(result.mapped) == ["fresh"] and list(result.timed) == ["fresh"]
+
+
+@needs_tools
+def test_check_mapping_counts_a_library_left_out_apart(tmp_path, monkeypatch, capsys):
+    import json
+
+    from quill_derate import cli
+
+    from made_up_build import StandInKit, aged_path
+
+    build = tmp_path / "build"
+    lib = build / "lib"
+    (lib / "fresh").mkdir(parents=True)
+    shutil.copy(SAMPLE, lib / "fresh" / "tt.lib")
+    # the vector sample stands in for the factor library too, as both hold the same cells
+    for folder in ("factors", "vectors"):
+        (lib / folder).mkdir()
+        shutil.copy(SAMPLE.parents[1] / "vectors" / "bti_51p5mV.lib", lib / folder / "bti_51p5mV.lib")
+    aged_path(lib, 51.5).parent.mkdir()
+    aged_without(tmp_path, NOR).rename(aged_path(lib, 51.5))
+    (build / "summary.json").write_text(json.dumps({"levels_mv": [51.5]}))
+    (build / "validation.json").write_text(json.dumps({"run": False}))
+    omitted, pending = listing(build, [omitted_line(NOR)], [pending_row(NOR)])
+    monkeypatch.setattr(cli, "Kit", StandInKit)
+
+    assert cli.main(["check", "mapping", "--build", str(build), "--pending", str(pending)]) == 0
+    out = capsys.readouterr().out
+    assert f"aged 51.5 mV: not mapped or timed, because it leaves out {NOR} (listed)" in out
+    assert out.splitlines()[-1] == ("mapping PASS: 3 of 4 libraries mapped, 1 left out for listed cells, "
+                                    "1 read in OpenSTA, 1 timed")
+    record = json.loads((build / "mapping.json").read_text())
+    assert record["left_out"] == {"aged 51.5 mV": {NOR: ["no model of vector 00 meets the %aging bound"]}}
+
+    pending.write_text(pending_row(XNOR) + "\n")
+    assert cli.main(["check", "mapping", "--build", str(build), "--pending", str(pending)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("mapping FAIL: 3 of 4 libraries mapped, 0 left out")
 
 
 # reports/mapping.md, from the mapping.json that the check wrote on a ci build, cut to the 51.5 mV libraries
@@ -184,7 +306,18 @@ def test_report_gives_arrivals_losses_and_stages():
     assert again.count("## ci set") == 1 and "run two" in again and "run three" in again and "run one" not in again
 
 
-@pytest.mark.parametrize("cut", ["timed", "mapped", "problems"])
+def test_report_names_the_libraries_left_out():
+    from quill_derate.reports.mapping import mapping as page
+
+    record = mapping_record()
+    record["left_out"] = {"aged 34.3 mV": {NOR: ["no model of vector 00 meets the %aging bound"]}}
+    text = page(None, "ci", record, "run one")
+    assert "neither mapped the adder with these libraries nor timed it on them" in text
+    assert f"| aged 34.3 mV | {NOR} | no model of vector 00 meets the %aging bound |" in text
+    assert "Cell left out" not in page(None, "ci", mapping_record(), "run one")
+
+
+@pytest.mark.parametrize("cut", ["timed", "mapped", "problems", "left_out"])
 def test_report_fails_on_a_missing_section(tmp_path, cut):
     import json
 

@@ -1,7 +1,8 @@
 import pytest
 
+from quill_derate.stress import corner_name
 from quill_derate.rank import (MATCHES, OVERESTIMATES, UNDERESTIMATES, RankError, histogram_png, rank_files,
-                               table_markdown)
+                               settle, table_markdown)
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
@@ -48,9 +49,11 @@ def table_text(kind, table):
             f'        }}\n')
 
 
-def library_text(cells, aged, dropped=()):
+def library_text(cells, aged, dropped=(), absent=()):
     text = 'library (test) {\n'
     for name, arcs in cells.items():
+        if aged and name in absent:
+            continue
         text += f'  cell ("{name}") {{\n    pin ("Y") {{\n      direction : output ;\n'
         for number, entry in enumerate(arcs):
             if aged and (name, number) in dropped:
@@ -65,13 +68,14 @@ def library_text(cells, aged, dropped=()):
     return text + '}\n'
 
 
-def write(tmp_path, cells, levels=(51.5,), dropped=()):
+def write(tmp_path, cells, levels=(51.5,), dropped=(), absent=None):
+    """absent maps a level to the cells its aged library leaves out."""
     fresh = tmp_path / "fresh.lib"
     fresh.write_text(library_text(cells, aged=False))
     aged = {}
     for level in levels:
         aged[level] = tmp_path / f"aged_{level:g}.lib"
-        aged[level].write_text(library_text(cells, aged=True, dropped=dropped))
+        aged[level].write_text(library_text(cells, aged=True, dropped=dropped, absent=(absent or {}).get(level, ())))
     return fresh, aged
 
 
@@ -157,13 +161,18 @@ def test_the_cells_ranked_are_those_asked_for(tmp_path):
     ranking = rank_files(fresh, aged, {INVERTER: SELECTION, NOR: SELECTION})
     assert [[cell.cell for cell in level.cells] for level in ranking.levels] == [[INVERTER, NOR]] * 2
 
-    # a cell to rank that an aged library lacks fails, naming the cell and the file
+    # a cell to rank that an aged library lacks and pending does not list fails, naming the cell and the file
     text = aged[34.3].read_text()
     # the last cell goes, and the library's closing brace stays
     aged[34.3].write_text(text[:text.index(f'  cell ("{NOR}")')] + "}\n")
-    with pytest.raises(RankError, match=f"aged_34.3.lib lacks {NOR} of the cells to rank"):
-        rank_files(fresh, aged, {INVERTER: SELECTION, NOR: SELECTION})
-    assert rank_files(fresh, aged, {INVERTER: SELECTION, NAND: SELECTION}).at(34.3).cell(NAND).rank == 1
+    omitted, pending = listing(tmp_path, [], [])
+    found = rank_files(fresh, aged, {INVERTER: SELECTION, NOR: SELECTION})
+    with pytest.raises(RankError, match=f"aged_34.3.lib lacks {NOR} of the cells to rank, and the pending list"):
+        settle(found, omitted, pending)
+    with pytest.raises(RankError, match=f"aged_34.3.lib lacks {NOR} of the cells to rank, and the ranking was not"):
+        table_markdown(found)
+    ranking = settle(rank_files(fresh, aged, {INVERTER: SELECTION, NAND: SELECTION}), omitted, pending)
+    assert ranking.at(34.3).cell(NAND).rank == 1
 
 
 def test_unaged_inverter_fails(tmp_path):
@@ -241,6 +250,115 @@ def test_cell_without_timing_groups_is_not_ranked(tmp_path):
     assert f"{NAND} (no delay table in the fresh library)" in table_markdown(ranking)
 
 
+# cells an aged library leaves out
+THREE = {INVERTER: [arc("A", rise=(20, 5), fall=(15, 5))], NAND: [arc("A", "B", rise=(30, 8), fall=(25, 8))],
+         NOR: [arc("A", "!B", rise=(30, 3), fall=(25, 3))]}
+
+
+def listing(tmp_path, omitted, pending):
+    (tmp_path / "omitted.txt").write_text("".join(line + "\n" for line in omitted))
+    (tmp_path / "pending").write_text("".join(line + "\n" for line in pending))
+    return tmp_path / "omitted.txt", tmp_path / "pending"
+
+
+def omitted_line(cell, arc_key="A-Y/B", corner="bti_51p5mV"):
+    return f"{cell} {arc_key}@aged_{corner} no model of vector 1 meets the %aging bound"
+
+
+def pending_row(cell, arc_key="A-Y/B", corner="bti_51p5mV"):
+    return f"{cell}:{arc_key}@aged_{corner} left out of the aged library"
+
+
+def test_listed_absent_cell_is_named_and_not_ranked(tmp_path):
+    fresh, aged = write(tmp_path, THREE, levels=(34.3, 51.5), absent={51.5: (NAND,)})
+    omitted, pending = listing(tmp_path, [omitted_line(NAND)], [pending_row(NAND)])
+    ranking = settle(rank_files(fresh, aged, {name: SELECTION for name in THREE}), omitted, pending)
+    assert [cell.cell for cell in ranking.at(34.3).cells] == [NAND, INVERTER, NOR]
+    level = ranking.at(51.5)
+    assert [cell.cell for cell in level.cells] == [INVERTER, NOR]
+    assert level.left_out == {NAND: ("no model of vector 1 meets the %aging bound",)}
+    assert level.cell(NOR).ratio == pytest.approx(3 / 5, rel=1e-9)
+    with pytest.raises(RankError, match=f"{NAND} is not ranked at 51.5 mV: left out of the aged library \\(listed\\)"):
+        level.cell(NAND)
+    assert f"Not ranked, because the aged library leaves them out (listed): {NAND}." in table_markdown(ranking)
+
+
+@pytest.mark.parametrize("cell", [NAND, INVERTER])
+@pytest.mark.parametrize("rows", [[], ["{cell}:A-Y/B@aged_bti_34p3mV other corner"], [pending_row(NOR)]])
+def test_the_same_cell_unlisted_fails(tmp_path, cell, rows):
+    fresh, aged = write(tmp_path, THREE, absent={51.5: (cell,)})
+    omitted, pending = listing(tmp_path, [omitted_line(cell)], [row.format(cell=cell) for row in rows])
+    with pytest.raises(RankError, match=f"aged_51.5.lib lacks {cell} of the cells to rank, and the pending list "
+                                        "does not cover its lines"):
+        settle(rank_files(fresh, aged, {name: SELECTION for name in THREE}), omitted, pending)
+
+
+def test_a_cell_with_one_of_two_lines_listed_fails(tmp_path):
+    fresh, aged = write(tmp_path, THREE, absent={51.5: (NAND,)})
+    lines = [omitted_line(NAND), omitted_line(NAND, "B-Y/A")]
+    found = rank_files(fresh, aged, {name: SELECTION for name in THREE})
+    with pytest.raises(RankError, match=f"lacks {NAND} of the cells to rank"):
+        settle(found, *listing(tmp_path, lines, [pending_row(NAND)]))
+    both = settle(found, *listing(tmp_path, lines, [pending_row(NAND), pending_row(NAND, "B-Y/A")]))
+    assert len(both.at(51.5).left_out[NAND]) == 2
+
+
+def test_listed_absent_inverter_leaves_its_level_unranked(tmp_path):
+    from quill_derate.reports.ranking import ranking as ranking_section
+
+    fresh, aged = write(tmp_path, THREE, levels=(34.3, 51.5), absent={51.5: (INVERTER, NOR)})
+    omitted, pending = listing(tmp_path, [omitted_line(INVERTER, "A-Y/always"), omitted_line(NOR, "A-Y/!B")],
+                               [f"{INVERTER}:*@aged_* pending the inverter's own model", pending_row(NOR, "A-Y/!B")])
+    ranking = settle(rank_files(fresh, aged, {name: SELECTION for name in THREE}), omitted, pending)
+    assert ranking.at(34.3).ranked and [cell.cell for cell in ranking.at(34.3).cells] == [NAND, INVERTER, NOR]
+    level = ranking.at(51.5)
+    assert not level.ranked and level.cells == () and list(level.left_out) == [INVERTER, NOR]
+    assert [level.level_mv for level in ranking.ranked_levels()] == [34.3]
+    text = table_markdown(ranking)
+    assert f"No ranking at 51.5 mV, because the aged library leaves out {INVERTER} (listed)" in text
+    assert f"The aged library also leaves out {NOR} (listed)." in text
+    with pytest.raises(RankError, match="no histogram: no ranking at 51.5 mV"):
+        histogram_png(ranking, tmp_path / "ranking.png", 51.5)
+    section = ranking_section(ranking, "ci", "a made-up run", "ranking-ci.png", 51.5)
+    assert "No histogram is drawn" in section and "ranking-ci.png" not in section
+    assert f"| 51.5 | {NOR} | no model of vector 1 meets the %aging bound |" in section
+    assert "![arc-edge %aging per cell at 34.3 mV]" in ranking_section(ranking, "ci", "a run", "ranking-ci.png", 34.3)
+
+
+@pytest.mark.parametrize("omitted", ["garbled", None])
+def test_garbled_or_missing_listing_fails(tmp_path, omitted):
+    fresh, aged = write(tmp_path, THREE, absent={51.5: (NAND,)})
+    omitted_path, pending = listing(tmp_path, [omitted_line(NAND)], [pending_row(NAND)])
+    if omitted is None:
+        omitted_path.unlink()
+    else:
+        omitted_path.write_text(omitted + "\n")
+    found = rank_files(fresh, aged, {name: SELECTION for name in THREE})
+    with pytest.raises(RankError, match="cannot be read against it: .*(cannot read 'garbled'|is missing)"):
+        settle(found, omitted_path, pending)
+    omitted_path, pending = listing(tmp_path, [omitted_line(NAND)], [])
+    pending.unlink()
+    with pytest.raises(RankError, match="pending is missing"):
+        settle(found, omitted_path, pending)
+
+
+@pytest.mark.parametrize("order", [(NAND, NOR), (NOR, NAND)])
+@pytest.mark.parametrize("unlisted", [None, NAND, NOR])
+def test_two_absent_cells_in_both_orders(tmp_path, order, unlisted):
+    fresh, aged = write(tmp_path, THREE, absent={51.5: (NAND, NOR)})
+    keys = {NAND: "A-Y/B", NOR: "A-Y/!B"}
+    rows = [pending_row(cell, keys[cell]) for cell in order if cell != unlisted]
+    omitted, pending = listing(tmp_path, [omitted_line(cell, keys[cell]) for cell in order], rows)
+    found = rank_files(fresh, aged, {name: SELECTION for name in THREE})
+    if unlisted:
+        with pytest.raises(RankError, match=f"lacks {unlisted} of the cells to rank"):
+            settle(found, omitted, pending)
+        return
+    level = settle(found, omitted, pending).at(51.5)
+    assert [cell.cell for cell in level.cells] == [INVERTER]
+    assert list(level.left_out) == [NAND, NOR]
+
+
 def made_up_rank(tmp_path, monkeypatch, *options):
     from quill_derate import cli
 
@@ -278,11 +396,13 @@ def test_rank_fails_on_a_cell_of_the_set_that_an_aged_library_lacks(tmp_path, mo
     write_file(root, aged_path(lib, 34.3))
     capsys.readouterr()
 
-    assert made_up_rank(tmp_path, monkeypatch, "--set", "ci") == 2
+    (tmp_path / "pending").write_text(f"{CI[2]}:*@aged_* another cell\n")
+    assert made_up_rank(tmp_path, monkeypatch, "--set", "ci", "--pending", str(tmp_path / "pending")) == 2
     captured = capsys.readouterr()
     assert f"{aged_path(lib, 34.3)} lacks {CI[1]} of the cells to rank" in captured.err
     assert captured.out == ""
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["build"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["build", "pending"]
+    (tmp_path / "pending").unlink()
 
     # the levels are the run's, and --levels chooses among them
     assert made_up_rank(tmp_path, monkeypatch, "--set", "ci", "--levels", "8.6") == 2
@@ -292,3 +412,67 @@ def test_rank_fails_on_a_cell_of_the_set_that_an_aged_library_lacks(tmp_path, mo
     text = (tmp_path / "ranking.md").read_text()
     assert "### 25.8 mV" in text and "### 51.5 mV" in text and "### 34.3 mV" not in text
     assert all(text.count(f"| {name} |") == 2 for name in CI) and "a221oi_1" not in text
+
+
+def leave_out(path, name):
+    from quill_derate.liberty import parse_file, write_file
+
+    root = parse_file(path).root
+    root.children = [child for child in root.children if getattr(child, "args", None) != [name]]
+    write_file(root, path)
+
+
+def test_rank_names_a_listed_cell_that_an_aged_library_leaves_out(tmp_path, monkeypatch, capsys):
+    from quill_derate import cli
+
+    from made_up_build import CI, StandInKit, aged_path, write_build
+
+    build = tmp_path / "build"
+    lib = write_build(build, levels=(17.2, 34.3, 51.5))
+    monkeypatch.setattr(cli, "Kit", StandInKit)
+    assert cli.main(["age", "--build", str(build)]) == 0
+    leave_out(aged_path(lib, 34.3), CI[1])
+    with (build / "omitted.txt").open("a") as omitted:
+        omitted.write(f"{CI[1]} A-Y/B@aged_bti_34p3mV no model of vector 00 meets the %aging bound\n")
+    (tmp_path / "pending").write_text(f"{CI[1]}:*@aged_bti_34p3mV left out of the aged library\n")
+    capsys.readouterr()
+
+    assert made_up_rank(tmp_path, monkeypatch, "--set", "ci", "--pending", str(tmp_path / "pending")) == 0
+    out = capsys.readouterr().out
+    assert f"{CI[1]} not ranked at 34.3 mV: left out of the aged library (listed)" in out
+    report = (tmp_path / "ranking.md").read_text()
+    assert f"| 34.3 | {CI[1]} | no model of vector 00 meets the %aging bound |" in report
+    # ranked at three of the four levels, and named once in the table of cells left out
+    assert report.count(f"| {CI[1]} |") == 4 and (tmp_path / "ranking-ci.png").is_file()
+
+
+def test_run_ranking_without_a_level_left_states_why(tmp_path, monkeypatch):
+    from quill_derate import cli, flow
+
+    from made_up_build import CI, StandInKit, aged_path, write_build
+
+    build = tmp_path / "build"
+    lib = write_build(build, levels=(17.2, 34.3, 51.5))
+    monkeypatch.setattr(cli, "Kit", StandInKit)
+    assert cli.main(["age", "--build", str(build)]) == 0
+    levels = flow.run_levels(build)
+    with (build / "omitted.txt").open("a") as omitted:
+        for level in levels:
+            leave_out(aged_path(lib, level), INVERTER)
+            omitted.write(f"{INVERTER} A-Y/always@aged_{corner_name(level)} no model of vector 0 meets the bound\n")
+    (tmp_path / "pending").write_text(f"{INVERTER}:*@aged_* the inverter's aged model\n")
+    lines = []
+    run = flow.Flow(build, StandInKit(), workers=1, log=lines.append)
+
+    entry = flow.rank_cells(run, levels, tmp_path / "pending")
+    assert list(entry) == ["17.2", "25.8", "34.3", "51.5"]
+    assert entry["51.5"]["not_ranked"].startswith(f"no ranking at 51.5 mV, because the aged library leaves out "
+                                                  f"{INVERTER} (listed)")
+    assert entry["51.5"]["left_out"] == {INVERTER: ["no model of vector 0 meets the bound"]}
+    assert f"ranking: no level is ranked, because every aged library leaves out {INVERTER} (listed)" in lines
+    assert f"ranking: {INVERTER} not ranked at 17.2 mV: left out of the aged library (listed)" in lines
+
+    # unlisted, the run's ranking fails
+    (tmp_path / "pending").write_text(f"{CI[1]}:*@aged_* another cell\n")
+    with pytest.raises(flow.FlowError, match=f"ranking: .* lacks {INVERTER} of the cells to rank"):
+        flow.rank_cells(run, levels, tmp_path / "pending")

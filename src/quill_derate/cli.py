@@ -223,7 +223,7 @@ def check_command(args):
     if args.name == "worst":
         return worst_check_command(Kit(args.kit), build)
     if args.name == "mapping":
-        return mapping_check(Kit(args.kit), build)
+        return mapping_check(Kit(args.kit), build, Path(args.pending))
     if args.name == "validation":
         passed, lines = validate.check(build, Path(args.pending))
         for line in lines:
@@ -242,12 +242,15 @@ def check_command(args):
     return 0
 
 
-def mapping_check(kit, build):
+def mapping_check(kit, build, pending):
     levels = flows.run_levels(build)
     validation = validate.load_report(build)
     extra = [level for level in validate.CHECKED_LEVELS_MV if level not in levels] if validation["run"] else []
     libraries = mapping.written_libraries(build, kit.liberty().args[0], levels, extra)
-    result = mapping.check(libraries, build / "mapping", flows.buffer_cells(), levels)
+    result = mapping.check(libraries, build / "mapping", flows.buffer_cells(), levels, build / "omitted.txt",
+                           pending)
+    for label, cells in result.left_out.items():
+        print(f"{label}: not mapped or timed, because it leaves out {', '.join(cells)} (listed)")
     for label, mapped in result.mapped.items():
         cells = ", ".join(f"{count} {name}" for name, count in mapped["cells"].items())
         print(f"{label}: {sum(mapped['cells'].values())} cells ({cells})")
@@ -260,7 +263,8 @@ def mapping_check(kit, build):
         print(f"  {problem}")
     mapping.save(result, build / "mapping.json", {"libraries": [str(library.path) for library in libraries]})
     print(f"mapping {'PASS' if result.passed else 'FAIL'}: {len(result.mapped)} of {len(libraries)} libraries "
-          f"mapped, {len(result.read)} read in OpenSTA, {len(result.timed)} timed")
+          f"mapped, {len(result.left_out)} left out for listed cells, {len(result.read)} read in OpenSTA, "
+          f"{len(result.timed)} timed")
     return 0 if result.passed else 1
 
 
@@ -280,22 +284,30 @@ def rank_command(args):
     names = flows.cell_set(args.set)
     if args.report and not args.made_by:
         raise rank.RankError("the ranking report needs --made-by")
-    ranking = flows.rank_libraries(build, Kit(args.kit), flows.chosen_levels(build, args.levels), names)
+    found = flows.rank_libraries(build, Kit(args.kit), flows.chosen_levels(build, args.levels), names)
+    ranking = rank.settle(found, build / "omitted.txt", Path(args.pending))
     table = rank.table_markdown(ranking)
     if args.report:
         # the section and the page are formed before the picture or the report is written
         report = Path(args.report)
         picture = report.with_name(f"{report.stem}-{args.set}.png")
-        ranking.at(args.histogram_level)
+        drawn = ranking.at(args.histogram_level).ranked
         section = ranking_section(ranking, args.set, args.made_by, picture.name, args.histogram_level,
                                   load_summary(build) if args.with_build else None)
         text = report.read_text() if report.is_file() else RANKING_TITLE
         page = with_section(text, ranking_heading(args.set), section)
-        rank.histogram_png(ranking, picture, args.histogram_level)
+        if drawn:
+            rank.histogram_png(ranking, picture, args.histogram_level)
+        else:
+            # an earlier histogram would stand beside a section that has none
+            picture.unlink(missing_ok=True)
         report.write_text(page)
     print(table)
+    for level in ranking.levels:
+        for name in level.left_out:
+            print(f"{name} {rank.left_out_text(level.level_mv)}")
     if args.report:
-        print(f"wrote {report} and {picture}")
+        print(f"wrote {report} and {picture}" if drawn else f"wrote {report}, with no histogram")
     return 0
 
 
@@ -587,6 +599,8 @@ def main(argv=None):
     rank_parser.add_argument("--with-build", action="store_true",
                              help="add the stage times of the run in --build to the section")
     rank_parser.add_argument("--histogram-level", type=float, default=51.5)
+    rank_parser.add_argument("--pending", default="signoff/pending",
+                             help="the pending list that must name each cell an aged library leaves out")
     rank_parser.set_defaults(handler=rank_command)
 
     report_parser = commands.add_parser("report", help="the short report of a ci run and its signoff")

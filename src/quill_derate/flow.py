@@ -1045,22 +1045,40 @@ def rank_libraries(build: Path, kit: Kit, levels: list, names: list):
                            {name: worst.selection_grid(kit.cell(name)) for name in names})
 
 
-def rank_cells(flow: Flow, levels: list) -> dict | None:
-    """The run's ranking for its summary; a run without inv_1 has none, and says so."""
+def rank_cells(flow: Flow, levels: list, pending: Path = Path("signoff/pending")) -> dict | None:
+    """The run's ranking for its summary; a run without inv_1 has none, and says so.
+
+    Each level names the cells that its aged library leaves out and pending
+    lists, and a level without inv_1 states why it has no ranking.
+    """
     names = [cell.args[0] for cell in rank.read_root(flow.build / "lib" / "fresh" / "tt.lib").groups("cell")]
     if rank.INVERTER not in names:
         flow.log(f"ranking: not formed, because {rank.INVERTER} is not among the cells of this run")
         return None
     try:
-        ranking = rank_libraries(flow.build, flow.kit, levels, names)
+        ranking = rank.settle(rank_libraries(flow.build, flow.kit, levels, names), flow.build / "omitted.txt",
+                              pending)
     except rank.RankError as error:
         raise FlowError(f"ranking: {error}") from None
+
+    entries = ranking_data(rank.Ranking(ranking.ranked_levels()))
     for level in ranking.levels:
-        cells = ", ".join(f"{entry.cell.removeprefix('sky130_fd_sc_hd__')} {entry.aging_pct:.3f} % "
-                          f"({entry.ratio:.3f})" for entry in level.cells)
-        flow.log(f"ranking at {level.level_mv:g} mV, %aging (ratio to inv_1): {cells}; spread "
-                 f"{level.spread.difference_pp:.3f} pp")
-    return ranking_data(ranking)
+        for name in level.left_out:
+            flow.log(f"ranking: {name} {rank.left_out_text(level.level_mv)}")
+        key = f"{level.level_mv:g}"
+        if not level.ranked:
+            flow.log(f"ranking: {rank.no_ranking_text(level)}")
+            entries[key] = {"not_ranked": rank.no_ranking_text(level)}
+        else:
+            cells = ", ".join(f"{entry.cell.removeprefix('sky130_fd_sc_hd__')} {entry.aging_pct:.3f} % "
+                              f"({entry.ratio:.3f})" for entry in level.cells)
+            flow.log(f"ranking at {level.level_mv:g} mV, %aging (ratio to inv_1): {cells}; spread "
+                     f"{level.spread.difference_pp:.3f} pp")
+        if level.left_out:
+            entries[key]["left_out"] = {name: list(reasons) for name, reasons in level.left_out.items()}
+    if not ranking.ranked_levels():
+        flow.log(f"ranking: no level is ranked, because every aged library leaves out {rank.INVERTER} (listed)")
+    return {f"{level.level_mv:g}": entries[f"{level.level_mv:g}"] for level in ranking.levels}
 
 
 def ranking_data(ranking) -> dict:

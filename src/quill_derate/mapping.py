@@ -4,7 +4,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import stress, worst
+from . import checks, stress, worst
 from .liberty import LibertyError, parse_file, scale
 from .sta_proof import StaProofError, fault_lines, run_tool, tool, tool_environment
 
@@ -90,6 +90,7 @@ class Result:
     read: list = field(default_factory=list)
     timed: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
+    left_out: dict = field(default_factory=dict)  # aged library -> {cell: reasons} for the listed cells it lacks
 
     @property
     def passed(self) -> bool:
@@ -121,6 +122,26 @@ def read_root(path: Path, label: str):
         return parse_file(path).root
     except (LibertyError, OSError) as error:
         raise MappingError(f"the {label} library {path} cannot be read: {error}") from None
+
+
+def held_cells(root) -> list:
+    return [cell.args[0] for cell in root.groups("cell") if cell.args]
+
+
+def listed_cells(library: Library, lacking: list, omitted_path: Path, pending_path: Path) -> dict:
+    """The cells an aged library lacks, each with its reasons from omitted.txt, where pending lists every one."""
+    named = ", ".join(lacking)
+    try:
+        listed = checks.listed_absent(omitted_path, pending_path, stress.corner_name(library.level))
+    except checks.CheckError as error:
+        raise MappingError(f"the {library.label} library {library.path} lacks {named}, and the pending list "
+                           f"cannot be read against it: {error}") from None
+    unlisted = [name for name in lacking if name not in listed]
+    if unlisted:
+        raise MappingError(f"the {library.label} library {library.path} lacks {', '.join(unlisted)} of the fresh "
+                           "library, and the pending list does not cover "
+                           f"{'its' if len(unlisted) == 1 else 'their'} lines of omitted.txt")
+    return {name: listed[name] for name in lacking}
 
 
 # buffers
@@ -333,14 +354,31 @@ def path_problem(path: TimedPath, label: str) -> str | None:
 
 
 # the check
-def check(libraries: list, folder: Path, wanted_buffers: list, timed_levels: list) -> Result:
+def check(libraries: list, folder: Path, wanted_buffers: list, timed_levels: list, omitted_path: Path,
+          pending_path: Path) -> Result:
     """Map the adder with every library, read those that signoff does not read in OpenSTA, and time the
-    fresh mapping on the fresh and aged libraries, one path summed again from the tables at each."""
+    fresh mapping on the fresh and aged libraries, one path summed again from the tables at each.
+
+    An aged library that lacks cells of the fresh one is neither mapped nor timed. It is counted apart
+    where pending lists each cell it lacks (omitted.txt and pending are read only then), and fails
+    otherwise.
+    """
     result = Result()
     roots = {}
-    for library in libraries:
+    fresh_cells = None
+    # the fresh library goes first, so each aged library can be held to its cells
+    for library in sorted(libraries, key=lambda library: library.kind != "fresh"):
         try:
-            roots[library.label] = root = read_root(library.path, library.label)
+            root = read_root(library.path, library.label)
+            if library.kind == "fresh":
+                fresh_cells = held_cells(root)
+            elif library.kind == "aged" and fresh_cells is not None:
+                held = set(held_cells(root))
+                lacking = [name for name in fresh_cells if name not in held]
+                if lacking:
+                    result.left_out[library.label] = listed_cells(library, lacking, omitted_path, pending_path)
+                    continue
+            roots[library.label] = root
             need_buffer(root, library, wanted_buffers)
             cells = map_adder(library, root, Path(folder) / library.folder_name)
             result.mapped[library.label] = {"path": str(library.path), "cells": dict(sorted(cells.items()))}
@@ -358,6 +396,7 @@ def check(libraries: list, folder: Path, wanted_buffers: list, timed_levels: lis
     timed = [fresh] + [library for library in libraries
                        if library.kind == "aged" and library.level in timed_levels]
     for library in timed:
+        # a library that was not read or was left out has no root
         if library.label not in roots:
             continue
         try:
@@ -386,5 +425,5 @@ def path_record(library: Library, path: TimedPath) -> dict:
 
 def save(result: Result, path: Path, made_from: dict):
     data = dict(made_from, passed=result.passed, problems=result.problems, mapped=result.mapped,
-                read_in_sta=result.read, timed=result.timed)
+                read_in_sta=result.read, timed=result.timed, left_out=result.left_out)
     Path(path).write_text(json.dumps(data, indent=1) + "\n")

@@ -1,7 +1,8 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from . import checks, stress
 from .liberty import LibertyError, parse_file
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -68,16 +69,28 @@ class Spread:
 @dataclass(frozen=True)
 class LevelRanking:
     level_mv: float
-    baseline_pct: float  # inv_1
+    baseline_pct: float | None  # inv_1, None where the aged library leaves it out
     cells: tuple  # largest %aging first
     incomplete: tuple
-    spread: Spread
+    spread: Spread | None
+    absent: tuple = ()  # cells to rank that the aged library does not hold
+    library: str = ""
+    left_out: dict = field(default_factory=dict)  # absent cells that pending lists, with omitted.txt's reasons
 
     def cell(self, name: str) -> CellAging:
         for entry in self.cells:
             if entry.cell == name:
                 return entry
+        if name in self.left_out:
+            raise RankError(f"{name} is {left_out_text(self.level_mv)}")
         raise RankError(f"{name} is not ranked at {self.level_mv:g} mV")
+
+    @property
+    def ranked(self) -> bool:
+        return self.baseline_pct is not None
+
+    def unsettled(self) -> list:
+        return [name for name in self.absent if name not in self.left_out]
 
 
 @dataclass(frozen=True)
@@ -90,6 +103,18 @@ class Ranking:
                 return level
         shown = ", ".join(f"{level.level_mv:g}" for level in self.levels)
         raise RankError(f"no ranking at {level_mv:g} mV (levels {shown})")
+
+    def ranked_levels(self) -> tuple:
+        return tuple(level for level in self.levels if level.ranked)
+
+
+def left_out_text(level_mv: float) -> str:
+    return f"not ranked at {level_mv:g} mV: left out of the aged library (listed)"
+
+
+def no_ranking_text(level: LevelRanking) -> str:
+    return (f"no ranking at {level.level_mv:g} mV, because the aged library leaves out {INVERTER} (listed), "
+            "so no cell can be set against it")
 
 
 # reading
@@ -203,11 +228,12 @@ def verdict(ratio: float) -> str:
 
 
 def rank_level(fresh: dict, aged_root, level_mv: float, selection: dict) -> LevelRanking:
-    measured, incomplete = [], []
+    measured, incomplete, absent = [], [], []
     for name, arcs in fresh.items():
         aged_cell = aged_root.group("cell", name)
         if aged_cell is None:
-            raise RankError(f"the aged library at {level_mv:g} mV lacks {name}")
+            absent.append(name)
+            continue
         aged_groups = timing_groups(aged_cell)
         unknown = sorted(aged_groups.keys() - arcs.keys())
         if unknown:
@@ -218,6 +244,10 @@ def rank_level(fresh: dict, aged_root, level_mv: float, selection: dict) -> Leve
             incomplete.append(Incomplete(name, lacking))
             continue
         measured.append((name, *measure_cell(name, arcs, aged_groups, selection[name], level_mv)))
+
+    # the cells held are still read, so a broken table fails at a level without inv_1 too
+    if INVERTER in absent:
+        return LevelRanking(level_mv, None, (), tuple(incomplete), None, tuple(absent))
 
     # sorted() is stable, so equal figures keep the fresh library's cell order
     measured.sort(key=lambda entry: entry[4], reverse=True)
@@ -232,7 +262,7 @@ def rank_level(fresh: dict, aged_root, level_mv: float, selection: dict) -> Leve
         ratio = aging / baseline
         cells.append(CellAging(name, place, edges, fresh_ns, shift_ns, aging, ratio, verdict(ratio)))
     spread = Spread(cells[-1].cell, cells[-1].aging_pct, cells[0].cell, cells[0].aging_pct)
-    return LevelRanking(level_mv, baseline, tuple(cells), tuple(incomplete), spread)
+    return LevelRanking(level_mv, baseline, tuple(cells), tuple(incomplete), spread, tuple(absent))
 
 
 def rank(fresh_root, aged_roots: dict, selection: dict) -> Ranking:
@@ -240,7 +270,9 @@ def rank(fresh_root, aged_roots: dict, selection: dict) -> Ranking:
 
     aged_roots maps the level in mV to the aged library's root group, and
     selection maps each cell to rank, in order, to its (slews, loads) of the
-    selection grid. A cell that the fresh or an aged library lacks fails.
+    selection grid. A cell that the fresh library lacks fails. A cell that an
+    aged library lacks is kept in its level's absent cells, and settle() must
+    find it on the pending list before the ranking is shown.
     """
     if INVERTER not in selection:
         raise RankError(f"{INVERTER} is not among the cells to rank, so no cell can be set against it")
@@ -252,22 +284,67 @@ def rank(fresh_root, aged_roots: dict, selection: dict) -> Ranking:
 
 
 def rank_files(fresh_path, aged_paths: dict, selection: dict) -> Ranking:
-    """rank() on the libraries in these files; a cell to rank that one of them lacks fails, naming the file."""
+    """rank() on the libraries in these files; a cell to rank that the fresh one lacks fails, naming the file."""
     fresh = read_root(fresh_path)
     aged = {level_mv: read_root(path) for level_mv, path in aged_paths.items()}
-    for path, root in [(fresh_path, fresh)] + [(aged_paths[level_mv], aged[level_mv]) for level_mv in aged]:
-        lacking = lacking_cells(root, selection)
-        if lacking:
-            raise RankError(f"{path} lacks {', '.join(lacking)} of the cells to rank")
-    return rank(fresh, aged, selection)
+    lacking = lacking_cells(fresh, selection)
+    if lacking:
+        raise RankError(f"{fresh_path} lacks {', '.join(lacking)} of the cells to rank")
+    found = rank(fresh, aged, selection)
+    return Ranking(tuple(replace(level, library=str(aged_paths[level_mv]))
+                         for level, level_mv in zip(found.levels, sorted(aged_paths))))
+
+
+def settle(ranking: Ranking, omitted_path, pending_path) -> Ranking:
+    """The ranking with every cell an aged library lacks found on the pending list.
+
+    omitted.txt and pending are read only when a level lacks a cell. A
+    lacking cell passes only where pending covers each of its omitted.txt
+    lines at that level's corner; any other fails, naming the library.
+    """
+    levels = []
+    for level in ranking.levels:
+        if not level.absent:
+            levels.append(level)
+            continue
+        where = level.library or f"the aged library at {level.level_mv:g} mV"
+        try:
+            listed = checks.listed_absent(omitted_path, pending_path, stress.corner_name(level.level_mv))
+        except checks.CheckError as error:
+            raise RankError(f"{where} lacks {', '.join(level.absent)} of the cells to rank, and the pending list "
+                            f"cannot be read against it: {error}") from None
+        unlisted = [name for name in level.absent if name not in listed]
+        if unlisted:
+            raise RankError(f"{where} lacks {', '.join(unlisted)} of the cells to rank, and the pending list does "
+                            f"not cover {'its' if len(unlisted) == 1 else 'their'} lines of omitted.txt")
+        levels.append(replace(level, left_out={name: tuple(listed[name]) for name in level.absent}))
+    return Ranking(tuple(levels))
+
+
+def require_settled(ranking: Ranking):
+    for level in ranking.levels:
+        unsettled = level.unsettled()
+        if unsettled:
+            where = level.library or f"the aged library at {level.level_mv:g} mV"
+            raise RankError(f"{where} lacks {', '.join(unsettled)} of the cells to rank, and the ranking was not "
+                            "set against the pending list")
 
 
 # reporting
 def table_markdown(ranking: Ranking, heading: str = "##") -> str:
+    require_settled(ranking)
     lines = []
     for level in ranking.levels:
-        lines += [f"{heading} {level.level_mv:g} mV", "",
-                  "| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |",
+        lines += [f"{heading} {level.level_mv:g} mV", ""]
+        others = [name for name in level.left_out if name != INVERTER]
+        if not level.ranked:
+            text = no_ranking_text(level)
+            lines.append(f"{text[0].upper()}{text[1:]}.")
+            if others:
+                lines += ["", f"The aged library also leaves out {', '.join(others)} (listed)."]
+            lines.append("")
+            continue
+        lines += ["| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |",
                   "|---|---|---|---|---|---|"]
         for cell in level.cells:
             lines.append(f"| {cell.rank} | {cell.cell} | {len(cell.edges)} | {cell.aging_pct:.3f} | "
@@ -281,6 +358,8 @@ def table_markdown(ranking: Ranking, heading: str = "##") -> str:
                               if entry.missing else f"{entry.cell} (no delay table in the fresh library)"
                               for entry in level.incomplete)
             lines += ["", f"Not ranked, because the aged library lacks timing groups: {shown}."]
+        if others:
+            lines += ["", f"Not ranked, because the aged library leaves them out (listed): {', '.join(others)}."]
         lines.append("")
     return "\n".join(lines)
 
@@ -292,7 +371,10 @@ def histogram_png(ranking: Ranking, path, level_mv: float = 51.5) -> Path:
     from matplotlib import pyplot
     from matplotlib.ticker import MaxNLocator
 
+    require_settled(ranking)
     level = ranking.at(level_mv)
+    if not level.ranked:
+        raise RankError(f"no histogram: {no_ranking_text(level)}")
     values = [edge.aging_pct for cell in level.cells for edge in cell.edges]
     low, high = math.floor(min(values)), math.ceil(max(values))
     if high == low:

@@ -4,7 +4,7 @@ from pathlib import Path
 from .common import ReportError, markdown_table, with_section
 
 MAPPING_TITLE = "# Mapping an adder with the written libraries"
-SECTIONS = ("passed", "problems", "libraries", "mapped", "read_in_sta", "timed")
+SECTIONS = ("passed", "problems", "libraries", "mapped", "read_in_sta", "timed", "left_out")
 
 
 def mapping_heading(set_name: str) -> str:
@@ -60,6 +60,14 @@ def mapping_section(set_name: str, record: dict, made_by: str) -> str:
              f"{len(record['libraries'])} libraries the run wrote, and OpenSTA read with no warning the "
              f"{len(record['read_in_sta'])} that signoff does not read (the factor libraries and the validation's "
              "vector and factor libraries).", ""]
+    if record["left_out"]:
+        lines += ["The aged libraries below leave out cells of the fresh library, and the pending list names each "
+                  "of those cells, so the check neither mapped the adder with these libraries nor timed it on them. "
+                  "The reasons are those of build/omitted.txt.", ""]
+        lines += markdown_table(["Library", "Cell left out", "Reasons"],
+                                [[label, cell, "; ".join(reasons)] for label, cells in record["left_out"].items()
+                                 for cell, reasons in cells.items()])
+        lines.append("")
     if record["passed"]:
         lines += ["Yosys and ABC printed no warning or error beyond ABC's note on a combinational network and, for "
                   "a library with multi-output cells, its note on them.", ""]

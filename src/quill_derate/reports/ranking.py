@@ -20,9 +20,21 @@ def ranking(found, set_name: str, made_by: str, picture: str, histogram_level: f
              "underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts "
              "interpolated in dVth between 17.2 and 34.3 mV.", ""]
     lines += rank.table_markdown(found, heading="###").splitlines()
-    lines += ["", f"![arc-edge %aging per cell at {histogram_level:g} mV]({picture})", "",
-              f"`{picture}` holds the histogram of arc-edge %aging per cell at {histogram_level:g} mV, with "
-              "inv_1's pooled figure marked.", ""]
+    left_out = [[f"{level.level_mv:g}", name, "; ".join(reasons)]
+                for level in found.levels for name, reasons in level.left_out.items()]
+    if left_out:
+        lines += ["", "### Cells left out", "",
+                  "An aged library leaves a cell out whole when one of its timing groups has no model that meets "
+                  "its bound. Each cell below stands on the pending list, is not ranked at its level and is given "
+                  "with the reasons of build/omitted.txt.", ""]
+        lines += markdown_table(["Level (mV)", "Cell", "Reasons"], left_out)
+    if found.at(histogram_level).ranked:
+        lines += ["", f"![arc-edge %aging per cell at {histogram_level:g} mV]({picture})", "",
+                  f"`{picture}` holds the histogram of arc-edge %aging per cell at {histogram_level:g} mV, with "
+                  "inv_1's pooled figure marked.", ""]
+    else:
+        lines += ["", f"No histogram is drawn, because the aged library at {histogram_level:g} mV leaves out "
+                      f"{rank.INVERTER} (listed) and that level has no ranking.", ""]
     if summary is not None:
         stages = summary.get("stage_seconds")
         if not stages:
