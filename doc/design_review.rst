@@ -311,8 +311,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:step:run-classes``
    * - **Q1.** Leaving out one timing group keeps a cell with an input that has no arc. With the B group of nor2_8's vector 00 left out, no worst vector can be chosen for B and the aged nor2_8 holds only the A to Y arc. OpenSTA drops every path through B of a nor2_8 in a netlist without a warning, so an aged path can come out shorter than the fresh one, and neither signoff's liberty check nor the mapping check notices.
      - serious
-     - Not built yet. A cell with any timing group left out will be left out of that aged library whole and listed, so that a netlist using it fails to link. The vector and factor libraries will still leave out only the vector's timing group. The issue "Repairs from the fifth review, part 2: a model that misses is left out, loudly, and sets that run from the cell list alone" builds it.
-     - ``quill:step:review-point-leaves-model-out``
+     - A cell with any timing group left out, of the fresh library, of a vector or of its aged tables by the %aging refinement's cap, is left out of that aged library whole, and each such timing group is listed in ``build/omitted.txt``, so that a netlist using the cell fails to link. The vector and factor libraries still leave out only the vector's timing group. ``quill-derate rank``, ``check mapping`` and ``kit --aged --build`` name each cell an aged library lacks and fail only where pending does not list it. A review point's miss does not yet leave its timing group out (P1).
+     - ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_cell_out_whole``, ``tests/test_worst.py::test_aged_tables_left_out_by_the_run_leave_the_cell_out_whole``, ``tests/test_worst_check.py::test_a_group_lacking_from_a_variant_leaves_the_cell_out_whole``, ``tests/test_rank.py::test_listed_absent_inverter_leaves_its_level_unranked``, ``tests/test_mapping.py::test_aged_library_left_out_for_a_listed_cell_is_not_mapped_or_timed``, ``tests/test_kit.py::test_a_listed_cell_left_out_loses_its_entries_and_bench``, and ``quill-derate check worst`` and ``check mapping`` in ``.ci/run``.
    * - **Q2.** The refinement had neither a floor nor a cap. nor2_8 B ``cell_fall`` crosses zero inside the last slew interval (6.1 ps at 650.7 ps and -71.0 ps at 1.5 ns, both at 0.5 fF). At 2.9 ps and -194 % the 0.4 pp rule would have needed the fresh table within 6 fs, and each added row makes new cells with new third points near the same crossing, so the fresh stage would not have ended.
      - moderate
      - The %aging rule judges a point only where its fresh delay is at least 1000 r, where r is the largest repeatability of the pair grid's held-out points in the grid cell around the point. A point under that floor is still judged on its delay. A written grid stops at 14 x 14, and a timing group whose refinement would grow past that size is left out and listed with its worst miss. A miss by the fresh rule leaves the group out of every library. A miss by the %aging rule leaves it out of every vector, factor and aged library, and the fresh library keeps the grid that the fresh rule gave it.
