@@ -57,7 +57,7 @@ Three libraries of the last recorded run are committed as samples (`samples/fres
 | `quill-derate bench aged --cell CELL` | signoff's bench of an aged cell: the aged library at `$SIGNOFF_CORNER` against direct runs from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, printing `worst_bound_ratio` and `worst_aging_error_pp` |
 | `quill-derate report --validation SET BUILD "RUN"` | writes the set's section of `reports/validation.md` from the build's `validation.json` |
 | `quill-derate age` | the aged libraries again from the fresh and vector libraries of a build, at the levels the run wrote (`build/summary.json`; `--levels` chooses among them); the earlier aged libraries are removed first, so the aged folder holds exactly the new ones, or none when `age` fails |
-| `quill-derate rank --set SET --made-by "..." --report reports/ranking.md [--with-build]` | the ranking of the set's cells against inv_1 from a build's aged libraries at the levels the run wrote, written as the set's section of the report with its histogram `reports/ranking-SET.png`; a cell of the set that a library lacks fails, and nothing is written |
+| `quill-derate rank --set SET --made-by "..." --report reports/ranking.md [--with-build] [--pending signoff/pending]` | the ranking of the set's cells against inv_1 from a build's aged libraries at the levels the run wrote, written as the set's section of the report with its histogram `reports/ranking-SET.png`; a cell of the set that a library leaves out is named and not ranked at that level where the pending list covers its `@aged_` rows in `build/omitted.txt`, a level whose library leaves out inv_1 has no ranking, and an unlisted missing cell fails with nothing written |
 | `quill-derate check mapping` | maps an 8-bit adder with every Liberty file the run in `build` wrote, reads in OpenSTA those that signoff does not read, times the adder fresh and aged and sums one path again from the tables; writes `build/mapping.json` |
 | `quill-derate report --mapping BUILD "RUN"` | writes `reports/mapping.md` from the build's `mapping.json` |
 | `quill-derate check worst` | reads the built aged, vector and fresh libraries and confirms that each arc edge's tables and comment are those of the vector with the largest %aging |
@@ -199,7 +199,7 @@ The OpenSTA proof maps a small accumulator (`src/quill_derate/path/roundtrip.v`)
 
 A written library is only useful to a synthesis flow if Yosys can map a design with it, and ABC's mapper stops with "ABC failed with status B" on a library that holds no buffer. buf_1 is in both sets for that reason, with the role `buffer` in `cells.toml`, and it is characterised, aged, signed off and ranked like any other cell.
 
-`quill-derate check mapping` maps an 8-bit adder with carry-in (`src/quill_derate/path/add8.v`) with every Liberty file the run wrote: the fresh library, the factor, vector and aged libraries at every written level, and the factor and vector libraries that the validation writes at 8.6 and 42.9 mV. Yosys runs `add8_map.tcl` (`synth -flatten`, `abc -liberty`, `hierarchy -check`, `check -assert`, `stat -liberty`). The check fails on a missing or unreadable library, on a library without a buffer (before Yosys is called, naming the set's buffer), on any warning or error from Yosys or ABC except ABC's notes on a combinational network and on multi-output cells, and on a mapped netlist that holds a cell outside the library or an internal gate left unmapped. OpenSTA also reads each library that signoff does not read, the factor libraries and the validation's vector and factor libraries (`read_liberty.tcl`), and any warning fails.
+`quill-derate check mapping` maps an 8-bit adder with carry-in (`src/quill_derate/path/add8.v`) with every Liberty file the run wrote: the fresh library, the factor, vector and aged libraries at every written level, and the factor and vector libraries that the validation writes at 8.6 and 42.9 mV. Yosys runs `add8_map.tcl` (`synth -flatten`, `abc -liberty`, `hierarchy -check`, `check -assert`, `stat -liberty`). The check fails on a missing or unreadable library, on a library without a buffer (before Yosys is called, naming the set's buffer), on any warning or error from Yosys or ABC except ABC's notes on a combinational network and on multi-output cells, and on a mapped netlist that holds a cell outside the library or an internal gate left unmapped. OpenSTA also reads each library that signoff does not read, the factor libraries and the validation's vector and factor libraries (`read_liberty.tcl`), and any warning fails. An aged library that leaves out cells of the fresh library is neither mapped nor timed; the check names the cells it lacks and fails unless the pending list covers their `@aged_` rows in `build/omitted.txt`.
 
 The netlist mapped with the fresh library is then timed in OpenSTA (`add8_sta.tcl` and `add8.sdc`, 50 ps input transition and 5 fF on each output) on the fresh library and on the aged library of each level, and the worst path to `co` is reported. Each stage of that path is read again from the library's own `cell_rise` or `cell_fall` table by the project's bilinear interpolation, at the input slew and output load that OpenSTA reports, from the timing group whose `timing_sense` fits the stage's edges (the largest where several fit). The sum must agree with OpenSTA's arrival within 1 % on every timed library. `reports/mapping.md` gives the cells of each mapping, the `co` arrival and its loss against fresh at each level, and the summed path, and names the run that made it.
 
