@@ -315,8 +315,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_cell_out_whole``, ``tests/test_worst.py::test_aged_tables_left_out_by_the_run_leave_the_cell_out_whole``, ``tests/test_worst_check.py::test_a_group_lacking_from_a_variant_leaves_the_cell_out_whole``, ``tests/test_rank.py::test_listed_absent_inverter_leaves_its_level_unranked``, ``tests/test_mapping.py::test_aged_library_left_out_for_a_listed_cell_is_not_mapped_or_timed``, ``tests/test_kit.py::test_a_listed_cell_left_out_loses_its_entries_and_bench``, and ``quill-derate check worst`` and ``check mapping`` in ``.ci/run``.
    * - **Q2.** The refinement had neither a floor nor a cap. nor2_8 B ``cell_fall`` crosses zero inside the last slew interval (6.1 ps at 650.7 ps and -71.0 ps at 1.5 ns, both at 0.5 fF). At 2.9 ps and -194 % the 0.4 pp rule would have needed the fresh table within 6 fs, and each added row makes new cells with new third points near the same crossing, so the fresh stage would not have ended.
      - moderate
-     - The %aging rule judges a point only where its fresh delay is at least 1000 r, where r is the largest repeatability of the pair grid's held-out points in the grid cell around the point. A point under that floor is still judged on its delay. A written grid stops at 14 x 14, and a timing group whose refinement would grow past that size is left out and listed with its worst miss. A miss by the fresh rule leaves the group out of every library. A miss by the %aging rule leaves it out of every vector, factor and aged library, and the fresh library keeps the grid that the fresh rule gave it.
-     - ``tests/test_refine_thirds.py::test_only_a_point_over_its_floor_is_judged_on_aging``, ``tests/test_refine_thirds.py::test_a_point_under_its_floor_is_still_judged_on_delay``, ``tests/test_refine_thirds.py::test_a_grid_at_its_cap_that_would_grow_again_is_left_out_with_its_worst_miss``, ``tests/test_refine_thirds.py::test_a_group_at_the_cap_is_left_out_of_the_written_library_and_listed`` and ``quill-derate check omitted`` in ``.ci/run``.
+     - The %aging rule judges a point only where its fresh delay is at least 1000 r, where r is the largest repeatability of the pair grid's held-out points in the grid cell around the point. A point under that floor is still judged on its delay. A written grid stops at 14 x 14, and a timing group whose refinement would grow past that size is left out and listed with its worst miss. A miss by the fresh rule leaves the group out of every library. A miss by the %aging rule leaves its cell out of every aged library, while the fresh, vector and factor libraries keep the grid that the fresh rule gave it, for signoff and for the validation, which judges the group at its own points. Run on the ci set, the floors came out at 1.1 to 2.5 ps, so points just over them near the fresh delay's zero crossing (inv_1 ``cell_fall`` at 0.90 ns and 0.96 fF, fresh 1.909 ps, %aging -355 %) are still judged at 0.4 pp, and the caps leave inv_1, nor2_8 and xnor2_1 out of every aged library of the ci run (``quill:limit:aging-floor-near-zero``).
+     - ``tests/test_refine_thirds.py::test_only_a_point_over_its_floor_is_judged_on_aging``, ``tests/test_refine_thirds.py::test_a_point_under_its_floor_is_still_judged_on_delay``, ``tests/test_refine_thirds.py::test_a_grid_at_its_cap_that_would_grow_again_is_left_out_with_its_worst_miss``, ``tests/test_refine_thirds.py::test_a_group_at_the_cap_is_left_out_of_the_written_library_and_listed``, ``tests/test_refine_thirds.py::test_a_written_grid_at_14_x_14_that_would_grow_again_is_left_out``, ``quill-derate check omitted`` in ``.ci/run`` and ``quill:limit:aging-floor-near-zero``.
    * - **Q3.** The refinement could write the validation's own coordinates. The validation points were the midpoints of kit intervals 1-2, 3-4 and 6-7, which are dense coordinates, and the first cells' 11 x 13 grid already held every midpoint on one axis. A point on a written row or column judges only the shift's interpolation, so the written grid's part of its error went unjudged there. Run at review at positions 1.25, 3.75 and 6.75 on a CI build at 51.5 mV with no floor applied, 5 of 648 delay values missed %aging by more than 1 pp against none at the midpoints, three of them with fresh delays of 8 to 17 ps at 1,217 ps (nor2_8 A ``cell_fall`` -17.4 pp at 0.66 fF), and the worst delay share rose from 0.36 to 0.86. On the full set's build 124 of 18,504 delay values missed, nearly all falls at 1,217 ps under 1 fF with fresh delays of 3 to 13 ps, against 91 at the midpoints before the %aging refinement.
      - serious
      - The validation points lie at kit positions 1.25, 3.75 and 6.75 in slew and in load (``factors.VALIDATION_POSITIONS``), the geometric one-quarter point of interval 1-2 and the three-quarter points of intervals 3-4 and 6-7, and signoff's aged benches take the same points. Before any run, ``validate.prepare`` fails when one of the validation's slews or loads, the review points' included, equals within a relative 1e-9 a coordinate that a grid can take (``validate.grid_coordinates``): a kit value, a dense midpoint, the one-third or two-thirds point of a dense interval, a start position of the pair grids or the one-third or two-thirds point of a start interval. The message names the cell, the axis, the value and the coordinate. A kit index of other than 7 values fails too. Before the worst vectors' phase, the run's validation fails in the same way when one of them is an index value of a timing table of a validated cell in the written fresh library, compared as computed and as the Liberty writer prints it (7 significant digits), or a coordinate of one of the cell's pair grids (``validate.check_grids``). Both checks pass on the kit's cells of the full set and on the written grids of ``samples/fresh/tt.lib``, and both fail there at the old midpoints. ``reports/validation.md`` still gives the runs at the midpoints.
