@@ -340,3 +340,11 @@ def test_worst_vectors_name_the_groups_left_out():
     lines = worst_vectors({"worst": found, "omitted": omitted})
     assert "- c B-Y/!A@aged_bti_51p5mV: vector 10 was left without this timing group at 51.5 mV" in lines
     assert not any("round 0 failed" in line for line in lines)
+
+
+def test_a_stage_label_with_spaces_counts():
+    extra = ["8300 fresh rows fresh 0: 1 sessions, 50 points to run",
+             "8400 fresh rows fresh 0: session a__fresh_rows0, 50 points, 10.0 s, ok, 1 of 1 sessions"]
+    text = full_run(run_log(*extra), "ci job 7", 2)
+    assert "| fresh rows fresh 0 | 1 | 50 | 100 |" in text
+    assert "4 of 6 sessions finished, 650 of 1050 points" in text

@@ -221,7 +221,7 @@ def test_a_new_row_is_simulated_and_joins_the_dense_and_written_grids(tmp_path):
     entry = found[cell.name][dense.arc.key]
     assert ["slew", THIRD[0]] in entry["rows"] and not entry["left_out"]
     label, name, points = ran[0]
-    assert label == "fresh rows fresh 0" and name == f"{cell.name}__fresh_rows0"
+    assert label == "fresh-rows-fresh-0" and name == f"{cell.name}__fresh_rows0"
     assert points == rf.new_points(dense_tables(), "slew", THIRD[0])
     # the row's values are the simulation's, not a read of the grid
     row = dense.slews.index(THIRD[0])

@@ -839,7 +839,7 @@ def refine_written(flow: Flow, fresh: list, shifts: "ShiftTables | None" = None,
         if requests:
             label = f"{phase}_rows{number}"
             sessions, wanted = row_sessions(flow, fresh, requests, label)
-            [measured] = flow.pool([(f"fresh rows {phase} {number}", sessions, flow.runs("fresh"))])
+            [measured] = flow.pool([(f"fresh-rows-{phase}-{number}", sessions, flow.runs("fresh"))])
             by_cell = {found_session.session.name: found_session for found_session in measured}
             for key, (axis, value) in requests.items():
                 entry = entries[key]

@@ -4,9 +4,10 @@ from pathlib import Path
 
 from .common import ReportError, arc_items, direct_grids, markdown_table, stage_rows, worst
 
-_STAMPED = re.compile(r"^(\d+) (\S+): session (\S+), (\d+) points, ([\d.]+) s, (ok|FAILED|from the cache), "
+# a stage's label may hold spaces, as the fresh rows' labels did before they took hyphens
+_STAMPED = re.compile(r"^(\d+) ([^:]+?): session (\S+), (\d+) points, ([\d.]+) s, (ok|FAILED|from the cache), "
                       r"(\d+) of (\d+) sessions$")
-_PLANNED = re.compile(r"^(\d+) ([\w-]+): (\d+) sessions, (\d+) points to run$")
+_PLANNED = re.compile(r"^(\d+) ([^:]+?): (\d+) sessions, (\d+) points to run$")
 _SHARED = re.compile(r"^\d+ (\S+): (\d+) shared runs ")
 FULL_HEADING = "## Full set"
 
