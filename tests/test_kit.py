@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -101,10 +102,10 @@ def test_variants_list_every_vector_in_pin_order(capsys, shared_kit):
 
 
 @pytest.mark.kit
-@pytest.mark.parametrize("include,option", [("vectors", "--variants"), ("aged", "--aged")])
+@pytest.mark.parametrize("include,option", [("vectors", "--variants")])
 @pytest.mark.parametrize("name", ["ci", "full"])
 def test_printed_includes_are_the_committed_ones(capsys, shared_kit, include, option, name):
-    """signoff/vectors.SET.toml and signoff/aged.SET.toml are what kit prints, byte for byte."""
+    """signoff/vectors.SET.toml is what kit prints, byte for byte; the aged includes follow a build (below)."""
     assert cli.main(["kit", "--set", name, option]) == 0
     assert capsys.readouterr().out == (SIGNOFF / f"{include}.{name}.toml").read_text()
 
@@ -193,16 +194,38 @@ def aged_kit(capsys, monkeypatch, *options):
 
 
 @pytest.mark.parametrize("name", ["ci", "full"])
-def test_aged_include_without_a_build_is_the_committed_one(tmp_path, capsys, monkeypatch, name):
-    """The stand-in kit needs no PDK, and a build that holds every cell changes no byte."""
+def test_the_committed_aged_include_is_what_kit_prints(tmp_path, capsys, monkeypatch, name):
+    """Without a build where it names no cell left out, and otherwise for a build that leaves out exactly those."""
+    from quill_derate import flow, stress, worst
+
+    from made_up_build import cell_text, library_text
+
     monkeypatch.setattr(cli, "Kit", NamedKit)
-    assert cli.main(["kit", "--set", name, "--aged"]) == 0
-    assert capsys.readouterr().out == (SIGNOFF / f"aged.{name}.toml").read_text()
-    if name == "ci":
-        build = aged_build(tmp_path / "build")
-        assert cli.main(["kit", "--set", name, "--aged", "--build", str(build),
-                         "--pending", str(SIGNOFF / "pending")]) == 0
-        assert capsys.readouterr().out == (SIGNOFF / f"aged.{name}.toml").read_text()
+    committed = (SIGNOFF / f"aged.{name}.toml").read_text()
+    gone = {cell: [float(level) for level in levels.split(", ")] for cell, levels in re.findall(
+        r"^# (\S+) is left out of the aged libraries of build at ([\d., ]+) mV, so it has no bench$", committed,
+        re.MULTILINE)}
+    if not gone:
+        assert cli.main(["kit", "--set", name, "--aged"]) == 0
+        assert capsys.readouterr().out == committed
+    build = tmp_path / "build"
+    folder = build / "lib" / "aged"
+    folder.mkdir(parents=True)
+    levels = (17.2, 34.3, 51.5)
+    (build / "summary.json").write_text(json.dumps({"levels_mv": list(levels)}))
+    omitted, rows = "", ""
+    for level in flow.written_levels(levels):
+        aged = worst.aged_name("sky130_fd_sc_hd__tt_025C_1v80", level)
+        cells = [cell_text(cell, ["A"]) for cell in flow.cell_set(name) if level not in gone.get(cell, ())]
+        (folder / f"{aged}.lib").write_text(library_text(aged, cells))
+        omitted += "".join(f"{cell} A-Y/always@aged_{stress.corner_name(level)} left out\n" for cell in gone
+                           if level in gone[cell])
+    (build / "omitted.txt").write_text(omitted)
+    rows = "".join(f"{cell}:*@aged_* left out\n" for cell in gone)
+    (tmp_path / "pending").write_text(rows or "quill:none nothing left out\n")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["kit", "--set", name, "--aged", "--build", "build", "--pending", "pending"]) == 0
+    assert capsys.readouterr().out == committed
 
 
 def test_a_listed_cell_left_out_loses_its_entries_and_bench(tmp_path, capsys, monkeypatch):

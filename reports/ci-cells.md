@@ -1,37 +1,37 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from the .ci/run of 6060d19 on a clean clone on two cores (taskset -c 0,1) with an empty HOME on 2026-12-21, beside a signoff of the full set on the other six cores. Every figure below comes from that run.
+Written by `quill-derate report` from the `.ci/run` of 5d64c84 from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside a full run on the other cores, on 2026-12-21. Every figure below comes from that run.
 
-signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci PASS.
+signoff verdicts: fresh-ci FAIL, vectors-ci FAIL, aged-ci FAIL.
 
 ## Fresh tables against the kit
 
-The error of each fresh delay and transition entry against the kit's tt table, from signoff's reference csv (signoff's own median over the same entries is 14.59 %).
+The error of each fresh delay and transition entry against the kit's tt table, from signoff's reference csv (signoff's own median over the same entries is 12.42 %).
 
 | Arc class | Entries | Median error (%) |
 |---|---|---|
-| delay rise | 960 | 17.9 |
-| delay fall | 960 | 12.7 |
-| transition rise | 960 | 16.1 |
-| transition fall | 960 | 11.8 |
-| all | 3840 | 14.6 |
+| delay rise | 898 | 15.9 |
+| delay fall | 898 | 11.6 |
+| transition rise | 898 | 12.4 |
+| transition fall | 898 | 9.5 |
+| all | 3592 | 12.4 |
 
 Entries by error band (%):
 
 | Arc class | 0-5 | 5-10 | 10-15 | 15-20 | 20-25 | 25-30 | 30-35 | 35-40 | 40-45 | 45-50 | >=50 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| delay rise | 131 | 115 | 141 | 164 | 206 | 134 | 40 | 18 | 10 | 0 | 1 |
-| delay fall | 194 | 200 | 170 | 139 | 90 | 72 | 33 | 17 | 9 | 4 | 32 |
-| transition rise | 182 | 136 | 136 | 110 | 158 | 134 | 57 | 17 | 18 | 12 | 0 |
-| transition fall | 242 | 171 | 152 | 149 | 104 | 57 | 46 | 20 | 8 | 7 | 4 |
-| all | 749 | 622 | 599 | 562 | 558 | 397 | 176 | 72 | 45 | 23 | 37 |
+| delay rise | 144 | 134 | 143 | 145 | 160 | 108 | 42 | 13 | 7 | 1 | 1 |
+| delay fall | 197 | 201 | 156 | 123 | 76 | 52 | 25 | 15 | 8 | 3 | 42 |
+| transition rise | 222 | 161 | 146 | 103 | 107 | 99 | 38 | 11 | 5 | 6 | 0 |
+| transition fall | 281 | 178 | 133 | 104 | 80 | 46 | 44 | 19 | 5 | 5 | 3 |
+| all | 844 | 674 | 578 | 475 | 423 | 305 | 149 | 58 | 25 | 15 | 46 |
 
 ## Tables against signoff's own ngspice runs
 
 | Configuration | Items | Worst item | Table (ps) | ngspice (ps) | Error | Share of the bound |
 |---|---|---|---|---|---|---|
-| fresh-ci | 80 | sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y@B/rise/between | 103.75 | 105.73 | -1.87 % | 0.37 |
-| vectors-ci | 1152 | sky130_fd_sc_hd__nor2_8__v01/bti_34p3mV/slew/B-Y@!A/rise/between | 38.73 | 40.18 | -3.59 % | 0.72 |
+| fresh-ci | 72 | sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y@B/rise/between | 103.75 | 105.73 | -1.87 % | 0.37 |
+| vectors-ci | 960 | sky130_fd_sc_hd__buf_1__v0/bti_34p3mV/delay/A-X/rise/between | 73.38 | 75.16 | -2.36 % | 0.47 |
 
 ## Id-Vg shift
 
@@ -223,18 +223,10 @@ The vector whose tables each aged library takes for an arc edge, with its %aging
 
 | Cell | Arc | Edge | 17.2 mV | 25.8 mV | 34.3 mV | 51.5 mV |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A-Y/always | cell_rise | 0 (+2.55 %) | 0 (+3.87 %) | 0 (+5.18 %) | 0 (+7.94 %) |
-| sky130_fd_sc_hd__inv_1 | A-Y/always | cell_fall | 1 (+0.00 %) | 1 (+0.00 %) | 1 (+0.00 %) | 1 (+0.00 %) |
-| sky130_fd_sc_hd__nor2_8 | A-Y/!B | cell_rise | 00 (+3.20 %) | 00 (+4.87 %) | 00 (+6.52 %) | 00 (+10.00 %) |
-| sky130_fd_sc_hd__nor2_8 | A-Y/!B | cell_fall | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.00 %) |
-| sky130_fd_sc_hd__nor2_8 | B-Y/!A | cell_rise | 00 (+2.94 %) | 00 (+4.46 %) | 00 (+5.98 %) | 00 (+9.17 %) |
-| sky130_fd_sc_hd__nor2_8 | B-Y/!A | cell_fall | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.00 %) |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/!B | cell_rise | 00 (+3.04 %) | 00 (+4.63 %) | 00 (+6.19 %) | 00 (+9.49 %) |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/!B | cell_fall | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.01 %) | 10 (+0.01 %) |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_rise | 11 (+1.87 %) | 11 (+2.85 %) | 11 (+3.82 %) | 11 (+5.88 %) |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_fall | 01 (+2.15 %) | 01 (+3.25 %) | 01 (+4.34 %) | 01 (+6.59 %) |
-| sky130_fd_sc_hd__xnor2_1 | B-Y/!A | cell_rise | 00 (+2.83 %) | 00 (+4.31 %) | 00 (+5.77 %) | 00 (+8.86 %) |
-| sky130_fd_sc_hd__xnor2_1 | B-Y/!A | cell_fall | 01 (+0.01 %) | 01 (+0.01 %) | 01 (+0.01 %) | 01 (+0.02 %) |
 | sky130_fd_sc_hd__xnor2_1 | B-Y/A | cell_rise | 11 (+1.90 %) | 11 (+2.90 %) | 11 (+3.88 %) | 11 (+5.96 %) |
 | sky130_fd_sc_hd__xnor2_1 | B-Y/A | cell_fall | 10 (+2.18 %) | 10 (+3.29 %) | 10 (+4.39 %) | 10 (+6.67 %) |
 | sky130_fd_sc_hd__and2_2 | A-X/B | cell_rise | 11 (+1.84 %) | 11 (+2.81 %) | 11 (+3.77 %) | 11 (+5.81 %) |
@@ -244,17 +236,36 @@ The vector whose tables each aged library takes for an arc edge, with its %aging
 | sky130_fd_sc_hd__buf_1 | A-X/always | cell_rise | 1 (+2.19 %) | 1 (+3.34 %) | 1 (+4.48 %) | 1 (+6.91 %) |
 | sky130_fd_sc_hd__buf_1 | A-X/always | cell_fall | 0 (+1.86 %) | 0 (+2.81 %) | 0 (+3.75 %) | 0 (+5.70 %) |
 
+Timing groups left out of an aged library:
+
+- sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_17p2mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8 B-Y/!A@aged_bti_17p2mV: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
+- sky130_fd_sc_hd__nor2_8 A-Y/!B@aged_bti_17p2mV: aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1 B-Y/!A@aged_bti_17p2mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_34p3mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8 B-Y/!A@aged_bti_34p3mV: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
+- sky130_fd_sc_hd__nor2_8 A-Y/!B@aged_bti_34p3mV: aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1 B-Y/!A@aged_bti_34p3mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_51p5mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8 B-Y/!A@aged_bti_51p5mV: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
+- sky130_fd_sc_hd__nor2_8 A-Y/!B@aged_bti_51p5mV: aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1 B-Y/!A@aged_bti_51p5mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_25p8mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8 B-Y/!A@aged_bti_25p8mV: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
+- sky130_fd_sc_hd__nor2_8 A-Y/!B@aged_bti_25p8mV: aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1 B-Y/!A@aged_bti_25p8mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+
 ## Direct-run grids
 
 Each pair (one timing group of one shared run) grows its own grid from kit slew and load positions 1, 3, 5 and 7 until two held-out points in every grid cell meet their bounds at 51.5 mV (`reports/pair-grids.md` gives the rule). Least, median and largest are over the cell's pairs; a round runs a cell's growing pairs together, and a session start is the time ngspice took before its first point.
 
 | Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 1.7 | 0.58 | 0.58 |
-| sky130_fd_sc_hd__buf_1 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 0.9 | 0.46 | 0.67 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 2.8 | 0.56 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 4.5 | 1.12 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 3.6 | 0.60 | 0.93 |
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 1.6 | 0.53 | 0.58 |
+| sky130_fd_sc_hd__buf_1 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 0.5 | 0.25 | 0.67 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1.4 | 0.28 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 1.8 | 0.45 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 2.6 | 0.44 | 0.93 |
 
 The worst held-out point of each pair's final grid, with the share of its bound that pchip used (above 1 is a miss).
 
@@ -298,26 +309,54 @@ The worst held-out point of each pair's final grid, with the share of its bound 
 |---|---|---|
 | sky130_fd_sc_hd__and2_2 | A-X/B | 9 x 7 |
 | sky130_fd_sc_hd__and2_2 | B-X/A | 9 x 7 |
-| sky130_fd_sc_hd__buf_1 | A-X/always | 9 x 7 |
-| sky130_fd_sc_hd__inv_1 | A-Y/always | 12 x 13 |
-| sky130_fd_sc_hd__nor2_8 | A-Y/!B | 11 x 12 |
-| sky130_fd_sc_hd__nor2_8 | B-Y/!A | 12 x 12 |
-| sky130_fd_sc_hd__xnor2_1 | A-Y/!B | 10 x 7 |
+| sky130_fd_sc_hd__buf_1 | A-X/always | 10 x 7 |
+| sky130_fd_sc_hd__inv_1 | A-Y/always | 13 x 14 |
+| sky130_fd_sc_hd__nor2_8 | A-Y/!B | 12 x 11 |
+| sky130_fd_sc_hd__xnor2_1 | A-Y/!B | 11 x 9 |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/B | 9 x 7 |
-| sky130_fd_sc_hd__xnor2_1 | B-Y/!A | 11 x 13 |
-| sky130_fd_sc_hd__xnor2_1 | B-Y/A | 9 x 7 |
+| sky130_fd_sc_hd__xnor2_1 | B-Y/!A | 13 x 12 |
+| sky130_fd_sc_hd__xnor2_1 | B-Y/A | 10 x 7 |
 
 Each session is one ngspice process on one thread, and the fresh and aged sessions share one pool. A point is two transients, one for each input edge.
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 20 | 7950 | 784 | 0.049 |
-| fresh | 11 | 1700 | 111 | 0.033 |
-| validation | 13 | 2238 | 214 | 0.048 |
-| validation-worst | 11 | 1224 | 109 | 0.045 |
+| aged | 20 | 7950 | 513 | 0.032 |
+| fresh | 15 | 4580 | 178 | 0.019 |
+| fresh rows aging 0 | 3 | 305 | 36 | 0.059 |
+| fresh rows aging 1 | 2 | 137 | 20 | 0.074 |
+| fresh rows fresh 0 | 3 | 244 | 41 | 0.085 |
+| fresh rows fresh 1 | 3 | 188 | 16 | 0.044 |
+| fresh rows fresh 2 | 2 | 137 | 6 | 0.020 |
+| validation | 13 | 2238 | 154 | 0.034 |
+| validation-worst | 11 | 1152 | 67 | 0.029 |
 
-The whole run took 663 s on 2 workers.
+The whole run took 555 s on 2 workers.
 
 ## Omitted timing groups
 
-None.
+- sky130_fd_sc_hd__nor2_8 B-Y/!A: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
+- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_17p2mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_17p2mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_34p3mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_34p3mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_51p5mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_51p5mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_25p8mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_25p8mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_17p2mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8 B-Y/!A@aged_bti_17p2mV: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
+- sky130_fd_sc_hd__nor2_8 A-Y/!B@aged_bti_17p2mV: aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1 B-Y/!A@aged_bti_17p2mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_34p3mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8 B-Y/!A@aged_bti_34p3mV: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
+- sky130_fd_sc_hd__nor2_8 A-Y/!B@aged_bti_34p3mV: aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1 B-Y/!A@aged_bti_34p3mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_51p5mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8 B-Y/!A@aged_bti_51p5mV: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
+- sky130_fd_sc_hd__nor2_8 A-Y/!B@aged_bti_51p5mV: aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1 B-Y/!A@aged_bti_51p5mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_25p8mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8 B-Y/!A@aged_bti_25p8mV: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
+- sky130_fd_sc_hd__nor2_8 A-Y/!B@aged_bti_25p8mV: aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1 B-Y/!A@aged_bti_25p8mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)

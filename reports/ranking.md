@@ -2,59 +2,52 @@
 
 ## ci set
 
-Written by `quill-derate rank` from the aged libraries of `make run` inside the .ci/run of 6060d19 on a clean clone on two cores (taskset -c 0,1) with an empty HOME on 2026-12-21, beside a signoff of the full set on the other six cores. A cell's %aging pools every arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid (kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts interpolated in dVth between 17.2 and 34.3 mV.
+Written by `quill-derate rank` from the aged libraries of the `.ci/run` of 5d64c84 from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside a full run on the other cores, on 2026-12-21. A cell's %aging pools every arc edge of its aged library: the summed shift of the worst vectors' delays over the selection grid (kit slew and load positions 1, 3, 5 and 7) of every `cell_rise` and `cell_fall` table, over the summed fresh delay there. The ratio is the cell's %aging over inv_1's at the same level, and inv_1 underestimates a cell whose ratio is above 1. The 25.8 mV library is written from shifts interpolated in dVth between 17.2 and 34.3 mV.
 
 ### 17.2 mV
 
-| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |
-|---|---|---|---|---|---|
-| 1 | sky130_fd_sc_hd__nor2_8 | 4 | 2.428 | 1.381 | underestimates |
-| 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 2.093 | 1.191 | underestimates |
-| 3 | sky130_fd_sc_hd__buf_1 | 2 | 2.046 | 1.164 | underestimates |
-| 4 | sky130_fd_sc_hd__and2_2 | 4 | 1.833 | 1.043 | underestimates |
-| 5 | sky130_fd_sc_hd__inv_1 | 2 | 1.758 | 1.000 | matches |
+No ranking at 17.2 mV, because the aged library leaves out sky130_fd_sc_hd__inv_1 (listed), so no cell can be set against it.
 
-Single-cell %aging runs from 1.758 % (sky130_fd_sc_hd__inv_1) to 2.428 % (sky130_fd_sc_hd__nor2_8), a spread of 0.670 pp.
+The aged library also leaves out sky130_fd_sc_hd__nor2_8, sky130_fd_sc_hd__xnor2_1 (listed).
 
 ### 25.8 mV
 
-| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |
-|---|---|---|---|---|---|
-| 1 | sky130_fd_sc_hd__nor2_8 | 4 | 3.693 | 1.382 | underestimates |
-| 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 3.180 | 1.190 | underestimates |
-| 3 | sky130_fd_sc_hd__buf_1 | 2 | 3.112 | 1.165 | underestimates |
-| 4 | sky130_fd_sc_hd__and2_2 | 4 | 2.783 | 1.042 | underestimates |
-| 5 | sky130_fd_sc_hd__inv_1 | 2 | 2.671 | 1.000 | matches |
+No ranking at 25.8 mV, because the aged library leaves out sky130_fd_sc_hd__inv_1 (listed), so no cell can be set against it.
 
-Single-cell %aging runs from 2.671 % (sky130_fd_sc_hd__inv_1) to 3.693 % (sky130_fd_sc_hd__nor2_8), a spread of 1.021 pp.
+The aged library also leaves out sky130_fd_sc_hd__nor2_8, sky130_fd_sc_hd__xnor2_1 (listed).
 
 ### 34.3 mV
 
-| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |
-|---|---|---|---|---|---|
-| 1 | sky130_fd_sc_hd__nor2_8 | 4 | 4.943 | 1.383 | underestimates |
-| 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 4.254 | 1.190 | underestimates |
-| 3 | sky130_fd_sc_hd__buf_1 | 2 | 4.165 | 1.165 | underestimates |
-| 4 | sky130_fd_sc_hd__and2_2 | 4 | 3.722 | 1.041 | underestimates |
-| 5 | sky130_fd_sc_hd__inv_1 | 2 | 3.574 | 1.000 | matches |
+No ranking at 34.3 mV, because the aged library leaves out sky130_fd_sc_hd__inv_1 (listed), so no cell can be set against it.
 
-Single-cell %aging runs from 3.574 % (sky130_fd_sc_hd__inv_1) to 4.943 % (sky130_fd_sc_hd__nor2_8), a spread of 1.368 pp.
+The aged library also leaves out sky130_fd_sc_hd__nor2_8, sky130_fd_sc_hd__xnor2_1 (listed).
 
 ### 51.5 mV
 
-| Rank | Cell | Arc edges | %aging | Ratio to inv_1 | inv_1 |
-|---|---|---|---|---|---|
-| 1 | sky130_fd_sc_hd__nor2_8 | 4 | 7.581 | 1.385 | underestimates |
-| 2 | sky130_fd_sc_hd__xnor2_1 | 8 | 6.510 | 1.189 | underestimates |
-| 3 | sky130_fd_sc_hd__buf_1 | 2 | 6.385 | 1.166 | underestimates |
-| 4 | sky130_fd_sc_hd__and2_2 | 4 | 5.692 | 1.040 | underestimates |
-| 5 | sky130_fd_sc_hd__inv_1 | 2 | 5.475 | 1.000 | matches |
+No ranking at 51.5 mV, because the aged library leaves out sky130_fd_sc_hd__inv_1 (listed), so no cell can be set against it.
 
-Single-cell %aging runs from 5.475 % (sky130_fd_sc_hd__inv_1) to 7.581 % (sky130_fd_sc_hd__nor2_8), a spread of 2.106 pp.
+The aged library also leaves out sky130_fd_sc_hd__nor2_8, sky130_fd_sc_hd__xnor2_1 (listed).
 
-![arc-edge %aging per cell at 51.5 mV](ranking-ci.png)
+### Cells left out
 
-`ranking-ci.png` holds the histogram of arc-edge %aging per cell at 51.5 mV, with inv_1's pooled figure marked.
+An aged library leaves a cell out whole when one of its timing groups has no model that meets its bound. Each cell below stands on the pending list, is not ranked at its level and is given with the reasons of build/omitted.txt.
+
+| Level (mV) | Cell | Reasons |
+|---|---|---|
+| 17.2 | sky130_fd_sc_hd__inv_1 | aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %) |
+| 17.2 | sky130_fd_sc_hd__nor2_8 | fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %) |
+| 17.2 | sky130_fd_sc_hd__xnor2_1 | aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %) |
+| 25.8 | sky130_fd_sc_hd__inv_1 | aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %) |
+| 25.8 | sky130_fd_sc_hd__nor2_8 | fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %) |
+| 25.8 | sky130_fd_sc_hd__xnor2_1 | aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %) |
+| 34.3 | sky130_fd_sc_hd__inv_1 | aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %) |
+| 34.3 | sky130_fd_sc_hd__nor2_8 | fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %) |
+| 34.3 | sky130_fd_sc_hd__xnor2_1 | aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %) |
+| 51.5 | sky130_fd_sc_hd__inv_1 | aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %) |
+| 51.5 | sky130_fd_sc_hd__nor2_8 | fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %) |
+| 51.5 | sky130_fd_sc_hd__xnor2_1 | aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %) |
+
+No histogram is drawn, because the aged library at 51.5 mV leaves out sky130_fd_sc_hd__inv_1 (listed) and that level has no ranking.
 
 
 ## full set
