@@ -19,7 +19,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_factors.py::test_factor_rows``, ``tests/test_shared_runs.py::test_left_out_pair_leaves_its_group_out_of_the_run`` (factors of 1 + shift / fresh), signoff's ``arcs`` check on vectors-ci at every level, and the fresh library of the ``make run`` of 2026-12-20 (``samples/fresh/tt.lib``), which holds an inv_1 ``cell_fall`` of -62.9 ps at 1.5 ns and 0.5 fF.
    * - **O2.** nor2_8 ``cell_rise`` at 0.65 ns and 0.5 fF has a direct %aging of 17.6 % against 14.7 % interpolated from a 4 x 4 factor grid, which misses the 1 percentage point bound. %aging rises steeply across the last slew interval.
      - serious
-     - A grid study chooses the direct-run grid to its share of the bounds at held-out points, the gate uses fixed points that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The refinement, the study and the gate are built. The gate's points were midpoints of the dense fresh grid, which the refinements judge, so a point between the dense points was the random-point score's to find (``quill:limit:refinement-between-dense-points``). Since Q3 they lie between the dense points.
+     - A grid study chooses the direct-run grid to its share of the bounds at held-out points, the gate uses fixed points that no grid contains, and the fresh grid is refined to 2.5 % or 1 ps. The refinement, the study and the gate are built. The gate's points were midpoints of the dense fresh grid, which the refinements judge, so a point between the dense points was the random-point score's to find. Since Q3 they lie between the dense points, and since P2 both refinements judge the third points of every dense cell.
      - ``tests/test_characterize.py::test_refine_adds_the_midpoint_where_a_table_bends``, ``tests/test_characterize.py::test_refinement_limit``, ``reports/grid-study.md``, signoff's ``arcs`` check between points on fresh-ci and vectors-ci, and ``quill-derate check validation`` in ``.ci/run`` with ``reports/validation.md``.
    * - **O3.** nor2_8 vector 00 has two points with ``cell_fall`` %aging of +131 % and -130 %, each larger than the whole rise signal. A mean of point ratios can then pick an unstressed vector.
      - serious
@@ -175,8 +175,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_grids.py::test_shift_that_meets_every_bound_keeps_the_start_grid``, ``tests/test_grids.py::test_local_miss_gains_its_position_and_nothing_else``, ``tests/test_grids.py::test_pair_past_the_limit_is_left_out_and_listed``, ``tests/test_grids.py::test_larger_disagreement_wins_in_both_orders``, ``reports/ci-cells.md``, ``reports/pair-grids.md`` and ``reports/full-set.md``.
    * - **V4.** The random-point score at review (seed 20261221) read nor2_8 vector 00 B ``cell_fall`` at 778.8 ps and 6.83 fF, fresh delay 12.5 ps, 3.58 pp off the direct runs in %aging at 51.5 mV (1.75 pp at 25.8 mV), while the interpolated shift was off by only 0.093 ps and the fresh table read 0.89 ps low.
      - serious
-     - The refinement of the written grid for %aging (R6) is built, and the validation runs the point at 25.8 and 51.5 mV on every ci run. It still misses, by 3.44 pp at 51.5 mV on the ci run, almost all of it the written grid's part (-3.38 pp), because the point lies between the dense fresh grid's points, where neither refinement has a simulated value to judge. The point stands on the pending list until a run there meets the bound, beside the row that names this limit of the refinement.
-     - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF``, ``quill:limit:refinement-between-dense-points`` and ``quill-derate check validation`` in ``.ci/run``, which fails while a met point keeps its row.
+     - The refinement of the written grid for %aging (R6) is built, and the validation runs the point at 25.8 and 51.5 mV on every ci run. It still missed, by 3.44 pp at 51.5 mV on the ci run of 6f6eb5f, almost all of it the written grid's part (-3.38 pp), because the point lies between the dense fresh grid's points. With P2 the fresh rule grows nor2_8 B-Y/!A past 14 x 14, so the .ci/run of 5d64c84 leaves the timing group out of every library and the point cannot be judged. It stands on the pending list until a run writes the group and meets the bound.
+     - ``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF``, P2 and ``quill-derate check validation`` in ``.ci/run``, which fails while a met point keeps its row.
    * - **V5.** The same commit took 39 minutes on two cores in the review's run and 68 minutes in the project's own run on another machine.
      - moderate
      - The budget table is kept from the two-core ``.ci/run`` of 6060d19 (21.4 min with buf_1 and the mapping check, 16 s of it, beside a signoff of the full set on the other six cores). Before that it was kept from the run of d9c9c61 (17.6 min with the validation, 2.3 min of it, and the aged benches inside signoff, with the other cores idle), beside that of 037d2df, the landing before the validation, on the same machine the same day (13.1 min). Before that it was kept from the run of f63bf1c (12.2 min), beside that of bb9df0d (18.5 min, with the models read through ``.lib``). Both ran on a machine whose transients take about 1.5 times as long as on the machine of the earlier runs (nor2_8's aged mean 0.093 s against 0.062 s), where the run of b39c062 took 11.7 min, that of 1d007e2 11.8 min, that of 0c88aa1 on the one grid 12.8 min and the other two-core runs of the newer deck 12.3 to 15.0 min, so the 60 minutes hold. The install and unit tests had taken 102 to 139 s. With the section's own model lines (Y1), the venv installed without bytecode and the tests on two workers they took 94, 97 and 97 s in three runs of f63bf1c in a row, under their 2-minute line.
@@ -268,7 +268,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
    * - **Y7.** The fixed validation set, run at review on the full build of bb9df0d at 51.5 mV, met every delay and transition and every ci value, but missed %aging at 91 of 18,468 full-set delay values, all at slew 988 ps and loads of 0.74 to 0.82 fF on falls of a221oi_1 C1 and mux2i_4 (fresh delays of 2.9 to 10.5 ps). At the worst, a221oi_1 v00000, the fresh table read 2.446 ps against 2.905 ps, 38 pp of %aging.
      - serious
      - The %aging refinement runs on the shift tables before the vector libraries are formed, and the validation report gives its grids per cell. A timing group of a vector that still misses at any judged level is left out of that vector in every written library, and so of the aged libraries, and listed in ``build/omitted.txt`` with its worst miss, so it must stand on the pending list. The bound does not move. On the full run of 6f6eb5f the refinement grew 9 of a221oi_1's 21 timing groups and 4 of mux2i_4's 6, and no point of the full set missed: the worst %aging errors were 0.618 pp (a221oi_1) and 0.672 pp (mux2i_4) at 25.8 mV.
-     - ``tests/test_validate.py::test_misses_keep_the_worst_point_of_each_timing_group_in_both_orders``, ``tests/test_validate.py::test_check_fails_a_miss_still_written_and_passes_it_left_out``, the full set's section of ``reports/validation.md`` and ``quill:point:o211ai_2-v1000-C1-fall-1089p7ps-1p214fF``.
+     - ``tests/test_validate.py::test_misses_keep_the_worst_point_of_each_timing_group_in_both_orders``, ``tests/test_validate.py::test_check_fails_a_miss_still_written_and_passes_it_left_out``, the full set's section of ``reports/validation.md``, where the review point of o211ai_2 vector 1000 C1 ``cell_fall`` at 1,089.7 ps and 1.214 fF meets the bound in the full run of 064fdce (0.845 pp at 51.5 mV) and so left the pending list.
    * - **Y8.** SIGINT to the process group of a ci run on six workers, as a terminal sends it, left the run going for more than four minutes to the end of every queued session, because the pool waited for its queued work when it closed. SIGTERM stopped it at once.
      - minor
      - A signal stops the pool at once. Each worker ends its running ngspice (killed and reaped) and exits instead of taking its next session, the queued sessions are dropped, and a worker still alive after 5 s is killed. An entry is stored in the cache only by rename once its session has ended, so the stored ones stay and a session cut short stores nothing. The run prints one line with the sessions finished and cancelled (the running ones among them), removes what it had written, and exits with 130 for SIGINT, 143 for SIGTERM and 129 for SIGHUP. A signal ignored at the start stays ignored. The executor's own thread is joined before the run returns, because the exit hook of Python 3.11's process pool can race that thread's closing of its wake-up pipe, and one CI run of 508167f failed ``test_worker_deaf_past_its_grace_is_killed`` with status 1 instead of 130 that way. An interrupt of a ci run on two workers after 45 s ended in 0.29 s with 7 sessions finished and 15 cancelled, no ngspice left, and the re-run took those 7 from the cache.
