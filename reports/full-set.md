@@ -2,56 +2,70 @@
 
 ## Full set
 
-Written by `quill-derate report --full-log` from the log of `quill-derate run --set full --workers 7 --review-points signoff/pending` of commit 6f6eb5f on the eight-core machine on 2026-12-21, with an empty cache and a .ci/run on two cores beside it for its first 22 minutes, and of `signoff run signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` with `-D set=full` on its libraries as the same run of d9c9c61 wrote them again from its cache (0 sessions simulated, every library byte-identical), on 7 workers. The fresh sessions and the rounds of the direct-run grids of the 8 cells share one pool, and the rounds serve 63 distinct direct runs (1 for sky130_fd_sc_hd__inv_1, 2 for sky130_fd_sc_hd__nor2_8, 4 for sky130_fd_sc_hd__xnor2_1, 4 for sky130_fd_sc_hd__and2_2, 24 for sky130_fd_sc_hd__a221oi_1, 14 for sky130_fd_sc_hd__o211ai_2, 8 for sky130_fd_sc_hd__fa_2, 6 for sky130_fd_sc_hd__mux2i_4).
+Written by `quill-derate report --full-log` from the log of `quill-derate run --set full --workers 8 --review-points signoff/pending` of commit 064fdce on the eight-core machine on 2026-12-21, with an empty cache and a `.ci/run` on two of the cores beside it for its first 16 minutes, which stopped at its last step, the ranking, because that commit's ranking failed on the cells its aged libraries left out; with that run's summary, and of `signoff run signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` with `-D set=full` on its libraries as 228e8ad wrote them again from its cache (21 sessions simulated, of the validation's worst vectors) on six cores, on 8 workers. The fresh sessions and the rounds of the direct-run grids of the 9 cells share one pool, and the rounds serve 65 distinct direct runs (1 for sky130_fd_sc_hd__inv_1, 2 for sky130_fd_sc_hd__nor2_8, 4 for sky130_fd_sc_hd__xnor2_1, 4 for sky130_fd_sc_hd__and2_2, 2 for sky130_fd_sc_hd__buf_1, 24 for sky130_fd_sc_hd__a221oi_1, 14 for sky130_fd_sc_hd__o211ai_2, 8 for sky130_fd_sc_hd__fa_2, 6 for sky130_fd_sc_hd__mux2i_4).
 
 | Stage | Sessions | Points | Transients |
 |---|---|---|---|
-| fresh | 39 | 10540 | 21080 |
-| aged | 163 | 162804 | 325608 |
-| validation | 63 | 29724 | 59448 |
-| validation-worst | 47 | 12294 | 24588 |
+| fresh | 72 | 28854 | 57708 |
+| aged | 165 | 163088 | 326176 |
+| validation | 65 | 29796 | 59592 |
+| fresh rows fresh 0 | 6 | 1281 | 2562 |
+| fresh rows fresh 1 | 4 | 249 | 498 |
+| fresh rows fresh 2 | 2 | 137 | 274 |
+| fresh rows aging 0 | 6 | 1728 | 3456 |
+| fresh rows aging 1 | 5 | 1046 | 2092 |
+| fresh rows aging 2 | 3 | 771 | 1542 |
+| fresh rows aging 3 | 1 | 66 | 132 |
+| validation-worst | 40 | 9036 | 18072 |
 
-312 of 312 sessions finished, 215362 of 215362 points, in 1.20 h of wall time, using 7.5 session-hours.
+369 of 369 sessions finished, 236052 of 236052 points, in 0.81 h of wall time, using 5.4 session-hours.
 
-The run ended after 4430 s on 7 workers.
+The run ended after 2956 s on 8 workers.
 
 | Stage | Sessions | Points | Session seconds | Pool wall time (s) |
 |---|---|---|---|---|
-| aged | 163 | 162804 | 19135 | 3852 |
-| fresh | 39 | 10540 | 1338 | 3852 |
-| validation | 63 | 29724 | 4165 | 3852 |
-| validation-worst | 47 | 12294 | 2270 | 338 |
+| aged | 165 | 163088 | 11973 | 2341 |
+| fresh | 72 | 28854 | 2127 | 2341 |
+| fresh rows aging 0 | 6 | 1728 | 198 | 58 |
+| fresh rows aging 1 | 5 | 1046 | 118 | 37 |
+| fresh rows aging 2 | 3 | 771 | 66 | 36 |
+| fresh rows aging 3 | 1 | 66 | 8 | 9 |
+| fresh rows fresh 0 | 6 | 1281 | 199 | 74 |
+| fresh rows fresh 1 | 4 | 249 | 21 | 11 |
+| fresh rows fresh 2 | 2 | 137 | 5 | 4 |
+| validation | 65 | 29796 | 3030 | 2341 |
+| validation-worst | 40 | 9036 | 1680 | 236 |
 
 Wall time of each step of the run:
 
 | Step | Wall time (s) |
 |---|---|
-| idvg | 0.8 |
-| stress | 5.2 |
-| pool | 3852.1 |
-| tables | 47.2 |
-| vector libraries | 27.6 |
-| aged libraries | 9.3 |
-| ranking | 0.8 |
-| set-up and summaries | 3.2 |
-| validation | 483.5 |
+| idvg | 0.4 |
+| stress | 3.7 |
+| pool | 2340.7 |
+| tables | 311.9 |
+| vector libraries | 8.3 |
+| aged libraries | 4.3 |
+| set-up and summaries | 4.3 |
+| validation | 282.8 |
 
 Each pair (one timing group of one shared run) grows its own grid from kit slew and load positions 1, 3, 5 and 7 until two held-out points in every grid cell meet their bounds at 51.5 mV (`reports/pair-grids.md` gives the rule). Least, median and largest are over the cell's pairs; a round runs a cell's growing pairs together, and a session start is the time ngspice took before its first point.
 
 | Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | 504 | 504 | 4 x 4 | 4 x 4 | 10 x 10 | 14683 | 6 | 80 | 79.9 | 1.00 | 1.00 |
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 2.7 | 0.89 | 0.58 |
-| sky130_fd_sc_hd__fa_2 | 144 | 144 | 4 x 4 | 4 x 4 | 6 x 4 | 2512 | 3 | 13 | 14.8 | 1.14 | 0.96 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 3.4 | 0.69 | 0.85 |
-| sky130_fd_sc_hd__mux2i_4 | 36 | 36 | 4 x 4 | 4 x 4 | 9 x 9 | 1254 | 4 | 16 | 17.5 | 1.10 | 0.89 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 5.3 | 1.32 | 0.76 |
-| sky130_fd_sc_hd__o211ai_2 | 112 | 112 | 4 x 4 | 6 x 6 | 8 x 8 | 4030 | 3 | 36 | 32.3 | 0.90 | 0.88 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 5.2 | 0.87 | 0.93 |
+| sky130_fd_sc_hd__a221oi_1 | 504 | 504 | 4 x 4 | 4 x 4 | 10 x 10 | 14683 | 6 | 80 | 47.0 | 0.59 | 1.00 |
+| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 1.0 | 0.34 | 0.58 |
+| sky130_fd_sc_hd__buf_1 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 0.7 | 0.33 | 0.67 |
+| sky130_fd_sc_hd__fa_2 | 144 | 144 | 4 x 4 | 4 x 4 | 6 x 4 | 2512 | 3 | 13 | 8.3 | 0.64 | 0.96 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1.9 | 0.39 | 0.85 |
+| sky130_fd_sc_hd__mux2i_4 | 36 | 36 | 4 x 4 | 4 x 4 | 9 x 9 | 1254 | 4 | 16 | 9.5 | 0.59 | 0.89 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2.2 | 0.55 | 0.76 |
+| sky130_fd_sc_hd__o211ai_2 | 112 | 112 | 4 x 4 | 6 x 6 | 8 x 8 | 4030 | 3 | 36 | 18.2 | 0.50 | 0.88 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 2.7 | 0.45 | 0.93 |
 
 signoff fresh-full: PASS, 496 delay and slew items of its arcs check, the worst `sky130_fd_sc_hd__fa_2/tt/delay/CIN-SUM@A&!B/rise/between` at 461.98 ps against 447.83 ps, 0.63 of its bound.
 
-signoff vectors-full: PASS, 32832 delay and slew items of its arcs check, the worst `sky130_fd_sc_hd__a221oi_1__v00000/bti_51p5mV/delay/C1-Y@A1&!A2&B1&!B2/fall/between` at 27.53 ps against 29.05 ps, 0.76 of its bound.
+signoff vectors-full: PASS, 31936 delay and slew items of its arcs check, the worst `sky130_fd_sc_hd__fa_2__v011/bti_51p5mV/delay/CIN-SUM@!A&B/rise` at 503.81 ps against 485.39 ps, 0.76 of its bound.
 
 signoff aged-full: PASS, with no arcs item (lock pass, logic pass, liberty pass, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass).
 
