@@ -221,9 +221,10 @@ def test_two_absent_cells_in_both_orders(tmp_path, order, unlisted):
 
 
 def aged_without(tmp_path, name):
+    """The fresh sample under the aged sample's name, less one cell, so that cell alone is left out."""
     from quill_derate.liberty import write_file
 
-    root = parse_file(AGED_SAMPLE).root
+    root = parse_file(SAMPLE).root
     root.children = [child for child in root.children if getattr(child, "args", None) != [name]]
     path = tmp_path / "lib" / "aged" / AGED_SAMPLE.name
     path.parent.mkdir(parents=True)
