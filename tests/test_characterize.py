@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import refine_calls
@@ -15,7 +16,7 @@ ROWS = [[1.0, 2.0, 4.0],
 
 def test_bilinear_in_last_interval_of_both_axes():
     # slew 0.55 is halfway through 0.1..1.0, load 0.028 is a fifth of 0.01..0.1
-    value = rf.bilinear(SLEWS, LOADS, ROWS, 0.55, 0.028)
+    value = refine_calls.read_at(SLEWS, LOADS, ROWS, 0.55, 0.028)
     low = 5.0 + (11.0 - 5.0) * 0.2      # slew 0.1 row
     high = 13.0 + (29.0 - 13.0) * 0.2   # slew 1.0 row
     assert value == pytest.approx(low + (high - low) * 0.5)
@@ -23,8 +24,8 @@ def test_bilinear_in_last_interval_of_both_axes():
 
 
 def test_bilinear_in_first_interval_and_on_grid():
-    assert rf.bilinear(SLEWS, LOADS, ROWS, 0.055, 0.001) == pytest.approx(2.0)
-    assert rf.bilinear(SLEWS, LOADS, ROWS, 1.0, 0.1) == pytest.approx(29.0)
+    assert refine_calls.read_at(SLEWS, LOADS, ROWS, 0.055, 0.001) == pytest.approx(2.0)
+    assert refine_calls.read_at(SLEWS, LOADS, ROWS, 1.0, 0.1) == pytest.approx(29.0)
 
 
 @pytest.mark.parametrize("actual,estimate,missed", [
@@ -36,7 +37,7 @@ def test_bilinear_in_first_interval_and_on_grid():
     (-0.040, -0.0389, True),   # 1.1 ps
 ])
 def test_refinement_limit(actual, estimate, missed):
-    assert rf.misses(actual, estimate) is missed
+    assert bool(rf.misses(actual, estimate)) is missed
 
 
 def dense_tables(function):
@@ -79,3 +80,9 @@ def test_tables_follow_the_timing_sense():
     assert negative.tables_for()["d1"] == "cell_fall"
     assert positive.tables_for()["d1"] == "cell_rise"
     assert negative.tables_for()["t2"] == "rise_transition"
+
+
+def test_refinement_limit_on_arrays_in_both_orders():
+    actual = np.array([0.100, 0.100])
+    assert list(rf.misses(actual, np.array([0.1024, 0.1026]))) == [False, True]
+    assert list(rf.misses(actual, np.array([0.1026, 0.1024]))) == [True, False]

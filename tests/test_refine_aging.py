@@ -103,7 +103,7 @@ def test_only_a_positive_fresh_delay_is_judged(fresh, adds):
     dense.tables["cell_fall"][3][0] = fresh
     # a large bend at a point whose fresh delay is negative is never judged
     shifts = [{"cell_fall": shift_rows(lambda s, l: 0.0001, {(3, 1): 0.05, (3, 0): 0.05})}]
-    assert rf.bilinear(KIT_SLEWS, KIT_LOADS, [[dense.tables["cell_fall"][i][j] for j in (0, 2, 4)]
+    assert refine_calls.read_at(KIT_SLEWS, KIT_LOADS, [[dense.tables["cell_fall"][i][j] for j in (0, 2, 4)]
                                               for i in (0, 2, 4)], SLEWS[3], LOADS[0]) < 0
     slews, loads, added = refine_aging(dense, shifts)
     if adds:

@@ -4,6 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+import refine_calls
 from fake_cells import nor2
 from quill_derate import characterize as ch
 from quill_derate import flow
@@ -331,8 +332,8 @@ def test_read_equals_bilinear_off_the_grid_and_in_the_last_interval():
     at_s = np.array([0.05, 0.55, 1.0, 0.01])
     at_l = np.array([0.005, 0.028, 0.1, 0.07])
     found = rf.read(rows, slews, loads, at_s, at_l)
-    expected = [rf.bilinear(slews, loads, rows.tolist(), s, l) for s, l in zip(at_s, at_l)]
-    assert list(found) == expected
+    expected = [refine_calls.hand_bilinear(slews, loads, rows.tolist(), s, l) for s, l in zip(at_s, at_l)]
+    assert list(found) == pytest.approx(expected, rel=1e-12)
     assert found[1] == pytest.approx(11.2)
 
 

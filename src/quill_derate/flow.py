@@ -828,7 +828,7 @@ def refine_written(flow: Flow, fresh: list, shifts: "ShiftTables | None" = None,
             entry["shifts"] = len(settings)
             try:
                 refined = rf.refine_grid(dense, entry["slews"], entry["loads"], settings, most)
-            except (ch.CharacterizationError, IndexError) as error:
+            except ch.CharacterizationError as error:
                 raise FlowError(f"{result.name} {dense.arc.key}: {phase} refinement: {error}") from None
             entry["slews"], entry["loads"] = refined.slews, refined.loads
             entry["added"] += [[slew, load, table, criterion] for slew, load, table, criterion in refined.added]

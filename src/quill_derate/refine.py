@@ -25,18 +25,14 @@ MOST_WRITTEN = 14
 TIE_NS = 1e-12
 
 
-def interpolate(x: float, x0: float, x1: float, y0: float, y1: float) -> float:
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+def allowance(actual):
+    """The larger of the share and the absolute allowance, in ns, of a value or an array of them."""
+    return np.maximum(REFINE_SHARE * np.abs(actual), REFINE_SECONDS * 1e9)
 
 
-def allowance(actual: float) -> float:
-    """The larger of the share and the absolute allowance, in ns."""
-    return max(REFINE_SHARE * abs(actual), REFINE_SECONDS * 1e9)
-
-
-def misses(actual: float, estimate: float) -> bool:
+def misses(actual, estimate):
     """Values in ns; a miss is beyond both the share and the absolute allowance."""
-    return abs(estimate - actual) > allowance(actual)
+    return np.abs(estimate - actual) > allowance(actual)
 
 
 def interval(axis, value) -> int:
@@ -44,14 +40,6 @@ def interval(axis, value) -> int:
     if value >= axis[-1]:
         return len(axis) - 2
     return max(k for k in range(len(axis) - 1) if axis[k] <= value)
-
-
-def bilinear(slews, loads, rows, slew, load, i=None, j=None):
-    i = interval(slews, slew) if i is None else i
-    j = interval(loads, load) if j is None else j
-    low = interpolate(load, loads[j], loads[j + 1], rows[i][j], rows[i][j + 1])
-    high = interpolate(load, loads[j], loads[j + 1], rows[i + 1][j], rows[i + 1][j + 1])
-    return interpolate(slew, slews[i], slews[i + 1], low, high)
 
 
 def third_points(slews: list, loads: list) -> list:
@@ -254,9 +242,9 @@ def refine_grid(dense: ArcTables, slews: list, loads: list, shifts=(), most: int
         for name in TABLES:
             estimates[name] = read(fresh[name][pick], grid_s, grid_l, at_s, at_l)
             target = actual[name]
-            allow = np.maximum(REFINE_SHARE * np.abs(target), REFINE_SECONDS * 1e9)
+            allow = allowance(target)
             error = np.abs(estimates[name] - target)
-            for k in np.nonzero((error > allow) & (off > 0))[0]:
+            for k in np.nonzero(misses(target, estimates[name]) & (off > 0))[0]:
                 found[(k, name, 0)] = (error[k] / allow[k], f"fresh {target[k] * 1000:.3f} ps, read "
                                                            f"{estimates[name][k] * 1000:.3f} ps")
         for (shift, rows), own_shift, floor in zip(aged, shift_actual, floors):
