@@ -153,7 +153,7 @@ def test_three_state_cell_is_refused(kit):
 def test_garbled_cell_list_fails(tmp_path, monkeypatch, text):
     (tmp_path / "cells.toml").write_text(text)
     monkeypatch.setattr(flow, "CELL_LIST", tmp_path / "cells.toml")
-    with pytest.raises(flow.FlowError, match="cannot read the cell list"):
+    with pytest.raises(flow.FlowError, match=str(tmp_path / "cells.toml")):
         flow.cell_set("ci")
     (tmp_path / "cells.toml").unlink()
     with pytest.raises(flow.FlowError, match="cannot read the cell list"):

@@ -322,7 +322,7 @@ def test_blocks_need_a_positive_minimum():
 
 
 def test_made_up_set_name_fails_clearly():
-    with pytest.raises(flow.FlowError, match="unknown cell set 'nosuchset'; cells.toml has the sets ci, full"):
+    with pytest.raises(flow.FlowError, match="unknown cell set 'nosuchset'; .*cells.toml has the sets ci, full"):
         flow.cell_set("nosuchset")
 
 

@@ -132,7 +132,7 @@ def test_unknown_set_prints_nothing(capsys, option):
     assert cli.main(["kit", "--set", "nosuchset"] + ([option] if option else [])) == 2
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "unknown cell set 'nosuchset'; cells.toml has the sets ci, full" in captured.err
+    assert "unknown cell set 'nosuchset'; " in captured.err and "cells.toml has the sets ci, full" in captured.err
 
 
 @pytest.mark.kit

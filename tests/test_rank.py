@@ -375,7 +375,7 @@ def test_rank_of_an_unknown_set_fails_and_writes_nothing(tmp_path, monkeypatch, 
     write_build(tmp_path / "build")
     assert made_up_rank(tmp_path, monkeypatch, "--set", "nosuchset") == 2
     captured = capsys.readouterr()
-    assert "unknown cell set 'nosuchset'; cells.toml has the sets ci, full" in captured.err
+    assert "unknown cell set 'nosuchset'; " in captured.err and "cells.toml has the sets ci, full" in captured.err
     assert captured.out == ""
     assert sorted(path.name for path in tmp_path.iterdir()) == ["build"]
 

@@ -23,13 +23,6 @@ def test_validation_values_are_a_quarter_into_interval_1_2_and_three_quarters_in
         validate.validation_values(KIT_SLEWS[:6])
 
 
-def test_levels_of_each_set():
-    assert validate.levels_of("ci") == ((8.6, 25.8, 42.9), (17.2, 34.3, 51.5))
-    assert validate.levels_of("full") == ((25.8,), (8.6, 17.2, 34.3, 42.9, 51.5))
-    with pytest.raises(validate.ValidationError):
-        validate.levels_of("nokit")
-
-
 def test_level_of_corner():
     assert validate.level_of_corner("bti_51p5mV") == 51.5
     assert validate.level_of_corner("bti_8p6mV") == 8.6
@@ -205,8 +198,9 @@ def test_misses_keep_the_worst_point_of_each_timing_group_in_both_orders():
     light, heavy = record(1.2, 0.5, met=False), record(0.3, 3.0, met=False)
     for order in ([light, heavy], [heavy, light]):
         assert "3.000 pp" in validate.misses(order)[("c", "0", "A-Y/always")]
-    review = dict(record(2.0, 0.1, met=False), kind=validate.REVIEW)
-    assert validate.misses([review]) == {}
+    # a review point that misses leaves its group out as a fixed point does
+    review = dict(record(2.0, 0.1, met=False), kind=validate.REVIEW, key="quill:point:c-v0-A-rise-1ps-1fF")
+    assert validate.misses([review])[("c", "0", "A-Y/always")].startswith("review point quill:point:c-v0")
 
 
 # the gate on a build

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from quill_derate import characterize as ch
-from quill_derate import factors, flow, grids, stress, validate, worst
+from quill_derate import cellsets, factors, flow, grids, stress, validate, worst
 from quill_derate.liberty import Complex, Group, parse_text, write_text
 from quill_derate.liberty.tree import make_table
 
@@ -39,7 +39,8 @@ class Kit:
 
 def prepare(kit, tmp_path, points=()):
     stressed = {name: {"00": vector("00", "X0"), "11": vector("11")} for name in kit.cells}
-    return validate.prepare(kit, list(kit.cells), stressed, "ci", list(points), tmp_path / "validation")
+    return validate.prepare(kit, list(kit.cells), stressed, cellsets.cell_set("ci"), list(points),
+                            tmp_path / "validation")
 
 
 def review_point(slew, load):

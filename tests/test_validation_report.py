@@ -207,7 +207,7 @@ def test_a_garbled_report_fails(change, message):
 def test_a_report_of_the_other_set_or_an_unknown_set_fails():
     with pytest.raises(ReportError, match="of the ci set, not the full set"):
         validation(None, "full", ci_report(), "run")
-    with pytest.raises(ReportError, match="no validation set"):
+    with pytest.raises(ReportError, match="unknown cell set .nokit."):
         validation(None, "nokit", ci_report(), "run")
 
 

@@ -195,6 +195,8 @@ def kit_text(kit, names: list) -> str:
 
 
 def run_command(args):
+    # the set, its validation plan and its ring are checked before the kit is read or anything runs
+    cell_set = flows.set_of(args.set, args.cell_list)
     kit = Kit(args.kit)
     cache = None
     if not args.no_cache:
@@ -204,10 +206,10 @@ def run_command(args):
     elif args.cached_only:
         raise flows.FlowError("--cached-only needs the cache")
     flow = flows.Flow(Path(args.build), kit, args.workers, cache=cache)
-    flow.validation_set = args.set
+    flow.validation_set = cell_set
     if args.review_points:
         flow.review_points = validate.review_points(Path(args.review_points))
-    flows.run(flow, flows.select_cells(args.set, args.cells), flows.checked_levels(args.levels))
+    flows.run(flow, flows.select_cells(args.set, args.cells, args.cell_list), flows.checked_levels(args.levels))
     return 0
 
 
@@ -613,6 +615,8 @@ def main(argv=None):
     run_parser.add_argument("--levels", type=float, nargs="+", default=list(factors.LEVELS_MV),
                             help="dVth levels in mV of the shift sessions (default all three)")
     run_parser.add_argument("--cells", nargs="+", help="only these cells of the set")
+    run_parser.add_argument("--cell-list", metavar="TOML",
+                            help="the cell list that holds the set (default the package's cells.toml)")
     run_parser.add_argument("--cache", help="result cache folder (default BUILD/cache)")
     run_parser.add_argument("--no-cache", action="store_true", help="simulate every session and store nothing")
     run_parser.add_argument("--cached-only", action="store_true",

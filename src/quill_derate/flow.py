@@ -2,14 +2,12 @@ import json
 import os
 import shutil
 import time
-import tomllib
 from dataclasses import dataclass, field
-from importlib import resources
 from pathlib import Path
 
 from . import characterize as ch
 from . import refine as rf
-from . import factors, grids, idvg, library, rank, stress, validate, worst
+from . import cellsets, factors, grids, idvg, library, rank, stress, validate, worst
 from .kit import Kit, KitError
 from .liberty import Group, scale, write_file
 from .logic import LogicError, vectors
@@ -18,7 +16,7 @@ CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_LOAD_INDEX = 0
 # blocks of at least 200 points keep a session's start (program, models and circuit) a small share
 BLOCK_POINTS = 200
-CELL_LIST = resources.files("quill_derate") / "cells.toml"
+CELL_LIST = cellsets.CELL_LIST
 SEQUENTIAL_GROUPS = ("ff", "latch", "statetable")
 
 
@@ -30,25 +28,28 @@ def say(text: str):
     print(text, flush=True)
 
 
-def cell_set(name: str) -> list:
+def cell_list(path=None) -> cellsets.CellList:
+    """The cell list and its sets, every set checked before any simulation."""
     try:
-        data = tomllib.loads(CELL_LIST.read_text())
-        names = [entry["name"] for entry in data["cell"] if name in entry["sets"]]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise FlowError(f"cannot read the cell list {CELL_LIST}: {type(error).__name__}: {error}") from None
-    if not names:
-        known = sorted({set_name for entry in data["cell"] for set_name in entry["sets"]})
-        raise FlowError(f"unknown cell set {name!r}; {CELL_LIST.name} has the sets {', '.join(known)}")
-    return names
+        return cellsets.read(CELL_LIST if path is None else path)
+    except cellsets.CellListError as error:
+        raise FlowError(str(error)) from None
 
 
-def buffer_cells() -> list:
+def set_of(name: str, path=None) -> cellsets.CellSet:
+    try:
+        return cell_list(path).cell_set(name)
+    except cellsets.CellListError as error:
+        raise FlowError(str(error)) from None
+
+
+def cell_set(name: str, path=None) -> list:
+    return list(set_of(name, path).cells)
+
+
+def buffer_cells(path=None) -> list:
     """The cells of the list whose role is the buffer that a mapper needs."""
-    try:
-        data = tomllib.loads(CELL_LIST.read_text())
-        return [entry["name"] for entry in data["cell"] if entry.get("role") == "buffer"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
-        raise FlowError(f"cannot read the cell list {CELL_LIST}: {type(error).__name__}: {error}") from None
+    return cell_list(path).role("buffer")
 
 
 def check_cells(kit: Kit, names: list):
@@ -524,8 +525,8 @@ def summarise(flow, fresh: list, stressed: dict, shifts: ShiftTables, aging: lis
     }
 
 
-def select_cells(set_name: str, cells: list | None) -> list:
-    names = cell_set(set_name)
+def select_cells(set_name: str, cells: list | None, path=None) -> list:
+    names = cell_set(set_name, path)
     if cells:
         unknown = sorted(set(cells) - set(names))
         if unknown:
@@ -721,6 +722,7 @@ def validation_stage(flow: Flow, checking, names: list, stressed: dict, fresh: l
     for (cell, bits, arc), reason in sorted(missed.items()):
         flow.log(f"validation: {stress.variant_name(cell, bits)} {arc} left out of every written library: {reason}")
     if missed:
+        keep_candidates(flow.build, vectors)
         for level, pairs in vectors.items():
             leave_out(pairs, missed)
             write_level(flow, names, stressed, pairs, level, direct=level in levels)
@@ -733,6 +735,24 @@ def validation_stage(flow: Flow, checking, names: list, stressed: dict, fresh: l
     for key, entry in report["review"].items():
         flow.log(f"validation: review point {key} {'met' if entry['met'] else 'missed'}")
     return report
+
+
+def keep_candidates(build: Path, vectors: dict):
+    """The judged vector and factor libraries of the written levels, kept under build/validation/lib.
+
+    The levels without a written library are there already, so every table
+    that a miss leaves out stays as a candidate beside the points that
+    judged it. Each run judges its points on its tables before it leaves a
+    miss out, so a missed point is judged again by every run, and its row
+    clears in the run whose tables meet it.
+    """
+    for level in vectors:
+        corner = stress.corner_name(level)
+        for kind in ("vectors", "factors"):
+            source = build / "lib" / kind / f"{corner}.lib"
+            target = build / "validation" / "lib" / kind / f"{corner}.lib"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, target)
 
 
 def leave_out(pairs: list, missed: dict):

@@ -8,15 +8,13 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from . import characterize as ch
-from . import factors, grids, stress, worst
+from . import cellsets, factors, grids, stress, worst
 from .kit import KitError, read_subcircuit
 from .liberty import Group, LibertyError, parse_file
 from .liberty import scale
 from .liberty.tree import number_text
 
-# the fixed set: every vector at these levels, each arc edge's worst vector at the others
-EVERY_VECTOR_MV = {"ci": factors.UNSEEN_MV, "full": (factors.UNSEEN_MV[1],)}
-CHECKED_LEVELS_MV = tuple(sorted(factors.UNSEEN_MV + factors.LEVELS_MV))
+CHECKED_LEVELS_MV = cellsets.CHECKED_LEVELS_MV
 # the random-point score at review reads these two levels, so its points run at both
 REVIEW_LEVELS_MV = (25.8, 51.5)
 HALF_STEP = 0.5
@@ -162,14 +160,6 @@ def check_grids(validation: "Validation", fresh_root: Group, shifts):
         values = own_values(plan.cell, validation.review)
         clash(name, values, written_coordinates(fresh_root, name))
         clash(name, values, pair_coordinates(shifts, name))
-
-
-def levels_of(set_name: str) -> tuple[tuple, tuple]:
-    """(levels judged on every vector, levels judged on each arc edge's worst vector)."""
-    if set_name not in EVERY_VECTOR_MV:
-        raise ValidationError(f"no validation set for the cell set {set_name!r}")
-    every = EVERY_VECTOR_MV[set_name]
-    return every, tuple(level for level in CHECKED_LEVELS_MV if level not in every)
 
 
 def level_of_corner(corner: str) -> float:
@@ -692,10 +682,9 @@ class Validation:
     targets: list = field(default_factory=list)
 
 
-def prepare(kit, names: list, stressed: dict, set_name: str, points: list, folder: Path) -> Validation:
+def prepare(kit, names: list, stressed: dict, plan: cellsets.CellSet, points: list, folder: Path) -> Validation:
     """The first phase's sessions: every vector at the set's every-vector levels, and the review points."""
-    every, worst_levels = levels_of(set_name)
-    found = Validation(set_name, every, worst_levels, {}, Path(folder))
+    found = Validation(plan.name, plan.every_vector_mv, plan.worst_vector_mv, {}, Path(folder))
     found.review = [point for point in points if point.cell in names]
     found.unrun = [point for point in points if point.cell not in names]
     for name in names:
@@ -708,7 +697,7 @@ def prepare(kit, names: list, stressed: dict, set_name: str, points: list, folde
         plan = found.plans[name] = cell_plan(cell, stressed[name])
         netlist = netlists / f"{name}.sp"
         netlist.write_text(stress.shifted_subcircuit(cell.subcircuit, cell.subcircuit.name, {}))
-        targets = every_vector_targets(plan, every) + review_targets(plan, found.review)
+        targets = every_vector_targets(plan, found.every) + review_targets(plan, found.review)
         found.targets += targets
         found.first += sessions(plan, targets, netlist, "set")
     return found
@@ -754,10 +743,11 @@ def judge_run(validation: Validation, header, measured: list, fresh_root: Group,
 
 
 def misses(records: list) -> dict:
-    """(cell, vector, arc key) -> the reason of its worst missed point, over the fixed set and the worst vectors."""
+    """(cell, vector, arc key) -> the reason of its worst missed point, over the fixed set, the worst vectors
+    and the review points, since a review point that misses shows a model that misses as a fixed point does."""
     found = {}
     for record in records:
-        if record.get("left_out") or record["met"] or record["kind"] == REVIEW:
+        if record.get("left_out") or record["met"]:
             continue
         key = (record["cell"], record["vector"], record["arc"])
         if key not in found or severity(record) > severity(found[key]):
@@ -773,7 +763,8 @@ def severity(record: dict) -> tuple:
 def miss_text(record: dict) -> str:
     error = record["aging"]["error_pp"]
     aging = "under its floor" if error is None else f"{error:.3f} pp off in %aging"
-    return (f"validation: {record['edge']} at {record['level_mv']:g} mV, slew {record['slew']:.4g} ns, load "
+    source = f"review point {record['key']}" if record["kind"] == REVIEW else "validation"
+    return (f"{source}: {record['edge']} at {record['level_mv']:g} mV, slew {record['slew']:.4g} ns, load "
             f"{record['load']:.4g} pF, bound ratio {record['ratio']:.3f}, {aging} (bound 1 and {AGING_PP:g} pp)")
 
 
@@ -866,13 +857,30 @@ def check(build: Path, pending_path: Path) -> tuple[bool, list]:
                 lines.append(f"  {name} at {level} mV: no point reached its floor, so %aging was not judged")
                 failed = True
     omitted = omitted_rows(Path(build) / "omitted.txt")
+
+    def left_out(cell: str, vector: str, arc: str) -> bool:
+        variant = stress.variant_name(cell, vector)
+        return any(name == variant and key.split("@")[0] == arc for name, key in omitted)
+
     for entry in missed:
         variant = stress.variant_name(entry["cell"], entry["vector"])
-        if not any(cell == variant and key.split("@")[0] == entry["arc"] for cell, key in omitted):
+        if not left_out(entry["cell"], entry["vector"], entry["arc"]):
             lines.append(f"missed and still written: {variant} {entry['arc']}: {entry['reason']}")
             failed = True
         else:
             lines.append(f"missed and left out: {variant} {entry['arc']}: {entry['reason']}")
+    # a review point's own records, so that a miss the missed list lacks is caught as well
+    for key, entry in sorted(review.items()):
+        for record in entry.get("records", []):
+            try:
+                state = record["met"], record["cell"], record["vector"], record["arc"]
+            except (KeyError, TypeError):
+                raise ValidationError(f"{Path(build) / 'validation.json'}: a record of review point {key} "
+                                      "cannot be read") from None
+            if not state[0] and not left_out(*state[1:]):
+                lines.append(f"review point {key} missed and its timing group is still written: "
+                             f"{stress.variant_name(state[1], state[2])} {state[3]} at {record.get('level_mv')} mV")
+                failed = True
     keys = pending_keys(pending_path)
     listed = {key for key in keys if key.startswith("quill:point:")}
     for key, entry in sorted(review.items()):

@@ -31,7 +31,7 @@ def spoken(items) -> str:
 
 def checked_validation(set_name: str, report: dict) -> dict:
     """The bounds of a validation report that ran on set_name and holds every section the page reads."""
-    from .. import validate
+    from .. import cellsets
 
     if not isinstance(report, dict) or "run" not in report:
         raise ReportError("not a validation report")
@@ -41,9 +41,10 @@ def checked_validation(set_name: str, report: dict) -> dict:
     if missing:
         raise ReportError(f"the validation report has no section {', '.join(missing)}")
     try:
-        every, worst_levels = validate.levels_of(set_name)
-    except validate.ValidationError as error:
+        plan = cellsets.cell_set(set_name)
+    except cellsets.CellListError as error:
         raise ReportError(str(error)) from None
+    every, worst_levels = plan.every_vector_mv, plan.worst_vector_mv
     if report["set"] != set_name:
         raise ReportError(f"the validation report is of the {report['set']} set, not the {set_name} set")
     if report["every_vector_mv"] != list(every) or report["worst_vector_mv"] != list(worst_levels):
@@ -67,9 +68,9 @@ def checked_validation(set_name: str, report: dict) -> dict:
 
 def validation_head(bounds: dict) -> str:
     """The design of the validation, with the bounds of the report being written."""
-    from .. import factors, validate
+    from .. import cellsets, factors, validate
 
-    sets = {name: validate.levels_of(name) for name in validate.EVERY_VECTOR_MV}
+    sets = {name: (found.every_vector_mv, found.worst_vector_mv) for name, found in cellsets.read().sets.items()}
     intervals = spoken(f"{int(position)}-{int(position) + 1}" for position in factors.VALIDATION_POSITIONS)
     judged = " ".join(f"The {name} set judges every arc edge and vector at {spoken(every)} mV and each arc "
                       f"edge's worst vector at {spoken(worst_levels)} mV." for name, (every, worst_levels)
