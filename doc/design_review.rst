@@ -295,24 +295,24 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``quill:next:asap7``.
    * - **P1.** A review point that misses does not leave its model out. In the CI build the nor2_8 review point (vector 00, B ``cell_fall`` at 778.8 ps and 6.83 fF) is 3.44 pp off in %aging at 51.5 mV and 1.68 pp off at 25.8 mV, yet ``build/omitted.txt`` is empty and every vector, factor and aged library still holds the timing group. The specification keeps a model that misses out of the libraries until it passes.
      - serious
-     - Not built yet. A miss at a review point will leave its vector's timing group out as a miss of the fixed validation points does, and the point's tables will be kept under ``build/validation/`` so that the point can be judged again. The issue "Repairs from the fifth review, part 2: a model that misses is left out, loudly, and sets that run from the cell list alone" builds it.
-     - ``quill:step:review-point-leaves-model-out``
+     - ``validate.misses`` takes the review points' records with those of the fixed points, so a review point that misses leaves its vector's timing group out of every vector and factor library, and with it the cell out of every aged library, under the reason ``review point KEY``. When a miss is left out, the judged vector and factor libraries of the written levels are first copied under ``build/validation/lib/``, beside those of 8.6 and 42.9 mV. Every run judges the point on its own tables before anything is left out, so its row clears in the run whose tables meet it. ``quill-derate check validation`` also reads each review point's own records and fails when a missed one's timing group is still written. In the ci run the nor2_8 point still cannot be judged, because the fresh refinement's cap leaves its timing group out of the fresh library (``quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF``).
+     - ``tests/test_review_leave_out.py::test_a_review_miss_just_past_1_pp_leaves_the_group_and_the_aged_cell_out``, ``tests/test_review_leave_out.py::test_two_review_points_on_one_group_one_met_one_missed_in_both_orders``, ``tests/test_review_leave_out.py::test_a_review_miss_is_worse_than_a_smaller_fixed_miss_in_both_orders``, ``tests/test_review_leave_out.py::test_check_fails_a_missed_review_point_whose_group_is_still_written``, ``tests/test_review_leave_out.py::test_check_fails_a_garbled_review_record`` and ``quill-derate check validation`` in ``.ci/run``.
    * - **P2.** The written grid was judged only on the dense grid (the kit's points and their geometric midpoints). Both review points lie between dense points, and nearly all of their error was the written grid's part (for nor2_8 the fresh table read 11.59 ps where a direct run gave 12.48 ps).
      - serious
      - Both refinements also judge the points at one third and two thirds of every dense cell. Their fresh values are simulated in the fresh sessions and their shifts are read from the pair grids by PCHIP. A miss adds the dense cell's nearer coordinate on the axis where the written tables bend more, by the pair grids' own rule of PCHIP against linear (for %aging the bend of the shift plus the fresh bend times shift over fresh). A third point in a written cell adds its own slew or load instead, as a new dense row or column that one more fresh session simulates (``refine.refine_grid`` and ``flow.refine_written``).
      - ``tests/test_refine_thirds.py::test_a_third_point_grows_the_grid_past_04_pp``, ``tests/test_refine_thirds.py::test_a_third_point_grows_the_grid_past_25_percent``, ``tests/test_refine_thirds.py::test_a_third_point_in_a_written_cell_asks_for_its_own_row``, ``tests/test_refine_thirds.py::test_a_new_row_is_simulated_and_joins_the_dense_and_written_grids``, ``tests/test_refine_thirds.py::test_a_fresh_miss_takes_the_axis_that_bends_more``, ``tests/test_refine_thirds.py::test_an_aging_miss_takes_the_axis_where_the_shift_bends_more`` and ``quill-derate check validation`` in ``.ci/run`` with ``reports/validation.md``.
    * - **P3.** No set other than ci and full can run. A set ``ho`` of five further cells and inv_1 stopped after the stress analysis with "no validation set for the cell set 'ho'", because the code keys the validation plan by the names of those two sets.
      - moderate
-     - Not built yet. The validation plan of a set will be part of the cell list, and a set that names none will take every vector at every unseen level. The issue "Repairs from the fifth review, part 2: a model that misses is left out, loudly, and sets that run from the cell list alone" builds it.
-     - ``quill:step:set-from-cell-list``
+     - Each set has a ``[[set]]`` entry in ``cells.toml``, and its validation plan (``validation.every_vector_mv``, the unseen levels at which every vector is judged) is part of it. A set that names none judges every vector at 8.6, 25.8 and 42.9 mV, and each arc edge's worst vector at the other levels. ``src/quill_derate/cellsets.py`` reads the list, and ``run --cell-list TOML`` runs a set of another list.
+     - ``tests/test_cellsets.py::test_levels_of_the_package_sets``, ``tests/test_cellsets.py::test_a_set_without_a_plan_judges_every_vector_at_every_unseen_level``, ``tests/test_cellsets.py::test_a_plan_at_or_above_the_full_sets_rule`` and the made-up set ``sample`` of ``tests/cases/cells/sample.toml``, which ``.ci/run`` runs with ``--cached-only`` from the ci run's cache through its validation.
    * - **P4.** Shared runs that age an arc in the same way each grow a grid of their own. On the five further cells at 51.5 mV the shared runs of one arc edge fall into classes whose shifts agree within 0.1 ps or 1 % at every kit position. nand4_1 has 16 classes for its 120 pairs (0.13 of the pairs), a2bb2oi_1 0.42, o22ai_1 0.45 and mux2_1 0.79, against 0.75 to 1.00 for the ci cells. A stressed device that stays off through the arc changes only its leakage.
      - moderate
-     - Not built yet, and no issue builds it yet. The pairs whose shift maps agree on every device that does not stay off will form a run class, and only the first shared run of a class will grow a grid. A device stays off when its gate is within a tenth of the supply of its off rail at both end states of the arc.
+     - Not built yet. The issue "Run classes: shared runs that age an arc alike share one grid" builds it. The pairs whose shift maps agree on every device that does not stay off will form a run class, and only the first shared run of a class will grow a grid. A device stays off when its gate is within a tenth of the supply of its off rail at both end states of the arc.
      - ``quill:step:run-classes``
    * - **Q1.** Leaving out one timing group keeps a cell with an input that has no arc. With the B group of nor2_8's vector 00 left out, no worst vector can be chosen for B and the aged nor2_8 holds only the A to Y arc. OpenSTA drops every path through B of a nor2_8 in a netlist without a warning, so an aged path can come out shorter than the fresh one, and neither signoff's liberty check nor the mapping check notices.
      - serious
-     - A cell with any timing group left out, of the fresh library, of a vector or of its aged tables by the %aging refinement's cap, is left out of that aged library whole, and each such timing group is listed in ``build/omitted.txt``, so that a netlist using the cell fails to link. The vector and factor libraries still leave out only the vector's timing group. ``quill-derate rank``, ``check mapping`` and ``kit --aged --build`` name each cell an aged library lacks and fail only where pending does not list it. A review point's miss does not yet leave its timing group out (P1).
-     - ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_cell_out_whole``, ``tests/test_worst.py::test_aged_tables_left_out_by_the_run_leave_the_cell_out_whole``, ``tests/test_worst_check.py::test_a_group_lacking_from_a_variant_leaves_the_cell_out_whole``, ``tests/test_rank.py::test_listed_absent_inverter_leaves_its_level_unranked``, ``tests/test_mapping.py::test_aged_library_left_out_for_a_listed_cell_is_not_mapped_or_timed``, ``tests/test_kit.py::test_a_listed_cell_left_out_loses_its_entries_and_bench``, and ``quill-derate check worst`` and ``check mapping`` in ``.ci/run``.
+     - A cell with any timing group left out, of the fresh library, of a vector or of its aged tables by the %aging refinement's cap, is left out of that aged library whole, and each such timing group is listed in ``build/omitted.txt``, so that a netlist using the cell fails to link. The vector and factor libraries still leave out only the vector's timing group. ``quill-derate rank``, ``check mapping`` and ``kit --aged --build`` name each cell an aged library lacks and fail only where pending does not list it. A review point's miss leaves its cell out in the same way (P1).
+     - ``tests/test_worst.py::test_a_vector_lacking_a_timing_group_leaves_the_cell_out_whole``, ``tests/test_worst.py::test_aged_tables_left_out_by_the_run_leave_the_cell_out_whole``, ``tests/test_worst_check.py::test_a_group_lacking_from_a_variant_leaves_the_cell_out_whole``, ``tests/test_rank.py::test_listed_absent_inverter_leaves_its_level_unranked``, ``tests/test_mapping.py::test_aged_library_left_out_for_a_listed_cell_is_not_mapped_or_timed``, ``tests/test_kit.py::test_a_listed_cell_left_out_loses_its_entries_and_bench``, ``tests/test_rank.py::test_the_same_cell_unlisted_fails``, ``tests/test_mapping.py::test_the_same_cell_unlisted_fails``, ``tests/test_kit.py::test_an_unlisted_cell_left_out_fails_and_prints_nothing``, ``tests/test_review_leave_out.py::test_a_review_miss_just_past_1_pp_leaves_the_group_and_the_aged_cell_out``, and ``quill-derate check worst`` and ``check mapping`` in ``.ci/run``.
    * - **Q2.** The refinement had neither a floor nor a cap. nor2_8 B ``cell_fall`` crosses zero inside the last slew interval (6.1 ps at 650.7 ps and -71.0 ps at 1.5 ns, both at 0.5 fF). At 2.9 ps and -194 % the 0.4 pp rule would have needed the fresh table within 6 fs, and each added row makes new cells with new third points near the same crossing, so the fresh stage would not have ended.
      - moderate
      - The %aging rule judges a point only where its fresh delay is at least 1000 r, where r is the largest repeatability of the pair grid's held-out points in the grid cell around the point. A point under that floor is still judged on its delay. A written grid stops at 14 x 14, and a timing group whose refinement would grow past that size is left out and listed with its worst miss. A miss by the fresh rule leaves the group out of every library. A miss by the %aging rule leaves its cell out of every aged library, while the fresh, vector and factor libraries keep the grid that the fresh rule gave it, for signoff and for the validation, which judges the group at its own points. Run on the ci set, the floors came out at 1.1 to 2.5 ps, so points just over them near the fresh delay's zero crossing (inv_1 ``cell_fall`` at 0.90 ns and 0.96 fF, fresh 1.909 ps, %aging -355 %) are still judged at 0.4 pp, and the caps leave inv_1, nor2_8 and xnor2_1 out of every aged library of the ci run (``quill:limit:aging-floor-near-zero``).
@@ -323,9 +323,9 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_validation_positions.py::test_positions_are_a_quarter_and_three_quarters_into_unequal_kit_intervals``, ``tests/test_validation_positions.py::test_no_position_is_a_dense_coordinate_a_dense_third_or_a_pair_grid_position``, ``tests/test_validation_positions.py::test_a_planted_candidate_equal_to_a_validation_value_fails_prepare``, ``tests/test_validation_positions.py::test_a_planted_candidate_just_past_the_tolerance``, ``tests/test_validation_positions.py::test_a_start_grid_third_on_a_validation_position_fails_prepare``, ``tests/test_validation_positions.py::test_a_planted_written_index_value_fails_and_one_1e_6_off_passes``, ``tests/test_validation_positions.py::test_a_written_index_printed_from_the_exact_value_fails``, ``tests/test_validation_positions.py::test_a_planted_pair_grid_coordinate_fails``, ``tests/test_validation_positions.py::test_a_kit_index_of_6_values_fails``, ``tests/test_validation_positions.py::test_missing_or_garbled_grids_fail``, ``tests/test_validation_positions.py::test_the_flow_fails_its_validation_on_a_written_clash``, ``tests/test_grids.py::test_held_out_point_at_a_validation_position_fails_the_pair`` and ``quill-derate check validation`` in ``.ci/run``.
    * - **Q4.** A set taken from the cell list can lack what the mapping and path checks need, and can judge less than ci does. The next release's ss and ff sample (inv_1 and nor2_8) holds no buffer, so ABC stops with status B on its libraries after every simulation has run, and the sample has no enable gate for the ring. A ci plan of 25.8 mV alone would cut the judged point-levels from 783 to 261, and no check would notice.
      - moderate
-     - Not built yet. No plan will be allowed to judge less than the full set's rule, and a set will have to hold a cell of role ``buffer`` and either name its ring or state that it has none, all checked before any simulation. The issue "Repairs from the fifth review, part 2: a model that misses is left out, loudly, and sets that run from the cell list alone" builds it.
-     - ``quill:step:set-from-cell-list``
+     - A plan must hold 25.8 mV, the full set's rule, and no level other than 8.6, 25.8 and 42.9 mV. A set must hold a cell of role ``buffer`` and give either ``ring``, its cells in loop order from a cell of role ``enable`` (and2_2), or ``no_ring`` with the reason. ``quill-derate run`` checks all of this before it reads the kit, and a fault fails with the file and the set. The ring's stages are checked by name and role only. Whether a ring inverts an odd number of times depends on its pins and side inputs, which the path check (``quill:step:path``) will choose.
+     - ``tests/test_cellsets.py::test_a_weaker_or_garbled_plan_fails``, ``tests/test_cellsets.py::test_a_set_without_a_buffer_fails``, ``tests/test_cellsets.py::test_a_set_without_its_ring_or_a_garbled_ring_fails``, ``tests/test_cellsets.py::test_a_garbled_cell_list_fails`` and ``tests/test_cellsets.py::test_a_refused_set_stops_the_run_before_any_simulation``.
    * - **Q5.** The members of a run class share one table, yet a miss would leave out only one of them. In xnor2_1's A group with B = 1, vectors 00 and 01 reduce to the same devices, so v01 takes the shift tables of v00. A miss on v00 would leave v00 out and keep the same table in v01, unlisted.
      - serious
-     - Not built yet, and no issue builds it yet. A miss will leave out the timing group of every member of its class, and a member that misses where its representative meets the bound will be listed as a miss of the class rule, with the devices taken as off. Classes are never split on results.
+     - Not built yet. The issue "Run classes: shared runs that age an arc alike share one grid" builds it. A miss will leave out the timing group of every member of its class, and a member that misses where its representative meets the bound will be listed as a miss of the class rule, with the devices taken as off. Classes are never split on results.
      - ``quill:step:run-classes``

@@ -232,7 +232,9 @@ def validation_section(set_name: str, report: dict, made_by: str) -> str:
     lines += ["", "### %aging refinement of the written grids", ""] + refinement_lines(report.get("refinement"))
     lines += ["", "### Review points", ""]
     if reviewed:
-        lines += ["A review point is met when every arc from its pin meets both bounds at every level.", ""]
+        lines += ["A review point is met when every arc from its pin meets both bounds at every level. A missed "
+                  "point leaves its vector's timing group out as a miss of the fixed points does, and it is listed "
+                  "with them below. A level marked not judged had no written table of the point's timing groups.", ""]
         lines += markdown_table(["Point", "Level (mV)", "Arcs", "State", "Worst bound ratio", "At",
                                  "Worst %aging error (pp)", "At"], reviewed)
     else:

@@ -42,7 +42,7 @@ make test
 | `build/cache/` | raw ngspice output of every session, by key |
 | `build/omitted.txt` | timing groups left out because a point failed or missed the validation, with the first failing point or the worst miss |
 | `build/mapping.json` and `build/mapping/` | written by `quill-derate check mapping`: the cells of each library's mapping of the adder, the factor libraries OpenSTA read, the `co` path on the fresh and aged libraries summed again from the tables, and Yosys's and OpenSTA's logs and netlists |
-| `build/validation.json` | the validation's worst point per cell and level, its floors, the review points and the misses; `build/validation/points.json` holds every judged point and `build/validation/lib/` the vector libraries at 8.6 and 42.9 mV, written only to be judged |
+| `build/validation.json` | the validation's worst point per cell and level, its floors, the review points and the misses; `build/validation/points.json` holds every judged point and `build/validation/lib/` the vector and factor libraries at 8.6 and 42.9 mV, written only to be judged, and, when a miss is left out, the judged libraries of the written levels as they were before |
 
 Three libraries of the last recorded run are committed as samples (`samples/fresh/tt.lib`, `samples/vectors/bti_51p5mV.lib` and `samples/aged/sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV.lib`), and signoff's `rebuilt` check holds each new build to them. `reports/ci-cells.md` holds the figures of that run, written by `quill-derate report` after `signoff run`.
 
@@ -52,7 +52,7 @@ Three libraries of the last recorded run are committed as samples (`samples/fres
 |---|---|
 | `quill-derate kit` | prints the kit header, and the pins, functions and grids of a cell set (with `--variants`, signoff's include of the set's vector library, `signoff/vectors.SET.toml`, and with `--aged`, that of its aged library, `signoff/aged.SET.toml`, each printed whole or, on an error, not at all) |
 | `quill-derate kit --set SET --aged [--build BUILD [--pending signoff/pending]]` | signoff's include of the set's aged library, with `--build` without the cells that an aged library of that build leaves out (section Cell sets) |
-| `quill-derate run --set ci [--review-points signoff/pending]` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the validation (with the `quill:point` rows of the pending list named), the fresh, factor, vector and aged libraries, and the ranking |
+| `quill-derate run --set ci [--review-points signoff/pending] [--cell-list TOML]` | fresh characterisation, stress analysis, the direct-run grids of every pair at 17.2, 34.3 and 51.5 mV, the validation (with the `quill:point` rows of the pending list named), the fresh, factor, vector and aged libraries, and the ranking |
 | `quill-derate check validation` | reads `build/validation.json`: every cell is judged at every level of its set, every miss is left out of the written libraries, a review point's row stands exactly while its point misses, and every such row of the set's cells was run |
 | `quill-derate bench aged --cell CELL` | signoff's bench of an aged cell: the aged library at `$SIGNOFF_CORNER` against direct runs from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, printing `worst_bound_ratio` and `worst_aging_error_pp` |
 | `quill-derate report --validation SET BUILD "RUN"` | writes the set's section of `reports/validation.md` from the build's `validation.json` |
@@ -111,14 +111,14 @@ A shift is interpolated onto the fresh written grid along slew and then along lo
 
 ## Validation
 
-The scaled aged tables are judged against direct aged runs at levels and points that no table was made from. The points lie at kit positions 1.25, 3.75 and 6.75 in slew and in load (nine a timing group), which are the geometric one-quarter point of kit interval 1-2 and the three-quarter points of intervals 3-4 and 6-7. The dense fresh grid holds the kit's positions and their midpoints, the refinements choose from those and from the one-third and two-thirds points of dense cells, and the pair grids grow by thirds from positions 1, 3, 5 and 7. The dense grid and its thirds lie on sixths of a kit interval, so they never reach these positions, but the start grid's thirds move with the kit's steps. Before any run the validation therefore fails when one of its slews or loads, the review points' included, equals a kit value, a dense midpoint, a third of a dense interval, a start position or a third of a start interval (relative tolerance 1e-9), and it names the cell, the axis, the value and the coordinate. A pair whose later held-out point would sit at a validation position is left out, as described above. Before judging, the validation fails again when one of its slews or loads is an index value of a written fresh table of the cell or a coordinate of one of its pair grids, compared both as computed and as the Liberty writer prints it. The levels and vectors depend on the set:
+The scaled aged tables are judged against direct aged runs at levels and points that no table was made from. The points lie at kit positions 1.25, 3.75 and 6.75 in slew and in load (nine a timing group), which are the geometric one-quarter point of kit interval 1-2 and the three-quarter points of intervals 3-4 and 6-7. The dense fresh grid holds the kit's positions and their midpoints, the refinements choose from those and from the one-third and two-thirds points of dense cells, and the pair grids grow by thirds from positions 1, 3, 5 and 7. The dense grid and its thirds lie on sixths of a kit interval, so they never reach these positions, but the start grid's thirds move with the kit's steps. Before any run the validation therefore fails when one of its slews or loads, the review points' included, equals a kit value, a dense midpoint, a third of a dense interval, a start position or a third of a start interval (relative tolerance 1e-9), and it names the cell, the axis, the value and the coordinate. A pair whose later held-out point would sit at a validation position is left out, as described above. Before judging, the validation fails again when one of its slews or loads is an index value of a written fresh table of the cell or a coordinate of one of its pair grids, compared both as computed and as the Liberty writer prints it. The levels and vectors follow the set's validation plan in the cell list (section Cell sets):
 
 | Set | Every arc edge and vector | Each arc edge's worst vector |
 |---|---|---|
-| ci | 8.6, 25.8 and 42.9 mV | 17.2, 34.3 and 51.5 mV |
+| ci (no plan named) | 8.6, 25.8 and 42.9 mV | 17.2, 34.3 and 51.5 mV |
 | full | 25.8 mV | 8.6, 17.2, 34.3, 42.9 and 51.5 mV |
 
-Each point runs at dvth = 0 and at its level in one session, at the deck's time step and at half of it, one session a shared run. The first phase (every vector, and the review points) shares the pool with the fresh and aged sessions. The worst vectors are chosen from the written vector libraries as `age` chooses them, and their sessions run once the libraries are written. The vector libraries at 8.6 and 42.9 mV are written under `build/validation/lib/` only to be judged, so every judged value is read from a written file, bilinearly on its grid as OpenSTA reads it.
+Each point runs at dvth = 0 and at its level in one session, at the deck's time step and at half of it, one session a shared run. The first phase (every vector, and the review points) shares the pool with the fresh and aged sessions. The worst vectors are chosen from the written vector libraries as `age` chooses them, and their sessions run once the libraries are written. The vector libraries at 8.6 and 42.9 mV are written under `build/validation/lib/` only to be judged, so every judged value is read from a written file, bilinearly on its grid as OpenSTA reads it. When a miss is left out, the vector and factor libraries of the written levels are first copied there as judged, so the tables of every miss stay beside the points that judged them.
 
 | Figure | Bound |
 |---|---|
@@ -127,7 +127,7 @@ Each point runs at dvth = 0 and at its level in one session, at the deck's time 
 
 The floor of a point is 1000 times its repeatability r, the change of its shift between the two time steps. The 1 pp is split into 0.4 for the shift's interpolation, 0.4 for the written grid and 0.2 for measurement, and the validation reports each part at the worst point. A timing group of a vector that misses is left out of that vector in every written vector and factor library, and its cell out of every aged library, and listed in `build/omitted.txt` with its worst miss, so it must stand on `signoff/pending`. A vector with no stressed device is judged against the dvth = 0 runs. `reports/validation.md` gives the worst point per cell and level of each set and names the run.
 
-A `quill:point` row of `signoff/pending` names a point that missed in the random-point score of a review (cell, vector, pin, edge, slew and load). `--review-points signoff/pending` runs each such point of the set's cells at 25.8 and 51.5 mV, the score's levels, on every timing group of its pin. Such a point gates nothing, and `quill-derate check validation` fails while a met point keeps its row or a missed one has none.
+A `quill:point` row of `signoff/pending` names a point that missed in the random-point score of a review (cell, vector, pin, edge, slew and load). `--review-points signoff/pending` runs each such point of the set's cells at 25.8 and 51.5 mV, the score's levels, on every timing group of its pin. A review point that misses shows a model that misses, so it leaves its vector's timing group out exactly as a miss of the fixed points does (and with it the cell out of every aged library), under the reason `review point KEY: ...`. Each run judges the point again on its own tables before anything is left out, and its row leaves the pending list in the run whose tables meet it. `quill-derate check validation` fails while a met point keeps its row, a missed one has none, or a missed one's timing group is still written, which it reads from the point's own records as well as from the list of misses. A point whose timing group a refinement's cap left out of the fresh library has no table to be judged on, so it stays missed.
 
 signoff cannot simulate an aged library, since each arc edge comes from its own vector. Each aged cell therefore has a bench (`aged_<cell>` in `signoff/aged.SET.toml`) whose command, `quill-derate bench aged`, reads each timing group's comment for its worst vectors, shifts signoff's own netlist of the cell, runs the nine points of each arc edge at dvth = 0 and the corner's level from signoff's header, and prints `worst_bound_ratio` and `worst_aging_error_pp`, each held at most 1 by a `[[spec]]` row.
 
@@ -141,7 +141,18 @@ A cell's %aging at a level pools its arc edges: the summed shift of every `cell_
 
 ## Cell sets
 
-`src/quill_derate/cells.toml` lists the cells and the sets each belongs to. The ci set (inv_1, nor2_8, xnor2_1, and2_2 and buf_1) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants and their netlists, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches). The vector and aged includes are, byte for byte, what `quill-derate kit --set SET --variants` and `--aged` print, the ci set's with the `rebuilt` check of its committed sample. With `--build BUILD`, `--aged` drops a cell that an aged library of that build lacks, with its bench (which could only fail), names it in a comment, and fails unless the pending list (`--pending`, by default `signoff/pending`) covers each of the cell's `@aged_` lines in `BUILD/omitted.txt`.
+`src/quill_derate/cells.toml` lists the cells and the sets each belongs to, and a `[[set]]` entry for each set:
+
+| Key | Meaning |
+|---|---|
+| `name` | the set's name, as `--set` takes it |
+| `ring` | the path ring's cells in loop order, starting at a cell of role `enable` (and2_2), each a cell of the set |
+| `no_ring` | in place of `ring`, the reason the set has no ring, for the path check (not built yet, `quill:step:path`) to give when it refuses the set |
+| `validation.every_vector_mv` | the unseen levels at which every vector is judged; each arc edge's worst vector is judged at every other level of 8.6 to 51.5 mV, and a set that names no plan judges every vector at 8.6, 25.8 and 42.9 mV |
+
+A cell's `role` is `buffer` (buf_1, which ABC's mapper needs in every library it maps) or `enable` (and2_2, the ring's enable gate). Every set must hold a cell of role `buffer` and name its ring or give `no_ring`, and a plan must hold 25.8 mV (the full set's rule, below which a plan would judge less) and no level other than 8.6, 25.8 and 42.9 mV. `quill-derate run` checks all of this before it reads the kit, and a fault fails with the file and the set. A new set therefore needs an edit of this file alone, and `--cell-list TOML` runs a set from another list (`.ci/run` runs the made-up set `sample` of `tests/cases/cells/sample.toml` from the ci run's cache to its validation and beyond).
+
+The ci set (inv_1, nor2_8, xnor2_1, and2_2 and buf_1) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants and their netlists, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches). The vector and aged includes are, byte for byte, what `quill-derate kit --set SET --variants` and `--aged` print, the ci set's with the `rebuilt` check of its committed sample. With `--build BUILD`, `--aged` drops a cell that an aged library of that build lacks, with its bench (which could only fail), names it in a comment, and fails unless the pending list (`--pending`, by default `signoff/pending`) covers each of the cell's `@aged_` lines in `BUILD/omitted.txt`.
 
 An aged library takes each arc edge from its own vector, so no one netlist stands for an aged cell, and signoff's `arcs` check cannot simulate it. Each aged cell therefore names a bench (`aged_<cell>`) that stands in for its logic and arcs, while signoff's `liberty` check reads the aged libraries in OpenSTA and Yosys, checks pins, conditions and senses, and fails on any warning. The benches compare the aged tables with direct aged runs at the nine validation points of every arc edge (section Validation). Only the ci set has committed samples for signoff's `rebuilt` check, and the figures of a full run are kept in `reports/fresh.md`, `reports/pair-grids.md`, `reports/full-set.md` and `reports/ranking.md`.
 
