@@ -12,7 +12,7 @@ A delay or transition read from the tables must lie within 5 % of the direct age
 
 ## ci set
 
-Made by the `.ci/run` of 5d64c84 from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside a full run on the other cores, on 2026-12-21.
+Made by the `.ci/run` of 5a7d3fb from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside a full run on the other cores, on 2026-12-21.
 
 The run judged 2214 of its 2432 points, and the other 218 lie in timing groups that their vector libraries had already left out.
 
@@ -71,7 +71,7 @@ These timing groups would pass the written grid's 14 x 14, so the run left them 
 
 ### Review points
 
-A review point is met when every arc from its pin meets both bounds at every level.
+A review point is met when every arc from its pin meets both bounds at every level. A missed point leaves its vector's timing group out as a miss of the fixed points does, and it is listed with them below. A level marked not judged had no written table of the point's timing groups.
 
 | Point | Level (mV) | Arcs | State | Worst bound ratio | At | Worst %aging error (pp) | At |
 |---|---|---|---|---|---|---|---|
@@ -80,9 +80,7 @@ A review point is met when every arc from its pin meets both bounds at every lev
 
 ### Review rows not run
 
-The cells of these review rows are not in the set, so they were not run:
-
-- quill:point:o211ai_2-v1000-C1-fall-1089p7ps-1p214fF
+Every review row's cell is in the set.
 
 ### Misses left out of the written libraries
 
@@ -93,9 +91,9 @@ The run left these timing groups out of every written library of their vector, e
 
 ## full set
 
-Made by the full run of 064fdce on eight workers from an empty cache (2956 s, 379 sessions), written again from its cache by 228e8ad on six workers, which simulated 21 sessions of the validation's worst vectors because its vector libraries keep the timing groups that the %aging cap leaves out of the aged libraries, on 2026-12-21.
+Made by the full run of 8f9c58b on six workers from an empty cache (3782 s, 388 sessions), beside a ci run and a `.ci/run` of two workers each for parts of its first 36 minutes, and written again from its cache by 5a7d3fb (no session simulated, the same validation.json and libraries), on 2026-12-21.
 
-The run judged 24018 of its 24092 points, and the other 74 lie in timing groups that their vector libraries had already left out.
+The run judged 24012 of its 24086 points, and the other 74 lie in timing groups that their vector libraries had already left out.
 
 Each row holds one cell at one level. The worst bound ratio is the largest over the delays and transitions of its points, and the worst %aging error the largest over the points above their floor, whose parts follow it.
 
@@ -194,14 +192,12 @@ These timing groups would pass the written grid's 14 x 14, so the run left them 
 
 ### Review points
 
-A review point is met when every arc from its pin meets both bounds at every level.
+A review point is met when every arc from its pin meets both bounds at every level. A missed point leaves its vector's timing group out as a miss of the fixed points does, and it is listed with them below. A level marked not judged had no written table of the point's timing groups.
 
 | Point | Level (mV) | Arcs | State | Worst bound ratio | At | Worst %aging error (pp) | At |
 |---|---|---|---|---|---|---|---|
 | quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 25.8 | 0 | not judged |  |  |  |  |
 | quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 51.5 | 0 | not judged |  |  |  |  |
-| quill:point:o211ai_2-v1000-C1-fall-1089p7ps-1p214fF | 25.8 | 3 | met | 0.191 | C1-Y/!A1&A2&B1 cell_fall | 0.305 | C1-Y/A1&A2&B1 cell_fall |
-| quill:point:o211ai_2-v1000-C1-fall-1089p7ps-1p214fF | 51.5 | 3 | met | 0.225 | C1-Y/!A1&A2&B1 cell_fall | 0.845 | C1-Y/A1&A2&B1 cell_fall |
 
 ### Review rows not run
 
