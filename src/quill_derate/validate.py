@@ -682,9 +682,9 @@ class Validation:
     targets: list = field(default_factory=list)
 
 
-def prepare(kit, names: list, stressed: dict, plan: cellsets.CellSet, points: list, folder: Path) -> Validation:
+def prepare(kit, names: list, stressed: dict, cell_set: cellsets.CellSet, points: list, folder: Path) -> Validation:
     """The first phase's sessions: every vector at the set's every-vector levels, and the review points."""
-    found = Validation(plan.name, plan.every_vector_mv, plan.worst_vector_mv, {}, Path(folder))
+    found = Validation(cell_set.name, cell_set.every_vector_mv, cell_set.worst_vector_mv, {}, Path(folder))
     found.review = [point for point in points if point.cell in names]
     found.unrun = [point for point in points if point.cell not in names]
     for name in names:
