@@ -34,7 +34,6 @@ def refused(tmp_path, text, match):
 def test_levels_of_the_package_sets():
     ci, full = cellsets.cell_set("ci"), cellsets.cell_set("full")
     assert (ci.every_vector_mv, ci.worst_vector_mv) == ((8.6, 25.8, 42.9), (17.2, 34.3, 51.5))
-    assert not ci.plan_named
     assert (full.every_vector_mv, full.worst_vector_mv) == ((25.8,), (8.6, 17.2, 34.3, 42.9, 51.5))
     assert ci.ring == (AND, "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__nor2_8", INV)
     assert len(full.ring) == 8 and full.ring[0] == AND and full.ring[-1] == INV
@@ -52,7 +51,7 @@ def test_a_set_without_a_plan_judges_every_vector_at_every_unseen_level(tmp_path
                                            ("[8.6, 25.8, 42.9]", (8.6, 25.8, 42.9))])
 def test_a_plan_at_or_above_the_full_sets_rule(tmp_path, levels, every):
     found = read(tmp_path, cells() + GOOD_SET + f"[set.validation]\nevery_vector_mv = {levels}\n").cell_set("s")
-    assert found.every_vector_mv == every and found.plan_named
+    assert found.every_vector_mv == every
     assert sorted(found.every_vector_mv + found.worst_vector_mv) == sorted(cellsets.CHECKED_LEVELS_MV)
 
 
@@ -114,6 +113,7 @@ def test_a_set_without_its_ring_or_a_garbled_ring_fails(tmp_path, entry, match):
     (cells(roles=(("driver", BUF),)) + GOOD_SET, "role 'driver' is not one of buffer, enable"),
     (cells() + f'[[cell]]\nname = "{INV}"\nsets = ["s"]\n' + GOOD_SET, "listed twice"),
     (f'[[cell]]\nname = "{INV}"\n' + GOOD_SET, "'sets' must be a list"),
+    (f'[[cell]]\nname = "{INV}"\nsets = ["s", "s"]\n' + GOOD_SET, "names a set twice"),
     (f'[[cell]]\nname = "{INV}"\nsets = ["s"]\ncolour = 1\n' + GOOD_SET, "unknown key colour"),
     ("cell = 3\n", "no \\[\\[cell\\]\\] entry"),
     (cells() + GOOD_SET + "[extra]\n", "unknown table extra"),

@@ -28,7 +28,6 @@ class CellSet:
     worst_vector_mv: tuple      # levels at which each arc edge's worst vector is judged
     ring: tuple = ()            # the path ring's cells in loop order
     no_ring: str = ""           # why the set has no ring
-    plan_named: bool = False    # the list names the validation plan
 
 
 @dataclass(frozen=True)
@@ -74,6 +73,8 @@ def read(path=None) -> CellList:
         sets = entry.get("sets")
         if not isinstance(sets, list) or not sets or not all(isinstance(item, str) and item for item in sets):
             fail(f"cell {name}: 'sets' must be a list of set names")
+        if len(set(sets)) != len(sets):
+            fail(f"cell {name} names a set twice, so it would run twice")
         if name in roles:
             fail(f"cell {name} is listed twice")
         role = entry.get("role")
@@ -155,7 +156,7 @@ def one_set(entry: dict, cells: tuple, roles: dict, fail) -> CellSet:
                  "vector at the other levels)")
         every = tuple(sorted(levels))
     worst = tuple(level for level in CHECKED_LEVELS_MV if level not in every)
-    return CellSet(entry["name"], cells, every, worst, ring, no_ring, plan is not None)
+    return CellSet(entry["name"], cells, every, worst, ring, no_ring)
 
 
 def cell_set(name: str, path=None) -> CellSet:
