@@ -236,24 +236,35 @@ def test_held_out_csv_lists_every_point():
 
 # direct-run grids of a run
 def grid_summary(start=5.0):
-    pairs = [{"run": RUN, "arc": "A-Y/always", "state": grids.MET, "reason": "", "rounds": rounds,
+    runs = [f"{CELL}__run_v{bits}" for bits in ("00", "01", "10")]
+    pairs = [{"run": run, "arc": "A-Y/B", "state": grids.MET, "reason": "", "rounds": rounds,
               "slews": [0.0] * slews, "loads": [0.0] * loads,
               "worst": {"table": "cell_rise", "slew": 0.02, "load": 0.004, "ratio": {"pchip": share}}}
-             for slews, loads, rounds, share in ((4, 4, 1, 0.5), (6, 5, 3, 0.93), (5, 4, 2, 0.2))]
-    pairs.append({"run": RUN, "arc": "B-Y/always", "state": grids.LEFT_OUT, "reason": "its grid would grow to 15 x 4",
+             for run, (slews, loads, rounds, share) in zip(runs, ((4, 4, 1, 0.5), (6, 5, 3, 0.93), (5, 4, 2, 0.2)))]
+    pairs.append({"run": RUN, "arc": "B-Y/A", "state": grids.LEFT_OUT, "reason": "its grid would grow to 15 x 4",
                   "rounds": 4, "slews": [0.0] * 14, "loads": [0.0] * 4, "worst": None})
+    classes = [{"arc": "A-Y/B", "runs": [runs[0], f"{CELL}__run_v11"], "off": ["X2"]},
+               {"arc": "A-Y/B", "runs": [runs[1]], "off": ["X2"]},
+               {"arc": "A-Y/B", "runs": [runs[2]], "off": ["X2"]},
+               {"arc": "B-Y/A", "runs": [RUN, runs[0], runs[2], f"{CELL}__run_v11"], "off": ["X1", "X3"]}]
     sessions = [f"{CELL}__round{number}" for number in range(4)]
     transients = {name: {"start_s": start + number} for number, name in enumerate(sessions)}
-    return {"pair_grids": {CELL: {"rounds": 4, "sessions": sessions, "pairs": pairs}},
-            "timing": {"aged": {"transients": transients}}}
+    figures = {name: [100 * (number + 1), 10.0 * (number + 1)] for number, name in enumerate(sessions)}
+    return {"pair_grids": {CELL: {"rounds": 4, "sessions": sessions, "pairs": pairs, "all_pairs": 8,
+                                  "classes": classes}},
+            "timing": {"aged": {"transients": transients, "sessions": figures}}}
 
 
 def test_grids_per_cell_and_pair():
     text = "\n".join(direct_grids(grid_summary()))
-    # sizes 16, 20, 30 and 56 points: the lower middle is 5 x 4; starts 5, 6, 7 and 8 s
-    assert f"| {CELL} | 4 | 3 | 4 x 4 | 5 x 4 | 14 x 4 | 122 | 4 | 4 | 26.0 | 6.50 | 0.93 |" in text
-    assert f"| {CELL} | run_v01 | A-Y/always | 6 x 5 | 3 | 0.93 | cell_rise at 0.02 ns, 0.004 pF | met |" in text
-    assert f"| {CELL} | run_v01 | B-Y/always | 14 x 4 | 4 |  |  | left out: its grid would grow to 15 x 4 |" in text
+    # sizes 16, 20, 30 and 56 points: the lower middle is 5 x 4; starts 5, 6, 7 and 8 s; 1000 points in 100 s
+    assert (f"| {CELL} | 8 | 4 | 3 | 4 x 4 | 5 x 4 | 14 x 4 | 122 | 4 | 4 | 1000 | 100 | 26.0 | 6.50 | 0.93 |"
+            in text)
+    assert (f"| {CELL} | run_v01 | A-Y/B | none | X2 | 6 x 5 | 3 | 0.93 | cell_rise at 0.02 ns, 0.004 pF | met |"
+            in text)
+    assert f"| {CELL} | run_v00 | A-Y/B | run_v11 | X2 | 4 x 4 | 1 | 0.50 |" in text
+    assert (f"| {CELL} | run_v01 | B-Y/A | run_v00 run_v10 run_v11 | X1 X3 | 14 x 4 | 4 |  |  | left out: its grid "
+            "would grow to 15 x 4 |" in text)
     short = "\n".join(direct_grids(grid_summary(), per_pair=False))
     assert "run_v01" not in short
 
@@ -267,14 +278,29 @@ def test_grids_without_a_start_or_grids_fail():
         direct_grids({"timing": {}})
 
 
+def test_grids_without_classes_or_session_figures_fail():
+    summary = grid_summary()
+    del summary["pair_grids"][CELL]["classes"]
+    with pytest.raises(ReportError, match="no run classes"):
+        direct_grids(summary)
+    summary = grid_summary()
+    del summary["timing"]["aged"]["sessions"][f"{CELL}__round1"]
+    with pytest.raises(ReportError, match="no points or seconds"):
+        direct_grids(summary)
+    summary = grid_summary()
+    summary["pair_grids"][CELL]["classes"].pop(1)
+    with pytest.raises(ReportError, match="not a run class's"):
+        direct_grids(summary)
+
+
 def test_full_run_with_its_summary():
     summary = grid_summary()
     summary.update(seconds=3600.0, workers=8)
-    summary["timing"]["aged"].update(sessions={"a": [1, 1]}, points=600, session_seconds=5000.0, pool_seconds=3500.0)
+    summary["timing"]["aged"].update(points=600, session_seconds=5000.0, pool_seconds=3500.0)
     text = full_run(run_log(), "ci job 7", 8, summary)
     assert "The run ended after 3600 s on 8 workers." in text
-    assert "| aged | 1 | 600 | 5000 | 3500 |" in text
-    assert f"| {CELL} | 4 | 3 |" in text and "## " not in text.split("## Full set", 1)[1]
+    assert "| aged | 4 | 600 | 5000 | 3500 |" in text
+    assert f"| {CELL} | 8 | 4 | 3 |" in text and "## " not in text.split("## Full set", 1)[1]
 
 
 def test_full_run_names_its_signoff_run(tmp_path):
@@ -293,7 +319,7 @@ def test_full_run_names_its_signoff_run(tmp_path):
 def test_full_run_with_stage_times_and_a_run_without_arcs(tmp_path):
     summary = grid_summary()
     summary.update(seconds=3600.0, workers=8, stage_seconds={"aged libraries": 12.5, "pool": 3400.0})
-    summary["timing"]["aged"].update(sessions={"a": [1, 1]}, points=600, session_seconds=5000.0, pool_seconds=3500.0)
+    summary["timing"]["aged"].update(points=600, session_seconds=5000.0, pool_seconds=3500.0)
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"verdict": "FAIL", "checks": {"liberty": {"status": "pass", "items": []},
                                                                  "arcs": {"status": "n/a", "items": []}}}))

@@ -2,12 +2,12 @@ import json
 import os
 import shutil
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import characterize as ch
 from . import refine as rf
-from . import cellsets, factors, grids, idvg, library, rank, stress, validate, worst
+from . import cellsets, factors, grids, idvg, library, rank, runclass, stress, validate, worst
 from .kit import Kit, KitError
 from .liberty import Group, scale, write_file
 from .logic import LogicError, vectors
@@ -280,8 +280,19 @@ class Flow:
                                       done, len(names), cached))
         return found
 
-    def growths(self, names: list, stressed: dict, levels=factors.LEVELS_MV) -> list:
-        """One growing set of direct-run grids a cell, over its shared runs and timing groups."""
+    def run_classes(self, names: list, stressed: dict) -> dict:
+        """The run classes of every cell's timing groups, from the operating points of the stress analysis."""
+        found = {}
+        for name in names:
+            cell = self.kit.cell(name)
+            try:
+                found[name] = runclass.cell_classes(cell, ch.cell_arcs(cell), stressed[name], self.header.voltage)
+            except runclass.RunClassError as error:
+                raise FlowError(f"run classes: {error}") from None
+        return found
+
+    def growths(self, names: list, stressed: dict, levels=factors.LEVELS_MV, classes: dict | None = None) -> list:
+        """One growing set of direct-run grids a cell, over its run classes' representatives."""
         netlists = self.runs("aged") / "netlists"
         netlists.mkdir(parents=True, exist_ok=True)
         found = []
@@ -293,7 +304,9 @@ class Flow:
             shifted = netlists / f"{name}.sp"
             shifted.write_text(stress.shifted_subcircuit(cell.subcircuit, name, {}))
             found.append(GrowthTask(grids.CellGrowth(cell, ch.cell_arcs(cell), shifted, runs, tuple(levels),
-                                                     self.header, BLOCK_POINTS), self.runs("aged"), self.log))
+                                                     self.header, BLOCK_POINTS,
+                                                     None if classes is None else classes[name]),
+                                    self.runs("aged"), self.log))
         return found
 
 
@@ -315,7 +328,7 @@ class GrowthTask(ch.Batches):
         pairs = self.growth.pairs
         counts = {state: sum(pair.state == state for pair in pairs) for state in (grids.GROWING, grids.MET,
                                                                                   grids.LEFT_OUT)}
-        self.log(f"aged: {self.growth.cell.name} round {self.growth.round - 1} judged: {counts[grids.MET]} pairs "
+        self.log(f"aged: {self.growth.cell.name} round {self.growth.round - 1} judged: {counts[grids.MET]} grids "
                  f"met, {counts[grids.GROWING]} growing, {counts[grids.LEFT_OUT]} left out")
         return self.record(sessions)
 
@@ -325,6 +338,7 @@ class GrowthTask(ch.Batches):
 
 
 def shift_tables(growths: list) -> "ShiftTables":
+    """Each representative's shift tables, which every member of its run class takes as its own."""
     found = ShiftTables()
     for task in growths:
         edges, omitted = task.growth.edges()
@@ -334,6 +348,17 @@ def shift_tables(growths: list) -> "ShiftTables":
                                                                 factors.positions_of(task.growth.cell.loads, loads),
                                                                 repeats)
         found.omitted += omitted
+        for entry in task.growth.classes:
+            found.classes.append(entry)
+            for member in entry.runs[1:]:
+                for edge in factors.EDGES:
+                    shared = found.edges.get((entry.cell, entry.representative, entry.arc, edge))
+                    if shared is not None:
+                        found.edges[(entry.cell, member, entry.arc, edge)] = replace(shared, run=member,
+                                                                                     taken_from=shared.run)
+                found.omitted += [(cell, member, arc_key, edge, f"run class of {entry.representative}: {reason}")
+                                  for cell, run, arc_key, edge, reason in omitted
+                                  if (cell, run, arc_key) == (entry.cell, entry.representative, entry.arc)]
     return found
 
 
@@ -351,6 +376,7 @@ class ShiftEdge:
     slew_positions: list = field(default_factory=list)  # kit positions of slews
     load_positions: list = field(default_factory=list)
     repeatability: list = field(default_factory=list)  # largest held-out r of the delay table a grid cell, ns
+    taken_from: str | None = None  # the representative whose tables a run class member takes
 
     def at(self, level_mv: float, table: str) -> list:
         return factors.shift_at_level({level: tables[table] for level, tables in self.shifts.items()}, level_mv)
@@ -364,6 +390,7 @@ class ShiftEdge:
 class ShiftTables:
     edges: dict = field(default_factory=dict)    # (cell, run, arc key, edge) -> ShiftEdge
     omitted: list = field(default_factory=list)  # (cell, run, arc key, edge, reason)
+    classes: list = field(default_factory=list)  # runclass.RunClass of every grown cell
 
     def dropped(self, cell: str, run: str, arc_key: str) -> list:
         return [entry for entry in self.omitted if entry[:3] == (cell, run, arc_key)]
@@ -596,12 +623,17 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
         runs, unstressed = stress.shared_runs(name, stressed[name])
         shared = "; ".join(f"{run.name.rsplit('__', 1)[1]} for {' '.join(run.vectors)}" for run in runs)
         flow.log(f"{name}: {len(runs)} shared runs ({shared}), no run for {' '.join(unstressed) or 'no vector'}")
+    classes = flow.run_classes(names, stressed)
+    for name in names:
+        pairs = sum(len(entry.runs) for entry in classes[name])
+        if pairs:
+            flow.log(f"{name}: {pairs} pairs in {len(classes[name])} run classes")
 
     # the fresh sessions, every cell's rounds of direct-run grids and the validation's first phase share one pool
     fresh_sessions, fresh_plan = flow.fresh_sessions(names)
     fresh_task = ch.FixedSessions("fresh", fresh_sessions, flow.runs("fresh"))
-    growths = flow.growths(names, stressed, levels)
-    checking, not_checked = validation_plan(flow, names, stressed, levels)
+    growths = flow.growths(names, stressed, levels, classes)
+    checking, not_checked = validation_plan(flow, names, stressed, levels, classes)
     first = [] if checking is None else [ch.FixedSessions("validation", checking.first, flow.runs("validation"))]
     timed("pool", lambda: flow.schedule([fresh_task] + growths + first))
     written = written_levels(levels)
@@ -667,7 +699,7 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
     return summary
 
 
-def validation_plan(flow: Flow, names: list, stressed: dict, levels: tuple):
+def validation_plan(flow: Flow, names: list, stressed: dict, levels: tuple, classes: dict | None = None):
     """The validation's first phase, or None and the reason it is not run."""
     if flow.validation_set is None:
         return None, "no cell set was given for the validation"
@@ -676,7 +708,8 @@ def validation_plan(flow: Flow, names: list, stressed: dict, levels: tuple):
                       f"levels lie between {', '.join(f'{level:g}' for level in factors.LEVELS_MV)} mV")
     try:
         return validate.prepare(flow.kit, names, stressed, flow.validation_set, flow.review_points,
-                                flow.runs("validation")), None
+                                flow.runs("validation"),
+                                [entry for name in names for entry in (classes or {}).get(name, [])]), None
     except validate.ValidationError as error:
         raise FlowError(f"validation: {error}") from None
 
@@ -718,7 +751,7 @@ def validation_stage(flow: Flow, checking, names: list, stressed: dict, fresh: l
     report["run"] = True
     save_json(records, flow.build / "validation" / "points.json")
 
-    missed = validate.misses(records)
+    missed = validate.misses(records, checking.classes)
     for (cell, bits, arc), reason in sorted(missed.items()):
         flow.log(f"validation: {stress.variant_name(cell, bits)} {arc} left out of every written library: {reason}")
     if missed:
@@ -782,7 +815,8 @@ def shift_settings(shifts: "ShiftTables", cell: str, dense) -> list:
     at_loads = sorted({load for _, load in extra})
     by_setting = {}
     for (name, run, arc_key, edge), edge_shift in shifts.edges.items():
-        if name != cell or arc_key != dense.arc.key:
+        # a run class member's tables are its representative's, judged once
+        if name != cell or arc_key != dense.arc.key or edge_shift.taken_from:
             continue
         for level in edge_shift.shifts:
             rows = edge_shift.at(level, edge)
@@ -1078,12 +1112,14 @@ def worst_summary(selections: list) -> list:
 
 def shift_data(shifts: ShiftTables, pair_grids: dict) -> dict:
     """The shift tables and direct-run grids of a run, kept under build/ and never committed."""
-    return {"edges": [{"cell": found.cell, "run": found.run, "arc": found.arc.key, "edge": found.edge,
+    return {"edges": [{"cell": found.cell, "run": found.run, "taken_from": found.taken_from,
+                       "arc": found.arc.key, "edge": found.edge,
                        "slews": found.slews, "loads": found.loads, "slew_positions": found.slew_positions,
                        "load_positions": found.load_positions, "fresh": found.fresh,
                        "shifts": {f"{level:g}": tables for level, tables in found.shifts.items()}}
                       for found in shifts.edges.values()],
             "grids": pair_grids,
+            "classes": runclass.data(shifts.classes),
             "omitted": [list(entry) for entry in shifts.omitted]}
 
 

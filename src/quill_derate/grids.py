@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from . import characterize as ch
-from . import factors, refine, stress
+from . import factors, refine, runclass, stress
 
 START_POSITIONS = (1, 3, 5, 7)
 JUDGED_LEVEL_MV = 51.5
@@ -144,7 +144,7 @@ class CellGrowth:
     """Every pair of one cell, grown round by round on a shared store of simulated points."""
 
     def __init__(self, cell, arcs: list, netlist: Path, runs: list, levels: tuple, header,
-                 block_points: int):
+                 block_points: int, classes: list | None = None):
         if JUDGED_LEVEL_MV not in levels:
             raise GridError(f"held-out points are judged at {JUDGED_LEVEL_MV:g} mV, so the levels must include it")
         self.cell = cell
@@ -157,8 +157,19 @@ class CellGrowth:
         self.sources = [device.name for device in cell.subcircuit.devices]
         start = ([factors.position_value(cell.slews, position) for position in START_POSITIONS],
                  [factors.position_value(cell.loads, position) for position in START_POSITIONS])
+        # only a run class's representative grows a grid; without classes every pair does
+        self.classes = list(classes) if classes is not None else [
+            runclass.RunClass(cell.name, arc.key, (run.name,), ((run.name, tuple(run.vectors)),), ())
+            for arc in arcs for run in runs]
+        placed = sorted((entry.arc, run) for entry in self.classes for run in entry.runs)
+        wanted = sorted((arc.key, run.name) for arc in arcs for run in runs)
+        if placed != wanted:
+            stray = sorted(set(placed) ^ set(wanted)) or sorted(pair for pair in placed if placed.count(pair) > 1)
+            raise GridError(f"{cell.name}: the run classes do not hold each pair once ({stray[0][1]} "
+                            f"{stray[0][0]})")
+        growing = {(entry.arc, entry.representative) for entry in self.classes}
         self.pairs = [Pair(cell.name, run, index, arc, list(start[0]), list(start[1]))
-                      for run in runs for index, arc in enumerate(arcs)]
+                      for run in runs for index, arc in enumerate(arcs) if (arc.key, run.name) in growing]
         self.store = {}    # (Setting, arc index, slew, load) -> runner.Point
         self.round = 0
         self.sessions = []  # names of every session run, in order
@@ -369,7 +380,10 @@ class CellGrowth:
                     "ratio": {name: worst.judged[name].ratio for name in COMPARED},
                     "error_ps": worst.judged[factors.INTERPOLANT].error * 1000,
                     "aging_pp": worst.judged[factors.INTERPOLANT].aging_pp}})
-        return {"rounds": self.round, "sessions": list(self.sessions), "pairs": pairs}
+        return {"rounds": self.round, "sessions": list(self.sessions), "pairs": pairs,
+                "all_pairs": len(self.runs) * len(self.arcs),
+                "classes": [{"arc": entry.arc, "runs": list(entry.runs), "off": list(entry.off)}
+                            for entry in self.classes]}
 
 
 def grid_sizes(pairs: list) -> dict:

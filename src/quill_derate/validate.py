@@ -8,7 +8,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from . import characterize as ch
-from . import cellsets, factors, grids, stress, worst
+from . import cellsets, factors, grids, runclass, stress, worst
 from .kit import KitError, read_subcircuit
 from .liberty import Group, LibertyError, parse_file
 from .liberty import scale
@@ -680,11 +680,14 @@ class Validation:
     first: list = field(default_factory=list)    # sessions of every vector and the review points
     second: list = field(default_factory=list)   # sessions of the worst vectors
     targets: list = field(default_factory=list)
+    classes: list = field(default_factory=list)  # runclass.RunClass of the run's cells
 
 
-def prepare(kit, names: list, stressed: dict, cell_set: cellsets.CellSet, points: list, folder: Path) -> Validation:
+def prepare(kit, names: list, stressed: dict, cell_set: cellsets.CellSet, points: list, folder: Path,
+            classes: list = ()) -> Validation:
     """The first phase's sessions: every vector at the set's every-vector levels, and the review points."""
-    found = Validation(cell_set.name, cell_set.every_vector_mv, cell_set.worst_vector_mv, {}, Path(folder))
+    found = Validation(cell_set.name, cell_set.every_vector_mv, cell_set.worst_vector_mv, {}, Path(folder),
+                       classes=list(classes))
     found.review = [point for point in points if point.cell in names]
     found.unrun = [point for point in points if point.cell not in names]
     for name in names:
@@ -742,9 +745,9 @@ def judge_run(validation: Validation, header, measured: list, fresh_root: Group,
     return records
 
 
-def misses(records: list) -> dict:
-    """(cell, vector, arc key) -> the reason of its worst missed point, over the fixed set, the worst vectors
-    and the review points, since a review point that misses shows a model that misses as a fixed point does."""
+def missed_records(records: list) -> dict:
+    """(cell, vector, arc key) -> its worst missed record, over the fixed set, the worst vectors and the
+    review points, since a review point that misses shows a model that misses as a fixed point does."""
     found = {}
     for record in records:
         if record.get("left_out") or record["met"]:
@@ -752,7 +755,49 @@ def misses(records: list) -> dict:
         key = (record["cell"], record["vector"], record["arc"])
         if key not in found or severity(record) > severity(found[key]):
             found[key] = record
-    return {key: miss_text(record) for key, record in found.items()}
+    return found
+
+
+def class_rule_misses(records: list, classes=()) -> list:
+    """Members that miss where their run class's representative was judged and met, with the devices taken as off."""
+    missed = missed_records(records)
+    judged = {(record["cell"], record["vector"], record["arc"]) for record in records if not record.get("left_out")}
+    index = runclass.Index(classes)
+    found = []
+    for (cell, bits, arc), record in sorted(missed.items()):
+        entry = index.get(cell, arc, record.get("run"))
+        if entry is None or record["run"] == entry.representative:
+            continue
+        own = [(cell, vector, arc) for vector in entry.vectors_of(entry.representative)]
+        if any(key in judged for key in own) and not any(key in missed for key in own):
+            found.append({"cell": cell, "vector": bits, "arc": arc, "run": record["run"],
+                          "representative": entry.representative, "off": list(entry.off)})
+    return found
+
+
+def misses(records: list, classes=()) -> dict:
+    """(cell, vector, arc key) -> the reason its timing group is left out.
+
+    A miss leaves out every vector of its run class with it, since they share
+    one table, and a member that misses where its representative meets is
+    named as a miss of the class rule.
+    """
+    missed = missed_records(records)
+    found = {key: miss_text(record) for key, record in missed.items()}
+    for entry in class_rule_misses(records, classes):
+        key = (entry["cell"], entry["vector"], entry["arc"])
+        found[key] = (f"miss of the class rule of {entry['representative']}, which met (taken as off: "
+                      f"{', '.join(entry['off']) or 'no device'}): {found[key]}")
+    index = runclass.Index(classes)
+    for (cell, bits, arc), record in sorted(missed.items()):
+        entry = index.get(cell, arc, record.get("run"))
+        if entry is None:
+            continue
+        for _, vector in index.members(cell, arc, record["run"]):
+            if (cell, vector, arc) not in found:
+                found[(cell, vector, arc)] = (f"run class of {entry.representative}, whose vector {bits} missed: "
+                                              f"{miss_text(record)}")
+    return found
 
 
 def severity(record: dict) -> tuple:
@@ -802,7 +847,8 @@ def summary(validation: Validation, records: list) -> dict:
             "left_out": len(records) - len(judged),
             "cells": cells, "review": review, "review_not_run": [point.key for point in validation.unrun],
             "missed": [{"cell": cell, "vector": bits, "arc": arc, "reason": reason}
-                       for (cell, bits, arc), reason in sorted(misses(records).items())]}
+                       for (cell, bits, arc), reason in sorted(misses(records, validation.classes).items())],
+            "class_rule": class_rule_misses(records, validation.classes)}
 
 
 # the gate on a build

@@ -169,41 +169,59 @@ def direct_grids(summary: dict, per_pair: bool = True) -> list:
     if not found:
         raise ReportError("the summary holds no direct-run grids")
     lines = ["## Direct-run grids", "",
-             "Each pair (one timing group of one shared run) grows its own grid from kit slew and load positions "
-             "1, 3, 5 and 7 until two held-out points in every grid cell meet their bounds at "
-             f"{grids.JUDGED_LEVEL_MV:g} mV (`reports/pair-grids.md` gives the rule). Least, median and largest "
-             "are over the cell's pairs; a round runs a cell's growing pairs together, and a session start is the "
-             "time ngspice took before its first point.", ""]
+             "Each pair (one timing group of one shared run) belongs to a run class, the pairs of its timing group "
+             "whose shifts agree on every device that does not stay off through the group. The class's first run "
+             "grows one grid from kit slew and load positions 1, 3, 5 and 7 until two held-out points in every grid "
+             f"cell meet their bounds at {grids.JUDGED_LEVEL_MV:g} mV (`reports/pair-grids.md` gives the rule), and "
+             "every member takes its shift tables. Least, median and largest are over the cell's grown grids. A "
+             "round runs a cell's growing grids together, and a session start is the time ngspice took before its "
+             "first point. Points and session seconds are those of the cell's rounds.", ""]
     rows = []
+    sessions = {name: figures for stage, timing in summary["timing"].items() if stage == "aged"
+                for name, figures in timing["sessions"].items()}
     for cell, entry in found.items():
+        if "classes" not in entry or "all_pairs" not in entry:
+            raise ReportError(f"{cell}: the summary gives no run classes")
         sizes = grids.grid_sizes(entry["pairs"])
         starts = [transients["start_s"] for stage, timing in summary["timing"].items() if stage == "aged"
                   for session, transients in timing["transients"].items() if session in entry["sessions"]]
         if len(starts) != len(entry["sessions"]) or any(start is None for start in starts):
             raise ReportError(f"{cell}: a session of its rounds has no start time in the summary")
+        if any(session not in sessions for session in entry["sessions"]):
+            raise ReportError(f"{cell}: a session of its rounds has no points or seconds in the summary")
         met = sum(pair["state"] == grids.MET for pair in entry["pairs"])
         shares = [pair["worst"]["ratio"][factors.INTERPOLANT] for pair in entry["pairs"] if pair["worst"]]
-        rows.append([cell, len(entry["pairs"]), met]
+        rows.append([cell, entry["all_pairs"], len(entry["classes"]), met]
                     + [f"{size[1]} x {size[2]}" for size in (sizes["least"], sizes["median"], sizes["largest"])]
                     + [sum(len(pair["slews"]) * len(pair["loads"]) for pair in entry["pairs"]), entry["rounds"],
-                       len(starts), f"{sum(starts):.1f}", f"{statistics.mean(starts):.2f}" if starts else "",
+                       len(starts), sum(sessions[session][0] for session in entry["sessions"]),
+                       f"{sum(sessions[session][1] for session in entry['sessions']):.0f}",
+                       f"{sum(starts):.1f}", f"{statistics.mean(starts):.2f}" if starts else "",
                        f"{max(shares):.2f}" if shares else ""])
-    lines += markdown_table(["Cell", "Pairs", "Met", "Least", "Median", "Largest", "Grid points", "Rounds",
-                             "Sessions", "Starts (s)", "Mean start (s)", "Worst share"], rows)
+    lines += markdown_table(["Cell", "Pairs", "Classes", "Met", "Least", "Median", "Largest", "Grid points", "Rounds",
+                             "Sessions", "Points", "Session seconds", "Starts (s)", "Mean start (s)", "Worst share"],
+                            rows)
     if not per_pair:
         return lines + [""]
-    lines += ["", f"The worst held-out point of each pair's final grid, with the share of its bound that "
-              f"{factors.INTERPOLANT} used (above 1 is a miss).", ""]
+    lines += ["", f"The worst held-out point of each grown grid, with the share of its bound that "
+              f"{factors.INTERPOLANT} used (above 1 is a miss). Members are the other runs of its class, and off "
+              "names the devices taken as off through the timing group.", ""]
     rows = []
     for cell, entry in found.items():
+        members = {(group["arc"], group["runs"][0]): group for group in entry["classes"]}
         for pair in entry["pairs"]:
+            group = members.get((pair["arc"], pair["run"]))
+            if group is None:
+                raise ReportError(f"{cell}: the grid of {pair['run']} {pair['arc']} is not a run class's")
+            others = " ".join(run.rsplit("__", 1)[1] for run in group["runs"][1:]) or "none"
             worst = pair["worst"]
             where = "" if worst is None else (f"{worst['table']} at {worst['slew']:.4g} ns, {worst['load']:.4g} pF")
             share = "" if worst is None else f"{worst['ratio'][factors.INTERPOLANT]:.2f}"
             state = pair["state"] if pair["state"] != grids.LEFT_OUT else f"left out: {pair['reason']}"
-            rows.append([cell, pair["run"].rsplit("__", 1)[1], pair["arc"],
+            rows.append([cell, pair["run"].rsplit("__", 1)[1], pair["arc"], others, " ".join(group["off"]) or "none",
                          f"{len(pair['slews'])} x {len(pair['loads'])}", pair["rounds"], share, where, state])
-    lines += markdown_table(["Cell", "Run", "Arc", "Grid", "Rounds", "Worst share", "Worst point", "State"], rows)
+    lines += markdown_table(["Cell", "Run", "Arc", "Members", "Off", "Grid", "Rounds", "Worst share", "Worst point",
+                             "State"], rows)
     return lines + [""]
 
 

@@ -37,7 +37,7 @@ make test
 | `build/lib/factors/bti_<level>mV.lib` | the factor tables (1 + shift / fresh value on the fresh grid) of each variant and level |
 | `build/lib/aged/sky130_fd_sc_hd__tt_025C_1v80_bti_<level>mV.lib` | the aged library of each level, which users take: the fresh library with each arc edge's delay and transition tables from its worst vector |
 | `build/netlists/<corner>/<variant>.sp` | the shifted netlist of each variant at each level, with numeric shift sources |
-| `build/shifts.json` | the shift tables of every arc edge, shared run and level on its pair's direct-run grid, with their fresh values, and every pair's grid, rounds and worst held-out point |
+| `build/shifts.json` | the shift tables of every arc edge, shared run and level on its class's direct-run grid, with their fresh values, every grown grid's rounds and worst held-out point, and each pair's run class with the devices taken as off |
 | `build/summary.json` | stressed devices and shared runs per vector, written grids, pin capacitances, %aging per arc edge, vector and level, the worst vectors, the ranking, the time of each stage |
 | `build/cache/` | raw ngspice output of every session, by key |
 | `build/omitted.txt` | timing groups left out because a point failed or missed the validation, with the first failing point or the worst miss |
@@ -97,11 +97,13 @@ Leakage and internal power are not characterised in release 1.
 
 Vectors whose stressed sets are equal have identical shifted netlists, so they share one direct run, named after its first vector, and a vector that stresses no device has a shift of exactly zero and no run. `quill-derate run` prints the sharing of each cell, and `build/summary.json` keeps it.
 
-Each pair, one timing group of one shared run with both its edges, grows a direct-run grid of its own. The grid starts from the kit's slew and load positions 1, 3, 5 and 7, and every cell of the grid holds two held-out points, one at the geometric one-third in slew and in load and one at the geometric two-thirds in both. A grid point is run at dvth = 0, 17.2, 34.3 and 51.5 mV at the deck's time step, and a held-out point at dvth = 0 and 51.5 mV at the deck's time step and at half of it. A held-out point is met when the shift that PCHIP reads from the grid gives the aged delay or transition within 2.5 % or 1 ps and, for a delay at least 1000 times its repeatability r (the shift's change between the two time steps), %aging within 0.4 percentage point. Where a point misses, its slew or its load joins the pair's grid, in the axis where PCHIP and linear interpolation of the grid's shifts disagree more around it (slew on a tie). Every miss of a round adds its position at once, and the next round runs the new rows and columns at every level and the held-out points of the new grid cells. A pair is done once every held-out point of its grid is met, so every interval of a final grid holds a met held-out point.
+A pair is one timing group of one shared run with both its edges. Within a timing group, the pairs fall into run classes. A device stays off through the group when its gate lies within a tenth of the corner's supply of its off rail (a PMOS gate at VDD, an NMOS gate at ground) at both end states of the arc, the `when` state with the related pin low and with it high, whose operating points the stress analysis already has. Pairs whose shift maps (device to shift) agree on every device that does not stay off form a class, because a stressed device that stays off changes nothing but its leakage. Only the class's first run, the one of the lowest vector index, grows a direct-run grid, and every member takes its shift tables. `quill-derate run` prints the pairs and classes of each cell. The classes come from the operating points alone and never from results, so a class is never split, and a device wrongly taken as off is caught where the validation or signoff simulates the member's own netlist (section Validation).
 
-A pair is left out, and its timing group with it from every vector of its run, when its grid would pass 14 x 11 positions (the one grid that the earlier study needed for every arc, `reports/grid-study.md`), when a held-out point would sit at a validation position (kit position 1.25, 3.75 or 6.75), or when any of its points fails at any level or step. No shift is then filled in. The group is listed in `build/omitted.txt` under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`) with the worst held-out miss or the failing point, and it must stand on `signoff/pending` like a fresh omission.
+The representative's grid starts from the kit's slew and load positions 1, 3, 5 and 7, and every cell of the grid holds two held-out points, one at the geometric one-third in slew and in load and one at the geometric two-thirds in both. A grid point is run at dvth = 0, 17.2, 34.3 and 51.5 mV at the deck's time step, and a held-out point at dvth = 0 and 51.5 mV at the deck's time step and at half of it. A held-out point is met when the shift that PCHIP reads from the grid gives the aged delay or transition within 2.5 % or 1 ps and, for a delay at least 1000 times its repeatability r (the shift's change between the two time steps), %aging within 0.4 percentage point. Where a point misses, its slew or its load joins the pair's grid, in the axis where PCHIP and linear interpolation of the grid's shifts disagree more around it (slew on a tie). Every miss of a round adds its position at once, and the next round runs the new rows and columns at every level and the held-out points of the new grid cells. A pair is done once every held-out point of its grid is met, so every interval of a final grid holds a met held-out point.
 
-A round runs the points that a cell's growing pairs lack, both time steps included, in blocks of whole shared runs of at least 200 points, so most rounds are one session of the cell. Each session sets the shift sources of a run with `alter` whenever its setting changes. At dvth = 0 every shift source is 0 and the netlist is the same for each run of the cell, so the cell's runs share that value at a point and time step. The shift of a point, D_aged - D_fresh, thus takes its fresh value from the same netlist, point and time step, mostly in the same session. The rounds of every cell and the fresh sessions share one pool, and a cell's next round is queued as soon as its last one has finished, while other cells' sessions go on. A free worker takes a session of the cell (or of the fresh stage) that has started the fewest points so far, its largest first, so a cell with small rounds is not held behind the large rounds of another. The rule is deterministic, so the same inputs give the same grids and sessions, and a second run takes every session from the cache. `build/shifts.json` holds each pair's grid (values and kit positions), rounds and worst held-out point, and `reports/ci-cells.md` gives the grid sizes per cell (least, median and largest), the rounds, the session starts and the worst held-out share of each pair.
+A pair is left out, and its timing group with it from every vector of every run of its class, when its grid would pass 14 x 11 positions (the one grid that the earlier study needed for every arc, `reports/grid-study.md`), when a held-out point would sit at a validation position (kit position 1.25, 3.75 or 6.75), or when any of its points fails at any level or step. No shift is then filled in. The group is listed in `build/omitted.txt` under the key `VARIANT:ARC@CORNER` (for example `sky130_fd_sc_hd__nor2_8__v00:A-Y/!B@bti_51p5mV`) with the worst held-out miss or the failing point, and it must stand on `signoff/pending` like a fresh omission.
+
+A round runs the points that a cell's growing pairs lack, both time steps included, in blocks of whole shared runs of at least 200 points, so most rounds are one session of the cell. Each session sets the shift sources of a run with `alter` whenever its setting changes. At dvth = 0 every shift source is 0 and the netlist is the same for each run of the cell, so the cell's runs share that value at a point and time step. The shift of a point, D_aged - D_fresh, thus takes its fresh value from the same netlist, point and time step, mostly in the same session. The rounds of every cell and the fresh sessions share one pool, and a cell's next round is queued as soon as its last one has finished, while other cells' sessions go on. A free worker takes a session of the cell (or of the fresh stage) that has started the fewest points so far, its largest first, so a cell with small rounds is not held behind the large rounds of another. The rule is deterministic, so the same inputs give the same grids and sessions, and a second run takes every session from the cache. `build/shifts.json` holds each grown grid (values and kit positions), rounds and worst held-out point, and each pair's class and the devices taken as off (`classes`), and a member's shift tables name the run they are taken from (`taken_from`). `reports/ci-cells.md` gives the pairs, classes and grid points per cell, the grid sizes (least, median and largest), the rounds, the aged points and session seconds, the session starts and the worst held-out share of each grown grid with its members.
 
 `quill-derate study` grows the same grids (from the cache after a run) and compares PCHIP, PCHIP of the shift over slew, and bilinear interpolation on every held-out point of every final grid. `reports/pair-grids.md` gives the grid sizes, the misses and worst share of each interpolant, and r and the floors per cell, and `--points` lists every held-out point.
 
@@ -125,7 +127,7 @@ Each point runs at dvth = 0 and at its level in one session, at the deck's time 
 | delay and transition of the scaled table against the direct aged run | 5 % or 2 ps, whichever is larger |
 | %aging read from the scaled and fresh tables against the direct runs' (D_aged - D_fresh) / D_fresh | 1 percentage point, where the direct fresh delay is at least the point's floor |
 
-The floor of a point is 1000 times its repeatability r, the change of its shift between the two time steps. The 1 pp is split into 0.4 for the shift's interpolation, 0.4 for the written grid and 0.2 for measurement, and the validation reports each part at the worst point. A timing group of a vector that misses is left out of that vector in every written vector and factor library, and its cell out of every aged library, and listed in `build/omitted.txt` with its worst miss, so it must stand on `signoff/pending`. A vector with no stressed device is judged against the dvth = 0 runs. `reports/validation.md` gives the worst point per cell and level of each set and names the run.
+The floor of a point is 1000 times its repeatability r, the change of its shift between the two time steps. The 1 pp is split into 0.4 for the shift's interpolation, 0.4 for the written grid and 0.2 for measurement, and the validation reports each part at the worst point. A timing group of a vector that misses is left out of that vector in every written vector and factor library, and its cell out of every aged library, and listed in `build/omitted.txt` with its worst miss, so it must stand on `signoff/pending`. Every vector of its run class is left out with it, since they share one table. The validation runs every shared run on its own netlist, members included, and a member that misses where its representative was judged and met is named as a miss of the class rule, with the devices that the rule took as off (`class_rule` in `build/validation.json`). A vector with no stressed device is judged against the dvth = 0 runs. `reports/validation.md` gives the worst point per cell and level of each set and names the run.
 
 A `quill:point` row of `signoff/pending` names a point that missed in the random-point score of a review (cell, vector, pin, edge, slew and load). `--review-points signoff/pending` runs each such point of the set's cells at 25.8 and 51.5 mV, the score's levels, on every timing group of its pin. A review point that misses shows a model that misses, so it leaves its vector's timing group out exactly as a miss of the fixed points does (and with it the cell out of every aged library), under the reason `review point KEY: ...`. Each run judges the point again on its own tables before anything is left out, and its row leaves the pending list in the run whose tables meet it. `quill-derate check validation` fails while a met point keeps its row, a missed one has none, or a missed one's timing group is still written, which it reads from the point's own records as well as from the list of misses. A point whose timing group a refinement's cap left out of the fresh library has no table to be judged on, so it stays missed.
 
