@@ -315,3 +315,22 @@ def test_a_members_own_run_gives_its_class_shift_within_the_repeatability(kit, t
     for name, (shift, member_shift, r) in found.items():
         assert abs(member_shift - shift) <= r, (f"{entry.arc} {name}: member {member_shift:.5f} ps against "
                                                 f"{shift:.5f} ps, r {r:.5f} ps")
+
+
+@pytest.mark.ngspice
+def test_the_classes_command_prints_pairs_and_classes(tmp_path, capsys):
+    from quill_derate import cli
+
+    assert cli.main(["classes", "--cells", "sky130_fd_sc_hd__nand4_1", "--build", str(tmp_path), "--each"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == ("sky130_fd_sc_hd__nand4_1: 15 shared runs, 4 timing groups, 60 pairs, 8 run classes (0.13)")
+    # two classes a timing group: the switching input's pull-up stressed or not
+    assert len(out) == 1 + 8
+    assert sum(line.startswith("  A-Y/B&C&D: ") for line in out) == 2
+
+
+def test_the_classes_command_refuses_an_unknown_cell(tmp_path, capsys):
+    from quill_derate import cli
+
+    assert cli.main(["classes", "--cells", "sky130_fd_sc_hd__nokit_1", "--build", str(tmp_path)]) == 2
+    assert "nokit_1" in capsys.readouterr().err

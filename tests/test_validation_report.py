@@ -164,6 +164,20 @@ def test_sentences_when_nothing_is_listed():
     assert "Every review row's cell is in the set." in text
     assert "No point of the fixed set missed, so the run left nothing out of the written libraries." in text
     assert "The run judged every one of its 166 points." in text
+    assert "No member of a run class missed where its representative met." in text
+
+
+def test_a_miss_of_the_class_rule_is_listed_with_its_off_devices():
+    report = ci_report()
+    report["class_rule"] = [{"cell": "sky130_fd_sc_hd__and2_2", "vector": "01", "arc": "A-X/B",
+                             "run": "sky130_fd_sc_hd__and2_2__run_v01",
+                             "representative": "sky130_fd_sc_hd__and2_2__run_v00", "off": ["X3"]}]
+    text = validation_section("ci", report, "run")
+    assert ("- sky130_fd_sc_hd__and2_2__v01 A-X/B, in the class of sky130_fd_sc_hd__and2_2__run_v00, taken as off: "
+            "X3") in text
+    report["class_rule"] = [{"cell": "sky130_fd_sc_hd__and2_2"}]
+    with pytest.raises(ReportError, match="garbled"):
+        validation_section("ci", report, "run")
 
 
 # reports that must fail
@@ -174,7 +188,7 @@ def test_a_report_that_was_not_run_fails():
         validation(None, "ci", {"set": "ci"}, "run")
 
 
-@pytest.mark.parametrize("section", ["cells", "review", "review_not_run", "missed", "bounds"])
+@pytest.mark.parametrize("section", ["cells", "review", "review_not_run", "missed", "bounds", "class_rule"])
 def test_a_missing_section_fails(section):
     report = ci_report()
     del report[section]

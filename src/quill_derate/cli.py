@@ -246,6 +246,28 @@ def study_command(args):
         raise flow.interrupted(stop) from None
 
 
+def classes_command(args):
+    kit = Kit(args.kit)
+    build = Path(args.build)
+    cache = results_cache.Cache(Path(args.cache) if args.cache else build / "cache")
+    flow = flows.Flow(build, kit, 1, log=lambda line: None, cache=cache)
+    names = args.cells or flows.cell_set(args.set)
+    flows.check_cells(kit, names)
+    stressed = flow.stress(names)
+    found = flow.run_classes(names, stressed)
+    for name in names:
+        runs, _ = stress.shared_runs(name, stressed[name])
+        pairs = sum(len(entry.runs) for entry in found[name])
+        share = f"{len(found[name]) / pairs:.2f}" if pairs else "no pair"
+        print(f"{name}: {len(runs)} shared runs, {len(ch.cell_arcs(kit.cell(name)))} timing groups, {pairs} pairs, "
+              f"{len(found[name])} run classes ({share})")
+        if args.each:
+            for entry in found[name]:
+                members = " ".join(run.rsplit("__", 1)[1] for run in entry.runs)
+                print(f"  {entry.arc}: {members}; off {' '.join(entry.off) or 'none'}")
+    return 0
+
+
 def study_outputs(args, flow):
     names = flows.cell_set(args.set)
     flows.check_cells(flow.kit, names)
@@ -650,6 +672,16 @@ def main(argv=None):
     study_parser.add_argument("--points", help="write every held-out point of the final grids as csv here")
     study_parser.add_argument("--made-by", help="the run that made the figures")
     study_parser.set_defaults(handler=stoppable(study_command))
+
+    classes_parser = commands.add_parser("classes", help="the run classes of each cell's timing groups, from "
+                                         "its stress analysis")
+    classes_cells = classes_parser.add_mutually_exclusive_group()
+    classes_cells.add_argument("--set", default="ci")
+    classes_cells.add_argument("--cells", nargs="+", help="these cells of the kit, in or out of a set")
+    classes_parser.add_argument("--build", default="build/classes")
+    classes_parser.add_argument("--cache", help="result cache folder (default BUILD/cache)")
+    classes_parser.add_argument("--each", action="store_true", help="print every class with its devices taken as off")
+    classes_parser.set_defaults(handler=stoppable(classes_command))
 
     check_parser = commands.add_parser("check", help="the project's own checks on a build")
     check_parser.add_argument("name", choices=["aged-edge", "omitted", "roundtrip-sta", "capacitance", "worst", "mapping",

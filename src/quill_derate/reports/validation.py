@@ -6,7 +6,7 @@ from .common import ReportError, markdown_table, with_section
 
 VALIDATION_TITLE = "# Validation of the aged tables"
 VALIDATION_SECTIONS = ("set", "every_vector_mv", "worst_vector_mv", "bounds", "targets", "judged", "left_out",
-                       "cells", "review", "review_not_run", "missed")
+                       "cells", "review", "review_not_run", "missed", "class_rule")
 PARTS = ("shift", "grid", "measurement")
 
 
@@ -203,6 +203,9 @@ def validation_section(set_name: str, report: dict, made_by: str) -> str:
         missed = [f"- {stress.variant_name(entry['cell'], entry['vector'])} {entry['arc']}: {entry['reason']}"
                   for entry in report["missed"]]
         not_run = [f"- {key}" for key in sorted(report["review_not_run"])]
+        class_rule = [f"- {stress.variant_name(entry['cell'], entry['vector'])} {entry['arc']}, in the class of "
+                      f"{entry['representative']}, taken as off: {', '.join(entry['off']) or 'no device'}"
+                      for entry in report["class_rule"]]
     except (KeyError, TypeError, ValueError, AttributeError, validate.ValidationError) as error:
         raise ReportError(f"the validation report is garbled ({type(error).__name__}: {error})") from None
 
@@ -250,6 +253,12 @@ def validation_section(set_name: str, report: dict, made_by: str) -> str:
                   "worst missed point:", ""] + missed
     else:
         lines.append("No point of the fixed set missed, so the run left nothing out of the written libraries.")
+    lines += ["", "### Misses of the class rule", ""]
+    if class_rule:
+        lines += ["These vectors missed where the representative of their run class was judged and met, so a "
+                  "device that the class rule took as off changed the arc:", ""] + class_rule
+    else:
+        lines.append("No member of a run class missed where its representative met.")
     return "\n".join(lines) + "\n"
 
 
