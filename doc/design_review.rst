@@ -307,7 +307,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_cellsets.py::test_levels_of_the_package_sets``, ``tests/test_cellsets.py::test_a_set_without_a_plan_judges_every_vector_at_every_unseen_level``, ``tests/test_cellsets.py::test_a_plan_at_or_above_the_full_sets_rule`` and the made-up set ``sample`` of ``tests/cases/cells/sample.toml``, which ``.ci/run`` runs with ``--cached-only`` from the ci run's cache through its validation.
    * - **P4.** Shared runs that age an arc in the same way each grow a grid of their own. On the five further cells at 51.5 mV the shared runs of one arc edge fall into classes whose shifts agree within 0.1 ps or 1 % at every kit position. nand4_1 has 16 classes for its 120 pairs (0.13 of the pairs), a2bb2oi_1 0.42, o22ai_1 0.45 and mux2_1 0.79, against 0.75 to 1.00 for the ci cells. A stressed device that stays off through the arc changes only its leakage.
      - moderate
-     - ``src/quill_derate/runclass.py`` takes a device as off through a timing group when its gate lies within a tenth of the corner's supply of its off rail (a PMOS gate at VDD, an NMOS gate at ground) at the operating points of both end states, the ``when`` state with the related pin low and high, which the stress analysis already has. A missing or unreadable operating point fails with the cell and vector. Pairs of one timing group whose shift maps (device to shift per volt of level, so an NMOS shift joins without a change) agree on every device that does not stay off form a run class. ``grids.CellGrowth`` grows only the class's first run, the one of the lowest vector index, and ``flow.shift_tables`` gives every member that run's tables (``taken_from``) and its omissions. ``build/shifts.json`` records each pair's class and the devices taken as off, and ``reports/ci-cells.md`` and ``reports/full-set.md`` give pairs, classes and grid points per cell. In the ci and full runs of 5fd46a3 the rule makes 6 classes of and2_2's 8 pairs, 15 of xnor2_1's 16, 232 of a221oi_1's 504, 28 of o211ai_2's 112, 139 of fa_2's 144 and 28 of mux2i_4's 36, and leaves inv_1, nor2_8 and buf_1 as they were. Taken from operating points alone, it is more cautious than the review's classes, which came from results. ``quill-derate classes --cells`` on the review's cells gives nand4_1 8 classes for its 60 pairs (0.13, two a timing group), a2bb2oi_1 0.61, o22ai_1 0.57 and mux2_1 0.89.
+     - ``src/quill_derate/runclass.py`` takes a device as off through a timing group when its gate lies within a tenth of the corner's supply of its off rail (a PMOS gate at VDD, an NMOS gate at ground) at the operating points of both end states, the ``when`` state with the related pin low and high, which the stress analysis already has. A missing or unreadable operating point fails with the cell and vector. Pairs of one timing group whose shift maps (device to shift per volt of level, so an NMOS shift joins without a change) agree on every device that does not stay off form a run class. ``grids.CellGrowth`` grows only the class's first run, the one of the lowest vector index, and ``flow.shift_tables`` gives every member that run's tables (``taken_from``) and its omissions. ``build/shifts.json`` records each pair's class and the devices taken as off, and ``reports/ci-cells.md`` and ``reports/full-set.md`` give pairs, classes and grid points per cell. In the ``.ci/run`` of cb1ca38 and the full run of 5fd46a3 the rule makes 6 classes of and2_2's 8 pairs, 15 of xnor2_1's 16, 232 of a221oi_1's 504, 28 of o211ai_2's 112, 139 of fa_2's 144 and 28 of mux2i_4's 36, and leaves inv_1, nor2_8 and buf_1 as they were. Taken from operating points alone, it is more cautious than the review's classes, which came from results. ``quill-derate classes --cells`` on the review's cells gives nand4_1 8 classes for its 60 pairs (0.13, two a timing group), a2bb2oi_1 0.61, o22ai_1 0.57 and mux2_1 0.89.
      - ``tests/test_runclass.py::test_a_device_held_off_by_the_when_state_joins_runs_and_the_switching_one_does_not`` on the made-up cell of ``tests/cases/runclass/``, ``tests/test_runclass.py::test_a_gate_within_a_tenth_of_the_supply_from_its_off_rail_is_off``, ``tests/test_runclass.py::test_the_share_is_of_the_corners_own_supply``, ``tests/test_runclass.py::test_a_missing_vector_fails_with_the_cell_and_vector``, ``tests/test_runclass.py::test_a_garbled_gate_voltage_fails_with_the_cell_vector_and_device``, ``tests/test_runclass.py::test_only_each_class_representative_grows_a_grid``, ``tests/test_runclass.py::test_members_take_the_representatives_tables_and_its_omissions``, ``tests/test_runclass.py::test_the_classes_command_prints_pairs_and_classes`` (nand4_1), the second simulation ``tests/test_runclass.py::test_a_members_own_run_gives_its_class_shift_within_the_repeatability`` (a221oi_1), and the validation and signoff of both sets.
    * - **Q1.** Leaving out one timing group keeps a cell with an input that has no arc. With the B group of nor2_8's vector 00 left out, no worst vector can be chosen for B and the aged nor2_8 holds only the A to Y arc. OpenSTA drops every path through B of a nor2_8 in a netlist without a warning, so an aged path can come out shorter than the fresh one, and neither signoff's liberty check nor the mapping check notices.
      - serious

@@ -172,7 +172,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV") {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 when : "B";
-                comment : "worst vectors at 51.5 mV by %aging over the selection grid: cell_rise v11 +5.807340 %, cell_fall v01 +5.584692 %";
+                comment : "worst vectors at 51.5 mV by %aging over the selection grid: cell_rise v11 +5.807340 %, cell_fall v00 +5.584491 %";
                 cell_rise ("qd_del_9_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00145455, 0.0042314, 0.0123095, 0.0358096, 0.104173, 0.303049");
@@ -189,15 +189,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV") {
                 cell_fall ("qd_del_9_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00145455, 0.0042314, 0.0123095, 0.0358096, 0.104173, 0.303049");
-                    values("0.1190419, 0.125368, 0.138457, 0.162849, 0.2110411, 0.3251527, 0.6455628", \
-                        "0.124369, 0.1306805, 0.1437599, 0.1681621, 0.2164603, 0.3298638, 0.6485624", \
-                        "0.137586, 0.1438839, 0.1569281, 0.181303, 0.2296449, 0.3434123, 0.6595528", \
-                        "0.1704348, 0.1767128, 0.1896963, 0.2140021, 0.2623676, 0.3763871, 0.6953319", \
-                        "0.2488761, 0.2552162, 0.268152, 0.2924233, 0.340867, 0.4553398, 0.7749863", \
-                        "0.3143626, 0.321448, 0.3357498, 0.3615306, 0.4106812, 0.5252638, 0.8452003", \
-                        "0.3998131, 0.4078329, 0.4240809, 0.4528522, 0.5047238, 0.6207741, 0.9406167", \
-                        "0.5103237, 0.5194791, 0.5382086, 0.571317, 0.6279289, 0.7464947, 1.066677", \
-                        "0.6540721, 0.6644438, 0.6859741, 0.7243156, 0.7878079, 0.9103501, 1.23113");
+                    values("0.1190411, 0.1253673, 0.138457, 0.1628487, 0.2110401, 0.3251511, 0.6455609", \
+                        "0.1243679, 0.1306798, 0.1437599, 0.168162, 0.2164593, 0.3298625, 0.6485605", \
+                        "0.137585, 0.1438832, 0.1569281, 0.1813027, 0.229644, 0.3434113, 0.6595509", \
+                        "0.170434, 0.1767123, 0.1896963, 0.2140019, 0.2623666, 0.3763864, 0.6953299", \
+                        "0.2488761, 0.2552162, 0.268152, 0.2924227, 0.340866, 0.4553385, 0.774984", \
+                        "0.3143617, 0.3214474, 0.3357491, 0.3615299, 0.4106804, 0.5252628, 0.8451986", \
+                        "0.3998119, 0.4078318, 0.4240801, 0.4528513, 0.5047228, 0.6207735, 0.9406167", \
+                        "0.5103228, 0.5194782, 0.5382077, 0.5713159, 0.6279277, 0.7464933, 1.066677", \
+                        "0.654071, 0.6644432, 0.6859729, 0.7243143, 0.7878071, 0.9103493, 1.23113");
                 }
                 rise_transition ("qd_del_9_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
@@ -215,15 +215,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV") {
                 fall_transition ("qd_del_9_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00145455, 0.0042314, 0.0123095, 0.0358096, 0.104173, 0.303049");
-                    values("0.0219438, 0.02555609, 0.03329659, 0.0505012, 0.09601682, 0.2327461, 0.6497242", \
-                        "0.02195856, 0.02555903, 0.0332992, 0.05050203, 0.09600498, 0.2328669, 0.6497424", \
-                        "0.0219692, 0.02557595, 0.0332975, 0.050494, 0.09601867, 0.2328945, 0.6497279", \
-                        "0.02176308, 0.02541282, 0.03323348, 0.05046717, 0.09597626, 0.2329189, 0.6496537", \
-                        "0.02248829, 0.02602502, 0.0337252, 0.05071509, 0.09616786, 0.2331375, 0.6496781", \
-                        "0.02713392, 0.0307695, 0.03824101, 0.05417031, 0.09754363, 0.2328085, 0.6495433", \
-                        "0.03345983, 0.03742391, 0.04552945, 0.06143812, 0.1030541, 0.2349299, 0.6497908", \
-                        "0.04184994, 0.04621707, 0.05534914, 0.07216172, 0.1117321, 0.2394714, 0.6504326", \
-                        "0.05268539, 0.05742812, 0.06775283, 0.08639444, 0.124809, 0.2464341, 0.6524437");
+                    values("0.0219437, 0.02555597, 0.0332964, 0.05050091, 0.09601634, 0.2327457, 0.6497242", \
+                        "0.0219585, 0.02555893, 0.03329901, 0.05050179, 0.09600451, 0.2328665, 0.6497424", \
+                        "0.0219692, 0.02557588, 0.03329731, 0.05049375, 0.0960182, 0.232894, 0.6497279", \
+                        "0.02176308, 0.02541277, 0.03323332, 0.05046697, 0.09597569, 0.2329182, 0.6496537", \
+                        "0.02248829, 0.026025, 0.0337251, 0.05071474, 0.09616729, 0.2331368, 0.6496781", \
+                        "0.02713392, 0.03076944, 0.03824085, 0.05416999, 0.09754304, 0.2328078, 0.6495433", \
+                        "0.0334598, 0.03742383, 0.04552922, 0.06143793, 0.1030537, 0.2349294, 0.6497908", \
+                        "0.04184986, 0.04621693, 0.05534898, 0.07216157, 0.1117322, 0.2394717, 0.6504313", \
+                        "0.05268539, 0.05742806, 0.0677527, 0.08639419, 0.1248081, 0.2464322, 0.6524437");
                 }
             }
             timing () {
@@ -231,7 +231,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV") {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 when : "A";
-                comment : "worst vectors at 51.5 mV by %aging over the selection grid: cell_rise v11 +5.817190 %, cell_fall v10 +5.550742 %";
+                comment : "worst vectors at 51.5 mV by %aging over the selection grid: cell_rise v11 +5.817190 %, cell_fall v00 +5.550418 %";
                 cell_rise ("qd_del_9_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00145455, 0.0042314, 0.0123095, 0.0358096, 0.104173, 0.303049");
@@ -248,15 +248,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV") {
                 cell_fall ("qd_del_9_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00145455, 0.0042314, 0.0123095, 0.0358096, 0.104173, 0.303049");
-                    values("0.131367, 0.1379077, 0.1513019, 0.1760282, 0.224514, 0.3389613, 0.6595741", \
-                        "0.1372049, 0.1437405, 0.1571446, 0.1818839, 0.2305556, 0.3442303, 0.6629209", \
-                        "0.151268, 0.1578003, 0.171187, 0.1959249, 0.244673, 0.3587725, 0.674813", \
-                        "0.1848058, 0.1913359, 0.2047024, 0.229412, 0.2782015, 0.3925568, 0.7117337", \
-                        "0.263964, 0.2704806, 0.2838021, 0.3084393, 0.3572538, 0.4722278, 0.7924183", \
-                        "0.3330391, 0.3401529, 0.3543399, 0.3798006, 0.4287643, 0.5436387, 0.8637846", \
-                        "0.4235147, 0.4315864, 0.4476476, 0.4758318, 0.5271621, 0.6430085, 0.9632069", \
-                        "0.540793, 0.5501196, 0.5688348, 0.6012609, 0.656885, 0.7750769, 1.095504", \
-                        "0.6930362, 0.7037167, 0.7254802, 0.7632159, 0.8252572, 0.9470318, 1.267949");
+                    values("0.131367, 0.1379074, 0.1513009, 0.176027, 0.224513, 0.33896, 0.6595722", \
+                        "0.1372045, 0.1437398, 0.1571436, 0.1818827, 0.2305545, 0.344229, 0.662919", \
+                        "0.151267, 0.1577992, 0.171186, 0.195924, 0.244672, 0.3587714, 0.6748117", \
+                        "0.1848046, 0.1913348, 0.2047017, 0.2294114, 0.2782007, 0.392556, 0.7117337", \
+                        "0.263964, 0.2704806, 0.2838021, 0.308439, 0.3572532, 0.4722269, 0.7924167", \
+                        "0.3330385, 0.3401523, 0.3543399, 0.3798006, 0.4287635, 0.5436371, 0.8637829", \
+                        "0.4235139, 0.4315856, 0.4476476, 0.4758318, 0.5271611, 0.6430073, 0.963206", \
+                        "0.540792, 0.5501191, 0.5688343, 0.6012609, 0.6568843, 0.7750762, 1.095503", \
+                        "0.693035, 0.7037154, 0.7254789, 0.7632152, 0.8252557, 0.9470265, 1.26794");
                 }
                 rise_transition ("qd_del_9_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
@@ -274,15 +274,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80_bti_51p5mV") {
                 fall_transition ("qd_del_9_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00145455, 0.0042314, 0.0123095, 0.0358096, 0.104173, 0.303049");
-                    values("0.0231497, 0.02673639, 0.03437732, 0.0514407, 0.09674054, 0.2331963, 0.649734", \
-                        "0.0231683, 0.02674756, 0.03437634, 0.05143162, 0.09671783, 0.2332988, 0.6497048", \
-                        "0.0231509, 0.02673143, 0.0343794, 0.05141509, 0.09671943, 0.233284, 0.649712", \
-                        "0.02307509, 0.02667155, 0.03436194, 0.05143021, 0.09670676, 0.2332793, 0.6495093", \
-                        "0.0232487, 0.02682385, 0.03454399, 0.05157511, 0.09683885, 0.2334868, 0.6497679", \
-                        "0.02688231, 0.03035871, 0.03753134, 0.05343449, 0.09740771, 0.2333776, 0.6499525", \
-                        "0.03289373, 0.03675705, 0.04442879, 0.05999227, 0.1020362, 0.2348774, 0.6497418", \
-                        "0.04107105, 0.04543355, 0.05408506, 0.07008776, 0.1097541, 0.2387198, 0.6505975", \
-                        "0.05161292, 0.05651902, 0.06648319, 0.08391883, 0.121932, 0.2451093, 0.652388");
+                    values("0.02314959, 0.02673629, 0.03437718, 0.05144055, 0.09673997, 0.2331956, 0.649734", \
+                        "0.02316819, 0.02674746, 0.03437625, 0.05143147, 0.09671726, 0.2332981, 0.6497048", \
+                        "0.02315079, 0.02673132, 0.0343793, 0.05141494, 0.09671876, 0.2332835, 0.649712", \
+                        "0.02307498, 0.02667145, 0.03436184, 0.05143006, 0.09670619, 0.2332788, 0.6495093", \
+                        "0.02324859, 0.02682374, 0.03454389, 0.0515749, 0.09683828, 0.2334856, 0.6497679", \
+                        "0.0268822, 0.03035862, 0.03753123, 0.05343422, 0.09740713, 0.2333769, 0.6499525", \
+                        "0.03289363, 0.03675694, 0.04442866, 0.05999215, 0.102036, 0.2348774, 0.6497418", \
+                        "0.04107096, 0.04543346, 0.05408495, 0.07008769, 0.1097541, 0.2387198, 0.6505975", \
+                        "0.05161282, 0.05651891, 0.06648312, 0.08391867, 0.1219309, 0.2451083, 0.652388");
                 }
             }
         }

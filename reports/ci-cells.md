@@ -1,8 +1,8 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from the `.ci/run` of 5d64c84 from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside a full run on the other cores, on 2026-12-21. Every figure below comes from that run.
+Written by `quill-derate report` from the `.ci/run` of cb1ca38 from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside signoff runs of the full set on the other six cores, on 2026-12-21. Every figure below comes from that run.
 
-signoff verdicts: fresh-ci FAIL, vectors-ci FAIL, aged-ci FAIL.
+signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci PASS.
 
 ## Fresh tables against the kit
 
@@ -101,7 +101,7 @@ Per arc edge and vector, the summed shift over the summed fresh delay across the
 | sky130_fd_sc_hd__xnor2_1 | B-Y/A | cell_fall | 00 | +2.14 % | +4.30 % | +6.53 % |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/!B | cell_rise | 01 | +1.73 % | +3.50 % | +5.33 % |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/!B | cell_fall | 01 | -0.15 % | -0.27 % | -0.38 % |
-| sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_rise | 01 | -0.32 % | -0.60 % | -0.85 % |
+| sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_rise | 01 | -0.31 % | -0.59 % | -0.84 % |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_fall | 01 | +2.15 % | +4.34 % | +6.59 % |
 | sky130_fd_sc_hd__xnor2_1 | B-Y/!A | cell_rise | 01 | +0.56 % | +1.15 % | +1.79 % |
 | sky130_fd_sc_hd__xnor2_1 | B-Y/!A | cell_fall | 01 | +0.01 % | +0.01 % | +0.02 % |
@@ -172,8 +172,6 @@ The shift at 34.3 mV against the mean of the shifts at 17.2 and 51.5 mV, as the 
 | sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/A | cell_fall | -0.277 | 35.937 | -0.030 |
 | sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/!B | cell_rise | -0.385 | 20.080 | -0.032 |
 | sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/!B | cell_fall | -0.128 | -4.335 | -0.008 |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/B | cell_rise | -0.159 | -5.862 | -0.016 |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/B | cell_fall | -0.269 | 38.128 | -0.028 |
 | sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/!A | cell_rise | -0.375 | 19.060 | -0.022 |
 | sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/!A | cell_fall | -0.002 | 0.071 | -0.000 |
 | sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/A | cell_rise | 0.001 | -0.001 | +0.000 |
@@ -194,22 +192,24 @@ The shift at 34.3 mV against the mean of the shifts at 17.2 and 51.5 mV, as the 
 | sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/!A | cell_fall | -0.001 | -0.001 | -0.000 |
 | sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/A | cell_rise | -0.418 | 25.762 | -0.052 |
 | sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/A | cell_fall | 0.006 | -1.087 | +0.001 |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/B | cell_rise | -0.159 | -5.868 | -0.016 |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/B | cell_fall | -0.270 | 38.124 | -0.028 |
 | sky130_fd_sc_hd__and2_2 | run_v00 | A-X/B | cell_rise | -0.094 | -3.983 | -0.005 |
 | sky130_fd_sc_hd__and2_2 | run_v00 | A-X/B | cell_fall | -0.208 | 42.231 | -0.024 |
 | sky130_fd_sc_hd__and2_2 | run_v00 | B-X/A | cell_rise | -0.076 | -2.540 | -0.004 |
 | sky130_fd_sc_hd__and2_2 | run_v00 | B-X/A | cell_fall | -0.197 | 42.899 | -0.026 |
-| sky130_fd_sc_hd__and2_2 | run_v01 | A-X/B | cell_rise | -0.094 | -3.981 | -0.005 |
-| sky130_fd_sc_hd__and2_2 | run_v01 | A-X/B | cell_fall | -0.209 | 42.231 | -0.024 |
 | sky130_fd_sc_hd__and2_2 | run_v01 | B-X/A | cell_rise | 0.005 | 0.000 | +0.000 |
 | sky130_fd_sc_hd__and2_2 | run_v01 | B-X/A | cell_fall | -0.005 | -0.010 | -0.000 |
 | sky130_fd_sc_hd__and2_2 | run_v10 | A-X/B | cell_rise | -0.001 | -0.002 | -0.000 |
 | sky130_fd_sc_hd__and2_2 | run_v10 | A-X/B | cell_fall | -0.005 | -0.010 | -0.000 |
-| sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | cell_rise | -0.076 | -2.538 | -0.004 |
-| sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | cell_fall | -0.198 | 42.899 | -0.026 |
 | sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | cell_rise | -0.890 | 55.880 | -0.056 |
 | sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | cell_fall | -0.017 | -2.782 | +0.001 |
 | sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | cell_rise | -0.885 | 56.900 | -0.056 |
 | sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | cell_fall | -0.020 | -2.720 | +0.000 |
+| sky130_fd_sc_hd__and2_2 | run_v01 | A-X/B | cell_rise | -0.094 | -3.983 | -0.005 |
+| sky130_fd_sc_hd__and2_2 | run_v01 | A-X/B | cell_fall | -0.208 | 42.231 | -0.024 |
+| sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | cell_rise | -0.076 | -2.540 | -0.004 |
+| sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | cell_fall | -0.197 | 42.899 | -0.026 |
 | sky130_fd_sc_hd__buf_1 | run_v0 | A-X/always | cell_rise | -0.149 | -8.056 | -0.009 |
 | sky130_fd_sc_hd__buf_1 | run_v0 | A-X/always | cell_fall | -0.298 | 35.897 | -0.027 |
 | sky130_fd_sc_hd__buf_1 | run_v1 | A-X/always | cell_rise | -0.965 | 59.130 | -0.068 |
@@ -226,13 +226,13 @@ The vector whose tables each aged library takes for an arc edge, with its %aging
 | sky130_fd_sc_hd__xnor2_1 | A-Y/!B | cell_rise | 00 (+3.04 %) | 00 (+4.63 %) | 00 (+6.19 %) | 00 (+9.49 %) |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/!B | cell_fall | 10 (+0.00 %) | 10 (+0.00 %) | 10 (+0.01 %) | 10 (+0.01 %) |
 | sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_rise | 11 (+1.87 %) | 11 (+2.85 %) | 11 (+3.82 %) | 11 (+5.88 %) |
-| sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_fall | 01 (+2.15 %) | 01 (+3.25 %) | 01 (+4.34 %) | 01 (+6.59 %) |
+| sky130_fd_sc_hd__xnor2_1 | A-Y/B | cell_fall | 00 (+2.15 %) | 00 (+3.25 %) | 00 (+4.34 %) | 00 (+6.59 %) |
 | sky130_fd_sc_hd__xnor2_1 | B-Y/A | cell_rise | 11 (+1.90 %) | 11 (+2.90 %) | 11 (+3.88 %) | 11 (+5.96 %) |
 | sky130_fd_sc_hd__xnor2_1 | B-Y/A | cell_fall | 10 (+2.18 %) | 10 (+3.29 %) | 10 (+4.39 %) | 10 (+6.67 %) |
 | sky130_fd_sc_hd__and2_2 | A-X/B | cell_rise | 11 (+1.84 %) | 11 (+2.81 %) | 11 (+3.77 %) | 11 (+5.81 %) |
-| sky130_fd_sc_hd__and2_2 | A-X/B | cell_fall | 01 (+1.83 %) | 01 (+2.76 %) | 01 (+3.68 %) | 01 (+5.58 %) |
+| sky130_fd_sc_hd__and2_2 | A-X/B | cell_fall | 00 (+1.83 %) | 00 (+2.76 %) | 00 (+3.68 %) | 00 (+5.58 %) |
 | sky130_fd_sc_hd__and2_2 | B-X/A | cell_rise | 11 (+1.85 %) | 11 (+2.82 %) | 11 (+3.78 %) | 11 (+5.82 %) |
-| sky130_fd_sc_hd__and2_2 | B-X/A | cell_fall | 10 (+1.81 %) | 10 (+2.74 %) | 10 (+3.66 %) | 10 (+5.55 %) |
+| sky130_fd_sc_hd__and2_2 | B-X/A | cell_fall | 00 (+1.81 %) | 00 (+2.74 %) | 00 (+3.66 %) | 00 (+5.55 %) |
 | sky130_fd_sc_hd__buf_1 | A-X/always | cell_rise | 1 (+2.19 %) | 1 (+3.34 %) | 1 (+4.48 %) | 1 (+6.91 %) |
 | sky130_fd_sc_hd__buf_1 | A-X/always | cell_fall | 0 (+1.86 %) | 0 (+2.81 %) | 0 (+3.75 %) | 0 (+5.70 %) |
 
@@ -257,51 +257,48 @@ Timing groups left out of an aged library:
 
 ## Direct-run grids
 
-Each pair (one timing group of one shared run) grows its own grid from kit slew and load positions 1, 3, 5 and 7 until two held-out points in every grid cell meet their bounds at 51.5 mV (`reports/pair-grids.md` gives the rule). Least, median and largest are over the cell's pairs; a round runs a cell's growing pairs together, and a session start is the time ngspice took before its first point.
+Each pair (one timing group of one shared run) belongs to a run class, the pairs of its timing group whose shifts agree on every device that does not stay off through the group. The class's first run grows one grid from kit slew and load positions 1, 3, 5 and 7 until two held-out points in every grid cell meet their bounds at 51.5 mV (`reports/pair-grids.md` gives the rule), and every member takes its shift tables. Least, median and largest are over the cell's grown grids. A round runs a cell's growing grids together, and a session start is the time ngspice took before its first point. Points and session seconds are those of the cell's rounds.
 
-| Cell | Pairs | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Starts (s) | Mean start (s) | Worst share |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 8 | 4 x 4 | 4 x 4 | 6 x 4 | 160 | 2 | 3 | 1.6 | 0.53 | 0.58 |
-| sky130_fd_sc_hd__buf_1 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 0.5 | 0.25 | 0.67 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1.4 | 0.28 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 1.8 | 0.45 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 16 | 4 x 4 | 4 x 4 | 7 x 7 | 324 | 3 | 6 | 2.6 | 0.44 | 0.93 |
+| Cell | Pairs | Classes | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Points | Session seconds | Starts (s) | Mean start (s) | Worst share |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__and2_2 | 8 | 6 | 6 | 4 x 4 | 4 x 4 | 6 x 4 | 112 | 2 | 3 | 816 | 36 | 1.0 | 0.32 | 0.58 |
+| sky130_fd_sc_hd__buf_1 | 2 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 284 | 7 | 0.6 | 0.28 | 0.67 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1844 | 35 | 1.4 | 0.28 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2236 | 289 | 1.9 | 0.48 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 15 | 15 | 4 x 4 | 4 x 4 | 7 x 7 | 304 | 3 | 6 | 2362 | 86 | 1.8 | 0.30 | 0.93 |
 
-The worst held-out point of each pair's final grid, with the share of its bound that pchip used (above 1 is a miss).
+The worst held-out point of each grown grid, with the share of its bound that pchip used (above 1 is a miss). Members are the other runs of its class, and off names the devices taken as off through the timing group.
 
-| Cell | Run | Arc | Grid | Rounds | Worst share | Worst point | State |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | run_v00 | A-X/B | 6 x 4 | 2 | 0.41 | cell_fall at 0.3399 ns, 0.001019 pF | met |
-| sky130_fd_sc_hd__and2_2 | run_v00 | B-X/A | 6 x 4 | 2 | 0.58 | fall_transition at 0.3399 ns, 0.001019 pF | met |
-| sky130_fd_sc_hd__and2_2 | run_v01 | A-X/B | 6 x 4 | 2 | 0.41 | cell_fall at 0.3399 ns, 0.001019 pF | met |
-| sky130_fd_sc_hd__and2_2 | run_v01 | B-X/A | 4 x 4 | 1 | 0.00 | cell_rise at 0.01745 ns, 0.008623 pF | met |
-| sky130_fd_sc_hd__and2_2 | run_v10 | A-X/B | 4 x 4 | 1 | 0.00 | cell_rise at 0.01745 ns, 0.008623 pF | met |
-| sky130_fd_sc_hd__and2_2 | run_v10 | B-X/A | 6 x 4 | 2 | 0.58 | fall_transition at 0.3399 ns, 0.001019 pF | met |
-| sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | 4 x 4 | 1 | 0.55 | cell_rise at 0.8596 ns, 0.002076 pF | met |
-| sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | 4 x 4 | 1 | 0.45 | cell_rise at 0.8596 ns, 0.1487 pF | met |
-| sky130_fd_sc_hd__buf_1 | run_v0 | A-X/always | 5 x 4 | 2 | 0.67 | cell_fall at 0.1618 ns, 0.00172 pF | met |
-| sky130_fd_sc_hd__buf_1 | run_v1 | A-X/always | 4 x 4 | 1 | 0.57 | rise_transition at 0.8596 ns, 0.00172 pF | met |
-| sky130_fd_sc_hd__inv_1 | run_v0 | A-Y/always | 12 x 11 | 5 | 0.85 | cell_rise at 0.1344 ns, 0.004435 pF | met |
-| sky130_fd_sc_hd__nor2_8 | run_v00 | A-Y/!B | 8 x 8 | 4 | 0.76 | cell_fall at 0.01745 ns, 0.00106 pF | met |
-| sky130_fd_sc_hd__nor2_8 | run_v00 | B-Y/!A | 9 x 9 | 4 | 0.71 | rise_transition at 0.1116 ns, 0.0008252 pF | met |
-| sky130_fd_sc_hd__nor2_8 | run_v01 | A-Y/!B | 8 x 5 | 3 | 0.69 | cell_rise at 0.1344 ns, 0.01011 pF | met |
-| sky130_fd_sc_hd__nor2_8 | run_v01 | B-Y/!A | 4 x 4 | 1 | 0.41 | cell_fall at 0.4926 ns, 0.00106 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/!B | 7 x 5 | 3 | 0.66 | cell_rise at 0.4092 ns, 0.00776 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/B | 5 x 4 | 2 | 0.64 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/!A | 7 x 7 | 3 | 0.36 | rise_transition at 0.1948 ns, 0.0008653 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/A | 4 x 4 | 1 | 0.92 | cell_rise at 0.8596 ns, 0.001497 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/!B | 6 x 4 | 2 | 0.93 | cell_rise at 0.4092 ns, 0.04021 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/B | 5 x 4 | 2 | 0.64 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/!A | 4 x 4 | 1 | 0.31 | cell_rise at 0.8596 ns, 0.001497 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/A | 4 x 4 | 1 | 0.00 | cell_rise at 0.03045 ns, 0.00776 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/!B | 4 x 4 | 1 | 0.05 | cell_fall at 0.01745 ns, 0.004484 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/B | 4 x 4 | 1 | 0.00 | cell_fall at 0.09272 ns, 0.004484 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/!A | 4 x 4 | 1 | 0.01 | cell_fall at 0.01745 ns, 0.0008653 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/A | 4 x 4 | 1 | 0.92 | cell_rise at 0.8596 ns, 0.001497 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/!B | 4 x 4 | 1 | 0.00 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/B | 4 x 4 | 1 | 0.38 | rise_transition at 0.8596 ns, 0.001497 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/!A | 4 x 4 | 1 | 0.01 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
-| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/A | 4 x 4 | 1 | 0.47 | rise_transition at 0.8596 ns, 0.001497 pF | met |
+| Cell | Run | Arc | Members | Off | Grid | Rounds | Worst share | Worst point | State |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__and2_2 | run_v00 | A-X/B | run_v01 | X3 | 6 x 4 | 2 | 0.41 | cell_fall at 0.3399 ns, 0.001019 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v00 | B-X/A | run_v10 | X1 | 6 x 4 | 2 | 0.58 | fall_transition at 0.3399 ns, 0.001019 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v01 | B-X/A | none | X1 | 4 x 4 | 1 | 0.00 | cell_rise at 0.01745 ns, 0.008623 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v10 | A-X/B | none | X3 | 4 x 4 | 1 | 0.00 | cell_rise at 0.01745 ns, 0.008623 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v11 | A-X/B | none | X3 | 4 x 4 | 1 | 0.55 | cell_rise at 0.8596 ns, 0.002076 pF | met |
+| sky130_fd_sc_hd__and2_2 | run_v11 | B-X/A | none | X1 | 4 x 4 | 1 | 0.45 | cell_rise at 0.8596 ns, 0.1487 pF | met |
+| sky130_fd_sc_hd__buf_1 | run_v0 | A-X/always | none | none | 5 x 4 | 2 | 0.67 | cell_fall at 0.1618 ns, 0.00172 pF | met |
+| sky130_fd_sc_hd__buf_1 | run_v1 | A-X/always | none | none | 4 x 4 | 1 | 0.57 | rise_transition at 0.8596 ns, 0.00172 pF | met |
+| sky130_fd_sc_hd__inv_1 | run_v0 | A-Y/always | none | none | 12 x 11 | 5 | 0.85 | cell_rise at 0.1344 ns, 0.004435 pF | met |
+| sky130_fd_sc_hd__nor2_8 | run_v00 | A-Y/!B | none | X3 X8 X9 X11 X14 X15 X26 X30 | 8 x 8 | 4 | 0.76 | cell_fall at 0.01745 ns, 0.00106 pF | met |
+| sky130_fd_sc_hd__nor2_8 | run_v00 | B-Y/!A | none | X1 X6 X13 X17 X19 X20 X29 X31 | 9 x 9 | 4 | 0.71 | rise_transition at 0.1116 ns, 0.0008252 pF | met |
+| sky130_fd_sc_hd__nor2_8 | run_v01 | A-Y/!B | none | X3 X8 X9 X11 X14 X15 X26 X30 | 8 x 5 | 3 | 0.69 | cell_rise at 0.1344 ns, 0.01011 pF | met |
+| sky130_fd_sc_hd__nor2_8 | run_v01 | B-Y/!A | none | X1 X6 X13 X17 X19 X20 X29 X31 | 4 x 4 | 1 | 0.41 | cell_fall at 0.4926 ns, 0.00106 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/!B | none | X2 X4 X5 | 7 x 5 | 3 | 0.66 | cell_rise at 0.4092 ns, 0.00776 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | A-Y/B | run_v01 | X1 X6 | 5 x 4 | 2 | 0.64 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/!A | none | X2 X3 X8 | 7 x 7 | 3 | 0.36 | rise_transition at 0.1948 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v00 | B-Y/A | none | X0 X7 | 4 x 4 | 1 | 0.92 | cell_rise at 0.8596 ns, 0.001497 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | A-Y/!B | none | X2 X4 X5 | 6 x 4 | 2 | 0.93 | cell_rise at 0.4092 ns, 0.04021 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/!A | none | X2 X3 X8 | 4 x 4 | 1 | 0.31 | cell_rise at 0.8596 ns, 0.001497 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v01 | B-Y/A | none | X0 X7 | 4 x 4 | 1 | 0.00 | cell_rise at 0.03045 ns, 0.00776 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/!B | none | X2 X4 X5 | 4 x 4 | 1 | 0.05 | cell_fall at 0.01745 ns, 0.004484 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | A-Y/B | none | X1 X6 | 4 x 4 | 1 | 0.00 | cell_fall at 0.09272 ns, 0.004484 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/!A | none | X2 X3 X8 | 4 x 4 | 1 | 0.01 | cell_fall at 0.01745 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v10 | B-Y/A | none | X0 X7 | 4 x 4 | 1 | 0.92 | cell_rise at 0.8596 ns, 0.001497 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/!B | none | X2 X4 X5 | 4 x 4 | 1 | 0.00 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | A-Y/B | none | X1 X6 | 4 x 4 | 1 | 0.38 | rise_transition at 0.8596 ns, 0.001497 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/!A | none | X2 X3 X8 | 4 x 4 | 1 | 0.01 | cell_fall at 0.09272 ns, 0.0008653 pF | met |
+| sky130_fd_sc_hd__xnor2_1 | run_v11 | B-Y/A | none | X0 X7 | 4 x 4 | 1 | 0.47 | rise_transition at 0.8596 ns, 0.001497 pF | met |
 
 ## Written grids and time
 
@@ -321,17 +318,17 @@ Each session is one ngspice process on one thread, and the fresh and aged sessio
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 20 | 7950 | 513 | 0.032 |
-| fresh | 15 | 4580 | 178 | 0.019 |
-| fresh rows aging 0 | 3 | 305 | 36 | 0.059 |
-| fresh rows aging 1 | 2 | 137 | 20 | 0.074 |
-| fresh rows fresh 0 | 3 | 244 | 41 | 0.085 |
-| fresh rows fresh 1 | 3 | 188 | 16 | 0.044 |
-| fresh rows fresh 2 | 2 | 137 | 6 | 0.020 |
-| validation | 13 | 2238 | 154 | 0.034 |
-| validation-worst | 11 | 1152 | 67 | 0.029 |
+| aged | 20 | 7542 | 453 | 0.030 |
+| fresh | 15 | 4580 | 172 | 0.019 |
+| fresh-rows-aging-0 | 3 | 305 | 40 | 0.065 |
+| fresh-rows-aging-1 | 2 | 137 | 19 | 0.070 |
+| fresh-rows-fresh-0 | 3 | 244 | 44 | 0.090 |
+| fresh-rows-fresh-1 | 3 | 188 | 17 | 0.045 |
+| fresh-rows-fresh-2 | 2 | 137 | 6 | 0.020 |
+| validation | 13 | 2238 | 144 | 0.032 |
+| validation-worst | 10 | 1152 | 60 | 0.026 |
 
-The whole run took 555 s on 2 workers.
+The whole run took 516 s on 2 workers.
 
 ## Omitted timing groups
 

@@ -12,7 +12,7 @@ A delay or transition read from the tables must lie within 5 % of the direct age
 
 ## ci set
 
-Made by the `.ci/run` of 5a7d3fb from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside a full run on the other cores, on 2026-12-21.
+Made by the `.ci/run` of cb1ca38 from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside signoff runs of the full set on the other six cores, on 2026-12-21.
 
 The run judged 2214 of its 2432 points, and the other 218 lie in timing groups that their vector libraries had already left out.
 
@@ -20,12 +20,12 @@ Each row holds one cell at one level. The worst bound ratio is the largest over 
 
 | Cell | Level (mV) | Judged | Points | Vectors | Worst bound ratio | At | Worst %aging error (pp) | At | Shift (pp) | Grid (pp) | Measurement (pp) | Least floor (ps) | Largest floor (ps) | Under the floor | Missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8.6 | every vector | 144 | 4 | 0.320 | v00 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.036 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.023 (0.06) | 0.013 (0.03) | 0.001 (0.01) | 0.0 | 42.0 | 0 | 0 |
-| sky130_fd_sc_hd__and2_2 | 17.2 | worst vectors | 36 | 3 | 0.321 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.068 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.042 (0.11) | 0.026 (0.07) | 0.001 (0.00) | 0.0 | 79.0 | 0 | 0 |
+| sky130_fd_sc_hd__and2_2 | 8.6 | every vector | 144 | 4 | 0.320 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.036 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.023 (0.06) | 0.013 (0.03) | 0.001 (0.01) | 0.0 | 42.0 | 0 | 0 |
+| sky130_fd_sc_hd__and2_2 | 17.2 | worst vectors | 36 | 2 | 0.321 | v00 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.068 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.042 (0.11) | 0.026 (0.07) | 0.001 (0.00) | 0.0 | 78.0 | 0 | 0 |
 | sky130_fd_sc_hd__and2_2 | 25.8 | every vector | 144 | 4 | 0.323 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.104 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.064 (0.16) | 0.040 (0.10) | 0.001 (0.00) | 0.0 | 117.0 | 0 | 0 |
-| sky130_fd_sc_hd__and2_2 | 34.3 | worst vectors | 36 | 3 | 0.322 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.136 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.082 (0.21) | 0.054 (0.13) | 0.001 (0.00) | 0.0 | 158.0 | 0 | 0 |
+| sky130_fd_sc_hd__and2_2 | 34.3 | worst vectors | 36 | 2 | 0.322 | v00 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.136 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.082 (0.21) | 0.054 (0.13) | 0.001 (0.00) | 0.0 | 158.0 | 0 | 0 |
 | sky130_fd_sc_hd__and2_2 | 42.9 | every vector | 144 | 4 | 0.323 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.169 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.099 (0.25) | 0.069 (0.17) | 0.000 (0.00) | 0.0 | 200.0 | 0 | 0 |
-| sky130_fd_sc_hd__and2_2 | 51.5 | worst vectors | 36 | 3 | 0.320 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.198 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.113 (0.28) | 0.085 (0.21) | 0.001 (0.00) | 0.0 | 245.0 | 0 | 0 |
+| sky130_fd_sc_hd__and2_2 | 51.5 | worst vectors | 36 | 2 | 0.320 | v00 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.198 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.113 (0.28) | 0.085 (0.21) | 0.001 (0.00) | 0.0 | 245.0 | 0 | 0 |
 | sky130_fd_sc_hd__buf_1 | 8.6 | every vector | 36 | 2 | 0.282 | v0 A-X/always cell_rise, 99.4 ps, 0.6304 fF | 0.030 | v0 A-X/always cell_rise, 1217 ps, 0.6304 fF | 0.064 (0.16) | -0.035 (0.09) | 0.001 (0.01) | 0.0 | 138.0 | 0 | 0 |
 | sky130_fd_sc_hd__buf_1 | 17.2 | worst vectors | 18 | 2 | 0.281 | v1 A-X/always cell_rise, 99.4 ps, 0.6304 fF | 0.045 | v0 A-X/always cell_fall, 99.4 ps, 103.1 fF | 0.041 (0.10) | 0.004 (0.01) | 0.110 (0.55) | 0.0 | 283.0 | 0 | 0 |
 | sky130_fd_sc_hd__buf_1 | 25.8 | every vector | 36 | 2 | 0.282 | v0 A-X/always cell_rise, 99.4 ps, 0.6304 fF | 0.073 | v0 A-X/always cell_fall, 99.4 ps, 103.1 fF | 0.068 (0.17) | 0.005 (0.01) | 0.166 (0.83) | 0.0 | 428.0 | 0 | 0 |
@@ -47,9 +47,9 @@ Each row holds one cell at one level. The worst bound ratio is the largest over 
 | sky130_fd_sc_hd__xnor2_1 | 8.6 | every vector | 288 | 4 | 0.379 | v01 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.096 | v10 B-Y/A cell_rise, 1217 ps, 0.6142 fF | 0.120 (0.30) | -0.024 (0.06) | 0.002 (0.01) | 0.0 | 97.0 | 0 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | 17.2 | worst vectors | 72 | 4 | 0.361 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.142 | v00 B-Y/!A cell_rise, 99.4 ps, 0.6142 fF | 0.130 (0.32) | 0.013 (0.03) | 0.001 (0.01) | 0.0 | 189.0 | 0 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | 25.8 | every vector | 288 | 4 | 0.436 | v01 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.516 | v00 B-Y/!A cell_fall, 1217 ps, 0.6142 fF | 0.234 (0.58) | -0.750 (1.87) | 0.035 (0.17) | 0.0 | 300.0 | 0 | 0 |
-| sky130_fd_sc_hd__xnor2_1 | 34.3 | worst vectors | 72 | 4 | 0.366 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.270 | v01 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.193 (0.48) | 0.077 (0.19) | 0.006 (0.03) | 0.0 | 399.0 | 0 | 0 |
+| sky130_fd_sc_hd__xnor2_1 | 34.3 | worst vectors | 72 | 4 | 0.366 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.270 | v00 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.193 (0.48) | 0.077 (0.19) | 0.006 (0.03) | 0.0 | 399.0 | 0 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | 42.9 | every vector | 288 | 4 | 0.487 | v01 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.927 | v00 B-Y/!A cell_fall, 1217 ps, 0.6142 fF | 0.278 (0.69) | -1.205 (3.01) | 0.035 (0.17) | 0.0 | 494.0 | 6 | 0 |
-| sky130_fd_sc_hd__xnor2_1 | 51.5 | worst vectors | 72 | 4 | 0.343 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.419 | v01 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.304 (0.76) | 0.115 (0.29) | 0.000 (0.00) | 0.0 | 588.0 | 3 | 0 |
+| sky130_fd_sc_hd__xnor2_1 | 51.5 | worst vectors | 72 | 4 | 0.343 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.418 | v00 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.303 (0.76) | 0.115 (0.29) | 0.002 (0.01) | 0.0 | 588.0 | 3 | 0 |
 
 ### %aging refinement of the written grids
 
@@ -89,9 +89,13 @@ The run left these timing groups out of every written library of their vector, e
 - sky130_fd_sc_hd__nor2_8__v00 A-Y/!B: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__nor2_8__v01 A-Y/!B: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
 
+### Misses of the class rule
+
+No member of a run class missed where its representative met.
+
 ## full set
 
-Made by the full run of 8f9c58b on six workers from an empty cache (3782 s, 388 sessions), beside a ci run and a `.ci/run` of two workers each for parts of its first 36 minutes, and written again from its cache by 5a7d3fb (no session simulated, the same validation.json and libraries), on 2026-12-21.
+Made by the full run of 5fd46a3 on eight workers from an empty cache (2388 s, 336 sessions), with no other run beside it after its first minute, on 2026-12-21.
 
 The run judged 24012 of its 24086 points, and the other 74 lie in timing groups that their vector libraries had already left out.
 
@@ -99,18 +103,18 @@ Each row holds one cell at one level. The worst bound ratio is the largest over 
 
 | Cell | Level (mV) | Judged | Points | Vectors | Worst bound ratio | At | Worst %aging error (pp) | At | Shift (pp) | Grid (pp) | Measurement (pp) | Least floor (ps) | Largest floor (ps) | Under the floor | Missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | 8.6 | worst vectors | 378 | 16 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.171 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.131 (0.33) | 0.040 (0.10) | 0.001 (0.01) | 0.0 | 140.0 | 9 | 0 |
-| sky130_fd_sc_hd__a221oi_1 | 17.2 | worst vectors | 378 | 16 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.318 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.239 (0.60) | 0.080 (0.20) | 0.009 (0.04) | 0.0 | 230.0 | 9 | 0 |
-| sky130_fd_sc_hd__a221oi_1 | 25.8 | every vector | 12096 | 32 | 0.419 | v10100 B2-Y/!A1&A2&B1&!C1 cell_fall, 1217 ps, 4.309 fF | 0.480 | v01000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.361 (0.90) | 0.120 (0.30) | 0.004 (0.02) | 0.0 | 340.0 | 288 | 0 |
-| sky130_fd_sc_hd__a221oi_1 | 34.3 | worst vectors | 378 | 17 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.602 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.439 (1.10) | 0.163 (0.41) | 0.018 (0.09) | 0.0 | 400.0 | 9 | 0 |
-| sky130_fd_sc_hd__a221oi_1 | 42.9 | worst vectors | 378 | 16 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.742 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.529 (1.32) | 0.213 (0.53) | 0.013 (0.07) | 0.0 | 460.0 | 9 | 0 |
-| sky130_fd_sc_hd__a221oi_1 | 51.5 | worst vectors | 378 | 15 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.847 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.585 (1.46) | 0.262 (0.65) | 0.014 (0.07) | 0.0 | 520.0 | 9 | 0 |
-| sky130_fd_sc_hd__and2_2 | 8.6 | worst vectors | 36 | 3 | 0.320 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.036 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.023 (0.06) | 0.013 (0.03) | 0.001 (0.01) | 0.0 | 42.0 | 0 | 0 |
-| sky130_fd_sc_hd__and2_2 | 17.2 | worst vectors | 36 | 3 | 0.321 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.068 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.042 (0.11) | 0.026 (0.07) | 0.001 (0.00) | 0.0 | 79.0 | 0 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | 8.6 | worst vectors | 378 | 10 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.171 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.131 (0.33) | 0.040 (0.10) | 0.001 (0.01) | 0.0 | 140.0 | 9 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | 17.2 | worst vectors | 378 | 11 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.318 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.239 (0.60) | 0.080 (0.20) | 0.009 (0.04) | 0.0 | 230.0 | 9 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | 25.8 | every vector | 12096 | 32 | 0.419 | v10100 B2-Y/!A1&A2&B1&!C1 cell_fall, 1217 ps, 4.309 fF | 0.482 | v01010 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.363 (0.91) | 0.120 (0.30) | 0.004 (0.02) | 0.0 | 340.0 | 288 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | 34.3 | worst vectors | 378 | 12 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.602 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.439 (1.10) | 0.163 (0.41) | 0.018 (0.09) | 0.0 | 400.0 | 9 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | 42.9 | worst vectors | 378 | 11 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.742 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.529 (1.32) | 0.213 (0.53) | 0.013 (0.07) | 0.0 | 470.0 | 9 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | 51.5 | worst vectors | 378 | 11 | 0.411 | v11000 A1-Y/A2&!B1&B2&!C1 cell_fall, 1217 ps, 45.17 fF | 0.847 | v00000 C1-Y/!A1&A2&!B1&B2 cell_rise, 99.4 ps, 0.6081 fF | 0.585 (1.46) | 0.262 (0.65) | 0.014 (0.07) | 0.0 | 520.0 | 9 | 0 |
+| sky130_fd_sc_hd__and2_2 | 8.6 | worst vectors | 36 | 2 | 0.320 | v00 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.036 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.023 (0.06) | 0.013 (0.03) | 0.001 (0.01) | 0.0 | 42.0 | 0 | 0 |
+| sky130_fd_sc_hd__and2_2 | 17.2 | worst vectors | 36 | 2 | 0.321 | v00 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.068 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.042 (0.11) | 0.026 (0.07) | 0.001 (0.00) | 0.0 | 78.0 | 0 | 0 |
 | sky130_fd_sc_hd__and2_2 | 25.8 | every vector | 144 | 4 | 0.323 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.104 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.064 (0.16) | 0.040 (0.10) | 0.001 (0.00) | 0.0 | 117.0 | 0 | 0 |
-| sky130_fd_sc_hd__and2_2 | 34.3 | worst vectors | 36 | 3 | 0.322 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.136 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.082 (0.21) | 0.054 (0.13) | 0.001 (0.00) | 0.0 | 158.0 | 0 | 0 |
-| sky130_fd_sc_hd__and2_2 | 42.9 | worst vectors | 36 | 3 | 0.323 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.169 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.099 (0.25) | 0.069 (0.17) | 0.000 (0.00) | 0.0 | 200.0 | 0 | 0 |
-| sky130_fd_sc_hd__and2_2 | 51.5 | worst vectors | 36 | 3 | 0.320 | v01 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.198 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.113 (0.28) | 0.085 (0.21) | 0.001 (0.00) | 0.0 | 245.0 | 0 | 0 |
+| sky130_fd_sc_hd__and2_2 | 34.3 | worst vectors | 36 | 2 | 0.322 | v00 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.136 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.082 (0.21) | 0.054 (0.13) | 0.001 (0.00) | 0.0 | 158.0 | 0 | 0 |
+| sky130_fd_sc_hd__and2_2 | 42.9 | worst vectors | 36 | 2 | 0.323 | v00 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.169 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.099 (0.25) | 0.069 (0.17) | 0.000 (0.00) | 0.0 | 199.0 | 0 | 0 |
+| sky130_fd_sc_hd__and2_2 | 51.5 | worst vectors | 36 | 2 | 0.320 | v00 A-X/B fall_transition, 1217 ps, 9.425 fF | 0.198 | v11 A-X/B cell_rise, 1217 ps, 9.425 fF | 0.113 (0.28) | 0.085 (0.21) | 0.001 (0.00) | 0.0 | 245.0 | 0 | 0 |
 | sky130_fd_sc_hd__buf_1 | 8.6 | worst vectors | 18 | 2 | 0.280 | v1 A-X/always cell_rise, 99.4 ps, 0.6304 fF | 0.027 | v1 A-X/always cell_rise, 99.4 ps, 103.1 fF | 0.022 (0.06) | 0.005 (0.01) | 0.006 (0.03) | 0.0 | 138.0 | 0 | 0 |
 | sky130_fd_sc_hd__buf_1 | 17.2 | worst vectors | 18 | 2 | 0.281 | v1 A-X/always cell_rise, 99.4 ps, 0.6304 fF | 0.045 | v0 A-X/always cell_fall, 99.4 ps, 103.1 fF | 0.041 (0.10) | 0.004 (0.01) | 0.110 (0.55) | 0.0 | 283.0 | 0 | 0 |
 | sky130_fd_sc_hd__buf_1 | 25.8 | every vector | 36 | 2 | 0.282 | v0 A-X/always cell_rise, 99.4 ps, 0.6304 fF | 0.073 | v0 A-X/always cell_fall, 99.4 ps, 103.1 fF | 0.068 (0.17) | 0.005 (0.01) | 0.166 (0.83) | 0.0 | 428.0 | 0 | 0 |
@@ -129,30 +133,30 @@ Each row holds one cell at one level. The worst bound ratio is the largest over 
 | sky130_fd_sc_hd__inv_1 | 34.3 | worst vectors | 18 | 2 | 0.358 | v1 A-Y/always cell_fall, 1217 ps, 7.448 fF | 0.056 | v0 A-Y/always cell_rise, 12.32 ps, 0.6392 fF | -0.053 (0.13) | -0.003 (0.01) | 0.113 (0.56) | 0.0 | 100.0 | 1 | 0 |
 | sky130_fd_sc_hd__inv_1 | 42.9 | worst vectors | 18 | 2 | 0.358 | v1 A-Y/always cell_fall, 1217 ps, 7.448 fF | 0.045 | v0 A-Y/always cell_rise, 12.32 ps, 0.6392 fF | -0.035 (0.09) | -0.010 (0.02) | 0.131 (0.66) | 0.0 | 100.0 | 1 | 0 |
 | sky130_fd_sc_hd__inv_1 | 51.5 | worst vectors | 18 | 2 | 0.358 | v1 A-Y/always cell_fall, 1217 ps, 7.448 fF | 0.051 | v0 A-Y/always cell_rise, 12.32 ps, 0.6392 fF | -0.033 (0.08) | -0.017 (0.04) | 0.083 (0.41) | 0.0 | 150.0 | 1 | 0 |
-| sky130_fd_sc_hd__mux2i_4 | 8.6 | worst vectors | 108 | 5 | 0.375 | v010 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.075 | v101 A1-Y/A0&S cell_rise, 99.4 ps, 0.6405 fF | 0.059 (0.15) | 0.017 (0.04) | 0.013 (0.06) | 0.0 | 53.0 | 2 | 0 |
-| sky130_fd_sc_hd__mux2i_4 | 17.2 | worst vectors | 108 | 5 | 0.417 | v010 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.140 | v101 A1-Y/A0&S cell_rise, 99.4 ps, 0.6405 fF | 0.107 (0.27) | 0.033 (0.08) | 0.003 (0.02) | 0.0 | 113.0 | 2 | 0 |
-| sky130_fd_sc_hd__mux2i_4 | 25.8 | every vector | 864 | 8 | 0.458 | v010 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.173 | v000 A1-Y/A0&S cell_fall, 1217 ps, 7.618 fF | 0.002 (0.01) | -0.175 (0.44) | 0.000 (0.00) | 0.0 | 184.0 | 16 | 0 |
-| sky130_fd_sc_hd__mux2i_4 | 34.3 | worst vectors | 108 | 5 | 0.487 | v010 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.162 | v010 S-Y/!A0&A1 cell_rise, 99.4 ps, 0.6405 fF | 0.092 (0.23) | 0.070 (0.17) | 0.033 (0.17) | 0.0 | 227.0 | 2 | 0 |
-| sky130_fd_sc_hd__mux2i_4 | 42.9 | worst vectors | 108 | 5 | 0.528 | v010 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.225 | v010 S-Y/!A0&A1 cell_rise, 99.4 ps, 0.6405 fF | 0.137 (0.34) | 0.089 (0.22) | 0.001 (0.01) | 0.0 | 275.0 | 2 | 0 |
-| sky130_fd_sc_hd__mux2i_4 | 51.5 | worst vectors | 108 | 5 | 0.563 | v010 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.248 | v010 S-Y/!A0&A1 cell_rise, 99.4 ps, 0.6405 fF | 0.141 (0.35) | 0.107 (0.27) | 0.001 (0.00) | 0.0 | 344.0 | 2 | 0 |
+| sky130_fd_sc_hd__mux2i_4 | 8.6 | worst vectors | 108 | 6 | 0.375 | v000 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.075 | v001 A1-Y/A0&S cell_rise, 99.4 ps, 0.6405 fF | 0.059 (0.15) | 0.017 (0.04) | 0.012 (0.06) | 0.0 | 51.0 | 2 | 0 |
+| sky130_fd_sc_hd__mux2i_4 | 17.2 | worst vectors | 108 | 6 | 0.417 | v000 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.140 | v001 A1-Y/A0&S cell_rise, 99.4 ps, 0.6405 fF | 0.107 (0.27) | 0.033 (0.08) | 0.003 (0.02) | 0.0 | 113.0 | 2 | 0 |
+| sky130_fd_sc_hd__mux2i_4 | 25.8 | every vector | 864 | 8 | 0.457 | v000 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.173 | v000 A1-Y/A0&S cell_fall, 1217 ps, 7.618 fF | 0.002 (0.01) | -0.175 (0.44) | 0.000 (0.00) | 0.0 | 184.0 | 16 | 0 |
+| sky130_fd_sc_hd__mux2i_4 | 34.3 | worst vectors | 108 | 6 | 0.487 | v000 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.163 | v000 S-Y/!A0&A1 cell_rise, 99.4 ps, 0.6405 fF | 0.093 (0.23) | 0.070 (0.17) | 0.031 (0.16) | 0.0 | 227.0 | 2 | 0 |
+| sky130_fd_sc_hd__mux2i_4 | 42.9 | worst vectors | 108 | 6 | 0.528 | v000 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.225 | v000 S-Y/!A0&A1 cell_rise, 99.4 ps, 0.6405 fF | 0.137 (0.34) | 0.089 (0.22) | 0.001 (0.01) | 0.0 | 275.0 | 2 | 0 |
+| sky130_fd_sc_hd__mux2i_4 | 51.5 | worst vectors | 108 | 6 | 0.563 | v000 S-Y/!A0&A1 rise_transition, 99.4 ps, 0.6405 fF | 0.248 | v000 S-Y/!A0&A1 cell_rise, 99.4 ps, 0.6405 fF | 0.140 (0.35) | 0.107 (0.27) | 0.003 (0.01) | 0.0 | 344.0 | 2 | 0 |
 | sky130_fd_sc_hd__nor2_8 | 8.6 | worst vectors | 18 | 2 | 0.301 | v10 A-Y/!B cell_fall, 1217 ps, 11.1 fF | 0.065 | v00 A-Y/!B cell_rise, 1217 ps, 0.6628 fF | 0.078 (0.19) | -0.013 (0.03) | 0.001 (0.00) | 0.0 | 28.0 | 0 | 0 |
 | sky130_fd_sc_hd__nor2_8 | 17.2 | worst vectors | 18 | 2 | 0.301 | v10 A-Y/!B cell_fall, 1217 ps, 11.1 fF | 0.078 | v00 A-Y/!B cell_rise, 99.4 ps, 11.1 fF | 0.015 (0.04) | 0.063 (0.16) | 0.000 (0.00) | 0.0 | 57.0 | 0 | 0 |
 | sky130_fd_sc_hd__nor2_8 | 25.8 | every vector | 72 | 4 | 0.344 | v01 A-Y/!B cell_fall, 1217 ps, 11.1 fF | 2.411 | v00 A-Y/!B cell_fall, 1217 ps, 0.6628 fF | 0.501 (1.25) | -2.911 (7.28) | 0.002 (0.01) | 0.0 | 92.0 | 0 | 2 |
 | sky130_fd_sc_hd__nor2_8 | 34.3 | worst vectors | 18 | 2 | 0.301 | v10 A-Y/!B cell_fall, 1217 ps, 11.1 fF | 0.150 | v00 A-Y/!B cell_rise, 99.4 ps, 11.1 fF | 0.031 (0.08) | 0.119 (0.30) | 0.001 (0.01) | 0.0 | 98.0 | 0 | 0 |
 | sky130_fd_sc_hd__nor2_8 | 42.9 | worst vectors | 18 | 2 | 0.301 | v10 A-Y/!B cell_fall, 1217 ps, 11.1 fF | 0.184 | v00 A-Y/!B cell_rise, 99.4 ps, 11.1 fF | 0.047 (0.12) | 0.137 (0.34) | 0.004 (0.02) | 0.0 | 125.0 | 0 | 0 |
 | sky130_fd_sc_hd__nor2_8 | 51.5 | worst vectors | 18 | 2 | 0.301 | v10 A-Y/!B cell_fall, 1217 ps, 11.1 fF | 0.198 | v00 A-Y/!B cell_rise, 99.4 ps, 11.1 fF | 0.043 (0.11) | 0.155 (0.39) | 0.001 (0.01) | 0.0 | 184.0 | 0 | 0 |
-| sky130_fd_sc_hd__o211ai_2 | 8.6 | worst vectors | 144 | 5 | 0.428 | v0111 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.069 | v0110 C1-Y/A1&A2&B1 cell_rise, 99.4 ps, 6.477 fF | -0.001 (0.00) | 0.070 (0.18) | 0.002 (0.01) | 0.0 | 49.0 | 0 | 0 |
-| sky130_fd_sc_hd__o211ai_2 | 17.2 | worst vectors | 144 | 5 | 0.428 | v0111 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.123 | v0110 C1-Y/A1&A2&B1 cell_rise, 99.4 ps, 6.477 fF | -0.018 (0.05) | 0.141 (0.35) | 0.004 (0.02) | 0.0 | 99.0 | 0 | 0 |
-| sky130_fd_sc_hd__o211ai_2 | 25.8 | every vector | 2304 | 16 | 0.461 | v1100 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 11.383 | v1000 C1-Y/A1&A2&B1 cell_fall, 1217 ps, 0.6311 fF | 1.336 (3.34) | -12.719 (31.80) | 0.006 (0.03) | 0.0 | 151.0 | 0 | 24 |
-| sky130_fd_sc_hd__o211ai_2 | 34.3 | worst vectors | 144 | 6 | 0.428 | v1011 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.239 | v0110 C1-Y/A1&A2&B1 cell_rise, 99.4 ps, 6.477 fF | -0.036 (0.09) | 0.276 (0.69) | 0.006 (0.03) | 0.0 | 193.0 | 0 | 0 |
-| sky130_fd_sc_hd__o211ai_2 | 42.9 | worst vectors | 144 | 7 | 0.428 | v1011 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.302 | v0110 C1-Y/A1&A2&B1 cell_rise, 99.4 ps, 6.477 fF | -0.041 (0.10) | 0.342 (0.86) | 0.006 (0.03) | 0.0 | 244.0 | 0 | 0 |
-| sky130_fd_sc_hd__o211ai_2 | 51.5 | worst vectors | 144 | 6 | 0.428 | v1011 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.373 | v1101 B1-Y/A1&!A2&C1 cell_rise, 99.4 ps, 6.477 fF | -0.591 (1.48) | 0.218 (0.55) | 0.002 (0.01) | 0.0 | 267.0 | 0 | 0 |
+| sky130_fd_sc_hd__o211ai_2 | 8.6 | worst vectors | 144 | 3 | 0.428 | v1011 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.069 | v0000 C1-Y/A1&A2&B1 cell_rise, 99.4 ps, 6.477 fF | -0.001 (0.00) | 0.070 (0.18) | 0.002 (0.01) | 0.0 | 49.0 | 0 | 0 |
+| sky130_fd_sc_hd__o211ai_2 | 17.2 | worst vectors | 144 | 3 | 0.428 | v1011 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.123 | v0000 C1-Y/A1&A2&B1 cell_rise, 99.4 ps, 6.477 fF | -0.018 (0.05) | 0.141 (0.35) | 0.004 (0.02) | 0.0 | 100.0 | 0 | 0 |
+| sky130_fd_sc_hd__o211ai_2 | 25.8 | every vector | 2304 | 16 | 0.467 | v1101 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 11.580 | v1110 C1-Y/A1&A2&B1 cell_fall, 1217 ps, 0.6311 fF | 1.139 (2.85) | -12.719 (31.80) | 0.008 (0.04) | 0.0 | 151.0 | 0 | 24 |
+| sky130_fd_sc_hd__o211ai_2 | 34.3 | worst vectors | 144 | 3 | 0.428 | v1011 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.239 | v0000 C1-Y/A1&A2&B1 cell_rise, 99.4 ps, 6.477 fF | -0.036 (0.09) | 0.276 (0.69) | 0.007 (0.03) | 0.0 | 192.0 | 0 | 0 |
+| sky130_fd_sc_hd__o211ai_2 | 42.9 | worst vectors | 144 | 3 | 0.428 | v1011 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.302 | v0000 C1-Y/A1&A2&B1 cell_rise, 99.4 ps, 6.477 fF | -0.041 (0.10) | 0.342 (0.86) | 0.006 (0.03) | 0.0 | 244.0 | 0 | 0 |
+| sky130_fd_sc_hd__o211ai_2 | 51.5 | worst vectors | 144 | 3 | 0.428 | v1011 B1-Y/A1&A2&C1 cell_fall, 1217 ps, 0.6311 fF | 0.373 | v0100 B1-Y/A1&!A2&C1 cell_rise, 99.4 ps, 6.477 fF | -0.591 (1.48) | 0.218 (0.54) | 0.003 (0.01) | 0.0 | 267.0 | 0 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | 8.6 | worst vectors | 72 | 4 | 0.354 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.094 | v00 B-Y/!A cell_rise, 99.4 ps, 0.6142 fF | 0.088 (0.22) | 0.006 (0.02) | 0.024 (0.12) | 0.0 | 93.0 | 0 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | 17.2 | worst vectors | 72 | 4 | 0.361 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.142 | v00 B-Y/!A cell_rise, 99.4 ps, 0.6142 fF | 0.130 (0.32) | 0.013 (0.03) | 0.001 (0.01) | 0.0 | 189.0 | 0 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | 25.8 | every vector | 288 | 4 | 0.436 | v01 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.516 | v00 B-Y/!A cell_fall, 1217 ps, 0.6142 fF | 0.234 (0.58) | -0.750 (1.87) | 0.035 (0.17) | 0.0 | 300.0 | 0 | 0 |
-| sky130_fd_sc_hd__xnor2_1 | 34.3 | worst vectors | 72 | 4 | 0.366 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.270 | v01 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.193 (0.48) | 0.077 (0.19) | 0.006 (0.03) | 0.0 | 399.0 | 0 | 0 |
-| sky130_fd_sc_hd__xnor2_1 | 42.9 | worst vectors | 72 | 4 | 0.367 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.352 | v01 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.256 (0.64) | 0.096 (0.24) | 0.002 (0.01) | 0.0 | 479.0 | 3 | 0 |
-| sky130_fd_sc_hd__xnor2_1 | 51.5 | worst vectors | 72 | 4 | 0.343 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.419 | v01 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.304 (0.76) | 0.115 (0.29) | 0.000 (0.00) | 0.0 | 588.0 | 3 | 0 |
+| sky130_fd_sc_hd__xnor2_1 | 34.3 | worst vectors | 72 | 4 | 0.366 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.270 | v00 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.193 (0.48) | 0.077 (0.19) | 0.006 (0.03) | 0.0 | 399.0 | 0 | 0 |
+| sky130_fd_sc_hd__xnor2_1 | 42.9 | worst vectors | 72 | 4 | 0.367 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.352 | v00 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.256 (0.64) | 0.096 (0.24) | 0.002 (0.01) | 0.0 | 479.0 | 3 | 0 |
+| sky130_fd_sc_hd__xnor2_1 | 51.5 | worst vectors | 72 | 4 | 0.343 | v00 A-Y/!B rise_transition, 99.4 ps, 0.6142 fF | 0.418 | v00 A-Y/B cell_fall, 99.4 ps, 0.6142 fF | 0.303 (0.76) | 0.115 (0.29) | 0.002 (0.01) | 0.0 | 588.0 | 3 | 0 |
 
 ### %aging refinement of the written grids
 
@@ -160,7 +164,7 @@ Once the shift tables exist, a simulated point off the written grid (a dense nod
 
 | Cell | Timing groups | Grown | Coordinates added | New dense rows or columns | Grid points before | Grid points after | Largest grid |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a221oi_1 | 21 | 12 | 37 | 28 | 2223 | 2689 | 14 x 14 |
+| sky130_fd_sc_hd__a221oi_1 | 21 | 12 | 38 | 29 | 2223 | 2703 | 14 x 14 |
 | sky130_fd_sc_hd__and2_2 | 2 | 0 | 0 | 0 | 126 | 126 | 9 x 7 |
 | sky130_fd_sc_hd__buf_1 | 1 | 1 | 1 | 1 | 63 | 70 | 10 x 7 |
 | sky130_fd_sc_hd__fa_2 | 18 | 3 | 3 | 0 | 1015 | 1036 | 9 x 7 |
@@ -176,10 +180,10 @@ These timing groups would pass the written grid's 14 x 14, so the run left them 
 - sky130_fd_sc_hd__a221oi_1 C1-Y/!A1&!A2&!B1&B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0005455 pF, 29.69 of its bound (fresh 2.226 ps over a floor of 1.810 ps, %aging read -256.76 % against -244.89 %)
 - sky130_fd_sc_hd__a221oi_1 C1-Y/!A1&!A2&B1&!B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0006492 pF, 6.70 of its bound (fresh 9.182 ps over a floor of 9.030 ps, %aging read -59.05 % against -56.37 %)
 - sky130_fd_sc_hd__a221oi_1 C1-Y/!A1&A2&!B1&!B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 0.9432 ns, load 0.0005951 pF, 95.91 of its bound (fresh 1.323 ps over a floor of 0.940 ps, %aging read -478.13 % against -439.77 %)
-- sky130_fd_sc_hd__a221oi_1 C1-Y/!A1&A2&!B1&B2: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0006492 pF, 17.52 of its bound (fresh 5.608 ps over a floor of 1.510 ps, %aging read -96.90 % against -89.89 %)
+- sky130_fd_sc_hd__a221oi_1 C1-Y/!A1&A2&!B1&B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 1.189 ns, load 0.001421 pF, 7.50 of its bound (fresh 12.902 ps over a floor of 1.615 ps, %aging read -52.20 % against -49.20 %)
 - sky130_fd_sc_hd__a221oi_1 C1-Y/!A1&A2&B1&!B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 1.367 ns, load 0.001484 pF, 5.10 of its bound (fresh 7.546 ps over a floor of 6.200 ps, %aging read -103.08 % against -101.04 %)
 - sky130_fd_sc_hd__a221oi_1 C1-Y/A1&!A2&!B1&!B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 1.227 ns, load 0.001194 pF, 7.00 of its bound (fresh 7.403 ps over a floor of 5.180 ps, %aging read -101.44 % against -98.64 %)
-- sky130_fd_sc_hd__a221oi_1 C1-Y/A1&!A2&!B1&B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 1.367 ns, load 0.001484 pF, 5.10 of its bound (fresh 7.546 ps over a floor of 6.200 ps, %aging read -103.08 % against -101.03 %)
+- sky130_fd_sc_hd__a221oi_1 C1-Y/A1&!A2&!B1&B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 1.367 ns, load 0.001484 pF, 5.10 of its bound (fresh 7.546 ps over a floor of 6.200 ps, %aging read -103.08 % against -101.04 %)
 - sky130_fd_sc_hd__a221oi_1 C1-Y/A1&!A2&B1&!B2: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.227 ns, load 0.001247 pF, 2.52 of its bound (fresh 12.815 ps over a floor of 12.230 ps, %aging read -53.38 % against -52.38 %)
 - sky130_fd_sc_hd__inv_1 A-Y/always: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
 - sky130_fd_sc_hd__mux2i_4 A0-Y/A1&!S: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall aging at slew 1.118 ns, load 0.001873 pF, 5.35 of its bound (fresh 10.258 ps over a floor of 9.270 ps, %aging read -90.65 % against -88.51 %)
@@ -212,24 +216,28 @@ The run left these timing groups out of every written library of their vector, e
 - sky130_fd_sc_hd__o211ai_2__v0000 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.461, 1.104 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__o211ai_2__v0000 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.187, 1.448 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__o211ai_2__v0000 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.183, 11.383 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v0001 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.461, 1.103 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v0010 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.187, 1.446 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v0010 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.183, 11.373 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v0100 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.461, 1.103 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v0100 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.187, 1.446 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v0100 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.183, 11.373 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v0101 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.461, 1.102 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v0110 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.187, 1.445 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v0110 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.183, 11.364 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v0001 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.464, 1.129 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v0010 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.190, 1.487 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v0010 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.186, 11.481 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v0100 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.464, 1.129 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v0100 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.190, 1.487 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v0100 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.186, 11.481 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v0101 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.467, 1.154 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v0110 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.192, 1.526 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v0110 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.188, 11.580 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__o211ai_2__v1000 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.461, 1.104 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__o211ai_2__v1000 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.187, 1.448 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__o211ai_2__v1000 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.183, 11.383 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v1001 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.461, 1.103 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v1010 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.187, 1.446 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v1010 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.183, 11.373 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v1100 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.461, 1.103 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v1100 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.187, 1.446 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v1100 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.183, 11.373 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v1101 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.461, 1.102 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v1110 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.187, 1.445 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__o211ai_2__v1110 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.183, 11.364 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v1001 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.464, 1.129 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v1010 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.190, 1.487 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v1010 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.186, 11.481 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v1100 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.464, 1.129 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v1100 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.190, 1.487 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v1100 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.186, 11.481 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v1101 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.467, 1.154 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v1110 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.192, 1.526 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__o211ai_2__v1110 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.188, 11.580 pp off in %aging (bound 1 and 1 pp)
+
+### Misses of the class rule
+
+No member of a run class missed where its representative met.
