@@ -242,24 +242,23 @@ def validation_section(set_name: str, report: dict, made_by: str) -> str:
                                  "Worst %aging error (pp)", "At"], reviewed)
     else:
         lines.append("No review point's cell is in this set.")
-    lines += ["", "### Review rows not run", ""]
-    if not_run:
-        lines += ["The cells of these review rows are not in the set, so they were not run:", ""] + not_run
-    else:
-        lines.append("Every review row's cell is in the set.")
-    lines += ["", "### Misses left out of the written libraries", ""]
-    if missed:
-        lines += ["The run left these timing groups out of every written library of their vector, each with its "
-                  "worst missed point:", ""] + missed
-    else:
-        lines.append("No point of the fixed set missed, so the run left nothing out of the written libraries.")
-    lines += ["", "### Misses of the class rule", ""]
-    if class_rule:
-        lines += ["These vectors missed where the representative of their run class was judged and met, so a "
-                  "device that the class rule took as off changed the arc:", ""] + class_rule
-    else:
-        lines.append("No member of a run class missed where its representative met.")
+    lines += listed("Review rows not run", not_run,
+                    "The cells of these review rows are not in the set, so they were not run:",
+                    "Every review row's cell is in the set.")
+    lines += listed("Misses left out of the written libraries", missed,
+                    "The run left these timing groups out of every written library of their vector, each with its "
+                    "worst missed point:",
+                    "No point of the fixed set missed, so the run left nothing out of the written libraries.")
+    lines += listed("Misses of the class rule", class_rule,
+                    "These vectors missed where the representative of their run class was judged and met, so a "
+                    "device that the class rule took as off changed the arc:",
+                    "No member of a run class missed where its representative met.")
     return "\n".join(lines) + "\n"
+
+
+def listed(heading: str, items: list, lead: str, empty: str) -> list:
+    """A subsection that lists its items after a lead sentence, or says that there are none."""
+    return ["", f"### {heading}", ""] + ([lead, ""] + items if items else [empty])
 
 
 def refinement_lines(refinement) -> list:
