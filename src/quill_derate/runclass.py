@@ -116,7 +116,7 @@ class Index:
         return None if run is None else self.of.get((cell, arc, run))
 
     def members(self, cell: str, arc: str, run: str) -> list:
-        """(run, vector) of every member of a run's class, the run's own class alone if it has none."""
+        """(run, vector) of every run of a run's class, none for a run without a class."""
         entry = self.get(cell, arc, run)
         if entry is None:
             return []
