@@ -22,7 +22,9 @@ def chosen_sessions(flow, names: list, stage: str, first_only: bool) -> list:
         stressed = flow.stress(names)
         if hasattr(flow, "growths"):
             # grids per arc and shared run: the first round of each cell, or its first session
-            rounds = [task.first() for task in flow.growths(names, stressed)]
+            # a run class grows one grid, as the run does, where the checkout has classes
+            extra = {"classes": flow.run_classes(names, stressed)} if hasattr(flow, "run_classes") else {}
+            rounds = [task.first() for task in flow.growths(names, stressed, **extra)]
             return [found[0] for found in rounds if found] if first_only else [
                 session for found in rounds for session in found]
         sessions, plan = flow.shift_sessions(names, stressed, flows.shift_positions())

@@ -7,8 +7,8 @@ class StudyError(FlowError):
 
 
 def run(flow, names: list, stressed: dict, levels=factors.LEVELS_MV) -> list:
-    """Grow every pair's grid of the named cells and give the growth tasks."""
-    growths = flow.growths(names, stressed, levels)
+    """Grow each run class's grid of the named cells, as the run does, and give the growth tasks."""
+    growths = flow.growths(names, stressed, levels, flow.run_classes(names, stressed))
     if not growths:
         raise StudyError("no cell of the set stresses a device, so the study has nothing to judge")
     flow.schedule(growths)

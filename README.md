@@ -61,7 +61,7 @@ Three libraries of the last recorded run are committed as samples (`samples/fres
 | `quill-derate check mapping` | maps an 8-bit adder with every Liberty file the run in `build` wrote, reads in OpenSTA those that signoff does not read, times the adder fresh and aged and sums one path again from the tables; writes `build/mapping.json` |
 | `quill-derate report --mapping BUILD "RUN"` | writes `reports/mapping.md` from the build's `mapping.json` |
 | `quill-derate check worst` | reads the built aged, vector and fresh libraries and confirms that each arc edge's tables and comment are those of the vector with the largest %aging |
-| `quill-derate study --set ci --report reports/pair-grids.md --points build/study/held-out.csv` | grows every pair's direct-run grid as `run` does and compares the interpolants on the held-out points of the final grids; the csv lists r and the floor of every held-out point |
+| `quill-derate study --set ci --report reports/pair-grids.md --points build/study/held-out.csv` | grows each run class's direct-run grid as `run` does and compares the interpolants on the held-out points of the final grids; the csv lists r and the floor of every held-out point |
 | `quill-derate classes --set SET` or `--cells CELL ...` `[--each]` | runs the stress analysis of the cells (any cell of the kit) and prints each cell's shared runs, timing groups, pairs and run classes, and with `--each` every class with its devices taken as off |
 | `quill-derate run --set ci --cached-only` | the same from the result cache, failing where a session is not in it |
 | `quill-derate budget --ci-log LOG --made-by "..."` | writes `reports/ci-budget.md` from a `.ci/run` log and its build |
