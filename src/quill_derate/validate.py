@@ -15,8 +15,8 @@ from .liberty import scale
 from .liberty.tree import number_text
 
 CHECKED_LEVELS_MV = cellsets.CHECKED_LEVELS_MV
-# the random-point score at review reads these two levels, so its points run at both
-REVIEW_LEVELS_MV = (25.8, 51.5)
+# a review point runs at every level that has a written vector library
+REVIEW_LEVELS_MV = (17.2, 25.8, 34.3, 51.5)
 HALF_STEP = 0.5
 
 # bounds of the aged tables against direct aged runs
@@ -188,7 +188,7 @@ class ReviewPoint:
 
 
 def review_points(path: Path) -> list:
-    """The quill:point rows of a pending list, each a point of the random-point score that missed."""
+    """The quill:point rows of a pending list, each a point that missed in a review."""
     path = Path(path)
     try:
         text = path.read_text()
