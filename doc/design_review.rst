@@ -71,8 +71,8 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``destroy all`` ends every point of the deck (``src/quill_derate/characterize.py``), ``tests/test_flow.py::test_blocks_of_at_least_200_points``, the Full set section of ``reports/grid-study.md`` and ``quill:set:full``.
    * - **B3.** The NMOS fault changes netlist rewriting, so every aged deck missed the cache in the fault's copy (about 15 minutes). The factor fault ran the whole ``arcs`` check again on every variant.
      - moderate
-     - The NMOS fault's build ages only inv_1 at 51.5 mV (``--levels 51.5``), and the factor fault names one ``arcs`` item of inv_1 in the vector library at 51.5 mV.
-     - ``[[fault]] nmos_shift`` and ``[[fault]] factor_divided`` in ``signoff/vectors.toml``, whose builds run only ``sky130_fd_sc_hd__inv_1`` at 51.5 mV.
+     - Each fault's build ages one cell at 51.5 mV (``--levels 51.5``), xnor2_1 for the NMOS fault and buf_1 for the factor fault, which names one ``arcs`` item of buf_1 vector 1 in the vector library at 51.5 mV.
+     - ``[[fault]] nmos_shift`` and ``[[fault]] factor_divided`` in ``signoff/vectors.toml``.
    * - **B4.** The twenty kit corners hold 373 MB, one ccsnoise file is 2.5 million tokens, and liberty-parser reads character by character. Every corner and the peer together do not fit in CI.
      - moderate
      - CI round-trips the tt file and the ff ccsnoise file without the peer, in about 25 s on two workers. Every corner and the peer run as ``quill-derate lib roundtrip --kit-corners``, each file in a process of its own, and its report is committed. The kit on this machine ships 18 corner files (331 MB), two of them ccsnoise files.
@@ -87,7 +87,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - ``tests/test_lib_tools.py::test_scale_across_a_zero_crossing_interpolates_the_shift`` (-5 ps at the halfway load) and ``tests/test_lib_tools.py::test_scale_on_another_grid_against_hand_calculation``.
    * - **Second review, case 2.** The aged-edge test, rise %aging larger than fall %aging of the worst vectors, passes with the shift on the NMOS. The patched copy's run of 2026-12-19 gave inv_1 ``cell_rise`` +0.55 % at vector 1 and ``cell_fall`` 0 %, so that comparison passed.
      - moderate
-     - ``quill-derate check aged-edge`` reads inv_1 at A=0, fastest slew and largest load, where the ``cell_rise`` shift must be positive and larger in magnitude than the ``cell_fall`` shift. On the same patched copy the new check failed.
+     - ``quill-derate check aged-edge`` reads one inverting stage at the vector that stresses its pull-up, xnor2_1 A-Y/!B at A=0 and B=0, fastest slew and largest load, where the ``cell_rise`` shift must be positive and larger in magnitude than the ``cell_fall`` shift.
      - ``tests/test_checks.py::test_pmos_shift_passes``, ``tests/test_checks.py::test_rise_must_outgrow_the_fall_in_magnitude``, ``tests/test_checks.py::test_nmos_shift_fails``, ``tests/test_checks.py::test_no_shift_fails``, and the planted fault ``tests/faults/nmos_shift.patch`` run by signoff's faults check (``[[fault]] nmos_shift`` in ``signoff/vectors.toml``).
    * - **R1.** The review result was kept in ``docs/review.md`` as a table of two columns, while the specification keeps it in ``doc/design_review.rst`` with four columns (failing case, severity, fix or reason for none, covering test or run).
      - minor

@@ -2,11 +2,9 @@ import pytest
 
 from quill_derate.checks import CheckError, aged_edge
 
-CELL = """  cell ("{name}") {{
-    pin ("Y") {{
-      direction : output ;
-      timing () {{
+TIMING = """      timing () {{
         related_pin : "A" ;
+        when : "{when}" ;
         cell_rise (t) {{
           index_1 ("0.01, 1.5") ; index_2 ("0.0005, 0.18") ;
           values ("0.017, {rise}", "0.24, 2.0") ;
@@ -16,19 +14,30 @@ CELL = """  cell ("{name}") {{
           values ("0.010, {fall}", "-0.06, 1.1") ;
         }}
       }}
-    }}
+"""
+CELL = """  cell ("{name}") {{
+    pin ("Y") {{
+      direction : output ;
+{timings}    }}
   }}
 """
+FRESH = "sky130_fd_sc_hd__xnor2_1"
+VECTOR = "sky130_fd_sc_hd__xnor2_1__v00"
 
 
 def library(path, cells):
-    path.write_text("library (x) {\n" + "".join(CELL.format(**cell) for cell in cells) + "}\n")
+    text = "".join(CELL.format(name=name, timings="".join(TIMING.format(**timing) for timing in timings))
+                   for name, timings in cells)
+    path.write_text("library (x) {\n" + text + "}\n")
     return path
 
 
-def pair(tmp_path, rise_after, fall_after, aged_name="sky130_fd_sc_hd__inv_1__v0"):
-    fresh = library(tmp_path / "fresh.lib", [dict(name="sky130_fd_sc_hd__inv_1", rise=1.35, fall=0.59)])
-    aged = library(tmp_path / "aged.lib", [dict(name=aged_name, rise=rise_after, fall=fall_after)])
+def pair(tmp_path, rise_after, fall_after, aged_name=VECTOR, when="!B"):
+    # the other timing group of pin A carries a shift of the wrong sense, so reading it would fail the check
+    other = dict(when="B", rise=1.30, fall=0.70)
+    fresh = library(tmp_path / "fresh.lib", [(FRESH, [dict(when="B", rise=1.35, fall=0.59),
+                                                      dict(when="!B", rise=1.35, fall=0.59)])])
+    aged = library(tmp_path / "aged.lib", [(aged_name, [other, dict(when=when, rise=rise_after, fall=fall_after)])])
     return fresh, aged
 
 
@@ -61,7 +70,12 @@ def test_no_shift_fails(tmp_path):
 
 def test_missing_variant_fails(tmp_path):
     with pytest.raises(CheckError, match="not in the library"):
-        aged_edge(*pair(tmp_path, 1.45, 0.58, aged_name="sky130_fd_sc_hd__inv_1__v1"))
+        aged_edge(*pair(tmp_path, 1.45, 0.58, aged_name="sky130_fd_sc_hd__xnor2_1__v11"))
+
+
+def test_missing_timing_group_fails(tmp_path):
+    with pytest.raises(CheckError, match="has 0 timing groups from A to Y when !B"):
+        aged_edge(*pair(tmp_path, 1.45, 0.58, when="A"))
 
 
 def test_garbled_library_fails(tmp_path):

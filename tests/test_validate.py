@@ -38,6 +38,21 @@ def test_review_points_read_from_the_pending_rows():
     assert (o211ai.bits, o211ai.pin, o211ai.slew, o211ai.load) == pytest.approx(("1000", "C1", 1.0897, 0.001214))
 
 
+def test_a_review_point_runs_on_every_arc_of_its_pin_at_every_written_level():
+    arcs = [TimingArc("Y", "A", "!B", "negative_unate", ()), TimingArc("Y", "B", "!A", "negative_unate", ()),
+            TimingArc("Y", "B", "A", "positive_unate", ())]
+    kit = [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5]
+    plan = validate.CellPlan(SimpleNamespace(name="xnor2", slews=kit, loads=kit), arcs, {},
+                             {"00": "xnor2__run_v00", "11": None})
+    point = validate.ReviewPoint("quill:point:xnor2-v00-B-fall-1323ps-0p555fF", "xnor2", "00", "B", "cell_fall",
+                                 1.323, 0.555)
+    targets = validate.review_targets(plan, [point])
+    assert sorted((target.arc, target.level_mv) for target in targets) == [
+        (arc, level) for arc in (1, 2) for level in (17.2, 25.8, 34.3, 51.5)]
+    assert {(target.bits, target.run, target.edge, target.kind, target.key) for target in targets} == {
+        ("00", "xnor2__run_v00", "cell_fall", validate.REVIEW, point.key)}
+
+
 def test_a_garbled_or_missing_pending_list_fails():
     with pytest.raises(validate.ValidationError, match="cannot read the point"):
         validate.review_points(CASES / "garbled_pending")

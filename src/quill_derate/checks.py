@@ -4,8 +4,12 @@ from pathlib import Path
 
 from .liberty import LibertyError, parse_file
 
-INVERTER = "sky130_fd_sc_hd__inv_1"
-STRESS_VECTOR = "0"  # A low: the PMOS sits under negative gate bias
+# xnor2_1 A-Y/!B is one inverting stage, the series pull-up X0-X1 against the pull-down X8-X9; at A and B low
+# both pull-up devices sit under negative gate bias and no NMOS gate is high against its source
+EDGE_CELL = "sky130_fd_sc_hd__xnor2_1"
+STRESS_VECTOR = "00"
+RELATED_PIN = "A"
+WHEN = "!B"
 
 
 class CheckError(RuntimeError):
@@ -29,10 +33,11 @@ def _timing(library, cell_name: str):
     if cell is None:
         raise CheckError(f"{cell_name} is not in the library")
     pin = cell.group("pin", "Y")
-    timing = pin.group("timing") if pin is not None else None
-    if timing is None:
-        raise CheckError(f"{cell_name} has no timing group on Y")
-    return timing
+    found = [timing for timing in (pin.groups("timing") if pin is not None else [])
+             if timing.attr("related_pin") == RELATED_PIN and timing.attr("when") == WHEN]
+    if len(found) != 1:
+        raise CheckError(f"{cell_name} has {len(found)} timing groups from {RELATED_PIN} to Y when {WHEN}, not one")
+    return found[0]
 
 
 def _corner_value(timing, table_name: str) -> tuple[float, float, float]:
@@ -44,19 +49,20 @@ def _corner_value(timing, table_name: str) -> tuple[float, float, float]:
 
 
 def aged_edge(fresh_path: Path, vectors_path: Path) -> EdgeShift:
-    """inv_1 at A=0, fastest slew and largest load: the PMOS-driven rise must slow most.
+    """xnor2_1 A-Y/!B at A and B low, fastest slew and largest load: the PMOS-driven rise must slow most.
 
-    A shift put on the NMOS instead slows the rise only through the input's
-    overlap and speeds the fall by more, so the rise shift must be positive
-    and larger in magnitude than the fall shift.
+    A shift put on the NMOS instead finds no NMOS gate high at this vector,
+    so the rise keeps its fresh value, while elsewhere it would slow the
+    fall. The rise shift must be positive and larger in magnitude than the
+    fall shift.
     """
     try:
         fresh = parse_file(fresh_path).root
         aged = parse_file(vectors_path).root
     except LibertyError as error:
         raise CheckError(str(error)) from error
-    fresh_timing = _timing(fresh, INVERTER)
-    aged_timing = _timing(aged, f"{INVERTER}__v{STRESS_VECTOR}")
+    fresh_timing = _timing(fresh, EDGE_CELL)
+    aged_timing = _timing(aged, f"{EDGE_CELL}__v{STRESS_VECTOR}")
     shifts = {}
     for table in ("cell_rise", "cell_fall"):
         slew, load, before = _corner_value(fresh_timing, table)

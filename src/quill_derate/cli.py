@@ -317,7 +317,7 @@ def check_command(args):
     fresh = build / "lib" / "fresh" / "tt.lib"
     aged = build / "lib" / "vectors" / f"{stress.corner_name(args.level)}.lib"
     result = checks.aged_edge(fresh, aged)
-    print(f"inv_1 A=0 at slew {result.slew:g} ns, load {result.load:g} pF, {args.level:g} mV: "
+    print(f"xnor2_1 A-Y/!B at A=0 B=0, slew {result.slew:g} ns, load {result.load:g} pF, {args.level:g} mV: "
           f"cell_rise shift {result.rise_shift * 1000:+.3f} ps, cell_fall shift {result.fall_shift * 1000:+.3f} ps")
     if not result.passed:
         print("aged-edge FAIL: the rise shift must be positive and larger in magnitude than the fall shift")

@@ -656,13 +656,19 @@ def run_stages(flow: Flow, names: list, levels: tuple) -> dict:
             write_level(flow, names, stressed, vectors[level], level, direct=level in levels)
 
     timed("vector libraries", libraries)
+    missed = {}
     if checking is not None:
-        report = timed("validation", lambda: validation_stage(flow, checking, names, stressed, fresh, shifts,
-                                                              vectors, levels, first[0].measured))
+        report, missed = timed("validation", lambda: validation_stage(flow, checking, names, stressed, fresh,
+                                                                      shifts, vectors, levels, first[0].measured))
     else:
         report = {"run": False, "reason": not_checked}
         flow.log(f"validation: not run, because {not_checked}")
     report["refinement"] = refined
+
+    # the judged candidates lose every miss of the validation and of the %aging refinement together
+    missed = joined_misses(missed, refinement_misses(refined, stressed))
+    if missed:
+        timed("misses left out", lambda: leave_out_misses(flow, names, stressed, vectors, levels, missed))
     save_json(report, build / "validation.json")
     left_out = {(result.name, key): reason for result in fresh for key, reason in result.omitted}
     left_out.update(aging_left_out(refined))
@@ -715,8 +721,8 @@ def validation_plan(flow: Flow, names: list, stressed: dict, levels: tuple, clas
 
 
 def validation_stage(flow: Flow, checking, names: list, stressed: dict, fresh: list, shifts, vectors: dict,
-                     levels: tuple, first: list) -> dict:
-    """The worst vectors' second phase, every record judged, and the misses left out of every written library.
+                     levels: tuple, first: list) -> tuple[dict, dict]:
+    """The worst vectors' second phase and every record judged, with the misses that leave their timing groups out.
 
     The levels without a written library (8.6 and 42.9 mV) get their vector
     libraries under build/validation, so every judged table is read from a
@@ -751,14 +757,6 @@ def validation_stage(flow: Flow, checking, names: list, stressed: dict, fresh: l
     report["run"] = True
     save_json(records, flow.build / "validation" / "points.json")
 
-    missed = validate.misses(records, checking.classes)
-    for (cell, bits, arc), reason in sorted(missed.items()):
-        flow.log(f"validation: {stress.variant_name(cell, bits)} {arc} left out of every written library: {reason}")
-    if missed:
-        keep_candidates(flow.build, vectors)
-        for level, pairs in vectors.items():
-            leave_out(pairs, missed)
-            write_level(flow, names, stressed, pairs, level, direct=level in levels)
     for name, found in report["cells"].items():
         for level, entry in found.items():
             aging = entry["worst_aging_pp"]
@@ -767,11 +765,47 @@ def validation_stage(flow: Flow, checking, names: list, stressed: dict, fresh: l
                      f"{'none above the floor' if aging is None else f'{aging:.3f} pp'}, {entry['missed']} missed")
     for key, entry in report["review"].items():
         flow.log(f"validation: review point {key} {'met' if entry['met'] else 'missed'}")
-    return report
+    return report, validate.misses(records, checking.classes)
+
+
+def refinement_misses(refinement: dict, stressed: dict) -> dict:
+    """(cell, vector, arc key) -> reason, for every stressed vector of a timing group the %aging refinement left out.
+
+    The written grid is the group's in every vector, so every vector whose
+    tables carry a shift misses with it. A vector with no stressed device has
+    factors of exactly 1 and keeps the group.
+    """
+    found = {}
+    for (cell, arc), reason in sorted(aging_left_out(refinement).items()):
+        if cell not in stressed:
+            raise FlowError(f"the %aging refinement names {cell}, which has no stress analysis")
+        runs, _ = stress.shared_runs(cell, stressed[cell])
+        found.update({(cell, bits, arc): reason for run in runs for bits in run.vectors})
+    return found
+
+
+def joined_misses(validation: dict, refinement: dict) -> dict:
+    """Both sources' misses; a timing group that both name keeps both reasons, the validation's first."""
+    found = dict(validation)
+    for key, reason in refinement.items():
+        found[key] = f"{found[key]}; {reason}" if key in found else reason
+    return found
+
+
+def leave_out_misses(flow: Flow, names: list, stressed: dict, vectors: dict, levels: tuple, missed: dict):
+    """Every miss out of its vector's vector and factor libraries at every written level, once the judged
+    libraries are kept."""
+    for (cell, bits, arc), reason in sorted(missed.items()):
+        flow.log(f"left out of the vector and factor libraries: {stress.variant_name(cell, bits)} {arc}: {reason}")
+    keep_candidates(flow.build, vectors)
+    for level, pairs in vectors.items():
+        leave_out(pairs, missed)
+        write_level(flow, names, stressed, pairs, level, direct=level in levels)
 
 
 def keep_candidates(build: Path, vectors: dict):
-    """The judged vector and factor libraries of the written levels, kept under build/validation/lib.
+    """The vector and factor libraries of the written levels as the validation judged them, kept under
+    build/validation/lib.
 
     The levels without a written library are there already, so every table
     that a miss leaves out stays as a candidate beside the points that
@@ -916,9 +950,9 @@ def refine_written(flow: Flow, fresh: list, shifts: "ShiftTables | None" = None,
         tables = result.arcs[index]
         arc = tables.arc
         if "left_out" in entry and shifts is not None:
-            # the fresh tables met the fresh rule; the vector libraries keep the group for signoff and the
-            # validation, and the aged libraries, which users read %aging from, leave its cell out
-            flow.log(f"{result.name} {arc.key}: left out of every aged library, because {entry['left_out']}")
+            # the fresh tables met the fresh rule, so only the stressed vectors' tables and the aged cell go
+            flow.log(f"{result.name} {arc.key}: left out of every stressed vector's vector and factor library "
+                     f"and of every aged library, because {entry['left_out']}")
         elif "left_out" in entry:
             gone = ch.ArcTables(arc, [], [])
             gone.failed.append((None, None, entry["left_out"]))

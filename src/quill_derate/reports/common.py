@@ -239,8 +239,8 @@ def with_section(text: str, heading: str, section: str) -> str:
     return text.rstrip("\n") + "\n\n" + section
 
 
-RUN_STAGES = ("idvg", "stress", "pool", "tables", "vector libraries", "aged libraries", "ranking",
-              "set-up and summaries")
+RUN_STAGES = ("idvg", "stress", "pool", "tables", "vector libraries", "validation", "misses left out",
+              "aged libraries", "ranking", "set-up and summaries")
 
 
 def stage_rows(stages: dict) -> list:

@@ -237,7 +237,9 @@ def validation_section(set_name: str, report: dict, made_by: str) -> str:
     if reviewed:
         lines += ["A review point is met when every arc from its pin meets both bounds at every level. A missed "
                   "point leaves its vector's timing group out as a miss of the fixed points does, and it is listed "
-                  "with them below. A level marked not judged had no written table of the point's timing groups.", ""]
+                  "with them below. A timing group that the %aging refinement left out is judged on its tables as "
+                  "they were before. A level marked not judged had no written table of the point's timing groups.",
+                  ""]
         lines += markdown_table(["Point", "Level (mV)", "Arcs", "State", "Worst bound ratio", "At",
                                  "Worst %aging error (pp)", "At"], reviewed)
     else:
@@ -286,7 +288,8 @@ def refinement_lines(refinement) -> list:
              + markdown_table(["Cell", "Timing groups", "Grown", "Coordinates added", "New dense rows or columns",
                                "Grid points before", "Grid points after", "Largest grid"], rows))
     if gone:
-        lines += ["", "These timing groups would pass the written grid's 14 x 14, so the run left them out of every "
+        lines += ["", "These timing groups would pass the written grid's 14 x 14, so the run left them out of the "
+                  "vector and factor libraries of every vector that stresses a device and their cells out of every "
                   "aged library, each with its worst miss:", ""]
         lines += [f"- {cell} {arc}: {reason}" for cell, arc, reason in gone]
     else:

@@ -40,7 +40,7 @@ make test
 | `build/shifts.json` | the shift tables of every arc edge, shared run and level on its class's direct-run grid, with their fresh values, every grown grid's rounds and worst held-out point, and each pair's run class with the devices taken as off |
 | `build/summary.json` | stressed devices and shared runs per vector, written grids, pin capacitances, %aging per arc edge, vector and level, the worst vectors, the ranking, the time of each stage |
 | `build/cache/` | raw ngspice output of every session, by key |
-| `build/omitted.txt` | timing groups left out because a point failed or missed the validation, with the first failing point or the worst miss |
+| `build/omitted.txt` | timing groups left out because a point failed, a refinement's cap was reached or the validation missed, with the first failing point or the worst miss |
 | `build/mapping.json` and `build/mapping/` | written by `quill-derate check mapping`: the cells of each library's mapping of the adder, the factor libraries OpenSTA read, the `co` path on the fresh and aged libraries summed again from the tables, and Yosys's and OpenSTA's logs and netlists |
 | `build/validation.json` | the validation's worst point per cell and level, its floors, the review points and the misses; `build/validation/points.json` holds every judged point and `build/validation/lib/` the vector and factor libraries at 8.6 and 42.9 mV, written only to be judged, and, when a miss is left out, the judged libraries of the written levels as they were before |
 
@@ -66,7 +66,7 @@ Three libraries of the last recorded run are committed as samples (`samples/fres
 | `quill-derate run --set ci --cached-only` | the same from the result cache, failing where a session is not in it |
 | `quill-derate budget --ci-log LOG --made-by "..."` | writes `reports/ci-budget.md` from a `.ci/run` log and its build |
 | `quill-derate report --made-by "..."` | writes `reports/ci-cells.md` from `build/summary.json`, `build/shifts.json` and signoff's reports |
-| `quill-derate check aged-edge` | inv_1 at A=0, fastest slew, largest load: the rise shift must be positive and larger than the fall shift |
+| `quill-derate check aged-edge` | xnor2_1 A-Y/!B at A=0 and B=0, fastest slew, largest load: the rise shift must be positive and larger than the fall shift |
 | `quill-derate check omitted` | every timing group in `build/omitted.txt` must stand on `signoff/pending` as `CELL:ARC` |
 | `python -m quill_derate.idvg` | Id-Vg proof of the shift source on one `pfet_01v8_hvt` |
 | `quill-derate lib roundtrip FILE...` | parses, writes and parses each file again and compares the trees |
@@ -88,7 +88,7 @@ Arcs come from the Liberty function of each output. Every assignment of the side
 
 Pin capacitance is the charge delivered by the input source over one edge divided by the swing, at the kit's fourth slew and smallest load, the largest over the pin's arcs. It is measured in a session of its own, one point an arc. A point whose measurement fails is recorded as failed, and its timing group is left out of the library and listed in `build/omitted.txt`. CI fails until each such group stands on `signoff/pending` under the key `CELL:ARC` (for example `sky130_fd_sc_hd__nor2_8:A-Y/!B`) with its reason.
 
-The fresh grid is the kit's 7 x 7 grid of each cell with every interval's geometric midpoint, the dense 13 x 13 grid, and in every dense cell two more points, at the geometric one-third in slew and in load and at the geometric two-thirds in both (457 points a timing group, all simulated in the fresh sessions). The written grid starts from the kit's grid. Every simulated point off it is read bilinearly from the written grid's nodes, and a point whose reading misses its simulated value by more than 2.5 % or 1 ps adds a coordinate. Once the shift tables exist, a point also adds one where the %aging read from the aged and fresh tables (100 x S_t / F_t, the shift and the fresh value both read from the grid) misses the point's own (its simulated fresh delay and its shift read from the pair grid as the factor tables read it) by more than 0.4 percentage point, for any shared run at 17.2, 34.3 or 51.5 mV. The error is linear in the shift, so the unseen levels between them are held too. %aging is judged only where the point's fresh delay is positive and at least its floor, 1000 times the largest repeatability of the pair grid's held-out points in the grid cell around it, and a point under the floor is judged on the delay rule alone. Each step adds one coordinate for the largest miss as a share of its allowance, a point off the grid in one axis before one off in both. A dense node adds its own coordinate (its slew where it is off in both). A third point takes the axis where the written tables bend more around it (PCHIP against linear interpolation of the written nodes, as the pair grids choose; for %aging the shift's bend plus the fresh bend times shift over fresh) and adds its dense cell's nearer coordinate on that axis, or the farther one. Where both are written, the point's own slew or load becomes a new dense row or column: one more fresh session a cell simulates its nodes and the third points of the two new dense cells, the row joins the written grid, and both rules are judged again on the grown grid. A written grid never passes 14 x 14. A timing group whose grid would pass it is left out and listed in `build/omitted.txt` with its worst miss, its fresh delay, floor and %aging: by the delay rule out of every library, and by the %aging rule out of every aged library, while the fresh, vector and factor libraries keep it for signoff and the validation. `build/summary.json` records both refinements of every timing group (`fresh_refinement`, `aging_refinement`) with each coordinate added and each new dense row.
+The fresh grid is the kit's 7 x 7 grid of each cell with every interval's geometric midpoint, the dense 13 x 13 grid, and in every dense cell two more points, at the geometric one-third in slew and in load and at the geometric two-thirds in both (457 points a timing group, all simulated in the fresh sessions). The written grid starts from the kit's grid. Every simulated point off it is read bilinearly from the written grid's nodes, and a point whose reading misses its simulated value by more than 2.5 % or 1 ps adds a coordinate. Once the shift tables exist, a point also adds one where the %aging read from the aged and fresh tables (100 x S_t / F_t, the shift and the fresh value both read from the grid) misses the point's own (its simulated fresh delay and its shift read from the pair grid as the factor tables read it) by more than 0.4 percentage point, for any shared run at 17.2, 34.3 or 51.5 mV. The error is linear in the shift, so the unseen levels between them are held too. %aging is judged only where the point's fresh delay is positive and at least its floor, 1000 times the largest repeatability of the pair grid's held-out points in the grid cell around it, and a point under the floor is judged on the delay rule alone. Each step adds one coordinate for the largest miss as a share of its allowance, a point off the grid in one axis before one off in both. A dense node adds its own coordinate (its slew where it is off in both). A third point takes the axis where the written tables bend more around it (PCHIP against linear interpolation of the written nodes, as the pair grids choose; for %aging the shift's bend plus the fresh bend times shift over fresh) and adds its dense cell's nearer coordinate on that axis, or the farther one. Where both are written, the point's own slew or load becomes a new dense row or column: one more fresh session a cell simulates its nodes and the third points of the two new dense cells, the row joins the written grid, and both rules are judged again on the grown grid. A written grid never passes 14 x 14. A timing group whose grid would pass it is left out and listed in `build/omitted.txt` with its worst miss, its fresh delay, floor and %aging. By the delay rule it leaves every library. By the %aging rule it leaves the vector and factor libraries of every vector that stresses a device, and its cell leaves every aged library, while the fresh library, whose tables met the delay rule, keeps it. A vector that stresses no device keeps the group, since its factors are exactly 1. The validation judges the group's vector tables before they leave (section Validation). `build/summary.json` records both refinements of every timing group (`fresh_refinement`, `aging_refinement`) with each coordinate added and each new dense row.
 
 The written header holds the kit's header values that were read and matched (units, thresholds, slew derate, operating conditions, voltage maps and the other library attributes) and the tables that the project computes. The wire-load models, the power and constraint templates and any template that no written table uses are left out, because the library holds no such data. The ramp's `normalized_driver_waveform` is computed from the slew thresholds and the derate: at an index slew s and normalised voltage v the time is s x derate x v / (upper - lower), so 0.01 ns at 0.5 gives 0.01 x 0.5 / 0.6 ns with the kit's 20 and 80 % thresholds.
 
@@ -121,7 +121,7 @@ The scaled aged tables are judged against direct aged runs at levels and points 
 | ci (no plan named) | 8.6, 25.8 and 42.9 mV | 17.2, 34.3 and 51.5 mV |
 | full | 25.8 mV | 8.6, 17.2, 34.3, 42.9 and 51.5 mV |
 
-Each point runs at dvth = 0 and at its level in one session, at the deck's time step and at half of it, one session a shared run. The first phase (every vector, and the review points) shares the pool with the fresh and aged sessions. The worst vectors are chosen from the written vector libraries as `age` chooses them, and their sessions run once the libraries are written. The vector libraries at 8.6 and 42.9 mV are written under `build/validation/lib/` only to be judged, so every judged value is read from a written file, bilinearly on its grid as OpenSTA reads it. When a miss is left out, the vector and factor libraries of the written levels are first copied there as judged, so the tables of every miss stay beside the points that judged them.
+Each point runs at dvth = 0 and at its level in one session, at the deck's time step and at half of it, one session a shared run. The first phase (every vector, and the review points) shares the pool with the fresh and aged sessions. The worst vectors are chosen from the written vector libraries as `age` chooses them, and their sessions run once the libraries are written. The vector libraries at 8.6 and 42.9 mV are written under `build/validation/lib/` only to be judged, so every judged value is read from a written file, bilinearly on its grid as OpenSTA reads it. Every miss, and every timing group that the %aging refinement left out, is then left out of the vector and factor libraries of the written levels. Those libraries are first copied there as judged, so the tables of every miss stay beside the points that judged them.
 
 | Figure | Bound |
 |---|---|
@@ -130,7 +130,7 @@ Each point runs at dvth = 0 and at its level in one session, at the deck's time 
 
 The floor of a point is 1000 times its repeatability r, the change of its shift between the two time steps. The 1 pp is split into 0.4 for the shift's interpolation, 0.4 for the written grid and 0.2 for measurement, and the validation reports each part at the worst point. A timing group of a vector that misses is left out of that vector in every written vector and factor library, and its cell out of every aged library, and listed in `build/omitted.txt` with its worst miss, so it must stand on `signoff/pending`. Every vector of its run class is left out with it, since they share one table. The validation runs every shared run on its own netlist, members included, and a member that misses where its representative was judged and met is named as a miss of the class rule, with the devices that the rule took as off (`class_rule` in `build/validation.json`). A vector with no stressed device is judged against the dvth = 0 runs. `reports/validation.md` gives the worst point per cell and level of each set and names the run.
 
-A `quill:point` row of `signoff/pending` names a point that missed in the random-point score of a review (cell, vector, pin, edge, slew and load). `--review-points signoff/pending` runs each such point of the set's cells at 25.8 and 51.5 mV, the score's levels, on every timing group of its pin. A review point that misses shows a model that misses, so it leaves its vector's timing group out exactly as a miss of the fixed points does (and with it the cell out of every aged library), under the reason `review point KEY: ...`. Each run judges the point again on its own tables before anything is left out, and its row leaves the pending list in the run whose tables meet it. `quill-derate check validation` fails while a met point keeps its row, a missed one has none, or a missed one's timing group is still written, which it reads from the point's own records as well as from the list of misses. A point whose timing group a refinement's cap left out of the fresh library has no table to be judged on, so it stays missed.
+A `quill:point` row of `signoff/pending` names a point that missed in a review (cell, vector, pin, edge, slew and load). `--review-points signoff/pending` runs each such point of the set's cells at 17.2, 25.8, 34.3 and 51.5 mV, every level with a written vector library, on every timing group of its pin. A review point that misses shows a model that misses, so it leaves its vector's timing group out exactly as a miss of the fixed points does (and with it the cell out of every aged library), under the reason `review point KEY: ...`. Each run judges the point again on its own tables before anything is left out, and its row leaves the pending list in the run whose tables meet it. `quill-derate check validation` fails while a met point keeps its row, a missed one has none, or a missed one's timing group is still written, which it reads from the point's own records as well as from the list of misses. A point whose timing group the %aging refinement left out is judged on the tables as they were before, so its row gives its error. A point whose timing group the delay rule left out of the fresh library has no table to be judged on, so it stays missed.
 
 signoff cannot simulate an aged library, since each arc edge comes from its own vector. Each aged cell therefore has a bench (`aged_<cell>` in `signoff/aged.SET.toml`) whose command, `quill-derate bench aged`, reads each timing group's comment for its worst vectors, shifts signoff's own netlist of the cell, runs the nine points of each arc edge at dvth = 0 and the corner's level from signoff's header, and prints `worst_bound_ratio` and `worst_aging_error_pp`, each held at most 1 by a `[[spec]]` row.
 
