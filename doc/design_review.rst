@@ -3,7 +3,7 @@ Design review
 
 The table holds every finding of every review round of quill-derate, in the order of the rounds. Each row gives the failing case, its severity, the fix or the reason there is none, and the test, run or row of ``signoff/pending`` that covers it.
 
-Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5), the review of the aged runs' cost (V1 to V5 and W1 to W4), the review of the worst vector, aged libraries and ranking (X1 to X11), the fourth review, of the worst vector, the aged libraries and the grids per arc (Y1 to Y8), the review of the next release's design (Z1 to Z5), and the review of the fifth turn's repairs (P1 to P4 and Q1 to Q5). Where a fix is not built yet, the pending row named in the last column carries its rule.
+Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5), the review of the aged runs' cost (V1 to V5 and W1 to W4), the review of the worst vector, aged libraries and ranking (X1 to X11), the fourth review, of the worst vector, the aged libraries and the grids per arc (Y1 to Y8), the review of the next release's design (Z1 to Z5), the review of the fifth turn's repairs (P1 to P4 and Q1 to Q5), and the review of the ci build's vector libraries between the validation points (U1). Where a fix is not built yet, the pending row named in the last column carries its rule.
 
 .. list-table::
    :header-rows: 1
@@ -329,3 +329,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - serious
      - The validation still runs every shared run on its own netlist at every level it judges, and signoff simulates every variant. ``validate.misses`` leaves out the timing group of every vector of every run of a missed vector's class, with the reason ``run class of RUN, whose vector BITS missed``. A member that misses where its representative was judged and met is named a miss of the class rule with the devices taken as off, in its reason and under ``class_rule`` in ``build/validation.json``. A representative that was not judged, or missed too, makes no such miss. Classes come from operating points only and are never split on results.
      - ``tests/test_runclass.py::test_a_member_that_misses_where_its_representative_meets_leaves_both_out`` (both orders), ``tests/test_runclass.py::test_a_representative_that_misses_too_is_no_miss_of_the_class_rule``, ``tests/test_runclass.py::test_a_representative_that_was_not_judged_is_no_miss_of_the_class_rule``, ``tests/test_runclass.py::test_a_representative_miss_leaves_its_members_out`` and ``quill-derate check validation`` in ``.ci/run``.
+   * - **U1.** Refinement %aging misses left only aged libraries, so xnor2_1 v00 B ``cell_fall`` read 8.628 pp off at 1.323 ns, 0.555 fF.
+     - serious
+     - Such groups also leave the stressed vectors' vector and factor libraries.
+     - ``tests/test_aging_leave_out.py`` and review points.
