@@ -1,6 +1,6 @@
 # Validation of the aged tables
 
-The scaled aged tables are judged against direct aged runs at levels and points from which no table was made. The levels are 8.6, 25.8 and 42.9 mV, between and below the written levels 17.2, 34.3 and 51.5 mV, and the nine points of a cell lie at kit positions 1.25, 3.75 and 6.75 in slew and in load, geometric within the kit's intervals 1-2, 3-4 and 6-7. No written or pair grid can take these coordinates, and the validation fails before its runs and again before judging if one of its slews or loads equals a grid's coordinate. The ci set judges every arc edge and vector at 8.6, 25.8 and 42.9 mV and each arc edge's worst vector at 17.2, 34.3 and 51.5 mV. The full set judges every arc edge and vector at 25.8 mV and each arc edge's worst vector at 8.6, 17.2, 34.3, 42.9 and 51.5 mV. A worst vector is the one that the aged libraries' rule takes at that level from the vector libraries, and the vector libraries at the levels that have no written library are written under `build/validation` for this step only. Each review point of the pending list (a `quill:point` row) whose cell is in the set is run on every arc from its pin at 25.8 and 51.5 mV. The tables are read as OpenSTA reads them, bilinear on the written grid.
+The scaled aged tables are judged against direct aged runs at levels and points from which no table was made. The levels are 8.6, 25.8 and 42.9 mV, between and below the written levels 17.2, 34.3 and 51.5 mV, and the nine points of a cell lie at kit positions 1.25, 3.75 and 6.75 in slew and in load, geometric within the kit's intervals 1-2, 3-4 and 6-7. No written or pair grid can take these coordinates, and the validation fails before its runs and again before judging if one of its slews or loads equals a grid's coordinate. The ci set judges every arc edge and vector at 8.6, 25.8 and 42.9 mV and each arc edge's worst vector at 17.2, 34.3 and 51.5 mV. The full set judges every arc edge and vector at 25.8 mV and each arc edge's worst vector at 8.6, 17.2, 34.3, 42.9 and 51.5 mV. A worst vector is the one that the aged libraries' rule takes at that level from the vector libraries, and the vector libraries at the levels that have no written library are written under `build/validation` for this step only. Each review point of the pending list (a `quill:point` row) whose cell is in the set is run on every arc from its pin at 17.2, 25.8, 34.3 and 51.5 mV. The tables are read as OpenSTA reads them, bilinear on the written grid.
 
 A delay or transition read from the tables must lie within 5 % of the direct aged value or within 2 ps, whichever is larger, and its bound ratio is its error over that bound. Where the direct fresh delay is at least its floor, the %aging of the tables must also lie within 1 pp of the direct runs' %aging. The floor is 1000 r, where r is the point's own repeatability, the difference of the shift between the deck's time step and half of it. A point under its floor is judged on the delay and transition bound alone. The 1 pp is split into three parts, and the tables below give each part of a point in pp with its share of its budget in parentheses. The shift and grid parts keep their sign, and their sum is the tables' %aging less the direct runs'.
 
@@ -95,9 +95,9 @@ No member of a run class missed where its representative met.
 
 ## full set
 
-Made by the full run of 5fd46a3 on eight workers from an empty cache (2388 s, 336 sessions), with no other run beside it after its first minute, on 2026-12-21.
+Made by the full run of ea6a847 on six workers (`quill-derate run --set full --review-points signoff/pending`), which simulated 261 of its 336 sessions and took 75 from the cache of an interrupted full run of 9f0ea02, in 1827 s on 2026-12-22.
 
-The run judged 24012 of its 24086 points, and the other 74 lie in timing groups that their vector libraries had already left out.
+The run judged 24040 of its 24116 points, and the other 76 lie in timing groups that their vector libraries had already left out.
 
 Each row holds one cell at one level. The worst bound ratio is the largest over the delays and transitions of its points, and the worst %aging error the largest over the points above their floor, whose parts follow it.
 
@@ -174,7 +174,7 @@ Once the shift tables exist, a simulated point off the written grid (a dense nod
 | sky130_fd_sc_hd__o211ai_2 | 8 | 7 | 21 | 13 | 952 | 1210 | 14 x 14 |
 | sky130_fd_sc_hd__xnor2_1 | 4 | 3 | 5 | 4 | 372 | 428 | 14 x 14 |
 
-These timing groups would pass the written grid's 14 x 14, so the run left them out of every aged library, each with its worst miss:
+These timing groups would pass the written grid's 14 x 14, so the run left them out of the vector and factor libraries of every vector that stresses a device and their cells out of every aged library, each with its worst miss:
 
 - sky130_fd_sc_hd__a221oi_1 C1-Y/!A1&!A2&!B1&!B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 0.9432 ns, load 0.0005951 pF, 59.13 of its bound (fresh 1.687 ps over a floor of 0.670 ps, %aging read -386.89 % against -363.23 %)
 - sky130_fd_sc_hd__a221oi_1 C1-Y/!A1&!A2&!B1&B2: its written grid would grow to 15 x 14, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0005455 pF, 29.69 of its bound (fresh 2.226 ps over a floor of 1.810 ps, %aging read -256.76 % against -244.89 %)
@@ -196,12 +196,34 @@ These timing groups would pass the written grid's 14 x 14, so the run left them 
 
 ### Review points
 
-A review point is met when every arc from its pin meets both bounds at every level. A missed point leaves its vector's timing group out as a miss of the fixed points does, and it is listed with them below. A level marked not judged had no written table of the point's timing groups.
+A review point is met when every arc from its pin meets both bounds at every level. A missed point leaves its vector's timing group out as a miss of the fixed points does, and it is listed with them below. A timing group that the %aging refinement left out is judged on its tables as they were before. A level marked not judged had no written table of the point's timing groups.
 
 | Point | Level (mV) | Arcs | State | Worst bound ratio | At | Worst %aging error (pp) | At |
 |---|---|---|---|---|---|---|---|
+| quill:point:inv_1-v0-A-fall-1168ps-1p459fF | 17.2 | 1 | missed | 0.360 | A-Y/always cell_fall | 38.800 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-1p459fF | 25.8 | 1 | missed | 0.353 | A-Y/always cell_fall | 55.980 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-1p459fF | 34.3 | 1 | missed | 0.374 | A-Y/always cell_fall | 74.875 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-1p459fF | 51.5 | 1 | missed | 0.390 | A-Y/always cell_fall | 108.770 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-2p118fF | 17.2 | 1 | met | 0.295 | A-Y/always cell_fall | 0.388 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-2p118fF | 25.8 | 1 | met | 0.289 | A-Y/always cell_fall | 0.470 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-2p118fF | 34.3 | 1 | met | 0.308 | A-Y/always cell_fall | 0.761 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-2p118fF | 51.5 | 1 | missed | 0.323 | A-Y/always cell_fall | 1.121 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-624ps-0p719fF | 17.2 | 1 | met | 0.168 | A-Y/always cell_fall | 0.620 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-624ps-0p719fF | 25.8 | 1 | met | 0.163 | A-Y/always cell_fall | 0.748 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-624ps-0p719fF | 34.3 | 1 | missed | 0.174 | A-Y/always cell_fall | 1.185 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-624ps-0p719fF | 51.5 | 1 | missed | 0.180 | A-Y/always cell_fall | 1.717 | A-Y/always cell_fall |
+| quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 17.2 | 0 | not judged |  |  |  |  |
 | quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 25.8 | 0 | not judged |  |  |  |  |
+| quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 34.3 | 0 | not judged |  |  |  |  |
 | quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 51.5 | 0 | not judged |  |  |  |  |
+| quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF | 17.2 | 2 | missed | 0.254 | B-Y/!A cell_fall | 3.031 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF | 25.8 | 2 | missed | 0.249 | B-Y/!A cell_fall | 4.137 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF | 34.3 | 2 | missed | 0.271 | B-Y/!A cell_fall | 5.970 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF | 51.5 | 2 | missed | 0.287 | B-Y/!A cell_fall | 8.628 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1415ps-0p897fF | 17.2 | 2 | met | 0.293 | B-Y/!A cell_fall | 0.856 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1415ps-0p897fF | 25.8 | 2 | missed | 0.291 | B-Y/!A cell_fall | 1.066 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1415ps-0p897fF | 34.3 | 2 | missed | 0.319 | B-Y/!A cell_fall | 1.631 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1415ps-0p897fF | 51.5 | 2 | missed | 0.349 | B-Y/!A cell_fall | 2.402 | B-Y/!A cell_fall |
 
 ### Review rows not run
 
@@ -211,6 +233,7 @@ Every review row's cell is in the set.
 
 The run left these timing groups out of every written library of their vector, each with its worst missed point:
 
+- sky130_fd_sc_hd__inv_1__v0 A-Y/always: review point quill:point:inv_1-v0-A-fall-1168ps-1p459fF: cell_fall at 51.5 mV, slew 1.168 ns, load 0.001459 pF, bound ratio 0.390, 108.770 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__nor2_8__v00 A-Y/!B: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.152, 2.411 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__nor2_8__v01 A-Y/!B: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.159, 1.805 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__o211ai_2__v0000 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.461, 1.104 pp off in %aging (bound 1 and 1 pp)
@@ -237,6 +260,7 @@ The run left these timing groups out of every written library of their vector, e
 - sky130_fd_sc_hd__o211ai_2__v1101 B1-Y/A1&A2&C1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.467, 1.154 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__o211ai_2__v1110 C1-Y/!A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.192, 1.526 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__o211ai_2__v1110 C1-Y/A1&A2&B1: validation: cell_fall at 25.8 mV, slew 1.217 ns, load 0.0006311 pF, bound ratio 0.188, 11.580 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__xnor2_1__v00 B-Y/!A: review point quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF: cell_fall at 51.5 mV, slew 1.323 ns, load 0.000555 pF, bound ratio 0.287, 8.628 pp off in %aging (bound 1 and 1 pp)
 
 ### Misses of the class rule
 
