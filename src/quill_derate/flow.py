@@ -804,8 +804,8 @@ def leave_out_misses(flow: Flow, names: list, stressed: dict, vectors: dict, lev
 
 
 def keep_candidates(build: Path, vectors: dict):
-    """The vector and factor libraries of the written levels as the validation judged them, kept under
-    build/validation/lib.
+    """The vector and factor libraries of the written levels as they were before any miss left them, kept
+    under build/validation/lib.
 
     The levels without a written library are there already, so every table
     that a miss leaves out stays as a candidate beside the points that

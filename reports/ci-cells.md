@@ -1,6 +1,6 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from the `.ci/run` of cb1ca38 from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside signoff runs of the full set on the other six cores, on 2026-12-21. Every figure below comes from that run.
+Written by `quill-derate report` from the `.ci/run` of 59e6c95 from a clean clone on two cores (taskset -c 0,1) with an empty cache and an empty HOME, beside a signoff run of the full set on six other cores for its first minute, on 2026-12-22. Every figure below comes from that run.
 
 signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci PASS.
 
@@ -31,7 +31,7 @@ Entries by error band (%):
 | Configuration | Items | Worst item | Table (ps) | ngspice (ps) | Error | Share of the bound |
 |---|---|---|---|---|---|---|
 | fresh-ci | 72 | sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y@B/rise/between | 103.75 | 105.73 | -1.87 % | 0.37 |
-| vectors-ci | 960 | sky130_fd_sc_hd__buf_1__v0/bti_34p3mV/delay/A-X/rise/between | 73.38 | 75.16 | -2.36 % | 0.47 |
+| vectors-ci | 800 | sky130_fd_sc_hd__buf_1__v0/bti_34p3mV/delay/A-X/rise/between | 73.38 | 75.16 | -2.36 % | 0.47 |
 
 ## Id-Vg shift
 
@@ -261,11 +261,11 @@ Each pair (one timing group of one shared run) belongs to a run class, the pairs
 
 | Cell | Pairs | Classes | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Points | Session seconds | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 6 | 6 | 4 x 4 | 4 x 4 | 6 x 4 | 112 | 2 | 3 | 816 | 36 | 1.0 | 0.32 | 0.58 |
-| sky130_fd_sc_hd__buf_1 | 2 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 284 | 7 | 0.6 | 0.28 | 0.67 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1844 | 35 | 1.4 | 0.28 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2236 | 289 | 1.9 | 0.48 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 15 | 15 | 4 x 4 | 4 x 4 | 7 x 7 | 304 | 3 | 6 | 2362 | 86 | 1.8 | 0.30 | 0.93 |
+| sky130_fd_sc_hd__and2_2 | 8 | 6 | 6 | 4 x 4 | 4 x 4 | 6 x 4 | 112 | 2 | 3 | 816 | 30 | 0.7 | 0.22 | 0.58 |
+| sky130_fd_sc_hd__buf_1 | 2 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 284 | 5 | 0.4 | 0.19 | 0.67 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1844 | 24 | 1.2 | 0.23 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2236 | 214 | 1.5 | 0.38 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 15 | 15 | 4 x 4 | 4 x 4 | 7 x 7 | 304 | 3 | 6 | 2362 | 71 | 1.9 | 0.32 | 0.93 |
 
 The worst held-out point of each grown grid, with the share of its bound that pchip used (above 1 is a miss). Members are the other runs of its class, and off names the devices taken as off through the timing group.
 
@@ -318,29 +318,49 @@ Each session is one ngspice process on one thread, and the fresh and aged sessio
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 20 | 7542 | 453 | 0.030 |
-| fresh | 15 | 4580 | 172 | 0.019 |
-| fresh-rows-aging-0 | 3 | 305 | 40 | 0.065 |
-| fresh-rows-aging-1 | 2 | 137 | 19 | 0.070 |
-| fresh-rows-fresh-0 | 3 | 244 | 44 | 0.090 |
-| fresh-rows-fresh-1 | 3 | 188 | 17 | 0.045 |
-| fresh-rows-fresh-2 | 2 | 137 | 6 | 0.020 |
-| validation | 13 | 2238 | 144 | 0.032 |
-| validation-worst | 10 | 1152 | 60 | 0.026 |
+| aged | 20 | 7542 | 345 | 0.023 |
+| fresh | 15 | 4580 | 138 | 0.015 |
+| fresh-rows-aging-0 | 3 | 305 | 26 | 0.042 |
+| fresh-rows-aging-1 | 2 | 137 | 15 | 0.056 |
+| fresh-rows-fresh-0 | 3 | 244 | 26 | 0.053 |
+| fresh-rows-fresh-1 | 3 | 188 | 14 | 0.036 |
+| fresh-rows-fresh-2 | 2 | 137 | 5 | 0.017 |
+| validation | 13 | 2312 | 114 | 0.025 |
+| validation-worst | 10 | 1152 | 53 | 0.023 |
 
-The whole run took 516 s on 2 workers.
+The whole run took 398 s on 2 workers.
 
 ## Omitted timing groups
 
 - sky130_fd_sc_hd__nor2_8 B-Y/!A: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
-- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_17p2mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_17p2mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_34p3mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_34p3mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_51p5mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_51p5mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_25p8mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
-- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_25p8mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__inv_1__v0 A-Y/always@bti_17p2mV: review point quill:point:inv_1-v0-A-fall-1168ps-1p459fF: cell_fall at 51.5 mV, slew 1.168 ns, load 0.001459 pF, bound ratio 0.390, 108.770 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_17p2mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_17p2mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1__v00 B-Y/!A@bti_17p2mV: review point quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF: cell_fall at 51.5 mV, slew 1.323 ns, load 0.000555 pF, bound ratio 0.287, 8.628 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v01 B-Y/!A@bti_17p2mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v10 B-Y/!A@bti_17p2mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v11 B-Y/!A@bti_17p2mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__inv_1__v0 A-Y/always@bti_34p3mV: review point quill:point:inv_1-v0-A-fall-1168ps-1p459fF: cell_fall at 51.5 mV, slew 1.168 ns, load 0.001459 pF, bound ratio 0.390, 108.770 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_34p3mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_34p3mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1__v00 B-Y/!A@bti_34p3mV: review point quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF: cell_fall at 51.5 mV, slew 1.323 ns, load 0.000555 pF, bound ratio 0.287, 8.628 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v01 B-Y/!A@bti_34p3mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v10 B-Y/!A@bti_34p3mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v11 B-Y/!A@bti_34p3mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__inv_1__v0 A-Y/always@bti_51p5mV: review point quill:point:inv_1-v0-A-fall-1168ps-1p459fF: cell_fall at 51.5 mV, slew 1.168 ns, load 0.001459 pF, bound ratio 0.390, 108.770 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_51p5mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_51p5mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1__v00 B-Y/!A@bti_51p5mV: review point quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF: cell_fall at 51.5 mV, slew 1.323 ns, load 0.000555 pF, bound ratio 0.287, 8.628 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v01 B-Y/!A@bti_51p5mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v10 B-Y/!A@bti_51p5mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v11 B-Y/!A@bti_51p5mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__inv_1__v0 A-Y/always@bti_25p8mV: review point quill:point:inv_1-v0-A-fall-1168ps-1p459fF: cell_fall at 51.5 mV, slew 1.168 ns, load 0.001459 pF, bound ratio 0.390, 108.770 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
+- sky130_fd_sc_hd__nor2_8__v00 A-Y/!B@bti_25p8mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__nor2_8__v01 A-Y/!B@bti_25p8mV: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
+- sky130_fd_sc_hd__xnor2_1__v00 B-Y/!A@bti_25p8mV: review point quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF: cell_fall at 51.5 mV, slew 1.323 ns, load 0.000555 pF, bound ratio 0.287, 8.628 pp off in %aging (bound 1 and 1 pp); aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v01 B-Y/!A@bti_25p8mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v10 B-Y/!A@bti_25p8mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
+- sky130_fd_sc_hd__xnor2_1__v11 B-Y/!A@bti_25p8mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 1.454 ns, load 0.0006885 pF, 10.40 of its bound (fresh 4.810 ps over a floor of 1.100 ps, %aging read -178.01 % against -173.84 %)
 - sky130_fd_sc_hd__inv_1 A-Y/always@aged_bti_17p2mV: aging refinement: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
 - sky130_fd_sc_hd__nor2_8 B-Y/!A@aged_bti_17p2mV: fresh refinement: its written grid would grow to 15 x 12, past 14 x 14; worst miss cell_fall fresh at slew 0.8596 ns, load 0.01219 pF, 1.22 of its bound (fresh 27.991 ps, read 26.773 ps)
 - sky130_fd_sc_hd__nor2_8 A-Y/!B@aged_bti_17p2mV: aging refinement: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)

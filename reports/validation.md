@@ -12,9 +12,9 @@ A delay or transition read from the tables must lie within 5 % of the direct age
 
 ## ci set
 
-Made by the `.ci/run` of cb1ca38 from a clean clone on two cores (taskset -c 0,1) with an empty cache, beside signoff runs of the full set on the other six cores, on 2026-12-21.
+Made by the `.ci/run` of 59e6c95 from a clean clone on two cores (taskset -c 0,1) with an empty cache and an empty HOME, beside a signoff run of the full set on six other cores for its first minute, on 2026-12-22.
 
-The run judged 2214 of its 2432 points, and the other 218 lie in timing groups that their vector libraries had already left out.
+The run judged 2242 of its 2462 points, and the other 220 lie in timing groups that their vector libraries had already left out.
 
 Each row holds one cell at one level. The worst bound ratio is the largest over the delays and transitions of its points, and the worst %aging error the largest over the points above their floor, whose parts follow it.
 
@@ -63,7 +63,7 @@ Once the shift tables exist, a simulated point off the written grid (a dense nod
 | sky130_fd_sc_hd__nor2_8 | 1 | 1 | 4 | 2 | 132 | 182 | 14 x 13 |
 | sky130_fd_sc_hd__xnor2_1 | 4 | 3 | 5 | 4 | 372 | 428 | 14 x 14 |
 
-These timing groups would pass the written grid's 14 x 14, so the run left them out of every aged library, each with its worst miss:
+These timing groups would pass the written grid's 14 x 14, so the run left them out of the vector and factor libraries of every vector that stresses a device and their cells out of every aged library, each with its worst miss:
 
 - sky130_fd_sc_hd__inv_1 A-Y/always: its written grid would grow to 14 x 15, past 14 x 14; worst miss cell_fall aging at slew 0.9004 ns, load 0.0009624 pF, 222.95 of its bound (fresh 1.909 ps over a floor of 1.680 ps, %aging read -443.69 % against -354.51 %)
 - sky130_fd_sc_hd__nor2_8 A-Y/!B: its written grid would grow to 15 x 13, past 14 x 14; worst miss cell_fall aging at slew 1.346 ns, load 0.001279 pF, 7.75 of its bound (fresh 3.194 ps over a floor of 2.460 ps, %aging read -364.25 % against -361.15 %)
@@ -71,12 +71,34 @@ These timing groups would pass the written grid's 14 x 14, so the run left them 
 
 ### Review points
 
-A review point is met when every arc from its pin meets both bounds at every level. A missed point leaves its vector's timing group out as a miss of the fixed points does, and it is listed with them below. A level marked not judged had no written table of the point's timing groups.
+A review point is met when every arc from its pin meets both bounds at every level. A missed point leaves its vector's timing group out as a miss of the fixed points does, and it is listed with them below. A timing group that the %aging refinement left out is judged on its tables as they were before. A level marked not judged had no written table of the point's timing groups.
 
 | Point | Level (mV) | Arcs | State | Worst bound ratio | At | Worst %aging error (pp) | At |
 |---|---|---|---|---|---|---|---|
+| quill:point:inv_1-v0-A-fall-1168ps-1p459fF | 17.2 | 1 | missed | 0.360 | A-Y/always cell_fall | 38.800 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-1p459fF | 25.8 | 1 | missed | 0.353 | A-Y/always cell_fall | 55.980 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-1p459fF | 34.3 | 1 | missed | 0.374 | A-Y/always cell_fall | 74.875 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-1p459fF | 51.5 | 1 | missed | 0.390 | A-Y/always cell_fall | 108.770 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-2p118fF | 17.2 | 1 | met | 0.295 | A-Y/always cell_fall | 0.388 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-2p118fF | 25.8 | 1 | met | 0.289 | A-Y/always cell_fall | 0.470 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-2p118fF | 34.3 | 1 | met | 0.308 | A-Y/always cell_fall | 0.761 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-1168ps-2p118fF | 51.5 | 1 | missed | 0.323 | A-Y/always cell_fall | 1.121 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-624ps-0p719fF | 17.2 | 1 | met | 0.168 | A-Y/always cell_fall | 0.620 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-624ps-0p719fF | 25.8 | 1 | met | 0.163 | A-Y/always cell_fall | 0.748 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-624ps-0p719fF | 34.3 | 1 | missed | 0.174 | A-Y/always cell_fall | 1.185 | A-Y/always cell_fall |
+| quill:point:inv_1-v0-A-fall-624ps-0p719fF | 51.5 | 1 | missed | 0.180 | A-Y/always cell_fall | 1.717 | A-Y/always cell_fall |
+| quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 17.2 | 0 | not judged |  |  |  |  |
 | quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 25.8 | 0 | not judged |  |  |  |  |
+| quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 34.3 | 0 | not judged |  |  |  |  |
 | quill:point:nor2_8-v00-B-fall-778p8ps-6p83fF | 51.5 | 0 | not judged |  |  |  |  |
+| quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF | 17.2 | 2 | missed | 0.254 | B-Y/!A cell_fall | 3.031 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF | 25.8 | 2 | missed | 0.249 | B-Y/!A cell_fall | 4.137 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF | 34.3 | 2 | missed | 0.271 | B-Y/!A cell_fall | 5.970 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF | 51.5 | 2 | missed | 0.287 | B-Y/!A cell_fall | 8.628 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1415ps-0p897fF | 17.2 | 2 | met | 0.293 | B-Y/!A cell_fall | 0.856 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1415ps-0p897fF | 25.8 | 2 | missed | 0.291 | B-Y/!A cell_fall | 1.066 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1415ps-0p897fF | 34.3 | 2 | missed | 0.319 | B-Y/!A cell_fall | 1.631 | B-Y/!A cell_fall |
+| quill:point:xnor2_1-v00-B-fall-1415ps-0p897fF | 51.5 | 2 | missed | 0.349 | B-Y/!A cell_fall | 2.402 | B-Y/!A cell_fall |
 
 ### Review rows not run
 
@@ -86,8 +108,10 @@ Every review row's cell is in the set.
 
 The run left these timing groups out of every written library of their vector, each with its worst missed point:
 
+- sky130_fd_sc_hd__inv_1__v0 A-Y/always: review point quill:point:inv_1-v0-A-fall-1168ps-1p459fF: cell_fall at 51.5 mV, slew 1.168 ns, load 0.001459 pF, bound ratio 0.390, 108.770 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__nor2_8__v00 A-Y/!B: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.151, 4.040 pp off in %aging (bound 1 and 1 pp)
 - sky130_fd_sc_hd__nor2_8__v01 A-Y/!B: validation: cell_fall at 42.9 mV, slew 1.217 ns, load 0.0006628 pF, bound ratio 0.161, 2.994 pp off in %aging (bound 1 and 1 pp)
+- sky130_fd_sc_hd__xnor2_1__v00 B-Y/!A: review point quill:point:xnor2_1-v00-B-fall-1323ps-0p555fF: cell_fall at 51.5 mV, slew 1.323 ns, load 0.000555 pF, bound ratio 0.287, 8.628 pp off in %aging (bound 1 and 1 pp)
 
 ### Misses of the class rule
 
