@@ -153,7 +153,7 @@ A cell's %aging at a level pools its arc edges: the summed shift of every `cell_
 | `no_ring` | in place of `ring`, the reason the set has no ring, for the path check (not built yet, `quill:step:path`) to give when it refuses the set |
 | `validation.every_vector_mv` | the unseen levels at which every vector is judged; each arc edge's worst vector is judged at every other level of 8.6 to 51.5 mV, and a set that names no plan judges every vector at 8.6, 25.8 and 42.9 mV |
 
-A cell's `role` is `buffer` (buf_1, which ABC's mapper needs in every library it maps) or `enable` (and2_2, the ring's enable gate). Every set must hold a cell of role `buffer` and name its ring or give `no_ring`, and a plan must hold 25.8 mV (the full set's rule, below which a plan would judge less) and no level other than 8.6, 25.8 and 42.9 mV. `quill-derate run` checks all of this before it reads the kit, and a fault fails with the file and the set. A new set therefore needs an edit of this file alone, and `--cell-list TOML` runs a set from another list (`.ci/run` runs the made-up set `sample` of `tests/cases/cells/sample.toml` from the ci run's cache to its validation and beyond).
+A cell's `role` is `buffer` (buf_1, which ABC's mapper needs in every library it maps) or `enable` (and2_2, the ring's enable gate). Every set must hold a cell of role `buffer` and name its ring or give `no_ring`, and a plan must hold 25.8 mV (the full set's rule, below which a plan would judge less) and no level other than 8.6, 25.8 and 42.9 mV. `quill-derate run` checks all of this before it reads the kit, and a fault fails with the file and the set. A new set therefore needs an edit of this file alone, and `--cell-list TOML` runs a set from another list (`.ci/run` runs the made-up set `sample` of `tests/cases/cells/sample.toml`, with the ci run's review points, from the ci run's cache to its validation and beyond).
 
 The ci set (inv_1, nor2_8, xnor2_1, and2_2 and buf_1) is what CI builds. The full set adds a221oi_1, o211ai_2, fa_2 and mux2i_4 and is run on eight workers with `quill-derate run --set full`, which runs the shift sessions of every stressed set of every cell. `signoff/fresh.toml`, `signoff/vectors.toml` and `signoff/aged.toml` judge either set with no edit between them: `signoff run signoff/fresh.toml` takes the ci set and `-D set=full` the full set, each through its own include (`signoff/fresh.ci.toml` and `signoff/fresh.full.toml` list the cells, `signoff/vectors.ci.toml` and `signoff/vectors.full.toml` the variants and their netlists, and `signoff/aged.ci.toml` and `signoff/aged.full.toml` the cells and benches). The vector and aged includes are, byte for byte, what `quill-derate kit --set SET --variants` and `--aged` print, the ci set's with the `rebuilt` check of its committed sample. With `--build BUILD`, `--aged` drops a cell that an aged library of that build lacks, with its bench (which could only fail), names it in a comment, and fails unless the pending list (`--pending`, by default `signoff/pending`) covers each of the cell's `@aged_` lines in `BUILD/omitted.txt`.
 
