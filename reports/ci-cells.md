@@ -1,6 +1,6 @@
 # ci cells at tt, fresh and at three levels
 
-Written by `quill-derate report` from the `.ci/run` of 59e6c95 from a clean clone on two cores (taskset -c 0,1) with an empty cache and an empty HOME, beside a signoff run of the full set on six other cores for its first minute, on 2026-12-22. Every figure below comes from that run.
+Written by `quill-derate report` from the `.ci/run` of e0464cf from a clean clone on two cores (taskset -c 0,1) with an empty cache and an empty HOME, with the machine otherwise idle, on 2026-12-22. Every figure below comes from that run.
 
 signoff verdicts: fresh-ci PASS, vectors-ci PASS, aged-ci PASS.
 
@@ -261,11 +261,11 @@ Each pair (one timing group of one shared run) belongs to a run class, the pairs
 
 | Cell | Pairs | Classes | Met | Least | Median | Largest | Grid points | Rounds | Sessions | Points | Session seconds | Starts (s) | Mean start (s) | Worst share |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__and2_2 | 8 | 6 | 6 | 4 x 4 | 4 x 4 | 6 x 4 | 112 | 2 | 3 | 816 | 30 | 0.7 | 0.22 | 0.58 |
-| sky130_fd_sc_hd__buf_1 | 2 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 284 | 5 | 0.4 | 0.19 | 0.67 |
-| sky130_fd_sc_hd__inv_1 | 1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1844 | 24 | 1.2 | 0.23 | 0.85 |
-| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2236 | 214 | 1.5 | 0.38 | 0.76 |
-| sky130_fd_sc_hd__xnor2_1 | 16 | 15 | 15 | 4 x 4 | 4 x 4 | 7 x 7 | 304 | 3 | 6 | 2362 | 71 | 1.9 | 0.32 | 0.93 |
+| sky130_fd_sc_hd__and2_2 | 8 | 6 | 6 | 4 x 4 | 4 x 4 | 6 x 4 | 112 | 2 | 3 | 816 | 28 | 0.7 | 0.23 | 0.58 |
+| sky130_fd_sc_hd__buf_1 | 2 | 2 | 2 | 4 x 4 | 4 x 4 | 5 x 4 | 36 | 2 | 2 | 284 | 5 | 0.5 | 0.25 | 0.67 |
+| sky130_fd_sc_hd__inv_1 | 1 | 1 | 1 | 12 x 11 | 12 x 11 | 12 x 11 | 132 | 5 | 5 | 1844 | 23 | 1.0 | 0.21 | 0.85 |
+| sky130_fd_sc_hd__nor2_8 | 4 | 4 | 4 | 4 x 4 | 8 x 5 | 9 x 9 | 201 | 4 | 4 | 2236 | 202 | 1.3 | 0.33 | 0.76 |
+| sky130_fd_sc_hd__xnor2_1 | 16 | 15 | 15 | 4 x 4 | 4 x 4 | 7 x 7 | 304 | 3 | 6 | 2362 | 70 | 1.4 | 0.24 | 0.93 |
 
 The worst held-out point of each grown grid, with the share of its bound that pchip used (above 1 is a miss). Members are the other runs of its class, and off names the devices taken as off through the timing group.
 
@@ -318,17 +318,17 @@ Each session is one ngspice process on one thread, and the fresh and aged sessio
 
 | Stage | Sessions | Points | Session seconds | Mean seconds a transient |
 |---|---|---|---|---|
-| aged | 20 | 7542 | 345 | 0.023 |
-| fresh | 15 | 4580 | 138 | 0.015 |
-| fresh-rows-aging-0 | 3 | 305 | 26 | 0.042 |
-| fresh-rows-aging-1 | 2 | 137 | 15 | 0.056 |
-| fresh-rows-fresh-0 | 3 | 244 | 26 | 0.053 |
-| fresh-rows-fresh-1 | 3 | 188 | 14 | 0.036 |
-| fresh-rows-fresh-2 | 2 | 137 | 5 | 0.017 |
-| validation | 13 | 2312 | 114 | 0.025 |
-| validation-worst | 10 | 1152 | 53 | 0.023 |
+| aged | 20 | 7542 | 329 | 0.022 |
+| fresh | 15 | 4580 | 127 | 0.014 |
+| fresh-rows-aging-0 | 3 | 305 | 24 | 0.039 |
+| fresh-rows-aging-1 | 2 | 137 | 12 | 0.045 |
+| fresh-rows-fresh-0 | 3 | 244 | 28 | 0.056 |
+| fresh-rows-fresh-1 | 3 | 188 | 12 | 0.031 |
+| fresh-rows-fresh-2 | 2 | 137 | 3 | 0.012 |
+| validation | 13 | 2312 | 108 | 0.023 |
+| validation-worst | 10 | 1152 | 46 | 0.020 |
 
-The whole run took 398 s on 2 workers.
+The whole run took 370 s on 2 workers.
 
 ## Omitted timing groups
 

@@ -12,7 +12,7 @@ A delay or transition read from the tables must lie within 5 % of the direct age
 
 ## ci set
 
-Made by the `.ci/run` of 59e6c95 from a clean clone on two cores (taskset -c 0,1) with an empty cache and an empty HOME, beside a signoff run of the full set on six other cores for its first minute, on 2026-12-22.
+Made by the `.ci/run` of e0464cf from a clean clone on two cores (taskset -c 0,1) with an empty cache and an empty HOME, with the machine otherwise idle, on 2026-12-22.
 
 The run judged 2242 of its 2462 points, and the other 220 lie in timing groups that their vector libraries had already left out.
 
