@@ -3,7 +3,7 @@ Design review
 
 The table holds every finding of every review round of quill-derate, in the order of the rounds. Each row gives the failing case, its severity, the fix or the reason there is none, and the test, run or row of ``signoff/pending`` that covers it.
 
-Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5), the review of the aged runs' cost (V1 to V5 and W1 to W4), the review of the worst vector, aged libraries and ranking (X1 to X11), the fourth review, of the worst vector, the aged libraries and the grids per arc (Y1 to Y8), the review of the next release's design (Z1 to Z5), the review of the fifth turn's repairs (P1 to P4 and Q1 to Q5), and the review of the ci build's vector libraries between the validation points (U1). Where a fix is not built yet, the pending row named in the last column carries its rule.
+Severity follows the effect on a written number. A finding is serious when a written table value or a chosen vector could be wrong, moderate when the numbers are right but a check, budget or report could miss a wrong one or CI could fail or overrun, and minor when only placement, wording or logging is affected. The rounds are the design review of the architecture (O1 to O5, two unranked cases, L1 to L5 and B1 to B5), the second review of the plan, the review of the first cells (R1 to R5), the review of the aged steps (S1 to S5 and R6 to R8), the review of the interpolation and grid changes (T1 to T5), the review of the aged runs' cost (V1 to V5 and W1 to W4), the review of the worst vector, aged libraries and ranking (X1 to X11), the fourth review, of the worst vector, the aged libraries and the grids per arc (Y1 to Y8), the review of the next release's design (Z1 to Z5), the review of the fifth turn's repairs (P1 to P4 and Q1 to Q5), and the review of the ci build's vector libraries between the validation points (U1 and U2). Where a fix is not built yet, the pending row named in the last column carries its rule.
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +333,7 @@ Severity follows the effect on a written number. A finding is serious when a wri
      - serious
      - Such groups also leave the stressed vectors' vector and factor libraries.
      - ``tests/test_aging_leave_out.py`` and review points.
+   * - **U2.** README quoted and2_2 A ``cell_fall`` as v01, not the sample's v00, and did not say that OpenSTA times no path through nor2_8 B, left out, unwarned.
+     - minor
+     - README and pending row now say both.
+     - OpenSTA on ``samples/fresh/tt.lib``: "No paths found".

@@ -15,7 +15,7 @@ LABELS = (
     + [f"V{n}" for n in range(1, 6)] + [f"W{n}" for n in range(1, 5)]
     + [f"X{n}" for n in range(1, 12)]
     + [f"Y{n}" for n in range(1, 9)] + [f"Z{n}" for n in range(1, 6)]
-    + [f"P{n}" for n in range(1, 5)] + [f"Q{n}" for n in range(1, 6)] + ["U1"]
+    + [f"P{n}" for n in range(1, 5)] + [f"Q{n}" for n in range(1, 6)] + ["U1", "U2"]
 )
 
 

@@ -32,7 +32,7 @@ make test
 
 | Path | Contents |
 |---|---|
-| `build/lib/fresh/tt.lib` | fresh tt library of the characterised cells |
+| `build/lib/fresh/tt.lib` | fresh tt library of the characterised cells; a timing group left out here (nor2_8 B-Y/!A in the ci run) leaves its cell in the fresh and vector libraries, so OpenSTA times no path through that pin and gives no warning |
 | `build/lib/vectors/bti_<level>mV.lib` | one variant a cell and input vector (`<cell>__v<bits>`, inputs in Liberty pin order), the fresh tables times the factor tables, at 17.2, 34.3 and 51.5 mV and at the unseen 25.8 mV |
 | `build/lib/factors/bti_<level>mV.lib` | the factor tables (1 + shift / fresh value on the fresh grid) of each variant and level |
 | `build/lib/aged/sky130_fd_sc_hd__tt_025C_1v80_bti_<level>mV.lib` | the aged library of each level, which users take: the fresh library with each arc edge's delay and transition tables from its worst vector |
@@ -136,7 +136,7 @@ signoff cannot simulate an aged library, since each arc edge comes from its own 
 
 ## Worst vector, aged libraries and ranking
 
-An arc edge is one delay table of a timing group (`cell_rise` or `cell_fall`) with its transition table. For each arc edge and level, `quill-derate run` (and `quill-derate age` on its own) reads the written fresh and vector libraries and sums, over the selection grid, the vector's delay less the fresh delay and the fresh delay itself. The vector with the largest ratio of the two sums is the worst, and a tie goes to the lower vector index. Reading the written tables keeps the choice exact against any tool that reads the same files. The aged library of the level is the fresh library with each arc edge's delay and transition tables taken from its worst vector, and a `comment` in the timing group names the vector and its %aging for each edge (and2_2 A at 51.5 mV in the ci sample reads `cell_rise v11 +5.807340 %, cell_fall v01 +5.584692 %`). An inverter's fall is not slowed by any vector at 51.5 mV, so its `cell_fall` comes from the unstressed vector 1 at 0 %. A cell with a timing group that some vector lacks, that the fresh library left out, or whose aged tables the %aging refinement left out, is left out of the aged library whole, because a cell kept with an input that has no arc lets OpenSTA drop every path through that pin without a warning, while a missing cell stops the link of any netlist that uses it. Each such timing group is listed in `build/omitted.txt` under `CELL:ARC@aged_<corner>`, so it must stand on `signoff/pending` (a row's key may hold `*`). The aged libraries are written at 17.2, 34.3 and 51.5 mV and at 25.8 mV, whose vector library comes from interpolated shifts.
+An arc edge is one delay table of a timing group (`cell_rise` or `cell_fall`) with its transition table. For each arc edge and level, `quill-derate run` (and `quill-derate age` on its own) reads the written fresh and vector libraries and sums, over the selection grid, the vector's delay less the fresh delay and the fresh delay itself. The vector with the largest ratio of the two sums is the worst, and a tie goes to the lower vector index. Reading the written tables keeps the choice exact against any tool that reads the same files. The aged library of the level is the fresh library with each arc edge's delay and transition tables taken from its worst vector, and a `comment` in the timing group names the vector and its %aging for each edge (and2_2 A at 51.5 mV in the ci sample reads `cell_rise v11 +5.807340 %, cell_fall v00 +5.584491 %`). An inverter's fall is not slowed by any vector at 51.5 mV, so its `cell_fall` comes from the unstressed vector 1 at 0 %. A cell with a timing group that some vector lacks, that the fresh library left out, or whose aged tables the %aging refinement left out, is left out of the aged library whole, because a cell kept with an input that has no arc lets OpenSTA drop every path through that pin without a warning, while a missing cell stops the link of any netlist that uses it. Each such timing group is listed in `build/omitted.txt` under `CELL:ARC@aged_<corner>`, so it must stand on `signoff/pending` (a row's key may hold `*`). The aged libraries are written at 17.2, 34.3 and 51.5 mV and at 25.8 mV, whose vector library comes from interpolated shifts.
 
 `quill-derate check worst` is the selection check, written apart from `src/quill_derate/worst.py` in `src/quill_derate/worst_check.py`. It pairs each aged library with the vector library of its level, recomputes every vector's %aging of every arc edge, and fails when an arc edge's tables or comment name another vector, when a cell is kept although one of its timing groups is left out (by a vector, or by the run's record of what it left out of the fresh library and of the aged tables) or is missing although none is, when any other attribute differs from the fresh cell, or when a library is missing or does not parse. The planted fault `tests/faults/least_aged.patch` makes the selection take the least-aged vector, and signoff's `faults` check on aged-ci requires this check to fail on it.
 
